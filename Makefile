@@ -1,0 +1,69 @@
+CELLS := bias ring cml_div2 cml_div2_c2c tspc_div bbpd outbuf
+CONFIG := signoff/whetgear.toml
+CORNER ?= typ
+N ?= 32
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SCHEMATICS := $(wildcard design/*.sch design/*.sym)
+
+.PHONY: all netlists verilator benches crossings loop test model logic layout sweep clean
+
+all: netlists verilator
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: design/%.sch $(SCHEMATICS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	cd design && xschem -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) --netlist_filename $*.spice $*.sch >/dev/null 2>&1 || true
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+BLOCK_BENCHES := osc tspc_div bbpd bbpd_history cml_div2 cml_div2_c2c outbuf fine_carry ring_powerup
+
+benches: netlists
+	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	signoff sim $(CONFIG) rtl_cases
+
+# once outside CI: the slow-cold, fast-hot-low and passive-against-transistor crossings
+crossings: netlists
+	signoff sim benches/crossings/osc.toml osc_short --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings/osc
+	signoff sim benches/crossings/osc.toml drift --corner typ,typ_hot --out build/crossings/drift
+	signoff sim benches/crossings/osc.toml band_step --corner typ --out build/crossings/band_step
+	signoff sim benches/crossings/cml.toml cml_div2 cml_div2_c2c outbuf --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings/cml
+	signoff sim benches/crossings/cmos.toml tspc_div bbpd --corner slow_cold,fast_hot_low --out build/crossings/cmos
+
+loop: netlists verilator
+	WHETGEAR_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test: netlists verilator
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	@set -o pipefail; status=0; signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; exit $$status
+
+VERILATOR_SOURCES := rtl/whetgear_cosim.sv $(filter-out rtl/whetgear_cosim.sv,$(wildcard rtl/*.sv))
+
+verilator: build/verilator/whetgear_cosim.so build/verilator/whetgear_cosim.inc
+
+# vlnggen names its library after the first *.v argument, finds none among the
+# .sv sources and writes .so, which is renamed. It exits 0 on a failed build.
+build/verilator/whetgear_cosim.so: $(VERILATOR_SOURCES)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module whetgear_cosim $(abspath $(VERILATOR_SOURCES)) >vlnggen.log 2>&1 || true
+	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(@D)/.so $@
+
+# decks include this for the library's absolute path
+build/verilator/whetgear_cosim.inc: build/verilator/whetgear_cosim.so
+	echo '.param whetgear_cosim_lib="$(abspath $<)"' >$@
+
+model logic layout sweep:
+	@echo "make $@: not built yet"; exit 1
+
+clean:
+	rm -rf build

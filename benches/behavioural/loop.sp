@@ -1,0 +1,162 @@
+Whetgear loop on behavioural blocks, N = 32
+
+.include ring_model.sp
+.include cml_div2.sp
+.include cml_div2_c2c.sp
+.include tspc_div.sp
+.include bbpd.sp
+.include ../../build/verilator/whetgear_cosim.inc
+
+* The ring starts when vbn rises at ton, which puts the rising edges of fb at
+* half of vdd 3 ns after every 10 ns mark in hold. Ref crosses half of vdd
+* phase_error ahead of them, so a positive error is a late fb.
+.param phase_error=1n
+.param ton=94.007n
+.param tref={3n - phase_error - 25p}
+.param tstop=1125n
+.csparam tstop={tstop}
+.csparam tref={tref}
+.options method=trap
+
+* supplies and biases
+vcc vcc 0 2.5
+vdd vdd 0 1.2
+vload vload 0 1.6
+vbcml vbcml 0 1.5
+vibp ibp_c2c 0 1.0
+vbn vbn 0 pwl(0 0 {ton} 0 {ton + 50p} 0.8)
+
+vref ref 0 pulse(0 1.2 {tref} 50p 50p 4.95n 10n)
+
+* analog blocks
+xring vcc vdd band5 band4 band3 band2 band1 band0
++ fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ vload vbn t1p t1n t2p t2n ring
+xdiv2 vcc vbcml t1p t1n q2p q2n cml_div2
+xdiv4 vcc vdd vbcml ibp_c2c q2p q2n d4 cml_div2_c2c
+xdivp vdd d4 ratio2 ratio1 ratio0 fb tap32 tspc_div
+xbbpd vdd ref fb early bbpd
+
+* logic
+aregs [wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8
++ wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
++ addr3 addr2 addr1 addr0 we bias_ok rst_n] preset
+.model preset d_source(input_file="preset.txt")
+
+ain [ref early tap32] [ref_logic early_logic tap32_logic] logic_in
+.model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
+
+* d_cosim takes each vector from its top bit: din[25] first, din[0] (ref) last
+alogic [wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8
++ wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
++ addr3 addr2 addr1 addr0 we bias_ok tap32_logic early_logic rst_n ref_logic]
++ [gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic ratio0_logic
++ fine11_logic fine10_logic fine9_logic fine8_logic fine7_logic fine6_logic
++ fine5_logic fine4_logic fine3_logic fine2_logic fine1_logic fine0_logic
++ band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic] whetgear_logic
+.model whetgear_logic d_cosim simulation={whetgear_cosim_lib} delay=20p
+
+aout [gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic ratio0_logic
++ fine11_logic fine10_logic fine9_logic fine8_logic fine7_logic fine6_logic
++ fine5_logic fine4_logic fine3_logic fine2_logic fine1_logic fine0_logic
++ band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic]
++ [gear1 gear0 lock en ratio2 ratio1 ratio0
++ fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ band5 band4 band3 band2 band1 band0] logic_out
+.model logic_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)
+
+.control
+set num_threads=1
+
+foreach start_error 1n -1n
+  alterparam phase_error=$start_error
+  reset
+  tran 1p $&tstop 0 1.5p
+
+  * the rising edge of ref that takes run, found from the gear leaving hold
+  let tstart = -1
+  meas tran tstart when v(gear0)=0.6 rise=1
+  let first = floor((tstart - tref)/10n)
+  let tfirst = tref + first*10n
+
+  * fb against ref at each rising edge of ref, both at half of vdd
+  let cycles = 100
+  let error = vector(cycles)
+  let missed = 0
+  let k = 0
+  while k < cycles
+    let window = tfirst + k*10n - 5n
+    let tref_edge = -1
+    let tfb_edge = -1
+    meas tran tref_edge when v(ref)=0.6 rise=1 td=$&window
+    meas tran tfb_edge when v(fb)=0.6 rise=1 td=$&window
+    if tstart < 0 | tref_edge < 0 | tfb_edge < 0
+      let missed = missed + 1
+    end
+    let error[k] = tfb_edge - tref_edge
+    let k = k + 1
+  end
+
+  * settled once the error stays within 20 ps
+  let settle = 0
+  let k = 0
+  while k < cycles
+    if abs(error[k]) > 20p
+      let settle = (k + 1)*10n
+    end
+    let k = k + 1
+  end
+
+  * figures over the cycles after lock
+  let tlock = -1
+  meas tran tlock when v(lock)=0.6 rise=1
+  let locked = v(lock)[length(time) - 1] gt 0.6
+  let locked_cycles = 0
+  let error_sum = 0
+  let error_low = 1
+  let error_high = -1
+  let k = 0
+  while k < cycles
+    if tlock > 0 & tfirst + k*10n > tlock
+      let locked_cycles = locked_cycles + 1
+      let error_sum = error_sum + error[k]
+      let error_low = min(error_low, error[k])
+      let error_high = max(error_high, error[k])
+    end
+    let k = k + 1
+  end
+
+  * time interval error of the ring against 3.2 GHz, from its phase in cycles
+  let tie = v(xring.phase)/3.2e9 - time
+  let after = time gt tlock
+  let tie_high = vecmax(tie*after - (1 - after))
+  let tie_low = vecmin(tie*after + (1 - after))
+
+  let initial_error_ps = error[0]*1e12
+  let settle_ns = settle*1e9
+  echo
+  echo start error $start_error
+  echo initial_error_ps $&initial_error_ps
+  echo missed_edges $&missed
+  echo locked $&locked
+  if tlock > 0
+    let lock_ns = (tlock - tfirst)*1e9
+    echo lock_ns $&lock_ns
+  else
+    echo lock_ns none
+  end
+  echo settle_ns $&settle_ns
+  echo locked_cycles $&locked_cycles
+  if locked_cycles > 0
+    let static_phase_error_ps = error_sum/locked_cycles*1e12
+    let fb_pp_ps = (error_high - error_low)*1e12
+    let dj_pp_ps = (tie_high - tie_low)*1e12
+    echo static_phase_error_ps $&static_phase_error_ps
+    echo fb_pp_ps $&fb_pp_ps
+    echo dj_pp_ps $&dj_pp_ps
+  end
+  rusage trantime
+end
+.endc
+
+.end

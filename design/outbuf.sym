@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vcc dir=inout}
+B 5 -122.5 17.5 -117.5 22.5 {name=vbcml dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=inp dir=in}
+B 5 117.5 -2.5 122.5 2.5 {name=inn dir=in}
+B 5 117.5 17.5 122.5 22.5 {name=outp dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=outn dir=out}
+P 4 5 -100 -20 100 -20 100 60 -100 60 -100 -20 {}
+T {@symname} -60 65 0 0 0.2 0.2 {}
+T {@name} 105 -35 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+T {vcc} -95 -6 0 0 0.15 0.15 {}
+L 4 -120 20 -100 20 {}
+T {vbcml} -95 14 0 0 0.15 0.15 {}
+L 4 -120 40 -100 40 {}
+T {inp} -95 34 0 0 0.15 0.15 {}
+L 4 100 0 120 0 {}
+T {inn} 95 -6 0 1 0.15 0.15 {}
+L 4 100 20 120 20 {}
+T {outp} 95 14 0 1 0.15 0.15 {}
+L 4 100 40 120 40 {}
+T {outn} 95 34 0 1 0.15 0.15 {}

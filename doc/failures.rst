@@ -1,0 +1,400 @@
+Design failures
+===============
+
+Each entry gives what broke, its cause, the fix and the run or bench that
+showed it. Where the design notes did not name the run, the entry says so.
+Circuit figures come from transistor runs of the schematic. The logic and
+behavioural entries name the model or testbench they come from.
+
+Ring
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Fine code sign reversed, f fell as the code rose
+     - A set bit closed its switch and added capacitance.
+     - Each fine line passes a kit inverter inside the ring, so a set bit
+       opens its switch.
+     - not named in the notes
+   * - Collector swing collapsed to 200 mV at band 0
+     - With the hv pMOS alone as the load, the band 0 current left it near
+       saturation, and the collector did not settle within a half period.
+     - An rppd in parallel with each load carries most of the band 0 current
+       and keeps the load resistive.
+     - not named in the notes
+   * - Top band too slow, 3.0 GHz at band 63 at typ with the first cut (25
+       fixed steps of 8 units, 1.25u cmim fine units)
+     - The capacitance of the hv pMOS load grows with the current it
+       carries, so more tail current bought little.
+     - Fewer, larger fine units (bits 5 to 11 as units, a better on to off
+       ratio), 12 fixed band steps of 16 units, and tap lines of 4 fF in place
+       of 8 fF.
+     - not named in the notes
+   * - Bus ports left open, vload read 0 V inside the ring
+     - xschem writes a top-level bus pin as a comma-joined list on the
+       commented .subckt line. ngspice leaves the ports after two such lists
+       open without an error.
+     - The bus ports are drawn as one pin per bit.
+     - a bench not named in the notes
+
+Bias
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Bias current 50 % high (46 uA)
+     - The first core resistor (w=0.5u l=4.2u) was sized from n Vt ln K with
+       n = 1.3, but the core runs near moderate inversion at 30 uA.
+     - The resistor is l=5.7u.
+     - not named in the notes
+   * - Replica amplifier offset of 73 mV
+     - With a wide nMOS pair and a narrow pMOS mirror, the drains of the pair
+       sat 0.2 V above its tail. A narrow pair and a wide mirror still left
+       16 mV at typ and 34 mV at slow, which set the swing 5 to 10 % low.
+     - The output stage runs at the current density of the mirror. The offset
+       is below 1 mV at every corner.
+     - not named in the notes
+   * - vbn floated to about 2 V with vcc first, and an lv switch source under
+       the vbn units saw 1.76 V
+     - The always-on switch of the vbn diode was an lv nMOS with its gate at
+       vdd, and the enable switches ran from vdd. With vcc up 1.5 us before
+       vdd the core started from its own start-up circuit and the mirror
+       pushed 120 uA into a diode with no path to ground.
+     - The core returns through an en-gated switch. The switch of the vbn
+       diode is an hv nMOS (w=20u l=0.5u) with its gate at vcc, sized for the
+       same 12 mV as a DAC switch.
+     - a power-up run with vcc 1.5 us ahead of vdd, bench not named
+   * - Replica loop rang, vload moved 30 mV without settling
+     - A 3.5 fF Miller capacitor against 1.5 pF on vload made the output of
+       the first stage and vload two poles of the same order.
+     - A 0.6 pF Miller capacitor with a 2 kohm nulling resistor. vload settles
+       within 30 ns of a band step.
+     - not named in the notes
+   * - Band step settled in 100 ns, f 0.65 % off 50 ns after a one-band step
+     - The band switches kick charge into vbn through the gates of the units
+       they switch, and a 30 uA vbn diode faced 20 pF of gates.
+     - The vbn diode carries 120 uA. f is then 0.07 % off after 50 ns.
+     - not named in the notes
+
+CML dividers and output buffer
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - DC-coupled converter lost the duty, d4 duty 40 to 58 % with the corner
+     - The first converter took the followers through a 0.3 resistive divider
+       to a pMOS pair with a mirror load from ibp_c2c. The 90 mV of swing left
+       the pair in its linear range and the output was a slow triangle, so the
+       duty was set by where the inverter's trip point fell on it. Two such
+       amplifiers with cross-coupled inverters did not help.
+     - AC coupling onto self-biased inverters, which gave 49.5 to 51.1 % over
+       every corner and crossing.
+     - cml_div2_c2c.sp over the corners
+   * - A fast vcc ramp overstressed the lv gates, a first-inverter gate at
+       1.46 V at typ
+     - The 40 kohm bias resistor (6 ns) let a 20 ns vcc ramp in the vdd-first
+       order couple onto the gates. lv nMOS clamps from the gate to vm did not
+       help, because their threshold with body effect is above 0.6 V.
+     - A 10.4 kohm resistor, with the keepers holding d4 between edges.
+     - cml_div2_c2c.sp power-up case, vdd first, typ
+   * - d4 duty 57 % at 5 GHz at ss, −40 C and 1.14 V
+     - The first inverters idle near threshold there, and their rising and
+       falling delays differ. The weak keepers (a third of the second stage)
+       did not pull the two chains together.
+     - The first stage and its replica were doubled and the keepers raised to
+       0.6 of the second stage, which gave 51.1 %.
+     - cml_div2_c2c.sp at the slow and cold crossing
+   * - Extra edges on slow sine crossings, at 0.1 GHz at typ and 0.5 GHz at
+       the hot crossings
+     - With a symmetric clock pair the loop ran free at about 10 GHz while a
+       slow sine crossed, which left little margin below the ring's lowest
+       frequency.
+     - The clock transistor on the holding side is Nx=2, so both latches hold
+       while the clock crosses.
+     - cml_div2.sp at typ and at the crossings ff with low supply and ss with
+       bcs passives
+   * - Testbench convergence, "timestep too small"
+     - The npn13G2 model failed after steps longer than about 10 ps, at a next
+       stage left at its metastable operating point, and at the testbench
+       followers with ideal current sinks at 125 C. A forced full latched
+       state gave no operating point at 125 C.
+     - Steps held to 5 ps, every latch started a few mV off balance, resistor
+       pull-downs on the followers, and a 1 Tohm shunt on every node.
+     - the three CML testbenches
+   * - Testbench settling, d4 period 0.6 % long and a false failure above
+       3.2 GHz
+     - The c2c testbench read d4 after 8 input cycles, about one coupling
+       time constant at 5 GHz.
+     - The testbench settles for at least 6 ns.
+     - cml_div2_c2c.sp at the slow and cold crossing
+   * - tspc_div as the d4 load, no operating point and each case four times
+       slower
+     - The dynamic nodes of tspc_div under a mid-rail clock.
+     - One sg13g2_inv_2, the clock input of tspc_div, stands in for it.
+     - cml_div2_c2c.sp
+
+tspc_div
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Bus port lost in ngspice, tap32 unconnected inside the cell and at
+       mid-rail in the bench
+     - xschem writes the top .subckt line as a comment with the bus joined by
+       commas (ratio[2],ratio[1],ratio[0]), and signoff uncomments it. ngspice
+       then drops as many trailing ports as the bus has commas less one. Every
+       cell with a bus port of three or more bits meets the same loss.
+     - xschem writes the ports apart with ``set top_is_subckt 1``, which
+       design/xschemrc now sets. The runs in the notes replaced the commas in
+       that line of the tspc_div netlist with spaces after each make.
+     - tspc_div.sp
+   * - Slow fb edge, 20 to 80 % rise of 108 ps
+     - A nand2_1 drove the fb wire.
+     - A kit buf_4 drives fb.
+     - a run of the CMOS configuration, bench not named
+   * - Deck state lost in the bisection loops
+     - In an ngspice control block, vectors made after an analysis belong to
+       that plot and are gone after ``reset`` and the next ``tran``, and ``>``
+       in a ``let`` line is a redirection.
+     - The loop state is made before the first run, in the const plot, and
+       comparisons use ``gt`` and ``lt``.
+     - tspc_div.sp and bbpd.sp
+
+bbpd
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - History-dependent threshold, +3.59 ps after an early decision and
+       −0.42 ps after a late one (4.0 ps of hysteresis)
+     - The NAND SR latch on out_p and out_n loaded those nodes by its own
+       state, so the regeneration of the sense amplifier was biased toward
+       the previous decision.
+     - A kit inverter (sg13g2_inv_1) on each of out_p and out_n, feeding a NOR
+       latch, gave 0.03 ps of hysteresis. The inverters moved the threshold to
+       +2.5 ps, so MSK went from w=16u to 19u (about 0.8 ps per um).
+       bbpd_history.sp then gave +0.25 ps after early, +0.28 ps after late
+       and history_errors 0.
+     - a bisection testbench (fb ±20 ps on a first edge, threshold of the
+       second edge by bisection), then bbpd_history.sp, both schematic, typ
+   * - Too few sign changes for the lock flag in the loop
+     - The hysteresis above kept the phase in a wider limit cycle, so a
+       32-cycle window held too few sign changes.
+     - The latch change above.
+     - loop bench
+   * - Complement one stage early, flip point beyond +100 ps
+     - The first detector took fb_c from the first buffer stage and fb_t from
+       the second. The falling gate led, both input gates were low at the
+       decision and the sense amplifier stalled.
+     - The complement comes one stage after fb_t.
+     - bbpd.sp
+   * - Slow evaluation with a reference input
+     - A version with fb_t against a resistive mid-rail reference had 0.6 V of
+       gate drive on the reference side and evaluated slowly when fb was low.
+     - Dropped in favour of the fb_t and fb_c pair.
+     - bbpd.sp
+   * - Sampling delay, flip point at +20 ps (typ), +29 ps (slow) and +18 ps
+       (fast)
+     - With matched paths the sense amplifier samples about 20 ps after its
+       clock crosses mid-rail.
+     - The skew capacitor MSK on fb_t, which brought the flip point within
+       0.5 ps.
+     - bbpd.sp at typ, slow and fast
+   * - Driver mismatch, offset sigma of 3.1 ps from the drivers alone
+     - Kit buf_1 drivers, with the offset taken at the sources.
+     - The offset is taken at the pins. Minimum-length first stages then gave
+       2.44 ps, and L = 0.2 um on the first and third stages gives 1.93 ps.
+       Longer devices (0.26 um) or a wider second stage gave no further gain.
+     - bbpd.sp, 30 mismatch samples at typ
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Tracking gain driven to its lower bound, or raised on a limit cycle
+     - The first adaptation rule counted sign changes between consecutive
+       cycles. A slewing loop shows few changes, which the rule read as too
+       much gain. A clean limit cycle of period four shows a change every
+       other cycle, which it read as too little gain.
+     - The rule counts changes against the sign two cycles earlier, the loop
+       delay. That rate falls steadily with the loop gain.
+     - a sampled model of the loop (one cycle of delay, 0.5 ps per fine step
+       and cycle)
+   * - No lock within 100 cycles
+     - With an acquire balance of 8 in 32 cycles and a hold balance of 32 in
+       128, the integrator was 0.5 to 0.7 fine step off after the relock.
+       With a tracking gain of one step the proportional path made up for it
+       with 70 to 80 % of the signs on one side, a balance of 14 to 20, and
+       the integral gain of 1/64 of a step needs more than 40 cycles to remove
+       the offset.
+     - Balance limits of 16 and 64, half the window in both, because raising
+       the acquire limit alone would have dropped lock at the first 128-cycle
+       window. Tracking starts at a gain of 2 steps. A loop with its phase
+       held and its integrator off by less than the proportional gain then
+       counts as locked, and the change count still refuses a slipping loop.
+       A relock integral gain of 1/32 in place of 1/16 did not help.
+     - loop.sp, behavioural model, both signs of the phase error
+   * - The noisy lock case passed with the sign of the filter inverted
+     - The sampled phase model wraps every 10 ns, and a loop of the wrong sign
+       settles on the wrap, where the detector output also changes sign.
+     - The case also requires the phase to stay within 30 ps while locked.
+     - mutations of the RTL run against the logic testbench
+   * - The slip-after-lock case passed with the change minimum removed
+     - The slip began at the start of an early half, so the first 128-cycle
+       window was out of balance.
+     - The slip starts 32 signs into the early half, which keeps every window
+       within the balance limit, so only the change count can drop lock.
+     - mutations of the RTL run against the logic testbench
+
+Behavioural loop
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Co-simulation library misnamed, and a failed build passed silently
+     - vlnggen names its library after the first ``*.v`` argument, finds none
+       among the ``.sv`` sources and writes ``.so`` in ``_obj_dir``. It also
+       exits 0 when Verilator fails.
+     - The make rule checks for the file and renames it.
+     - make verilator
+   * - Library path not found
+     - A string parameter works as a model value, but it cannot be joined to a
+       file name, ngspice offers no environment variable, and ``$inputdir``
+       is relative when the deck is given by a relative path.
+     - The make rule writes the absolute path into an include file beside
+       the library, which the deck includes relative to its own folder.
+       ngspice finds the d_source file through the deck's folder.
+     - loop.sp
+   * - Initial error 1.2 ns away from the intended place
+     - The first ``ton`` came from a count of fb edges since time zero.
+     - ``ton`` places the fb edges 3 ns after each 10 ns mark, as measured at
+       the start cycle, and the deck prints the initial error.
+     - loop.sp
+   * - Static phase error of 26 to 31 ps
+     - ref was taken at the start of its 50 ps ramp and fb at its half-vdd
+       crossing.
+     - Both are taken at half vdd.
+     - loop.sp
+   * - fb error on a few fixed values
+     - With steps of 5 ps each adc_bridge in the chain sees a crossing only at
+       the next time point.
+     - Steps of at most 1.5 ps (200 a ring cycle).
+     - loop.sp
+   * - No lock within 100 cycles
+     - Lock thresholds and tracking entry gain, as in the logic section above.
+     - Changed in the logic.
+     - loop.sp
+   * - Control language errors
+     - ``{param}`` is not expanded in a control block. A ``>`` in a ``let``
+       is an output redirection and wrote a file named ``0.6``. ``rusage
+       totaltime`` printed nothing in this deck.
+     - ``tstop`` and ``tref`` are passed with ``.csparam``, comparisons use
+       ``gt``, and the deck prints ``rusage trantime``.
+     - loop.sp
+   * - XSPICE model errors
+     - The delays of d_genlut are vectors and need brackets, and its table
+       must be one token on one line, since a continuation line adds a space
+       that reads as an unknown output.
+     - Delays in brackets and the table on one line.
+     - the behavioural tspc_div
+
+Transistor loop
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Preloaded relock settled in phase (477 ns), but tracking made too few
+       sign changes for the lock flag
+     - The fine step near 3.2 GHz (band 44) is 15.7 ppm per code, about a
+       third of the 50 ppm that the logic's gears assume, so the tracking
+       gains were too small.
+     - Register 4 (gain, the filter's gain_shift) shifts every gain left by 0
+       to 3. The loop bench sets it from the measured step.
+     - loop bench, schematic, typ
+   * - Lock run drifted 72 ps per reference cycle
+     - The self-heating of the HBTs (on in the kit's VBIC model) pulls f down
+       by about 0.7 % over the first 60 ns after the ring starts.
+     - The lock run holds its codes for 100 ns before ref is stepped, and the
+       characterisation ends with a 100 ns run at the found code.
+     - loop bench lock run, schematic
+   * - No DC operating point for the full transistor top
+     - The latches of the free-running dividers float.
+     - ``.options gshunt=1e-12`` (1 Tohm on every node) in the loop and
+       oscillator decks. A ``.ic`` on the top broke the operating point and is
+       not used.
+     - loop bench
+   * - Bias not ready in time
+     - The start-up of the bias cell from en takes longer than 55 ns on
+       transistors.
+     - The loop bench holds en, band and ratio at their presets from the
+       operating point on, and checks the logic's own copies against them.
+     - loop bench
+   * - Bus pins refused by the bridges
+     - XSPICE bridges cannot take bracketed bus names.
+     - The top has one pin per bit (band_in5 … band_in0).
+     - loop bench
+   * - Settling run could not pull in, lock run drifted 56 ps per cycle
+     - The preset fine code was corrected for the ring's heating with a
+       slope taken from the three nearest 16 ns points, which read 46.6 ppm
+       per code instead of about 15.7 ppm. The correction was a third of the
+       0.7 % needed, so the preset was 0.48 % low, and the relock gear, whose
+       integrator is frozen, cannot remove a frequency error.
+     - A quadratic through every point of the band gives the slope, and a
+       second 100 ns settled run checks the corrected code.
+     - loop bench, schematic, typ
+   * - No operating point for the settling top
+     - The first Newton pass drove the self-heating node of the bias cell's
+       HBT (xq1) to NaN, after which gmin stepping failed as well.
+     - ``.options noopiter`` in the loop decks, so that gmin stepping starts
+       at once. The slice, characterisation and lock decks converge the same
+       way.
+     - loop bench settling hold run, schematic, typ
