@@ -130,7 +130,7 @@ def anchor_deck(header, netlist, fine):
              '.include "bench_cells.spice"']
     lines += ring_lines(True, divider=False)
     lines += code_sources("band", 6, 0) + code_sources("fine", 12, fine)
-    lines += [".options method=trap gmin=1e-11", convergence.options_block(), ".control", "set num_threads=1"]
+    lines += [".options method=trap", convergence.options_block(), ".control", "set num_threads=1"]
     for band in ANCHORS:
         for bit in range(6):
             level = param(header, "vdd") if (band >> bit) & 1 else 0
@@ -153,8 +153,9 @@ def divider_deck(header, netlist, band, fine, ring_ghz):
     lines += code_sources("band", 6, band) + code_sources("fine", 12, fine)
     length = 3 + (FB_EDGES[1] + 2.3) * 16 / ring_ghz
     lines += [
-        # a shunt on every node lets the free-running dividers settle on an operating point
-        ".options method=trap gmin=1e-11", convergence.options_block(), ".control", "set num_threads=1",
+        # a shunt on every node lets the free-running dividers settle on an operating point. A raised gmin
+        # stops the bias cell's operating point at typ, so these decks keep the default.
+        ".options method=trap", convergence.options_block(), ".control", "set num_threads=1",
         f"tran {STEP_PS}p {length:.2f}n 0 {STEP_PS}p",
         f"meas tran f1 when v(fb)=0.6 rise={FB_EDGES[0]} from=2n",
         f"meas tran f2 when v(fb)=0.6 rise={FB_EDGES[1]} from=2n",

@@ -344,6 +344,16 @@ Behavioural loop
 Transistor loop
 ---------------
 
+The behavioural loop was closed first, with the same logic. The transistor
+cells then came in two steps, which are the two runs of the loop bench. The
+settling run put the bias, the detector, the output buffer and the code
+drivers on transistors around the fitted phase model of the ring and the
+dividers. The lock run then put the ring and the three dividers on
+transistors as well. The detector's hysteresis and the small fine step broke
+the first step, and the ring's heating and the operating point broke the
+second. The ring and the three dividers were not swapped one at a time. They
+went onto transistors together, in the lock run.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 30 30 18

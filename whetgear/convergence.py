@@ -13,6 +13,8 @@ OPTIONS = (
     "gshunt=1e-12 noopiter",
     "gshunt=1e-12 rshunt=1e9 noopiter",
     "rshunt=1e8",
+    "gmin=1e-11 rshunt=1e8",
+    "rshunt=1e8 noopiter",
     "gshunt=1e-12 rshunt=1e9",
 )
 FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)

@@ -28,7 +28,38 @@ filter with a delta-sigma on the fine code.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from a transistor-level simulation of the
+schematics (no cell is laid out yet) or from the behavioural phase model
+where the run says so. The runs are `signoff sim signoff/whetgear.toml BENCH
+--corner C` of the benches named, and the loop runs are `make loop`; `make
+test` runs them all again.
+
+| Figure | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| loop locked at N = 32 | 1 | 1 | no preset | 0 | loop bench, two-run form |
+| settling time from 1 ns (ns) | | 708 | | 728 | loop, settling run (phase model for ring and dividers) |
+| static phase error (ps) | 20 | 0.25 | | 0.52 | loop, settling run |
+| deterministic jitter, pk-pk (ps) | 40 | 5.4 | | 18.4 | loop, lock run on all seven cells |
+| power at 3.2 GHz (mW) | 60 | 37.3 | | 32.2 | loop, lock run |
+| lowest band, fine 0 (GHz) | 1.6 | OSC_TYP_LOW | 1.03 | 1.37 | osc bench |
+| highest band, fine 4095 (GHz) | 3.2 | OSC_TYP_HIGH | 3.08 | 4.39 | osc bench, ring with its real loads |
+| least band overlap (%) | 25 | OSC_TYP_OVERLAP | 48.7 | 36.6 | osc bench |
+| divider chain at both ends | 1 | OSC_TYP_DIV | 1 | 1 | osc bench |
+| detector threshold after early / late (ps) | | 0.25 / 0.28 | 1.10 / 1.13 | 0.22 / 0.22 | bbpd_history bench |
+| fine DAC reversals | 0 | 0 | 0 | 4 | fine_carry bench |
+
+At slow the ring reaches only 3.08 GHz with its real loads, so the loop finds
+no preset for 3.2 GHz there. At fast the settling run locks, but in the lock
+run the detector shows an offset of about 3.5 ps in the whole transistor
+loop, so two of nine clear signs are wrong. These, the fine DAC under
+mismatch and every part not built yet are listed in signoff/pending. The
+loop bench is described in doc/loop.rst, and the design failures met so far
+in doc/failures.rst. The 20 ns slice of the whole transistor loop took 66 s
+of CPU at typ, so a single transistor run of the relock would take about an
+hour a corner, and the loop bench uses the two-run form (45 CPU minutes at
+typ, 61 at fast).
+
+![lock](doc/lock.png)
 
 ## Use
 
