@@ -119,9 +119,22 @@ history_errors                                       0
 With the inverters and MSK still at 16 um the hysteresis was 0.03 ps and the
 threshold +2.5 ps, which set MSK to 19 um.
 
+The present detector on ``benches/bbpd_history.sp`` at the other corners
+(schematic): the threshold is +1.10 ps after early and +1.13 ps after late at
+slow, and +0.22 ps after either at fast, with history_errors 0 at both.
+
+With 30 mismatch samples at typ (``benches/bbpd.sp``, the fixed seeds of
+signoff, run by ``make test``) the present detector's offset has a mean of
++0.17 ps and a sigma of 1.99 ps, against the specification's 6.6 ps.
+
+In the whole transistor loop at fast, the lock run reads fb leading ref by 1.3
+and 3.4 ps at half vdd as late, an offset of about 3.5 ps that this bench does
+not show. fb from tspc_div has a 35.6 ps edge (20 to 80 %) against 26.5 ps for
+ref. The cause is not found yet, and the lock row stays open at fast.
+
 The figures below predate the latch change. They were taken with the NAND latch
-and MSK at 16 um. The design notes record no run of ``benches/bbpd.sp``, its
-mismatch samples or its crossings on the present detector.
+and MSK at 16 um. The nominal runs of ``benches/bbpd.sp`` and its crossings
+have not been repeated on the present detector outside ``make test``.
 
 Schematic, ``signoff sim signoff/whetgear.toml bbpd --corner C --samples 0``,
 NAND latch, MSK 16u:

@@ -50,4 +50,36 @@ N                16, 20, 24, 28, 32
 Characteristics
 ---------------
 
-CHARACTERISTICS_PLACEHOLDER
+Loop figures come from the loop bench in its two-run form at N = 32 (see
+the loop bench document). Block figures come from each block's own bench.
+All are schematic runs, on the corners of the Whetgear specification (typ:
+tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, wcs passives and HBTs; fast: ff,
+1.26 V, −40 C, bcs passives and HBTs).
+
+=================================== ========== ======= ======= ======= =============================
+Parameter                           Limit      typ     slow    fast    Run
+=================================== ========== ======= ======= ======= =============================
+lock at N = 32                      locked     yes     no      no      loop bench
+settling from 1 ns (ns)                        708             728     loop, settling run
+static phase error (ps)             20         0.25            0.52    loop, settling run
+deterministic jitter, pk-pk (ps)    40         5.4             18.4    loop, lock run
+power at 3.2 GHz (mW)               60 (typ)   37.3            32.2    loop, lock run
+lowest band, fine 0 (GHz)           1.6        1.19    1.03    1.37    osc bench
+highest band, fine 4095 (GHz)       3.2        3.61    3.08    4.39    osc bench
+least band overlap (%)              25         45.6    48.7    36.6    osc bench
+ring power near 3.2 GHz (mW)                   21.6    28.9    16.4    osc bench
+detector threshold (ps)                        0.25    1.10    0.22    bbpd_history bench
+detector hysteresis (ps)                       0.03    0.03    0.00    bbpd_history bench
+least fb duty, P = 4 to 8 (%)       40 to 60   49.3    49.0    49.5    tspc_div bench
+cml_div2 power at 3.2 GHz (mW)                 2.88    2.66    3.08    cml_div2 bench
+cml_div2_c2c power at 3.2 GHz (mW)             1.62    1.49    1.78    cml_div2_c2c bench
+output swing at 3.2 GHz (mV pp)                590     618     553     outbuf bench, tree load
+fine DAC reversals at carries       0          0       0       4       fine_carry bench
+=================================== ========== ======= ======= ======= =============================
+
+The loop does not lock at slow, because the top band reaches only 3.08 GHz,
+and at fast its lock run shows a detector offset of about 3.5 ps in the whole
+transistor loop. The fine DAC reverses at its upper carries under mismatch.
+These are open items of this release. Random jitter, relock and cold start
+from the model, the monitor, the band search and the stored codes are not
+built yet.

@@ -82,8 +82,10 @@ First review
      - serious
      - Schematic band range 1.3 to 4.4 GHz, dividers rated to the ring's
        highest frequency.
-     - osc bench f_high_ghz and divider_ok; extracted ring
-     - run (osc bench); extraction not yet built
+     - osc bench f_high_ghz (end bands with their real loads) and
+       divider_ok; extracted ring
+     - run: 3.61 GHz at typ, missed at slow with 3.08 GHz (open);
+       extraction not yet built
    * - 8
      - 11 fine bits at 5e-5 reach only 10 % and leave no margin for the
        spread of the fine gain.
@@ -190,4 +192,5 @@ Second review
      - Each block's shortest bench is run once at ss with bcs passives and
        ff with wcs, outside CI, with the slow-cold and fast-hot crossings.
      - ``make crossings``; results in the block documents
-     - run
+     - run: the ring, the dividers and the detector work at both; the
+       slow and cold crossing misses 3.2 GHz at the top band, as slow does

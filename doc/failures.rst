@@ -17,6 +17,31 @@ Ring
      - Cause
      - Fix
      - Shown by
+   * - Top band at slow read 3.21 GHz, but the ring in the loop's top reached
+       3.09 GHz
+     - The osc bench scaled its band sweep, which loads each tap with 10 fF,
+       to settled end bands with the same light load. cml_div2,
+       cml_div2_c2c and outbuf slow the ring by 3 to 5 % at band 63.
+     - The end bands are run with their real loads. The row band_high is
+       now missed at slow with 3.08 GHz and stays open.
+     - loop bench characterisation at slow (a 100 ns run at band 63, fine
+       4095), osc bench, schematic
+   * - Operating point of the osc decks failed at some corners and codes
+     - The self-heating node of the bias HBT xq1 went to NaN in the first
+       Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.
+     - The divider and anchor decks keep the default gmin, and every deck
+       that holds the bias cell retries its operating point with other shunt
+       options in a fixed order (whetgear/convergence.py).
+     - osc bench at typ and fast, crossings at slow and cold and at ff with
+       wcs passives, schematic
+   * - Fine DAC reverses at its upper carries with mismatch (open)
+     - The kit draws cmim mismatch once per instance, and a binary upper
+       bit swaps up to 64 units for 63. The nominal margins of 35 to 240 aF
+       are below the spread (637 aF at 2047 to 2048 over 10 samples).
+     - Not fixed. A segmented upper DAC of equal instances is needed. Rows
+       fine_monotonic_mismatch and fine_monotonic (fast) stand in
+       signoff/pending.
+     - fine_carry bench, schematic, typ with 10 mismatch samples, and fast
    * - Fine code sign reversed, f fell as the code rose
      - A set bit closed its switch and added capacitance.
      - Each fine line passes a kit inverter inside the ring, so a set bit
@@ -401,6 +426,15 @@ went onto transistors together, in the lock run.
      - A quadratic through every point of the band gives the slope, and a
        second 100 ns settled run checks the corrected code.
      - loop bench, schematic, typ
+   * - Detector offset of about 3.5 ps in the whole transistor loop at fast
+       (open)
+     - Not found yet. In the lock run at fast the detector reads fb leading
+       ref by 1.3 and 3.4 ps at half vdd as late, while its own bench (both
+       inputs from sg13g2_buf_4) puts the threshold at +0.22 ps. The fb edge
+       from tspc_div is slower than ref (35.6 ps against 26.5 ps, 20 to
+       80 %).
+     - Not fixed. The row lock stands in signoff/pending for fast.
+     - loop bench lock run, schematic, fast
    * - No operating point for the settling top
      - The first Newton pass drove the self-heating node of the bias cell's
        HBT (xq1) to NaN, after which gmin stepping failed as well.

@@ -81,30 +81,48 @@ seven cells (signoff sim, typical corner, one ngspice thread a run). The
 settling run uses the phase model for the ring and the dividers, as described
 above.
 
-============================== ============ =========== =====================
-Figure                         Value        Run         Limit
-============================== ============ =========== =====================
-locked                         1            both        1 (lock_typical)
-settle_ns                      708          settling
-static_phase_error_ps          0.25         settling    at most 20
-dj_pp_ps                       5.36         lock        at most 40
-settle_dj_pp_ps                5.12         settling
-power_mw                       37.3         lock        at most 60
-band, fine preset              44, 2488     characterisation
-fine step (ppm per code)       15.7         characterisation
-gain_shift                     2            characterisation
-drift from 16 ns to 100 ns     −0.72 %      characterisation
-settled error of the preset    +73 ppm      characterisation
-lock run: ring cycles per fb   32 in each   lock
-lock run: error, start to end  16.1 to      lock
-                               11.6 ps
-lock run: signs right          11 of 11     lock
-============================== ============ =========== =====================
+============================== ============= ================= ==================
+Figure                         Value         Run               Limit
+============================== ============= ================= ==================
+locked                         1             both              1 (lock_typical)
+settle_ns                      708           settling
+static_phase_error_ps          0.25          settling          at most 20
+dj_pp_ps                       5.36          lock              at most 40
+settle_dj_pp_ps                5.12          settling
+power_mw                       37.3          lock              at most 60
+band, fine preset              44, 2488      characterisation
+fine step (ppm per code)       15.7          characterisation
+gain_shift                     2             characterisation
+drift from 16 ns to 100 ns     −0.72 %       characterisation
+settled error of the preset    +73 ppm       characterisation
+ring cycles per fb cycle       32 in each    lock
+error, start to end (ps)       16.1 to 11.6  lock
+signs right                    11 of 11      lock
+============================== ============= ================= ==================
 
 In the settling run the relock brings the 1 ns error inside 20 ps within
 about 260 ns of the run write. The tracking gear then holds a limit cycle of
 about 5 ps peak to peak in fb against ref, and lock is asserted 708 ns after
 the run write.
+
+Slow and fast corners
+---------------------
+
+At fast (``signoff sim signoff/whetgear.toml loop --corner fast``, the same
+bench) the preset is band 24 and fine 2540, with a fine step of 17.5 ppm and
+gain_shift 2. The settling run locks 728 ns after the run write with a static
+phase error of 0.52 ps and 5.9 ps of output jitter. The lock run counts 32
+ring cycles in every fb cycle and raises the code, and its error falls from
+13.0 to −5.4 ps, but two of the nine decisions outside ±2 ps are wrong: fb
+leading ref by 1.3 and 3.4 ps at half vdd is read as late. The detector's own
+bench puts its threshold at +0.22 ps at fast, so the loop adds an offset of
+about 3.5 ps that is not explained yet (fb from tspc_div has a 35.6 ps edge
+against 26.5 ps for ref). locked is 0 at fast, and the output jitter of the
+lock run is 18.4 ps peak to peak. Power is 32.2 mW.
+
+At slow the characterisation stops because no preset reaches 3.2 GHz. Band
+63 at fine 4095 gives 3.10 GHz in the first 16 ns and settles at 3.09 GHz in a
+100 ns run of the top.
 
 CPU time
 --------
@@ -122,4 +140,5 @@ two-run form, total                                44.9 min
 
 The lock run and the settling run go in parallel, so the bench takes about
 30 minutes of wall time on three cores. The slice ran while the other two
-branches were running.
+branches were running. At fast the slice took 95 s, the estimate for a
+single run is 85 min and the two-run form took 61.0 CPU minutes.

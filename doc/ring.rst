@@ -98,42 +98,67 @@ Tap levels at the band nearest 3.2 GHz (osc bench, schematic):
 =========================== ======== ======== ========
 Quantity                    typ      slow     fast
 =========================== ======== ======== ========
-band nearest 3.2 GHz        41       63       24
+band nearest 3.2 GHz        45       63       25
 tap high level (V)          1.76     1.67     1.92
 tap low level (V)           1.50     1.39     1.63
-single-ended tap swing (V)  0.26     0.28     0.29
 collector swing (V)         0.29     0.34     0.23
 =========================== ======== ======== ========
 
-Range, steps and power (osc bench, schematic). The budgets are those of the
-architecture plan (sections Oscillator budgets and Power and jitter budgets).
+Range, steps and power (osc bench, schematic, ``signoff sim
+signoff/whetgear.toml osc --corner C``). The band sweep runs every band with
+10 fF on each tap and is scaled to settled runs of bands 0 and 63 with the
+real loads (cml_div2, cml_div2_c2c, outbuf and the tree). The budgets are
+those of the architecture plan (sections Oscillator budgets and Power and
+jitter budgets).
 
 ============================== ======= ======= ======= ==================
 Figure                         typ     slow    fast    plan budget
 ============================== ======= ======= ======= ==================
-f at band 0, fine 0 (GHz)      1.20    1.05    1.39    1.3 at most
-f at band 63, fine 4095 (GHz)  3.75    3.21    4.53    4.4 at least
-least overlap (%)              46      49      37      25 at least
-largest band step (%)          7.5     7.5     8.0     4 at most
-fine range, least (%)          5.9     6.3     5.3     12 at least
-fine range, most (%)           13.9    14.7    12.7
-ring power near 3.2 GHz (mW)   20.3    28.9    16.1    15 at most (typ)
-bias power near 3.2 GHz (mW)   1.77    1.95    1.79    2 at most (typ)
+f at band 0, fine 0 (GHz)      1.19    1.03    1.37    1.3 at most
+f at band 63, fine 4095 (GHz)  3.61    3.08    4.39    4.4 at least
+least overlap (%)              45.6    48.7    36.6    25 at least
+largest band step (%)          7.4     7.4     8.0     4 at most
+fine range, least (%)          5.7     6.2     5.2     12 at least
+fine range, most (%)           13.6    14.4    12.6
+ring power near 3.2 GHz (mW)   21.6    28.9    16.4    15 at most (typ)
+bias power near 3.2 GHz (mW)   1.79    1.95    1.79    2 at most (typ)
 ============================== ======= ======= ======= ==================
 
-The ring misses five of these budgets. The lowest band reaches 1.39 GHz at fast
-against 1.3 GHz. The top band reaches 3.75 GHz at typ and 3.21 GHz at slow
-against 4.4 GHz. The largest band step is 7.5 to 8.0 % against 4 %. The least
-fine range is 5.3 to 6.3 % against 12 %. The ring takes 20.3 mW at typ against
-15 mW. The specification's rows for band coverage (1.6 to 3.2 GHz) and overlap
-(25 %) are met on the schematic, with 0.01 GHz to spare at the top band at the
-slow corner. The specification judges band coverage on an extracted layout,
-which is not yet built (the design review, first review, row 7).
+The ring misses the specification's band coverage at slow. With its real
+loads and settled, band 63 at fine 4095 reaches 3.08 GHz against 3.2 GHz, so
+the top band needs about 4 % more speed at 125 C with wcs passives and HBTs,
+before any margin for extraction. It misses five of the plan's budgets as
+well. The lowest band reaches 1.37 GHz at fast against 1.3 GHz, the top band
+3.61 GHz at typ against 4.4 GHz, the largest band step is 7.4 to 8.0 %
+against 4 %, the least fine range 5.2 to 6.2 % against 12 %, and the ring
+takes 21.6 mW at typ against 15 mW. The band overlap row (25 %) is met at
+every corner.
 
 The band step is largest at band 0 (12 fixed steps) and falls to 0.5 % at band
 63. The fine range is largest at band 0 and falls as the tail current grows,
 because the load and HBT delays, which the fine DAC does not touch, take a
 growing share of the period.
+
+Crossings (``make crossings``, osc_short, schematic): the end bands and their
+neighbours. The runs at slow and cold and at ff with wcs passives used the
+loaded anchors above; the two runs at 125 C came before that change and
+scaled to anchors with 10 fF on each tap, which read 3 to 5 % high at band 63.
+
+======================== ============ ============ ============ ============
+Figure                   slow, cold   ff, wcs,     fast, hot,   ss, bcs,
+                         (ss, −40 C)  −40 C        low supply   125 C
+======================== ============ ============ ============ ============
+f at band 0 (GHz)        0.97         1.01         1.44         1.40
+f at band 63 (GHz)       3.11         3.31         4.29         4.12
+least overlap (%)        55.3         51.9         38.4         35.8
+divider chain            1            1            1            1
+collector swing (V)      0.22         0.25         0.37         0.38
+anchors                  loaded       loaded       10 fF        10 fF
+======================== ============ ============ ============ ============
+
+At slow and cold the top band misses 3.2 GHz as it does at slow. With ss
+transistors and bcs passives the collector swing at band 31 grows to 0.38 V,
+and the divider chain still divides right.
 
 Further figures:
 
