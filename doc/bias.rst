@@ -83,8 +83,8 @@ As in the ring, band is drawn as one pin per bit (band[5] first).
 Results
 -------
 
-The figures below come from transistor runs of the schematic. The design notes
-give them without the bench that made them, except where a bench is named.
+The figures below come from transistor runs of the schematic. The bench that
+made them was not recorded, except where a bench is named.
 
 ================================================ ========================== ================================
 Figure                                           Value                      Run

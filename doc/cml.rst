@@ -60,7 +60,7 @@ the lv gates (see Power-up).
 
 ibp_c2c is held by a diode-connected sg13_lv_pmos (w=8u l=0.5u, two fingers)
 from vdd, which sits between 0.47 and 0.67 V over the corners at 50 uA
-(schematic, run not named in the design notes). The
+(schematic, run not recorded). The
 converter needs no pMOS current, so the pin is only held.
 
 outbuf

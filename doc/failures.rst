@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what broke, its cause, the fix and the run or bench that
-showed it. Where the design notes did not name the run, the entry says so.
+showed it. Where the run was not recorded, the entry says so.
 Circuit figures come from transistor runs of the schematic. The logic and
 behavioural entries name the model or testbench they come from.
 
@@ -46,13 +46,13 @@ Ring
      - A set bit closed its switch and added capacitance.
      - Each fine line passes a kit inverter inside the ring, so a set bit
        opens its switch.
-     - not named in the notes
+     - run not recorded
    * - Collector swing collapsed to 200 mV at band 0
      - With the hv pMOS alone as the load, the band 0 current left it near
        saturation, and the collector did not settle within a half period.
      - An rppd in parallel with each load carries most of the band 0 current
        and keeps the load resistive.
-     - not named in the notes
+     - run not recorded
    * - Top band too slow, 3.0 GHz at band 63 at typ with the first cut (25
        fixed steps of 8 units, 1.25u cmim fine units)
      - The capacitance of the hv pMOS load grows with the current it
@@ -60,13 +60,13 @@ Ring
      - Fewer, larger fine units (bits 5 to 11 as units, a better on to off
        ratio), 12 fixed band steps of 16 units, and tap lines of 4 fF in place
        of 8 fF.
-     - not named in the notes
+     - run not recorded
    * - Bus ports left open, vload read 0 V inside the ring
      - xschem writes a top-level bus pin as a comma-joined list on the
        commented .subckt line. ngspice leaves the ports after two such lists
        open without an error.
      - The bus ports are drawn as one pin per bit.
-     - a bench not named in the notes
+     - bench not recorded
 
 Bias
 ----
@@ -83,14 +83,14 @@ Bias
      - The first core resistor (w=0.5u l=4.2u) was sized from n Vt ln K with
        n = 1.3, but the core runs near moderate inversion at 30 uA.
      - The resistor is l=5.7u.
-     - not named in the notes
+     - run not recorded
    * - Replica amplifier offset of 73 mV
      - With a wide nMOS pair and a narrow pMOS mirror, the drains of the pair
        sat 0.2 V above its tail. A narrow pair and a wide mirror still left
        16 mV at typ and 34 mV at slow, which set the swing 5 to 10 % low.
      - The output stage runs at the current density of the mirror. The offset
        is below 1 mV at every corner.
-     - not named in the notes
+     - run not recorded
    * - vbn floated to about 2 V with vcc first, and an lv switch source under
        the vbn units saw 1.76 V
      - The always-on switch of the vbn diode was an lv nMOS with its gate at
@@ -106,12 +106,12 @@ Bias
        the first stage and vload two poles of the same order.
      - A 0.6 pF Miller capacitor with a 2 kohm nulling resistor. vload settles
        within 30 ns of a band step.
-     - not named in the notes
+     - run not recorded
    * - Band step settled in 100 ns, f 0.65 % off 50 ns after a one-band step
      - The band switches kick charge into vbn through the gates of the units
        they switch, and a 30 uA vbn diode faced 20 pF of gates.
      - The vbn diode carries 120 uA. f is then 0.07 % off after 50 ns.
-     - not named in the notes
+     - run not recorded
 
 CML dividers and output buffer
 ------------------------------
@@ -194,8 +194,8 @@ tspc_div
        then drops as many trailing ports as the bus has commas less one. Every
        cell with a bus port of three or more bits meets the same loss.
      - xschem writes the ports apart with ``set top_is_subckt 1``, which
-       design/xschemrc now sets. The runs in the notes replaced the commas in
-       that line of the tspc_div netlist with spaces after each make.
+       design/xschemrc now sets. Earlier runs replaced the commas in that
+       line of the tspc_div netlist with spaces after each make.
      - tspc_div.sp
    * - Slow fb edge, 20 to 80 % rise of 108 ps
      - A nand2_1 drove the fb wire.

@@ -26,7 +26,7 @@ is (12 + band) times 30 uA at typ. Each follower sinks 80 units (0.15 mA).
 vload holds the replica drop at the bias current times 10 kohm of rppd (0.3 V
 at 27 C). It falls as the band rises, from about 1.8 V at band 0 to about
 0.95 V at band 63 at typ, and to about 0.5 V at band 63 at the slow corner
-(schematic, run not named in the design notes).
+(schematic, run not recorded).
 With en low the bias cell pulls vload and vbn to ground, so the loads are fully
 on, the tails are off and the collectors sit at vcc.
 
@@ -62,7 +62,7 @@ Self-heating
 The HBTs heat by tens of kelvin (the VBIC model of the kit has self-heating
 on), so f at a fixed code settles for about 30 ns after the ring starts or
 after the tail current changes. The first cycles after start-up run about 2 %
-slow (schematic, run not named in the design notes). The osc bench scales its
+slow (schematic, run not recorded). The osc bench scales its
 start-up readings to settled readings taken at bands 0 and 63.
 
 Ports

@@ -43,8 +43,8 @@ gate. Outside its edges fb stays within 3 mV of the rails at typ, slow and fast
 
 The dynamic nodes hold their state for half a ck period. At ck = 0.3 GHz, below
 the lowest band (1.3 GHz ring), the divider still counts right at every P at
-ff, 125 C and 1.14 V, the corner of highest leakage (schematic, run not named
-in the design notes).
+ff, 125 C and 1.14 V, the corner of highest leakage (schematic, run not
+recorded).
 
 The cell holds 150 transistors (81 in nine flip-flops, 69 in kit cells) and
 three wire loads: 8 fF on the internal clock line, 15 fF on fb and 30 fF on

@@ -46,7 +46,9 @@ test` runs them all again.
 | least band overlap (%) | 25 | 45.6 | 48.7 | 36.6 | osc bench |
 | divider chain at both ends | 1 | 1 | 1 | 1 | osc bench |
 | detector threshold after early / late (ps) | | 0.25 / 0.28 | 1.10 / 1.13 | 0.22 / 0.22 | bbpd_history bench |
+| detector offset from mismatch, sigma (ps) | 6.6 | 1.99 | | | bbpd bench, 30 samples |
 | fine DAC reversals | 0 | 0 | 0 | 4 | fine_carry bench |
+| fine DAC reversals with mismatch | 0 | 1 to 15 in each of 10 samples | | | fine_carry bench |
 
 At slow the ring reaches only 3.08 GHz with its real loads, so the loop finds
 no preset for 3.2 GHz there. At fast the settling run locks, but in the lock
