@@ -1,4 +1,4 @@
-CELLS := bias ring cml_div2 cml_div2_c2c tspc_div bbpd outbuf
+CELLS := bias ring_core ring_dac cml_div2 cml_div2_c2c tspc_div bbpd outbuf
 CONFIG := signoff/whetgear.toml
 CORNER ?= typ
 N ?= 32

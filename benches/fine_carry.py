@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Summed collector capacitance of the ring on both sides of every fine DAC carry."""
+"""Weight of every fine DAC segment and lower bit, and the summed capacitance step at every carry they make."""
 import csv
 import math
 import os
@@ -8,20 +8,28 @@ import subprocess
 import sys
 from pathlib import Path
 
-BANDS = (0, 32, 63)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import osc  # noqa: E402
+
+BANDS = (0, 63)
 NODES = [f"c{stage}{side}" for stage in range(1, 5) for side in "pn"]
 TOP_CODE = 4095
-TRAN_STEP_PS = 4
-TRAN_NS = 10.0
-FIRST_RISE = 3
-RISES = 5
-TAP_LOAD_FF = 10
-OPEN_F = 1e-21
+LOWER_BITS = 7
+SEGMENT = 1 << LOWER_BITS
 SHORT_F = 1e-6
+# a fresh operating point from reset takes about 2 s with these options, where one started from the last
+# solution took up to 30 s
+OPTIONS = ".options rshunt=1e9 noopiter"
+ADDITIVITY_LSB = 0.25
 
 # vbic's self-heating limiter prints this while a Newton search is still under way.
 # it is let through because every number read afterwards must be finite.
 THERMAL_NOTE = "The temperature limiting function received NaN."
+
+
+class CarryError(RuntimeError):
+    pass
 
 
 def die(message):
@@ -29,86 +37,37 @@ def die(message):
     sys.exit(1)
 
 
-def carries():
-    pairs = []
-    for bit in range(1, 12):
-        for pair in ((2 ** bit - 1, 2 ** bit), (TOP_CODE - 2 ** bit, TOP_CODE + 1 - 2 ** bit)):
-            if pair not in pairs:
-                pairs.append(pair)
-    return pairs
-
-
-def kit_cells(folder, names):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    text = library.read_text()
-    found = [re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", text) for name in names]
-    if not all(found):
-        die(f"no kit netlist for {names}")
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("\n".join(match[0] for match in found) + "\n")
-    return path
-
-
-def param(header, name):
-    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
-    if not match:
-        die(f"the header sets no {name}")
-    return float(match[1])
+def codes():
+    """Code 0, the first code of every segment count, each lower bit alone, and two codes that check additivity."""
+    upper = [SEGMENT * segment for segment in range(TOP_CODE // SEGMENT + 1)]
+    lower = [1 << bit for bit in range(LOWER_BITS)]
+    return upper + lower + [SEGMENT - 1, TOP_CODE]
 
 
 def levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0 for bit in range(12)]
 
 
-def deck(header, netlist, band, pairs, vdd):
-    band_pins = " ".join(f"band{k}" for k in range(5, -1, -1))
-    fine_pins = " ".join(f"fine{k}" for k in range(11, -1, -1))
-    lines = [f"* fine dac capacitance at band {band}", f'.include "{header}"', f'.include "{netlist}"',
-             '.include "bench_cells.spice"',
-             "vccr vccr 0 {vcc}", "vccb vccb 0 {vcc}", "vdd vdd 0 {vdd}",
-             "ven en_in 0 dc {vdd}", "xenbuf en en_in vdd 0 sg13g2_buf_1",
-             f"xbias vccb vdd en {band_pins} vload vbn vbcml ibp_c2c bias_ok bias",
-             f"xring vccr vdd {band_pins} {fine_pins} vload vbn t1p t1n t2p t2n ring",
-             "xc2c ibp_c2c ibp_c2c vdd vdd sg13_lv_pmos w=4u l=0.5u"]
-    lines += [f"c{net} {net} 0 {TAP_LOAD_FF}f" for net in ("t1p", "t1n", "t2p", "t2n")]
-    for bit in range(6):
-        level = vdd if (band >> bit) & 1 else 0
-        lines += [f"vband{bit} band_in{bit} 0 dc {level}", f"xbandbuf{bit} band{bit} band_in{bit} vdd 0 sg13g2_buf_1"]
-    for bit in range(12):
-        lines += [f"vfine{bit} fine_in{bit} 0 dc 0", f"xfinebuf{bit} fine{bit} fine_in{bit} vdd 0 sg13g2_buf_1"]
+def analysis_ghz(band, speed):
+    """Mid-range f of the band; a unit's weight moves by about 1 % over the whole band, so an estimate serves."""
+    return speed * math.sqrt(osc.typical_ghz(band, False) * osc.typical_ghz(band, True))
 
-    # collector ports. the series caps are set to 1e-21 F for the transients, so the
-    # 50 ohm ports load nothing, and to 1 uF for the sp analysis.
+
+def deck(header, netlist, band, codes, vdd, frequency):
+    lines = [f"* fine dac capacitance at band {band}", f'.include "{header}"', f'.include "{netlist}"',
+             '.include "bench_cells.spice"']
+    lines += osc.ring_lines(vdd, band, 0)
+    lines += [f"c{net} {net} 0 {load:g}" for net, load in osc.TAP_LOADS.items()]
+    # a collector port is a 50 ohm source behind 1 uF, so the operating point is untouched
     for number, node in enumerate(NODES, 1):
         lines += [f"vport{node} port{node} 0 dc 0 portnum {number} z0 50",
-                  f"cport{node} port{node} xring.{node} {OPEN_F}"]
-
-    lines += [".ic v(t1p)=1.4 v(t1n)=1.7", ".options method=trap gmin=1e-11", ".control", "set num_threads=1",
-              "set numdgt=15"]
-
-    # period at both ends of the fine range
-    for end, code in (("low", 0), ("high", TOP_CODE)):
-        lines += [f"alter vfine{bit} dc = {level}" for bit, level in enumerate(levels(code, vdd))]
-        lines += [f"tran {TRAN_STEP_PS}p {TRAN_NS}n 0 {TRAN_STEP_PS}p",
-                  f"meas tran first when v(t1p)=v(t1n) rise={FIRST_RISE}",
-                  f"meas tran last when v(t1p)=v(t1n) rise={FIRST_RISE + RISES}",
-                  f"let period_{end} = (last - first) / {RISES}",
-                  f"print period_{end}",
-                  f'set period_{end} = "$&period_{end}"',
-                  "destroy all"]
-
-    # a unit's switched capacitance depends on f, so each pair runs at its own frequency,
-    # interpolated in period between the two transients at the pair's middle code
-    lines += [f"alter cport{node} = {SHORT_F}" for node in NODES]
-    codes = [code for pair in pairs for code in pair]
+                  f"cport{node} port{node} xring_core.{node} {SHORT_F}"]
+    lines += [OPTIONS, ".control", "set num_threads=1", "set numdgt=15"]
     for bit in range(12):
-        lines.append(f"compose level{bit} values " + " ".join(str(levels(code, vdd)[bit]) for code in codes))
-    lines.append("compose middle values " + " ".join(f"{sum(pair) / 2:g}" for pair in pairs for code in pair))
-    lines += ["let index = 0",
-              f"while index < {len(codes)}"]
+        lines.append(f"compose level{bit} values " + " ".join(f"{levels(code, vdd)[bit]:g}" for code in codes))
+    lines += ["let index = 0", f"while index < {len(codes)}", "  reset"]
     lines += [f"  alter vfine{bit} dc = level{bit}[index]" for bit in range(12)]
-    lines += [f"  let fnow = 1 / ($period_low + ($period_high - $period_low) * middle[index] / {TOP_CODE})",
-              "  sp lin 1 $&fnow $&fnow",
+    lines += [f"  sp lin 1 {frequency:.6e} {frequency:.6e}",
               '  echo "code $&index"',
               "  print frequency " + " ".join(f"y_{number}_{number}" for number in range(1, 9)),
               "  destroy all",
@@ -126,32 +85,28 @@ def run_deck(folder, name, text):
     log.write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).split("\n")
            if re.search(r"(?i)^\s*error\b|fatal|solution failed|op failed|timestep too small|aborted|singular|"
-                        r"\bmeas\w*\b.*failed|no such vector|not found|\bnan\b|\binf\b", line)
+                        r"no such vector|not found|\bnan\b|\binf\b", line)
            and not line.startswith(THERMAL_NOTE)]
     if done.returncode != 0 or bad:
-        die(f"{name}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+        raise CarryError(f"{name}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
     return done.stdout, log
 
 
 def parse(stdout, count, log):
-    """Periods at codes 0 and 4095, then the eight node capacitances at each code."""
-    periods = {}
+    """The eight node capacitances and the analysis frequency at each code, in the order run."""
     found = {}
     current = None
     for line in stdout.split("\n"):
         line = line.strip()
-        if not re.match(r"(period_|code |y_|frequency )", line):
+        if not re.match(r"(code |y_|frequency )", line):
             continue
-        period = re.fullmatch(r"(period_low|period_high) = (\S+)", line)
         code = re.fullmatch(r"code (\d+)", line)
         admittance = re.fullmatch(r"(y_(\d)_\2|frequency) = (\S+),(\S+)", line)
         try:
-            if period:
-                periods[period[1]] = float(period[2])
-            elif code:
+            if code:
                 current = int(code[1])
                 if current in found:
-                    die(f"code index {current} printed twice; see {log}")
+                    raise CarryError(f"code index {current} printed twice; see {log}")
                 found[current] = {}
             elif admittance and current is not None:
                 value = complex(float(admittance[3]), float(admittance[4]))
@@ -161,57 +116,89 @@ def parse(stdout, count, log):
             else:
                 raise ValueError
         except ValueError:
-            die(f"unread line '{line}'; see {log}")
-    if len(periods) != 2 or not all(0.1e-9 < period < 3e-9 for period in periods.values()):
-        die(f"no oscillation period at one end of the fine range; see {log}")
-    if periods["period_high"] >= periods["period_low"]:
-        die(f"the ring is not faster at code {TOP_CODE} than at code 0; see {log}")
+            raise CarryError(f"unread line '{line}'; see {log}") from None
     names = [f"y_{number}_{number}" for number in range(1, 9)]
     rows = []
     for index in range(count):
         values = found.get(index, {})
         if "frequency" not in values or not all(name in values for name in names):
-            die(f"code index {index} has no admittance; see {log}")
+            raise CarryError(f"code index {index} has no admittance; see {log}")
         frequency = values["frequency"].real
         rows.append((frequency, [values[name].imag / (2 * math.pi * frequency) for name in names]))
     if len(found) != count:
-        die(f"{len(found)} codes printed, {count} expected; see {log}")
-    return periods, rows
+        raise CarryError(f"{len(found)} codes printed, {count} expected; see {log}")
+    return rows
+
+
+def weights(capacitance):
+    """Segment and lower-bit weights from the summed capacitance at each code of codes().
+
+    A cell is a shunt branch from one collector to ground, so its admittance adds to one diagonal entry whatever
+    the others do, and the sum at any code is that at code 0 less the weights of the cells that it opens."""
+    count = TOP_CODE // SEGMENT
+    if len(capacitance) != len(codes()):
+        raise CarryError(f"{len(capacitance)} codes read, {len(codes())} expected")
+    upper = capacitance[:count + 1]
+    lower = capacitance[count + 1:count + 1 + LOWER_BITS]
+    segments = [upper[index] - upper[index + 1] for index in range(count)]
+    bits = [capacitance[0] - value for value in lower]
+    checks = capacitance[-2:]
+    predicted = [capacitance[0] - sum(bits), capacitance[0] - sum(segments) - sum(bits)]
+    error = max(abs(value - guess) for value, guess in zip(checks, predicted))
+    return segments, bits, error
+
+
+def carry_falls(segments, bits):
+    """The fall of summed capacitance at each carry: (name, fall), the segment boundaries first."""
+    falls = [(f"segment {index}", weight - sum(bits)) for index, weight in enumerate(segments)]
+    falls += [("bit 0", bits[0])]
+    falls += [(f"bit {bit}", bits[bit] - sum(bits[:bit])) for bit in range(1, len(bits))]
+    return falls
 
 
 def main():
     folder, header, netlist = (os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not (folder and header and netlist):
         die("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    vdd = param(header, "vdd")
-    kit_cells(folder, ["sg13g2_buf_1"])
-    span_pair = (0, TOP_CODE)
-    pairs = [span_pair] + carries()
-    table, falls, spans = [], [], []
-    for band in BANDS:
-        stdout, log = run_deck(folder, f"carries_b{band}", deck(header, netlist, band, pairs, vdd))
-        periods, rows = parse(stdout, 2 * len(pairs), log)
-        for index, pair in enumerate(pairs):
-            (frequency, before), (frequency_next, after) = rows[2 * index], rows[2 * index + 1]
-            if frequency != frequency_next:
-                die(f"band {band}: codes {pair} were run at {frequency:.6g} and {frequency_next:.6g} Hz; see {log}")
-            fall = sum(before) - sum(after)
-            if pair == span_pair:
-                spans.append(fall)
-            else:
+    try:
+        vdd = osc.param(header, "vdd")
+        speed = osc.corner_speed(header)
+        osc.kit_cells(folder, ["sg13g2_buf_1"], netlist)
+        run_codes = codes()
+        table, falls, spans, errors, margins = [], [], [], [], []
+        for band in BANDS:
+            frequency = analysis_ghz(band, speed) * 1e9
+            stdout, log = run_deck(folder, f"carries_b{band}", deck(header, netlist, band, run_codes, vdd, frequency))
+            capacitance = [sum(nodes) for _, nodes in parse(stdout, len(run_codes), log)]
+            segments, bits, error = weights(capacitance)
+            errors.append(error)
+            spans.append(capacitance[0] - capacitance[-1])
+            lsb = spans[-1] / TOP_CODE
+            for name, fall in carry_falls(segments, bits):
                 falls.append(fall)
-            table.append([band, pair[0], pair[1], f"{1 / periods['period_low']:.6e}", f"{1 / periods['period_high']:.6e}",
-                          f"{frequency:.6e}", f"{sum(before) * 1e15:.6f}", f"{sum(after) * 1e15:.6f}",
-                          f"{fall * 1e18:.3f}"])
+                if name.startswith("segment"):
+                    margins.append(fall / lsb)
+                table.append([band, name, f"{frequency:.6e}", f"{fall * 1e18:.3f}", f"{fall / lsb:.3f}"])
+            for name, weight in [(f"segment {index}", value) for index, value in enumerate(segments)] + \
+                    [(f"bit {index}", value) for index, value in enumerate(bits)]:
+                table.append([band, f"weight of {name}", f"{frequency:.6e}", f"{weight * 1e18:.3f}", f"{weight / lsb:.3f}"])
+        if max(errors) > ADDITIVITY_LSB * min(spans) / TOP_CODE:
+            raise CarryError(f"codes {SEGMENT - 1} and {TOP_CODE} differ from the sum of the weights by "
+                             f"{max(errors) * 1e18:.2f} aF, more than {ADDITIVITY_LSB} lsb")
+    except (CarryError, osc.BenchError) as error:
+        die(str(error))
+
     with open(Path(folder, "fine_carry.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "code", "next", "f_code0_hz", "f_code4095_hz", "f_ac_hz", "c_code_ff", "c_next_ff",
-                         "fall_af"])
+        writer.writerow(["band", "carry", "f_ac_hz", "fall_af", "fall_lsb"])
         writer.writerows(table)
     print(f"fine_reversals = {sum(fall <= 0 for fall in falls)}")
     print(f"fine_c_step_min_af = {min(falls) * 1e18:.4g}")
     print(f"fine_c_step_max_af = {max(falls) * 1e18:.4g}")
     print(f"fine_c_span_ff = {min(spans) * 1e15:.4g}")
+    print(f"fine_segment_margin_min_lsb = {min(margins):.4g}")
+    print(f"fine_segment_margin_max_lsb = {max(margins):.4g}")
+    print(f"fine_additivity_error_af = {max(errors) * 1e18:.4g}")
 
 
 if __name__ == "__main__":

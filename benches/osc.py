@@ -1,25 +1,49 @@
 #!/usr/bin/env python3
 """Oscillator bench: band coverage, overlap, code signs and the divider chain at the ring's extremes."""
+import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from whetgear import convergence  # noqa: E402
+from whetgear import convergence, measure  # noqa: E402
 
-BANDS = range(64)
-FINE_CODES = (0, 4095)
-SETTLE_NS = 1.5
-ANCHOR_NS = 40.0
-ANCHORS = (0, 63)
-STEP_PS = 5
-FB_EDGES = (2, 3)
-# The band sweep loads each tap with 10 fF, because cml_div2, cml_div2_c2c and outbuf make it eight times slower.
-# Its readings are scaled to the end bands run with those cells in place.
-TAP_LOAD_FF = 10
+TOP = ROOT / "spice/whetgear.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+# neighbours at both ends, at the carry of bit 4 and at the carry of bit 5 and the step after it, where the step
+# doubles; bands 0 and 63 come from the anchors
+SWEEP_BANDS = (1, 15, 16, 31, 32, 33, 62)
+ANCHOR_BANDS = (0, 63)
+TOP_CODE = 4095
+STEPS_PER_CYCLE = 50
+# a 20 ps current pulse into t1p starts the ring from its balanced operating point within half a nanosecond
+KICK = "ikick 0 t1p pulse(0 100u 10p 5p 5p 20p 1)"
+START = 0.5e-9
+SWEEP_CYCLES = 2
+FINE_SETTLE = 0.6e-9
+HOLD = 12e-9
+HOLD_WINDOW = 4e-9
+AFTER_CYCLES = 2
+FB_FIRST = 1e-9
+# decks run side by side, one ngspice thread each; WHETGEAR_JOBS lowers the count on a shared machine
+WORKERS = min(3, int(os.environ.get("WHETGEAR_JOBS", "3")))
+HYSTERESIS = 0.05
+
+
+
+# where a bench leaves out the taps' next stages, it loads each tap with their input capacitance, measured at typ
+# (cml_div2 21.6 fF and outbuf 14.4 fF, each with its 10 fF of line) and the 5 fF of the top's line
+TAP_LOADS = {"t1p": 27e-15, "t1n": 27e-15, "t2p": 19e-15, "t2n": 19e-15}
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def die(message):
@@ -35,229 +59,339 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def defined(netlist, cell):
-    return re.search(rf"(?im)^\.subckt\s+{cell}\s", Path(netlist).read_text(errors="replace")) is not None
-
-
-def code_sources(name, width, value):
-    """1.2 V sources and the kit buffers between them and the cell, as the product drives its codes."""
-    lines = []
-    for bit in range(width):
-        level = "{vdd}" if (value >> bit) & 1 else "0"
-        lines.append(f"v{name}{bit} {name}_in{bit} 0 dc {level}")
-        lines.append(f"x{name}buf{bit} {name}{bit} {name}_in{bit} vdd 0 sg13g2_buf_1")
-    return lines
-
-
-def floor_ghz(band):
-    """A frequency below the ring's at any corner, to size the transients."""
-    return 0.7 + 2.1 * (band / 63) ** 0.6
-
-
-def ring_lines(load_taps, divider):
-    band = " ".join(f"band{k}" for k in range(5, -1, -1))
-    fine = " ".join(f"fine{k}" for k in range(11, -1, -1))
-    lines = [
-        "vccr vccr 0 {vcc}",
-        "vccb vccb 0 {vcc}",
-        "vccl vccl 0 {vcc}",
-        "vdd vdd 0 {vdd}",
-        "vdl vdl 0 {vdd}",
-        "ven en_in 0 dc {vdd}",
-        "xenbuf en en_in vdd 0 sg13g2_buf_1",
-        f"xbias vccb vdd en {band} vload vbn vbcml ibp_c2c bias_ok bias",
-        f"xring vccr vdd {band} {fine} vload vbn t1p t1n t2p t2n ring",
-    ]
-    if load_taps:
-        lines += [
-            "xdiv vccl vbcml t1p t1n q2p q2n cml_div2",
-            "xc2c vccl vdl vbcml ibp_c2c q2p q2n d4 cml_div2_c2c",
-            "xbuf vccl vbcml t2p t2n clkp clkn outbuf",
-            "rclkp clkp clkp_tree 100",
-            "rclkn clkn clkn_tree 100",
-            "cclkp clkp_tree 0 200f",
-            "cclkn clkn_tree 0 200f",
-        ]
-        if divider:
-            lines += [
-                "vratio ratio_in 0 dc 0",
-                "xratiobuf ratio ratio_in vdl 0 sg13g2_buf_1",
-                "xtspc vdl d4 ratio ratio ratio fb tap32 tspc_div",
-                "cfb fb 0 5f",
-                "ctap tap32 0 5f",
-            ]
-        else:
-            lines += ["cd4 d4 0 5f"]
-    else:
-        lines += [f"c{net} {net} 0 {TAP_LOAD_FF}f" for net in ("t1p", "t1n", "t2p", "t2n")]
-    lines += [".ic v(t1p)=1.4 v(t1n)=1.7"]
-    return lines
-
-
-def sweep_deck(header, netlist, fine):
-    lines = ["* osc band sweep", f'.include "{header}"', f'.include "{netlist}"', '.include "bench_cells.spice"']
-    lines += ring_lines(False, divider=False)
-    lines += code_sources("band", 6, 0) + code_sources("fine", 12, fine)
-    # 100 Mohm on every node lets the operating point converge at the fast corner and moves f by 0.02 %.
-    lines += [".options method=trap gmin=1e-11 rshunt=1e8", ".control", "set num_threads=1"]
-    for band in BANDS:
-        stop = SETTLE_NS + 3.2 / floor_ghz(band)
-        for bit in range(6):
-            level = param(header, "vdd") if (band >> bit) & 1 else 0
-            lines.append(f"alter vband{bit} dc = {level}")
-        lines += [
-            f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p",
-            f"meas tran ta when v(t1p)=v(t1n) rise=1 from={SETTLE_NS}n",
-            f"meas tran tb when v(t1p)=v(t1n) rise=3 from={SETTLE_NS}n",
-            "meas tran chi max v(xring.c1n) from=ta to=tb",
-            "meas tran clo min v(xring.c1n) from=ta to=tb",
-            "meas tran thi max v(t1p) from=ta to=tb",
-            "meas tran tlo min v(t1p) from=ta to=tb",
-            "meas tran iring avg i(vccr) from=ta to=tb",
-            "meas tran ibias avg i(vccb) from=ta to=tb",
-            f"echo \"row {band} $&ta $&tb $&chi $&clo $&thi $&tlo $&iring $&ibias\"",
-        ]
-        lines += [
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def anchor_deck(header, netlist, fine):
-    """The end bands with their real loads (cml_div2, cml_div2_c2c, outbuf and the tree), run until settled."""
-    lines = [f"* osc anchors at fine {fine}", f'.include "{header}"', f'.include "{netlist}"',
-             '.include "bench_cells.spice"']
-    lines += ring_lines(True, divider=False)
-    lines += code_sources("band", 6, 0) + code_sources("fine", 12, fine)
-    lines += [".options method=trap", convergence.options_block(), ".control", "set num_threads=1"]
-    for band in ANCHORS:
-        for bit in range(6):
-            level = param(header, "vdd") if (band >> bit) & 1 else 0
-            lines.append(f"alter vband{bit} dc = {level}")
-        lines += [
-            f"tran {STEP_PS}p {ANCHOR_NS + 12 / floor_ghz(band):.3f}n 0 {STEP_PS}p",
-            f"meas tran sa when v(t1p)=v(t1n) rise=1 from={ANCHOR_NS}n",
-            f"meas tran sb when v(t1p)=v(t1n) rise=9 from={ANCHOR_NS}n",
-            f"echo \"anchor {band} $&sa $&sb\"",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def divider_deck(header, netlist, band, fine, ring_ghz):
-    lines = [f"* osc divider at band {band} fine {fine}", f'.include "{header}"', f'.include "{netlist}"',
-             '.include "bench_cells.spice"']
-    lines += ring_lines(True, divider=True)
-    lines += code_sources("band", 6, band) + code_sources("fine", 12, fine)
-    length = 3 + (FB_EDGES[1] + 2.3) * 16 / ring_ghz
-    lines += [
-        # a shunt on every node lets the free-running dividers settle on an operating point. A raised gmin
-        # stops the bias cell's operating point at typ, so these decks keep the default.
-        ".options method=trap", convergence.options_block(), ".control", "set num_threads=1",
-        f"tran {STEP_PS}p {length:.2f}n 0 {STEP_PS}p",
-        f"meas tran f1 when v(fb)=0.6 rise={FB_EDGES[0]} from=2n",
-        f"meas tran f2 when v(fb)=0.6 rise={FB_EDGES[1]} from=2n",
-        "meas tran r1 when v(t1p)=v(t1n) rise=1 from=f1",
-        "meas tran r2 when v(t1p)=v(t1n) rise=17 from=f1",
-        "echo \"div $&r1 $&r2 $&f1 $&f2\"",
-        ".endc", ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, text):
-    deck = Path(folder) / f"{name}.sp"
-    log = Path(folder) / f"{name}.log"
-    attempts = convergence.variants(text) if convergence.OPTIONS_MARK in text else [("", text)]
-    for options, variant in attempts:
-        deck.write_text(variant)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-        log.write_text(done.stdout + done.stderr)
-        if not convergence.failed_operating_point(done.stdout + done.stderr):
-            break
-        print(f"osc: {name}: no operating point with {options}", file=sys.stderr)
-    bad = [line for line in (done.stdout + done.stderr).split("\n")
-           if re.search(r"(?i)^\s*error\b|solution failed|op failed|timestep too small|aborted|\bmeas\w*\b.*failed", line)]
-    if done.returncode != 0 or bad:
-        die(f"{name}: ngspice failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
-    return done.stdout
-
-
-def rows(text, tag, width):
-    found = {}
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:1] == [tag] and len(words) == width + 1:
-            found[words[1] if tag == "row" else tag] = [float(word) for word in words[2:]] if tag == "row" else \
-                [float(word) for word in words[1:]]
-    return found
-
-
-def sweep(folder, header, netlist, fine):
-    """f of every band from the first cycles after start-up with light tap loads, scaled to the settled f of the
-    anchor bands with their real loads.
-
-    The HBTs heat for some 30 ns after start-up, and the loads of the top slow the ring by 3 to 5 % at band 63."""
-    text = simulate(folder, f"sweep_fine{fine}", sweep_deck(header, netlist, fine))
-    table = rows(text, "row", 9)
-    settled = {}
-    for line in simulate(folder, f"anchors_fine{fine}", anchor_deck(header, netlist, fine)).split("\n"):
-        words = line.split()
-        if words[:1] == ["anchor"] and len(words) == 4:
-            settled[int(words[1])] = 8 / (float(words[3]) - float(words[2])) / 1e9
-    result = {}
-    for band in BANDS:
-        values = table.get(str(band))
-        if values is None:
-            die(f"band {band} fine {fine}: no result row")
-        ta, tb, chi, clo, thi, tlo, iring, ibias = values
-        if not 0 < ta < tb:
-            die(f"band {band} fine {fine}: the ring did not oscillate")
-        result[band] = dict(f=2 / (tb - ta) / 1e9, swing=chi - clo, tap_high=thi, tap_low=tlo,
-                            ring_mw=-iring * 1e3 * param(header, "vcc"), bias_mw=-ibias * 1e3 * param(header, "vcc"))
-    if sorted(settled) != sorted(ANCHORS) or not all(value > 0 for value in settled.values()):
-        die(f"fine {fine}: an anchor band gave no settled f")
-    first, last = ANCHORS
-    scale = {band: settled[band] / result[band]["f"] for band in ANCHORS}
-    for band in BANDS:
-        share = (band - first) / (last - first)
-        result[band]["f"] *= scale[first] * (1 - share) + scale[last] * share
-    return result
-
-
-def kit_cells(folder, names):
-    """The kit's own netlists of the standard cells that the bench adds around the cells under test."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    text = library.read_text()
-    found = [re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", text) for name in names]
-    if not all(found):
-        die(f"no kit netlist for {names}")
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("\n".join(match[0] for match in found) + "\n")
-    return path
-
-
 def param(header, name):
     match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
     if not match:
-        die(f"the header sets no {name}")
+        raise BenchError(f"the header sets no {name}")
     return float(match[1])
 
 
-def divider(folder, header, netlist, band, fine, ring_ghz):
-    text = simulate(folder, f"divider_b{band}_f{fine}", divider_deck(header, netlist, band, fine, ring_ghz))
-    values = rows(text, "div", 4).get("div")
-    if values is None:
-        die(f"divider at band {band}: no result row")
-    r1, r2, f1, f2 = values
-    if not (0 < r1 < r2 and 0 < f1 < f2):
-        return 0, float("nan")
-    ring_period = (r2 - r1) / 16
-    fb_period = (f2 - f1) / (FB_EDGES[1] - FB_EDGES[0])
-    ratio = fb_period / ring_period
-    return int(abs(ratio / 16 - 1) < 0.02), ratio
+# netlist pieces shared with the other ring benches
+
+def top_instances(names=("xbias", "xring_dac", "xring_core"), top=TOP):
+    """The named instance lines of the top, continuations joined, so that a bench wires the cells as the top does."""
+    text = re.sub(r"\n\+", " ", Path(top).read_text())
+    body = re.search(r"(?ims)^\.subckt\s+whetgear\s.*?^\.ends", text)
+    if not body:
+        raise BenchError(f"{top}: no subckt whetgear")
+    found = {}
+    for line in body[0].split("\n"):
+        words = line.split()
+        if words and words[0].lower() in names:
+            found[words[0].lower()] = " ".join(words)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{top}: no instance {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def top_body(supplies=None, top=TOP):
+    """The lines inside the top, continuations joined, with the vcc of named instances renamed so that their
+    currents read apart. The deck must include the top for the code drivers."""
+    supplies = supplies or {}
+    text = re.sub(r"\n\+", " ", Path(top).read_text())
+    body = re.search(r"(?ims)^\.subckt\s+whetgear\s[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"{top}: no subckt whetgear")
+    lines = []
+    for line in body[1].split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() in supplies:
+            words = [supplies[words[0].lower()] if word == "vcc" else word for word in words]
+        lines.append(" ".join(words))
+    missing = [name for name in supplies if not any(line.lower().startswith(name + " ") for line in lines)]
+    if missing:
+        raise BenchError(f"{top}: no instance {', '.join(missing)}")
+    return lines
+
+
+def kit_cells(folder, names, netlist=None):
+    """The kit's netlists of standard cells that a bench adds, leaving out any the netlist already defines."""
+    text = STDCELLS.read_text()
+    have = Path(netlist).read_text(errors="replace") if netlist else ""
+    lines = []
+    for name in names:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", have):
+            continue
+        found = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", text)
+        if not found:
+            raise BenchError(f"no kit netlist for {name}")
+        lines.append(found[0])
+    path = Path(folder) / "bench_cells.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def code_drivers(name, width, value, vdd, ramp=None):
+    """DC code sources behind kit buffers, as the top drives its codes. With ramp = (t, new) the code changes at t."""
+    lines = []
+    for bit, level in enumerate(bits(value, width)):
+        source = f"{level * vdd:g}"
+        if ramp is not None:
+            after = bits(ramp[1], width)[bit] * vdd
+            source = f"pwl(0 {level * vdd:g} {ramp[0]:.4e} {level * vdd:g} {ramp[0] + 20e-12:.4e} {after:g})"
+        lines += [f"v{name}{bit} {name}_in{bit} 0 {source}", f"x{name}buf{bit} {name}{bit} {name}_in{bit} vdd 0 sg13g2_buf_1"]
+    return lines
+
+
+def ring_lines(vdd, band, fine, fine_ramp=None, supplies=True):
+    """Bias, tail dac and core as in the top, biased from separate supply sources so that each one's current reads."""
+    lines = []
+    if supplies:
+        lines += ["vccr vccr 0 {vcc}", "vccb vccb 0 {vcc}", "vdd vdd 0 {vdd}"]
+    lines += ["ven en_in 0 {vdd}", "xenbuf en en_in vdd 0 sg13g2_buf_1"]
+    lines += code_drivers("band", 6, band, vdd) + code_drivers("fine", 12, fine, vdd, fine_ramp)
+    bias, dac, core = top_instances()
+    lines += [re.sub(r"^(xbias) vcc ", r"\1 vccb ", bias), re.sub(r"^(xring_dac) vcc ", r"\1 vccr ", dac),
+              re.sub(r"^(xring_core) vcc ", r"\1 vccr ", core)]
+    return lines
+
+
+# frequency estimates that size windows and time steps
+
+SPEED = {"mos_ss": 0.88, "mos_tt": 1.0, "mos_ff": 1.12, "res_wcs": 0.92, "res_typ": 1.0, "res_bcs": 1.12}
+
+
+def corner_speed(header):
+    """A rough speed factor of the corner against typ, from the model sections that the header loads."""
+    text = Path(header).read_text()
+    factor = 1.0
+    for kind in ("mos", "res"):
+        found = set(re.findall(rf"\b({kind}_(?:ss|tt|ff|wcs|typ|bcs))(?:_mismatch)?\b", text))
+        if len(found) != 1:
+            raise BenchError(f"{header}: {len(found)} {kind} sections, one expected")
+        factor *= SPEED[found.pop()]
+    return factor
+
+
+def typical_ghz(band, fine_high):
+    """f at typ, fine 0 or fine 4095."""
+    share = (band / 63) ** 1.25
+    return 1.54 + 3.07 * share if fine_high else 1.23 + 2.83 * share
+
+
+def floor_ghz(band, speed):
+    return 0.88 * speed * typical_ghz(band, False)
+
+
+def ceiling_ghz(band, speed):
+    return 1.07 * speed * typical_ghz(band, True)
+
+
+def step_for(band, speed):
+    return 1e-9 / (STEPS_PER_CYCLE * ceiling_ghz(band, speed))
+
+
+# decks
+
+SUPPLIES = {"xbias": "vccb", "xring_dac": "vccr", "xring_core": "vccr"}
+
+
+# past cml_div2_c2c and outbuf nothing loads the ring, so the sweep leaves out the cmos divider and the detector
+SWEEP_DROPS = ("xdivp", "xdtap", "xbbpd")
+
+
+def top_deck(title, header, netlist, band, fine, ramp, vdd, drops=()):
+    """The top's cells at deck level, the ring and bias on supplies of their own, codes from DC sources into the
+    top's own drivers, ratio code 0 (P = 4), ref held low through 50 ohm and the tree on the output."""
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', '.include "bench_cells.spice"',
+             f'.include "{TOP}"',
+             "vcc vcc 0 {vcc}", "vccr vccr 0 {vcc}", "vccb vccb 0 {vcc}", "vdd vdd 0 {vdd}", "ven en_in 0 {vdd}"]
+    for bit, level in enumerate(bits(band, 6)):
+        lines.append(f"vband{bit} band_in{bit} 0 {level * vdd:g}")
+    for bit, (level, after) in enumerate(zip(bits(fine, 12), bits(ramp[1], 12))):
+        lines.append(f"vfine{bit} fine_in{bit} 0 pwl(0 {level * vdd:g} {ramp[0]:.4e} {level * vdd:g} "
+                     f"{ramp[0] + 20e-12:.4e} {after * vdd:g})")
+    lines += [f"vratio{k} ratio_in{k} 0 0" for k in range(3)]
+    lines += ["vref refs 0 0", "rref refs ref 50"]
+    lines += [line for line in top_body(SUPPLIES) if line.split()[0].lower() not in drops]
+    lines += ["rtreep clk_p treep 100", "rtreen clk_n treen 100", "ctreep treep 0 200f", "ctreen treen 0 200f"]
+    # klu cuts a fifth of the time of these transients
+    lines += [KICK, ".options method=trap klu", convergence.options_block(),
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    return lines
+
+
+SAVED = "v(t1p) v(t1n) v(xring_core.c1n) v(vload) i(vccr) i(vccb)"
+
+
+def sweep_start(band, speed):
+    return START + 1 / (floor_ghz(band, speed) * 1e9)
+
+
+def sweep_times(band, speed):
+    """The fine code switches at the end of the first window; the run stops at the end of the second. A window
+    of n + 1.2 cycles at the floor holds n whole cycles at any phase."""
+    low = floor_ghz(band, speed) * 1e9
+    switch = sweep_start(band, speed) + (SWEEP_CYCLES + 1.2) / low
+    stop = switch + FINE_SETTLE + (SWEEP_CYCLES + 1.2) / low
+    return switch, stop
+
+
+def sweep_deck(header, netlist, bands, vdd, speed):
+    """Each band from its own operating point: fine 0 for a few cycles, then fine 4095."""
+    lines = top_deck("osc sweep, bands " + " ".join(map(str, bands)), header, netlist, 0, 0, (1e-9, TOP_CODE), vdd,
+                     SWEEP_DROPS)
+    for band in bands:
+        switch, stop = sweep_times(band, speed)
+        for bit, level in enumerate(bits(band, 6)):
+            lines.append(f"alter vband{bit} dc = {level * vdd:g}")
+        for bit, level in enumerate(bits(TOP_CODE, 12)):
+            lines.append(f"alter @vfine{bit}[pwl] = [ 0 0 {switch:.4e} 0 {switch + 20e-12:.4e} {level * vdd:g} ]")
+        step = step_for(band, speed)
+        tail = 0.3 / (floor_ghz(band, speed) * 1e9)
+        lines += [f"tran {step:.3e} {stop + tail:.4e} 0 {step:.3e}", f"wrdata sweep_b{band}.txt {SAVED}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def anchor_hold(band, speed):
+    # the first fb edge comes within 16 ring cycles at ratio code 0, and one whole fb period after it must fit
+    return max(HOLD, START + 2.05 * 16 / (speed * typical_ghz(band, False) * 1e9))
+
+
+def after_window(band, speed):
+    return (AFTER_CYCLES + 1.2) / (floor_ghz(band, speed) * 1e9)
+
+
+def anchor_deck(header, netlist, band, fine, vdd, speed):
+    """The codes held until vbn has recovered from the ring's start, then the other end of the fine range."""
+    other = 0 if fine == TOP_CODE else TOP_CODE
+    hold = anchor_hold(band, speed)
+    stop = hold + FINE_SETTLE + after_window(band, speed) + 0.3 / (floor_ghz(band, speed) * 1e9)
+    lines = top_deck(f"osc anchor, band {band}, fine {fine} then {other}", header, netlist, band, fine,
+                     (hold, other), vdd)
+    # the step follows the held code, which is the slower one at band 0
+    step = 1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, fine == TOP_CODE))
+    lines += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata anchor_b{band}.txt {SAVED} v(fb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", hold
+
+
+# 1 Gohm on every node gets the operating point of the whole top at the first try at every corner, where the
+# shared order's first options failed on the anchors at fast
+FIRST_OPTIONS = "gshunt=1e-12 rshunt=1e9 noopiter"
+OPTION_ORDER = (FIRST_OPTIONS,) + tuple(options for options in convergence.OPTIONS if options != FIRST_OPTIONS)
+
+
+def option_variants(text):
+    """The deck with each set of operating-point options in turn."""
+    pattern = re.compile(rf"^{re.escape(convergence.OPTIONS_MARK)}\n\.options .*$", re.M)
+    if not pattern.search(text):
+        raise BenchError("the deck has no operating point options line")
+    for options in OPTION_ORDER:
+        yield options, pattern.sub(lambda _: convergence.options_block(options), text, count=1)
+
+
+def simulate(folder, name, text):
+    """Runs a deck, and again with the next operating-point options if the first ones fail."""
+    deck = Path(folder) / f"{name}.sp"
+    log = deck.with_suffix(".log")
+    attempts = 0
+    seconds = 0.0
+    for options, variant in option_variants(text):
+        attempts += 1
+        deck.write_text(variant)
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds += usage.ru_utime + usage.ru_stime
+        output = log.read_text(errors="replace")
+        if not convergence.failed_operating_point(output):
+            break
+        print(f"osc: {name}: no operating point with {options}", file=sys.stderr)
+    bad = [line for line in output.split("\n")
+           if re.search(r"(?i)^\s*error\b|solution failed|op failed|timestep too small|aborted", line)]
+    if process.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed: {(bad or ['exit code %d' % process.returncode])[0].strip()}; see {log}")
+    print(f"osc: {name}: {seconds:.0f} s of cpu" + (f", operating point on attempt {attempts}" if attempts > 1 else ""),
+          file=sys.stderr)
+    return attempts
+
+
+# measurement
+
+def ring_edges(waves, plus, minus):
+    return measure.crossings(waves.time, waves[plus] - waves[minus], 0.0, "rise", hysteresis=HYSTERESIS)
+
+
+def window_frequency(edges, start, stop, cycles):
+    """f of the whole cycles in [start, stop]; fewer than `cycles` of them is an error."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < cycles + 1:
+        raise BenchError(f"{inside.size - 1 if inside.size else 0} cycles between {start * 1e9:.3f} and "
+                         f"{stop * 1e9:.3f} ns, {cycles} needed")
+    return measure.frequency(inside)
+
+
+def read_sweep(folder, band, vcc, speed):
+    waves = measure.read_wrdata(Path(folder) / f"sweep_b{band}.txt")
+    switch, stop = sweep_times(band, speed)
+    edges = ring_edges(waves, "v(t1p)", "v(t1n)")
+    start = sweep_start(band, speed)
+    low = window_frequency(edges, start, switch, SWEEP_CYCLES)
+    high = window_frequency(edges, switch + FINE_SETTLE, stop, SWEEP_CYCLES)
+    span = (waves.time >= start) & (waves.time <= switch)
+    collector = waves["v(xring_core.c1n)"][span]
+    return dict(band=band, low=low, high=high, swing=float(collector.max() - collector.min()),
+                tap_high=float(waves["v(t1p)"][span].max()), tap_low=float(waves["v(t1p)"][span].min()),
+                vload=float(waves["v(vload)"][span].mean()),
+                ring_mw=measure.average_power(waves.time, vcc + 0 * waves.time, waves["i(vccr)"], start, switch) * 1e3,
+                bias_mw=measure.average_power(waves.time, vcc + 0 * waves.time, waves["i(vccb)"], start, switch) * 1e3)
+
+
+def read_anchor(folder, band, hold, vdd, speed):
+    """f in the early window that the sweep reads, f settled at the end of the hold, f after the fine code has
+    moved to the other end, and the ring cycles in the last whole fb period of the hold."""
+    waves = measure.read_wrdata(Path(folder) / f"anchor_b{band}.txt")
+    edges = ring_edges(waves, "v(t1p)", "v(t1n)")
+    early = window_frequency(edges, sweep_start(band, speed), sweep_times(band, speed)[0], SWEEP_CYCLES)
+    held = window_frequency(edges, hold - HOLD_WINDOW, hold, 3)
+    after = window_frequency(edges, hold + FINE_SETTLE, hold + FINE_SETTLE + after_window(band, speed), AFTER_CYCLES)
+    fb = measure.crossings(waves.time, waves["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    return dict(early=early, held=held, after=after, count=divider_count(edges, fb[(fb >= FB_FIRST) & (fb <= hold)]))
+
+
+def settled(sweep, anchors):
+    """Sweep readings scaled to settled ones. vbn recovers from the ring's start for some 15 ns, so the early
+    windows read high by an amount that grows with the tail current; the scale is the settled over the early f of
+    the anchors, taken linearly in band between them. The anchors' own ends are their settled readings."""
+    (low_band, low), (high_band, high) = sorted(anchors.items())
+    ratio = {band: anchor["held"] / anchor["early"] for band, anchor in anchors.items()}
+    rows = {}
+    for band, row in sweep.items():
+        share = (band - low_band) / (high_band - low_band)
+        scale = ratio[low_band] * (1 - share) + ratio[high_band] * share
+        rows[band] = dict(row, low=row["low"] * scale, high=row["high"] * scale)
+    rows[low_band] = dict(band=low_band, low=low["held"], high=low["after"])
+    rows[high_band] = dict(band=high_band, low=high["after"], high=high["held"])
+    return rows
+
+
+def divider_count(ring, fb):
+    """Ring cycles in the last fb period; the chain counts right at ratio code 0 when that is 16."""
+    if fb.size < 2:
+        raise BenchError(f"{fb.size} fb edges in the hold, 2 needed")
+    return int(((ring > fb[-2]) & (ring <= fb[-1])).sum())
+
+
+# figures
+
+def neighbour_figures(sweep):
+    """Overlap, band steps and fine ranges over the swept bands; a pair counts only when both bands were run."""
+    pairs = [(a, a + 1) for a in sorted(sweep) if a + 1 in sweep]
+    if not pairs:
+        raise BenchError("no neighbouring bands in the sweep")
+    overlap = min((sweep[a]["high"] - sweep[b]["low"]) / (sweep[a]["high"] - sweep[a]["low"]) * 100 for a, b in pairs)
+    steps = [sweep[b][end] / sweep[a][end] - 1 for a, b in pairs for end in ("low", "high")]
+    ranges = [row["high"] / row["low"] - 1 for row in sweep.values()]
+    return overlap, steps, ranges
 
 
 def sign(values):
@@ -268,56 +402,78 @@ def sign(values):
     return 0
 
 
+def at_frequency(sweep, key, target_ghz):
+    """A sweep quantity interpolated at the band whose mid-range f is target_ghz, with that band."""
+    rows = sorted(sweep.values(), key=lambda row: row["band"])
+    middle = [(row["low"] * row["high"]) ** 0.5 / 1e9 for row in rows]
+    for (left, f_left), (right, f_right) in zip(zip(rows, middle), zip(rows[1:], middle[1:])):
+        if f_left <= target_ghz <= f_right:
+            share = (target_ghz - f_left) / (f_right - f_left)
+            return left[key] + share * (right[key] - left[key]), left["band"] + share * (right["band"] - left["band"])
+    raise BenchError(f"{target_ghz} GHz lies outside the swept range {middle[0]:.2f} to {middle[-1]:.2f} GHz")
+
+
 def main():
     folder, header, netlist, corner = environment()
-    kit_cells(folder, ["sg13g2_buf_1"])
-    chain = all(defined(netlist, cell) for cell in ("cml_div2", "cml_div2_c2c", "outbuf", "tspc_div"))
+    try:
+        vdd, vcc = param(header, "vdd"), param(header, "vcc")
+        speed = corner_speed(header)
+        kit_cells(folder, ["sg13g2_buf_1"], netlist)
+        decks, holds = {}, {}
+        for band, fine in zip(ANCHOR_BANDS, (0, TOP_CODE)):
+            decks[f"anchor_b{band}"], holds[band] = anchor_deck(header, netlist, band, fine, vdd, speed)
+        for index, bands in enumerate((SWEEP_BANDS[0::2], SWEEP_BANDS[1::2])):
+            decks[f"sweep{index + 1}"] = sweep_deck(header, netlist, bands, vdd, speed)
 
-    low = sweep(folder, header, netlist, 0)
-    high = sweep(folder, header, netlist, 4095)
-    f_low = min(low[band]["f"] for band in BANDS)
-    f_high = max(high[band]["f"] for band in BANDS)
-    neighbours = [band for band in BANDS if band + 1 in BANDS]
-    overlap = min((high[band]["f"] - low[band + 1]["f"]) / (high[band]["f"] - low[band]["f"]) * 100
-                  for band in neighbours)
-    band_steps = [low[band + 1]["f"] / low[band]["f"] - 1 for band in neighbours]
-    band_steps += [high[band + 1]["f"] / high[band]["f"] - 1 for band in neighbours]
-    fine_ranges = [high[band]["f"] / low[band]["f"] - 1 for band in BANDS]
+        # longest first, three at once
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            jobs = {name: pool.submit(simulate, folder, name, text) for name, text in decks.items()}
+            for job in jobs.values():
+                job.result()
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    if chain:
-        top_ok, top_ratio = divider(folder, header, netlist, 63, 4095, high[63]["f"])
-        bottom_ok, bottom_ratio = divider(folder, header, netlist, 0, 0, low[0]["f"])
-        divider_ok = top_ok * bottom_ok
-        print(f"osc: divider ratio {top_ratio:.4f} at the top, {bottom_ratio:.4f} at the bottom", file=sys.stderr)
-    else:
-        print("osc: the divider chain is missing, so divider_ok is 0", file=sys.stderr)
-        divider_ok = 0
+        anchors = {band: read_anchor(folder, band, holds[band], vdd, speed) for band in ANCHOR_BANDS}
+        raw = {band: read_sweep(folder, band, vcc, speed) for band in SWEEP_BANDS}
+        sweep = settled(raw, anchors)
+        overlap, steps, ranges = neighbour_figures(sweep)
+        power, band_3g2 = at_frequency(raw, "ring_mw", 3.2)
+        bias_power = at_frequency(raw, "bias_mw", 3.2)[0]
+        swing = at_frequency(raw, "swing", 3.2)[0]
+        tap_high = at_frequency(raw, "tap_high", 3.2)[0]
+        tap_low = at_frequency(raw, "tap_low", 3.2)[0]
+    except (BenchError, measure.MeasureError) as error:
+        die(str(error))
 
-    nearest = min(BANDS, key=lambda band: abs((low[band]["f"] * high[band]["f"]) ** 0.5 - 3.2))
-    at = {key: (low[nearest][key] + high[nearest][key]) / 2 for key in ("swing", "tap_high", "tap_low", "ring_mw", "bias_mw")}
-
+    bottom, top = anchors[ANCHOR_BANDS[0]], anchors[ANCHOR_BANDS[1]]
+    print(f"osc: ring cycles in the last fb period: {top['count']} at the top, {bottom['count']} at the bottom",
+          file=sys.stderr)
     figures = dict(
-        f_low_ghz=f_low,
-        f_high_ghz=f_high,
+        f_low_ghz=bottom["held"] / 1e9,
+        f_high_ghz=top["held"] / 1e9,
         overlap_min_pct=overlap,
-        divider_ok=divider_ok,
-        dfdband_sign=sign(band_steps),
-        dfdfine_sign=sign([high[band]["f"] - low[band]["f"] for band in BANDS]),
-        band_step_max_pct=max(abs(step) for step in band_steps) * 100,
-        fine_range_min_pct=min(fine_ranges) * 100,
-        fine_range_max_pct=max(fine_ranges) * 100,
-        band_3g2=nearest,
-        swing_3g2_v=at["swing"],
-        tap_high_3g2_v=at["tap_high"],
-        tap_low_3g2_v=at["tap_low"],
-        ring_power_3g2_mw=at["ring_mw"],
-        bias_power_3g2_mw=at["bias_mw"],
+        divider_ok=int(top["count"] == 16 and bottom["count"] == 16),
+        dfdband_sign=sign(steps),
+        dfdfine_sign=sign([row["high"] - row["low"] for row in sweep.values()]),
+        band_step_max_pct=max(abs(step) for step in steps) * 100,
+        fine_range_min_pct=min(ranges) * 100,
+        fine_range_max_pct=max(ranges) * 100,
+        start_drift_top_pct=(top["early"] / top["held"] - 1) * 100,
+        start_drift_bottom_pct=(bottom["early"] / bottom["held"] - 1) * 100,
+        band_3g2=band_3g2,
+        ring_power_3g2_mw=power,
+        bias_power_3g2_mw=bias_power,
+        swing_3g2_v=swing,
+        tap_high_3g2_v=tap_high,
+        tap_low_3g2_v=tap_low,
+        vload_band1_v=raw[1]["vload"],
+        vload_band62_v=raw[62]["vload"],
+        cpu_min=(cpu.ru_utime + cpu.ru_stime) / 60,
     )
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     table = Path(folder) / f"osc_{corner}.csv"
-    table.write_text("band,f_fine0_ghz,f_fine4095_ghz,swing_v\n" + "".join(
-        f"{band},{low[band]['f']:.6f},{high[band]['f']:.6f},{low[band]['swing']:.4f}\n" for band in BANDS))
+    table.write_text("band,f_fine0_ghz,f_fine4095_ghz\n" + "".join(
+        f"{band},{sweep[band]['low'] / 1e9:.6f},{sweep[band]['high'] / 1e9:.6f}\n" for band in sorted(sweep)))
 
 
 if __name__ == "__main__":

@@ -98,19 +98,19 @@ C {lab_pin.sym} 300 600 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 340 630 0 1 {name=l51 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 340 600 0 1 {name=l52 sig_type=std_logic lab=GND}
 T {loads fully on, collectors at vcc} 280 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 940 0 0 {name=M13 w=2u l=2u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 940 0 0 {name=M13 w=2u l=2u ng=1 m=24 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 970 0 1 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 940 0 0 {name=l54 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 910 0 1 {name=l55 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 940 0 1 {name=l56 sig_type=std_logic lab=vcc}
-T {120 ua into the vbn diode} -40 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 940 0 0 {name=M14 w=1u l=1u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {240 ua into the vbn diode} -40 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 940 0 0 {name=M14 w=1u l=1u ng=1 m=128 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 910 0 1 {name=l57 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 300 940 0 0 {name=l58 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 970 0 1 {name=l59 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 340 940 0 1 {name=l60 sig_type=std_logic lab=GND}
-T {64 units of the ring's 1.9 ua unit; 3.6 ms against 20 pf of unit gates settles a band step in 6 ns} 280 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 940 0 0 {name=M15 w=20u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {128 units of the ring's 1.9 ua unit; the 1400 unit gates on vbn take its kick when the tails move (ring start, band step), and twice the earlier 120 ua halves its recovery to about 3 ns} 280 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 940 0 0 {name=M15 w=40u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 910 0 1 {name=l61 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 620 940 0 0 {name=l62 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 660 970 0 1 {name=l63 sig_type=std_logic lab=GND}
@@ -136,23 +136,23 @@ C {lab_pin.sym} 620 1280 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1310 0 1 {name=l75 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 1280 0 1 {name=l76 sig_type=std_logic lab=GND}
 T {matches the vbn stack} 600 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1620 0 0 {name=M18 w=6u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1620 0 0 {name=M18 w=22u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=7.48p ad=4.18p ps=45.36u pd=22.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1650 0 1 {name=l77 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} -20 1620 0 0 {name=l78 sig_type=std_logic lab=vload}
 C {lab_pin.sym} 20 1590 0 1 {name=l79 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1620 0 1 {name=l80 sig_type=std_logic lab=vcc}
-T {one of the 16 fingers of a ring load} -40 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1620 0 0 {name=R3 w=0.5e-6 l=28e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {a copy of a ring load} -40 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 1620 0 0 {name=R3 w=1e-6 l=16.3e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1590 0 0 {name=l81 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 320 1650 0 0 {name=l82 sig_type=std_logic lab=nrep}
-T {one of the 16 parallel resistors of a ring load} 280 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 640 1620 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {and its resistor} 280 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 640 1620 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 660 1590 0 1 {name=l83 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 620 1620 0 0 {name=l84 sig_type=std_logic lab=vrb}
 C {lab_pin.sym} 660 1650 0 1 {name=l85 sig_type=std_logic lab=re}
 C {lab_pin.sym} 660 1620 0 1 {name=l86 sig_type=std_logic lab=GND}
-T {pair device, so the dac sees the ring's tail voltage} 600 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 1620 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {pair device, so the dac sees the ring's tail voltage. self-heating is off in Q1 and Q2: under 0.5 mw they warm by a few kelvin, and their thermal nodes stalled the operating point} 600 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 960 1620 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 980 1590 0 1 {name=l87 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 940 1620 0 0 {name=l88 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 980 1650 0 1 {name=l89 sig_type=std_logic lab=vrb}
@@ -164,19 +164,19 @@ C {lab_pin.sym} 1260 1620 0 0 {name=l92 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1300 1650 0 1 {name=l93 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 1620 0 1 {name=l94 sig_type=std_logic lab=GND}
 T {9 ua, 1/16 of a ring follower} 1240 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=M20 w=0.15u l=0.13u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=M20 w=0.25u l=0.13u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1930 0 1 {name=l95 sig_type=std_logic lab=rfix}
 C {lab_pin.sym} -20 1960 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1990 0 1 {name=l97 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1960 0 1 {name=l98 sig_type=std_logic lab=GND}
-T {12 fixed steps, minimum width for the ring's 12 mv} -40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1960 0 0 {name=M21 w=1u l=1u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {0.25 um a unit, the same 11 mv as a ring dac switch} -40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1960 0 0 {name=M21 w=1u l=1u ng=1 m=44 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1930 0 1 {name=l99 sig_type=std_logic lab=re}
 C {lab_pin.sym} 300 1960 0 0 {name=l100 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 1990 0 1 {name=l101 sig_type=std_logic lab=rfix}
 C {lab_pin.sym} 340 1960 0 1 {name=l102 sig_type=std_logic lab=GND}
-T {one unit a step, 1/16 of a stage} 280 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1960 0 0 {name=M22 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {44 units as in a stage; the replica is a whole stage's load and tail} 280 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1960 0 0 {name=M22 w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1930 0 1 {name=l103 sig_type=std_logic lab=rs0}
 C {lab_pin.sym} 620 1960 0 0 {name=l104 sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 660 1990 0 1 {name=l105 sig_type=std_logic lab=GND}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 940 1960 0 0 {name=l108 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 1990 0 1 {name=l109 sig_type=std_logic lab=rs0}
 C {lab_pin.sym} 980 1960 0 1 {name=l110 sig_type=std_logic lab=GND}
 T {1 units} 920 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1960 0 0 {name=M24 w=0.15u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1960 0 0 {name=M24 w=0.25u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 1930 0 1 {name=l111 sig_type=std_logic lab=rs1}
 C {lab_pin.sym} 1260 1960 0 0 {name=l112 sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1300 1990 0 1 {name=l113 sig_type=std_logic lab=GND}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1580 1960 0 0 {name=l116 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1620 1990 0 1 {name=l117 sig_type=std_logic lab=rs1}
 C {lab_pin.sym} 1620 1960 0 1 {name=l118 sig_type=std_logic lab=GND}
 T {2 units} 1560 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2220 0 0 {name=M26 w=0.15u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2220 0 0 {name=M26 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2190 0 1 {name=l119 sig_type=std_logic lab=rs2}
 C {lab_pin.sym} -20 2220 0 0 {name=l120 sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 20 2250 0 1 {name=l121 sig_type=std_logic lab=GND}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 300 2220 0 0 {name=l124 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 2250 0 1 {name=l125 sig_type=std_logic lab=rs2}
 C {lab_pin.sym} 340 2220 0 1 {name=l126 sig_type=std_logic lab=GND}
 T {4 units} 280 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2220 0 0 {name=M28 w=0.15u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2220 0 0 {name=M28 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2190 0 1 {name=l127 sig_type=std_logic lab=rs3}
 C {lab_pin.sym} 620 2220 0 0 {name=l128 sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 660 2250 0 1 {name=l129 sig_type=std_logic lab=GND}
@@ -224,19 +224,19 @@ C {lab_pin.sym} 940 2220 0 0 {name=l132 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 2250 0 1 {name=l133 sig_type=std_logic lab=rs3}
 C {lab_pin.sym} 980 2220 0 1 {name=l134 sig_type=std_logic lab=GND}
 T {8 units} 920 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2220 0 0 {name=M30 w=0.15u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2220 0 0 {name=M30 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 2190 0 1 {name=l135 sig_type=std_logic lab=rs4}
-C {lab_pin.sym} 1260 2220 0 0 {name=l136 sig_type=std_logic lab=band[4]}
+C {lab_pin.sym} 1260 2220 0 0 {name=l136 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1300 2250 0 1 {name=l137 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 2220 0 1 {name=l138 sig_type=std_logic lab=GND}
-T {band bit 4} 1240 2270 0 0 0.2 0.2 {}
+T {base from band 16} 1240 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2220 0 0 {name=M31 w=1u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 2190 0 1 {name=l139 sig_type=std_logic lab=re}
 C {lab_pin.sym} 1580 2220 0 0 {name=l140 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1620 2250 0 1 {name=l141 sig_type=std_logic lab=rs4}
 C {lab_pin.sym} 1620 2220 0 1 {name=l142 sig_type=std_logic lab=GND}
 T {16 units} 1560 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2480 0 0 {name=M32 w=0.15u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2480 0 0 {name=M32 w=0.25u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2450 0 1 {name=l143 sig_type=std_logic lab=rs5}
 C {lab_pin.sym} -20 2480 0 0 {name=l144 sig_type=std_logic lab=band[5]}
 C {lab_pin.sym} 20 2510 0 1 {name=l145 sig_type=std_logic lab=GND}
@@ -345,3 +345,180 @@ C {lab_pin.sym} 580 3820 0 0 {name=l209 sig_type=std_logic lab=okn}
 C {lab_pin.sym} 580 3860 0 0 {name=l210 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 700 3840 0 1 {name=l211 sig_type=std_logic lab=bias_ok}
 T {high with en and the sink pulling okn low} 600 3890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4140 0 0 {name=M50 w=0.25u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 4110 0 1 {name=l300 sig_type=std_logic lab=rg10}
+C {lab_pin.sym} -20 4140 0 0 {name=l301 sig_type=std_logic lab=g10}
+C {lab_pin.sym} 20 4170 0 1 {name=l302 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 4140 0 1 {name=l303 sig_type=std_logic lab=GND}
+T {band bit 0 from band 16} -40 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 4140 0 0 {name=M51 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 4110 0 1 {name=l304 sig_type=std_logic lab=re}
+C {lab_pin.sym} 300 4140 0 0 {name=l305 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 4170 0 1 {name=l306 sig_type=std_logic lab=rg10}
+C {lab_pin.sym} 340 4140 0 1 {name=l307 sig_type=std_logic lab=GND}
+T {1 units} 280 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4140 0 0 {name=M52 w=0.25u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 4110 0 1 {name=l308 sig_type=std_logic lab=rg11}
+C {lab_pin.sym} 620 4140 0 0 {name=l309 sig_type=std_logic lab=g11}
+C {lab_pin.sym} 660 4170 0 1 {name=l310 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 660 4140 0 1 {name=l311 sig_type=std_logic lab=GND}
+T {band bit 1 from band 16} 600 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 4140 0 0 {name=M53 w=1u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 4110 0 1 {name=l312 sig_type=std_logic lab=re}
+C {lab_pin.sym} 940 4140 0 0 {name=l313 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 4170 0 1 {name=l314 sig_type=std_logic lab=rg11}
+C {lab_pin.sym} 980 4140 0 1 {name=l315 sig_type=std_logic lab=GND}
+T {2 units} 920 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4140 0 0 {name=M54 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 4110 0 1 {name=l316 sig_type=std_logic lab=rg12}
+C {lab_pin.sym} 1260 4140 0 0 {name=l317 sig_type=std_logic lab=g12}
+C {lab_pin.sym} 1300 4170 0 1 {name=l318 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1300 4140 0 1 {name=l319 sig_type=std_logic lab=GND}
+T {band bit 2 from band 16} 1240 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4140 0 0 {name=M55 w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 4110 0 1 {name=l320 sig_type=std_logic lab=re}
+C {lab_pin.sym} 1580 4140 0 0 {name=l321 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1620 4170 0 1 {name=l322 sig_type=std_logic lab=rg12}
+C {lab_pin.sym} 1620 4140 0 1 {name=l323 sig_type=std_logic lab=GND}
+T {4 units} 1560 4190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=M56 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 4370 0 1 {name=l324 sig_type=std_logic lab=rg13}
+C {lab_pin.sym} -20 4400 0 0 {name=l325 sig_type=std_logic lab=g13}
+C {lab_pin.sym} 20 4430 0 1 {name=l326 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 4400 0 1 {name=l327 sig_type=std_logic lab=GND}
+T {band bit 3 from band 16} -40 4450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 4400 0 0 {name=M57 w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 4370 0 1 {name=l328 sig_type=std_logic lab=re}
+C {lab_pin.sym} 300 4400 0 0 {name=l329 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 4430 0 1 {name=l330 sig_type=std_logic lab=rg13}
+C {lab_pin.sym} 340 4400 0 1 {name=l331 sig_type=std_logic lab=GND}
+T {8 units} 280 4450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4400 0 0 {name=M58 w=0.25u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 4370 0 1 {name=l332 sig_type=std_logic lab=rg20}
+C {lab_pin.sym} 620 4400 0 0 {name=l333 sig_type=std_logic lab=g20}
+C {lab_pin.sym} 660 4430 0 1 {name=l334 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 660 4400 0 1 {name=l335 sig_type=std_logic lab=GND}
+T {band bit 0 from band 32} 600 4450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 4400 0 0 {name=M59 w=1u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 4370 0 1 {name=l336 sig_type=std_logic lab=re}
+C {lab_pin.sym} 940 4400 0 0 {name=l337 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 4430 0 1 {name=l338 sig_type=std_logic lab=rg20}
+C {lab_pin.sym} 980 4400 0 1 {name=l339 sig_type=std_logic lab=GND}
+T {2 units} 920 4450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4400 0 0 {name=M60 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 4370 0 1 {name=l340 sig_type=std_logic lab=rg21}
+C {lab_pin.sym} 1260 4400 0 0 {name=l341 sig_type=std_logic lab=g21}
+C {lab_pin.sym} 1300 4430 0 1 {name=l342 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1300 4400 0 1 {name=l343 sig_type=std_logic lab=GND}
+T {band bit 1 from band 32} 1240 4450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4400 0 0 {name=M61 w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 4370 0 1 {name=l344 sig_type=std_logic lab=re}
+C {lab_pin.sym} 1580 4400 0 0 {name=l345 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1620 4430 0 1 {name=l346 sig_type=std_logic lab=rg21}
+C {lab_pin.sym} 1620 4400 0 1 {name=l347 sig_type=std_logic lab=GND}
+T {4 units} 1560 4450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4660 0 0 {name=M62 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 4630 0 1 {name=l348 sig_type=std_logic lab=rg22}
+C {lab_pin.sym} -20 4660 0 0 {name=l349 sig_type=std_logic lab=g22}
+C {lab_pin.sym} 20 4690 0 1 {name=l350 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 4660 0 1 {name=l351 sig_type=std_logic lab=GND}
+T {band bit 2 from band 32} -40 4710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 4660 0 0 {name=M63 w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 4630 0 1 {name=l352 sig_type=std_logic lab=re}
+C {lab_pin.sym} 300 4660 0 0 {name=l353 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 4690 0 1 {name=l354 sig_type=std_logic lab=rg22}
+C {lab_pin.sym} 340 4660 0 1 {name=l355 sig_type=std_logic lab=GND}
+T {8 units} 280 4710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4660 0 0 {name=M64 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 4630 0 1 {name=l356 sig_type=std_logic lab=rg23}
+C {lab_pin.sym} 620 4660 0 0 {name=l357 sig_type=std_logic lab=g23}
+C {lab_pin.sym} 660 4690 0 1 {name=l358 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 660 4660 0 1 {name=l359 sig_type=std_logic lab=GND}
+T {band bit 3 from band 32} 600 4710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 4660 0 0 {name=M65 w=1u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 4630 0 1 {name=l360 sig_type=std_logic lab=re}
+C {lab_pin.sym} 940 4660 0 0 {name=l361 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 4690 0 1 {name=l362 sig_type=std_logic lab=rg23}
+C {lab_pin.sym} 980 4660 0 1 {name=l363 sig_type=std_logic lab=GND}
+T {16 units} 920 4710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4660 0 0 {name=M66 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 4630 0 1 {name=l364 sig_type=std_logic lab=rg30}
+C {lab_pin.sym} 1260 4660 0 0 {name=l365 sig_type=std_logic lab=g30}
+C {lab_pin.sym} 1300 4690 0 1 {name=l366 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1300 4660 0 1 {name=l367 sig_type=std_logic lab=GND}
+T {band bit 0 from band 48} 1240 4710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4660 0 0 {name=M67 w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 4630 0 1 {name=l368 sig_type=std_logic lab=re}
+C {lab_pin.sym} 1580 4660 0 0 {name=l369 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1620 4690 0 1 {name=l370 sig_type=std_logic lab=rg30}
+C {lab_pin.sym} 1620 4660 0 1 {name=l371 sig_type=std_logic lab=GND}
+T {4 units} 1560 4710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4920 0 0 {name=M68 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 4890 0 1 {name=l372 sig_type=std_logic lab=rg31}
+C {lab_pin.sym} -20 4920 0 0 {name=l373 sig_type=std_logic lab=g31}
+C {lab_pin.sym} 20 4950 0 1 {name=l374 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 4920 0 1 {name=l375 sig_type=std_logic lab=GND}
+T {band bit 1 from band 48} -40 4970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 4920 0 0 {name=M69 w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 4890 0 1 {name=l376 sig_type=std_logic lab=re}
+C {lab_pin.sym} 300 4920 0 0 {name=l377 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 4950 0 1 {name=l378 sig_type=std_logic lab=rg31}
+C {lab_pin.sym} 340 4920 0 1 {name=l379 sig_type=std_logic lab=GND}
+T {8 units} 280 4970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4920 0 0 {name=M70 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 660 4890 0 1 {name=l380 sig_type=std_logic lab=rg32}
+C {lab_pin.sym} 620 4920 0 0 {name=l381 sig_type=std_logic lab=g32}
+C {lab_pin.sym} 660 4950 0 1 {name=l382 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 660 4920 0 1 {name=l383 sig_type=std_logic lab=GND}
+T {band bit 2 from band 48} 600 4970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 4920 0 0 {name=M71 w=1u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 4890 0 1 {name=l384 sig_type=std_logic lab=re}
+C {lab_pin.sym} 940 4920 0 0 {name=l385 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 4950 0 1 {name=l386 sig_type=std_logic lab=rg32}
+C {lab_pin.sym} 980 4920 0 1 {name=l387 sig_type=std_logic lab=GND}
+T {16 units} 920 4970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4920 0 0 {name=M72 w=0.25u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1300 4890 0 1 {name=l388 sig_type=std_logic lab=rg33}
+C {lab_pin.sym} 1260 4920 0 0 {name=l389 sig_type=std_logic lab=g33}
+C {lab_pin.sym} 1300 4950 0 1 {name=l390 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1300 4920 0 1 {name=l391 sig_type=std_logic lab=GND}
+T {band bit 3 from band 48} 1240 4970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 4920 0 0 {name=M73 w=1u l=1u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 4890 0 1 {name=l392 sig_type=std_logic lab=re}
+C {lab_pin.sym} 1580 4920 0 0 {name=l393 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1620 4950 0 1 {name=l394 sig_type=std_logic lab=rg33}
+C {lab_pin.sym} 1620 4920 0 1 {name=l395 sig_type=std_logic lab=GND}
+T {32 units} 1560 4970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5180 0 0 {name=M74 w=0.25u l=0.13u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 5150 0 1 {name=l396 sig_type=std_logic lab=rt3}
+C {lab_pin.sym} -20 5180 0 0 {name=l397 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 20 5210 0 1 {name=l398 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 5180 0 1 {name=l399 sig_type=std_logic lab=GND}
+T {base from band 48} -40 5230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 5180 0 0 {name=M75 w=1u l=1u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 340 5150 0 1 {name=l400 sig_type=std_logic lab=re}
+C {lab_pin.sym} 300 5180 0 0 {name=l401 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 5210 0 1 {name=l402 sig_type=std_logic lab=rt3}
+C {lab_pin.sym} 340 5180 0 1 {name=l403 sig_type=std_logic lab=GND}
+T {64 units} 280 5230 0 0 0.2 0.2 {}
+T {segment decode as in the ring's dac} 0 5420 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 5480 0 0 {name=x3 VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} -60 5460 0 0 {name=l404 sig_type=std_logic lab=band[4]}
+C {lab_pin.sym} -60 5500 0 0 {name=l405 sig_type=std_logic lab=band[5]}
+C {lab_pin.sym} 60 5480 0 1 {name=l406 sig_type=std_logic lab=t1}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 320 5480 0 0 {name=x4 VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} 260 5460 0 0 {name=l407 sig_type=std_logic lab=band[4]}
+C {lab_pin.sym} 260 5500 0 0 {name=l408 sig_type=std_logic lab=band[5]}
+C {lab_pin.sym} 380 5480 0 1 {name=l409 sig_type=std_logic lab=t3}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 640 5480 0 0 {name=x5[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} 580 5460 0 0 {name=l410 sig_type=std_logic lab=band[3],band[2],band[1],band[0]}
+C {lab_pin.sym} 580 5500 0 0 {name=l411 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 700 5480 0 1 {name=l412 sig_type=std_logic lab=g13,g12,g11,g10}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 960 5480 0 0 {name=x6[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} 900 5460 0 0 {name=l413 sig_type=std_logic lab=band[3],band[2],band[1],band[0]}
+C {lab_pin.sym} 900 5500 0 0 {name=l414 sig_type=std_logic lab=band[5]}
+C {lab_pin.sym} 1020 5480 0 1 {name=l415 sig_type=std_logic lab=g23,g22,g21,g20}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1280 5480 0 0 {name=x7[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} 1220 5460 0 0 {name=l416 sig_type=std_logic lab=band[3],band[2],band[1],band[0]}
+C {lab_pin.sym} 1220 5500 0 0 {name=l417 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 1340 5480 0 1 {name=l418 sig_type=std_logic lab=g33,g32,g31,g30}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100.0 -20 100.0 -20 100.0 160 -100.0 160 -100.0 -20 {}
+P 4 5 -100.0 -20 100.0 -20 100.0 110 -100.0 110 -100.0 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vcc dir=inout}
 L 4 -120.0 0 -100.0 0 {}
 T {vcc} -95.0 -6 0 0 0.15 0.15 {}
@@ -38,14 +38,5 @@ T {vload} 95.0 34 0 1 0.15 0.15 {}
 B 5 117.5 57.5 122.5 62.5 {name=vbn dir=in}
 L 4 100.0 60 120.0 60 {}
 T {vbn} 95.0 54 0 1 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=fineb11 dir=in}
-L 4 100.0 80 120.0 80 {}
-T {fineb11} 95.0 74 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=fineb10 dir=in}
-L 4 100.0 100 120.0 100 {}
-T {fineb10} 95.0 94 0 1 0.15 0.15 {}
-B 5 117.5 117.5 122.5 122.5 {name=fineb9 dir=in}
-L 4 100.0 120 120.0 120 {}
-T {fineb9} 95.0 114 0 1 0.15 0.15 {}
-T {@symname} -95.0 165 0 0 0.2 0.2 {}
+T {@symname} -95.0 115 0 0 0.2 0.2 {}
 T {@name} -95.0 -40 0 0 0.2 0.2 {}

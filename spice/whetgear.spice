@@ -39,9 +39,14 @@ xdrv vdd en_in band_in5 band_in4 band_in3 band_in2 band_in1 band_in0 fine_in11 f
 
 * bias and oscillator
 xbias vcc vdd en band5 band4 band3 band2 band1 band0 vload vbn vbcml ibp_c2c bias_ok bias
-xring vcc vdd band5 band4 band3 band2 band1 band0
+xring_dac vcc vdd band5 band4 band3 band2 band1 band0
 + fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ vload vbn t1p t1n t2p t2n ring
++ vbn tail1 tail2 tail3 tail4 hold
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 ring_dac
+xring_core vcc vload vbn tail1 tail2 tail3 tail4 hold
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 t1p t1n t2p t2n ring_core
 
 * feedback divider
 xdiv2 vcc vbcml t1p t1n d2p d2n cml_div2
@@ -56,6 +61,10 @@ xout vcc vbcml t2p t2n clk_p clk_n outbuf
 * wire loads between cells
 xwvload vload 0 cparasitic c=20f
 xwvbn vbn 0 cparasitic c=20f
+xwt1p t1p 0 cparasitic c=5f
+xwt1n t1n 0 cparasitic c=5f
+xwt2p t2p 0 cparasitic c=5f
+xwt2n t2n 0 cparasitic c=5f
 xwvbcml vbcml 0 cparasitic c=30f
 xwibp ibp_c2c 0 cparasitic c=10f
 xwd2p d2p 0 cparasitic c=5f
