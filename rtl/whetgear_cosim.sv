@@ -13,6 +13,11 @@ module whetgear_cosim (
   logic        en, lock;
   logic [1:0]  gear;
 
+  // cal_fail and flag are left out until the loop's decks list them
+  logic        cal_fail, flag;
+  logic        unused;
+  assign unused = cal_fail ^ flag;
+
   whetgear_ctrl ctrl (
     .ref_clk  (din[0]),
     .rst_n    (din[1]),
@@ -27,7 +32,9 @@ module whetgear_cosim (
     .ratio    (ratio),
     .en       (en),
     .lock     (lock),
-    .gear     (gear)
+    .gear     (gear),
+    .cal_fail (cal_fail),
+    .flag     (flag)
   );
 
   assign dout = {gear, lock, en, ratio, fine, band};

@@ -3,10 +3,14 @@
 module whetgear_ctrl #(
   parameter logic [5:0]  BAND_RESET      = 6'd32,
   parameter logic [11:0] FINE_RESET      = 12'd2048,
+  parameter logic [11:0] STEP_RESET      = 12'd800,
+  parameter int          FREQ_GAIN       = 1024 * 256,
+  parameter int          FREQ_IGAIN      = 8 * 256,
+  parameter int          FREQ_BITS       = 6,
+  parameter int          FREQ_CHANGES    = 8,
   parameter int          RELOCK_GAIN     = 512 * 256,
-  parameter int          RELEASE_GAIN    = 8 * 256,
-  parameter int          RELOCK_ISHIFT   = 4,
-  parameter int          TRACK_GAIN      = 512,
+  parameter int          RELOCK_ISHIFT   = 3,
+  parameter int          TRACK_GAIN      = 1024,
   parameter int          TRACK_MIN       = 96,
   parameter int          TRACK_MAX       = 1024,
   parameter int          TRACK_ISHIFT    = 6,
@@ -18,7 +22,19 @@ module whetgear_ctrl #(
   parameter int          ACQUIRE_CHANGES = 6,
   parameter int          HOLD_CYCLES     = 128,
   parameter int          HOLD_BALANCE    = 64,
-  parameter int          HOLD_CHANGES    = 16
+  parameter int          HOLD_CHANGES    = 16,
+  parameter int          BIAS_CYCLES     = 16,
+  parameter int          SETTLE_CYCLES   = 5,
+  parameter int          TIMEOUT_CYCLES  = 2000,
+  parameter int          MOVES           = 3,
+  parameter int          ACTIVITY_CYCLES = 16,
+  parameter int          ACTIVITY_MIN    = 4,
+  parameter int          COARSE_CYCLES   = 48,
+  parameter int          FINE_CYCLES     = 96,
+  parameter int          STEP_SCALE      = 1667,
+  parameter int          REACH_SHIFT     = 4,
+  parameter int          REACH_MARGIN    = 2,
+  parameter int          MONITOR_TOLERANCE = 2
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -33,39 +49,176 @@ module whetgear_ctrl #(
   output logic [2:0]  ratio,
   output logic        en,
   output logic        lock,
-  output logic [1:0]  gear
+  output logic [1:0]  gear,
+  output logic        cal_fail,
+  output logic        flag
 );
 
-  logic        run, start, resume, load_fine;
-  logic [1:0]  gain_shift;
-  logic [19:0] code;
+  localparam int COUNT_BITS = 10;
 
-  // tap32 and bias_ok are kept for the band search and the monitor
+  localparam logic [2:0] COMMAND_NONE   = 3'd0;
+  localparam logic [2:0] COMMAND_HOLD   = 3'd1;
+  localparam logic [2:0] COMMAND_RELOCK = 3'd3;
+  localparam logic [2:0] COMMAND_TRACK  = 3'd4;
+  localparam logic [2:0] STATE_IDLE     = 3'd0;
+  localparam logic [1:0] GEAR_TRACK     = 2'd2;
+
+  logic                  run, auto_mode, start, resume, cold;
+  logic                  ratio_write, band_write, fine_write, store_clear, step_write;
+  logic [1:0]            gain_shift;
+  logic [COUNT_BITS-1:0] tap_count;
+  logic [19:0]           code, integ;
+
+  logic [2:0]            state, sequencer_command, manual_command, command;
+  logic                  sequencer_load, load;
+  logic [19:0]           sequencer_value, load_value;
+  logic                  search_start, search_check, search_abort;
+  logic                  search_set, search_done, search_reach, search_step_valid;
+  logic [5:0]            search_value, search_result;
+  logic [11:0]           search_step;
+  logic [2:0]            store_ratio;
+  logic                  store_update, store_valid;
+  logic [5:0]            store_band;
+  logic [19:0]           store_integ;
+  logic                  restart, good;
+
   logic unused;
-  assign unused = tap32 ^ bias_ok;
+  assign unused = ^reg_wdata[15:12];
 
-  whetgear_regs #(
-    .BAND_RESET(BAND_RESET)
-  ) regs (
-    .ref_clk  (ref_clk),
-    .rst_n    (rst_n),
-    .reg_we   (reg_we),
-    .reg_addr (reg_addr),
-    .reg_wdata(reg_wdata),
-    .en       (en),
-    .run      (run),
-    .ratio    (ratio),
-    .band     (band),
-    .gain_shift(gain_shift),
-    .start    (start),
-    .resume   (resume),
-    .load_fine(load_fine)
+  whetgear_regs regs (
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_n),
+    .reg_we     (reg_we),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata[3:0]),
+    .en         (en),
+    .run        (run),
+    .auto_mode  (auto_mode),
+    .gain_shift (gain_shift),
+    .start      (start),
+    .resume     (resume),
+    .cold       (cold),
+    .ratio_write(ratio_write),
+    .band_write (band_write),
+    .fine_write (fine_write),
+    .store_clear(store_clear),
+    .step_write (step_write)
   );
+
+  whetgear_tap_count #(
+    .BITS(COUNT_BITS)
+  ) tap_counter (
+    .ref_clk(ref_clk),
+    .rst_n  (rst_n),
+    .tap32  (tap32),
+    .count  (tap_count)
+  );
+
+  whetgear_sequencer #(
+    .BAND_RESET    (BAND_RESET),
+    .FINE_RESET    (FINE_RESET),
+    .STEP_RESET    (STEP_RESET),
+    .BIAS_CYCLES   (BIAS_CYCLES),
+    .SETTLE_CYCLES (SETTLE_CYCLES),
+    .TIMEOUT_CYCLES(TIMEOUT_CYCLES),
+    .MOVES         (MOVES)
+  ) sequencer (
+    .ref_clk          (ref_clk),
+    .rst_n            (rst_n),
+    .bias_ok          (bias_ok),
+    .auto_mode        (auto_mode),
+    .cold             (cold),
+    .ratio_write      (ratio_write),
+    .band_write       (band_write),
+    .step_write       (step_write),
+    .reg_wdata        (reg_wdata[11:0]),
+    .gear             (gear),
+    .integ            (integ),
+    .lock             (lock),
+    .flag             (flag),
+    .good             (good),
+    .search_set       (search_set),
+    .search_value     (search_value),
+    .search_done      (search_done),
+    .search_result    (search_result),
+    .search_reach     (search_reach),
+    .search_step_valid(search_step_valid),
+    .search_step      (search_step),
+    .store_valid      (store_valid),
+    .store_band       (store_band),
+    .store_integ      (store_integ),
+    .state            (state),
+    .band             (band),
+    .ratio            (ratio),
+    .cal_fail         (cal_fail),
+    .command          (sequencer_command),
+    .load             (sequencer_load),
+    .load_value       (sequencer_value),
+    .search_start     (search_start),
+    .search_check     (search_check),
+    .search_abort     (search_abort),
+    .store_ratio      (store_ratio),
+    .store_update     (store_update),
+    .restart          (restart)
+  );
+
+  whetgear_search #(
+    .BITS           (COUNT_BITS),
+    .ACTIVITY_CYCLES(ACTIVITY_CYCLES),
+    .ACTIVITY_MIN   (ACTIVITY_MIN),
+    .SETTLE_CYCLES  (SETTLE_CYCLES),
+    .COARSE_CYCLES  (COARSE_CYCLES),
+    .FINE_CYCLES    (FINE_CYCLES),
+    .STEP_SCALE     (STEP_SCALE),
+    .REACH_SHIFT    (REACH_SHIFT),
+    .REACH_MARGIN   (REACH_MARGIN)
+  ) search (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .start     (search_start),
+    .check     (search_check),
+    .abort     (search_abort),
+    .ratio     (ratio),
+    .gain_shift(gain_shift),
+    .count     (tap_count),
+    .set_band  (search_set),
+    .set_value (search_value),
+    .done      (search_done),
+    .result    (search_result),
+    .reach     (search_reach),
+    .step_valid(search_step_valid),
+    .step_codes(search_step)
+  );
+
+  whetgear_store store (
+    .ref_clk     (ref_clk),
+    .rst_n       (rst_n),
+    .clear       (store_clear),
+    .update      (store_update),
+    .update_ratio(ratio),
+    .update_band (band),
+    .update_integ(integ),
+    .read_ratio  (store_ratio),
+    .read_valid  (store_valid),
+    .read_band   (store_band),
+    .read_integ  (store_integ)
+  );
+
+  // with the auto bit clear the sequencer stays idle and run drives the filter
+  assign manual_command = start ? (resume ? COMMAND_TRACK : COMMAND_RELOCK)
+                          : !run ? COMMAND_HOLD : COMMAND_NONE;
+  assign command    = sequencer_command != COMMAND_NONE ? sequencer_command
+                      : state == STATE_IDLE ? manual_command : COMMAND_NONE;
+  assign load       = sequencer_load || fine_write;
+  assign load_value = sequencer_load ? sequencer_value : {reg_wdata[11:0], 8'd0};
 
   whetgear_filter #(
     .FINE_RESET   (FINE_RESET),
+    .FREQ_GAIN    (FREQ_GAIN),
+    .FREQ_IGAIN   (FREQ_IGAIN),
+    .FREQ_BITS    (FREQ_BITS),
+    .FREQ_CHANGES (FREQ_CHANGES),
     .RELOCK_GAIN  (RELOCK_GAIN),
-    .RELEASE_GAIN (RELEASE_GAIN),
     .RELOCK_ISHIFT(RELOCK_ISHIFT),
     .TRACK_GAIN   (TRACK_GAIN),
     .TRACK_MIN    (TRACK_MIN),
@@ -75,17 +228,16 @@ module whetgear_ctrl #(
     .ADAPT_TARGET (ADAPT_TARGET),
     .ADAPT_SHIFT  (ADAPT_SHIFT)
   ) filter (
-    .ref_clk  (ref_clk),
-    .rst_n    (rst_n),
-    .early    (early),
-    .start    (start),
-    .resume   (resume),
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .early     (early),
+    .command   (command),
     .gain_shift(gain_shift),
-    .run      (run),
-    .load     (load_fine),
-    .load_code(reg_wdata[11:0]),
-    .code     (code),
-    .gear     (gear)
+    .load      (load),
+    .load_value(load_value),
+    .code      (code),
+    .integ     (integ),
+    .gear      (gear)
   );
 
   whetgear_dsm #(
@@ -95,6 +247,20 @@ module whetgear_ctrl #(
     .rst_n  (rst_n),
     .code   (code),
     .fine   (fine)
+  );
+
+  whetgear_monitor #(
+    .BITS     (COUNT_BITS),
+    .TOLERANCE(MONITOR_TOLERANCE)
+  ) monitor (
+    .ref_clk(ref_clk),
+    .rst_n  (rst_n),
+    .enable (gear == GEAR_TRACK),
+    .restart(restart),
+    .ratio  (ratio),
+    .count  (tap_count),
+    .flag   (flag),
+    .good   (good)
   );
 
   whetgear_lock #(
@@ -108,7 +274,8 @@ module whetgear_ctrl #(
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
     .early   (early),
-    .tracking(gear == 2'd2),
+    .tracking(gear == GEAR_TRACK),
+    .flag    (flag),
     .lock    (lock)
   );
 

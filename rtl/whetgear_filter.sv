@@ -3,10 +3,13 @@
 // gains are in 1/256 of a fine step, the weight of the integrator's least bit
 module whetgear_filter #(
   parameter logic [11:0] FINE_RESET    = 12'd2048,
+  parameter int          FREQ_GAIN     = 1024 * 256,
+  parameter int          FREQ_IGAIN    = 8 * 256,
+  parameter int          FREQ_BITS     = 6,
+  parameter int          FREQ_CHANGES  = 8,
   parameter int          RELOCK_GAIN   = 512 * 256,
-  parameter int          RELEASE_GAIN  = 8 * 256,
-  parameter int          RELOCK_ISHIFT = 4,
-  parameter int          TRACK_GAIN    = 512,
+  parameter int          RELOCK_ISHIFT = 3,
+  parameter int          TRACK_GAIN    = 1024,
   parameter int          TRACK_MIN     = 96,
   parameter int          TRACK_MAX     = 1024,
   parameter int          TRACK_ISHIFT  = 6,
@@ -17,38 +20,52 @@ module whetgear_filter #(
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        early,
-  input  logic        start,
-  input  logic        resume,
+  input  logic [2:0]  command,
   input  logic [1:0]  gain_shift,
-  input  logic        run,
   input  logic        load,
-  input  logic [11:0] load_code,
+  input  logic [19:0] load_value,
   output logic [19:0] code,
+  output logic [19:0] integ,
   output logic [1:0]  gear
 );
 
   localparam logic [1:0] GEAR_HOLD   = 2'd0;
   localparam logic [1:0] GEAR_RELOCK = 2'd1;
   localparam logic [1:0] GEAR_TRACK  = 2'd2;
+  localparam logic [1:0] GEAR_FREQ   = 2'd3;
 
-  localparam int GAIN_BITS = 21;
-  localparam logic signed [21:0] CODE_MAX = 22'sd1048575;
+  localparam logic [2:0] COMMAND_HOLD   = 3'd1;
+  localparam logic [2:0] COMMAND_FREQ   = 3'd2;
+  localparam logic [2:0] COMMAND_RELOCK = 3'd3;
+  localparam logic [2:0] COMMAND_TRACK  = 3'd4;
 
-  logic [19:0]            integ;
+  localparam int GAIN_BITS = 22;
+  localparam int SUM_BITS  = 20 + FREQ_BITS;
+  localparam logic signed [23:0] CODE_MAX = 24'sd1048575;
+
   logic [GAIN_BITS-1:0]   gain;
+  logic                   released;
   logic                   last_early, prior_early;
   logic [1:0]             history;
   logic [ADAPT_BITS-1:0]  adapt_count;
   logic [ADAPT_BITS:0]    adapt_changes;
+  logic                   freq_armed;
+  logic [FREQ_BITS-1:0]   freq_count;
+  logic [FREQ_BITS:0]     freq_changes;
+  logic [SUM_BITS-1:0]    freq_sum;
 
-  logic [GAIN_BITS-1:0]   relock_gain, release_gain, track_gain, track_min, track_max;
+  logic [GAIN_BITS-1:0]   freq_gain, freq_igain, relock_gain, track_gain, track_min, track_max;
   logic                   changed, changed_lag2;
   logic [1:0]             gear_next;
   logic [GAIN_BITS-1:0]   gain_next, istep;
+  logic                   released_next;
   logic [19:0]            integ_next;
   logic [ADAPT_BITS:0]    window_changes;
+  logic                   freq_end, freq_exit;
+  logic [FREQ_BITS:0]     freq_changes_next;
+  logic [SUM_BITS-1:0]    freq_sum_next;
 
-  function automatic logic [19:0] clamp_code(input logic signed [21:0] value);
+  function automatic logic [19:0] clamp_code(input logic signed [23:0] value);
     if (value < 0)
       return 20'd0;
     else if (value > CODE_MAX)
@@ -57,21 +74,22 @@ module whetgear_filter #(
       return value[19:0];
   endfunction
 
-  function automatic logic signed [21:0] step(input logic [19:0] base,
+  function automatic logic signed [23:0] step(input logic [19:0] base,
                                                input logic [GAIN_BITS-1:0] amount,
                                                input logic down);
-    logic signed [21:0] wide_base, wide_amount;
-    wide_base   = $signed({2'b00, base});
-    wide_amount = $signed({1'b0, amount});
+    logic signed [23:0] wide_base, wide_amount;
+    wide_base   = $signed({4'b0000, base});
+    wide_amount = $signed({2'b00, amount});
     return down ? wide_base - wide_amount : wide_base + wide_amount;
   endfunction
 
   // every gain scales with the fine step, which the calibration measures
-  assign relock_gain  = GAIN_BITS'(RELOCK_GAIN) << gain_shift;
-  assign release_gain = GAIN_BITS'(RELEASE_GAIN) << gain_shift;
-  assign track_gain   = GAIN_BITS'(TRACK_GAIN) << gain_shift;
-  assign track_min    = GAIN_BITS'(TRACK_MIN) << gain_shift;
-  assign track_max    = GAIN_BITS'(TRACK_MAX) << gain_shift;
+  assign freq_gain   = GAIN_BITS'(FREQ_GAIN) << gain_shift;
+  assign freq_igain  = GAIN_BITS'(FREQ_IGAIN) << gain_shift;
+  assign relock_gain = GAIN_BITS'(RELOCK_GAIN) << gain_shift;
+  assign track_gain  = GAIN_BITS'(TRACK_GAIN) << gain_shift;
+  assign track_min   = GAIN_BITS'(TRACK_MIN) << gain_shift;
+  assign track_max   = GAIN_BITS'(TRACK_MAX) << gain_shift;
 
   // early is retimed by the detector at the falling edge of ref, so it is used
   // here without a synchroniser and has half a cycle to reach the code registers
@@ -81,12 +99,14 @@ module whetgear_filter #(
 
   // gear and gain
   always_comb begin
-    gear_next = gear;
-    gain_next = gain;
+    gear_next     = gear;
+    gain_next     = gain;
+    released_next = released;
     case (gear)
       GEAR_RELOCK: begin
         if (changed) begin
-          gain_next = gain >> 1;
+          gain_next     = gain >> 1;
+          released_next = 1'b1;
           if ((gain >> 1) <= track_gain) begin
             gear_next = GEAR_TRACK;
             gain_next = track_gain;
@@ -115,10 +135,12 @@ module whetgear_filter #(
   // integral step and code
   always_comb begin
     istep = '0;
-    if (gear == GEAR_RELOCK && gain_next <= release_gain)
+    if (gear == GEAR_RELOCK && released_next)
       istep = gain_next >> RELOCK_ISHIFT;
     else if (gear == GEAR_TRACK)
       istep = gain_next >> TRACK_ISHIFT;
+    else if (gear == GEAR_FREQ)
+      istep = freq_igain;
 
     integ_next = clamp_code(step(integ, istep, early));
 
@@ -128,43 +150,94 @@ module whetgear_filter #(
       code = clamp_code(step(integ_next, gain_next, early));
   end
 
+  // the frequency gear holds the phase with its large proportional step, so the
+  // mean code over a window in which the signs keep changing is the centre code.
+  // The window starts at the first sign change, so that the slew from the
+  // starting phase does not bias the mean.
+  assign freq_end          = freq_armed && &freq_count;
+  assign freq_changes_next = freq_changes + {{FREQ_BITS{1'b0}}, changed};
+  assign freq_sum_next     = freq_sum + SUM_BITS'(code);
+  assign freq_exit         = gear == GEAR_FREQ && freq_end
+                             && freq_changes_next >= (FREQ_BITS + 1)'(FREQ_CHANGES);
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       gear          <= GEAR_HOLD;
       gain          <= GAIN_BITS'(RELOCK_GAIN);
+      released      <= 1'b0;
       integ         <= {FINE_RESET, 8'd0};
       last_early    <= 1'b0;
       prior_early   <= 1'b0;
       history       <= 2'b00;
       adapt_count   <= '0;
       adapt_changes <= '0;
+      freq_armed    <= 1'b0;
+      freq_count    <= '0;
+      freq_changes  <= '0;
+      freq_sum      <= '0;
     end else begin
       last_early  <= early;
       prior_early <= last_early;
 
-      // start comes with the write that sets run, so it is taken first
-      if (start) begin
-        gear          <= resume ? GEAR_TRACK : GEAR_RELOCK;
-        gain          <= resume ? track_gain : relock_gain;
-        history       <= 2'b00;
-        adapt_count   <= '0;
-        adapt_changes <= '0;
-      end else if (!run) begin
-        gear    <= GEAR_HOLD;
-        history <= 2'b00;
-      end else if (gear != GEAR_HOLD) begin
-        gear    <= gear_next;
-        gain    <= gain_next;
-        integ   <= integ_next;
-        history <= {history[0], 1'b1};
-        if (gear == GEAR_TRACK) begin
-          adapt_count   <= adapt_count + 1'b1;
-          adapt_changes <= (&adapt_count) ? '0 : window_changes;
+      case (command)
+        COMMAND_HOLD: begin
+          gear    <= GEAR_HOLD;
+          history <= 2'b00;
         end
-      end
+        COMMAND_FREQ: begin
+          gear         <= GEAR_FREQ;
+          gain         <= freq_gain;
+          history      <= 2'b00;
+          freq_armed   <= 1'b0;
+          freq_count   <= '0;
+          freq_changes <= '0;
+          freq_sum     <= '0;
+        end
+        COMMAND_RELOCK: begin
+          gear     <= GEAR_RELOCK;
+          gain     <= relock_gain;
+          released <= 1'b0;
+          history  <= 2'b00;
+        end
+        COMMAND_TRACK: begin
+          gear          <= GEAR_TRACK;
+          gain          <= track_gain;
+          history       <= 2'b00;
+          adapt_count   <= '0;
+          adapt_changes <= '0;
+        end
+        default: begin
+          if (gear != GEAR_HOLD) begin
+            history <= {history[0], 1'b1};
+            if (freq_exit) begin
+              gear     <= GEAR_RELOCK;
+              gain     <= relock_gain;
+              released <= 1'b0;
+              history  <= 2'b00;
+              integ    <= freq_sum_next[SUM_BITS-1:FREQ_BITS];
+            end else begin
+              gear     <= gear_next;
+              gain     <= gain_next;
+              released <= released_next;
+              integ    <= integ_next;
+            end
+            if (gear == GEAR_TRACK) begin
+              adapt_count   <= adapt_count + 1'b1;
+              adapt_changes <= (&adapt_count) ? '0 : window_changes;
+            end
+            if (gear == GEAR_FREQ && !freq_armed) begin
+              freq_armed <= changed;
+            end else if (gear == GEAR_FREQ) begin
+              freq_count   <= freq_count + 1'b1;
+              freq_changes <= freq_end ? '0 : freq_changes_next;
+              freq_sum     <= freq_end ? '0 : freq_sum_next;
+            end
+          end
+        end
+      endcase
 
       if (load)
-        integ <= {load_code, 8'd0};
+        integ <= load_value;
     end
   end
 

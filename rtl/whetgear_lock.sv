@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // the balance is early minus late signs over a window, and a slipping loop can
-// hold it at zero, so each window must also hold enough sign changes
+// hold it at zero, so each window must also hold enough sign changes. The
+// monitor's flag never delays lock, but lock is not held or taken while it is up.
 module whetgear_lock #(
   parameter int ACQUIRE_CYCLES  = 32,
   parameter int ACQUIRE_BALANCE = 16,
@@ -14,6 +15,7 @@ module whetgear_lock #(
   input  logic rst_n,
   input  logic early,
   input  logic tracking,
+  input  logic flag,
   output logic lock
 );
 
@@ -88,8 +90,8 @@ module whetgear_lock #(
       if (filled != ABITS'(ACQUIRE_CYCLES))
         filled <= filled + 1'b1;
 
-      if (!lock) begin
-        lock         <= acquire_ok;
+      if (!lock || flag) begin
+        lock         <= acquire_ok && !flag;
         count        <= '0;
         early_count  <= '0;
         change_count <= '0;

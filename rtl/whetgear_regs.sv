@@ -1,21 +1,23 @@
 `timescale 1ns / 1ps
 
-module whetgear_regs #(
-  parameter logic [5:0] BAND_RESET = 6'd32
-) (
+module whetgear_regs (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        reg_we,
   input  logic [3:0]  reg_addr,
-  input  logic [15:0] reg_wdata,
+  input  logic [3:0]  reg_wdata,
   output logic        en,
   output logic        run,
-  output logic [2:0]  ratio,
-  output logic [5:0]  band,
+  output logic        auto_mode,
   output logic [1:0]  gain_shift,
   output logic        start,
   output logic        resume,
-  output logic        load_fine
+  output logic        cold,
+  output logic        ratio_write,
+  output logic        band_write,
+  output logic        fine_write,
+  output logic        store_clear,
+  output logic        step_write
 );
 
   localparam logic [3:0] ADDR_CTRL  = 4'd0;
@@ -23,33 +25,38 @@ module whetgear_regs #(
   localparam logic [3:0] ADDR_BAND  = 4'd2;
   localparam logic [3:0] ADDR_FINE  = 4'd3;
   localparam logic [3:0] ADDR_GAIN  = 4'd4;
+  localparam logic [3:0] ADDR_STORE = 4'd5;
+  localparam logic [3:0] ADDR_STEP  = 4'd6;
 
-  logic unused;
-  assign unused = ^reg_wdata[15:6];
+  logic ctrl_write;
+
+  assign ctrl_write = reg_we && reg_addr == ADDR_CTRL;
 
   // run with resume set skips the relock gear and starts in tracking, for a
   // loop whose codes and phase are already right
+  assign start  = ctrl_write && reg_wdata[1] && !run;
+  assign resume = start && reg_wdata[2];
+  assign cold   = ctrl_write && reg_wdata[3] && !auto_mode;
 
-  // the fine code is held by the filter's integrator, which this write loads
-  assign load_fine = reg_we && reg_addr == ADDR_FINE;
-  assign start     = reg_we && reg_addr == ADDR_CTRL && reg_wdata[1] && !run;
-  assign resume    = start && reg_wdata[2];
+  // ratio, band, fine code and band step are held where the sequencer and the
+  // filter also write them, so this block only decodes their writes
+  assign ratio_write = reg_we && reg_addr == ADDR_RATIO;
+  assign band_write  = reg_we && reg_addr == ADDR_BAND;
+  assign fine_write  = reg_we && reg_addr == ADDR_FINE;
+  assign store_clear = reg_we && reg_addr == ADDR_STORE && reg_wdata[0];
+  assign step_write  = reg_we && reg_addr == ADDR_STEP;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      en    <= 1'b0;
-      run   <= 1'b0;
-      ratio <= 3'd0;
-      band  <= BAND_RESET;
+      en         <= 1'b0;
+      run        <= 1'b0;
+      auto_mode  <= 1'b0;
       gain_shift <= 2'd0;
     end else if (reg_we) begin
-      case (reg_addr)
-        ADDR_CTRL:  {run, en} <= reg_wdata[1:0];
-        ADDR_RATIO: ratio     <= reg_wdata[2:0];
-        ADDR_BAND:  band      <= reg_wdata[5:0];
-        ADDR_GAIN:  gain_shift <= reg_wdata[1:0];
-        default:    ;
-      endcase
+      if (reg_addr == ADDR_CTRL)
+        {auto_mode, run, en} <= {reg_wdata[3], reg_wdata[1:0]};
+      else if (reg_addr == ADDR_GAIN)
+        gain_shift <= reg_wdata[1:0];
     end
   end
 

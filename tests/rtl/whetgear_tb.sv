@@ -3,7 +3,7 @@
 module whetgear_tb;
 
   localparam real   STEP_PS    = 0.5;
-  localparam int    TRACK_GAIN = 512;
+  localparam int    TRACK_GAIN = 1024;
   localparam int    TRACK_MIN  = 96;
   localparam int    TRACK_MAX  = 1024;
 
@@ -30,6 +30,19 @@ module whetgear_tb;
   wire [1:0]  gear  = dout[24:23];
 
   always #5 ref_clk = ~ref_clk;
+
+  // tap32 at N/32 of the reference, one edge at most each period, so that the
+  // monitor sees a locked count
+  int tap_phase = 0;
+
+  always @(posedge ref_clk) begin
+    tap_phase += int'(ratio) + 4;
+    if (tap_phase >= 8) begin
+      tap_phase -= 8;
+      #3 tap32 = 1'b1;
+      #2 tap32 = 1'b0;
+    end
+  end
 
   // delta-sigma on its own, driven directly
 
@@ -158,7 +171,7 @@ module whetgear_tb;
   // cases
 
   initial begin
-    int expected_gain, expected_fine, changes, cycle, lock_cycle, drop_cycle;
+    int expected_gain, expected_fine, changes, cycle, lock_cycle, drop_cycle, integ_expected;
     logic last, saw_lock;
     longint sum;
     real gain_sum[2], loop_gain[2];
@@ -190,32 +203,31 @@ module whetgear_tb;
     check(en == 1'b0 && ratio == 3'd4 && band == 6'd39, "clearing en keeps the codes");
     end_case();
 
-    begin_case("relock gain starts at 512 and halves at each sign change, integrator frozen");
+    begin_case("relock gain halves at each sign change, integrator released at the first");
     preset(4, 39, 2000);
     start_relock();
     expected_gain = 512;
     last = 1'b1;
-    changes = 0;
-    // runs of 3, 2, 1 signs between changes, down to the release at 8 steps
+    integ_expected = {12'd2000, 8'd0};
+    // runs of 3, 2, 1 signs between changes, down to 8 steps
     for (int run_index = 0; expected_gain > 8; run_index++) begin
       for (int k = 0; k < 3 - (run_index % 3) && expected_gain > 8; k++) begin
         drive_sign(last);
-        expected_fine = last ? 2000 - expected_gain : 2000 + expected_gain;
+        if (expected_gain < 512)
+          integ_expected = last ? integ_expected - expected_gain * 256 / 8
+                                : integ_expected + expected_gain * 256 / 8;
+        expected_fine = last ? integ_expected / 256 - expected_gain : integ_expected / 256 + expected_gain;
         check(fine == 12'(expected_fine),
               $sformatf("gain %0d sign %b: fine %0d, expected %0d", expected_gain, last, fine, expected_fine));
         check(gear == 2'd1, $sformatf("gear %0d in relock", gear));
-        check(dut.ctrl.filter.integ == {12'd2000, 8'd0},
-              $sformatf("integrator moved to %0d/256 at gain %0d", dut.ctrl.filter.integ, expected_gain));
+        check(dut.ctrl.filter.integ == 20'(integ_expected),
+              $sformatf("integrator %0d/256 at gain %0d, expected %0d/256", dut.ctrl.filter.integ, expected_gain,
+                        integ_expected));
       end
       last = ~last;
       expected_gain = expected_gain / 2;
       changes++;
     end
-    // this sign change brings the gain to 8 steps and the integral step with it
-    drive_sign(last);
-    check(dut.ctrl.filter.gain == 18'(8 * 256), $sformatf("gain %0d/256 after the release", dut.ctrl.filter.gain));
-    check(dut.ctrl.filter.integ == 20'({12'd2000, 8'd0} + (last ? -128 : 128)),
-          $sformatf("integrator %0d/256 after the release, expected a step of 128/256", dut.ctrl.filter.integ));
     end_case();
 
     begin_case("tracking reached at the tracking gain");
