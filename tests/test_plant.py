@@ -16,13 +16,13 @@ NS = 1e-9
 
 
 def quiet(**changes):
-    """A plant with a straight map (1.2 to 3.8 GHz over the bands, 10 % over the fine code) and no noise or heat."""
+    """A plant with a straight map (1.2 to 3.8 GHz over the bands, 10 % over the fine code) and no noise."""
     codes = [0, 4095]
     mid = [1.2e9 + 40e6 * band for band in range(64)]
     fields = dict(
         corner="typ", run="test", temperature_c=27, map_codes=codes,
-        map_hz=[[f * 0.95, f * 1.05] for f in mid], drift_per_k=0.0, band_tau_s=10e-9, heat=0.0,
-        heat_tau_s=25e-9, divider_delay_s=0.0, duty={n: 0.5 for n in (16, 20, 24, 28, 32)},
+        map_hz=[[f * 0.95, f * 1.05] for f in mid], drift_per_k=0.0, band_response=[[0.0, 1.0], [1e-9, 0.0]],
+        divider_delay_s=0.0, duty={n: 0.5 for n in (16, 20, 24, 28, 32)},
         detector_offset_s=0.0, detector_noise_s=0.0,
         noise=[RatioNoise(n, 0.0, 0.0) for n in (16, 20, 24, 28, 32)], bias_ok_delay_s=300e-9,
         ring_start_delay_s=250e-9)
@@ -51,6 +51,16 @@ def test_error_walks_by_the_period_difference():
     step = 10 * NS - n / hz
     assert errors[0] == pytest.approx(100 * PS - step, abs=0.01 * PS)
     assert np.diff(errors) == pytest.approx(np.full(9, -step), abs=0.01 * PS)
+
+
+def test_a_later_ref_edge_leaves_fb_earlier():
+    parameters = quiet()
+    fine = fine_for(parameters, 50, 3.2e9)
+    plant = Plant(parameters, 32, start_error_s=5 * PS)
+    plant.cycle(50, fine, 4, ref_offset_s=3 * PS)
+    assert plant.phase_error_s == pytest.approx(2 * PS, abs=0.01 * PS)
+    plant.cycle(50, fine, 4, ref_offset_s=-1 * PS)
+    assert plant.phase_error_s == pytest.approx(6 * PS, abs=0.01 * PS)
 
 
 def test_fb_late_reads_late_and_early_reads_early():
@@ -95,29 +105,30 @@ def test_tap32_counts_ring_cycles():
     assert spacing == pytest.approx(np.full(len(spacing), 32 / 2.4e9), rel=1e-6)
 
 
-def test_band_step_settles_with_its_time_constant():
-    parameters = quiet(band_tau_s=20 * NS)
+def test_band_step_settles_along_its_response():
+    parameters = quiet(band_response=[[0.0, 1.0], [20 * NS, 0.0]])
     plant = Plant(parameters, 32)
     plant.cycle(40, 2048, 4)
-    plant.cycle(41, 2048, 4)
-    old, new = parameters.frequency(40, 2048), parameters.frequency(41, 2048)
-    assert plant.frequency_hz == pytest.approx(new + (old - new) * math.exp(-0.5), rel=1e-9)
-    for _ in range(20):
-        plant.cycle(41, 2048, 4)
-    assert plant.frequency_hz == pytest.approx(new, rel=1e-6)
+    phase = plant.phase
+    plant.cycle(44, 2048, 4)
+    old, new = parameters.frequency(40, 2048), parameters.frequency(44, 2048)
+    # halfway down a straight response in log f, f is the geometric mean
+    assert plant.frequency_hz == pytest.approx(math.sqrt(old * new), rel=1e-9)
+    offset = math.log(old / new)
+    cycles = new * 20 * NS / offset * (math.exp(offset) - math.exp(offset / 2))
+    assert plant.phase - phase == pytest.approx(cycles, rel=1e-7)
+    plant.cycle(44, 2048, 4)
+    plant.cycle(44, 2048, 4)
+    assert plant.frequency_hz == pytest.approx(new, rel=1e-12)
 
 
-def test_heat_slows_a_started_ring():
-    parameters = quiet(heat=0.02)
-    plant = Plant(parameters, 32, cold=True)
-    hz = parameters.frequency(63, 4095)
-    frequencies = []
-    for _ in range(60):
-        plant.cycle(63, 4095, 4)
-        frequencies.append(plant.frequency_hz)
-    started = next(k for k, f in enumerate(frequencies) if f > 0)
-    assert frequencies[started] > hz * 1.015
-    assert frequencies[-1] == pytest.approx(hz, rel=1e-6)
+def test_band_step_overshoot_follows_the_table():
+    parameters = quiet(band_response=[[0.0, 1.0], [10 * NS, -0.5], [30 * NS, 0.0]])
+    plant = Plant(parameters, 32)
+    plant.cycle(40, 2048, 4)
+    plant.cycle(50, 2048, 4)
+    old, new = parameters.frequency(40, 2048), parameters.frequency(50, 2048)
+    assert plant.frequency_hz == pytest.approx(new * (new / old) ** 0.5, rel=1e-9)
 
 
 def test_cold_plant_waits_for_bias_and_a_late_ring():
@@ -202,7 +213,7 @@ def test_garbled_or_missing_parameters_fail():
     with pytest.raises(PlantError):
         PlantParameters.from_json(text[:-40])
     fields = json.loads(text)
-    del fields["heat"]
+    del fields["band_response"]
     with pytest.raises(PlantError):
         PlantParameters.from_json(json.dumps(fields))
     fields = json.loads(text)

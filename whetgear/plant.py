@@ -41,9 +41,7 @@ class PlantParameters:
     map_codes: list
     map_hz: list
     drift_per_k: float
-    band_tau_s: float
-    heat: float
-    heat_tau_s: float
+    band_response: list
     divider_delay_s: float
     duty: dict
     detector_offset_s: float
@@ -71,9 +69,12 @@ class PlantParameters:
             raise PlantError("map_hz holds a frequency that is not positive and finite")
         if np.any(np.diff(self.map_hz, axis=1) <= 0):
             raise PlantError("a band's frequency does not rise with the fine code")
-        for name in ("band_tau_s", "heat_tau_s", "ref_period_s"):
-            if not getattr(self, name) > 0:
-                raise PlantError(f"{name} must be positive")
+        if not self.ref_period_s > 0:
+            raise PlantError("ref_period_s must be positive")
+        times = [point[0] for point in self.band_response]
+        if (len(self.band_response) < 2 or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:]))
+                or self.band_response[0][1] != 1 or self.band_response[-1][1] != 0):
+            raise PlantError("band_response must run from (0, 1) to (t, 0) in rising time")
         for name in ("divider_delay_s", "detector_noise_s", "bias_ok_delay_s", "ring_start_delay_s"):
             if not getattr(self, name) >= 0:
                 raise PlantError(f"{name} must not be negative")
@@ -132,25 +133,18 @@ class PlantParameters:
         return cls.from_json(Path(path).read_text())
 
 
-def tail_share(band):
-    return (12 + band) / 75
-
-
-def _rise_integral(rate, duration):
-    """Integral of exp(-rate t) from 0 to duration."""
-    if rate * duration < 1e-9:
-        return duration
-    return -math.expm1(-rate * duration) / rate
+# a settling band is integrated in steps of this length
+SETTLING_STEP = 0.25e-9
 
 
 class Plant:
     """Over one reference period with its codes held the ring runs at
 
-        f(t) = f_map(band, fine) (1 + drift (T - T_map)) (1 + d exp(-t / band_tau)) (1 + h exp(-t / heat_tau))
+        f(t) = f_map(band, fine) (1 + drift (T - T_map)) exp(x g(t - t_band))
 
-    where d is the band step still settling and h the heating still to come. A cold ring runs fast by
-    heat * tail_share(band) and slows as its HBTs warm. fb rises a divider delay after the ring's count passes a
-    multiple of N and stays high for its duty. The detector reads fb's level at each ref edge moved by its offset and
+    where g is the measured response of a band step (1 at the step, 0 once settled) and x = ln(f_before / f_after)
+    at the last band change, so a band step starts where f was and settles along the measured shape, scaled in
+    log f. fb rises a divider delay after the ring's count passes a multiple of N and stays high for its duty. The detector reads fb's level at each ref edge moved by its offset and
     noise, and the sign reaches the logic at the following edge.
 
     A plant starts warm, running and settled at its first codes with fb start_error_s after the first ref edge. A
@@ -166,6 +160,7 @@ class Plant:
         self.random = np.random.default_rng(seed)
         self.temperature_c = parameters.temperature_c
         self.time_s = 0.0
+        self.edges = 0
         self.n = n
 
         # ring and divider state
@@ -173,8 +168,8 @@ class Plant:
         self.divider_origin = 0.0
         self.tap_origin = float(self.random.uniform(0, TAP_DIVIDE))
         self.band = None
-        self.band_settling = 0.0
-        self.heating = 0.0
+        self.band_offset = 0.0
+        self.band_since = 0.0
         self.frequency_hz = 0.0
         self.running = False
         self.cold = bool(cold or ring_start_s > 0)
@@ -203,7 +198,6 @@ class Plant:
         """A warm plant starts running and settled at its first codes, with fb start_error_s after the first edge."""
         self.band = band
         self.running = True
-        self.heating = 0.0
         self.frequency_hz = self.settled_frequency(band, fine)
         self.align(self.start_error_s)
         self.sample = self._detect(0.0)
@@ -217,7 +211,8 @@ class Plant:
 
     # one reference period
 
-    def cycle(self, band, fine, ratio, en=1):
+    def cycle(self, band, fine, ratio, en=1, ref_offset_s=0.0):
+        """ref_offset_s moves the ref edge that ends this period from its place on the ideal grid."""
         if not (0 <= band < BANDS and 0 <= fine <= FINE_MAX and 0 <= ratio <= 4):
             raise PlantError(f"codes out of range: band {band}, fine {fine}, ratio {ratio}")
         n = 4 * (ratio + 4)
@@ -226,15 +221,15 @@ class Plant:
                 self._start(band, fine)
             else:
                 self.band = band
-                self.heating = self.parameters.heat * tail_share(band)
         if n != self.n:
             self._change_ratio(n)
+        start = self.time_s
         if band != self.band:
-            self._change_band(band, fine)
+            self._change_band(band, fine, start)
 
         # enable and bias
-        start = self.time_s
-        end = start + self.period
+        end = self.edges * self.period + self.period + ref_offset_s
+        self.edges += 1
         if en and self.en_since is None:
             self.en_since = start
         if not en:
@@ -252,13 +247,10 @@ class Plant:
         if not self.running and run_at is not None and run_at < end:
             running_from = max(run_at, start)
             self.running = True
-            self.band_settling = 0.0
+            self.band_offset = 0.0
             self.divider_origin = self.phase + float(self.random.uniform(0, self.n))
         if self.running:
-            self._run(band, fine, end - running_from)
-        elif self.heating < self.parameters.heat * tail_share(band):
-            cooled = math.exp(-self.period / self.parameters.heat_tau_s)
-            self.heating = self.parameters.heat * tail_share(band) * (1 - cooled) + self.heating * cooled
+            self._run(band, fine, running_from, end)
 
         # tap32 edges in this period, placed along the period's mean rate
         taps_before = math.floor((phase_before - self.tap_origin) / TAP_DIVIDE)
@@ -268,7 +260,7 @@ class Plant:
             rate = (self.phase - phase_before) / (end - running_from)
             for count in range(taps_before + 1, taps_after + 1):
                 at = running_from + (count * TAP_DIVIDE + self.tap_origin - phase_before) / rate
-                self.tap32_times_s.append(min(max(at - start, 0.0), self.period))
+                self.tap32_times_s.append(min(max(at - start, 0.0), end - start))
         self.tap32_edges += taps_after - taps_before
         self.time_s = end
 
@@ -278,16 +270,30 @@ class Plant:
         self.phase_error_s = self._error() if self.running else math.nan
         return self
 
-    def _run(self, band, fine, duration):
+    def _settling(self, at):
+        """exp(x g(t)) at time `at`, the share of the last band step still to settle."""
+        if self.band_offset == 0.0:
+            return 1.0
+        response = self.parameters.band_response
+        since = at - self.band_since
+        if since >= response[-1][0]:
+            return 1.0
+        return math.exp(self.band_offset * float(np.interp(since, *zip(*response))))
+
+    def _run(self, band, fine, start, end):
         settled = self.settled_frequency(band, fine)
-        parameters = self.parameters
-        heat_rate, band_rate = 1 / parameters.heat_tau_s, 1 / parameters.band_tau_s
-        d, h = self.band_settling, self.heating
-        cycles = settled * (duration + d * _rise_integral(band_rate, duration) + h * _rise_integral(heat_rate, duration)
-                            + d * h * _rise_integral(band_rate + heat_rate, duration))
-        self.band_settling = d * math.exp(-duration * band_rate)
-        self.heating = h * math.exp(-duration * heat_rate)
-        self.frequency_hz = settled * (1 + self.band_settling) * (1 + self.heating)
+        duration = end - start
+        if self.band_offset and start - self.band_since < self.parameters.band_response[-1][0]:
+            steps = max(1, math.ceil(duration / SETTLING_STEP))
+            times = np.linspace(start, end, 2 * steps + 1)
+            values = np.array([self._settling(at) for at in times])
+            # Simpson's rule over the settling steps
+            cycles = settled * duration / (6 * steps) * (values[0] + values[-1] + 4 * values[1:-1:2].sum()
+                                                         + 2 * values[2:-1:2].sum())
+        else:
+            self.band_offset = 0.0
+            cycles = settled * duration
+        self.frequency_hz = settled * self._settling(end)
         self.phase += cycles + self._noise_cycles(duration)
 
     def _noise_cycles(self, duration):
@@ -326,11 +332,10 @@ class Plant:
 
     # mode changes
 
-    def _change_band(self, band, fine):
-        old = self.settled_frequency(self.band, fine)
-        new = self.settled_frequency(band, fine)
-        self.band_settling = (1 + self.band_settling) * old / new - 1
-        self.heating += self.parameters.heat * (tail_share(band) - tail_share(self.band))
+    def _change_band(self, band, fine, at):
+        before = self.settled_frequency(self.band, fine) * self._settling(at)
+        self.band_offset = math.log(before / self.settled_frequency(band, fine))
+        self.band_since = at
         self.band = band
 
     def _change_ratio(self, n):
