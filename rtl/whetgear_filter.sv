@@ -59,7 +59,8 @@ module whetgear_filter #(
   logic [1:0]             gear_next;
   logic [GAIN_BITS-1:0]   gain_next, istep;
   logic                   released_next;
-  logic [19:0]            integ_next;
+  logic [19:0]            integ_next, headroom;
+  logic [GAIN_BITS-1:0]   swing;
   logic [ADAPT_BITS:0]    window_changes;
   logic                   freq_end, freq_exit;
   logic [FREQ_BITS:0]     freq_changes_next;
@@ -144,10 +145,16 @@ module whetgear_filter #(
 
     integ_next = clamp_code(step(integ, istep, early));
 
+    // the proportional step is cut to the integrator's distance from the nearer
+    // rail, so that the two codes stay symmetric about it: a step clipped on one
+    // side only would move the integrator's balance point off the centre code
+    headroom = integ_next < 20'hfffff - integ_next ? integ_next : 20'hfffff - integ_next;
+    swing    = gain_next < GAIN_BITS'(headroom) ? gain_next : GAIN_BITS'(headroom);
+
     if (gear == GEAR_HOLD)
       code = integ;
     else
-      code = clamp_code(step(integ_next, gain_next, early));
+      code = clamp_code(step(integ_next, swing, early));
   end
 
   // the frequency gear holds the phase with its large proportional step, so the

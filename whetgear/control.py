@@ -415,7 +415,8 @@ class Filter:
             istep = freq_igain
         direction = -1 if early else 1
         integ_next = clamp_code(self.integ + direction * istep)
-        self.code = self.integ if self.gear == GEAR_HOLD else clamp_code(integ_next + direction * gain_next)
+        swing = min(gain_next, integ_next, CODE_MAX - integ_next)
+        self.code = self.integ if self.gear == GEAR_HOLD else clamp_code(integ_next + direction * swing)
 
         freq_mask = (1 << p.freq_bits) - 1
         freq_end = bool(self.freq_armed) and self.freq_count == freq_mask
