@@ -79,7 +79,7 @@ module whetgear_ctrl #(
   logic [2:0]            store_ratio;
   logic                  store_update, store_valid;
   logic [5:0]            store_band;
-  logic [19:0]           store_integ;
+  logic [19:0]           store_integ, store_moved;
   logic                  restart, good;
 
   logic unused;
@@ -147,6 +147,7 @@ module whetgear_ctrl #(
     .store_valid      (store_valid),
     .store_band       (store_band),
     .store_integ      (store_integ),
+    .store_moved      (store_moved),
     .state            (state),
     .band             (band),
     .ratio            (ratio),
@@ -201,7 +202,8 @@ module whetgear_ctrl #(
     .read_ratio  (store_ratio),
     .read_valid  (store_valid),
     .read_band   (store_band),
-    .read_integ  (store_integ)
+    .read_integ  (store_integ),
+    .read_moved  (store_moved)
   );
 
   // with the auto bit clear the sequencer stays idle and run drives the filter

@@ -30,7 +30,8 @@ module whetgear_lock #(
 
   logic                      last_early, valid, changed;
 
-  // acquire: a sliding window, so lock is asserted at the first balanced cycle
+  // acquire: a sliding window, so lock is asserted at the edge that completes the
+  // first balanced one
   logic [ACQUIRE_CYCLES-1:0] early_history, change_history;
   logic [ABITS-1:0]          filled, early_window, change_window;
   logic [ABITS-1:0]          early_window_next, change_window_next;
@@ -47,9 +48,10 @@ module whetgear_lock #(
                               - ABITS'(early_history[ACQUIRE_CYCLES-1]);
   assign change_window_next = change_window + ABITS'(changed)
                               - ABITS'(change_history[ACQUIRE_CYCLES-1]);
-  assign acquire_ok = filled == ABITS'(ACQUIRE_CYCLES)
-                      && early_window >= ACQUIRE_LOW && early_window <= ACQUIRE_HIGH
-                      && change_window >= ABITS'(ACQUIRE_CHANGES);
+  // the window that ends with this edge's sign
+  assign acquire_ok = filled >= ABITS'(ACQUIRE_CYCLES - 1)
+                      && early_window_next >= ACQUIRE_LOW && early_window_next <= ACQUIRE_HIGH
+                      && change_window_next >= ABITS'(ACQUIRE_CHANGES);
 
   assign early_total  = early_count + HBITS'(early);
   assign change_total = change_count + HBITS'(changed);

@@ -36,6 +36,7 @@ module whetgear_sequencer #(
   input  logic        store_valid,
   input  logic [5:0]  store_band,
   input  logic [19:0] store_integ,
+  input  logic [19:0] store_moved,
   output logic [2:0]  state,
   output logic [5:0]  band,
   output logic [2:0]  ratio,
@@ -187,7 +188,7 @@ module whetgear_sequencer #(
         settle_relock_next = 1'b1;
         band_next          = store_band;
         load               = 1'b1;
-        load_value         = store_integ;
+        load_value         = lock ? store_moved : store_integ;
       end else begin
         state_next   = STATE_SEARCH;
         search_start = 1'b1;

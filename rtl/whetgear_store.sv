@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
 // band and integrator of every ratio that has locked. An update of one entry
-// moves the integrators of the others by the drift seen since that entry was
-// last written, provided the band has not moved in between.
+// moves the integrators of the other entries by the drift seen since that entry
+// was last written, provided the band has not moved in between. The fine step
+// in Hz is about the same in every band, so a drift of d codes at divide ratio N
+// is d M / N codes at ratio M.
 module whetgear_store (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -14,33 +16,64 @@ module whetgear_store (
   input  logic [2:0]  read_ratio,
   output logic        read_valid,
   output logic [5:0]  read_band,
-  output logic [19:0] read_integ
+  output logic [19:0] read_integ,
+  output logic [19:0] read_moved
 );
 
-  logic [7:0]  valid;
-  logic [5:0]  band  [8];
-  logic [19:0] integ [8];
+  localparam int SCALE_BITS = 11;
+
+  logic [7:0]         valid;
+  logic [5:0]         band  [8];
+  logic [19:0]        integ [8];
 
   logic               follow;
   logic signed [21:0] drift;
+  logic signed [33:0] per_divide;
+  logic [19:0]        moved [8];
 
-  assign read_valid = valid[read_ratio];
-  assign read_band  = band[read_ratio];
-  assign read_integ = integ[read_ratio];
+  // 2048 / P for the ratio being left, P = ratio + 4
+  function automatic logic [11:0] reciprocal(input logic [2:0] ratio);
+    case (ratio)
+      3'd0:    return 12'd512;
+      3'd1:    return 12'd410;
+      3'd2:    return 12'd341;
+      3'd3:    return 12'd293;
+      3'd4:    return 12'd256;
+      3'd5:    return 12'd228;
+      3'd6:    return 12'd205;
+      default: return 12'd186;
+    endcase
+  endfunction
 
-  assign follow = valid[update_ratio] && band[update_ratio] == update_band;
-  assign drift  = $signed({2'b00, update_integ}) - $signed({2'b00, integ[update_ratio]});
-
-  function automatic logic [19:0] moved(input logic [19:0] value, input logic signed [21:0] amount);
-    logic signed [22:0] sum;
-    sum = $signed({3'b000, value}) + $signed({amount[21], amount});
+  function automatic logic [19:0] carried(input logic [19:0] value, input logic signed [33:0] amount,
+                                          input logic [3:0] divide);
+    logic signed [37:0] shift;
+    logic signed [38:0] sum;
+    shift = ($signed({{4{amount[33]}}, amount}) * $signed({34'd0, divide})) >>> SCALE_BITS;
+    sum   = $signed({19'd0, value}) + $signed({shift[37], shift});
     if (sum < 0)
       return 20'd0;
-    else if (sum > 23'sd1048575)
+    else if (sum > 39'sd1048575)
       return 20'hfffff;
     else
       return sum[19:0];
   endfunction
+
+  assign follow     = valid[update_ratio] && band[update_ratio] == update_band;
+  assign drift      = $signed({2'b00, update_integ}) - $signed({2'b00, integ[update_ratio]});
+  assign per_divide = $signed({{12{drift[21]}}, drift}) * $signed({22'd0, reciprocal(update_ratio)});
+
+  always_comb
+    for (int i = 0; i < 8; i++)
+      moved[i] = follow && valid[i] && 3'(i) != update_ratio
+                 ? carried(integ[i], per_divide, 4'(i) + 4'd4) : integ[i];
+
+  // read_moved is the entry as the update in this cycle leaves it, for a
+  // preload taken in the same cycle as the update of the ratio being left
+  assign read_valid = valid[read_ratio];
+  assign read_band  = band[read_ratio];
+  assign read_integ = integ[read_ratio];
+  assign read_moved = moved[read_ratio];
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -57,8 +90,8 @@ module whetgear_store (
           valid[i] <= 1'b1;
           band[i]  <= update_band;
           integ[i] <= update_integ;
-        end else if (follow && valid[i]) begin
-          integ[i] <= moved(integ[i], drift);
+        end else begin
+          integ[i] <= moved[i];
         end
       end
     end

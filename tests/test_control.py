@@ -100,19 +100,27 @@ def test_monitor_flags_two_counts_off_and_not_one(n):
     assert run_monitor(8 * n - 2, n) == (1, 0)
 
 
-def test_store_moves_other_ratios_by_the_drift_only_at_the_same_band():
+def test_store_carries_the_drift_scaled_by_the_divide_ratios_only_at_the_same_band():
     controller = Controller()
     store = controller.store
-    for ratio, integ in ((0, 1000 << 8), (2, 3000 << 8)):
+    for ratio, integ in ((0, 1000 << 8), (2, 3000 << 8), (4, 2000 << 8)):
         store.evaluate(0, 1, ratio, 20, integ)
         store.commit()
+    # 10 codes at N = 16 are 15 at N = 24 and 20 at N = 32
     store.evaluate(0, 1, 0, 20, 1010 << 8)
     store.commit()
     assert store.read(0) == (1, 20, 1010 << 8)
-    assert store.read(2) == (1, 20, 3010 << 8)
+    assert store.read(2) == (1, 20, 3015 << 8)
+    assert store.read(4) == (1, 20, 2020 << 8)
+    # and 20 codes down at N = 32 are 10 at N = 16 and 15 at N = 24
+    store.evaluate(0, 1, 4, 20, 2000 << 8)
+    store.commit()
+    assert store.read(0) == (1, 20, 1000 << 8)
+    assert store.read(2) == (1, 20, 3000 << 8)
+    # a band that moved in between carries nothing
     store.evaluate(0, 1, 0, 21, 500 << 8)
     store.commit()
-    assert store.read(2) == (1, 20, 3010 << 8)
+    assert store.read(2)[2] == 3000 << 8
     assert store.read(1)[0] == 0
 
 

@@ -211,6 +211,11 @@ class Search:
 
 
 class Store:
+    """Valid, band and integrator of each ratio. An update carries its drift to the other entries, scaled by
+    their divide ratio over the one being left, through the reciprocal 2048 / P."""
+
+    RECIPROCALS = (512, 410, 341, 293, 256, 228, 205, 186)
+
     def __init__(self):
         self.valid = [0] * 8
         self.band = [0] * 8
@@ -219,19 +224,25 @@ class Store:
     def read(self, ratio):
         return self.valid[ratio], self.band[ratio], self.integ[ratio]
 
+    def moved(self, ratio, band, integ):
+        """Each entry as an update of ratio with band and integ would leave it."""
+        follow = self.valid[ratio] and self.band[ratio] == band
+        per_divide = (integ - self.integ[ratio]) * self.RECIPROCALS[ratio]
+        return [clamp_code(self.integ[index] + ((per_divide * (index + 4)) >> 11))
+                if follow and self.valid[index] and index != ratio else self.integ[index] for index in range(8)]
+
     def evaluate(self, clear, update, ratio, band, integ):
+        self.now_moved = self.moved(ratio, band, integ)
         self.next = (list(self.valid), list(self.band), list(self.integ))
         valid, bands, integs = self.next
         if clear:
             self.next = ([0] * 8, bands, integs)
         elif update:
-            follow = self.valid[ratio] and self.band[ratio] == band
-            drift = integ - self.integ[ratio]
             for index in range(8):
                 if index == ratio:
                     valid[index], bands[index], integs[index] = 1, band, integ
-                elif follow and self.valid[index]:
-                    integs[index] = clamp_code(self.integ[index] + drift)
+                else:
+                    integs[index] = self.now_moved[index]
 
     def commit(self):
         self.valid, self.band, self.integ = self.next
@@ -259,6 +270,7 @@ class Sequencer:
         new_ratio = regs.ratio_write and (data & 7) != self.ratio
         self.store_ratio = data & 7 if regs.ratio_write else self.ratio
         store_valid, store_band, store_integ = store.read(self.store_ratio)
+        store_moved = store.moved(self.ratio, self.band, integ)[self.store_ratio]
 
         step_integ = self.band_step << 8
         moved_down = CODE_MAX if integ > CODE_MAX - step_integ else integ + step_integ
@@ -298,7 +310,7 @@ class Sequencer:
                 store_update = 1
             if self.state != STATE_SEARCH and store_valid:
                 state, wait, settle_relock = STATE_SETTLE, 0, 1
-                band, load, load_value = store_band, 1, store_integ
+                band, load, load_value = store_band, 1, store_moved if lock else store_integ
             else:
                 state, search_start, load = STATE_SEARCH, 1, 1
                 search_check = int(self.state == STATE_SEARCH)
@@ -499,8 +511,10 @@ class LockDetector:
         acquire_high = (p.acquire_cycles + p.acquire_balance) // 2
         hold_low = (p.hold_cycles - p.hold_balance) // 2
         hold_high = (p.hold_cycles + p.hold_balance) // 2
-        acquire_ok = (self.filled == p.acquire_cycles and acquire_low <= self.early_window <= acquire_high
-                      and self.change_window >= p.acquire_changes)
+        early_window = self.early_window + early - self.early_history[-1]
+        change_window = self.change_window + changed - self.change_history[-1]
+        acquire_ok = (self.filled >= p.acquire_cycles - 1 and acquire_low <= early_window <= acquire_high
+                      and change_window >= p.acquire_changes)
         early_total = self.early_count + early
         change_total = self.change_count + changed
         hold_ok = hold_low <= early_total <= hold_high and change_total >= p.hold_changes
@@ -508,8 +522,7 @@ class LockDetector:
         nxt = dict(last_early=early, valid=1,
                    early_history=[early] + self.early_history[:-1],
                    change_history=[changed] + self.change_history[:-1],
-                   early_window=self.early_window + early - self.early_history[-1],
-                   change_window=self.change_window + changed - self.change_history[-1],
+                   early_window=early_window, change_window=change_window,
                    filled=min(self.filled + 1, p.acquire_cycles))
         if not self.lock or flag:
             nxt.update(lock=int(acquire_ok and not flag), count=0, early_count=0, change_count=0)
