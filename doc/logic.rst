@@ -2,28 +2,38 @@ Control logic
 =============
 
 The control logic runs on the reference clock (100 MHz) and closes the loop
-between the bang-bang detector and the ring's fine DAC. This first version holds
-the register block, the gear-shifted PI filter with its adaptive tracking gain,
-a first-order delta-sigma modulator on the fine code and the lock detector. The
-band search, the code store, the frequency monitor and the full sequencer are
-still to come. Register addresses 5 to 15 and gear code 3 are left free for them,
-and the ``tap32`` and ``bias_ok`` inputs are already on the top.
+between the bang-bang detector and the ring's fine DAC. It calibrates the band
+by counting tap32 edges, acquires frequency and phase through three gears of a
+PI filter whose fine code is dithered by a delta-sigma modulator, keeps the
+band and integrator of every ratio that has locked, moves the band when the
+fine code nears either end, and watches the output frequency with a tap32
+monitor. A register block gives the same controls by hand, which is how the
+transistor loop bench starts a relock from preset codes.
 
 The clock port is called ``ref_clk`` because ``ref`` is a SystemVerilog keyword.
+``whetgear/control.py`` is a Python twin of ``whetgear_ctrl`` that equals the
+RTL bit for bit at every rising edge of ``ref_clk``. The loop model runs on it.
 
 Modules
 -------
 
-=================== ======================= ==============================================
-Module              File                    Function
-=================== ======================= ==============================================
-``whetgear_ctrl``   rtl/whetgear_ctrl.sv    top, parameters of every gear and threshold
-``whetgear_regs``   rtl/whetgear_regs.sv    register block
-``whetgear_filter`` rtl/whetgear_filter.sv  PI filter, gears, tracking gain adaptation
-``whetgear_dsm``    rtl/whetgear_dsm.sv     first-order delta-sigma on the fine code
-``whetgear_lock``   rtl/whetgear_lock.sv    lock detector
-``whetgear_cosim``  rtl/whetgear_cosim.sv   single-vector wrapper for d_cosim
-=================== ======================= ==============================================
+====================== ========================== =================================================
+Module                 File                       Function
+====================== ========================== =================================================
+``whetgear_ctrl``      rtl/whetgear_ctrl.sv       top, parameters of every sequence, gear and limit
+``whetgear_regs``      rtl/whetgear_regs.sv       register decode, ctrl bits and gain shift
+``whetgear_sequencer`` rtl/whetgear_sequencer.sv  sequences, band and ratio registers, band step,
+                                                  time-out, band moves and ``cal_fail``
+``whetgear_search``    rtl/whetgear_search.sv     tap32 activity check and binary band search
+``whetgear_store``     rtl/whetgear_store.sv      band and integrator of every ratio
+``whetgear_filter``    rtl/whetgear_filter.sv     PI filter and its gears
+``whetgear_dsm``       rtl/whetgear_dsm.sv        first-order delta-sigma on the fine code
+``whetgear_lock``      rtl/whetgear_lock.sv       lock detector
+``whetgear_monitor``   rtl/whetgear_monitor.sv    tap32 frequency monitor
+``whetgear_tap_count`` rtl/whetgear_tap_count.sv  tap32 Gray counter and its synchroniser
+``whetgear_sync``      rtl/whetgear_sync.sv       two-flop synchroniser for ``bias_ok``
+``whetgear_cosim``     rtl/whetgear_cosim.sv      single-vector wrapper for d_cosim
+====================== ========================== =================================================
 
 Ports
 -----
@@ -35,26 +45,32 @@ Port           Direction Description
 ``rst_n``      in        asynchronous reset, active low
 ``early``      in        detector sign, high when fb led ref; retimed by the
                          detector at the falling edge of ref
-``tap32``      in        f/32 from the divider, for the monitor (not used yet)
-``bias_ok``    in        bias ready (not used yet)
+``tap32``      in        f/32 from the divider
+``bias_ok``    in        bias ready, from the bias cell
 ``reg_we``     in        register write strobe, sampled at the rising edge
 ``reg_addr``   in [3:0]  register address
 ``reg_wdata``  in [15:0] register write data
 ``band``       out [5:0] ring band code
 ``fine``       out[11:0] ring fine code, a higher code raises f
-``ratio``      out [2:0] divider ratio, P − 4
+``ratio``      out [2:0] divider ratio, P − 4 (N = 4P)
 ``en``         out       analog enable
 ``lock``       out       lock flag
-``gear``       out [1:0] 0 hold, 1 relock, 2 tracking
+``gear``       out [1:0] 0 hold, 1 relock, 2 tracking, 3 frequency
+``cal_fail``   out       calibration failed
+``flag``       out       monitor flag: the last 256-cycle count missed 8N by 2 or
+                         more
 ============== ========= ======================================================
 
-Every output is a register output and is defined from reset on.
+Every output is a register output or decodes one register, and every output is
+defined from reset on.
 
 Co-simulation vectors
 ---------------------
 
 Verilator's ``vlnggen`` reorders the ports of the top level, so ``whetgear_cosim``
-packs every input into ``din`` and every output into ``dout``.
+packs every input into ``din`` and every output into ``dout``. Bits 0 to 24 of
+``dout`` are where they were in the first loop, and ``cal_fail`` and ``flag``
+are placed above them.
 
 =============== =================== ================ =================
 ``din`` bits    Signal              ``dout`` bits    Signal
@@ -65,19 +81,23 @@ packs every input into ``din`` and every output into ``dout``.
 3               ``tap32``           21               ``en``
 4               ``bias_ok``         22               ``lock``
 5               ``reg_we``          24:23            ``gear[1:0]``
-9:6             ``reg_addr[3:0]``
-25:10           ``reg_wdata[15:0]``
+9:6             ``reg_addr[3:0]``   25               ``cal_fail``
+25:10           ``reg_wdata[15:0]`` 26               ``flag``
 =============== =================== ================ =================
 
 A d_cosim instance lists each vector from its top bit, so ``din[25]`` is the
-first node of the input list and ``ref_clk`` the last. Nodes are named without
-brackets, because brackets delimit vectors on an XSPICE instance line.
+first node of the input list and ``ref_clk`` the last, and ``dout[26]``
+(``flag``) is the first node of the output list. An instance must list all 27
+outputs. With the 25 nodes of the first loop ngspice only warns ("mismatched
+XSPICE/co-simulator output counts: 25/27") and maps the nodes to the top 25
+bits, so every output moves by two bits. Nodes are named without brackets,
+because brackets delimit vectors on an XSPICE instance line.
 
 ``make verilator`` builds ``build/verilator/whetgear_cosim.so`` with ``ngspice
-vlnggen`` in about 12 s, and writes ``build/verilator/whetgear_cosim.inc``, which
-defines the parameter ``whetgear_cosim_lib`` as the library's absolute path. A
-deck includes that file and uses ``simulation={whetgear_cosim_lib}`` on its
-d_cosim model.
+vlnggen`` and writes ``build/verilator/whetgear_cosim.inc``, which defines the
+parameter ``whetgear_cosim_lib`` as the library's absolute path. A deck
+includes that file and uses ``simulation={whetgear_cosim_lib}`` on its d_cosim
+model.
 
 Registers
 ---------
@@ -85,66 +105,161 @@ Registers
 Writes take effect at the rising edge of ``ref_clk`` that samples ``reg_we``.
 There is no read path.
 
-======= ======== ======== ======= =====================================================
-Address Name     Bits     Reset   Action of a write
-======= ======== ======== ======= =====================================================
-0       ctrl     0 en     0       sets ``en``
-                 1 run    0       a rising ``run`` starts the relock from the preset
-                                  codes; clearing it returns the filter to hold
-                 2 resume 0       with a rising ``run``, starts in tracking at the
-                                  tracking gain and skips the relock gear
-1       ratio    2:0      0       sets ``ratio``
-2       band     5:0      32      sets ``band``
-3       fine     11:0     2048    loads the integrator with the code and a zero
-                                  fraction, in any gear
-4       gain     1:0      0       shifts every relock and tracking gain left, to
-                                  match the ring's measured fine step
-5 to 15 (free)
-======= ======== ======== ======= =====================================================
+======= ======== ========= ======= =====================================================
+Address Name     Bits      Reset   Action of a write
+======= ======== ========= ======= =====================================================
+0       ctrl     0 en      0       sets ``en``
+                 1 run     0       with auto clear, a rising ``run`` starts the relock
+                                   from the preset codes; clearing it returns the
+                                   filter to hold
+                 2 resume  0       with a rising ``run``, starts in tracking at the
+                                   tracking gain and skips the relock gear
+                 3 auto    0       a rising ``auto`` starts the cold start; while set,
+                                   the sequencer drives the filter and ``run`` and
+                                   ``resume`` are ignored; clearing it returns to hold
+1       ratio    2:0       0       sets ``ratio``; with auto set, a new ratio starts
+                                   the ratio change
+2       band     5:0       32      sets ``band``
+3       fine     11:0      2048    loads the integrator with the code and a zero
+                                   fraction, in any gear
+4       gain     1:0       0       shifts every gain left, to match the ring's fine
+                                   step to the 5e-5 of f that the gains assume
+5       store    0         0       a 1 clears every entry of the code store
+6       step     11:0      800     band step in fine codes for a band move; the band
+                                   search also writes it
+7 to 15 (free)
+======= ======== ========= ======= =====================================================
 
-Writing ctrl with ``run`` set while ``run`` is already set does not restart the
-relock. A relock is restarted by clearing ``run`` and setting it again.
+Writing ctrl with ``run`` or ``auto`` set while it is already set does not
+restart anything. A cold start is restarted by clearing ``auto`` and setting it
+again, which is also the way out of ``cal_fail``. Software writes the gain
+shift for a ratio before the ratio itself, because the shift is one register
+for every ratio.
+
+Sequences
+---------
+
+The sequencer's states are idle, bias, search, settle, acquire, locked and
+failed. With ``auto`` clear it stays idle and the filter follows ``run`` as in
+the first loop.
+
+Cold start
+    A rising ``auto`` puts the filter in hold and waits for ``bias_ok``, taken
+    through a two-flop synchroniser, and then 16 cycles. The search then sets
+    band 32 and loads the integrator with mid-scale (2048.0), checks that
+    tap32 toggles, and searches the band (below). After 5 cycles of band
+    settling the frequency gear starts, then the relock gear and tracking.
+    The store entry of the ratio is written when lock is first asserted there.
+
+Ratio change
+    With ``auto`` set, a write of a ratio other than the present one puts the
+    filter in hold. If lock is asserted, the entry of the ratio being left is
+    refreshed and its drift is carried to the other entries. If the new
+    ratio's entry is valid, band and integrator are loaded from it (with that
+    carry), and after 5 cycles of band settling the relock gear starts. If it
+    is not, the band search runs at the new ratio, without the activity check.
+
+Time-out and retry
+    A counter runs in the bias, search, settle and acquire states from the
+    cold start, the ratio change or the loss of lock. At 2000 cycles (20 µs)
+    the search runs again with its activity check, and at the second time-out
+    the sequencer enters failed. A search whose best band leaves the target
+    out of reach counts as a time-out at once.
+
+Locked
+    The sequencer enters locked when lock is asserted and a monitor window has
+    passed since tracking began. Lock itself is asserted without waiting for
+    the monitor. Entering locked stops the time-out and clears the retry and
+    the move count, so a false lock on a slipping loop, which the monitor
+    drops, neither ends the time-out nor hides moves. A monitor flag in
+    tracking restarts the frequency gear, because a frequency error that the
+    monitor sees is beyond what tracking pulls in.
+
+Band move
+    In any gear but hold, an integrator within an eighth of the fine range of
+    either end (below 512 or from 3584) moves the band one step toward that
+    end, moves the integrator the other way by the band step, holds for 5
+    cycles and restarts from the frequency gear. The integrator is tested,
+    not the dithered code, so relock's proportional steps move no band. At
+    band 0 or 63 no move is made, and failed is entered only when the
+    integrator reaches the rail there (fine code 0 or 4095). When three moves
+    have been made since the acquisition began, the next one enters failed.
+
+Failed
+    ``cal_fail`` is high, the filter holds and lock is never asserted. Clearing
+    and setting ``auto`` leaves the state.
+
+Band search
+-----------
+
+The fine code sits at mid-scale throughout. Each step sets a band, lets it
+settle and counts tap32 edges over a window against the expected count W N / 32.
+The window starts 5 whole cycles after the band changed, as seen through the
+synchroniser, and both ends are read through the same synchroniser, so the
+window is exactly W cycles.
+
+========== ======================== ============ ==========================================
+Step       Band counted             Window       Decision
+========== ======================== ============ ==========================================
+activity   32                       16 cycles    at least 4 edges, else the window repeats
+1 to 5     bits found | next bit    48 cycles    bit kept when the count is at most 6P
+6          bits found | 1           96 cycles    bit kept when the count is at most 12P
+7          the band on the other    96 cycles    the band whose count is nearer 12P
+           side of the target
+========== ======================== ============ ==========================================
+
+Step 7 counts the upper neighbour when step 6 found its band at or below the
+target, and the lower one otherwise, so the two bands about the target are
+always compared. At band 63 found at or below the target there is no upper
+neighbour and step 7 is skipped. The difference of the two counts, at least
+one, times 1667/P fine codes per count (one count of 96 cycles is 1/(12N) of f,
+at a fine step of 5e-5 of f), shifted by the gain shift, is written to the band
+step register. The found band is within reach when its count is within
+12P/16 + 2 counts of 12P (about 1/16 of f and the counting error); otherwise the
+search counts as a time-out. The search takes 16 + 5·54 + 2·102 = 490 cycles.
 
 Loop filter
 -----------
 
-The integrator holds the fine code with 8 fraction bits, and gains are counted in
-1/256 of a fine step. ``early`` lowers the code. The detector samples fb at a
-rising edge of ref and retimes the sign at the falling edge, and the filter takes
-it at the next rising edge and registers the new code in the same cycle. The loop
-delay is therefore one reference cycle from sampling to the new code. ``early``
-reaches the code registers through the filter and the modulator in half a cycle,
-which is the only half-cycle path of the design.
+The integrator holds the fine code with 8 fraction bits, and gains are counted
+in 1/256 of a fine step. ``early`` lowers the code. The detector samples fb at
+a rising edge of ref and retimes the sign at the falling edge, and the filter
+takes it at the next rising edge and registers the new code in the same cycle.
+``early`` reaches the code registers through the filter and the modulator in
+half a cycle, which is the only half-cycle path of the design.
 
-In every gear but hold, the integrator takes the integral step first and the code
-is the new integrator value plus or minus the proportional gain, clamped to
-0 to 4095 + 255/256. The modulator passes the integer part and dithers the least
-bit with the fraction. In hold the code is the integrator alone.
+In every gear but hold, the integrator takes the integral step first and the
+code is the new integrator plus or minus the proportional step. The step is
+cut to the integrator's distance from the nearer rail, so that both codes stay
+symmetric about it. A step clipped on one side would move the balance of the
+signs, and with it the integrator, away from the centre code. In hold the code
+is the integrator alone.
 
-===== ======== =========================== =============================== ======================================
-Gear  Name     Proportional gain           Integral gain                   Leaves
-===== ======== =========================== =============================== ======================================
-0     hold     none                        none                            to relock when ``run`` rises, or to
-                                                                               tracking with ``resume``
-1     relock   512 steps, halved at each   frozen above 8 steps, then      to tracking when the halved gain
-               sign change                 gain/16                         reaches the tracking gain (2 steps)
-2     tracking adaptive, 0.375 to 4 steps  gain/64                         to hold when ``run`` is cleared
-===== ======== =========================== =============================== ======================================
+========== ====== ============================= ============================ ==========================================
+Gear       Code   Proportional gain             Integral gain                Leaves
+========== ====== ============================= ============================ ==========================================
+hold       0      none                          none                         on a command
+frequency  3      1024 steps                    8 steps a cycle              to relock at the end of a 64-cycle window
+                                                                             with at least 8 sign changes
+relock     1      512 steps, halved at each     none until the first sign    to tracking when the halved gain reaches
+                  sign change                   change, then gain/8          the tracking gain
+tracking   2      adaptive, 0.375 to 4 steps,   gain/64                      on a command
+                  4 on entry
+========== ====== ============================= ============================ ==========================================
 
-The tracking gain starts at 2 steps and adapts in 64-cycle windows. Each window
-counts the cycles whose sign differs from the sign two cycles before. More than 35
-such changes lowers the gain by 1/16 of itself, fewer raises it by 1/16, and the
-result is held within the bounds. The lag of two cycles matches the loop delay:
-the change rate at that lag falls steadily as the linearised loop gain rises, and
-a slewing loop and a clean limit cycle both move the gain the right way, which is
-not true at a lag of one cycle. The gain wanders about its target because each
-window is a short estimate, so the bandwidth moves by roughly a third either way
-over a few thousand cycles.
+Every gain is shifted left by the gain register. The frequency gear's step is
+larger than the worst search residual, so the phase holds while the integral
+slews, and the mean code over a window in which the phase holds is the centre
+code. The window starts at the first sign change, so that the slew from the
+starting phase does not bias it, and at its end the integrator is loaded with
+that mean. The relock integral is an eighth of the gain, not the sixteenth of
+the plan, and tracking starts at 4 steps, not 2 (Design failures, Logic).
 
-The gains are parameters of ``whetgear_ctrl``, because the phase moved by one fine
-step depends on the measured fine step of the ring. With a fine step of 5e-5 of f,
-one step held for a cycle moves the phase 0.5 ps. The relock gains and the
-tracking bounds scale with the inverse of the measured fine step.
+The tracking gain adapts in 64-cycle windows. Each window counts the cycles
+whose sign differs from the sign two cycles before. More than 35 such changes
+lowers the gain by 1/16 of itself, fewer raises it by 1/16, and the result is
+held within the bounds. The lag of two cycles matches the loop delay: the
+change rate at that lag falls steadily as the linearised loop gain rises.
 
 Delta-sigma modulator
 ---------------------
@@ -154,22 +269,47 @@ A first-order modulator at the reference rate adds the 8 fraction bits to an
 cycles at a constant code the sum of the outputs equals 256 times the code
 exactly. At code 4095 the carry is dropped.
 
+Code store
+----------
+
+The store holds valid, band and integrator for each of the eight ratio codes.
+An entry is written when lock is first asserted at its ratio and refreshed when
+the loop leaves the ratio with lock asserted. A refresh carries the drift seen
+since the entry was last written, d = integrator − stored integrator, to every
+other valid entry as d·M/N, where N and M are the divide ratios being left and
+stored. The fine step in Hz is about the same in every band (46 to 55 kHz from
+band 4 to band 46 in the model's typical map), so one temperature drift is
+d·M/N codes at ratio M. No
+drift is carried when the band at the ratio being left has moved since the
+entry was written.
+
+Monitor
+-------
+
+tap32 is counted in its own domain by a 10-bit counter with a Gray-coded
+register, which two ref flops synchronise and a comb decoder turns back to
+binary. The release of ``rst_n`` into the tap32 domain passes two flops clocked
+by tap32, so the counter starts at the third tap32 edge after the release.
+
+The monitor runs in tracking only. It samples the count every 128 cycles, and
+from the third sample on compares the count of the last 256 cycles with 8N
+(32P). A count off by 2 or more raises ``flag`` until the next window ends
+with a count within 1, and a window that passes marks the frequency as
+confirmed. Any change of band or ratio, and leaving tracking, clears the flag
+and restarts the samples, so no window straddles a change. A 2 % error is
+flagged after at most 256 + 127 cycles plus the synchroniser's two.
+
 Lock detector
 -------------
 
-The detector works in tracking only and counts, over a window, the early signs
-and the sign changes between consecutive cycles. The balance is the number of
-early signs less the number of late signs. The acquire window slides: once 32
-tracking cycles have passed, lock is asserted at the first cycle whose last 32
-signs pass on both counts. Lock is then checked over consecutive 128-cycle
-windows, the first starting when lock is asserted, and dropped at the end of a
-window where either count fails. Leaving tracking drops lock at once.
-
-The change count answers a slipping loop. At N = 16 with codes 0.78 % off the
-phase wraps every 128 cycles, so a 32-cycle window centred on a wrap holds 16
-early and 16 late signs and every 128-cycle window 64 of each. The balance alone
-would assert lock on that loop and never drop it, while each such window holds
-one or two sign changes.
+The detector works in tracking and counts, over a window, the early signs and
+the sign changes between consecutive cycles. The balance is the number of early
+signs less the number of late signs. The acquire window slides, and lock is
+asserted at the edge whose sign completes the first window of 32 tracking
+cycles that passes on both counts. Lock is then checked over consecutive
+128-cycle windows and dropped at the end of a window where either count fails.
+Leaving tracking drops lock at once, and lock is neither taken nor held while
+``flag`` is high.
 
 ========= ======= ============== ================
 Window    Cycles  Balance passes Changes pass
@@ -178,71 +318,127 @@ acquire   32      \|b\| ≤ 16     at least 6
 hold      128     \|b\| ≤ 64     at least 16
 ========= ======= ============== ================
 
-These thresholds are first values. The noisy model sets them at each corner.
+These thresholds are parameters, which the noisy model sets at each corner.
+
+Clocks and crossings
+--------------------
+
+The logic has two clocks, ``ref_clk`` and ``tap32``. Three signals cross into
+the ref domain: the tap32 count through its Gray register, ``bias_ok`` through
+a two-flop synchroniser, and ``rst_n``. ``rst_n`` is asserted asynchronously and
+must be released synchronously to ref, away from its rising edge, as the loop
+benches release it half a cycle before an edge. A release synchroniser in the
+ref domain would lose the register writes that the loop bench makes at the
+first edges after reset.
 
 Parameters
 ----------
 
-=================== =========== ==================================================
-Parameter           Default     Meaning
-=================== =========== ==================================================
-``BAND_RESET``      32          band after reset
-``FINE_RESET``      2048        fine code and integrator after reset
-``RELOCK_GAIN``     512·256     relock starting gain (512 steps)
-``RELEASE_GAIN``    8·256       gain at which the relock integral is released
-``RELOCK_ISHIFT``   4           relock integral gain is the gain shifted right by 4
-``TRACK_GAIN``      512         tracking entry gain (2 steps)
-``TRACK_MIN``       96          lower bound of the tracking gain (0.375 step)
-``TRACK_MAX``       1024        upper bound of the tracking gain (4 steps)
-``TRACK_ISHIFT``    6           tracking integral gain is the gain shifted right by 6
-``ADAPT_BITS``      6           adaptation window of 2\ :sup:`6` cycles
-``ADAPT_TARGET``    35          lag-two changes a window at which the gain holds
-``ADAPT_SHIFT``     4           adaptation step, 1/16 of the gain
-``ACQUIRE_CYCLES``  32          acquire window
-``ACQUIRE_BALANCE`` 16          acquire balance limit
-``ACQUIRE_CHANGES`` 6           acquire change minimum
-``HOLD_CYCLES``     128         hold window
-``HOLD_BALANCE``    64          hold balance limit
-``HOLD_CHANGES``    16          hold change minimum
-=================== =========== ==================================================
+===================== =========== ============================================================
+Parameter             Default     Meaning
+===================== =========== ============================================================
+``BAND_RESET``        32          band after reset
+``FINE_RESET``        2048        fine code and integrator after reset, and the search's code
+``STEP_RESET``        800         band step register after reset, fine codes
+``FREQ_GAIN``         1024·256    frequency gear's proportional gain
+``FREQ_IGAIN``        8·256       frequency gear's integral step
+``FREQ_BITS``         6           frequency gear's window of 2\ :sup:`6` cycles
+``FREQ_CHANGES``      8           sign changes that end the frequency gear
+``RELOCK_GAIN``       512·256     relock starting gain
+``RELOCK_ISHIFT``     3           relock integral gain is the gain shifted right by 3
+``TRACK_GAIN``        1024        tracking entry gain (4 steps)
+``TRACK_MIN``         96          lower bound of the tracking gain (0.375 step)
+``TRACK_MAX``         1024        upper bound of the tracking gain (4 steps)
+``TRACK_ISHIFT``      6           tracking integral gain is the gain shifted right by 6
+``ADAPT_BITS``        6           adaptation window of 2\ :sup:`6` cycles
+``ADAPT_TARGET``      35          lag-two changes a window at which the gain holds
+``ADAPT_SHIFT``       4           adaptation step, 1/16 of the gain
+``ACQUIRE_CYCLES``    32          acquire window
+``ACQUIRE_BALANCE``   16          acquire balance limit
+``ACQUIRE_CHANGES``   6           acquire change minimum
+``HOLD_CYCLES``       128         hold window
+``HOLD_BALANCE``      64          hold balance limit
+``HOLD_CHANGES``      16          hold change minimum
+``BIAS_CYCLES``       16          wait after ``bias_ok``
+``SETTLE_CYCLES``     5           band settling before a count and before a gear starts
+``TIMEOUT_CYCLES``    2000        lock time-out (20 µs)
+``MOVES``             3           band moves before ``cal_fail``
+``ACTIVITY_CYCLES``   16          activity window
+``ACTIVITY_MIN``      4           tap32 edges that pass the activity check
+``COARSE_CYCLES``     48          window of search steps 1 to 5
+``FINE_CYCLES``       96          window of search steps 6 and 7
+``STEP_SCALE``        1667        fine codes for one count of the long window at P = 1
+``REACH_SHIFT``       4           reach limit is the expected count shifted right by 4 …
+``REACH_MARGIN``      2           … plus 2 counts
+``MONITOR_TOLERANCE`` 2           monitor count error that raises ``flag``
+===================== =========== ============================================================
 
-Gains are in 1/256 of a fine step.
+Gains are in 1/256 of a fine step. The relock gains and the tracking bounds
+scale with the inverse of the ring's fine step, which the gain register covers
+in powers of two.
 
-Testbench
----------
+Verification
+------------
 
-``tests/rtl/whetgear_tb.sv`` is a self-checking testbench for Icarus Verilog
-(``iverilog -g2012``). It drives ``whetgear_cosim``, so the vector packing is
-tested too, and it closes the noisy cases around a sampled phase model: the code
-moves the phase 0.5 ps per step and cycle, the detector adds seeded Gaussian
-jitter, and its sign reaches the logic one rising edge after it is sampled.
-``tests/test_rtl.py`` builds and runs it, fails on any failed case, on a build
-failure or on a missing simulator, and lints the sources with Verilator.
+``tests/test_rtl.py`` lints the sources with ``verilator --lint-only -Wall``
+and runs ``tests/rtl/whetgear_tb.sv``, a self-checking Icarus testbench of 13
+cases around a sampled phase model. Its slip case gives the project row
+false_lock_slip through ``benches/rtl_cases.py``. ``tests/test_control.py``
+checks the twin on known answers.
 
-Case 12 averages the gain over 4000 cycles, after 3000 cycles of settling, and
-requires the linearised bandwidth, √(2/π) · 0.5 ps · gain / σ · f\ :sub:`ref` / 2π,
-to lie within 2 to 5 MHz. Cases 10 and 11 start the slip so that only the change
-count can act: in case 11 every wrap falls in the middle of a 32-cycle window, and
-in case 10 every 128-cycle window stays within a balance of 32.
+``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
+(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 9822
+generic cells with 621 flip-flops and no latch.
 
-The results below come from that testbench on Icarus Verilog 13.0, seed 7919.
+``make logic`` runs ``benches/logic.py``, the cocotb bench in ``tests/logic/``.
+It builds the RTL with ``tests/logic/whetgear_bench.sv``, a harness that drives
+``whetgear_cosim`` from a 100 MHz reference, sets the detector sign,
+``bias_ok`` and register writes at the falling edge and places tap32 edges
+where the plant puts them within each period. The plant is the loop model's
+analog side (``whetgear/plant.py``) at the typical parameters of
+``tests/cases/plant_typ.json``, with its seeded detector and ring noise. Each
+case runs the twin in step with the RTL and fails on any edge where an output,
+the integrator or the sequencer state differs, and on any unknown output bit.
+The cases write the gain shift for each ratio, as software would, from the
+plant's fine step near the target.
 
-== ============================================================== ====== =============================================
-#  Case                                                           Result Figures
-== ============================================================== ====== =============================================
-1  every output known after reset                                 pass   0 unknown bits
-2  register preset reaches the outputs                            pass
-3  relock gain starts at 512 and halves at each sign change,      pass   fine = preset ∓ gain each cycle
-   integrator frozen
-4  tracking reached at the tracking gain                          pass
-5  delta-sigma mean equals the fraction over 256 cycles           pass   fractions 1, 77, 128, 200, 255
-6  code clamped at both ends                                      pass
-7  run with resume starts in tracking at the tracking gain        pass
-8  gain shift scales the relock and tracking gains                pass   2048 and 8 steps at a shift of 2
-9  lock asserted on a seeded noisy loop and held                  pass   lock after 66 cycles, held 4000, peak
-                                                                         phase 5.6 ps (2 ps jitter, 0.3 ps wander)
-10 lock dropped on a 0.78 % slip at N = 16 after lock             pass   dropped after 223 cycles
-11 lock refused on a 0.78 % slip at N = 16 over 2560 cycles       pass
-12 tracking gain holds the loop gain from 1.5 to 6 ps of jitter   pass   4.64 MHz at 1.5 ps, 2.41 MHz at 6 ps
-13 every output known after a second reset                        pass
-== ============================================================== ====== =============================================
+The bench prints ``failures``, ``cases``, ``unknown_outputs``,
+``monitor_detect_cycles`` (the worst latency from a 2 % frequency step to the
+flag over the onsets run; an onset that is never flagged counts as the 712
+cycles waited) and ``monitor_false_flags`` (flags raised in the locked runs),
+which the rows logic_bench, logic_cases, reset_known, monitor_detect and
+monitor_false judge. The results below come from ``signoff sim
+signoff/whetgear.toml logic --corner typ`` on the model's first typical
+parameter set, in 57 s of CPU.
+
+== =========================================================== ====== ====================================================
+#  Case                                                        Result Figures
+== =========================================================== ====== ====================================================
+1  every output known during and after reset, and after a      pass   0 unknown bits
+   second reset in the middle of a cold start
+2  preset through registers 0 to 4 and manual relock from a    pass   lock 98 cycles after the run write
+   1 ns error at N = 32
+3  cold start at every N                                       pass   lock after 687 to 700 cycles (6.9 to 7.0 µs)
+4  relock between visited ratios, and the drift carried from   pass   81 to 92 cycles from the ratio write to lock, no
+   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 2.5 codes off
+5  calibration that can't succeed: map at 0.6 of typical,      pass   failed after the search and its retry, no lock
+   N = 32
+6  calibration that can't succeed: the ring never runs         pass   failed after two time-outs (4000 cycles), no lock
+7  start with the oscillator late (3 µs)                       pass   lock 954 cycles after the start write
+8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 289 cycles, least 97
+   onsets over the window phase and both signs
+9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
+   at every N and five ratio changes in lock
+10 band move at N = 16 after a step of the centre into the     pass   band 4 to 5, fine code 1933 after the move
+   top eighth
+11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, no ``cal_fail``
+12 ``cal_fail`` after three band moves (target in a gap        pass   bands 19, 20, 19, 20, then failed
+   between bands)
+13 random register traffic, signs and tap32 edges, 12000      pass   all seven sequencer states reached
+   cycles
+== =========================================================== ====== ====================================================
+
+The fault ``tests/faults/logic_monitor_shift.patch`` makes the monitor expect
+4N edges in its window instead of 8N. On it the bench gave
+``monitor_false_flags`` 45 and five failed cases, so the row monitor_false
+fails.

@@ -4,19 +4,14 @@
 // every output into dout, and a d_cosim instance lists each from its top bit
 module whetgear_cosim (
   input  logic [25:0] din,
-  output logic [24:0] dout
+  output logic [26:0] dout
 );
 
   logic [5:0]  band;
   logic [11:0] fine;
   logic [2:0]  ratio;
-  logic        en, lock;
+  logic        en, lock, cal_fail, flag;
   logic [1:0]  gear;
-
-  // cal_fail and flag are left out until the loop's decks list them
-  logic        cal_fail, flag;
-  logic        unused;
-  assign unused = cal_fail ^ flag;
 
   whetgear_ctrl ctrl (
     .ref_clk  (din[0]),
@@ -37,6 +32,6 @@ module whetgear_cosim (
     .flag     (flag)
   );
 
-  assign dout = {gear, lock, en, ratio, fine, band};
+  assign dout = {flag, cal_fail, gear, lock, en, ratio, fine, band};
 
 endmodule

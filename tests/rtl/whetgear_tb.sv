@@ -15,7 +15,7 @@ module whetgear_tb;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
-  wire  [24:0] dout;
+  wire  [26:0] dout;
 
   whetgear_cosim dut (
     .din ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
@@ -160,9 +160,9 @@ module whetgear_tb;
     return (cycle / 64) % 2 == 0;
   endfunction
 
-  function automatic int count_unknown(input logic [24:0] value);
+  function automatic int count_unknown(input logic [26:0] value);
     int n = 0;
-    for (int i = 0; i < 25; i++)
+    for (int i = 0; i < 27; i++)
       if (value[i] !== 1'b0 && value[i] !== 1'b1)
         n++;
     return n;
