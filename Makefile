@@ -62,7 +62,11 @@ build/verilator/whetgear_cosim.so: $(VERILATOR_SOURCES)
 build/verilator/whetgear_cosim.inc: build/verilator/whetgear_cosim.so
 	echo '.param whetgear_cosim_lib="$(abspath $<)"' >$@
 
-model logic layout sweep:
+# the cocotb bench of the logic around the loop model, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+model layout sweep:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

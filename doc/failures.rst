@@ -307,6 +307,66 @@ Logic
      - The slip starts 32 signs into the early half, which keeps every window
        within the balance limit, so only the change count can drop lock.
      - mutations of the RTL run against the logic testbench
+   * - Relock from a 1 ns step took 120 to 160 cycles, and up to 310 at a
+       fine step of 3e-5 of f
+     - The relock integrator, released at the first sign change at 1/16 of
+       the gain, wound up in the first stages and relaxed at 1/16 a cycle,
+       slower than the gain halves, so tracking began 3 to 4 steps off with
+       a proportional step of 2.
+     - Relock integral gain 1/8 of the gain, tracking entered at 4 steps:
+       88 cycles median and 94 worst at 5e-5.
+     - the twin closed around a stand-in phase model in Python, before the
+       loop model's plant existed; runs not recorded
+   * - The frequency gear left the integrator 100 to 210 steps off
+     - Its first window held the slew from the starting phase, during which
+       the code sat on one side.
+     - The window starts at the first sign change: 30 steps or less.
+     - the twin on the same stand-in model, cold starts at N = 16 and 32;
+       runs not recorded
+   * - Icarus stopped advancing time at the first band search
+     - The sequencer's block reads the search's outputs and writes its start,
+       and both blocks set defaults before overriding them, so each woke the
+       other without end.
+     - The search forms its outputs in locals, assigns them once, and makes
+       them independent of start and abort.
+     - cocotb run of random register traffic against the twin
+   * - A target 9 % above the ring's top (20 % above band 63 at mid-scale)
+       gave a false lock, and no ``cal_fail``
+     - The phase slipped by about a fifth of a period a cycle, the sampled signs
+       aliased and the frequency gear's integrator wandered. The relock
+       halved its gain to tracking on the slip's sign changes, the 32-cycle
+       window passed on them, and every lock restarted the 20 µs time-out
+       before the monitor dropped it.
+     - The search counts a band that leaves the target beyond 1/16 of f from
+       mid-scale as a time-out, and only a lock that a monitor window has
+       confirmed stops the time-out.
+     - logic bench case of a calibration that can't succeed, on the
+       stand-in plant
+   * - ``cal_fail`` at band 63 for a target at fine code 3850
+     - The frequency gear's step of 4096 codes was clipped at the rails on
+       one side, so the signs balanced with the integrator away from the
+       centre, which ran to 4095.
+     - The proportional step is cut to the integrator's distance from the
+       nearer rail.
+     - ``make logic``, case lock at band 63, model's typical plant
+   * - Every relock between visited ratios searched
+     - The store took an entry only at a lock that the monitor had
+       confirmed, 256 cycles later, and the ratio changed before that.
+     - The entry is written when lock is first asserted; only the time-out
+       and the move count wait for the monitor.
+     - ``make logic``, case relock between visited ratios
+   * - The N = 24 preload was 52 codes off after 20 K of warming at N = 16
+     - The preload read the entry in the same cycle as the refresh that
+       carries the drift to it, and the carry was in codes, equal at every
+       ratio, while a code at N = 24 is two thirds of a code at N = 16 in f.
+     - The preload reads the entry as the refresh leaves it, and the carry is
+       scaled by M/N: 2.5 codes.
+     - ``make logic``, case relock between visited ratios
+   * - A relock between visited ratios took 101 cycles against 100
+     - Lock was taken one edge after the window that passed.
+     - Lock is taken at the edge whose sign completes the window. The
+       relocks now take 80 to 91 cycles, so the margin stays thin.
+     - ``make logic``, case relock between visited ratios
 
 Behavioural loop
 ----------------
