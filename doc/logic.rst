@@ -296,8 +296,10 @@ from the third sample on compares the count of the last 256 cycles with 8N
 (32P). A count off by 2 or more raises ``flag`` until the next window ends
 with a count within 1, and a window that passes marks the frequency as
 confirmed. Any change of band or ratio, and leaving tracking, clears the flag
-and restarts the samples, so no window straddles a change. A 2 % error is
-flagged after at most 256 + 127 cycles plus the synchroniser's two.
+and restarts the samples, so no window straddles a change. A window wholly
+inside a 2 % error misses 8N by at least 2.56 counts, so a step of 2 % is
+flagged within 384 cycles, up to 128 until a window starts after it and 256
+for that window.
 
 Lock detector
 -------------
@@ -409,36 +411,38 @@ cycles waited) and ``monitor_false_flags`` (flags raised in the locked runs),
 which the rows logic_bench, logic_cases, reset_known, monitor_detect and
 monitor_false judge. The results below come from ``signoff sim
 signoff/whetgear.toml logic --corner typ`` on the model's first typical
-parameter set, in 57 s of CPU.
+parameter set, in 62 s of CPU.
 
 == =========================================================== ====== ====================================================
 #  Case                                                        Result Figures
 == =========================================================== ====== ====================================================
 1  every output known during and after reset, and after a      pass   0 unknown bits
    second reset in the middle of a cold start
-2  preset through registers 0 to 4 and manual relock from a    pass   lock 98 cycles after the run write
+2  preset through registers 0 to 4 and manual relock from a    pass   lock 97 cycles after the run write
    1 ns error at N = 32
-3  cold start at every N                                       pass   lock after 687 to 700 cycles (6.9 to 7.0 µs)
-4  relock between visited ratios, and the drift carried from   pass   81 to 92 cycles from the ratio write to lock, no
+3  cold start at every N                                       pass   lock 687 to 698 cycles (6.9 to 7.0 µs) after the
+                                                                      start write
+4  relock between visited ratios, and the drift carried from   pass   80 to 91 cycles from the ratio write to lock, no
    N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 2.5 codes off
-5  calibration that can't succeed: map at 0.6 of typical,      pass   failed after the search and its retry, no lock
-   N = 32
+5  calibration that can't succeed: map at 0.6 of typical,      pass   failed 823 cycles after the start write, after the
+   N = 32                                                             search and its retry, and no lock
 6  calibration that can't succeed: the ring never runs         pass   failed after two time-outs (4000 cycles), no lock
-7  start with the oscillator late (3 µs)                       pass   lock 954 cycles after the start write
+7  start with the oscillator late (3 µs)                       pass   lock 952 cycles after the start write
 8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 289 cycles, least 97
    onsets over the window phase and both signs
 9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
    at every N and five ratio changes in lock
 10 band move at N = 16 after a step of the centre into the     pass   band 4 to 5, fine code 1933 after the move
    top eighth
-11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, no ``cal_fail``
+11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, lock after 645 cycles,
+                                                                      no ``cal_fail``
 12 ``cal_fail`` after three band moves (target in a gap        pass   bands 19, 20, 19, 20, then failed
    between bands)
-13 random register traffic, signs and tap32 edges, 12000      pass   all seven sequencer states reached
-   cycles
+13 random register traffic, signs and tap32 edges over         pass   all seven sequencer states reached
+   12000 cycles
 == =========================================================== ====== ====================================================
 
 The fault ``tests/faults/logic_monitor_shift.patch`` makes the monitor expect
 4N edges in its window instead of 8N. On it the bench gave
-``monitor_false_flags`` 45 and five failed cases, so the row monitor_false
-fails.
+``monitor_false_flags`` 45 and six failed cases in 74 s of CPU, so the row
+monitor_false fails.

@@ -139,7 +139,7 @@ class Search:
         slow_enough = window <= expected
         bit_mask = 32 >> self.step
 
-        nxt = dict(phase=self.phase, step=self.step, timer=self.timer, start_count=self.start_count,
+        after = dict(phase=self.phase, step=self.step, timer=self.timer, start_count=self.start_count,
                    decided=self.decided, tested=self.tested, measured=self.measured,
                    measured_count=self.measured_count)
         reach_limit = (expected >> p.reach_shift) + p.reach_margin
@@ -148,35 +148,35 @@ class Search:
 
         if self.phase == self.ACTIVITY:
             if self.timer == p.activity_cycles - 1:
-                nxt.update(timer=0, start_count=count)
+                after.update(timer=0, start_count=count)
                 if window >= p.activity_min:
-                    nxt["phase"] = self.SETTLE
+                    after["phase"] = self.SETTLE
             else:
-                nxt["timer"] = self.timer + 1
+                after["timer"] = self.timer + 1
         elif self.phase == self.SETTLE:
             if self.timer == p.settle_cycles:
-                nxt.update(phase=self.COUNT, timer=0, start_count=count)
+                after.update(phase=self.COUNT, timer=0, start_count=count)
             else:
-                nxt["timer"] = self.timer + 1
+                after["timer"] = self.timer + 1
         elif self.phase == self.COUNT:
             if self.timer != last:
-                nxt["timer"] = self.timer + 1
+                after["timer"] = self.timer + 1
             else:
-                nxt.update(timer=0, phase=self.SETTLE)
+                after.update(timer=0, phase=self.SETTLE)
                 if self.step < 5:
                     decided = self.tested if slow_enough else self.decided
                     tested = decided | (bit_mask >> 1)
-                    nxt.update(decided=decided, tested=tested, step=self.step + 1)
+                    after.update(decided=decided, tested=tested, step=self.step + 1)
                     self.set_band, self.set_value = 1, tested
                 elif self.step == 5:
-                    nxt.update(measured=self.tested, measured_count=window)
+                    after.update(measured=self.tested, measured_count=window)
                     if slow_enough and self.tested == 63:
-                        nxt["phase"] = self.IDLE
+                        after["phase"] = self.IDLE
                         self.done, self.result = 1, 63
                         self.reach = int(abs(window - expected) <= reach_limit)
                     else:
                         tested = (self.tested + 1 if slow_enough else self.tested - 1) & 63
-                        nxt.update(tested=tested, step=6)
+                        after.update(tested=tested, step=6)
                         self.set_band, self.set_value = 1, tested
                 else:
                     upper_tested = self.tested > self.measured
@@ -191,7 +191,7 @@ class Search:
                     else:
                         counts = min(upper_count - lower_count, 63)
                     product = ((counts * self.per_count(divide)) << gain_shift) & ((1 << 21) - 1)
-                    nxt["phase"] = self.IDLE
+                    after["phase"] = self.IDLE
                     self.done = 1
                     self.result = upper_band if upper_error < lower_error else lower_band
                     self.reach = int(min(upper_error, lower_error) <= reach_limit)
@@ -199,11 +199,11 @@ class Search:
                     self.step_codes = 0xFFF if product >> 12 else product
 
         if abort:
-            nxt["phase"] = self.IDLE
+            after["phase"] = self.IDLE
         elif start:
-            nxt.update(phase=self.ACTIVITY if check else self.SETTLE, step=0, timer=0, start_count=count,
+            after.update(phase=self.ACTIVITY if check else self.SETTLE, step=0, timer=0, start_count=count,
                        decided=0, tested=32)
-        self.next = nxt
+        self.next = after
 
     def commit(self):
         for name, value in self.next.items():
@@ -436,39 +436,39 @@ class Filter:
         freq_sum_next = (self.freq_sum + self.code) & ((1 << (20 + p.freq_bits)) - 1)
         freq_exit = self.gear == GEAR_FREQ and freq_end and freq_changes_next >= p.freq_changes
 
-        nxt = dict(gear=self.gear, gain=self.gain, released=self.released, integ=self.integ,
+        after = dict(gear=self.gear, gain=self.gain, released=self.released, integ=self.integ,
                    last_early=int(early), prior_early=self.last_early, history=self.history,
                    adapt_count=self.adapt_count, adapt_changes=self.adapt_changes,
                    freq_armed=self.freq_armed, freq_count=self.freq_count, freq_changes=self.freq_changes,
                    freq_sum=self.freq_sum)
         if command == COMMAND_HOLD:
-            nxt.update(gear=GEAR_HOLD, history=0)
+            after.update(gear=GEAR_HOLD, history=0)
         elif command == COMMAND_FREQ:
-            nxt.update(gear=GEAR_FREQ, gain=freq_gain, history=0, freq_armed=0, freq_count=0, freq_changes=0,
+            after.update(gear=GEAR_FREQ, gain=freq_gain, history=0, freq_armed=0, freq_count=0, freq_changes=0,
                        freq_sum=0)
         elif command == COMMAND_RELOCK:
-            nxt.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, history=0)
+            after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, history=0)
         elif command == COMMAND_TRACK:
-            nxt.update(gear=GEAR_TRACK, gain=track_gain, history=0, adapt_count=0, adapt_changes=0)
+            after.update(gear=GEAR_TRACK, gain=track_gain, history=0, adapt_count=0, adapt_changes=0)
         elif self.gear != GEAR_HOLD:
-            nxt["history"] = ((self.history << 1) | 1) & 3
+            after["history"] = ((self.history << 1) | 1) & 3
             if freq_exit:
-                nxt.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, history=0,
+                after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, history=0,
                            integ=freq_sum_next >> p.freq_bits)
             else:
-                nxt.update(gear=gear_next, gain=gain_next, released=released_next, integ=integ_next)
+                after.update(gear=gear_next, gain=gain_next, released=released_next, integ=integ_next)
             if self.gear == GEAR_TRACK:
-                nxt["adapt_count"] = (self.adapt_count + 1) & ((1 << p.adapt_bits) - 1)
-                nxt["adapt_changes"] = 0 if adapt_end else window_changes
+                after["adapt_count"] = (self.adapt_count + 1) & ((1 << p.adapt_bits) - 1)
+                after["adapt_changes"] = 0 if adapt_end else window_changes
             if self.gear == GEAR_FREQ and not self.freq_armed:
-                nxt["freq_armed"] = int(changed)
+                after["freq_armed"] = int(changed)
             elif self.gear == GEAR_FREQ:
-                nxt["freq_count"] = (self.freq_count + 1) & freq_mask
-                nxt["freq_changes"] = 0 if freq_end else freq_changes_next
-                nxt["freq_sum"] = 0 if freq_end else freq_sum_next
+                after["freq_count"] = (self.freq_count + 1) & freq_mask
+                after["freq_changes"] = 0 if freq_end else freq_changes_next
+                after["freq_sum"] = 0 if freq_end else freq_sum_next
         if load:
-            nxt["integ"] = load_value
-        self.next = nxt
+            after["integ"] = load_value
+        self.next = after
 
     def commit(self):
         for name, value in self.next.items():
@@ -519,18 +519,18 @@ class LockDetector:
         change_total = self.change_count + changed
         hold_ok = hold_low <= early_total <= hold_high and change_total >= p.hold_changes
 
-        nxt = dict(last_early=early, valid=1,
+        after = dict(last_early=early, valid=1,
                    early_history=[early] + self.early_history[:-1],
                    change_history=[changed] + self.change_history[:-1],
                    early_window=early_window, change_window=change_window,
                    filled=min(self.filled + 1, p.acquire_cycles))
         if not self.lock or flag:
-            nxt.update(lock=int(acquire_ok and not flag), count=0, early_count=0, change_count=0)
+            after.update(lock=int(acquire_ok and not flag), count=0, early_count=0, change_count=0)
         elif self.count == p.hold_cycles - 1:
-            nxt.update(lock=int(hold_ok), count=0, early_count=0, change_count=0)
+            after.update(lock=int(hold_ok), count=0, early_count=0, change_count=0)
         else:
-            nxt.update(lock=self.lock, count=self.count + 1, early_count=early_total, change_count=change_total)
-        self.next = nxt
+            after.update(lock=self.lock, count=self.count + 1, early_count=early_total, change_count=change_total)
+        self.next = after
 
     def commit(self):
         for name, value in self.next.items():
@@ -544,22 +544,22 @@ class Monitor:
         self.flag = self.good = 0
 
     def evaluate(self, enable, restart, ratio, count):
-        nxt = dict(phase=self.phase, filled=self.filled, sample=self.sample, older=self.older, flag=self.flag,
+        after = dict(phase=self.phase, filled=self.filled, sample=self.sample, older=self.older, flag=self.flag,
                    good=self.good)
         if restart or not enable:
-            nxt.update(phase=0, filled=0, flag=0, good=0)
+            after.update(phase=0, filled=0, flag=0, good=0)
         else:
-            nxt["phase"] = (self.phase + 1) & 127
+            after["phase"] = (self.phase + 1) & 127
             if self.phase == 0:
                 if self.filled == 2:
                     window = (count - self.older) & COUNT_MASK
                     expected = 32 * (ratio + 4)
-                    nxt["flag"] = int(abs(window - expected) >= self.p.monitor_tolerance)
-                    nxt["good"] = 1 - nxt["flag"]
+                    after["flag"] = int(abs(window - expected) >= self.p.monitor_tolerance)
+                    after["good"] = 1 - after["flag"]
                 else:
-                    nxt["filled"] = self.filled + 1
-                nxt.update(older=self.sample, sample=count)
-        self.next = nxt
+                    after["filled"] = self.filled + 1
+                after.update(older=self.sample, sample=count)
+        self.next = after
 
     def commit(self):
         for name, value in self.next.items():
