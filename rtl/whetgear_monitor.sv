@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// tap32 counted over 256 reference cycles against 8N, one window ending every
-// 128 cycles. A window runs only in tracking and starts again after any change
-// of band or ratio, so no window straddles one. good marks a passed window.
+// windows run in tracking only and start again after any change of band or
+// ratio, so that no window straddles one
 module whetgear_monitor #(
   parameter int BITS      = 10,
   parameter int TOLERANCE = 2

@@ -1,10 +1,7 @@
 `timescale 1ns / 1ps
 
-// binary band search by counting tap32 edges at mid-scale fine code. Steps 1 to
-// 5 decide band bits 5 to 1 over the short window and step 6 bit 0 over the
-// long one. A last step counts the band on the other side of the target from
-// the one step 6 measured, keeps the nearer and gives their difference in counts
-// as the band step in fine codes.
+// the last step counts the band on the other side of the target from the one
+// that step 6 measured, so that the two bands about the target are compared
 module whetgear_search #(
   parameter int BITS            = 10,
   parameter int ACTIVITY_CYCLES = 16,

@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// cold start, band search, preloaded relock at a ratio change, band moves,
-// lock time-out with one retry of the search, and cal_fail. It runs while the
-// ctrl register's auto bit is set; with the bit clear the filter follows run.
+// runs while the ctrl register's auto bit is set; with the bit clear it stays
+// idle and the filter follows run
 module whetgear_sequencer #(
   parameter logic [5:0]  BAND_RESET     = 6'd32,
   parameter logic [11:0] FINE_RESET     = 12'd2048,

@@ -1,10 +1,7 @@
 `timescale 1ns / 1ps
 
-// band and integrator of every ratio that has locked. An update of one entry
-// moves the integrators of the other entries by the drift seen since that entry
-// was last written, provided the band has not moved in between. The fine step
-// in Hz is about the same in every band, so a drift of d codes at divide ratio N
-// is d M / N codes at ratio M.
+// the fine step in Hz is about the same in every band, so a drift of d codes
+// seen at divide ratio N is carried to the entry of ratio M as d M / N codes
 module whetgear_store (
   input  logic        ref_clk,
   input  logic        rst_n,
