@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // the balance is early minus late signs over a window, and a slipping loop can
-// hold it at zero, so each window must also hold enough sign changes
+// hold it at zero, so each window must also hold enough sign changes. The
+// monitor's flag never delays lock, but lock is not held or taken while it is up.
 module whetgear_lock #(
   parameter int ACQUIRE_CYCLES  = 32,
   parameter int ACQUIRE_BALANCE = 16,
@@ -14,6 +15,7 @@ module whetgear_lock #(
   input  logic rst_n,
   input  logic early,
   input  logic tracking,
+  input  logic flag,
   output logic lock
 );
 
@@ -28,7 +30,8 @@ module whetgear_lock #(
 
   logic                      last_early, valid, changed;
 
-  // acquire: a sliding window, so lock is asserted at the first balanced cycle
+  // acquire: a sliding window, so lock is asserted at the edge that completes the
+  // first balanced one
   logic [ACQUIRE_CYCLES-1:0] early_history, change_history;
   logic [ABITS-1:0]          filled, early_window, change_window;
   logic [ABITS-1:0]          early_window_next, change_window_next;
@@ -45,9 +48,10 @@ module whetgear_lock #(
                               - ABITS'(early_history[ACQUIRE_CYCLES-1]);
   assign change_window_next = change_window + ABITS'(changed)
                               - ABITS'(change_history[ACQUIRE_CYCLES-1]);
-  assign acquire_ok = filled == ABITS'(ACQUIRE_CYCLES)
-                      && early_window >= ACQUIRE_LOW && early_window <= ACQUIRE_HIGH
-                      && change_window >= ABITS'(ACQUIRE_CHANGES);
+  // the window that ends with this edge's sign
+  assign acquire_ok = filled >= ABITS'(ACQUIRE_CYCLES - 1)
+                      && early_window_next >= ACQUIRE_LOW && early_window_next <= ACQUIRE_HIGH
+                      && change_window_next >= ABITS'(ACQUIRE_CHANGES);
 
   assign early_total  = early_count + HBITS'(early);
   assign change_total = change_count + HBITS'(changed);
@@ -88,8 +92,8 @@ module whetgear_lock #(
       if (filled != ABITS'(ACQUIRE_CYCLES))
         filled <= filled + 1'b1;
 
-      if (!lock) begin
-        lock         <= acquire_ok;
+      if (!lock || flag) begin
+        lock         <= acquire_ok && !flag;
         count        <= '0;
         early_count  <= '0;
         change_count <= '0;
