@@ -8,13 +8,35 @@ C {iopin.sym} -700 -500 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -700 -460 0 0 {name=p2 lab=ref}
 C {ipin.sym} -700 -420 0 0 {name=p3 lab=fb}
 C {opin.sym} -700 -380 0 0 {name=p4 lab=early}
+T {copy of fb's last stage in tspc_div: nand2_1 on pin a, buf_4, 15 fF inside the divider and 15 fF of wire} -400 -940 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -840 0 0 {name=x4 VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} -440 -840 0 0 {name=l200 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -360 -840 0 1 {name=l201 sig_type=std_logic lab=ref_n}
+T {falls as ref rises, like the tspc output f1} -440 -800 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -150 -840 0 0 {name=x5 VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} -210 -860 0 0 {name=l202 sig_type=std_logic lab=ref_n}
+C {lab_pin.sym} -210 -820 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -90 -840 0 1 {name=l204 sig_type=std_logic lab=ref_int}
+T {as x42 of tspc_div, pin b held high like stretch_n} -190 -800 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 100 -840 0 0 {name=x6 VDD=vdd VSS=GND prefix=sg13g2_}
+C {lab_pin.sym} 60 -840 0 0 {name=l205 sig_type=std_logic lab=ref_int}
+C {lab_pin.sym} 140 -840 0 1 {name=l206 sig_type=std_logic lab=ref_matched}
+T {as x43 of tspc_div} 60 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 250 -810 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 250 -840 0 1 {name=l207 sig_type=std_logic lab=ref_matched}
+C {lab_pin.sym} 250 -780 0 1 {name=l208 sig_type=std_logic lab=GND}
+T {as the divider's fb load} 290 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 450 -810 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 450 -840 0 1 {name=l209 sig_type=std_logic lab=ref_matched}
+C {lab_pin.sym} 450 -780 0 1 {name=l210 sig_type=std_logic lab=GND}
+T {as the fb wire of the top} 490 -820 0 0 0.2 0.2 {}
 T {matched input buffers: same stages, same loads on both paths} -400 -640 0 0 0.3 0.3 {}
 T {ref path} -400 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -540 0 0 {name=MR1P l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.765p ad=0.765p ps=5.18u pd=5.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -570 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -420 -540 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -420 -540 0 0 {name=l6 sig_type=std_logic lab=ref_matched}
 C {lab_pin.sym} -380 -510 0 1 {name=l7 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} -380 -540 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {1.5 x n for the mid-rail trip} -340 -552 0 0 0.2 0.2 {}
@@ -22,7 +44,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -400 -420 0 0 {name=MR1N l=0.2u w=1.5u ng=1 m=1 m
 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -450 0 1 {name=l9 sig_type=std_logic lab=ref1}
-C {lab_pin.sym} -420 -420 0 0 {name=l10 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -420 -420 0 0 {name=l10 sig_type=std_logic lab=ref_matched}
 C {lab_pin.sym} -380 -390 0 1 {name=l11 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -380 -420 0 1 {name=l12 sig_type=std_logic lab=GND}
 T {input stage, 1.5u: light load on the ref line} -340 -432 0 0 0.2 0.2 {}
@@ -148,15 +170,15 @@ C {lab_pin.sym} 830 -60 0 0 {name=l70 sig_type=std_logic lab=fb_c}
 C {lab_pin.sym} 870 -30 0 1 {name=l71 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 870 -60 0 1 {name=l72 sig_type=std_logic lab=GND}
 T {fb_c sees the flop clock input that clk_b drives} 910 -72 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -540 0 0 {name=MSK l=0.13u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=5.035p ad=3.61p ps=30.62u pd=20.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -540 0 0 {name=MSK l=0.13u w=27.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=7.29p ad=5.23p ps=43.37u pd=29.02u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1320 -570 0 1 {name=l73 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1280 -540 0 0 {name=l74 sig_type=std_logic lab=fb_t}
 C {lab_pin.sym} 1320 -510 0 1 {name=l75 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1320 -540 0 1 {name=l76 sig_type=std_logic lab=GND}
-T {aperture skew: delays fb_t by the sense amplifier's sampling delay (about 20 ps).
-w set for a zero threshold at typ, 0.8 ps per um} 1360 -552 0 0 0.2 0.2 {}
+T {aperture skew: delays fb_t by the sense amplifier's sampling delay.
+w set for a zero threshold at typ, 0.84 ps per um} 1360 -552 0 0 0.2 0.2 {}
 T {strongarm sense amplifier, evaluates on clk high} -400 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -246,6 +268,14 @@ C {lab_pin.sym} 580 400 0 0 {name=l118 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 620 430 0 1 {name=l119 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 620 400 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {same as m9} 660 388 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 490 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 520 0 0 {name=l151 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 620 550 0 1 {name=l152 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 520 0 1 {name=l153 sig_type=std_logic lab=vdd}
+T {tail precharge: a floating tail kept the last cycle's level and moved the threshold by 2.7 ps} 660 508 0 0 0.2 0.2 {}
 T {out_n falls when fb was high at the ref edge} -400 500 0 0 0.2 0.2 {}
 T {sr latch and retiming on the falling ref edge} 1200 40 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 160 0 0 {name=x1 VDD=vdd VSS=GND prefix=sg13g2_}

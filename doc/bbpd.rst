@@ -2,19 +2,50 @@ Bang-bang phase detector
 ========================
 
 bbpd runs from vdd. Its buffers and sense amplifier are drawn in xschem with
-their own transistors, and its latch, inverters and retiming flip-flop are kit
-standard cells. ``early`` is high when fb rose before ref.
+their own transistors, and its reference stage, latch, inverters and retiming
+flip-flop are kit standard cells. ``early`` is high when fb rose before
+``ref_matched``, the internal copy of ref described below.
+
+Reference stage
+---------------
+
+The threshold of a sense-amplifier detector follows the difference of its two
+input edges, so ref is given the same edge as fb before it is compared. ref
+passes a copy of the last stage of tspc_div: a kit inverter (x4), which falls
+as ref rises like the TSPC output f1, a kit nand2_1 (x5) driven on pin A with
+pin B held high like x42 of tspc_div, a kit buf_4 (x6) like x43, and two wire
+loads of 15 fF, which stand for the 15 fF inside tspc_div and the 15 fF of fb
+wire in the top. Its output ``ref_matched`` is the node that matches the fb
+pin, and both see the same input buffer of the detector.
+
+The threshold of the detector is defined as t(fb) − t(ref_matched), both
+taken where the rising edge crosses vdd/2, at which ``early`` changes. Every
+detector testbench measures it this way, and the loop bench measures the
+phase error between the same two points (``xbbpd.ref_matched`` in the top).
+
+ref_matched lags the ref pin by the copy's delay. The table gives it with ref
+driven as the loop bench drives it (a kit buf_4 on the bench supply from
+50 ps edges, with 15 fF of wire), together with both edges at vdd/2 ± 30 %.
+Schematic, ``signoff sim signoff/whetgear.toml bbpd --corner C --samples 0``.
+
+========================================= ======= ======= =======
+Figure                                    typ     slow    fast
+========================================= ======= ======= =======
+ref pin to ref_matched at vdd/2 (ps)      164.2   234.5   117.1
+ref_matched edge, 20 to 80 % (ps)         51.9    75.1    35.8
+fb edge from the tspc_div stage (ps)      52.0    75.2    35.9
+========================================= ======= ======= =======
 
 Input buffers
 -------------
 
-Both inputs pass through the same three-inverter buffer. On the ref path the
-second stage drives the sense amplifier clock (``clk``) and the third the
+ref_matched and fb each pass the same three-inverter buffer. On the ref path
+the second stage drives the sense amplifier clock (``clk``) and the third the
 retiming clock (``clk_b``). On the fb path the second stage gives ``fb_t`` and
-the third ``fb_c``, and the pair drives the input transistors. The rising input
-thus leads the falling one by one stage, so the pair crosses high and the sense
-amplifier never sees both gates low at the decision. Dummy gates give each node
-of one path the load of its twin on the other path.
+the third ``fb_c``, and the pair drives the input transistors. The rising
+input thus leads the falling one by one stage, so the pair crosses high and
+the sense amplifier never sees both gates low at the decision. Dummy gates
+give each node of one path the load of its twin on the other path.
 
 The first and third buffer stages use L = 0.2 um. The mismatch model of the
 kit gives every device a length spread of 2 nm, which is 1.5 % of the current
@@ -34,15 +65,21 @@ input pair (M1, M2) 3u           offset well under 1 ps at the slope of fb_t
 latch nMOS (M3, M4) 2u           regeneration
 latch pMOS (M5, M6) 1.5u
 precharge (M7-M10)  0.5u         small, for less fight at the edge
-fb_t skew (MSK)     19u, ng=4    delays fb_t by the sampling delay
+tail precharge M11  0.5u         no floating node that carries a history
+fb_t skew (MSK)     27.5u, ng=4  delays fb_t by the sampling delay
 =================== ============ ==============================================
 
-The sense amplifier samples about 20 ps after its clock crosses mid-rail. MSK,
-an nMOS capacitor on ``fb_t``, delays the data by the same amount. Both delays
-scale as gate delays, and with MSK at 16 um the offset at the pins stayed
-within 0.5 ps at typ, slow and fast (bbpd.sp, schematic). MSK moves the
-threshold by about 0.8 ps per um of width, and its width is set for a zero
+The sense amplifier samples about 20 ps after its clock crosses mid-rail.
+MSK, an nMOS capacitor on ``fb_t``, delays the data by the same amount. Both
+delays scale as gate delays, so the trim holds over the corners. MSK moves the
+threshold by about 0.84 ps per um of width, and its width is set for a zero
 threshold at typ.
+
+M11 precharges the tail with the other nodes. Without it the tail floats
+through the precharge phase at a level left by the last evaluation, and the
+threshold of a first edge after power-up differed from that of an edge after
+a full reference cycle by 2.7 ps. With it the two agree within 0.01 ps, so
+the testbenches can judge the first edge.
 
 ``out_n`` falls when fb was high at the ref edge.
 
@@ -53,126 +90,116 @@ Each of ``out_p`` and ``out_n`` drives a kit inverter (sg13g2_inv_1), and the
 two inverters set and reset a latch of two kit nor2_1 gates, both on pin a so
 that the loads are equal. The inverters keep the state of the latch off
 ``out_p`` and ``out_n``, so the sense amplifier's regeneration does not depend
-on the previous decision. The latch holds the decision through the precharge
-phase. A kit flip-flop (dfrbp_1) clocked by ``clk_b`` retimes it on the falling
-edge of ref, which leaves the sense amplifier 5 ns to resolve and comes 5 ns
-before the logic samples ``early``.
+on the previous decision. The latch (``hold`` is high after an early decision)
+holds the decision through the precharge phase. A kit flip-flop (dfrbp_1)
+clocked by ``clk_b`` retimes it on the falling edge of ref, which leaves the
+sense amplifier 5 ns to resolve and comes 5 ns before the logic samples
+``early``.
 
-The cell holds 29 transistors of its own and five kit cells (two inv_1, two
-nor2_1, one dfrbp_1), and a 20 fF wire load (150 um) on ``early``. The top
-should drive ``ref`` with the same kit buffer as fb (buf_4) and an equal wire,
-because the offset is defined at the pins and a slower ref edge moves the flip
-point.
+The cell holds 30 transistors of its own, eight kit cells (three inverters,
+one nand2_1, one buf_4, two nor2_1, one dfrbp_1), 30 fF of wire load on
+ref_matched and 20 fF (150 um) on ``early``.
 
 Ports
 -----
 
-======== ========= ===================================================
+======== ========= ======================================================
 Port     Direction Description
-======== ========= ===================================================
+======== ========= ======================================================
 vdd      supply    1.2 V
 ref      in        100 MHz reference, from a kit buffer
 fb       in        tspc_div fb
-early    out       high when fb rose before ref, valid 5.5 ns after ref
-======== ========= ===================================================
+early    out       high when fb rose before ref_matched, valid 5.5 ns
+                   after ref
+======== ========= ======================================================
 
 Testbenches
 -----------
 
-``benches/bbpd.sp`` drives ref and fb from PULSE and PWL sources through kit
-buf_4 cells and 15 fF wires. The first fb edge lags ref by 200 ps (early low),
-the second by ``td``. ``early`` is read at 19.5 ns, after the second falling
-edge of ref. Runs at ±20 ps give ``early_when_fb_leads`` and
-``early_when_fb_lags``, and a bisection of ``td`` over ±50 ps in nine runs
-(0.2 ps) finds the flip point. ``offset_ps`` is that point taken at the pins.
-The delay difference of the drivers, measured at mid-rail, is added, so that
-their mismatch stays out of the detector's figure. ``early_settle_ns`` runs
-from the ref edge at the pin to early at 90 % of vdd, and ``power_mw`` is the
-cell's supply over one reference cycle.
+The three detector testbenches drive the DUT as the top does. ref comes from
+a PULSE source with 50 ps edges through a kit buf_4 on the bench supply and
+15 fF of wire. fb comes from the real output stage of tspc_div: a PWL clock
+through a kit buf_2 (the converter's output) and tspc_div's own clock
+inverters (inv_2, inv_4, 8 fF and the clock gates of five flip-flops) into a
+TSPC output stage of the divider's sizes, whose output f1 carries the gates
+it drives in the divider, then a kit nand2_1 on pin A, a kit buf_4 and
+15 fF + 15 fF of wire. ``early`` drives a kit dfrbp_1 clocked by ref, as in
+the logic. The DUT has its own supply, for its power.
+
+A shift of the fb clock source moves fb against ref. The threshold is always
+the measured t(fb) − t(ref_matched) at vdd/2, so the delays of the drivers
+and of the copy drop out. Decisions in a search are read at the latch
+(``hold``) 1.9 ns after the edge.
+
+``benches/bbpd.sp`` measures the skew of the two chains on a first run. A
+20 ns run then puts fb 20 ps late on the first edge and 20 ps early on the
+second, reads ``early`` after each falling edge of ref
+(``early_when_fb_lags``, ``early_when_fb_leads``), the settling of ``early``
+from the ref pin to 90 % of vdd (``early_settle_ns``) and the cell's supply
+over one cycle (``power_mw``). A bisection over ±20 ps in eight runs
+(0.16 ps) finds ``offset_ps``. The signoff mismatch samples use the same
+deck.
 
 ``benches/bbpd_history.sp`` checks that a decision does not depend on the one
-before. A first edge at 2 ns sets the history with fb 20 ps early or 20 ps
-late, and the edge at 12 ns is judged. ``history_errors`` counts wrong
-decisions at ±2, ±3 and ±4 ps after each history (12 runs), and a bisection of
-``td`` over ±15 ps in ten runs finds the threshold after each history.
-``td`` is applied at the sources, behind equal kit buf_4 drivers and 15 fF
-wires, with no correction for the drivers' delay difference.
+before. The edge at 1.5 ns sets the history with fb 20 ps early or 20 ps
+late, and the edge at 11.5 ns is judged. ``history_errors`` counts wrong
+decisions at ±2 ps after each history (four runs), and a bisection over
+±10 ps in seven runs finds the threshold after each history.
+
+``benches/bbpd_edge.sp`` holds three detectors, each with its own ref driver
+and fb chain, against fb edges of 25, 35 and 45 ps (20 to 80 % at the fb
+pin). One wire load on each fb, which stands for both of its 15 fF loads, is
+set by a secant search on the edge, in four runs. The 25 ps chain uses a kit
+buf_8 because the buf_4 gives no less than about 31 ps at slow. A bisection
+over ±30 ps in nine runs then finds the three thresholds together.
+``threshold_max_ps`` is the largest of them. It stays at 1000 ps when an edge
+misses its target by more than 1.5 ps or a threshold reaches the end of the
+search.
 
 Results
 -------
 
-History (schematic, typ). The first column is the detector with a NAND latch
-straight on out_p and out_n and MSK at 16 um, measured with a bisection
-testbench of the same form. The second is the present detector on
-``benches/bbpd_history.sp``.
+All figures come from the schematic. The runs are ``signoff sim
+signoff/whetgear.toml BENCH --corner C`` (``--samples 0`` for the bbpd bench).
 
-=============================== ==================== ====================
-Figure                          NAND latch, MSK 16u  inverters and NOR
-                                                     latch, MSK 19u
-=============================== ==================== ====================
-threshold after early (ps)      +3.59                +0.25
-threshold after late (ps)       −0.42                +0.28
-hysteresis (ps)                 4.0                  0.03
-history_errors                                       0
-=============================== ==================== ====================
+========================= ======= ======= ======= ========================
+Figure                    typ     slow    fast    Testbench
+========================= ======= ======= ======= ========================
+offset_ps                 0.02    0.23    0.09    bbpd
+early, fb leads 20 ps     1       1       1       bbpd
+early, fb lags 20 ps      0       0       0       bbpd
+early_settle_ns           5.68    5.96    5.48    bbpd
+power_mw                  0.046   0.042   0.051   bbpd
+threshold after early     −0.14   0.24    0.10    bbpd_history
+threshold after late      0.02    0.24    0.10    bbpd_history
+history_errors            0       0       0       bbpd_history
+threshold_max_ps          12.4                    bbpd_edge
+========================= ======= ======= ======= ========================
 
-With the inverters and MSK still at 16 um the hysteresis was 0.03 ps and the
-threshold +2.5 ps, which set MSK to 19 um.
+CPU time of one run on one thread (s):
 
-The present detector on ``benches/bbpd_history.sp`` at the other corners
-(schematic): the threshold is +1.10 ps after early and +1.13 ps after late at
-slow, and +0.22 ps after either at fast, with history_errors 0 at both.
+================= ======= ======= =======
+Testbench         typ     slow    fast
+================= ======= ======= =======
+bbpd              41      44      36
+bbpd_history      160     148     140
+bbpd_edge         128
+================= ======= ======= =======
 
-With 30 mismatch samples at typ (``benches/bbpd.sp``, the fixed seeds of
-signoff, run by ``make test``) the present detector's offset has a mean of
-+0.17 ps and a sigma of 1.99 ps, against the specification's 6.6 ps.
-
-In the whole transistor loop at fast, the lock run reads fb leading ref by 1.3
-and 3.4 ps at half vdd as late, an offset of about 3.5 ps that this bench does
-not show. fb from tspc_div has a 35.6 ps edge (20 to 80 %) against 26.5 ps for
-ref. The cause is not found yet, and the lock row stays open at fast.
-
-The figures below predate the latch change. They were taken with the NAND latch
-and MSK at 16 um. The nominal runs of ``benches/bbpd.sp`` and its crossings
-have not been repeated on the present detector outside ``make test``.
-
-Schematic, ``signoff sim signoff/whetgear.toml bbpd --corner C --samples 0``,
-NAND latch, MSK 16u:
-
-================== ======= ======= =======
-Figure             typ     slow    fast
-================== ======= ======= =======
-offset_ps          −0.22   0.50    −0.28
-early, fb leads    1       1       1
-early, fb lags     0       0       0
-early_settle_ns    5.51    5.72    5.36
-power_mw           0.032   0.027   0.035
-CPU time (s)       44      41      35
-================== ======= ======= =======
-
-With 30 mismatch samples at typ (the fixed seeds of signoff), the offset had a
-sigma of 1.93 ps (schematic, NAND latch, MSK 16u). The architecture plan's
-budget is 3 ps and the specification's limit 6.6 ps.
-
-Crossings, schematic, ``benches/crossings/cmos.toml``, both at vdd 1.14 V, NAND
-latch, MSK 16u:
-
-================== =========================== ===========================
-Figure             ss, wcs passives, −40 C     ff, bcs passives, 125 C
-================== =========================== ===========================
-offset_ps          2.45                        1.30
-CPU time (s)       45                          38
-================== =========================== ===========================
-
-The power at typ is within the architecture plan's budget of 0.2 mW.
+At typ the three fb edges of the edge testbench (24.6, 35.0 and 45.3 ps against
+51.9 ps on ref_matched) gave thresholds of 12.4, 7.4 and 2.7 ps, about
+0.48 ps for each ps of edge difference. The project's row on the threshold
+against the fb edge (detector_edge_threshold, ±1 ps at every corner) is missed
+and stands in signoff/pending.
 
 Open items
 ----------
 
 Clock feedthrough and charge sharing push floating nodes past the rails, and
-they stay there while they float. In the sense amplifier ``x_p`` reaches
-1.49 V at fast, and nodes that float after a decision hold more than 1.32 V for
-up to 4.9 ns (bbpd.sp, schematic, NAND latch, MSK 16u). The architecture plan
-allows no more than 1.32 V across any two terminals of an lv device in any code
-or state, so these transients miss that limit. Static levels and power-up stay
-within 0 V and vdd, since the cell has one supply. The item is open.
+they stay there while they float. In the sense amplifier ``x_p`` reached
+1.49 V at fast, and nodes that float after a decision held more than 1.32 V
+for up to 4.9 ns (bbpd.sp, schematic, an earlier version with a NAND latch
+and MSK at 16 um). The architecture plan allows no more than 1.32 V across any
+two terminals of an lv device in any code or state, so these transients miss
+that limit. Static levels and power-up stay within 0 V and vdd, since the cell
+has one supply.

@@ -261,6 +261,27 @@ bbpd
        2.44 ps, and L = 0.2 um on the first and third stages gives 1.93 ps.
        Longer devices (0.26 um) or a wider second stage gave no further gain.
      - bbpd.sp, 30 mismatch samples at typ
+   * - In the transistor loop at fast the detector read fb leading ref by 1.3
+       and 3.4 ps as late, an offset of about −3.5 ps that bbpd.sp did not
+       show
+     - fb came from tspc_div's nand2_1 and buf_4 with a 35.6 ps edge, ref
+       from a buf_4 with 26.5 ps. The delay of the input buffers follows the
+       input edge by about 0.37 ps per ps, and the testbenches drove both
+       inputs through a buf_4 from ideal edges, so they hid it.
+     - ref passes a copy of fb's last stage (``ref_matched``), the threshold
+       is taken between fb and ref_matched, and every detector testbench
+       drives fb through tspc_div's output stage. ref_matched and fb then
+       have edges within 0.5 ps of each other at typ, slow and fast.
+     - loop bench, lock run at fast; bbpd.sp with the real stages, typ, slow
+       and fast
+   * - The threshold of a first edge after power-up (+2.74 ps) differed from
+       that of an edge after a full reference cycle (+0.02 ps)
+     - The sense amplifier's tail floated through the precharge phase at the
+       level that the last evaluation left (about 0.8 V, against 1.0 V from
+       the operating point).
+     - M11 precharges the tail with the other nodes. Both edges then gave
+       7.08 ps, and MSK went from 19 to 27.5 um.
+     - bbpd.sp, bisection on the first and on the second edge, typ
 
 Logic
 -----
