@@ -72,6 +72,11 @@ let copy_delay_ps = 0
 let fb_edge_ps = 0
 let matched_edge_ps = 0
 let offset_ps = 1000
+let node_max = 0
+let node_min = 0
+let sense_node_max_v = 0
+let sense_node_min_v = 0
+let vdd_level = 0
 
 * skew of the two chains with the sources aligned, on the first edge only
 alterparam t1 = 0
@@ -81,6 +86,7 @@ let vth = 0.5*v(vdd_src)[0]
 let v20 = 0.2*v(vdd_src)[0]
 let v80 = 0.8*v(vdd_src)[0]
 let vset = 0.9*v(vdd_src)[0]
+let vdd_level = v(vdd_src)[0]
 meas tran tfb when v(fb)=$&vth rise=1
 meas tran tmatched when v(xdut.ref_matched)=$&vth rise=1
 meas tran tref when v(ref)=$&vth rise=1
@@ -105,10 +111,22 @@ if settle_at gt tref
 end
 meas tran ipd_cycle avg i(vpd) from=1.5n to=11.5n
 let power_mw = -ipd_cycle*v(vdd_src)[0]*1000
+
+* highest and lowest level in the sense amplifier, for the lv limit of 1.32 V
+let sense_node_max_v = 0
+let sense_node_min_v = vdd_level
+foreach node x_p x_n tail out_p out_n fb_c
+  meas tran node_max max v(xdut.$node)
+  meas tran node_min min v(xdut.$node)
+  let sense_node_max_v = max(sense_node_max_v, node_max)
+  let sense_node_min_v = min(sense_node_min_v, node_min)
+end
 print early_when_fb_leads
 print early_when_fb_lags
 print early_settle_ns
 print power_mw
+print sense_node_max_v
+print sense_node_min_v
 print copy_delay_ps
 
 * bisection of the first edge over +-20 ps in 8 steps (0.16 ps), read at the latch;

@@ -25,12 +25,13 @@ xy y y_src vdd_src 0 sg13g2_inv_1
 vck_a ck_src_a 0 pwl(0 0 {1.3n+ta} 0 {1.35n+ta} {vdd})
 vck_b ck_src_b 0 pwl(0 0 {1.3n+tb} 0 {1.35n+tb} {vdd})
 vck_c ck_src_c 0 pwl(0 0 {1.3n+tc} 0 {1.35n+tc} {vdd})
-xfb_a ck_src_a y vdd_src fb_a fb_stage_8
-xfb_b ck_src_b y vdd_src fb_b fb_stage_4
+xfb_a ck_src_a y vdd_src fb_a fb_stage_sharp
+xfb_b ck_src_b y vdd_src fb_b fb_stage_8
 xfb_c ck_src_c y vdd_src fb_c fb_stage_4
 
-* one load stands for the divider's 15 fF and the top's 15 fF of wire; the sharpest
-* edge takes buf_8, because buf_4 alone gives no less than about 31 ps at slow
+* one load stands for the divider's 15 fF and the top's 15 fF of wire. At slow the
+* buf_4 gives no less than 37.6 ps and the buf_8 no less than 26.8 ps, so the 35 ps
+* chain ends in buf_8 and the 25 ps chain in inv_4 and inv_8
 xwfb_a fb_a 0 cparasitic c={loada}
 xwfb_b fb_b 0 cparasitic c={loadb}
 xwfb_c fb_c 0 cparasitic c={loadc}
@@ -76,6 +77,23 @@ xnand fb_int f1 vdd vdd 0 sg13g2_nand2_1
 xfbbuf fb fb_int vdd 0 sg13g2_buf_8
 .ends
 
+.subckt fb_stage_sharp ck_src y vdd fb
+xck ck ck_src vdd 0 sg13g2_buf_2
+xckn ckn ck vdd 0 sg13g2_inv_2
+xckp ckp ckn vdd 0 sg13g2_inv_4
+xwckp ckp 0 cparasitic c=8f
+xckload_n 0 ckp 0 0 sg13_lv_nmos w=8u l=0.13u
+xckload_p vdd ckp vdd vdd sg13_lv_pmos w=7.5u l=0.13u
+xm7 f1 y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8 f1 ckp c 0 sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xm9 c y 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
+xf1load_n 0 f1 0 0 sg13_lv_nmos w=1.74u l=0.13u
+xf1load_p vdd f1 vdd vdd sg13_lv_pmos w=3.12u l=0.13u
+xnand fb_int f1 vdd vdd 0 sg13g2_nand2_1
+xfbinv fb_n fb_int vdd 0 sg13g2_inv_4
+xfbbuf fb fb_n vdd 0 sg13g2_inv_8
+.ends
+
 .control
 set num_threads=1
 
@@ -93,6 +111,7 @@ let iter = 0
 let step = 0
 let p = 0
 let slope = 0
+let step_load = 0
 let span_ok = 1
 let threshold_max_ps = 1000
 let fb_edge_min_ps = 0
@@ -157,11 +176,10 @@ while iter lt 4
   if iter lt 3
     let p = 0
     while p lt 3
-      let slope = 1
-      if iter gt 0
-        let slope = (edge[p] - edge_last[p])/(load[p] - load_last[p])
-      else
-        let slope = 1.0e3
+      let slope = 1.0e3
+      let step_load = load[p] - load_last[p]
+      if iter gt 0 and abs(step_load) gt 1e-17
+        let slope = (edge[p] - edge_last[p])/step_load
       end
       if slope lt 0.2e3
         let slope = 0.2e3

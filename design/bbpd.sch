@@ -32,22 +32,22 @@ C {lab_pin.sym} 450 -780 0 1 {name=l210 sig_type=std_logic lab=GND}
 T {as the fb wire of the top} 490 -820 0 0 0.2 0.2 {}
 T {matched input buffers: same stages, same loads on both paths} -400 -640 0 0 0.3 0.3 {}
 T {ref path} -400 -600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -540 0 0 {name=MR1P l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.765p ad=0.765p ps=5.18u pd=5.18u
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -540 0 0 {name=MR1P l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.255p ad=0.255p ps=2.18u pd=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -570 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -540 0 0 {name=l6 sig_type=std_logic lab=ref_matched}
 C {lab_pin.sym} -380 -510 0 1 {name=l7 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} -380 -540 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {1.5 x n for the mid-rail trip} -340 -552 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -420 0 0 {name=MR1N l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+T {weak: a low trip for the rising edge, so the delay follows the input edge less} -340 -552 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -420 0 0 {name=MR1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -450 0 1 {name=l9 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} -420 -420 0 0 {name=l10 sig_type=std_logic lab=ref_matched}
 C {lab_pin.sym} -380 -390 0 1 {name=l11 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -380 -420 0 1 {name=l12 sig_type=std_logic lab=GND}
-T {input stage, 1.5u: light load on the ref line} -340 -432 0 0 0.2 0.2 {}
+T {strong and short: 0.33 ps of threshold per ps of edge difference, against 0.47 at 1.5u and l=0.2u} -340 -432 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -540 0 0 {name=MR2P l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -81,16 +81,16 @@ C {lab_pin.sym} 420 -390 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 420 -420 0 1 {name=l28 sig_type=std_logic lab=GND}
 T {retiming clock, same as the fb third stage} 460 -432 0 0 0.2 0.2 {}
 T {fb path} -400 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -260 0 0 {name=MF1P l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.765p ad=0.765p ps=5.18u pd=5.18u
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -260 0 0 {name=MF1P l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.255p ad=0.255p ps=2.18u pd=2.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -290 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -260 0 0 {name=l30 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -380 -230 0 1 {name=l31 sig_type=std_logic lab=fb1}
 C {lab_pin.sym} -380 -260 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {same as mr1} -340 -272 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -140 0 0 {name=MF1N l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -140 0 0 {name=MF1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -170 0 1 {name=l33 sig_type=std_logic lab=fb1}
 C {lab_pin.sym} -420 -140 0 0 {name=l34 sig_type=std_logic lab=fb}

@@ -282,6 +282,54 @@ bbpd
      - M11 precharges the tail with the other nodes. Both edges then gave
        7.08 ps, and MSK went from 19 to 27.5 um.
      - bbpd.sp, bisection on the first and on the second edge, typ
+   * - Threshold follows the difference between the fb edge and
+       ref_matched's (open): 12.4, 7.4 and 2.7 ps at typ for fb edges of
+       24.6, 35.0 and 45.3 ps against 51.9 ps, about 0.47 ps per ps, with
+       the balanced first stage (2.25/1.5 um at L = 0.2 um)
+     - The first input stage works in its fast-input regime (its delay of 10
+       to 30 ps is shorter than the edges), where the delay from mid-rail to
+       mid-rail grows with the input's transition time. The later stages
+       pass on part of the slower edge.
+     - Not fixed. The three attempts below lower the sensitivity to about
+       0.36 ps per ps at typ. The row detector_edge_threshold stands in
+       signoff/pending with 17.6 ps at slow.
+     - bbpd_edge.sp, typ
+   * - First attempt: a skewed, short first stage
+     - A strong nMOS and a weak pMOS give a low trip point for the rising
+       edge, so that a slower edge trips the stage earlier.
+     - Kept at 4/0.75 um, L = 0.13 um: 9.45, 5.45 and 2.38 ps at typ
+       (0.36 ps per ps), 17.57, 13.81 and 9.68 ps at slow, 3.94, 0.82 and
+       −1.66 ps at fast. 5/0.5 um gave 0.28 ps per ps at typ but slowed fb
+       and ref_matched from 55 to 58 ps, 3/0.5 um gave 0.42, and a weak
+       second stage (2/1 um) 0.30, because it passes on a slower edge.
+     - bbpd_edge.sp at typ, slow and fast; the other sizes in a copy of it
+       with fixed loads, typ, not kept
+   * - Second attempt: the sense amplifier's input pair on the fb pin and on
+       ref_matched, with no buffers, clocked from the copy's nand2 output
+     - With equal edges the difference of the two inputs stays constant
+       through the edge. With unequal edges the StrongARM integrates a
+       convex current over a window after its clock, which favours the
+       steeper edge.
+     - Dropped: 8.3 ps at typ for fb at 25.6 ps against 52.3 ps (0.31 ps per
+       ps). Moving the clock from 100 ps before to 80 ps after ref_matched's
+       mid-rail crossing gave 7.3, 7.3, 15.8 and −4.2 ps, with no flat
+       setting. With an ideal linear ramp of 25 ps on fb the same circuit
+       gave 0.24 ps, so the shape of the real edge matters as much as its 20
+       to 80 % time.
+     - a bisection testbench with the bbpd_edge drivers, typ, not kept
+   * - Third attempt: a track-and-hold of transmission gates on fb and
+       ref_matched in front of the sense amplifier
+     - A sampled pair compares the two levels at one instant, so with equal
+       edges the threshold is zero. With unequal edges the error is the
+       offset of the sampling instant from ref_matched's mid-rail crossing
+       times (1 − S_fb/S_ref).
+     - Dropped: 5.4 ps at typ for fb at 24 ps against 51.5 ps with the
+       sampling edge 5 ps after that crossing. An earlier sampling instant
+       leaves the held levels below 0.5 V, where the sense amplifier did not
+       resolve, and the instant would have to track a gate delay within
+       1.5 ps over the corners.
+     - a bisection testbench with the bbpd_edge drivers and an external
+       sampling clock, typ, not kept
 
 Logic
 -----
