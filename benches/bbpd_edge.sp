@@ -19,19 +19,24 @@ xwref_a ref_a 0 cparasitic c=15f
 xwref_b ref_b 0 cparasitic c=15f
 xwref_c ref_c 0 cparasitic c=15f
 
-* shared ck buffers and tspc output stage timing, one fb chain for each detector
+* shared y timing, one tspc output stage and nand2_1 for each detector
 vy y_src 0 pwl(0 {vdd} 0.9n {vdd} 0.95n 0)
 xy y y_src vdd_src 0 sg13g2_inv_1
 vck_a ck_src_a 0 pwl(0 0 {1.3n+ta} 0 {1.35n+ta} {vdd})
 vck_b ck_src_b 0 pwl(0 0 {1.3n+tb} 0 {1.35n+tb} {vdd})
 vck_c ck_src_c 0 pwl(0 0 {1.3n+tc} 0 {1.35n+tc} {vdd})
-xfb_a ck_src_a y vdd_src fb_a fb_stage_sharp
-xfb_b ck_src_b y vdd_src fb_b fb_stage_8
-xfb_c ck_src_c y vdd_src fb_c fb_stage_4
+xdiv_a ck_src_a y vdd_src fb_int_a divider_stage
+xdiv_b ck_src_b y vdd_src fb_int_b divider_stage
+xdiv_c ck_src_c y vdd_src fb_int_c divider_stage
 
-* one load stands for the divider's 15 fF and the top's 15 fF of wire. At slow the
-* buf_4 gives no less than 37.6 ps and the buf_8 no less than 26.8 ps, so the 35 ps
-* chain ends in buf_8 and the 25 ps chain in inv_4 and inv_8
+* at slow the buf_4 gives no less than 37.6 ps and the buf_8 no less than 26.8 ps,
+* so the 35 ps chain ends in a buf_8 and the 25 ps chain in an inv_4 and an inv_8
+xout_a fb_n_a fb_int_a vdd_src 0 sg13g2_inv_4
+xout2_a fb_a fb_n_a vdd_src 0 sg13g2_inv_8
+xout_b fb_b fb_int_b vdd_src 0 sg13g2_buf_8
+xout_c fb_c fb_int_c vdd_src 0 sg13g2_buf_4
+
+* one load stands for the divider's 15 fF and the top's 15 fF of wire
 xwfb_a fb_a 0 cparasitic c={loada}
 xwfb_b fb_b 0 cparasitic c={loadb}
 xwfb_c fb_c 0 cparasitic c={loadc}
@@ -45,7 +50,8 @@ xlogic_a logic_q_a logic_q_n_a ref_clk early_a vdd_src vdd_src 0 sg13g2_dfrbp_1
 xlogic_b logic_q_b logic_q_n_b ref_clk early_b vdd_src vdd_src 0 sg13g2_dfrbp_1
 xlogic_c logic_q_c logic_q_n_c ref_clk early_c vdd_src vdd_src 0 sg13g2_dfrbp_1
 
-.subckt fb_stage_4 ck_src y vdd fb
+* ck buffers and the tspc output stage of tspc_div, with the gates that f1 drives there
+.subckt divider_stage ck_src y vdd fb_int
 xck ck ck_src vdd 0 sg13g2_buf_2
 xckn ckn ck vdd 0 sg13g2_inv_2
 xckp ckp ckn vdd 0 sg13g2_inv_4
@@ -58,40 +64,6 @@ xm9 c y 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xf1load_n 0 f1 0 0 sg13_lv_nmos w=1.74u l=0.13u
 xf1load_p vdd f1 vdd vdd sg13_lv_pmos w=3.12u l=0.13u
 xnand fb_int f1 vdd vdd 0 sg13g2_nand2_1
-xfbbuf fb fb_int vdd 0 sg13g2_buf_4
-.ends
-
-.subckt fb_stage_8 ck_src y vdd fb
-xck ck ck_src vdd 0 sg13g2_buf_2
-xckn ckn ck vdd 0 sg13g2_inv_2
-xckp ckp ckn vdd 0 sg13g2_inv_4
-xwckp ckp 0 cparasitic c=8f
-xckload_n 0 ckp 0 0 sg13_lv_nmos w=8u l=0.13u
-xckload_p vdd ckp vdd vdd sg13_lv_pmos w=7.5u l=0.13u
-xm7 f1 y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 f1 ckp c 0 sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
-xm9 c y 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xf1load_n 0 f1 0 0 sg13_lv_nmos w=1.74u l=0.13u
-xf1load_p vdd f1 vdd vdd sg13_lv_pmos w=3.12u l=0.13u
-xnand fb_int f1 vdd vdd 0 sg13g2_nand2_1
-xfbbuf fb fb_int vdd 0 sg13g2_buf_8
-.ends
-
-.subckt fb_stage_sharp ck_src y vdd fb
-xck ck ck_src vdd 0 sg13g2_buf_2
-xckn ckn ck vdd 0 sg13g2_inv_2
-xckp ckp ckn vdd 0 sg13g2_inv_4
-xwckp ckp 0 cparasitic c=8f
-xckload_n 0 ckp 0 0 sg13_lv_nmos w=8u l=0.13u
-xckload_p vdd ckp vdd vdd sg13_lv_pmos w=7.5u l=0.13u
-xm7 f1 y vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 f1 ckp c 0 sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
-xm9 c y 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xf1load_n 0 f1 0 0 sg13_lv_nmos w=1.74u l=0.13u
-xf1load_p vdd f1 vdd vdd sg13_lv_pmos w=3.12u l=0.13u
-xnand fb_int f1 vdd vdd 0 sg13g2_nand2_1
-xfbinv fb_n fb_int vdd 0 sg13g2_inv_4
-xfbbuf fb fb_n vdd 0 sg13g2_inv_8
 .ends
 
 .control

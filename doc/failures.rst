@@ -282,6 +282,17 @@ bbpd
      - M11 precharges the tail with the other nodes. Both edges then gave
        7.08 ps, and MSK went from 19 to 27.5 um.
      - bbpd.sp, bisection on the first and on the second edge, typ
+   * - With the tail precharged to vdd the threshold at ss, wcs passives
+       and −40 °C is 5.65 ps, against −0.39 ps at typ
+     - The tail has to fall from vdd before the input pair conducts, a
+       delay that MSK's delay does not follow over temperature.
+     - Not fixed. An nMOS from vdd on clk_b, which holds the tail near
+       vdd − Vt, gave 3.82 ps there with MSK at 19 um, but it charges the
+       tail in weak inversion and never settles, so the threshold of an edge
+       after a full cycle (−2.94 ps) differed from that of a first edge
+       (−0.08 ps) and history_errors was 2 at typ and slow. The pMOS stays.
+     - bbpd.sp at the crossings of benches/crossings/cmos.toml, and
+       bbpd_history.sp at typ, slow and fast with the nMOS
    * - Threshold follows the difference between the fb edge and
        ref_matched's (open): 12.4, 7.4 and 2.7 ps at typ for fb edges of
        24.6, 35.0 and 45.3 ps against 51.9 ps, about 0.47 ps per ps, with
