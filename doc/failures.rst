@@ -261,6 +261,86 @@ bbpd
        2.44 ps, and L = 0.2 um on the first and third stages gives 1.93 ps.
        Longer devices (0.26 um) or a wider second stage gave no further gain.
      - bbpd.sp, 30 mismatch samples at typ
+   * - In the transistor loop at fast the detector read fb leading ref by 1.3
+       and 3.4 ps as late, an offset of about −3.5 ps that bbpd.sp did not
+       show
+     - fb came from tspc_div's nand2_1 and buf_4 with a 35.6 ps edge, ref
+       from a buf_4 with 26.5 ps. The delay of the input buffers follows the
+       input edge by about 0.37 ps per ps, and the testbenches drove both
+       inputs through a buf_4 from ideal edges, so they hid it.
+     - ref passes a copy of fb's last stage (``ref_matched``), the threshold
+       is taken between fb and ref_matched, and every detector testbench
+       drives fb through tspc_div's output stage. ref_matched and fb then
+       have edges within 0.5 ps of each other at typ, slow and fast.
+     - loop bench, lock run at fast; bbpd.sp with the real stages, typ, slow
+       and fast
+   * - The threshold of a first edge after power-up (+2.74 ps) differed from
+       that of an edge after a full reference cycle (+0.02 ps)
+     - The sense amplifier's tail floated through the precharge phase at the
+       level that the last evaluation left (about 0.8 V, against 1.0 V from
+       the operating point).
+     - M11 precharges the tail with the other nodes. Both edges then gave
+       7.08 ps, and MSK went from 19 to 27.5 um.
+     - bbpd.sp, bisection on the first and on the second edge, typ
+   * - With the tail precharged to vdd the threshold at ss, wcs passives
+       and −40 °C is 5.65 ps, against −0.39 ps at typ
+     - The tail has to fall from vdd before the input pair conducts, a
+       delay that MSK's delay does not follow over temperature.
+     - Not fixed. An nMOS from vdd on clk_b, which holds the tail near
+       vdd − Vt, gave 3.82 ps there with MSK at 19 um, but it charges the
+       tail in weak inversion and never settles, so the threshold of an edge
+       after a full cycle (−2.94 ps) differed from that of a first edge
+       (−0.08 ps) and history_errors was 2 at typ and slow. The pMOS stays.
+     - bbpd.sp at the crossings of benches/crossings/cmos.toml, and
+       bbpd_history.sp at typ, slow and fast with the nMOS
+   * - Threshold follows the difference between the fb edge and
+       ref_matched's (open): 12.4, 7.4 and 2.7 ps at typ for fb edges of
+       24.6, 35.0 and 45.3 ps against 51.9 ps, about 0.47 ps per ps, with
+       the balanced first stage (2.25/1.5 um at L = 0.2 um)
+     - The first input stage works in its fast-input regime (its delay of 10
+       to 30 ps is shorter than the edges), where the delay from mid-rail to
+       mid-rail grows with the input's transition time. The later stages
+       pass on part of the slower edge.
+     - Not fixed. The three attempts below lower the sensitivity to about
+       0.36 ps per ps at typ. The row detector_edge_threshold stands in
+       signoff/pending with 17.6 ps at slow.
+     - bbpd_edge.sp, typ
+   * - First attempt: a skewed, short first stage
+     - A strong nMOS and a weak pMOS give a low trip point for the rising
+       edge, so that a slower edge trips the stage earlier.
+     - Kept at 4/0.75 um, L = 0.13 um: 9.45, 5.45 and 2.38 ps at typ
+       (0.36 ps per ps), 17.57, 13.81 and 9.68 ps at slow, 3.94, 0.82 and
+       −1.66 ps at fast. 5/0.5 um gave 0.28 ps per ps at typ but slowed fb
+       and ref_matched from 55 to 58 ps, 3/0.5 um gave 0.42, and a weak
+       second stage (2/1 um) 0.30, because it passes on a slower edge.
+     - bbpd_edge.sp at typ, slow and fast; the other sizes in a copy of it
+       with fixed loads, typ, not kept
+   * - Second attempt: the sense amplifier's input pair on the fb pin and on
+       ref_matched, with no buffers, clocked from the copy's nand2 output
+     - With equal edges the difference of the two inputs stays constant
+       through the edge. With unequal edges the StrongARM integrates a
+       convex current over a window after its clock, which favours the
+       steeper edge.
+     - Dropped: 8.3 ps at typ for fb at 25.6 ps against 52.3 ps (0.31 ps per
+       ps). Moving the clock from 100 ps before to 80 ps after ref_matched's
+       mid-rail crossing gave 7.3, 7.3, 15.8 and −4.2 ps, with no flat
+       setting. With an ideal linear ramp of 25 ps on fb the same circuit
+       gave 0.24 ps, so the shape of the real edge matters as much as its 20
+       to 80 % time.
+     - a bisection testbench with the bbpd_edge drivers, typ, not kept
+   * - Third attempt: a track-and-hold of transmission gates on fb and
+       ref_matched in front of the sense amplifier
+     - A sampled pair compares the two levels at one instant, so with equal
+       edges the threshold is zero. With unequal edges the error is the
+       offset of the sampling instant from ref_matched's mid-rail crossing
+       times (1 − S_fb/S_ref).
+     - Dropped: 5.4 ps at typ for fb at 24 ps against 51.5 ps with the
+       sampling edge 5 ps after that crossing. An earlier sampling instant
+       leaves the held levels below 0.5 V, where the sense amplifier did not
+       resolve, and the instant would have to track a gate delay within
+       1.5 ps over the corners.
+     - a bisection testbench with the bbpd_edge drivers and an external
+       sampling clock, typ, not kept
 
 Logic
 -----
