@@ -1,0 +1,469 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from whetgear import noise  # noqa: E402
+from whetgear.noise import NoiseError  # noqa: E402
+
+PS = 1e-12
+FC = 1e-15
+PERIOD = 320 * PS
+
+
+# synthetic ring: four differential stages an eighth of a period apart
+
+def true_isf(phase):
+    return 200 + 150 * np.cos(2 * np.pi * phase) - 80 * np.sin(4 * np.pi * phase)
+
+
+def twin_waves(kicks, isf=true_isf, settle=0.08 * PERIOD, stop=None):
+    """Stage differences of a quiet ring and of a copy whose delay steps by isf(phase) * charge at each
+    kick, settling exponentially."""
+    stop = stop or kicks[-1][0] + 2 * PERIOD
+    time = np.arange(0, stop, PERIOD / 200)
+    delay = np.zeros_like(time)
+    for at, charge in kicks:
+        phase = (at / PERIOD) % 1.0
+        after = time > at
+        delay[after] += isf(phase) * charge * (1 - np.exp(-(time[after] - at) / settle))
+    quiet = [np.sin(2 * np.pi * (time / PERIOD - s / 8)) for s in range(4)]
+    kicked = [np.sin(2 * np.pi * ((time - delay) / PERIOD - s / 8)) for s in range(4)]
+    return time, quiet, kicked
+
+
+def schedule(count=12, start=2 * PERIOD, charge=FC):
+    return [(start + k * noise.KICK_SPACING * PERIOD, charge if k % 4 < 2 else -charge) for k in range(count)]
+
+
+def extract(kicks, time, quiet, kicked):
+    times, shifts = noise.time_shift(time, quiet, kicked)
+    jumps, spreads = noise.kick_jumps(times, shifts, [k[0] for k in kicks], PERIOD)
+    rising, direction = noise.zero_crossings(time, quiet[0])
+    phases = noise.cycle_phase(rising[direction > 0], [k[0] for k in kicks])
+    return phases, jumps / np.array([k[1] for k in kicks]), spreads
+
+
+def test_isf_recovers_known_kicks():
+    kicks = schedule()
+    phases, values, spreads = extract(kicks, *twin_waves(kicks))
+    assert np.allclose(values, true_isf(phases), rtol=0.02, atol=2)
+    assert np.all(spreads < 0.01 * PS)
+    coefficients = noise.fit_fourier(phases, values, 2)
+    assert coefficients[0] == pytest.approx(200, rel=0.02)
+    assert coefficients[1] == pytest.approx(150, rel=0.02)
+    assert coefficients[4] == pytest.approx(-80, rel=0.03)
+
+
+def test_isf_sign_follows_the_delay():
+    kicks = schedule()
+    phases, values, _ = extract(kicks, *twin_waves(kicks, isf=lambda p: -true_isf(p)))
+    assert np.allclose(values, -true_isf(phases), rtol=0.02, atol=2)
+
+
+def test_isf_scales_with_charge():
+    small = schedule(charge=FC)
+    large = schedule(charge=2 * FC)
+    _, values_small, _ = extract(small, *twin_waves(small))
+    _, values_large, _ = extract(large, *twin_waves(large))
+    assert np.allclose(values_small, values_large, rtol=0.01)
+
+
+def test_isf_phases_cover_the_cycle():
+    phases = [(k * noise.KICK_SPACING - 0.5 * (k % 2)) % 1.0 for k in range(noise.KICKS_PER_RING)]
+    assert sorted(np.round(np.array(phases) * 12).astype(int) % 12) == list(range(12))
+
+
+def test_kicks_that_do_not_settle_are_refused():
+    kicks = schedule()
+    with pytest.raises(NoiseError):
+        noise.kick_jumps(np.array([0.0, 1.0]), np.array([0.0, 0.0]),
+                         [kicks[0][0], kicks[0][0] + 0.5 * PERIOD], PERIOD)
+
+
+def test_twin_out_of_step_is_refused():
+    kicks = schedule(4)
+    time, quiet, kicked = twin_waves(kicks)
+    kicked[2] = -kicked[2]
+    with pytest.raises(NoiseError):
+        noise.time_shift(time, quiet, kicked)
+
+
+def test_crossings_refuse_nan():
+    with pytest.raises(NoiseError):
+        noise.zero_crossings([0.0, 1.0, 2.0], [1.0, math.nan, -1.0])
+
+
+def test_cycle_phase_outside_cycles_is_refused():
+    with pytest.raises(NoiseError):
+        noise.cycle_phase([1.0, 2.0, 3.0], [0.5])
+
+
+def test_phase_offset_known_delay():
+    grid = np.arange(128) / 128
+    wave = np.sin(2 * np.pi * grid) + 0.4 * np.sin(6 * np.pi * grid)
+    for delay in (0.1, 0.5, 0.875):
+        shifted = np.sin(2 * np.pi * (grid - delay)) + 0.4 * np.sin(6 * np.pi * (grid - delay))
+        assert noise.phase_offset(wave, shifted) == pytest.approx(delay, abs=2e-3)
+        assert noise.phase_offset(shifted, wave) == pytest.approx(1 - delay, abs=2e-3)
+
+
+# terminal signs and picks
+
+def test_terminal_signs_both_orders():
+    signs, residue = noise.terminal_signs([2.5, 1.0, 3.5], 2)
+    assert list(signs) == [-1, -1, 1] and residue < 1e-9
+    signs, residue = noise.terminal_signs([3.5, 1.0, 2.5], 2)
+    assert list(signs) == [-1, 1, 1] and residue < 1e-9
+
+
+def test_terminal_signs_hold_the_reference_when_another_terminal_is_silent():
+    for silent in (1e-9, -0.0):
+        signs, _ = noise.terminal_signs([2.5, 1.0, 3.5, abs(silent)], 2)
+        assert list(signs) == [-1, -1, 1, signs[3]] and signs[2] == 1
+
+
+def test_terminal_signs_refuse_garbage():
+    with pytest.raises(NoiseError):
+        noise.terminal_signs([1.0, math.nan], 0)
+    with pytest.raises(NoiseError):
+        noise.terminal_signs([1.0], 0)
+    with pytest.raises(NoiseError):
+        noise.terminal_signs([1.0, 1.0], 5)
+
+
+def sources(ring=None, **changes):
+    values = dict(corner="slow", band=63, fine=4095, carrier_hz=3e9,
+                  ring=ring or {"a": {"white": 1e3, "flicker": 0.0}, "b": {"white": 0.0, "flicker": 1e8}},
+                  detector_rms_s=0.3 * PS, fine_step=15e-6)
+    values.update(changes)
+    return noise.NoiseSources(**values)
+
+
+def test_largest_group_both_orders():
+    first = sources({"a": {"white": 2e3, "flicker": 0.0}, "b": {"white": 1e3, "flicker": 0.0}})
+    second = sources({"a": {"white": 1e3, "flicker": 0.0}, "b": {"white": 2e3, "flicker": 0.0}})
+    assert first.largest_group(1e6) == "a"
+    assert second.largest_group(1e6) == "b"
+    flicker_wins = sources({"a": {"white": 1e3, "flicker": 0.0}, "b": {"white": 0.0, "flicker": 1e8}})
+    assert flicker_wins.largest_group(1e4) == "b"
+    assert flicker_wins.largest_group(1e6) == "a"
+
+
+# phase noise and jitter
+
+def test_jitter_of_white_fm_has_its_closed_form():
+    white, carrier, low, high = 1e3, 3.2e9, 1e4, 5e7
+    offsets = np.geomspace(low, high, 2000)
+    expected = math.sqrt(2 * white * (1 / low - 1 / high)) / (2 * math.pi * carrier)
+    assert noise.rms_jitter(offsets, white / offsets ** 2, carrier) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_of_flicker_fm_has_its_closed_form():
+    flicker, carrier, low, high = 1e8, 3.2e9, 1e4, 5e7
+    offsets = np.geomspace(low, high, 2000)
+    expected = math.sqrt(flicker * (1 / low ** 2 - 1 / high ** 2)) / (2 * math.pi * carrier)
+    assert noise.rms_jitter(offsets, flicker / offsets ** 3, carrier) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_refuses_a_short_or_garbled_spectrum():
+    offsets = np.geomspace(1e5, 5e7, 100)
+    with pytest.raises(NoiseError):
+        noise.rms_jitter(offsets, 1 / offsets ** 2, 3e9)
+    offsets = np.geomspace(1e4, 5e7, 100)
+    bad = 1 / offsets ** 2
+    bad[10] = math.nan
+    with pytest.raises(NoiseError):
+        noise.rms_jitter(offsets, bad, 3e9)
+
+
+def test_source_functions():
+    s = sources()
+    assert s.ring_white(1e6) == pytest.approx(1e3 / 1e12)
+    assert s.ring_flicker(1e4) == pytest.approx(1e8 / 1e12)
+    assert s.ring_white(1e6, carrier_hz=6e9) == pytest.approx(4e3 / 1e12)
+    assert float(s.phase_noise_dbc("ring thermal", 1e6)) == pytest.approx(-90.0)
+    period = 1 / s.reference_hz
+    assert float(s.fine_step_noise(1e6)) == pytest.approx(
+        (2 * math.pi * 3e9) ** 2 * (15e-6 * period) ** 2 * period / 12)
+    jitter = noise.rms_jitter(np.geomspace(1, s.reference_hz / 2, 3000),
+                              s.detector(np.geomspace(1, s.reference_hz / 2, 3000)), 3e9, 1, s.reference_hz / 2)
+    assert jitter == pytest.approx(0.3 * PS, rel=1e-3)
+
+
+def test_bias_stands_apart_from_the_ring_devices():
+    s = sources({"a": {"white": 1e3, "flicker": 0.0}, "bias": {"white": 4e3, "flicker": 1e8, "pole_hz": 1e8}})
+    assert float(s.devices_white(1e6)) == pytest.approx(1e3 / 1e12)
+    assert float(s.bias(1e6)) == pytest.approx((4e3 / 1e12 + 1e8 / 1e18) / (1 + 1e-4))
+    assert float(s.ring_total(1e6)) == pytest.approx(float(s.devices_white(1e6) + s.bias(1e6)))
+    assert float(sources().bias(1e6)) == 0.0
+
+
+def test_sources_round_trip_and_refuse_garbage():
+    s = sources()
+    again = noise.NoiseSources.from_json(s.to_json())
+    assert again == s
+    text = s.to_json().replace('"fine_step"', '"fine_steps"')
+    with pytest.raises(NoiseError):
+        noise.NoiseSources.from_json(text)
+    broken = sources({"a": {"white": -1.0, "flicker": 0.0}})
+    with pytest.raises(NoiseError):
+        noise.NoiseSources.from_json(broken.to_json())
+    with pytest.raises(ValueError):
+        noise.NoiseSources.from_json("{not json")
+
+
+def test_fit_white_flicker():
+    frequency = np.geomspace(1e3, 1e8, 26)
+    white, flicker, pole = noise.fit_white_flicker(frequency, 3e-15 + 2e-10 / frequency)
+    assert white == pytest.approx(3e-15, rel=1e-3)
+    assert flicker == pytest.approx(2e-10, rel=1e-3)
+    assert pole >= 1e9
+    with pytest.raises(NoiseError):
+        noise.fit_white_flicker(frequency[:3], [1.0, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("pole", [noise.POLES[20], noise.POLES[40]])
+def test_fit_white_flicker_finds_the_pole(pole):
+    frequency = np.geomspace(1e4, 1e8, 21)
+    density = (3e-15 + 2e-10 / frequency) / (1 + (frequency / pole) ** 2)
+    white, flicker, found = noise.fit_white_flicker(frequency, density)
+    assert found == pytest.approx(pole)
+    assert white == pytest.approx(3e-15, rel=1e-3)
+    assert flicker == pytest.approx(2e-10, rel=1e-3)
+
+
+def test_pole_rolls_off_a_group():
+    s = sources({"a": {"white": 1e3, "flicker": 0.0, "pole_hz": 1e7}})
+    assert s.ring_white(1e7) == pytest.approx(0.5 * 1e3 / 1e14)
+    assert noise.NoiseSources.from_json(s.to_json()) == s
+
+
+# the linearised loop
+
+def test_linearised_loop_bandwidth_and_split():
+    loop = noise.LinearisedLoop(bandwidth_hz=3e6)
+    assert abs(loop.closed(np.array([3e6]))[0]) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    offsets = np.geomspace(1e4, 5e7, 50)
+    oscillator, detector = loop(offsets)
+    assert np.allclose(oscillator + detector, 1)
+    assert abs(oscillator[0]) < 0.01 and abs(detector[0]) == pytest.approx(1, abs=0.02)
+    assert abs(detector[-1]) < 0.15
+
+
+def test_output_noise_routes_each_source():
+    s = sources({"a": {"white": 1e3, "flicker": 0.0}})
+    offsets = np.geomspace(1e4, 5e7, 50)
+    output, sigma = noise.output_noise(s, offsets, 3e9)
+    oscillator, detector = noise.LinearisedLoop()(offsets)
+    assert np.allclose(output["ring thermal"], s.ring_white(offsets) * abs(oscillator) ** 2)
+    assert np.allclose(output["detector"], s.detector(offsets) * abs(detector) ** 2)
+    assert sigma > s.detector_rms_s
+    louder, sigma_louder = noise.output_noise(sources({"a": {"white": 4e3, "flicker": 0.0}}), offsets, 3e9)
+    assert sigma_louder > sigma
+    assert np.all(louder["detector quantisation"] > output["detector quantisation"])
+
+
+# ngspice output
+
+def noise_raw(names, rows, flags="real", cut=0):
+    header = ["Title: test", "Date: none", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.array(rows, dtype="<f8").tobytes()
+    return ("\n".join(header) + "\n").encode() + data[:len(data) - cut]
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.xzload0k0.nsg13_hv_pmos",
+         "onoise_n.xzload0k0.nsg13_hv_pmos_flicker", "onoise_n.xzload0k0.nsg13_hv_pmos_idid",
+         "onoise_n.xzload1k0.nr1", "onoise_n.xzload1k0.nr1_body 1/f noise", "onoise_spectrum"]
+ROWS = [[1e5, 0, 5.0, 4.0, 3.0, 2.0, 1.0, 0], [1e9, 0, 3.0, 0.0, 3.0, 2.0, 0.0, 0]]
+
+
+def test_noise_raw_and_device_spectra(tmp_path):
+    path = tmp_path / "n.raw"
+    path.write_bytes(noise_raw(NAMES, ROWS))
+    frequency, columns = noise.read_noise_raw(path)
+    assert list(frequency) == [1e5, 1e9]
+    totals, flicker = noise.device_spectra(frequency, columns, lambda p: p.split(".")[1])
+    assert list(totals["xzload0k0"]) == [25.0, 9.0]
+    assert list(flicker["xzload0k0"]["flicker"]) == [16.0, 0.0]
+    assert list(flicker["xzload1k0"]["body 1/f noise"]) == [1.0, 0.0]
+
+
+@pytest.mark.parametrize("damage", ["truncated", "header", "complex", "missing", "nan"])
+def test_noise_raw_refuses_damage(tmp_path, damage):
+    path = tmp_path / "n.raw"
+    rows = [list(r) for r in ROWS]
+    if damage == "nan":
+        rows[1][2] = math.nan
+    blob = noise_raw(NAMES, rows, flags="complex" if damage == "complex" else "real",
+                     cut=8 if damage == "truncated" else 0)
+    if damage == "header":
+        blob = blob.replace(b"No. Points: 2", b"No. Points: two")
+    if damage != "missing":
+        path.write_bytes(blob)
+    with pytest.raises(NoiseError):
+        noise.read_noise_raw(path)
+
+
+def copy(label, weights, count=8, model="sg13_hv_pmos", terminals=None):
+    device = noise.Device("xq.x1", model, ["a", "b", "vcc", "vcc"], "")
+    return noise.Copy(label, "load", device, 0.0, count, weights, terminals or {s: 0 for s in weights})
+
+
+def test_combine_devices_white_and_flicker_signs():
+    index = noise._at(noise.FLICKER_AT), noise._at(noise.WHITE_AT)
+    phases = noise.PHASES
+    copies, totals, flicker = [], {}, {}
+    for k in range(phases):
+        label = f"xzload0k{k}"
+        weight = 100.0 if k % 2 == 0 else -100.0
+        copies.append(copy(label, {f"vs{k}": weight}))
+        density = np.zeros(len(noise.NOISE_FREQUENCIES))
+        density[index[1]] = 4.0
+        fl = np.zeros_like(density)
+        fl[index[0]] = 9.0
+        totals[label] = density + fl
+        flicker[label] = {"flicker": fl}
+    spectra = {"w": (totals, flicker)}
+    white, coefficients, _ = noise.combine_devices(copies, spectra)
+    group = noise.group_name("load", "sg13_hv_pmos")
+    assert white[group] == pytest.approx(8 * 4.0)
+    assert coefficients[group] == pytest.approx(0.0, abs=1e-12)
+
+    for k, c in enumerate(copies):
+        c.weights = {f"vs{k}": 100.0}
+    white, coefficients, _ = noise.combine_devices(copies, spectra)
+    assert coefficients[group] == pytest.approx(8 * 9.0 * noise.FLICKER_AT)
+
+
+def test_combine_devices_keeps_hbt_flicker_signs_across_phases():
+    at = noise._at(noise.FLICKER_AT)
+    weights = {"vsc": 100.0, "vsb": 600.0, "vse": -30.0, "vss": 0.0}
+    terminals = {"vsc": 0, "vsb": 1, "vse": 2, "vss": 3}
+    sizes = {"c": 2.5, "b": 1.0, "e": 3.5}
+    copies, totals, flicker, unit = [], {}, {}, {name: ({}, {}) for name in "cbes"}
+    for k in range(noise.PHASES):
+        label = f"xzpair0k{k}"
+        device = noise.Device("xq.xq1", "npn13g2", ["c", "b", "e", "0"], "")
+        copies.append(noise.Copy(label, "pair", device, k / noise.PHASES, 8, weights, terminals))
+        signed = -2.5 * 100.0 - 1.0 * 600.0 + 3.5 * -30.0
+        density = np.zeros(len(noise.NOISE_FREQUENCIES))
+        density[at] = signed ** 2
+        totals[label] = density.copy()
+        flicker[label] = {"1overfbe": density.copy()}
+        # a small imbalance of changing sign among the terminals, as the runs give
+        imbalance = {"e": (-1) ** k * 1e-6, "s": 1e-7}
+        for name, size in {**sizes, "s": 0.0}.items():
+            size += imbalance.get(name, 0.0)
+            values = np.zeros(len(noise.NOISE_FREQUENCIES))
+            values[at] = size ** 2
+            unit[name][1][label] = {"1overfbe": values}
+    spectra = {"w": (totals, flicker), **unit}
+    _, coefficients, mismatch = noise.combine_devices(copies, spectra)
+    group = noise.group_name("pair", "npn13g2")
+    assert coefficients[group] == pytest.approx(8 * (2.5 * 100 + 600 + 105) ** 2 * noise.FLICKER_AT, rel=1e-6)
+    assert mismatch < 1e-6
+
+
+def test_combine_devices_refuses_signs_that_miss_the_weighted_run():
+    at = noise._at(noise.FLICKER_AT)
+    device = noise.Device("xq.xq1", "npn13g2", ["c", "b", "e", "0"], "")
+    terminals = {"vsc": 0, "vsb": 1, "vse": 2, "vss": 3}
+    copy_ = noise.Copy("xzpair0k0", "pair", device, 0.0, 8, {"vsc": 1.0, "vsb": 1.0, "vse": 1.0, "vss": 0.0},
+                       terminals)
+    density = np.zeros(len(noise.NOISE_FREQUENCIES))
+    density[at] = 4.0
+    unit = {}
+    for name, size in zip("cbes", (2.5, 1.0, 3.5, 0.0)):
+        values = np.zeros(len(noise.NOISE_FREQUENCIES))
+        values[at] = size ** 2
+        unit[name] = ({}, {"xzpair0k0": {"1overfbe": values}})
+    spectra = {"w": ({"xzpair0k0": density}, {"xzpair0k0": {"1overfbe": density}}), **unit}
+    with pytest.raises(NoiseError):
+        noise.combine_devices([copy_], spectra)
+
+
+def test_combine_devices_refuses_a_missing_copy():
+    with pytest.raises(NoiseError):
+        noise.combine_devices([copy("xzload0k0", {"vs0": 1.0})], {"w": ({}, {})})
+
+
+# netlists and simulator
+
+RING = """
+.subckt stage vcc inp inn outp outn cp cn tail vload vbn
+xq1 cn inp tail 0 npn13G2 Nx=1
+xq2 cp inn tail 0 npn13G2 Nx=1
+xm1 cn vload vcc vcc sg13_hv_pmos w=6u l=0.4u m=16
+xm2 cp vload vcc vcc sg13_hv_pmos w=6u l=0.4u m=16
+xr1 vcc cn 0 rppd w=0.5e-6 l=28e-6 m=16
+xr2 vcc cp 0 rppd w=0.5e-6 l=28e-6 m=16
+xq3 vcc cp outp 0 npn13G2 Nx=1
+xq4 vcc cn outn 0 npn13G2 Nx=1
+xm3 outp vbn 0 0 sg13_hv_nmos w=1u l=1u m=80
+xm4 outn vbn 0 0 sg13_hv_nmos w=1u l=1u m=80
+xm5 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=192
+xc1 cp 0 cap_cmim w=1.5e-6 l=1.5e-6
+.ends
+.subckt ring vcc vload vbn t1p t1n
+xs1 vcc o2n o2p t1p t1n c1p c1n tail1 vload vbn stage
+xs2 vcc t1p t1n o2p o2n c2p c2n tail2 vload vbn stage
+.ends
+"""
+
+
+def test_find_ring_roles_and_counts():
+    subckts = noise.parse_subckts(RING)
+    devices = noise.flatten(subckts, "ring", ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring")
+    ring = noise.find_ring(devices, "vcc")
+    assert ring.tail == "xq.xring.tail1"
+    assert {ring.collector, ring.partner} == {"xq.xring.c1n", "xq.xring.c1p"}
+    assert ring.taps[ring.collector] in ("xq.t1n", "xq.t1p")
+    assert sorted(d.model for d in ring.roles["load"]) == ["rppd", "sg13_hv_pmos"]
+    assert [d.path for d in ring.roles["tail"]] == ["xq.xring.xs1.xm5"]
+    assert ring.counts["xq.xring.xs1.xm5"] == 2
+    assert all(ring.counts[d.path] == 4 for d in ring.roles["load"] + ring.roles["pair"] + ring.roles["sink"])
+
+
+def test_find_ring_refuses_a_ring_without_pairs():
+    subckts = noise.parse_subckts(RING.replace("npn13G2", "npn13G2l"))
+    devices = noise.flatten(subckts, "ring", ["vcc", "vl", "vb", "a", "b"], "xq.xring")
+    with pytest.raises(NoiseError):
+        noise.find_ring([d for d in devices if d.model != "npn13g2l"], "vcc")
+
+
+def test_setting_refuses_a_missing_environment(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.Setting({"SIGNOFF_CORNER": "slow"}, tmp_path, 63, 4095)
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 nomodel_here\n.control\nop\necho \"done\"\n.endc\n.end\n"
+    with pytest.raises(NoiseError):
+        noise.run_ngspice(tmp_path, "broken", deck, {}, raw=False, finished="done")
+
+
+def test_ngspice_stopping_early_fails(tmp_path):
+    deck = "* short\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(NoiseError):
+        noise.run_ngspice(tmp_path, "short", deck, {}, raw=False, finished="done")
+
+
+def test_ngspice_finishing_passes(tmp_path):
+    deck = "* fine\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"done\"\n.endc\n.end\n"
+    text, cpu = noise.run_ngspice(tmp_path, "fine", deck, {}, raw=False, finished="done")
+    assert "done" in text and cpu >= 0
+
+
+def test_recorded_slow_sources_read_back():
+    text = (Path(__file__).resolve().parent / "cases/noise_slow.json").read_text()
+    recorded = noise.NoiseSources.from_json(text)
+    assert recorded.corner == "slow" and "generated_by" in recorded.detail
+    assert recorded.ring_total(1e6) > recorded.devices_white(1e6)
