@@ -442,3 +442,49 @@ went onto transistors together, in the lock run.
        at once. The slice, characterisation and lock decks converge the same
        way.
      - loop bench settling hold run, schematic, typ
+
+Noise
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Ring phase noise of −74.5 dBc/Hz at 1 MHz from 3.2 GHz at slow
+       against the architecture plan's −90 dBc/Hz, and a linearised random
+       jitter of 9.7 ps against the specification's 8 ps (open)
+     - The bias cell's noise reaches the ring through vload and vbn. The
+       replica copies the relative noise of its reference (the bias current
+       times 10 kohm of rppd) onto the loads' drop, so it becomes a relative
+       change of the ring's frequency. The ring's own devices give
+       −86.4 dBc/Hz, mostly the HBTs' base resistance and shot noise.
+     - Not fixed here. vload and vbn need filtering well below the loop's
+       bandwidth, or a quieter reference, and the ring's own devices need
+       about 4 dB less noise for the plan's budget. See *Noise estimate*,
+       section Results.
+     - ``python3 -m whetgear.noise --band 63 --fine 4095`` through
+       ``signoff sim`` at slow, schematic
+   * - No operating point for the deck of four copies of the top
+     - The first option set of the retry order (gshunt and noopiter) ran into
+       the NaN of the bias HBT's thermal node.
+     - The noise decks start from gshunt=1e-12, rshunt=1e9 and noopiter and
+       then try the others in order.
+     - development runs of the ISF deck at slow, not recorded
+   * - Operating point of the twin deck took 9 s of CPU
+     - An .ic on the taps of every copy made ngspice step gmin through about
+       1800 iterations.
+     - A 1 mA, 40 ps current pulse into one collector of each copy starts the
+       rings together, and the operating point takes about 500 iterations.
+     - start run at slow, development run not recorded
+   * - Frozen devices' .noise stopped with too many iterations
+     - Every terminal is held by a source, but the plain Newton pass did not
+       converge on the devices' internal nodes. With the iteration limit
+       raised to 1000 it converged by gmin stepping after the limit, at each
+       of the seven analyses.
+     - noopiter, so that gmin stepping starts at once. The frozen run fell
+       from 17.7 s to 3.7 s of CPU.
+     - frozen device run at slow, development run not recorded

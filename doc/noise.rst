@@ -1,0 +1,302 @@
+Noise estimate
+==============
+
+The random jitter of Whetgear comes from the ring's own devices, from the bias
+cell's noise on the ring's gate nets (vbn and vload), from the detector at its
+decision, and from the quantisation of the fine code. ngspice has no periodic
+noise analysis and its devices are silent in transient, so every source below
+is an estimate from simulated sensitivities and device noise, made by
+``whetgear/noise.py``. The jitter of a noiseless run is never taken as random
+jitter. Every figure in this document comes from the schematic with its wire
+loads. No cell is laid out.
+
+``measure(environment, folder, band, fine)`` runs the whole estimate at the
+corner that signoff's header sets and returns ``NoiseSources``. The model bench
+calls it. For the figures here it ran as a command bench,
+``python3 -m whetgear.noise --band B --fine F``, through ``signoff sim
+signoff/whetgear.toml noise --corner C``. That bench is not part of the
+committed configuration.
+
+Ring phase noise
+----------------
+
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+One transient holds four copies of the top: an unkicked twin and three kicked
+copies. Each copy keeps the bias cell, the ring with its tail DAC, cml_div2 and
+outbuf with the 100 ohm and 200 fF tree. The CMOS divider, the detector, the
+tap buffer and cml_div2_c2c are left out, because they load nothing on the
+ring's taps, and the code drivers are replaced by sources on the code nets,
+because the codes are static. cml_div2 is then loaded by its wire alone. The
+copies start together from one short current pulse into a collector.
+
+Each kicked copy takes 12 triangular current pulses 4 ps wide into one kind
+of node: the collectors of stage 1 (2 fC), the follower outputs of stage 1
+(1 fC) and the tail of stage 1 (1 fC). The pulses come 1 5/12 periods apart
+and alternate between the two sides of the pair, so the 12 kicks fall on 12
+phases spread evenly over the cycle. Their sign alternates in pairs. The delay
+of every zero crossing of the four stages' collector differences behind the
+twin's settles within one period of a kick, and the step in the mean delay
+across each kick, over its charge, is the ISF at that phase (s/C, positive
+when a positive charge delays the ring). A Fourier series of four harmonics is
+fitted to each kind of node. The ISF of any other node of a kind is that of
+the kicked node, delayed by the lag of the node's waveform behind the kicked
+node's in the twin (from their cross-correlation).
+
+Device noise
+~~~~~~~~~~~~
+
+The ring's devices are found from the netlist by their topology: the pairs
+share a tail, the followers sit on the collectors, the loads join a collector
+to vcc, the sinks sit on the taps and the tail DAC's units on the tails. The
+devices of one stage stand for all: both loads of one collector, the pair
+device and follower on it, the follower's sink and every tail DAC unit on the
+tail. Each is copied at 16 phases of one cycle of the twin (the cycle in the
+middle of the kicks) with every terminal held at its voltage there. An HBT is
+copied as the kit's five-terminal npn13G2_5t with its thermal node held at the
+temperature rise of the run, because at a frozen bias point its self-heating
+would settle to the instantaneous power rather than to the run's temperature.
+The terminal currents pass zero-volt sources, and CCVS chains sum them
+weighted by the ISF of each terminal's node.
+One .noise analysis then gives each copy's ISF-weighted noise, which is the
+fractional frequency noise it adds.
+
+White noise is taken at 1 GHz and averaged in power over the 16 phases.
+Flicker is taken at 100 kHz as a signed amplitude, averaged over the phases
+and then squared, because the same flicker generator is modulated through the
+cycle. A MOS or resistor flicker generator acts on one ring node, so its sign
+is that of the node's ISF. An HBT's acts on up to three, and the signs of its
+terminal currents come from one .noise run for each terminal with unit weight
+and the condition that the currents sum to zero. Both averages are multiplied
+by the number of devices of the same kind and size in the ring (8 of each
+load, pair device, follower and sink, 4 of each tail unit). The single-sideband
+phase noise is L(f) = f0² Sy(f) / (2 f²), where Sy is the one-sided density
+of the fractional frequency noise.
+
+Bias cell
+~~~~~~~~~
+
+The ring's sensitivity to each gate net is the cycle average of the ISF times
+the transadmittance of each device whose gate is on that net, from an .ac run
+of the same frozen copies. One copy of the top then runs .noise at its
+operating point with the output E sources summing each gate net's voltage
+times the ring's sensitivity to it, so the correlation between vbn and vload
+that the replica loop sets is kept. Only the bias cell's devices are counted.
+The density is fitted from 10 kHz to 100 MHz by (a + b/f) / (1 + (f/p)²).
+
+Checks of the method
+~~~~~~~~~~~~~~~~~~~~
+
+Each check below is the noise command at slow (band 63, fine 4095) with one
+setting changed, run through ``signoff sim signoff/whetgear.toml noise --corner
+slow``. The first line is the measurement as it stands. The ring's devices and
+the bias cell are given as L at 1 MHz (dBc/Hz), rj through the linearised loop
+(ps), and the gate sensitivities in 1/V.
+
+========================== ============ ========= ====== ===============
+Run (option)               ring devices bias      rj     vbn / vload
+========================== ============ ========= ====== ===============
+as it stands               −86.71       −75.03    9.71   −0.883 / 0.500
+``--steps-per-period 200`` −86.72       −74.99    9.74   −0.896 / 0.501
+``--charge-scale 0.5``     −86.66       −74.88    9.86   −0.917 / 0.507
+``--phases 32``            −86.71       −75.03    9.71   −0.883 / 0.500
+========================== ============ ========= ====== ===============
+
+The time step (T/100 against T/200), the kick charge and the number of bias
+points leave the ring's figures within 0.05 dB and the bias within 0.15 dB. An
+earlier run with 8 bias points read up to 0.4 dB apart in one group (run not
+recorded). ``--check-sensitivity`` checks the gate sensitivities, which rest
+on the ISF's mean value, against a direct transient. A twin and one copy for
+each gate net run together, and each copy draws a 2 uA step out of its net.
+The fractional frequency change that the copy shows against the twin is
+compared with the sensitivities times the moves of both nets in that copy.
+
+============================= ================= ================
+Step of 2 uA out of           measured (ppm)    predicted (ppm)
+============================= ================= ================
+vload                         1228              1252
+vbn                           −808              −751
+============================= ================= ================
+
+Detector
+--------
+
+The detector's noise is taken at the decision that the sense amplifier makes
+when fb and ref rise together at its pins, each through a kit buf_4 and 15 fF
+as in the top. The input pair integrates its drain noise current against its
+gm from the mid-rail crossing of its clock until its drains have fallen to
+mid-rail. The input-referred voltage is the noise charge over the integrated
+gm, from .noise and a 1 mV finite difference on copies of the pair frozen at
+eight instants of that window, and the slope of the pair's differential input
+at the decision turns it into time. Each inverter from the fb and ref pins to
+the pair and its clock adds its output noise current, integrated over its 20
+to 80 % transition, over the current that slews its output. The detector's
+rms timing noise is the root sum of squares, white at one sample a reference
+cycle. Its flicker noise, the kit buf_4 drivers and the divider chain's jitter
+are not included.
+
+Fine step and delta-sigma
+-------------------------
+
+Both are analytic, from the fine step Δ (fractional frequency per code) that
+the measurement takes from the phase ramp of a twin whose fine code moves by
+256 codes, and the reference period T.
+
+================= ======================================= ==================
+Source            Model                                   L(f)
+================= ======================================= ==================
+fine step         the code's quantisation to one step,    (2π fc Δ T)² T / 12
+                  shaped by the first-order delta-sigma:
+                  white timing noise ΔT/√12 a cycle
+delta-sigma       the delta-sigma's input word, 8         fc² (Δ/256)² /
+                  fraction bits below a step: white       (12 fref f²)
+                  frequency noise, not shaped
+================= ======================================= ==================
+
+Output phase noise
+------------------
+
+``output_noise(sources, offsets, carrier, transfer)`` passes the sources
+through a loop transfer, which returns the transfers to the output from the
+oscillator and from the detector's input. Until the loop model replaces it,
+the transfer is the linearised bang-bang loop (``LinearisedLoop``): the
+detector is the gain sqrt(2/π)/σ, the tracking gain adapts so that the loop
+gain holds the bandwidth at 3 MHz, the integral path is 1/64 of the
+proportional one and the delay is two reference cycles. The linearised sign
+adds its own quantisation, (π/2 − 1) σ² of white timing noise at the
+detector's input, and σ, the rms timing error at the detector, is solved for
+with it. The ring's noise is scaled to 3.2 GHz as fc², which keeps its timing
+jitter.
+
+Results
+-------
+
+Each column is one run of ``python3 -m whetgear.noise --band B --fine F``
+through ``signoff sim signoff/whetgear.toml noise --corner C``, schematic. The
+codes are those nearest 3.2 GHz (band 63 and fine 4095 at slow, where the ring
+falls short). L(f) is at the ring's frequency in the run, and the last rows
+pass the sources through the linearised loop at 3.2 GHz.
+
+========================================== ============ ============ ============
+Figure                                     slow         typ          fast
+========================================== ============ ============ ============
+band, fine                                 63, 4095     45, 2048     25, 2048
+ring frequency in the run (GHz)            3.106        3.231        3.272
+ISF rms, collector / tap / tail (s/C)      163 / 614 /  219 / 684 /  345 / 571 /
+                                           28           47           84
+L at 1 MHz, ring devices (dBc/Hz)          −86.7        −86.5        −86.2
+L at 1 MHz, bias cell (dBc/Hz)             −75.0        −74.5        −73.6
+L at 1 MHz, total (dBc/Hz)                 −74.7        −74.2        −73.4
+L at 1 MHz, total at 3.2 GHz (dBc/Hz)      −74.5        −74.3        −73.6
+detector rms timing noise (ps)             0.258        0.148        0.088
+fine step (ppm of f per code)              13.8         14.8         16.3
+rj, 10 kHz to 50 MHz, 3 MHz loop (ps)      9.71         10.39        11.53
+rms timing error at the detector (ps)      9.73         10.42        11.63
+CPU of the ngspice runs (s)                138.2        129.8        140.6
+CPU of the whole signoff sim (s)           144.8        134.9        146.5
+========================================== ============ ============ ============
+
+The ring's devices at slow, L at 1 MHz from 3.106 GHz (dBc/Hz):
+
+============================ ====== ========= ==========
+Group                        white  flicker   devices
+============================ ====== ========= ==========
+pair HBTs                    −92.4  −99.3     8
+followers                    −91.5  −127.2    8
+sinks                        −93.7  −103.0    8
+load pMOS                    −97.2  −106.3    8
+load rppd                    −106.5 −145.4    8
+tail DAC units               −112.5 −114.9    4 each
+bias cell (vbn and vload)    −76.7  −80.0
+============================ ====== ========= ==========
+
+About half of the HBTs' share is the thermal noise of their base resistances
+(rb, rbi and rbp together give 56 % of the pair devices' white noise and 49 %
+of the followers' at 1 GHz), which their gm turns into current while they
+switch. Shot noise and the emitter resistance give the rest. Much of it lands
+on the tap nodes, whose ISF is four times the collectors'. The bias cell's
+noise reaches the ring mostly through vload (6.8e-8 of fractional frequency
+per root hertz at 1 MHz, against 2.2e-8 through vbn and 8.1e-8 together). The
+replica holds the loads' drop to its reference, the bias current times 10 kohm
+of rppd, so the reference's relative noise (the beta multiplier's resistor is
+the largest single part) becomes a relative change of the ring's swing and
+frequency. The fitted pole of the bias density is at 8.9 MHz at slow.
+
+At slow, through the linearised loop at 3 MHz and 3.2 GHz (``doc/phase_noise.py``
+on ``tests/cases/noise_slow.json``), the sources give, each alone:
+
+================================ ===========
+Source                           rj (ps)
+================================ ===========
+bias cell                        9.05
+ring thermal                     2.60
+detector quantisation            2.25
+ring flicker                     0.67
+detector                         0.08
+fine step                        0.04
+delta-sigma                      below 0.01
+total                            9.71
+================================ ===========
+
+The bias cell alone takes the random jitter past the specification's 8 ps at
+slow, and the ring at slow misses the architecture plan's −90 dBc/Hz at 1 MHz
+by 15.5 dB. The ring's own devices alone give −86.4 dBc/Hz at 3.2 GHz,
+3.6 dB short of that budget, and 2.7 ps of random jitter through the loop
+against the plan's 2 ps. With more bandwidth the loop removes more of the
+oscillator's noise. The same sources give 20.9, 12.6, 9.7, 7.2 and 5.7 ps at
+1, 2, 3, 5 and 8 MHz (``doc/phase_noise.py``, slow).
+
+The ngspice runs at slow took 15.7 s for the start run, 105.5 s for the ISF
+transient, 4.7 s for the frozen devices, 8.6 s for the bias cell, 3.2 s for
+the detector's transient and 0.5 s for its frozen devices.
+
+.. image:: phase_noise.png
+
+The plot is drawn by ``doc/phase_noise.py`` from ``tests/cases/noise_slow.json``,
+which the slow run of the first table wrote.
+
+Left out
+--------
+
+The estimate leaves out the fine DAC's switches, bleeds and LSB cells behind
+their capacitors, the base currents of cml_div2 and outbuf on the taps, the switches under the tail DAC (held by
+sources), supply and reference noise, and the dividers' jitter. Stage 1 stands
+for all four stages, although it alone drives cml_div2. The kicks fall in the
+ring's first 7 ns, while its HBTs are still heating, so f is about 0.5 % above
+its settled value. At slow the ring reaches 3.11 GHz at band 63 and fine
+4095, and its noise is scaled to 3.2 GHz.
+
+Interface
+---------
+
+``NoiseSources`` (``to_json``, ``from_json``) holds, for one corner and code:
+
+==================== ==========================================================
+Field                Contents
+==================== ==========================================================
+carrier_hz           the ring's frequency in the run
+ring                 per group of devices, and ``bias``: ``white`` (Hz) and
+                     ``flicker`` (Hz²) of L(f) = white/f² + flicker/f³ at
+                     carrier_hz, and for ``bias`` a ``pole_hz`` that divides
+                     both by 1 + (f/pole)²
+detector_rms_s       the detector's rms timing noise at its input, one sample
+                     a reference cycle
+fine_step            fractional frequency per fine code
+isf                  rms and mean of each kind of node's ISF (s/C)
+detail               the kicks, the ISF series, the gate sensitivities, the bias
+                     density, the detector's parts and the command that made it
+cpu_s                CPU seconds of each ngspice run
+==================== ==========================================================
+
+``sources()`` maps ring thermal, ring flicker, bias, detector, fine step and
+delta-sigma to their L(offset, carrier) in linear units and to where each
+enters the loop. ``phase_noise_dbc(name, offset, carrier)`` gives dBc/Hz. White
+frequency noise of white/f² at fc is a random walk of the timing error whose
+variance grows by white × τ / fc² over a time τ.
+
+A sampled loop model that quantises the fine code, runs the delta-sigma and
+takes the detector's sign needs only the ring groups and the detector's noise
+from these sources. The fine step, the delta-sigma and the detector's
+quantisation are already in such a model, and are given here for the
+linearised estimate alone.
