@@ -410,6 +410,8 @@ xq4 vcc cn outn 0 npn13G2 Nx=1
 xm3 outp vbn 0 0 sg13_hv_nmos w=1u l=1u m=80
 xm4 outn vbn 0 0 sg13_hv_nmos w=1u l=1u m=80
 xm5 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=192
+xm6 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=16
+xm7 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=16
 xc1 cp 0 cap_cmim w=1.5e-6 l=1.5e-6
 .ends
 .subckt ring vcc vload vbn t1p t1n
@@ -427,8 +429,8 @@ def test_find_ring_roles_and_counts():
     assert {ring.collector, ring.partner} == {"xq.xring.c1n", "xq.xring.c1p"}
     assert ring.taps[ring.collector] in ("xq.t1n", "xq.t1p")
     assert sorted(d.model for d in ring.roles["load"]) == ["rppd", "sg13_hv_pmos"]
-    assert [d.path for d in ring.roles["tail"]] == ["xq.xring.xs1.xm5"]
-    assert ring.counts["xq.xring.xs1.xm5"] == 2
+    assert [d.path for d in ring.roles["tail"]] == ["xq.xring.xs1.xm5", "xq.xring.xs1.xm6", "xq.xring.xs1.xm7"]
+    assert [ring.counts[d.path] for d in ring.roles["tail"]] == [2, 2, 2]
     assert all(ring.counts[d.path] == 4 for d in ring.roles["load"] + ring.roles["pair"] + ring.roles["sink"])
 
 

@@ -104,8 +104,9 @@ def _instance(line):
     return words[0], words[1:split - 1], words[split - 1], " ".join(words[split:])
 
 
-def flatten(subckts, name, top_nodes, prefix):
-    """Kit devices under one instance of a project subcircuit, with node names as ngspice flattens them."""
+def flatten(subckts, name, top_nodes, prefix, only=""):
+    """Kit devices under one instance of a project subcircuit, with node names as ngspice flattens them,
+    from those of its instances whose labels start with only."""
     ports, lines = subckts[name]
     if len(ports) != len(top_nodes):
         raise NoiseError(f"{name} has {len(ports)} ports, its instance gives {len(top_nodes)}")
@@ -118,7 +119,7 @@ def flatten(subckts, name, top_nodes, prefix):
 
     devices = []
     for line in lines:
-        if not line.startswith("x"):
+        if not line.startswith("x") or not line.startswith(only):
             continue
         label, nodes, model, params = _instance(line)
         path = f"{prefix}.{label}"
@@ -189,7 +190,8 @@ def find_ring(devices, supply):
                 pool = [d for d in mos_or_res if d.nodes[0] in taps.values()]
             else:
                 pool = [d for d in mos_or_res if d.nodes[0] in tails]
-            counts[rep.path] = sum(same(d, rep) for d in pool)
+            # units of one size that appear twice on the stage's tail are each a representative
+            counts[rep.path] = sum(same(d, rep) for d in pool) / sum(same(d, rep) for d in reps)
     return Ring({t: tuple(sorted(d.nodes[0] for d in ds)) for t, ds in tails.items()}, taps,
                 collector, partner, tail, roles, counts)
 
@@ -334,8 +336,7 @@ class Setting:
         self.core = self.folder / "noise_core.spice"
         self.core.write_text(_drop_instances(TOP.read_text(), self.dropped))
         pins = ["vcc", "vdd", "ref"] + [f"pin_{port}" for port in ports[3:]]
-        devices = flatten(self.subckts, "whetgear", pins, "xq")
-        self.ring = find_ring([d for d in devices if d.path.startswith("xq.xring")], "vcc")
+        self.ring = find_ring(flatten(self.subckts, "whetgear", pins, "xq", only="xring"), "vcc")
 
     def code_level(self, net, fine=None):
         fine = self.fine if fine is None else fine
