@@ -434,6 +434,37 @@ def test_find_ring_roles_and_counts():
     assert all(ring.counts[d.path] == 4 for d in ring.roles["load"] + ring.roles["pair"] + ring.roles["sink"])
 
 
+def test_find_ring_takes_a_fed_gate_as_its_own_kind():
+    text = RING.replace("xm1 cn vload vcc vcc", "xm1 cn gn vcc vcc").replace("xm2 cp vload vcc vcc", "xm2 cp gp vcc vcc")
+    text = text.replace("xc1 cp 0 cap_cmim", "xr3 vload gn 0 rppd w=0.5e-6 l=19e-6\nxr4 vload gp 0 rppd w=0.5e-6 "
+                        "l=19e-6\nxc1 cp 0 cap_cmim")
+    subckts = noise.parse_subckts(text)
+    devices = noise.flatten(subckts, "ring", ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring")
+    ring = noise.find_ring(devices, "vcc")
+    assert ring.gates[ring.collector] == ring.collector.replace("xq.xring.c1", "xq.xring.xs1.g")
+    assert [d.path for d in ring.roles["gate"]] == [f"xq.xring.xs1.xr{3 if ring.collector.endswith('n') else 4}"]
+    assert ring.counts[ring.roles["gate"][0].path] == 4
+    assert set(noise.kind_nodes(ring)) == {"collector", "tap", "tail", "gate"}
+    plain = noise.find_ring(noise.flatten(noise.parse_subckts(RING), "ring",
+                                          ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring"), "vcc")
+    assert plain.gates == {} and plain.roles["gate"] == [] and "gate" not in noise.kind_nodes(plain)
+
+
+def test_mos_flicker_ignores_the_gate_weight():
+    at = noise._at(noise.FLICKER_AT)
+    copies, totals, flicker = [], {}, {}
+    for k in range(noise.PHASES):
+        label = f"xzload0k{k}"
+        copies.append(noise.Copy(label, "load", noise.Device("xq.x1", "sg13_hv_pmos", ["c", "g", "vcc", "vcc"], ""),
+                                 0.0, 8, {"vsd": 100.0, "vsg": -300.0}, {"vsd": 0, "vsg": 1}))
+        values = np.zeros(len(noise.NOISE_FREQUENCIES))
+        values[at] = 9.0
+        totals[label] = values.copy()
+        flicker[label] = {"flicker": values.copy()}
+    _, coefficients, _ = noise.combine_devices(copies, {"w": (totals, flicker)})
+    assert coefficients[noise.group_name("load", "sg13_hv_pmos")] == pytest.approx(8 * 9.0 * noise.FLICKER_AT)
+
+
 def test_find_ring_refuses_a_ring_without_pairs():
     subckts = noise.parse_subckts(RING.replace("npn13G2", "npn13G2l"))
     devices = noise.flatten(subckts, "ring", ["vcc", "vl", "vb", "a", "b"], "xq.xring")

@@ -39,7 +39,7 @@ KICK_SPACING = 1 + 5 / 12
 SETTLE_PERIODS = 1.0
 START_S = 0.6e-9
 PULSE_S = 2e-12
-KICK_CHARGE = {"collector": 2e-15, "tap": 1e-15, "tail": 1e-15}
+KICK_CHARGE = {"collector": 2e-15, "tap": 1e-15, "tail": 1e-15, "gate": 0.5e-15}
 STEPS_PER_PERIOD = 100
 PHASES = 16
 HARMONICS = 4
@@ -135,6 +135,7 @@ class Ring:
     """The ring's devices by role, found from the topology: pairs on tails, followers on collectors."""
     tails: dict            # tail -> (collector, collector)
     taps: dict             # collector -> tap node
+    gates: dict            # collector -> gate node of its load, where a resistor feeds the gate
     collector: str
     partner: str
     tail: str
@@ -164,12 +165,16 @@ def find_ring(devices, supply):
     tap = taps[collector]
 
     mos_or_res = [d for d in devices if not d.model.startswith(("npn", "cap_"))]
+    # a load whose gate is a node inside the ring (an active inductor) gets that node as a kind of its own
+    gates = {d.nodes[0]: d.nodes[1] for d in mos_or_res
+             if "pmos" in d.model and d.nodes[0] in collectors and d.nodes[1].count(".") > 1}
     roles = {
         "load": [d for d in mos_or_res if collector in d.nodes[:3] and supply in d.nodes[:3]],
         "pair": [pair],
         "follower": [followers[collector]],
         "sink": [d for d in mos_or_res if d.nodes[0] == tap and "nmos" in d.model],
         "tail": [d for d in mos_or_res if d.nodes[0] == tail and "nmos" in d.model],
+        "gate": [d for d in mos_or_res if "mos" not in d.model and gates.get(collector) in d.nodes[:2]],
     }
     if not roles["load"] or not roles["sink"] or not roles["tail"]:
         raise NoiseError(f"ring roles incomplete: {', '.join(r for r, ds in roles.items() if not ds)}")
@@ -188,11 +193,13 @@ def find_ring(devices, supply):
                 pool = list(followers.values())
             elif role == "sink":
                 pool = [d for d in mos_or_res if d.nodes[0] in taps.values()]
+            elif role == "gate":
+                pool = [d for d in mos_or_res if "mos" not in d.model and set(d.nodes[:2]) & set(gates.values())]
             else:
                 pool = [d for d in mos_or_res if d.nodes[0] in tails]
             # units of one size that appear twice on the stage's tail are each a representative
             counts[rep.path] = sum(same(d, rep) for d in pool) / sum(same(d, rep) for d in reps)
-    return Ring({t: tuple(sorted(d.nodes[0] for d in ds)) for t, ds in tails.items()}, taps,
+    return Ring({t: tuple(sorted(d.nodes[0] for d in ds)) for t, ds in tails.items()}, taps, gates,
                 collector, partner, tail, roles, counts)
 
 
@@ -485,15 +492,28 @@ class Kick:
     charge: float
 
 
-def kick_schedule(setting, period):
-    """Kicks at the same times in three copies, one for each kind of node. A spacing of 1 + 5/12 periods
-    settles each kick and, with the two sides of a pair taking turns, walks the phase over twelve points."""
-    ring = setting.ring
+KIND_LABELS = {"collector": "c", "tap": "t", "tail": "e", "gate": "g"}
+
+
+def kind_nodes(ring):
+    """The two nodes that take the kicks of each kind, on the two sides of the first pair."""
     nodes = {"collector": (ring.collector, ring.partner),
              "tap": (ring.taps[ring.collector], ring.taps[ring.partner]),
              "tail": (ring.tail, ring.tail)}
+    if ring.gates:
+        nodes["gate"] = (ring.gates[ring.collector], ring.gates[ring.partner])
+    return nodes
+
+
+def kick_schedule(setting, period):
+    """Kicks at the same times in one copy for each kind of node. A spacing of 1 + 5/12 periods
+    settles each kick and, with the two sides of a pair taking turns, walks the phase over twelve points."""
+    ring = setting.ring
+    nodes = kind_nodes(ring)
     kicks = []
-    for label, kind in (("c", "collector"), ("t", "tap"), ("e", "tail")):
+    for kind, label in KIND_LABELS.items():
+        if kind not in nodes:
+            continue
         for k in range(KICKS_PER_RING):
             sign = 1 if k % 4 < 2 else -1
             kicks.append(Kick(label, nodes[kind][k % 2], kind, START_S + k * KICK_SPACING * period,
@@ -516,10 +536,11 @@ def isf_run(setting, period):
     """The twin and three kicked copies of the top in one transient."""
     kicks = kick_schedule(setting, period)
     stop = kicks[-1].time + KICK_SPACING * period
+    labels = ["q"] + list(dict.fromkeys(k.ring for k in kicks))
     body = []
-    for label in ("q", "c", "t", "e"):
+    for label in labels:
         body += setting.instance(label)
-    body += _start(setting, ["q", "c", "t", "e"])
+    body += _start(setting, labels)
     sources = {}
     for kick in kicks:
         sources.setdefault((kick.ring, kick.node), []).append(kick)
@@ -529,7 +550,7 @@ def isf_run(setting, period):
             peak = kick.charge / PULSE_S
             points += [(kick.time - PULSE_S, 0.0), (kick.time, peak), (kick.time + PULSE_S, 0.0)]
         body.append(f"ikick{index} 0 {_rename(node, label)} {_pwl(points)}")
-    saved = [n for label in ("q", "c", "t", "e") for pair in _differentials(setting, label)
+    saved = [n for label in labels for pair in _differentials(setting, label)
              for n in (_rename(pair[0], label), _rename(pair[1], label))]
     saved += [_rename(n, "q") for n in frozen_nodes(setting) + [k.node for k in kicks]]
     body += [".save " + " ".join(f"v({n})" for n in dict.fromkeys(saved)),
@@ -585,9 +606,10 @@ def analyse_isf(setting, waves, kicks):
 
     grid = np.arange(256) / 256
     offsets = {}
-    primaries = {"collector": ring.collector, "tap": ring.taps[ring.collector], "tail": ring.tail}
+    primaries = {kind: pair[0] for kind, pair in kind_nodes(ring).items()}
     kinds = {**{c: "collector" for pair in ring.tails.values() for c in pair},
-             **{t: "tap" for t in ring.taps.values()}, **{t: "tail" for t in ring.tails}}
+             **{t: "tap" for t in ring.taps.values()}, **{t: "tail" for t in ring.tails},
+             **{g: "gate" for g in ring.gates.values()}}
     for node in set(frozen_nodes(setting)) | {k.node for k in kicks}:
         if node in kinds:
             kind = kinds[node]
@@ -595,8 +617,10 @@ def analyse_isf(setting, waves, kicks):
             offsets[node] = (kind, phase_offset(reference, cycle.sample(_rename(node, "q"), grid)))
 
     coefficients, points = {}, {}
-    for label, kind in (("c", "collector"), ("t", "tap"), ("e", "tail")):
+    for kind, label in KIND_LABELS.items():
         own = [k for k in kicks if k.ring == label]
+        if not own:
+            continue
         kicked = [waves[f"v({a})"] - waves[f"v({b})"] for a, b in _differentials(setting, label)]
         times, shifts = time_shift(waves.time, quiet, kicked)
         jumps, spreads = kick_jumps(times, shifts, [k.time for k in own], period)
@@ -829,7 +853,9 @@ def combine_devices(copies, spectra):
         generators = flicker.get(copy.label, {})
         density = totals[copy.label][white_at] - sum(v[white_at] for v in generators.values())
         white[group] += copy.count / PHASES * max(density, 0.0)
-        weighted = [s for s, w in copy.weights.items() if w]
+        # a MOS channel's flicker flows from drain to source, so its gate's weight does not count
+        mos = "mos" in copy.device.model
+        weighted = [s for s, w in copy.weights.items() if w and not (mos and copy.terminals[s] not in (0, 2))]
         for generator, values in generators.items():
             key = (group, copy.device.path, generator)
             amplitude = math.sqrt(values[flicker_at])
