@@ -85,6 +85,16 @@ times the ring's sensitivity to it, so the correlation between vbn and vload
 that the replica loop sets is kept. Only the bias cell's devices are counted.
 The density is fitted from 10 kHz to 100 MHz by (a + b/f) / (1 + (f/p)²).
 
+Where a load's gate is fed from a bias net through a resistor (an active
+inductor), the gate is not kicked, because a charge on it leaks into the bias
+net and the replica takes nanoseconds to restore it. Its copies hold each
+gate at its level through a source shared by all of them, whose ac run gives
+the ring's sensitivity to the gates, and that sensitivity is added to the
+feeding net's. The resistor's own noise is taken from a copy open at the gate,
+whose noise voltage there is the gate's below the resistor's pole with the
+gate, and each resistor adds its load's share of the sensitivity times that
+voltage.
+
 Checks of the method
 ~~~~~~~~~~~~~~~~~~~~
 

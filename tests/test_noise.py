@@ -434,20 +434,42 @@ def test_find_ring_roles_and_counts():
     assert all(ring.counts[d.path] == 4 for d in ring.roles["load"] + ring.roles["pair"] + ring.roles["sink"])
 
 
-def test_find_ring_takes_a_fed_gate_as_its_own_kind():
+def fed_ring():
     text = RING.replace("xm1 cn vload vcc vcc", "xm1 cn gn vcc vcc").replace("xm2 cp vload vcc vcc", "xm2 cp gp vcc vcc")
     text = text.replace("xc1 cp 0 cap_cmim", "xr3 vload gn 0 rppd w=0.5e-6 l=19e-6\nxr4 vload gp 0 rppd w=0.5e-6 "
                         "l=19e-6\nxc1 cp 0 cap_cmim")
     subckts = noise.parse_subckts(text)
-    devices = noise.flatten(subckts, "ring", ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring")
-    ring = noise.find_ring(devices, "vcc")
-    assert ring.gates[ring.collector] == ring.collector.replace("xq.xring.c1", "xq.xring.xs1.g")
+    return noise.find_ring(noise.flatten(subckts, "ring", ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"],
+                                         "xq.xring"), "vcc")
+
+
+def test_find_ring_finds_the_fed_gates():
+    ring = fed_ring()
+    gate = ring.collector.replace("xq.xring.c1", "xq.xring.xs1.g")
+    assert ring.gates[ring.collector] == gate and ring.feeds[gate] == "xq.vload"
+    assert len(ring.feeds) == 4
     assert [d.path for d in ring.roles["gate"]] == [f"xq.xring.xs1.xr{3 if ring.collector.endswith('n') else 4}"]
     assert ring.counts[ring.roles["gate"][0].path] == 4
-    assert set(noise.kind_nodes(ring)) == {"collector", "tap", "tail", "gate"}
     plain = noise.find_ring(noise.flatten(noise.parse_subckts(RING), "ring",
                                           ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring"), "vcc")
-    assert plain.gates == {} and plain.roles["gate"] == [] and "gate" not in noise.kind_nodes(plain)
+    assert plain.gates == {} and plain.feeds == {} and plain.roles["gate"] == []
+
+
+def test_fed_gates_add_to_their_net_and_bring_their_resistor_noise():
+    ring = fed_ring()
+    setting = type("Setting", (), {"ring": ring})()
+    white_at, flicker_at = noise._at(noise.WHITE_AT), noise._at(noise.FLICKER_AT)
+    total = np.zeros(len(noise.NOISE_FREQUENCIES))
+    total[white_at] = 1.6e-16
+    spectra = {"gate0": ({"xzgate0": total}, {})}
+    bias, (white, flicker) = noise.fed_gates(setting, spectra, {"xq.vload": 0.5, "xq.vbn": -0.9, "gate": 0.8})
+    assert bias == pytest.approx({"xq.vload": 1.3, "xq.vbn": -0.9})
+    loads = sum(ring.counts[d.path] for d in ring.roles["load"] if d.nodes[1] in ring.feeds)
+    assert loads == 4
+    assert white == pytest.approx(4 * (0.8 / 4) ** 2 * 1.6e-16)
+    assert flicker == 0.0
+    plain, none = noise.fed_gates(setting, spectra, {"xq.vload": 0.5, "xq.vbn": -0.9})
+    assert plain == {"xq.vload": 0.5, "xq.vbn": -0.9} and none is None
 
 
 def test_mos_flicker_ignores_the_gate_weight():

@@ -39,7 +39,8 @@ KICK_SPACING = 1 + 5 / 12
 SETTLE_PERIODS = 1.0
 START_S = 0.6e-9
 PULSE_S = 2e-12
-KICK_CHARGE = {"collector": 2e-15, "tap": 1e-15, "tail": 1e-15, "gate": 0.5e-15}
+KICK_CHARGE = {"collector": 2e-15, "tap": 1e-15, "tail": 1e-15}
+FED_GATE = "gate"
 STEPS_PER_PERIOD = 100
 PHASES = 16
 HARMONICS = 4
@@ -136,6 +137,7 @@ class Ring:
     tails: dict            # tail -> (collector, collector)
     taps: dict             # collector -> tap node
     gates: dict            # collector -> gate node of its load, where a resistor feeds the gate
+    feeds: dict            # such a gate node -> the net that feeds it
     collector: str
     partner: str
     tail: str
@@ -165,9 +167,16 @@ def find_ring(devices, supply):
     tap = taps[collector]
 
     mos_or_res = [d for d in devices if not d.model.startswith(("npn", "cap_"))]
-    # a load whose gate is a node inside the ring (an active inductor) gets that node as a kind of its own
+    # a load whose gate is a node inside the ring, fed from a bias net through a resistor (an active inductor)
     gates = {d.nodes[0]: d.nodes[1] for d in mos_or_res
              if "pmos" in d.model and d.nodes[0] in collectors and d.nodes[1].count(".") > 1}
+    feeds = {}
+    for gate in gates.values():
+        nets = {n for d in mos_or_res if "mos" not in d.model and gate in d.nodes[:2]
+                for n in d.nodes[:2] if n != gate and n.count(".") == 1}
+        if len(nets) != 1:
+            raise NoiseError(f"the load gate {gate} is not fed from one bias net through resistors")
+        feeds[gate] = nets.pop()
     roles = {
         "load": [d for d in mos_or_res if collector in d.nodes[:3] and supply in d.nodes[:3]],
         "pair": [pair],
@@ -199,7 +208,7 @@ def find_ring(devices, supply):
                 pool = [d for d in mos_or_res if d.nodes[0] in tails]
             # units of one size that appear twice on the stage's tail are each a representative
             counts[rep.path] = sum(same(d, rep) for d in pool) / sum(same(d, rep) for d in reps)
-    return Ring({t: tuple(sorted(d.nodes[0] for d in ds)) for t, ds in tails.items()}, taps, gates,
+    return Ring({t: tuple(sorted(d.nodes[0] for d in ds)) for t, ds in tails.items()}, taps, gates, feeds,
                 collector, partner, tail, roles, counts)
 
 
@@ -492,17 +501,14 @@ class Kick:
     charge: float
 
 
-KIND_LABELS = {"collector": "c", "tap": "t", "tail": "e", "gate": "g"}
+KIND_LABELS = {"collector": "c", "tap": "t", "tail": "e"}
 
 
 def kind_nodes(ring):
     """The two nodes that take the kicks of each kind, on the two sides of the first pair."""
-    nodes = {"collector": (ring.collector, ring.partner),
-             "tap": (ring.taps[ring.collector], ring.taps[ring.partner]),
-             "tail": (ring.tail, ring.tail)}
-    if ring.gates:
-        nodes["gate"] = (ring.gates[ring.collector], ring.gates[ring.partner])
-    return nodes
+    return {"collector": (ring.collector, ring.partner),
+            "tap": (ring.taps[ring.collector], ring.taps[ring.partner]),
+            "tail": (ring.tail, ring.tail)}
 
 
 def kick_schedule(setting, period):
@@ -608,8 +614,7 @@ def analyse_isf(setting, waves, kicks):
     offsets = {}
     primaries = {kind: pair[0] for kind, pair in kind_nodes(ring).items()}
     kinds = {**{c: "collector" for pair in ring.tails.values() for c in pair},
-             **{t: "tap" for t in ring.taps.values()}, **{t: "tail" for t in ring.tails},
-             **{g: "gate" for g in ring.gates.values()}}
+             **{t: "tap" for t in ring.taps.values()}, **{t: "tail" for t in ring.tails}}
     for node in set(frozen_nodes(setting)) | {k.node for k in kicks}:
         if node in kinds:
             kind = kinds[node]
@@ -712,14 +717,24 @@ class Copy:
     terminals: dict        # sense source -> terminal index
 
 
+def _source_name(net):
+    return net[3:] if net.startswith("xq.") else net
+
+
 def frozen_deck(setting, isf, cycle):
     """Every representative device once for each phase of the cycle, its terminals held at their voltages
     there (an HBT's thermal node too) through zero-volt senses, and chains of CCVSs that sum the sensed
     currents: w weighted by the ISF (noise), a weighted by ISF, count and 1/PHASES (gate sensitivity), and
-    one unweighted chain for each HBT terminal."""
+    one unweighted chain for each HBT terminal. A bias net's gates hang on one source for the net, and
+    the fed gates of the loads each on their own level plus one shared source, so that an ac run gives the
+    ring's sensitivity to each. The resistor that feeds a gate is copied once, open at the gate, for its
+    noise voltage there."""
     phases = np.arange(PHASES) / PHASES
+    ring = setting.ring
     gates, lines, copies = {}, [], []
-    for role, devices in setting.ring.roles.items():
+    for role, devices in ring.roles.items():
+        if role == "gate":
+            continue
         for index, device in enumerate(devices):
             hbt = device.model.startswith("npn13g2")
             for k, phase in enumerate(phases):
@@ -727,24 +742,26 @@ def frozen_deck(setting, isf, cycle):
                 nodes, weights, terminals = [], {}, {}
                 for j, node in enumerate(device.nodes):
                     sensed = node in isf.offsets or (hbt and node in ("0", "vcc"))
+                    level = setting.vcc if node == "vcc" else 0.0 if node in ("0",) else \
+                        float(cycle.sample(_rename(node, "q"), [phase])[0])
                     if node in ("0", "vcc") and not sensed:
                         nodes.append(node)
-                    elif sensed:
+                        continue
+                    nodes.append(f"{label}_{j}")
+                    if sensed:
                         sense = f"vs{label[2:]}t{j}"
-                        level = setting.vcc if node == "vcc" else 0.0 if node == "0" else \
-                            float(cycle.sample(_rename(node, "q"), [phase])[0])
-                        lines += [f"{sense} {label}_{j} {label}_{j}b 0",
-                                  f"vb{label[2:]}t{j} {label}_{j}b 0 {level:.6f}"]
-                        nodes.append(f"{label}_{j}")
+                        lines += [f"{sense} {label}_{j} {label}_{j}b 0", f"vb{label[2:]}t{j} {label}_{j}b 0 {level:.6f}"]
                         weights[sense] = float(isf.value(node, [phase])[0]) if node in isf.offsets else 0.0
                         terminals[sense] = j
-                    elif not node.startswith("xq.xring"):
+                    elif node in ring.feeds:
+                        gates.setdefault(FED_GATE, 0.0)
+                        lines += [f"vh{label[2:]}t{j} {label}_{j}m 0 {level:.6f}",
+                                  f"eh{label[2:]}t{j} {label}_{j} {label}_{j}m g_{FED_GATE} 0 1"]
+                    elif node.count(".") == 1:
                         gates.setdefault(node, float(np.mean(cycle.sample(_rename(node, "q"), phases))))
-                        nodes.append("g_" + node[3:])
+                        nodes[-1] = "g_" + _source_name(node)
                     else:
-                        level = float(cycle.sample(_rename(node, "q"), [phase])[0])
                         lines.append(f"vh{label[2:]}t{j} {label}_{j} 0 {level:.6f}")
-                        nodes.append(f"{label}_{j}")
                 model = device.model
                 if hbt:
                     thermal = float(cycle.sample(_rename(device.path + ".t", "q"), [phase])[0])
@@ -752,14 +769,26 @@ def frozen_deck(setting, isf, cycle):
                     nodes.append(f"{label}_th")
                     model = "npn13G2_5t"
                 lines.append(f"{label} {' '.join(nodes)} {model} {device.params}")
-                copies.append(Copy(label, role, device, phase, setting.ring.counts[device.path], weights, terminals))
-    if not gates:
+                copies.append(Copy(label, role, device, phase, ring.counts[device.path], weights, terminals))
+    if not any(name != FED_GATE for name in gates):
         raise NoiseError("no representative device has a gate on a bias net")
     for net, level in gates.items():
-        lines.append(f"vg_{net[3:]} g_{net[3:]} 0 dc {level:.6f} ac 0")
+        lines.append(f"vg_{_source_name(net)} g_{_source_name(net)} 0 dc {level:.6f} ac 0")
+    for index, device in enumerate(ring.roles["gate"]):
+        label = f"xzgate{index}"
+        nodes = []
+        for j, node in enumerate(device.nodes):
+            if node in ring.feeds:
+                nodes.append(f"{label}_open")
+            elif node == "0":
+                nodes.append("0")
+            else:
+                level = float(np.mean(cycle.sample(_rename(node, "q"), phases)))
+                lines.append(f"vh{label[2:]}t{j} {label}_{j} 0 {level:.6f}")
+                nodes.append(f"{label}_{j}")
+        lines.append(f"{label} {' '.join(nodes)} {device.model} {device.params}")
 
     def chain(name, entries):
-        entries = [(sense, gain) for sense, gain in entries]
         out = []
         for i, (sense, gain) in enumerate(entries):
             low = f"{name}{i + 1}" if i + 1 < len(entries) else "0"
@@ -776,15 +805,17 @@ def frozen_deck(setting, isf, cycle):
 
 def device_noise(setting, isf, cycle):
     lines, copies, gates = frozen_deck(setting, isf, cycle)
-    first = next(iter(gates))
+    first = _source_name(next(iter(gates)))
+    runs = [("w", "w0"), ("c", "c0"), ("b", "b0"), ("e", "e0"), ("s", "s0")]
+    runs += [(f"gate{i}", f"xzgate{i}_open") for i in range(len(setting.ring.roles["gate"]))]
     control = [".control", "set num_threads=1"]
-    for name in ("w", "c", "b", "e", "s"):
-        control += [f"noise v({name}0) vg_{first[3:]} dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
+    for name, output in runs:
+        control += [f"noise v({output}) vg_{first} dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
                     "setplot noise1", f"write noise_frozen_{name}.raw", "destroy all"]
     for net in gates:
-        control += [f"alter @vg_{other[3:]}[acmag] = {1 if other == net else 0}" for other in gates]
+        control += [f"alter @vg_{_source_name(other)}[acmag] = {1 if other == net else 0}" for other in gates]
         control += [f"ac lin 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[0]:g}",
-                    f"let gain = real(v(a0))", f"echo \"gate {net} $&gain\"", "destroy all"]
+                    "let gain = real(v(a0))", f"echo \"gate {net} $&gain\"", "destroy all"]
     control += ["echo \"frozen done\"", ".endc"]
     text = "\n".join([f"* noise frozen devices, corner {setting.corner}, band {setting.band}, fine {setting.fine}",
                       f".include {setting.header}", "vvcc vcc 0 {vcc}", *lines, ".options noopiter itl1=500",
@@ -798,12 +829,41 @@ def device_noise(setting, isf, cycle):
     if set(sensitivity) != set(gates):
         raise NoiseError("the frozen deck gave no gate sensitivity for " + ", ".join(set(gates) - set(sensitivity)))
     spectra = {}
-    for name in ("w", "c", "b", "e", "s"):
+    for name, _ in runs:
         frequency, columns = read_noise_raw(setting.folder / f"noise_frozen_{name}.raw")
         if not np.allclose(frequency, NOISE_FREQUENCIES, rtol=1e-6):
             raise NoiseError(f"frozen {name}: frequencies {frequency}")
         spectra[name] = device_spectra(frequency, columns, lambda path: path.split(".")[1])
     return copies, spectra, sensitivity
+
+
+def fed_gates(setting, spectra, sensitivity):
+    """Noise of the resistors that feed the loads' gates, as fractional frequency (white density and flicker
+    coefficient), and the sensitivity to each bias net with the fed gates added to the net that feeds them.
+
+    Below the pole of each resistor with its gate, the resistor's noise voltage is the gate's, so each
+    adds its load's share of the gate sensitivity times that voltage, independent of the others."""
+    ring = setting.ring
+    bias = {net: gain for net, gain in sensitivity.items() if net != FED_GATE}
+    if FED_GATE not in sensitivity:
+        return bias, None
+    if len(set(ring.feeds.values())) != 1:
+        raise NoiseError("the loads' gates are not fed from one bias net")
+    net = next(iter(ring.feeds.values()))
+    bias[net] = bias.get(net, 0.0) + sensitivity[FED_GATE]
+    loads = [d for d in ring.roles["load"] if d.nodes[1] in ring.feeds]
+    share = sensitivity[FED_GATE] / sum(ring.counts[d.path] for d in loads)
+    white_at, flicker_at = _at(WHITE_AT), _at(FLICKER_AT)
+    white = flicker = 0.0
+    for index, device in enumerate(ring.roles["gate"]):
+        totals, generators = spectra[f"gate{index}"]
+        total = totals.get(f"xzgate{index}")
+        if total is None:
+            raise NoiseError(f"the frozen run gave no noise for the gate resistor {device.path}")
+        noisy = generators.get(f"xzgate{index}", {})
+        white += ring.counts[device.path] * share ** 2 * (total[white_at] - sum(v[white_at] for v in noisy.values()))
+        flicker += ring.counts[device.path] * share ** 2 * sum(v[flicker_at] for v in noisy.values()) * FLICKER_AT
+    return bias, (white, flicker)
 
 
 def _at(frequency):
@@ -1353,7 +1413,11 @@ def measure_setting(setting):
     isf, cycle, period = analyse_isf(setting, waves, kicks)
     copies, spectra, sensitivity = device_noise(setting, isf, cycle)
     white, flicker, mismatch = combine_devices(copies, spectra)
-    frequency, densities = bias_noise(setting, sensitivity)
+    bias_sensitivity, gate_noise = fed_gates(setting, spectra, sensitivity)
+    if gate_noise:
+        group = group_name("gate", setting.ring.roles["gate"][0].model)
+        white[group], flicker[group] = gate_noise
+    frequency, densities = bias_noise(setting, bias_sensitivity)
     white[BIAS_GROUP], flicker[BIAS_GROUP], pole = fit_white_flicker(frequency, densities["sum"])
     detector_rms, detector_parts = detector_noise(setting)
 
@@ -1366,7 +1430,8 @@ def measure_setting(setting):
                   for kind, (p, v, s) in isf.points.items()},
         "isf_coefficients": {kind: np.asarray(c).tolist() for kind, c in isf.coefficients.items()},
         "node_offsets": {node: list(value) for node, value in isf.offsets.items()},
-        "gate_sensitivity_per_v": sensitivity,
+        "gate_sensitivity_per_v": bias_sensitivity,
+        "fed_gate_sensitivity_per_v": sensitivity.get(FED_GATE),
         "bias_density": {"frequency_hz": frequency.tolist(),
                          **{net: values.tolist() for net, values in densities.items()}},
         "hbt_flicker_sign_mismatch": mismatch,
