@@ -37,7 +37,7 @@ def twin_waves(kicks, isf=true_isf, settle=0.08 * PERIOD, stop=None):
 
 
 def schedule(count=12, start=2 * PERIOD, charge=FC):
-    return [(start + k * noise.KICK_SPACING * PERIOD, charge if k % 4 < 2 else -charge) for k in range(count)]
+    return [(start + k * noise.kick_spacing() * PERIOD, charge if k % 4 < 2 else -charge) for k in range(count)]
 
 
 def extract(kicks, time, quiet, kicked):
@@ -73,9 +73,18 @@ def test_isf_scales_with_charge():
     assert np.allclose(values_small, values_large, rtol=0.01)
 
 
-def test_isf_phases_cover_the_cycle():
-    phases = [(k * noise.KICK_SPACING - 0.5 * (k % 2)) % 1.0 for k in range(noise.KICKS_PER_RING)]
-    assert sorted(np.round(np.array(phases) * 12).astype(int) % 12) == list(range(12))
+@pytest.mark.parametrize("count", [8, 10, 12, 14])
+def test_isf_phases_cover_the_cycle(count):
+    spacing = noise.kick_spacing(count)
+    assert 1.3 < spacing < 1.5
+    phases = [(k * spacing - 0.5 * (k % 2)) % 1.0 for k in range(count)]
+    assert sorted(np.round(np.array(phases) * count).astype(int) % count) == list(range(count))
+
+
+def test_odd_or_small_kick_counts_are_refused():
+    for count in (7, 4):
+        with pytest.raises(NoiseError):
+            noise.kick_spacing(count)
 
 
 def test_kicks_that_do_not_settle_are_refused():

@@ -35,9 +35,8 @@ DROPPED = ("xdivp", "xbbpd", "xdtap", "xdrv", "xdiv4")
 CODE_NETS = ["en"] + [f"band{b}" for b in range(6)] + [f"fine{b}" for b in range(12)] + [f"ratio{b}" for b in range(3)]
 
 KICKS_PER_RING = 12
-KICK_SPACING = 1 + 5 / 12
 SETTLE_PERIODS = 1.0
-START_S = 0.6e-9
+START_S = 0.45e-9
 PULSE_S = 2e-12
 KICK_CHARGE = {"collector": 2e-15, "tap": 1e-15, "tail": 1e-15}
 FED_GATE = "gate"
@@ -47,7 +46,7 @@ HARMONICS = 4
 NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 WHITE_AT = 1e9
 FLICKER_AT = 1e5
-FINE_BIT = 8
+FINE_BIT = 10
 EMITTER = 2
 SIGN_TOLERANCE = 0.05
 
@@ -462,34 +461,34 @@ def _differentials(setting, label):
 
 
 def start_run(setting):
-    """A short run of the ring and a twin whose fine code moves by one bit's weight: the period, and the fine
-    step from the twin's phase ramp."""
-    toggle, stop = 1.0e-9, 1.6e-9
+    """A short run of one copy whose fine code moves by one bit's weight: the period before the move, and the
+    fine step from the phase ramp after it against the crossings that a quadratic through those before it
+    predicts (the HBTs are still heating)."""
+    toggle, stop = 1.1e-9, 1.85e-9
     level = setting.code_level(f"fine{FINE_BIT}")
     source = _pwl([(0, level), (toggle, level), (toggle + 50e-12, setting.vdd - level)])
-    pairs = _differentials(setting, "q") + _differentials(setting, "f")
-    body = setting.instance("q") + setting.instance("f", fine_source=source) + [
-        *_start(setting, ["q", "f"]),
-        ".save " + " ".join(f"v({n})" for pair in pairs for n in pair),
+    body = setting.instance("q", fine_source=source) + [
+        *_start(setting, ["q"]),
+        ".save " + " ".join(f"v({n})" for pair in _differentials(setting, "q") for n in pair),
         ".options method=trap klu",
         f".tran 0.5p {stop:.4e} 0 3.2p",
     ]
     setting.simulate("noise_start", setting.deck("start and fine step", body))
     waves = read_raw(setting.folder / "noise_start.raw")
     quiet = [waves[f"v({a})"] - waves[f"v({b})"] for a, b in _differentials(setting, "q")]
-    toggled = [waves[f"v({a})"] - waves[f"v({b})"] for a, b in _differentials(setting, "f")]
-    times = np.sort(np.concatenate([zero_crossings(waves.time, q)[0] for q in quiet]))
-    times = times[(times > 0.3e-9) & (times < toggle)]
-    if times.size < 2 * len(quiet) + 1:
-        raise NoiseError("the ring ran less than a cycle in the start run")
-    period = float(times[-1] - times[0]) / (times.size - 1) * 2 * len(quiet)
-    times, shifts = time_shift(waves.time, quiet, toggled)
-    ramp = (times > toggle + 0.2e-9)
-    if ramp.sum() < 4:
-        raise NoiseError("too few cycles after the fine toggle")
-    slope = np.polyfit(times[ramp], shifts[ramp], 1)[0]
+    # whole periods from every crossing, because the two halves of a cycle differ slightly
+    times, _ = zero_crossings(waves.time, quiet[0])
+    periods, middles = times[2:] - times[:-2], times[1:-1]
+    before = (times[:-2] > 0.3e-9) & (times[2:] < toggle)
+    after = times[:-2] > toggle + 0.15e-9
+    if before.sum() < 3 or after.sum() < 1:
+        raise NoiseError("the ring ran too few cycles in the start run")
+    trend = np.polyfit(middles[before], periods[before], 1)
+    period = float(np.polyval(trend, toggle))
+    expected = float(np.polyval(trend, middles[after].mean()))
+    change = expected / float(periods[after].mean()) - 1
     sign = 1 if level else -1
-    return period, sign * slope / 2 ** FINE_BIT
+    return period, -sign * change / 2 ** FINE_BIT
 
 
 @dataclasses.dataclass
@@ -511,9 +510,17 @@ def kind_nodes(ring):
             "tail": (ring.tail, ring.tail)}
 
 
+def kick_spacing(count=None):
+    """Periods between kicks: a little over one, so that each kick settles, and such that, with the two sides
+    of a pair taking turns, an even count of kicks falls on as many evenly spread phases."""
+    count = count or KICKS_PER_RING
+    if count % 2 or count < 6:
+        raise NoiseError(f"{count} kicks a copy: the count must be even and at least 6")
+    return 1 + (count // 2 - 1) / count
+
+
 def kick_schedule(setting, period):
-    """Kicks at the same times in one copy for each kind of node. A spacing of 1 + 5/12 periods
-    settles each kick and, with the two sides of a pair taking turns, walks the phase over twelve points."""
+    """Kicks at the same times in one copy for each kind of node."""
     ring = setting.ring
     nodes = kind_nodes(ring)
     kicks = []
@@ -522,7 +529,7 @@ def kick_schedule(setting, period):
             continue
         for k in range(KICKS_PER_RING):
             sign = 1 if k % 4 < 2 else -1
-            kicks.append(Kick(label, nodes[kind][k % 2], kind, START_S + k * KICK_SPACING * period,
+            kicks.append(Kick(label, nodes[kind][k % 2], kind, START_S + k * kick_spacing() * period,
                               sign * KICK_CHARGE[kind]))
     return kicks
 
@@ -541,7 +548,7 @@ def frozen_nodes(setting):
 def isf_run(setting, period):
     """The twin and three kicked copies of the top in one transient."""
     kicks = kick_schedule(setting, period)
-    stop = kicks[-1].time + KICK_SPACING * period
+    stop = kicks[-1].time + kick_spacing() * period
     labels = ["q"] + list(dict.fromkeys(k.ring for k in kicks))
     body = []
     for label in labels:
@@ -635,7 +642,7 @@ def analyse_isf(setting, waves, kicks):
         noisy = spreads > np.maximum(0.1 * np.sqrt(np.mean(jumps ** 2)), 0.02e-12)
         if np.any(noisy):
             raise NoiseError(f"{kind} kicks {np.flatnonzero(noisy).tolist()} did not settle")
-        coefficients[kind] = fit_fourier(phases, values, HARMONICS)
+        coefficients[kind] = fit_fourier(phases, values, min(HARMONICS, (len(own) - 2) // 2))
         points[kind] = (phases, values, spreads)
     return Isf(coefficients, offsets, points), cycle, period
 
@@ -1483,11 +1490,15 @@ def main(argv=None):
     parser.add_argument("--steps-per-period", type=int, help="the ISF run's time step, for convergence checks")
     parser.add_argument("--charge-scale", type=float, help="scales every kick, for linearity checks")
     parser.add_argument("--phases", type=int, help="bias points along the cycle, for convergence checks")
+    parser.add_argument("--kicks", type=int, help="kicks in each kicked copy, for convergence checks")
+    parser.add_argument("--kick-start-ns", type=float, help="time of the first kick, which moves every kick's phase")
     parser.add_argument("--check-sensitivity", action="store_true",
                         help="after the measurement, step a current into each gate net and compare")
     arguments = parser.parse_args(argv)
-    global STEPS_PER_PERIOD, KICK_CHARGE, PHASES
+    global STEPS_PER_PERIOD, KICK_CHARGE, PHASES, KICKS_PER_RING, START_S
     STEPS_PER_PERIOD = arguments.steps_per_period or STEPS_PER_PERIOD
+    START_S = arguments.kick_start_ns * 1e-9 if arguments.kick_start_ns else START_S
+    KICKS_PER_RING = arguments.kicks or KICKS_PER_RING
     KICK_CHARGE = {kind: charge * (arguments.charge_scale or 1) for kind, charge in KICK_CHARGE.items()}
     PHASES = arguments.phases or PHASES
 
