@@ -454,14 +454,14 @@ Noise
      - Cause
      - Fix
      - Shown by
-   * - Ring phase noise of −74.5 dBc/Hz at 1 MHz from 3.2 GHz at slow
+   * - Ring phase noise of −74.1 dBc/Hz at 1 MHz from 3.2 GHz at slow
        against the architecture plan's −90 dBc/Hz, and a linearised random
-       jitter of 9.7 ps against the specification's 8 ps (open)
+       jitter of 10.2 ps against the specification's 8 ps (open)
      - The bias cell's noise reaches the ring through vload and vbn. The
        replica copies the relative noise of its reference (the bias current
        times 10 kohm of rppd) onto the loads' drop, so it becomes a relative
        change of the ring's frequency. The ring's own devices give
-       −86.4 dBc/Hz, mostly the HBTs' base resistance and shot noise.
+       −86.1 dBc/Hz, mostly the HBTs' base resistance and shot noise.
      - Not fixed here. vload and vbn need filtering well below the loop's
        bandwidth, or a quieter reference, and the ring's own devices need
        about 4 dB less noise for the plan's budget. See *Noise estimate*,

@@ -33,7 +33,8 @@ copies start together from one short current pulse into a collector.
 
 Each kicked copy takes 12 triangular current pulses 4 ps wide into one kind
 of node: the collectors of stage 1 (2 fC), the follower outputs of stage 1
-(1 fC) and the tail of stage 1 (1 fC). The pulses come 1 5/12 periods apart
+(1 fC) and the tail of stage 1 (1 fC). The first comes at 0.45 ns, when the
+rings have reached their full swing, and the pulses come 1 5/12 periods apart
 and alternate between the two sides of the pair, so the 12 kicks fall on 12
 phases spread evenly over the cycle. Their sign alternates in pairs. The delay
 of every zero crossing of the four stages' collector differences behind the
@@ -104,29 +105,34 @@ slow``. The first line is the measurement as it stands. The ring's devices and
 the bias cell are given as L at 1 MHz (dBc/Hz), rj through the linearised loop
 (ps), and the gate sensitivities in 1/V.
 
-========================== ============ ========= ====== ===============
-Run (option)               ring devices bias      rj     vbn / vload
-========================== ============ ========= ====== ===============
-as it stands               −86.71       −75.03    9.71   −0.883 / 0.500
-``--steps-per-period 200`` −86.72       −74.99    9.74   −0.896 / 0.501
-``--charge-scale 0.5``     −86.66       −74.88    9.86   −0.917 / 0.507
-``--phases 32``            −86.71       −75.03    9.71   −0.883 / 0.500
-========================== ============ ========= ====== ===============
+=========================== ============ ========= ====== ===============
+Run (option)                ring devices bias      rj     vbn / vload
+=========================== ============ ========= ====== ===============
+as it stands                −86.38       −74.61    10.17  −0.993 / 0.520
+``--steps-per-period 200``  −86.39       −74.61    10.17  −1.001 / 0.519
+``--charge-scale 0.5``      −86.51       −74.66    10.11  −0.958 / 0.519
+``--phases 32``             −86.39       −74.61    10.17  −0.993 / 0.520
+``--kicks 8``               −86.81       −74.59    10.16  −0.945 / 0.524
+``--kick-start-ns 0.6``     −86.74       −75.03    9.70   −0.879 / 0.500
+``--kick-start-ns 0.75``    −86.54       −74.55    10.22  −0.982 / 0.524
+=========================== ============ ========= ====== ===============
 
 The time step (T/100 against T/200), the kick charge and the number of bias
-points leave the ring's figures within 0.05 dB and the bias within 0.15 dB. An
-earlier run with 8 bias points read up to 0.4 dB apart in one group (run not
-recorded). ``--check-sensitivity`` checks the gate sensitivities, which rest
-on the ISF's mean value, against a direct transient. A twin and one copy for
-each gate net run together, and each copy draws a 2 uA step out of its net.
-The fractional frequency change that the copy shows against the twin is
-compared with the sensitivities times the moves of both nets in that copy.
+points move the figures by 0.15 dB at most. Kicks at other phases (fewer
+kicks, or the first kick later) move the ring's devices and the bias by up to
+0.45 dB and rj by up to 0.5 ps. That is the spread of the 12-point fits, and
+it is largest in the gate sensitivities, which rest on the ISF's mean.
+``--check-sensitivity`` checks those against a direct transient. A twin and
+one copy for each gate net run together, and each copy draws a 2 uA step out
+of its net. The fractional frequency change that the copy shows against the
+twin is compared with the sensitivities times the moves of both nets in that
+copy.
 
 ============================= ================= ================
 Step of 2 uA out of           measured (ppm)    predicted (ppm)
 ============================= ================= ================
-vload                         1228              1252
-vbn                           −808              −751
+vload                         1228              1302
+vbn                           −808              −816
 ============================= ================= ================
 
 Detector
@@ -149,9 +155,11 @@ are not included.
 Fine step and delta-sigma
 -------------------------
 
-Both are analytic, from the fine step Δ (fractional frequency per code) that
-the measurement takes from the phase ramp of a twin whose fine code moves by
-256 codes, and the reference period T.
+Both are analytic, from the fine step Δ (fractional frequency per code) and
+the reference period T. The measurement takes Δ from a short start run, which
+also gives the period for the kicks. Its fine code moves by 1024 codes (bit
+10) after 1.1 ns, and the period after the move is compared with a line
+through the periods before it, which takes out the HBTs' early heating.
 
 ================= ======================================= ==================
 Source            Model                                   L(f)
@@ -186,25 +194,26 @@ Each column is one run of ``python3 -m whetgear.noise --band B --fine F``
 through ``signoff sim signoff/whetgear.toml noise --corner C``, schematic. The
 codes are those nearest 3.2 GHz (band 63 and fine 4095 at slow, where the ring
 falls short). L(f) is at the ring's frequency in the run, and the last rows
-pass the sources through the linearised loop at 3.2 GHz.
+pass the sources through the linearised loop at 3.2 GHz. The CPU times vary
+by about a third with the load of the machine.
 
 ========================================== ============ ============ ============
 Figure                                     slow         typ          fast
 ========================================== ============ ============ ============
 band, fine                                 63, 4095     45, 2048     25, 2048
-ring frequency in the run (GHz)            3.106        3.231        3.272
-ISF rms, collector / tap / tail (s/C)      163 / 614 /  219 / 684 /  345 / 571 /
-                                           28           47           84
-L at 1 MHz, ring devices (dBc/Hz)          −86.7        −86.5        −86.2
-L at 1 MHz, bias cell (dBc/Hz)             −75.0        −74.5        −73.6
-L at 1 MHz, total (dBc/Hz)                 −74.7        −74.2        −73.4
-L at 1 MHz, total at 3.2 GHz (dBc/Hz)      −74.5        −74.3        −73.6
+ring frequency in the run (GHz)            3.106        3.230        3.272
+ISF rms, collector / tap / tail (s/C)      164 / 615 /  222 / 683 /  348 / 597 /
+                                           27           47           86
+L at 1 MHz, ring devices (dBc/Hz)          −86.4        −86.0        −85.6
+L at 1 MHz, bias cell (dBc/Hz)             −74.6        −74.2        −73.1
+L at 1 MHz, total (dBc/Hz)                 −74.3        −73.9        −72.9
+L at 1 MHz, total at 3.2 GHz (dBc/Hz)      −74.1        −74.0        −73.1
 detector rms timing noise (ps)             0.258        0.148        0.088
-fine step (ppm of f per code)              13.8         14.8         16.3
-rj, 10 kHz to 50 MHz, 3 MHz loop (ps)      9.71         10.39        11.53
-rms timing error at the detector (ps)      9.73         10.42        11.63
-CPU of the ngspice runs (s)                138.2        129.8        140.6
-CPU of the whole signoff sim (s)           144.8        134.9        146.5
+fine step (ppm of f per code)              12.5         11.7         13.7
+rj, 10 kHz to 50 MHz, 3 MHz loop (ps)      10.17        10.76        12.18
+rms timing error at the detector (ps)      10.19        10.79        12.28
+CPU of the ngspice runs (s)                93.4         94.3         100.2
+CPU of the whole signoff sim (s)           98.3         100.4        105.1
 ========================================== ============ ============ ============
 
 The ring's devices at slow, L at 1 MHz from 3.106 GHz (dBc/Hz):
@@ -212,26 +221,27 @@ The ring's devices at slow, L at 1 MHz from 3.106 GHz (dBc/Hz):
 ============================ ====== ========= ==========
 Group                        white  flicker   devices
 ============================ ====== ========= ==========
-pair HBTs                    −92.4  −99.3     8
-followers                    −91.5  −127.2    8
-sinks                        −93.7  −103.0    8
-load pMOS                    −97.2  −106.3    8
-load rppd                    −106.5 −145.4    8
-tail DAC units               −112.5 −114.9    4 each
-bias cell (vbn and vload)    −76.7  −80.0
+pair HBTs                    −92.4  −98.4     8
+followers                    −90.7  −127.2    8
+sinks                        −93.7  −102.7    8
+load pMOS                    −97.1  −105.9    8
+load rppd                    −106.4 −145.1    8
+tail DAC units               −112.6 −115.0    4 each
+bias cell (vbn and vload)    −76.3  −79.6
 ============================ ====== ========= ==========
 
 About half of the HBTs' share is the thermal noise of their base resistances
-(rb, rbi and rbp together give 56 % of the pair devices' white noise and 49 %
+(rb, rbi and rbp together give 56 % of the pair devices' white noise and 51 %
 of the followers' at 1 GHz), which their gm turns into current while they
 switch. Shot noise and the emitter resistance give the rest. Much of it lands
-on the tap nodes, whose ISF is four times the collectors'. The bias cell's
-noise reaches the ring mostly through vload (6.8e-8 of fractional frequency
-per root hertz at 1 MHz, against 2.2e-8 through vbn and 8.1e-8 together). The
-replica holds the loads' drop to its reference, the bias current times 10 kohm
-of rppd, so the reference's relative noise (the beta multiplier's resistor is
-the largest single part) becomes a relative change of the ring's swing and
-frequency. The fitted pole of the bias density is at 8.9 MHz at slow.
+on the tap nodes, whose ISF is nearly four times the collectors'. The bias
+cell's noise reaches the ring mostly through vload (7.1e-8 of fractional
+frequency per root hertz at 1 MHz, against 2.4e-8 through vbn and 8.6e-8
+together). The replica holds the loads' drop to its reference, the bias
+current times 10 kohm of rppd, so the reference's relative noise (the beta
+multiplier's resistor is the largest single part) becomes a relative change
+of the ring's swing and frequency. The fitted pole of the bias density is at
+8.9 MHz at slow.
 
 At slow, through the linearised loop at 3 MHz and 3.2 GHz (``doc/phase_noise.py``
 on ``tests/cases/noise_slow.json``), the sources give, each alone:
@@ -239,27 +249,27 @@ on ``tests/cases/noise_slow.json``), the sources give, each alone:
 ================================ ===========
 Source                           rj (ps)
 ================================ ===========
-bias cell                        9.05
-ring thermal                     2.60
-detector quantisation            2.25
-ring flicker                     0.67
+bias cell                        9.49
+ring thermal                     2.69
+detector quantisation            2.36
+ring flicker                     0.72
 detector                         0.08
 fine step                        0.04
 delta-sigma                      below 0.01
-total                            9.71
+total                            10.17
 ================================ ===========
 
 The bias cell alone takes the random jitter past the specification's 8 ps at
 slow, and the ring at slow misses the architecture plan's −90 dBc/Hz at 1 MHz
-by 15.5 dB. The ring's own devices alone give −86.4 dBc/Hz at 3.2 GHz,
-3.6 dB short of that budget, and 2.7 ps of random jitter through the loop
+by 15.9 dB. The ring's own devices alone give −86.1 dBc/Hz at 3.2 GHz,
+3.9 dB short of that budget, and 2.8 ps of random jitter through the loop
 against the plan's 2 ps. With more bandwidth the loop removes more of the
-oscillator's noise. The same sources give 20.9, 12.6, 9.7, 7.2 and 5.7 ps at
+oscillator's noise. The same sources give 21.9, 13.2, 10.2, 7.6 and 6.0 ps at
 1, 2, 3, 5 and 8 MHz (``doc/phase_noise.py``, slow).
 
-The ngspice runs at slow took 15.7 s for the start run, 105.5 s for the ISF
-transient, 4.7 s for the frozen devices, 8.6 s for the bias cell, 3.2 s for
-the detector's transient and 0.5 s for its frozen devices.
+The ngspice runs at slow took 7.6 s for the start run, 73.0 s for the ISF
+transient, 3.6 s for the frozen devices, 5.5 s for the bias cell, 3.4 s for
+the detector's transient and 0.3 s for its frozen devices.
 
 .. image:: phase_noise.png
 
@@ -270,12 +280,12 @@ Left out
 --------
 
 The estimate leaves out the fine DAC's switches, bleeds and LSB cells behind
-their capacitors, the base currents of cml_div2 and outbuf on the taps, the switches under the tail DAC (held by
-sources), supply and reference noise, and the dividers' jitter. Stage 1 stands
-for all four stages, although it alone drives cml_div2. The kicks fall in the
-ring's first 7 ns, while its HBTs are still heating, so f is about 0.5 % above
-its settled value. At slow the ring reaches 3.11 GHz at band 63 and fine
-4095, and its noise is scaled to 3.2 GHz.
+their capacitors, the base currents of cml_div2 and outbuf on the taps, the
+switches under the tail DAC (held by sources), supply and reference noise, and
+the dividers' jitter. Stage 1 stands for all four stages, although it alone
+drives cml_div2. The kicks fall in the ring's first 6 ns, while its HBTs are
+still heating, so f is about 0.5 % above its settled value. At slow the ring
+reaches 3.11 GHz at band 63 and fine 4095, and its noise is scaled to 3.2 GHz.
 
 Interface
 ---------
