@@ -138,19 +138,22 @@ vbn                           −808              −816
 Detector
 --------
 
-The detector's noise is taken at the decision that the sense amplifier makes
-when fb and ref rise together at its pins, each through a kit buf_4 and 15 fF
-as in the top. The input pair integrates its drain noise current against its
-gm from the mid-rail crossing of its clock until its drains have fallen to
-mid-rail. The input-referred voltage is the noise charge over the integrated
-gm, from .noise and a 1 mV finite difference on copies of the pair frozen at
-eight instants of that window, and the slope of the pair's differential input
-at the decision turns it into time. Each inverter from the fb and ref pins to
-the pair and its clock adds its output noise current, integrated over its 20
-to 80 % transition, over the current that slews its output. The detector's
-rms timing noise is the root sum of squares, white at one sample a reference
-cycle. Its flicker noise, the kit buf_4 drivers and the divider chain's jitter
-are not included.
+The detector's noise is taken at its threshold. Both pins are driven through
+a kit buf_4 and 15 fF, as in the top. A first run with both edges together
+finds how far the crossing of the pair's inputs misses the clock's mid-rail
+crossing, and a second run moves fb's edge by that much. The input pair
+integrates its drain noise current against its gm from the clock's mid-rail
+crossing until its drains have fallen to mid-rail. The input-referred voltage
+is the noise charge over the integrated gm, from .noise and a 1 mV finite
+difference on copies of the pair frozen at eight instants of that window, and
+the slope of the pair's differential input where it crosses zero turns it into
+time. Each logic stage from the fb and ref pins to the pair and its clock (the
+copy of fb's last stage on ref included) adds the noise current of the
+devices that drive its output, integrated over its 20 to 80 % transition, over
+the current that slews its output. The detector's rms timing noise is the root
+sum of squares, white at one sample a reference cycle. The sense amplifier's
+own delay from its clock to its sampling instant, its flicker noise, the kit
+buf_4 drivers and the divider chain's jitter are not included.
 
 Fine step and delta-sigma
 -------------------------

@@ -1226,33 +1226,33 @@ DETECTOR_CELL = "bbpd"
 DETECTOR_SAMPLES = 8
 
 
-def _inverters(devices, supply):
-    by_drain = {}
-    for d in devices:
-        if "mos" in d.model:
-            by_drain.setdefault(d.nodes[0], []).append(d)
-    found = {}
-    for output, group in by_drain.items():
-        ups = [d for d in group if "pmos" in d.model and d.nodes[2] == supply]
-        downs = [d for d in group if "nmos" in d.model and d.nodes[2] == "0"]
-        for up in ups:
-            for down in downs:
-                if up.nodes[1] == down.nodes[1]:
-                    found[output] = (up.nodes[1], up, down)
-    return found
+def _stages(devices, supply):
+    """Logic stages by output net: the MOS devices whose drains drive it, and the nets on their gates and on
+    the gates of the nMOS stacked under them (a nand's lower input)."""
+    mos = [d for d in devices if "mos" in d.model]
+    stages = {}
+    for output in {d.nodes[0] for d in mos} - {supply, "0"}:
+        drivers = [d for d in mos if d.nodes[0] == output]
+        if not any("pmos" in d.model for d in drivers) or not any("nmos" in d.model for d in drivers):
+            continue
+        stacked = [d for d in mos if "nmos" in d.model and d.nodes[0] in
+                   {e.nodes[2] for e in drivers if "nmos" in e.model} - {"0"}]
+        inputs = {d.nodes[1] for d in drivers + stacked} - {supply, "0"}
+        stages[output] = (inputs, drivers)
+    return stages
 
 
-def _path(inverters, start, targets, depth=6):
-    """Inverters on every chain from start to a target net."""
+def _path(stages, start, targets, depth=8):
+    """Outputs of the stages on every chain from start to a target net."""
     on_path = []
 
     def walk(net, chain):
         if len(chain) > depth:
             return
         if net in targets and chain:
-            on_path.extend(d for d in chain if d not in on_path)
-        for output, (gate, _, _) in inverters.items():
-            if gate == net and output not in chain:
+            on_path.extend(o for o in chain if o not in on_path)
+        for output, (inputs, _) in stages.items():
+            if net in inputs and output not in chain:
                 walk(output, chain + [output])
 
     walk(start, [])
@@ -1260,7 +1260,7 @@ def _path(inverters, start, targets, depth=6):
 
 
 def find_detector(devices):
-    """The sense amplifier's input pair and clock, and the inverters from the fb and ref pins to them."""
+    """The sense amplifier's input pair and clock, and the logic stages from the fb and ref pins to them."""
     nmos = [d for d in devices if "nmos" in d.model]
     for tail in nmos:
         pair = [d for d in nmos if d.nodes[2] == tail.nodes[0] and d is not tail]
@@ -1270,39 +1270,56 @@ def find_detector(devices):
     else:
         raise NoiseError("no sense amplifier input pair in the detector")
     clock = tail.nodes[1]
-    inverters = _inverters(devices, "vdd")
-    data = _path(inverters, "fb", {pair[0].nodes[1], pair[1].nodes[1]})
-    reference = _path(inverters, "ref", {clock})
+    stages = _stages(devices, "vdd")
+    data = _path(stages, "fb", {pair[0].nodes[1], pair[1].nodes[1]})
+    reference = _path(stages, "ref", {clock})
     if not data or not reference:
-        raise NoiseError("no inverter chain from fb and ref to the sense amplifier")
-    return pair, clock, data, reference, inverters
+        raise NoiseError("no chain of logic stages from fb and ref to the sense amplifier")
+    return pair, clock, data, reference, stages
 
 
 def detector_noise(setting):
-    """Input-referred rms timing noise of the detector at one decision.
+    """Input-referred rms timing noise of the detector at one decision, at its threshold.
 
     The sense amplifier's input pair integrates its drain noise against its gm from the clock's mid-rail
     crossing until its drains have fallen to mid-rail, and the input-referred voltage over the slope of the
-    pair's differential input gives time. Each inverter from fb and ref to the pair and its clock adds its
-    output noise current integrated over its 20 to 80 % transition, over the current that slews it. Noise
+    pair's differential input where it crosses zero gives time. Each logic stage from fb and ref to the pair and its clock adds the
+    noise current of the devices that drive its output, integrated over its 20 to 80 % transition, over the
+    current that slews it. Noise
     densities come from .noise on copies of the devices frozen at those instants."""
     devices = flatten(setting.subckts, DETECTOR_CELL, ["vdd", "ref", "fb", "early"], "xd")
-    pair, clock, data, reference, inverters = find_detector(devices)
-    edge, at, stop = 20e-12, 0.3e-9, 1.0e-9
-    body = [
-        f"* noise detector decision, corner {setting.corner}",
-        f".include {setting.header}", f".include {setting.netlist}", f".include {setting.stdcells}",
-        "vdd vdd 0 {vdd}", "vsrc src 0 {vdd}",
-        f"vrefin refin 0 pwl(0 0 {at - edge / 2:.4e} 0 {at + edge / 2:.4e} {{vdd}})",
-        f"vfbin fbin 0 pwl(0 0 {at - edge / 2:.4e} 0 {at + edge / 2:.4e} {{vdd}})",
-        "xrefbuf ref refin src 0 sg13g2_buf_4", "xfbbuf fb fbin src 0 sg13g2_buf_4",
-        "cref ref 0 15f", "cfb fb 0 15f",
-        "xd vdd ref fb early bbpd", "xearly early_load early src 0 sg13g2_buf_1",
-        ".options method=trap", ".save all", f".tran 0.2p {stop:.4e} 0 1p", ".end", ""]
-    setting.simulate("noise_detector", "\n".join(body))
-    waves = read_raw(setting.folder / "noise_detector.raw")
-    time = waves.time
+    pair, clock, data, reference, stages = find_detector(devices)
     half = setting.vdd / 2
+
+    def decision_run(name, lead):
+        """Both pins from kit buf_4 drivers and 15 fF, as in the top, with fb's edge lead ahead of ref's."""
+        edge, at, stop = 20e-12, 0.4e-9, 1.0e-9
+        body = [
+            f"* noise detector decision, corner {setting.corner}",
+            f".include {setting.header}", f".include {setting.netlist}", f".include {setting.stdcells}",
+            "vdd vdd 0 {vdd}", "vsrc src 0 {vdd}",
+            f"vrefin refin 0 pwl(0 0 {at - edge / 2:.4e} 0 {at + edge / 2:.4e} {{vdd}})",
+            f"vfbin fbin 0 pwl(0 0 {at - lead - edge / 2:.4e} 0 {at - lead + edge / 2:.4e} {{vdd}})",
+            "xrefbuf ref refin src 0 sg13g2_buf_4", "xfbbuf fb fbin src 0 sg13g2_buf_4",
+            "cref ref 0 15f", "cfb fb 0 15f",
+            "xd vdd ref fb early bbpd", "xearly early_load early src 0 sg13g2_buf_1",
+            ".options method=trap", ".save all", f".tran 0.2p {stop:.4e} 0 1p", ".end", ""]
+        setting.simulate(name, "\n".join(body))
+        waves = read_raw(setting.folder / f"{name}.raw")
+        times, _ = zero_crossings(waves.time, waves[f"v({clock})"] - half)
+        if times.size == 0:
+            raise NoiseError(f"detector: {clock} never crosses mid-rail")
+        decision = float(times[np.argmin(abs(times - at))])
+        difference = waves[f"v({pair[0].nodes[1]})"] - waves[f"v({pair[1].nodes[1]})"]
+        times, _ = zero_crossings(waves.time, difference)
+        if times.size == 0:
+            raise NoiseError("detector: the pair's inputs never cross")
+        return waves, decision, float(times[np.argmin(abs(times - decision))]), difference
+
+    # the threshold: the second run moves fb so that the pair's inputs cross as the clock crosses mid-rail
+    _, decision, crossing, _ = decision_run("noise_detector_first", 0.0)
+    waves, decision, crossing, difference = decision_run("noise_detector", crossing - decision)
+    time = waves.time
 
     def v(node):
         return waves[f"v({node})"]
@@ -1313,15 +1330,13 @@ def detector_noise(setting):
             raise NoiseError(f"detector: {node} never crosses mid-rail")
         return float(times[np.argmin(abs(times - near))])
 
-    decision = crossing_near(clock, at + 50e-12)
     drains = (v(pair[0].nodes[0]) + v(pair[1].nodes[0])) / 2
     after = np.flatnonzero((time > decision) & (drains < half))
     if after.size == 0:
         raise NoiseError("detector: the pair's drains never fall to mid-rail")
     window = np.linspace(decision, time[after[0]], DETECTOR_SAMPLES)
-    difference = v(pair[0].nodes[1]) - v(pair[1].nodes[1])
-    slope = abs(float(np.interp(decision + 1e-12, time, difference)
-                      - np.interp(decision - 1e-12, time, difference))) / 2e-12
+    slope = abs(float(np.interp(crossing + 1e-12, time, difference)
+                      - np.interp(crossing - 1e-12, time, difference))) / 2e-12
 
     copies = [(f"xzp{i}k{k}", device, float(t)) for i, device in enumerate(pair) for k, t in enumerate(window)]
     transitions = {}
@@ -1331,8 +1346,8 @@ def detector_noise(setting):
         t20 = crossing_near_level(time, wave, 0.2 * setting.vdd, middle)
         t80 = crossing_near_level(time, wave, 0.8 * setting.vdd, middle)
         transitions[output] = (middle, abs(t80 - t20))
-        _, up, down = inverters[output]
-        copies += [(f"xzi{len(transitions)}u", up, middle), (f"xzi{len(transitions)}d", down, middle)]
+        copies += [(f"xzi{len(transitions)}d{n}", device, middle)
+                   for n, device in enumerate(stages[output][1])]
 
     lines, senses = ["vdel del 0 dc 0 ac 1"], []
     for label, device, t in copies:
@@ -1386,9 +1401,9 @@ def detector_noise(setting):
         raise NoiseError("detector: the input pair has no gain or its input no slope at the decision")
     parts = {"sense amplifier": charge / signal / slope}
     for index, (output, (middle, width)) in enumerate(transitions.items(), start=1):
-        up, down = f"vsi{index}u", f"vsi{index}d"
-        slewing = abs(currents[up][0] + currents[down][0])
-        noise = white(f"xzi{index}u") + white(f"xzi{index}d")
+        labels = [label for label, _, _ in copies if label.startswith(f"xzi{index}d")]
+        slewing = abs(sum(currents[f"vs{label[2:]}"][0] for label in labels))
+        noise = sum(white(label) for label in labels)
         if slewing <= 0:
             raise NoiseError(f"detector: no current slews {output}")
         parts[output.split(".")[-1]] = math.sqrt(noise * width / 2) / slewing
