@@ -503,6 +503,51 @@ def test_find_ring_refuses_a_ring_without_pairs():
         noise.find_ring([d for d in devices if d.model != "npn13g2l"], "vcc")
 
 
+DETECTOR = """
+.subckt inv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt nand y a b vdd vss
+xp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn1 y a mid vss sg13_lv_nmos w=1u l=0.13u
+xn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt det vdd ref fb early
+x1 ref_n ref vdd 0 inv
+x2 ref_int ref_n vdd vdd 0 nand
+x3 clk ref_int vdd 0 inv
+x4 fb1 fb vdd 0 inv
+x5 fb_t fb1 vdd 0 inv
+x6 fb_c fb_t vdd 0 inv
+x7 dummy fb_c vdd 0 inv
+xm0 tail clk 0 0 sg13_lv_nmos w=6u l=0.13u
+xm1 x_p fb_t tail 0 sg13_lv_nmos w=3u l=0.13u
+xm2 x_n fb_c tail 0 sg13_lv_nmos w=3u l=0.13u
+xm3 x_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm4 x_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+x8 early x_p vdd 0 inv
+.ends
+"""
+
+
+def test_find_detector_follows_inverters_and_a_nand():
+    devices = noise.flatten(noise.parse_subckts(DETECTOR), "det", ["vdd", "ref", "fb", "early"], "xd")
+    pair, clock, data, reference, stages = noise.find_detector(devices)
+    assert sorted(d.path for d in pair) == ["xd.xm1", "xd.xm2"] and clock == "xd.clk"
+    assert data == ["xd.fb1", "xd.fb_t", "xd.fb_c"]
+    assert reference == ["xd.ref_n", "xd.ref_int", "xd.clk"]
+    assert len(stages["xd.ref_int"][1]) == 3
+
+
+def test_find_detector_refuses_a_detector_without_a_path():
+    text = DETECTOR.replace("x3 clk ref_int vdd 0 inv", "vclk clk 0 0")
+    devices = noise.flatten(noise.parse_subckts(text), "det", ["vdd", "ref", "fb", "early"], "xd")
+    with pytest.raises(NoiseError):
+        noise.find_detector(devices)
+
+
 def test_setting_refuses_a_missing_environment(tmp_path):
     with pytest.raises(NoiseError):
         noise.Setting({"SIGNOFF_CORNER": "slow"}, tmp_path, 63, 4095)
