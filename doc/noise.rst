@@ -211,12 +211,12 @@ L at 1 MHz, ring devices (dBc/Hz)          −86.4        −86.0        −85.6
 L at 1 MHz, bias cell (dBc/Hz)             −74.6        −74.2        −73.1
 L at 1 MHz, total (dBc/Hz)                 −74.3        −73.9        −72.9
 L at 1 MHz, total at 3.2 GHz (dBc/Hz)      −74.1        −74.0        −73.1
-detector rms timing noise (ps)             0.258        0.148        0.088
+detector rms timing noise (ps)             0.211        0.120        0.072
 fine step (ppm of f per code)              12.5         11.7         13.7
 rj, 10 kHz to 50 MHz, 3 MHz loop (ps)      10.17        10.76        12.18
 rms timing error at the detector (ps)      10.19        10.79        12.28
-CPU of the ngspice runs (s)                93.4         94.3         100.2
-CPU of the whole signoff sim (s)           98.3         100.4        105.1
+CPU of the ngspice runs (s)                94.0         108.1        110.9
+CPU of the whole signoff sim (s)           99.3         114.3        116.8
 ========================================== ============ ============ ============
 
 The ring's devices at slow, L at 1 MHz from 3.106 GHz (dBc/Hz):
@@ -256,7 +256,7 @@ bias cell                        9.49
 ring thermal                     2.69
 detector quantisation            2.36
 ring flicker                     0.72
-detector                         0.08
+detector                         0.06
 fine step                        0.04
 delta-sigma                      below 0.01
 total                            10.17
@@ -270,9 +270,9 @@ against the plan's 2 ps. With more bandwidth the loop removes more of the
 oscillator's noise. The same sources give 21.9, 13.2, 10.2, 7.6 and 6.0 ps at
 1, 2, 3, 5 and 8 MHz (``doc/phase_noise.py``, slow).
 
-The ngspice runs at slow took 7.6 s for the start run, 73.0 s for the ISF
-transient, 3.6 s for the frozen devices, 5.5 s for the bias cell, 3.4 s for
-the detector's transient and 0.3 s for its frozen devices.
+The ngspice runs at slow took 6.3 s for the start run, 72.7 s for the ISF
+transient, 4.1 s for the frozen devices, 6.2 s for the bias cell, 4.4 s for
+the detector's two transients and 0.3 s for its frozen devices.
 
 .. image:: phase_noise.png
 
