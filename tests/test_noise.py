@@ -37,7 +37,7 @@ def twin_waves(kicks, isf=true_isf, settle=0.08 * PERIOD, stop=None):
 
 
 def schedule(count=12, start=2 * PERIOD, charge=FC):
-    return [(start + k * noise.kick_spacing() * PERIOD, charge if k % 4 < 2 else -charge) for k in range(count)]
+    return [(start + k * noise.kick_spacing(noise.KICKS_PER_RING) * PERIOD, charge if k % 4 < 2 else -charge) for k in range(count)]
 
 
 def extract(kicks, time, quiet, kicked):
@@ -551,6 +551,14 @@ def test_find_detector_refuses_a_detector_without_a_path():
 def test_setting_refuses_a_missing_environment(tmp_path):
     with pytest.raises(NoiseError):
         noise.Setting({"SIGNOFF_CORNER": "slow"}, tmp_path, 63, 4095)
+
+
+def test_setting_refuses_codes_out_of_range(tmp_path):
+    environment = {name: "x" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
+    environment.update(SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5")
+    for band, fine in ((64, 0), (0, 4096), (-1, 0)):
+        with pytest.raises(NoiseError):
+            noise.Setting(environment, tmp_path, band, fine)
 
 
 def test_ngspice_error_fails(tmp_path):

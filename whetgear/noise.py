@@ -313,7 +313,7 @@ def phase_offset(reference, other):
 class Setting:
     """Corner, files and the ring's topology for one measurement."""
 
-    def __init__(self, environment, folder, band, fine):
+    def __init__(self, environment, folder, band, fine, kicks=KICKS_PER_RING):
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC")
         missing = [name for name in names if not environment.get(name)]
         if missing:
@@ -329,6 +329,8 @@ class Setting:
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.vcc = float(environment["SIGNOFF_VCC"])
         self.band, self.fine = band, fine
+        self.kicks = kicks
+        kick_spacing(kicks)
         self.stdcells = Path(environment.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
         self.cpu = {}
         for path in (self.header, self.netlist, TOP, self.stdcells):
@@ -510,10 +512,9 @@ def kind_nodes(ring):
             "tail": (ring.tail, ring.tail)}
 
 
-def kick_spacing(count=None):
+def kick_spacing(count):
     """Periods between kicks: a little over one, so that each kick settles, and such that, with the two sides
     of a pair taking turns, an even count of kicks falls on as many evenly spread phases."""
-    count = count or KICKS_PER_RING
     if count % 2 or count < 6:
         raise NoiseError(f"{count} kicks a copy: the count must be even and at least 6")
     return 1 + (count // 2 - 1) / count
@@ -527,9 +528,9 @@ def kick_schedule(setting, period):
     for kind, label in KIND_LABELS.items():
         if kind not in nodes:
             continue
-        for k in range(KICKS_PER_RING):
+        for k in range(setting.kicks):
             sign = 1 if k % 4 < 2 else -1
-            kicks.append(Kick(label, nodes[kind][k % 2], kind, START_S + k * kick_spacing() * period,
+            kicks.append(Kick(label, nodes[kind][k % 2], kind, START_S + k * kick_spacing(setting.kicks) * period,
                               sign * KICK_CHARGE[kind]))
     return kicks
 
@@ -548,7 +549,7 @@ def frozen_nodes(setting):
 def isf_run(setting, period):
     """The twin and three kicked copies of the top in one transient."""
     kicks = kick_schedule(setting, period)
-    stop = kicks[-1].time + kick_spacing() * period
+    stop = kicks[-1].time + kick_spacing(setting.kicks) * period
     labels = ["q"] + list(dict.fromkeys(k.ring for k in kicks))
     body = []
     for label in labels:
@@ -757,7 +758,8 @@ def frozen_deck(setting, isf, cycle):
                     nodes.append(f"{label}_{j}")
                     if sensed:
                         sense = f"vs{label[2:]}t{j}"
-                        lines += [f"{sense} {label}_{j} {label}_{j}b 0", f"vb{label[2:]}t{j} {label}_{j}b 0 {level:.6f}"]
+                        lines += [f"{sense} {label}_{j} {label}_{j}b 0",
+                                  f"vb{label[2:]}t{j} {label}_{j}b 0 {level:.6f}"]
                         weights[sense] = float(isf.value(node, [phase])[0]) if node in isf.offsets else 0.0
                         terminals[sense] = j
                     elif node in ring.feeds:
@@ -1283,10 +1285,10 @@ def detector_noise(setting):
 
     The sense amplifier's input pair integrates its drain noise against its gm from the clock's mid-rail
     crossing until its drains have fallen to mid-rail, and the input-referred voltage over the slope of the
-    pair's differential input where it crosses zero gives time. Each logic stage from fb and ref to the pair and its clock adds the
-    noise current of the devices that drive its output, integrated over its 20 to 80 % transition, over the
-    current that slews it. Noise
-    densities come from .noise on copies of the devices frozen at those instants."""
+    pair's differential input where it crosses zero gives time. Each logic stage from fb and ref to the pair
+    and its clock adds the noise current of the devices that drive its output, integrated over its 20 to 80 %
+    transition, over the current that slews it. Noise densities come from .noise on copies of the devices
+    frozen at those instants."""
     devices = flatten(setting.subckts, DETECTOR_CELL, ["vdd", "ref", "fb", "early"], "xd")
     pair, clock, data, reference, stages = find_detector(devices)
     half = setting.vdd / 2
@@ -1419,11 +1421,12 @@ def crossing_near_level(time, wave, level, near):
 
 # measurement
 
-def measure(environment, folder, band, fine):
+def measure(environment, folder, band, fine, kicks=KICKS_PER_RING):
     """Noise sources of the free-running ring at band and fine, and of the detector, at the corner that
     signoff's header sets. environment holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD
-    and SIGNOFF_VCC (os.environ within a signoff bench), folder takes the decks and logs."""
-    return measure_setting(Setting(environment, folder, band, fine))
+    and SIGNOFF_VCC (os.environ within a signoff bench), folder takes the decks and logs. Fewer kicks (an even
+    count from 6) shorten the ISF run in proportion, at some cost in the ISF's fits."""
+    return measure_setting(Setting(environment, folder, band, fine, kicks))
 
 
 def measure_setting(setting):
@@ -1510,15 +1513,14 @@ def main(argv=None):
     parser.add_argument("--check-sensitivity", action="store_true",
                         help="after the measurement, step a current into each gate net and compare")
     arguments = parser.parse_args(argv)
-    global STEPS_PER_PERIOD, KICK_CHARGE, PHASES, KICKS_PER_RING, START_S
+    global STEPS_PER_PERIOD, KICK_CHARGE, PHASES, START_S
     STEPS_PER_PERIOD = arguments.steps_per_period or STEPS_PER_PERIOD
     START_S = arguments.kick_start_ns * 1e-9 if arguments.kick_start_ns else START_S
-    KICKS_PER_RING = arguments.kicks or KICKS_PER_RING
     KICK_CHARGE = {kind: charge * (arguments.charge_scale or 1) for kind, charge in KICK_CHARGE.items()}
     PHASES = arguments.phases or PHASES
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    setting = Setting(os.environ, folder, arguments.band, arguments.fine)
+    setting = Setting(os.environ, folder, arguments.band, arguments.fine, arguments.kicks or KICKS_PER_RING)
     sources = measure_setting(setting)
     command = " ".join(argv if argv is not None else sys.argv[1:])
     sources.detail["generated_by"] = f"python3 -m whetgear.noise {command}, corner {sources.corner}, schematic"
