@@ -13,6 +13,8 @@ from whetgear.measure import (  # noqa: E402
     MeasureError,
     average_power,
     crossings,
+    limit_cycle,
+    within_cycle_jitter,
     frequency,
     moving_frequency,
     periods,
@@ -450,3 +452,61 @@ def test_settle_time_bad_input():
         settle_time([0, 2, 1], [1, 1, 1], 1.0, 0.1)
     with pytest.raises(MeasureError, match="tolerance"):
         settle_time([0, 1, 2], [1, 1, 1], 1.0, -0.1)
+
+
+# deterministic jitter
+
+def loop_with_step(limit_cycle_pp, step, settle_cycles, cycles=80):
+    """fb against ref, one value a reference cycle: a step at cycle 1 settling exponentially, and a square
+    limit cycle of 4 reference cycles."""
+    cycle = np.arange(cycles)
+    square = np.where((cycle // 2) % 2 == 0, limit_cycle_pp / 2, -limit_cycle_pp / 2)
+    tail = step * np.exp(-np.maximum(cycle - 1, 0) / settle_cycles) * (cycle >= 1)
+    return square + tail
+
+
+def test_limit_cycle_is_read_after_the_step():
+    # the straight line removed over 120 cycles takes up to 5 % of a square limit cycle with it
+    errors = loop_with_step(5e-12, 15e-12, 4.0, 160)
+    assert limit_cycle(errors[40:]) == pytest.approx(5e-12, abs=0.3e-12)
+    # a window across the step carries it
+    assert limit_cycle(errors) > 12e-12
+    assert limit_cycle(loop_with_step(2e-12, 15e-12, 4.0, 160)[40:]) == pytest.approx(2e-12, abs=0.15e-12)
+
+
+def test_limit_cycle_refuses_a_short_or_broken_record():
+    with pytest.raises(MeasureError):
+        limit_cycle(np.zeros(5))
+    with pytest.raises(MeasureError):
+        limit_cycle(np.array([0.0, 1.0, np.nan] * 4))
+
+
+def clocks_with_blips(blip, n=32, cycles=12):
+    """fb follows a stepped loop with a limit cycle; the output's first edge in every cycle is late by blip."""
+    reference = 10e-9
+    trajectory = loop_with_step(5e-12, 15e-12, 3.0, cycles + 1)
+    feedback = np.arange(cycles + 1) * reference + trajectory
+    output = []
+    for a, b in zip(feedback[:-1], feedback[1:]):
+        places = a + np.arange(n) * (b - a) / n + 0.2e-9
+        places[0] += blip
+        output.append(places)
+    return np.concatenate(output), feedback, reference
+
+
+def test_within_cycle_jitter_ignores_the_loop_trajectory():
+    output, feedback, reference = clocks_with_blips(3e-12)
+    # the window includes the step and the limit cycle, which fb carries too
+    assert within_cycle_jitter(output, feedback, 32, 0.0, 12 * reference) == pytest.approx(3e-12, abs=0.05e-12)
+    output, feedback, reference = clocks_with_blips(1e-12)
+    assert within_cycle_jitter(output, feedback, 32, 0.0, 12 * reference) == pytest.approx(1e-12, abs=0.05e-12)
+
+
+def test_within_cycle_jitter_needs_whole_cycles_of_n_edges():
+    output, feedback, reference = clocks_with_blips(3e-12)
+    with pytest.raises(MeasureError):
+        within_cycle_jitter(output, feedback, 31, 0.0, 12 * reference)
+    with pytest.raises(MeasureError):
+        within_cycle_jitter(output, feedback, 32, 0.0, 1.5 * reference)
+    with pytest.raises(MeasureError):
+        within_cycle_jitter(np.delete(output, 40), feedback, 32, 0.0, 12 * reference)

@@ -504,3 +504,41 @@ def settle_time(t, values, target, tolerance):
     bound = target + tolerance if values[last] > target else target - tolerance
     fraction = (bound - values[last]) / (values[last + 1] - values[last])
     return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+
+def limit_cycle(errors, degree=1):
+    """Peak-to-peak of a settled loop's phase error, one value a reference cycle, less its mean trajectory (a
+    least-squares polynomial of the given degree over the window). The window must start after any injected
+    step has settled."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 * (degree + 1):
+        raise MeasureError(f"{errors.size} phase errors, at least {4 * (degree + 1)} needed")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("NaN or infinity in phase errors")
+    cycles = np.arange(errors.size) - (errors.size - 1) / 2
+    return float(np.ptp(errors - np.polyval(np.polyfit(cycles, errors, degree), cycles)))
+
+
+def within_cycle_jitter(output, feedback, n, start, stop):
+    """Peak-to-peak error of the output edges against their places between the feedback edges around them.
+
+    Between two feedback edges the n output edges of an ideal loop are evenly spaced, so the place of the j-th
+    edge after feedback edge k is f_k + j (f_k+1 - f_k) / n + d, with d the mean delay between the two. This removes the loop's
+    phase trajectory at the reference rate, its step response and limit cycle included, and leaves what moves
+    edges within a reference cycle: code switching, supply and kickback.
+    """
+    output = _edges(output, 2, "output")
+    feedback = _edges(feedback, 2, "feedback")
+    if int(n) != n or n < 1:
+        raise MeasureError(f"n must be a positive whole number, got {n!r}")
+    cycles = [(a, b) for a, b in zip(feedback[:-1], feedback[1:]) if a >= start and b <= stop]
+    if len(cycles) < 2:
+        raise MeasureError(f"{len(cycles)} whole feedback cycles between {start:g} s and {stop:g} s")
+    errors = []
+    for a, b in cycles:
+        inside = output[(output >= a) & (output < b)]
+        if inside.size != n:
+            raise MeasureError(f"{inside.size} output edges in the feedback cycle at {a:g} s, {n} expected")
+        errors.append(inside - a - np.arange(n) * (b - a) / n)
+    return float(np.ptp(np.concatenate(errors)))

@@ -1,0 +1,111 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from whetgear import characterise  # noqa: E402
+from whetgear.characterise import CharacteriseError  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+RING = {"t0": 0.19e-9, "k": 7.2e-9, "m": 0.3e-12, "units": 12.0}
+
+
+def test_map_fit_recovers_a_known_ring():
+    points = [(band, fine, characterise.map_frequency(RING, band, fine)) for band in (8, 20, 40, 56)
+              for fine in (0, 4095)]
+    fit = characterise.fit_map(points)
+    assert fit["units"] == pytest.approx(12.0, abs=0.25)
+    assert fit["worst_error"] < 1e-4
+    for band, fine in ((0, 0), (63, 4095), (33, 1000)):
+        assert characterise.map_frequency(fit, band, fine) == pytest.approx(
+            characterise.map_frequency(RING, band, fine), rel=2e-3)
+
+
+def test_map_fit_needs_three_bands():
+    points = [(band, fine, characterise.map_frequency(RING, band, fine)) for band in (8, 56) for fine in (0, 4095)]
+    with pytest.raises(CharacteriseError):
+        characterise.fit_map(points)
+
+
+def test_target_codes_land_on_the_target():
+    band, fine = characterise.target_codes(RING, 32)
+    assert characterise.map_frequency(RING, band, fine) == pytest.approx(3.2e9, rel=1e-9)
+    low, high = characterise.map_frequency(RING, band, 0), characterise.map_frequency(RING, band, 4095)
+    # the chosen band puts 3.2 GHz nearer the middle of its range, in log f, than either neighbour
+    centre = abs(math.log(3.2e9 / math.sqrt(low * high)))
+    for other in (band - 1, band + 1):
+        a, b = characterise.map_frequency(RING, other, 0), characterise.map_frequency(RING, other, 4095)
+        assert abs(math.log(3.2e9 / math.sqrt(a * b))) >= centre
+    assert characterise.target_codes(RING, 16)[0] < band
+
+
+def test_window_frequency_reads_the_last_cycles():
+    edges = np.concatenate([np.arange(20) / 2e9, 10 * NS + np.arange(1, 20) / 3e9])
+    frequency, middle = characterise.window_frequency(edges, 0.0, 9.6 * NS)
+    assert frequency == pytest.approx(2e9, rel=1e-9)
+    frequency, middle = characterise.window_frequency(edges, 10.1 * NS, 20 * NS)
+    assert frequency == pytest.approx(3e9, rel=1e-9)
+    assert middle == pytest.approx(10 * NS + 16.5 / 3e9, rel=1e-9)
+    with pytest.raises(CharacteriseError):
+        characterise.window_frequency(edges, 0.0, 2 * NS)
+
+
+def test_band_response_is_normalised_to_the_step():
+    times = np.array([1, 2, 3, 4]) * NS
+    after, before = 3.0e9, 2.0e9
+    values = np.array([1.5e9, 3.3e9, 2.9e9, 3.0e9])
+    table = characterise.band_response(times, values, before, after)
+    assert table[0] == [0.0, 1.0]
+    assert table[1][1] == pytest.approx(math.log(0.5) / math.log(2 / 3))
+    assert table[2][1] < 0
+    assert table[-1] == [4 * NS, 0.0]
+
+
+def test_settling_time_is_the_last_reading_outside():
+    times = np.arange(10) * NS
+    values = np.array([2.0, 3.5, 3.1, 3.01, 3.002, 3.0029, 3.0031, 3.0, 3.0, 3.0]) * 1e9
+    assert characterise.settling_time(times, values, 3e9) == pytest.approx(6 * NS)
+    assert characterise.settling_time(times, np.full(10, 3e9), 3e9) == 0.0
+
+
+def test_ladder_threshold_brackets_the_flip():
+    errors = np.array([4, -4, 2, -2, 0, 1, -1]) * PS
+    early = errors < -0.5 * PS
+    offset, below, above = characterise.ladder_threshold(errors, early)
+    assert (below, above) == (-1 * PS, 0.0)
+    assert offset == pytest.approx(-0.5 * PS)
+    # a detector that reads late as early has the opposite sign convention and must not pass
+    with pytest.raises(CharacteriseError):
+        characterise.ladder_threshold(errors, errors > 0.5 * PS)
+    with pytest.raises(CharacteriseError):
+        characterise.ladder_threshold(errors, np.ones(7, bool))
+
+
+def test_ladder_runs_from_its_ends_inwards():
+    ladder = characterise.detector_offsets(-1 * PS, 6 * PS, 7)
+    assert sorted(np.round(ladder / PS, 6)) == [-7, -5, -3, -1, 1, 3, 5]
+    assert list(np.round(ladder[:2] / PS, 6)) == [5, -7]
+    assert ladder[-1] == pytest.approx(-1 * PS)
+
+
+def test_ring_top_drops_the_static_cells_and_keeps_the_rest():
+    text = (Path(__file__).resolve().parents[1] / "spice/whetgear.spice").read_text()
+    top = characterise.ring_top(text, ["vcode_en en 0 1.2"])
+    inside = top[top.index(".subckt whetgear vcc"):]
+    live = [line.split()[0] for line in inside.splitlines() if line.strip() and not line.startswith(("*", "+"))]
+    for name in ("xdrv", "xdivp", "xdtap", "xbbpd"):
+        assert name not in live
+    for name in ("xbias", "xring", "xdiv2", "xdiv4", "xout", "xcharload", "vcode_en"):
+        assert name in live
+    assert not any(line.startswith("+") and "whetgear_drivers" in line for line in inside.splitlines())
+
+
+def test_far_temperature_is_the_farther_end():
+    assert characterise.far_temperature(27) == 125
+    assert characterise.far_temperature(125) == -40
+    assert characterise.far_temperature(-40) == 125
