@@ -39,6 +39,9 @@ crossings: netlists
 loop: netlists verilator
 	WHETGEAR_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
 
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 test: netlists verilator
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
@@ -62,7 +65,7 @@ build/verilator/whetgear_cosim.so: $(VERILATOR_SOURCES)
 build/verilator/whetgear_cosim.inc: build/verilator/whetgear_cosim.so
 	echo '.param whetgear_cosim_lib="$(abspath $<)"' >$@
 
-model logic layout sweep:
+logic layout sweep:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

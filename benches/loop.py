@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner, in the two-run form.
-
-The oscillator core is characterised on transistors near the target and fitted into a phase model. The settling
-run closes the loop on that model, with the bias, detector, output buffer and code drivers on transistors, from a
-1 ns phase error through the preloaded relock. The lock run puts all seven cells on transistors, starts them in
-lock and runs ten reference cycles. A 20 ns slice of the whole transistor loop gives the CPU time that a single
-transistor run of the relock would take.
-"""
-
 import concurrent.futures
+import json
+import math
 import os
-import re
-import subprocess
 import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,45 +13,70 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from whetgear import convergence, measure  # noqa: E402
+from whetgear import characterise, convergence, measure  # noqa: E402
+from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 50e-12
-MAX_STEP = 6e-12
-
-START_ERROR = 1e-9
-SETTLE_CYCLES = 100
-AVERAGE_CYCLES = 32
-FREQUENCY_PPM = 200
-
-LOCKED_ERROR = 15e-12
-LOCKED_CYCLES = 10
-SIGN_CLEAR = 2e-12
-
-CHARACTERISE_STOP = 16e-9
-CHARACTERISE_FROM = 6e-9
-STEADY_STOP = 100e-9
-STEADY_FROM = 80e-9
-SETTLED_RUNS = 2
-SEARCH_RUNS = 12
-SLICE = 20e-9
-
-# the ring's own heating pulls f down by most of a percent over its first 60 ns, so the transistor run
-# holds its codes for 100 ns before ref is stepped; the phase model has no such drift
-LOCKED_STEP_EDGE = 10
-SETTLE_STEP_EDGE = 5
-RUN_AFTER_STEP = 2
-DESIGN_STEP_PPM = 50
-
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TOP = ROOT / "spice/whetgear.spice"
 SETTLE_TOP = ROOT / "benches/behavioural/whetgear_settle.spice"
 PHASE_MODEL = ROOT / "benches/behavioural/osc_divider.sp"
 COSIM = ROOT / "build/verilator/whetgear_cosim.so"
-# the core keeps the ring's loads and drops the CMOS divider and detector, which load nothing in it
-CORE_DROPS = ("xdivp", "xbbpd", "xdtap")
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                           r"unable to open|could not find|no such|undefined|singular matrix", re.I | re.M)
+RATIO_N = int(os.environ.get("WHETGEAR_N", "32"))
+
+# The preset writes take reference edges 1 to 4, and the hold runs to the stop just after edge hold_edges. There
+# the bench reads fb and the ring, stretches or shortens the next reference cycle so that fb meets the run write
+# with the chosen error, and sets the fine correction's data. The reference comes from a digital oscillator whose
+# control the stop sets, because ngspice keeps the tables of PWL and PULSE sources when they are altered, and
+# behavioural sources in the deck stop the bias cell's operating point from converging.
+PRESET_EDGES = {"fine": 1, "ratio": 2, "band": 3, "gain": 4}
+STOP_AFTER_EDGE = 0.2e-9
+# a moved cycle lasts T + shift with the shift taken in [SHIFT_LOW, SHIFT_LOW + T)
+SHIFT_LOW = -4e-9
+OSCILLATOR_HZ_PER_VOLT = 1e9
+
+@dataclass
+class Plan:
+    """The schedule of one loop run on the ideal reference grid, edges at (k + 0.5) T before ref is moved."""
+
+    stem: str
+    hold_edges: int
+    run_edge: int
+    cycles: int
+    error_s: float
+    run_word: int
+    correct_fine: bool
+    band: int
+    fine: int
+    ratio: int
+    gain_shift: int
+    n: int
+    frequency_hz: float
+    gain_hz: float
+    vdd: float
+
+    def edge(self, k):
+        return (k + 0.5) * REF_PERIOD
+
+    @property
+    def stop_at(self):
+        return self.edge(self.hold_edges) + STOP_AFTER_EDGE
+
+    @property
+    def end_at(self):
+        return self.edge(self.run_edge) + (self.cycles + 0.5) * REF_PERIOD
+
+    @property
+    def fine_edge(self):
+        return self.run_edge - 1
+
+    def writes(self):
+        """(edge, address, data) before the stop, on the ideal grid."""
+        return [(PRESET_EDGES["fine"], 3, self.fine), (PRESET_EDGES["ratio"], 1, self.ratio),
+                (PRESET_EDGES["band"], 2, self.band), (PRESET_EDGES["gain"], 4, self.gain_shift)]
+
+    def to_json(self):
+        return json.dumps(self.__dict__, indent=1)
 
 
 class LoopError(RuntimeError):
@@ -69,364 +87,280 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def code_pins():
-    return (["en_in"] + [f"band_in{b}" for b in reversed(range(6))] + [f"fine_in{b}" for b in reversed(range(12))]
-            + [f"ratio_in{b}" for b in reversed(range(3))])
+# decks
+
+def register_file(path, plan):
+    """d_source rows: wdata[15:0], addr[3:0], we, rst_n for the preset writes, then the windows of the fine
+    correction and the run write, centred on the grid's edges (set A) and half a period later (set B). A write
+    holds from half a period before its edge to half a period after."""
+    columns = 16 + 4 + 2 + 4
+    timeline = sorted({0.0, plan.edge(0) + REF_PERIOD / 2}
+                      | {plan.edge(k) + sign * REF_PERIOD / 2 for k, _, _ in plan.writes() for sign in (-1, 1)}
+                      | {plan.edge(k) + offset + sign * REF_PERIOD / 2 for k in (plan.fine_edge, plan.run_edge)
+                         for offset in (0.0, REF_PERIOD / 2) for sign in (-1, 1)})
+    timeline = sorted({round(at, 13) for at in timeline})
+    lines = []
+    for at in timeline:
+        levels = [0] * columns
+        levels[21] = int(at >= plan.edge(0) + REF_PERIOD / 2 - 1e-15)
+        for edge, address, data in plan.writes():
+            if plan.edge(edge) - REF_PERIOD / 2 - 1e-15 <= at < plan.edge(edge) + REF_PERIOD / 2 - 1e-15:
+                levels[:16] = bits(data, 16)
+                levels[16:20] = bits(address, 4)
+                levels[20] = 1
+        for column, (edge, offset) in enumerate([(plan.fine_edge, 0.0), (plan.fine_edge, REF_PERIOD / 2),
+                                                 (plan.run_edge, 0.0), (plan.run_edge, REF_PERIOD / 2)]):
+            centre = plan.edge(edge) + offset
+            levels[22 + column] = int(centre - REF_PERIOD / 2 - 1e-15 <= at < centre + REF_PERIOD / 2 - 1e-15)
+        lines.append(f"{at * 1e9:.4f}n " + " ".join(f"{level}s" for level in levels))
+    path.write_text("\n".join(lines) + "\n")
 
 
-def reference_edges(count, shift_after=None, shift=0.0):
-    """Rising-edge times of ref. A shift delays every edge from shift_after on, which stretches one cycle."""
-    edges = REF_PERIOD * (np.arange(count) + 0.5)
-    if shift_after is not None:
-        edges[shift_after:] += shift
-    return edges
+def gate(kind, name, inputs, output):
+    model = {"and": "bench_and", "or": "bench_or", "not": "bench_not"}[kind]
+    if kind == "not":
+        return f"a{name} {inputs[0]} {output} {model}"
+    return f"a{name} [{' '.join(inputs)}] {output} {model}"
 
 
-def reference_pwl(edges, vdd):
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+def register_logic(plan):
+    """The logic's register inputs: the preset rows, or'd with the fine correction and the run write in the
+    window set that the stop selects."""
+    lines = [gate("not", "selb", ["sel_a"], "sel_b")]
+    for write in ("w1", "w2"):
+        lines += [gate("and", f"{write}a", [f"{write}_a", "sel_a"], f"{write}_as"),
+                  gate("and", f"{write}b", [f"{write}_b", "sel_b"], f"{write}_bs"),
+                  gate("or", write, [f"{write}_as", f"{write}_bs"], write)]
+    run_bits = {b for b in range(16) if (plan.run_word >> b) & 1}
+    for b in range(16):
+        terms = [f"pre_wdata{b}", "w2"] if b in run_bits else [f"pre_wdata{b}"]
+        if plan.correct_fine and b < 12:
+            lines.append(gate("and", f"fix{b}", [f"fix{b}_d", "w1"], f"fix{b}_w"))
+            terms.append(f"fix{b}_w")
+        lines.append(gate("or", f"wdata{b}", terms + ["low_d"], f"wdata{b}"))
+    for b in range(4):
+        terms = [f"pre_addr{b}"] + (["w1"] if plan.correct_fine and (3 >> b) & 1 else [])
+        lines.append(gate("or", f"addr{b}", terms + ["low_d"], f"addr{b}"))
+    lines.append(gate("or", "we", ["pre_we", "w2"] + (["w1"] if plan.correct_fine else []), "we"))
+    return "\n".join(lines)
 
 
-class Bench:
-    def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.vcc = float(os.environ["SIGNOFF_VCC"])
-        except KeyError as missing:
-            raise LoopError(f"{missing} is not set: run this bench through signoff") from None
-        self.n = int(os.environ.get("WHETGEAR_N", "32"))
-        if self.n not in (16, 20, 24, 28, 32):
-            raise LoopError(f"N = {self.n} is not a ratio of the IP")
-        if not COSIM.is_file():
-            raise LoopError(f"{COSIM} is missing: make verilator")
-        self.ratio = self.n // 4 - 4
-        self.target = self.n / REF_PERIOD
-        self.cpu = {}
-        self.figures = {}
-        self.core = self.folder / "core.spice"
-        lines = TOP.read_text().split("\n")
-        self.core.write_text("\n".join("*" + line if line.split()[:1] and line.split()[0] in CORE_DROPS else line
-                                       for line in lines))
-
-    # decks
-
-    def common(self, name, edges, extra="", top=TOP):
-        pins = " ".join(code_pins())
-        return f"""* whetgear {name}, corner {self.corner}
-.include {self.header}
-.include {self.netlist}
-.include {STDCELLS}
-.include {top}
-{extra}
-* supplies
+def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""):
+    """The whole loop, or the settling top with its phase model, with the logic co-simulated."""
+    vdd = plan.vdd
+    pins = code_pins()
+    held = [pin if pin.startswith("fine") else pin.replace("_in", "_logic") for pin in pins]
+    outputs = ["gear1", "gear0", "lock", held[0], *held[19:], *pins[7:19], *held[1:7]]
+    levels = [1] + bits(plan.band, 6) + [0] * 12 + bits(plan.ratio, 3)
+    sources = "\n".join(f"vc_{pin} {pin} 0 {level * vdd:g}" for pin, level, hold in zip(pins, levels, held)
+                        if hold != pin)
+    registers = [f"wdata{b}" for b in reversed(range(16))] + [f"addr{b}" for b in reversed(range(4))]
+    inputs = [*registers, "we", "bias_ok_d", "tap32_d", "early_d", "rst_n", "ref_d"]
+    preset = [f"pre_{name}" for name in registers] + ["pre_we", "rst_n", "w1_a", "w1_b", "w2_a", "w2_b"]
+    controls = ["sel_a_v", "low_v"] + [f"fix{b}_v" for b in range(12)]
+    tree = """rtreep clk_p treep 100
+ctreep treep 0 200f
+rtreen clk_n treen 100
+ctreen treen 0 200f"""
+    if settle_parameters is None:
+        top = f".include {TOP}"
+        instance = f"xtop vcc vdd ref {' '.join(pins)} early tap32 bias_ok clk_p clk_n whetgear"
+    else:
+        top = f".include {TOP}\n.include {SETTLE_TOP}\n.include {PHASE_MODEL}"
+        instance = (f"xtop vcc vdd ref {' '.join(pins)} early tap32 bias_ok clk_p clk_n whetgear_settle "
+                    f"{settle_parameters}")
+    hold_saved = "v(ref) v(xtop.fb)" + (" v(xtop.t1p) v(xtop.t1n)" if settle_parameters is None else "")
+    fix_alters = "\n".join(f"alter vfix{b} dc = $&fix{b}" for b in range(12))
+    hold_hz = 1 / REF_PERIOD
+    return f"""* whetgear loop {plan.stem}, corner {environment.corner}
+{environment.includes()}{top}
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 vbench bench 0 {{vdd}}
 
-* reference through a kit buffer, on the bench's own supply
-vrefsrc refsrc 0 pwl({reference_pwl(edges, self.vdd)})
+* reference: a digital oscillator whose control the stop moves for one cycle, then a kit buffer
+vrefctl refctl 0 {hold_hz / OSCILLATOR_HZ_PER_VOLT:.9g}
+aosc refctl refosc reference
+.model reference d_osc(cntl_array=[0.05 0.25] freq_array=[{0.05 * OSCILLATOR_HZ_PER_VOLT:g} {0.25 * OSCILLATOR_HZ_PER_VOLT:g}]
++ duty_cycle=0.5 init_phase=0.5 rise_delay=1e-12 fall_delay=1e-12)
+arefbridge [refosc] [refsrc] reference_out
+.model reference_out dac_bridge(out_low=0 out_high={vdd:g} t_rise={REF_EDGE:g} t_fall={REF_EDGE:g})
 xrefbuf ref refsrc bench 0 sg13g2_buf_4
 
-* tile clock tree
-rtreep clk_p treep 100
-ctreep treep 0 200f
-rtreen clk_n treen 100
-ctreen treen 0 200f
+{instance}
+{tree}
 
-* a shunt on every node lets the free-running dividers settle on an operating point
-{convergence.options_block()}
-"""
-
-    def characterise_deck(self, band, fine, stop=CHARACTERISE_STOP):
-        levels = [1] + bits(band, 6) + bits(fine, 12) + bits(self.ratio, 3)
-        sources = "\n".join(f"vc_{pin} {pin} 0 {level * self.vdd:g}" for pin, level in zip(code_pins(), levels))
-        edges = reference_edges(int(stop / REF_PERIOD) + 1)
-        pins = " ".join(code_pins())
-        return self.common("oscillator core", edges, top=self.core) + f"""
-xtop vcc vdd ref {pins} early tap32 bias_ok clk_p clk_n whetgear
-
-* codes held as the logic holds them
+* en, band and ratio are held at their presets from the operating point on, because the logic's outputs are only
+* known after its first event and the bias takes longer than the run to start; the logic's own copies of them are
+* checked against these
 {sources}
 
-.save v(clk_p) v(clk_n) v(xtop.t2p) v(xtop.t2n)
-.tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
-.end
-"""
-
-    def register_file(self, path, band, fine, edges, run_edge, run_word=0b011):
-        """d_source vectors: wdata[15:0], addr[3:0], we, bias_ok, rst_n. A write is held from half a cycle before
-        its ref edge to half a cycle after it."""
-
-        def row(at, data=0, addr=0, we=0, rst_n=1):
-            states = bits(data, 16) + bits(addr, 4) + [we, 0, rst_n]
-            return f"{at * 1e9:.4f}n " + " ".join(f"{s}s" for s in states)
-
-        def picoseconds(at):
-            return round(at * 1e12)
-
-        half = REF_PERIOD / 2
-        writes = [(1, 3, fine), (2, 1, self.ratio), (3, 2, band), (4, 4, self.gain_shift)]
-        if run_edge is not None:
-            writes.append((run_edge, 0, run_word))
-        timeline = {0: row(0.0, rst_n=0), picoseconds(edges[0] + half): row(edges[0] + half)}
-        for edge, addr, data in writes:
-            timeline.setdefault(picoseconds(edges[edge] + half), row(edges[edge] + half))
-            timeline[picoseconds(edges[edge] - half)] = row(edges[edge] - half, data, addr, 1)
-        path.write_text("\n".join(timeline[at] for at in sorted(timeline)) + "\n")
-
-    def loop_deck(self, top, name, register_path, edges, stop, instance_params="", saved=""):
-        pins = code_pins()
-        # dout from its top bit: gear, lock, en, ratio, fine, band
-        held = [pin if pin.startswith("fine") else pin.replace("_in", "_logic") for pin in pins]
-        outputs = ["gear1", "gear0", "lock", held[0], *held[19:], *pins[7:19], *held[1:7]]
-        levels = [1] + bits(self.band, 6) + [0] * 12 + bits(self.ratio, 3)
-        sources = "\n".join(f"vc_{pin} {pin} 0 {level * self.vdd:g}" for pin, level, hold in zip(pins, levels, held)
-                             if hold != pin)
-        registers = [f"wdata{b}" for b in reversed(range(16))] + [f"addr{b}" for b in reversed(range(4))]
-        inputs = [*registers, "we", "bias_ok_d", "tap32_d", "early_d", "rst_n", "ref_d"]
-        extra = f".include {SETTLE_TOP}\n.include {PHASE_MODEL}\n" if top == SETTLE_TOP else ""
-        subckt = "whetgear_settle" if top == SETTLE_TOP else "whetgear"
-        return self.common(name, edges, extra) + f"""
-xtop vcc vdd ref {' '.join(pins)} early tap32 bias_ok clk_p clk_n {subckt} {instance_params}
-
-* en, band and ratio are held at their presets from the operating point on, because the logic's outputs
-* are only known after its first event and the bias takes longer than the run to start; the logic's own
-* copies of them are checked against these
-{sources}
-
-* register writes
-aregs [{' '.join(registers)} we bias_ok_unused rst_n] presets
-.model presets d_source(input_file="{register_path}")
+* register writes: presets from a file, then the two writes after the stop in the window set and with the fine
+* code that the stop sets
+aregs [{' '.join(preset)}] presets
+.model presets d_source(input_file="{register_path.name}")
+vsel sel_a_v 0 {vdd:g}
+vlow low_v 0 0
+{chr(10).join(f"vfix{b} fix{b}_v 0 0" for b in range(12))}
+acontrols [{' '.join(controls)}] [sel_a low_d {' '.join(f"fix{b}_d" for b in range(12))}] logic_in
+{register_logic(plan)}
+.model bench_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model bench_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model bench_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 
 * logic, co-simulated
 ain [ref early tap32 bias_ok] [ref_d early_d tap32_d bias_ok_d] logic_in
-.model logic_in adc_bridge(in_low={self.vdd / 2:g} in_high={self.vdd / 2:g} rise_delay=10p fall_delay=10p)
+.model logic_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)
 alogic [{' '.join(inputs)}] [{' '.join(n + '_d' for n in outputs)}] logic
 .model logic d_cosim simulation="{COSIM}" delay=20p
 aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={self.vdd:g} out_undef={self.vdd / 2:g} t_rise=50p t_fall=50p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)
 
-.save v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(lock) v(gear1) v(gear0) v(early) i(vvcc) i(vvdd) {saved}
-.save {' '.join(f'v({p})' for p, h in zip(pins, held) if p != h)} {' '.join(f'v({h})' for p, h in zip(pins, held) if p != h)}
+{convergence.options_block()}
+.save v(ref) v(xtop.fb) v(lock) v(gear1) v(gear0) v(early) i(vvcc) i(vvdd) {saved}
+.save {' '.join(f'v({h})' for p, h in zip(pins, held) if p != h)}
 .save {' '.join(f'v({p})' for p in pins[7:19])}
-.tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
+.control
+stop when time = {plan.stop_at:.6e}
+tran 1p {plan.end_at:.6e} 0 {6e-12:.4e}
+wrdata {plan.stem}_hold.txt {hold_saved}
+shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
+load {plan.stem}_decide.raw
+alter vrefctl dc = $&moved_control
+alter vsel dc = $&select_a
+{fix_alters}
+set restore = "$&restore_at"
+setplot tran1
+stop when time = $restore
+resume
+alter vrefctl dc = {hold_hz / OSCILLATOR_HZ_PER_VOLT:.9g}
+resume
+setplot tran1
+write {plan.stem}.raw
+.endc
 .end
 """
 
-    def simulate(self, name, text):
-        deck, raw, log = self.folder / f"{name}.sp", self.folder / f"{name}.raw", self.folder / f"{name}.log"
-        for options, variant in convergence.variants(text):
-            deck.write_text(variant)
-            with open(log, "w") as stream:
-                done = subprocess.run(["ngspice", "-b", "-r", raw.name, deck.name], cwd=self.folder, stdout=stream,
-                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            text = log.read_text(errors="replace")
-            if not convergence.failed_operating_point(text):
-                break
-            print(f"loop: {name}: no operating point with {options}", file=sys.stderr)
-        bad = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line) and "warning" not in line.lower()]
-        if done.returncode != 0 or bad:
-            raise LoopError(f"ngspice failed on {deck.name}: {bad[:2] or done.returncode}; see {log}")
-        spent = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-        if not spent:
-            raise LoopError(f"ngspice gave no analysis time in {log}")
-        self.cpu[name] = float(spent[-1])
-        return measure.read_raw(raw)
 
-    # characterisation
+# the stop: fb's phase and the ring's frequency in the hold decide ref's move and the fine correction
 
-    def characterise(self):
-        """Two bands fix a line of f against band, the bands about its answer pick the one that centres the
-        target, the fine code is found by secant steps, and a long run measures the settled frequency."""
-        found, taps = {}, {}
+def decide(stem):
+    folder = Path.cwd()
+    plan = Plan(**json.loads((folder / f"{stem}_plan.json").read_text()))
+    names = ["v(ref)", "v(xtop.fb)"] + (["v(xtop.t1p)", "v(xtop.t1n)"] if plan.correct_fine else [])
+    hold = measure.read_wrdata(folder / f"{stem}_hold.txt", names)
+    fb = measure.crossings(hold.time, hold["v(xtop.fb)"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
+    ref = measure.crossings(hold.time, hold["v(ref)"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
+    fb = fb[fb > plan.edge(1)]
+    if fb.size < 2 or ref.size < 2:
+        raise LoopError(f"{stem}: fb rose {fb.size} and ref {ref.size} times in the hold")
 
-        def frequency(band, fine):
-            band, fine = min(max(band, 0), 63), min(max(fine, 0), 4095)
-            if (band, fine) not in found:
-                if len(found) >= SEARCH_RUNS:
-                    raise LoopError(f"no preset found in {SEARCH_RUNS} characterisation runs")
-                waves = self.simulate(f"characterise_b{band}_f{fine}", self.characterise_deck(band, fine))
-                found[band, fine] = oscillation(waves, CHARACTERISE_FROM, f"band {band} fine {fine}")
-                late = waves.time >= CHARACTERISE_FROM
-                taps[band, fine] = (waves["v(xtop.t2p)"][late].max(), waves["v(xtop.t2p)"][late].min())
-            return found[band, fine]
+    frequency, fine, predicted = plan.frequency_hz, plan.fine, plan.frequency_hz
+    if plan.correct_fine:
+        ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
+        frequency, predicted = hold_frequency(ring, plan)
+        fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
+    else:
+        frequency = plan.n / float(np.median(np.diff(fb)))
 
-        first = frequency(32, 2048)
-        second_band = 16 if first > self.target else 48
-        second = frequency(second_band, 2048)
-        slope = (first - second) / (32 - second_band)
-        band = int(round(32 + (self.target - first) / slope))
-        for _ in range(4):
-            band = min(max(band, 0), 63)
-            here = frequency(band, 2048)
-            other = band + (1 if here < self.target else -1)
-            if not 0 <= other <= 63:
-                break
-            there = frequency(other, 2048)
-            if (here < self.target) == (there < self.target):
-                band = other
-                continue
-            if abs(np.log(there / self.target)) < abs(np.log(here / self.target)):
-                band = other
-            break
-        low, high = frequency(band, 0), frequency(band, 4095)
-        if not low <= self.target <= high:
-            raise LoopError(f"band {band} reaches {low / 1e9:.4f} to {high / 1e9:.4f} GHz, not {self.target / 1e9:g}")
+    # ref's pin edge against its grid, which the buffer delays; the moved cycle carries it along
+    delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
 
-        codes = [0, 4095]
-        fine = 2048
-        for _ in range(3):
-            points = sorted((code, found[band, code]) for code in codes)
-            below = max((p for p in points if p[1] <= self.target), key=lambda p: p[0])
-            above = min((p for p in points if p[1] >= self.target), key=lambda p: p[0])
-            if below[0] == above[0]:
-                fine = below[0]
-                break
-            fine = int(round(below[0] + (self.target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])))
-            fine = min(max(fine, below[0]), above[0])
-            frequency(band, fine)
-            codes.append(fine)
-            if abs(found[band, fine] / self.target - 1) < 30e-6:
-                break
+    # fb's edges ahead: the hold's rate, and from the correction write on the corrected one
+    last = fb[-1]
+    change = plan.edge(plan.fine_edge) + 0.2e-9
+    target = plan.edge(plan.run_edge) + delay
+    shift = 0.0
+    for _ in range(3):
+        moved = change + shift
+        rate_after = frequency + (fine - plan.fine) * plan.gain_hz
+        cycles_to_change = (moved - last) * frequency
 
-        # a quadratic through every point of the band gives the slope; single 16 ns points are too noisy for a
-        # local one, because the ring is still heating while they are taken
-        points = sorted((code, f) for (b, code), f in found.items() if b == band)
-        fit = np.polyfit([c for c, _ in points], [f for _, f in points], min(2, len(points) - 1))
-        slope = np.polyder(fit)
+        def fb_edge(j):
+            needed = j * plan.n
+            if needed <= cycles_to_change:
+                return last + needed / frequency
+            return moved + (needed - cycles_to_change) / rate_after
 
-        # two settled runs: the first corrects the code for the drift, the second checks the correction
-        settled_runs = []
-        for _ in range(SETTLED_RUNS):
-            waves = self.simulate(f"characterise_settled{len(settled_runs) + 1}",
-                                  self.characterise_deck(band, fine, STEADY_STOP))
-            settled = oscillation(waves, STEADY_FROM, "the settled run")
-            settled_runs.append((fine, settled))
-            fine = min(max(int(round(fine + (self.target - settled) / np.polyval(slope, fine))), 0), 4095)
-        self.fine = fine
-        last_code, last_settled = settled_runs[-1]
-        scale = last_settled / np.polyval(fit, last_code)
+        j = int(round((target + shift - last) * frequency / plan.n))
+        wanted = fb_edge(j) - plan.error_s - target
+        shift = SHIFT_LOW + (wanted - SHIFT_LOW) % REF_PERIOD
+    select_a = shift < REF_PERIOD / 2 - 1e-9
 
-        # the gains of the logic are set for a step of 50 ppm and scale by a power of two
-        step_ppm = (np.polyval(fit, 4095) - np.polyval(fit, 0)) / 4095 / self.target * 1e6
-        self.gain_shift = int(min(max(round(np.log2(DESIGN_STEP_PPM / step_ppm)), 0), 3))
-        self.band = band
-
-        # the phase model gets the fitted curve, scaled to the last settled run
-        codes = sorted({0, max(fine - 256, 1), fine, min(fine + 256, 4094), 4095})
-        if len(codes) < 5:
-            codes = [0, 1024, 2048, 3072, 4095]
-        self.map = [(code, np.polyval(fit, code) * scale) for code in codes]
-        high_level, low_level = taps[band, 2048]
-        self.tap_mid, self.tap_swing = (high_level + low_level) / 2, high_level - low_level
-        self.figures.update({
-            "band": band, "fine": self.fine, "preset_ghz": np.polyval(fit, self.fine) * scale / 1e9,
-            "settled_error_ppm": (last_settled / self.target - 1) * 1e6,
-            "fine_step_ppm": step_ppm, "gain_shift": self.gain_shift,
-            "settling_drift_ppm": (settled_runs[0][1] / (np.polyval(fit, settled_runs[0][0])) - 1) * 1e6,
-            "band_fine_range_pct": (high / low - 1) * 100, "characterise_runs": len(found) + len(settled_runs)})
-
-    # runs
-
-    def hold_then_step(self, top, name, error, step_edge, run_word, stop_cycles, instance_params="", saved=""):
-        """A hold run finds fb against ref; the run proper steps ref so that fb starts error after it."""
-        run_edge = step_edge + RUN_AFTER_STEP
-        hold_edges = reference_edges(step_edge + 3)
-        self.register_file(self.folder / f"{name}_hold.txt", self.band, self.fine, hold_edges, None)
-        hold = self.simulate(f"{name}_hold", self.loop_deck(top, f"{name} hold", self.folder / f"{name}_hold.txt",
-                                                            hold_edges, REF_PERIOD * (step_edge + 2), instance_params))
-        ref = rising(hold, "v(ref)", self.vdd)
-        fb = rising(hold, "v(xtop.fb)", self.vdd)
-        ref, fb = ref[ref > hold_edges[step_edge]], fb[fb > REF_PERIOD * (step_edge - 1)]
-        if len(fb) < 1 or len(ref) < 1:
-            raise LoopError(f"{name}: fb or ref never toggled near the end of the hold run")
-        shift = ((fb[0] - ref[0]) % REF_PERIOD - error) % REF_PERIOD
-
-        edges = reference_edges(run_edge + stop_cycles + 2, step_edge, shift)
-        stop = edges[run_edge] + stop_cycles * REF_PERIOD + REF_PERIOD / 2
-        self.register_file(self.folder / f"{name}.txt", self.band, self.fine, edges, run_edge, run_word)
-        waves = self.simulate(name, self.loop_deck(top, name, self.folder / f"{name}.txt", edges, stop,
-                                                   instance_params, saved))
-        self.check_presets(waves, stop)
-        return waves, edges, stop, run_edge
-
-    def check_presets(self, waves, at):
-        """The logic's own band, ratio and en, left unconnected, must equal the held presets by the end."""
-        def code(prefix, width):
-            return sum(int(np.interp(at, waves.time, waves[f"v({prefix}{b})"]) > self.vdd / 2) << b
-                       for b in range(width))
-
-        seen = (code("band_logic", 6), code("ratio_logic", 3), int(np.interp(at, waves.time, waves["v(en_logic)"]) > self.vdd / 2))
-        if seen != (self.band, self.ratio, 1):
-            raise LoopError(f"the logic holds band, ratio, en = {seen}, not the preset {(self.band, self.ratio, 1)}")
-
-    def time_slice(self):
-        """20 ns of the whole transistor loop with the logic, from its operating point, times the full run."""
-        edges = reference_edges(6)
-        path = self.folder / "slice.txt"
-        self.register_file(path, self.band, self.fine, edges, None)
-        self.simulate("slice", self.loop_deck(TOP, "slice", path, edges, SLICE))
-
-    def settling_run(self):
-        table = " ".join(f"code{k + 1}={code} freq{k + 1}={f:.9g}" for k, (code, f) in enumerate(self.map))
-        params = f"{table} tapmid={self.tap_mid:.4f} tapswing={self.tap_swing:.4f}"
-        waves, edges, stop, run_edge = self.hold_then_step(SETTLE_TOP, "settle", START_ERROR, SETTLE_STEP_EDGE,
-                                                           0b011, SETTLE_CYCLES, params)
-        result = settling_figures(waves, edges[SETTLE_STEP_EDGE] - REF_PERIOD / 4, edges[run_edge] + REF_PERIOD / 4,
-                                  self.target, stop, self.vdd)
-        self.figures.update(result)
-
-    def lock_run(self):
-        waves, edges, stop, run_edge = self.hold_then_step(TOP, "locked", LOCKED_ERROR, LOCKED_STEP_EDGE, 0b111,
-                                                           LOCKED_CYCLES, saved="v(xtop.t1p) v(xtop.t1n)")
-        ref = rising(waves, "v(ref)", self.vdd)
-        ref = ref[(ref > edges[run_edge] - REF_PERIOD / 4) & (ref < stop)]
-        fb = rising(waves, "v(xtop.fb)", self.vdd)
-        error = measure.phase_error(ref, fb)
-        ring = measure.crossings(waves.time, waves["v(xtop.t1p)"] - waves["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-        fb_in = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1])]
-        counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(fb_in[:-1], fb_in[1:])]
-        codes = fine_codes(waves, ref, self.vdd)
-        early = np.interp(ref + REF_PERIOD * 0.75, waves.time, waves["v(early)"]) > self.vdd / 2
-
-        # a sign is judged where the error is clear of the detector's offset; fb starts late, so the code must rise
-        clear = np.abs(error) > SIGN_CLEAR
-        signs_right = int(np.sum((error[clear] < 0) == early[clear]))
-        code_rise = float(np.mean(codes[1:]) - codes[0])
-        out = output_edges(waves)
-        out = out[(out >= ref[0]) & (out <= ref[-1])]
-        self.figures.update({
-            "locked_count_min": min(counts), "locked_count_max": max(counts),
-            "locked_start_error_ps": error[0] * 1e12, "locked_end_error_ps": error[-1] * 1e12,
-            "locked_signs_right": signs_right, "locked_signs_clear": int(clear.sum()),
-            "locked_code_rise": code_rise,
-            "locked_dj_pp_ps": measure.tie_peak_to_peak(out, 1 / self.target) * 1e12,
-            "power_mw": power(waves, self.vcc, self.vdd, ref[0], ref[-1])})
-        self.lock_ok = (min(counts) == max(counts) == self.n and clear.sum() > 0 and signs_right == clear.sum()
-                        and code_rise > 0 and abs(error[-1]) < abs(error[0]))
+    values = {"moved_control": 1 / (REF_PERIOD + shift) / OSCILLATOR_HZ_PER_VOLT,
+              "select_a": plan.vdd if select_a else 0.0,
+              "restore_at": plan.edge(plan.hold_edges + 1) + shift + STOP_AFTER_EDGE}
+    values.update({f"fix{b}": plan.vdd * ((fine >> b) & 1) for b in range(12)})
+    write_values(folder / f"{stem}_decide.raw", values)
+    (folder / f"{stem}_decided.json").write_text(json.dumps(
+        {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": predicted,
+         "window_set": "A" if select_a else "B"}))
 
 
-def oscillation(waves, start, what):
-    edges = output_edges(waves, start)
-    if len(edges) < 8:
-        raise LoopError(f"{what}: {len(edges)} output edges after {start * 1e9:g} ns")
-    return measure.frequency(edges)
+def hold_frequency(ring, plan):
+    """The ring's rate over the last part of the hold, and its mean over the run to come, from an exponential fit
+    of its drift (the HBTs' self-heating) binned by the nanosecond."""
+    late = ring[ring > plan.edge(1)]
+    times, values = characterise.binned_frequency(late, 1e-9)
+    if times.size < 8:
+        raise LoopError(f"{plan.stem}: {times.size} ns of ring readings in the hold")
+    final, share, tau, _ = characterise.fit_exponential(times, values, np.arange(5e-9, 100e-9, 1e-9))
+    now = float(np.mean(values[-5:]))
+    start, end = plan.edge(plan.run_edge), plan.end_at
+    mean_ahead = final * (1 + share * tau / (end - start) * (math.exp(-start / tau) - math.exp(-end / tau)))
+    return now, mean_ahead
+
+
+def write_values(path, values):
+    lines = ["Title: loop bench stop", "Date: none", "Plotname: decided", "Flags: real",
+             f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(values)]
+    lines += ["Values:", " 0\t" + "\n\t".join(repr(float(value)) for value in values.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# runs
+
+SETTLE = dict(stem="settle", hold_edges=4, run_edge=7, cycles=100, error_s=1e-9, run_word=0b011, correct_fine=False)
+LOCKED = dict(stem="locked", hold_edges=6, run_edge=10, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True)
+AVERAGE_CYCLES = 32
+FREQUENCY_PPM = 200
+SETTLED_ERROR = 20e-12
+SIGN_CLEAR = 2e-12
+DESIGN_STEP_PPM = 50
+
+
+def preset(result, n=RATIO_N):
+    """Band, fine code, frequency, gain per code and gain register at the target, from the model's map."""
+    parameters = result.parameters
+    band, fine = result.targets[n]
+    fine = int(round(fine))
+    frequency = parameters.frequency(band, fine)
+    gain = (parameters.frequency(band, min(fine + 64, 4095)) - parameters.frequency(band, max(fine - 64, 0))) / (
+        min(fine + 64, 4095) - max(fine - 64, 0))
+    step_ppm = gain / frequency * 1e6
+    gain_shift = int(min(max(round(math.log2(DESIGN_STEP_PPM / step_ppm)), 0), 3))
+    return band, fine, frequency, gain, gain_shift
+
+
+def run_plan(simulator, plan, deck):
+    """Writes the plan and the register rows, and runs the deck that deck(register_path) gives."""
+    folder = simulator.environment.folder
+    (folder / f"{plan.stem}_plan.json").write_text(plan.to_json())
+    register_path = folder / f"{plan.stem}_registers.txt"
+    register_file(register_path, plan)
+    text = deck(register_path)
+    for stale in (f"{plan.stem}_decided.json", f"{plan.stem}_decide.raw"):
+        (folder / stale).unlink(missing_ok=True)
+    waves = simulator.run(plan.stem, text)
+    decided = folder / f"{plan.stem}_decided.json"
+    if not decided.is_file():
+        raise LoopError(f"{plan.stem}: the stop's decision was not made; see {plan.stem}.log")
+    return waves, json.loads(decided.read_text())
 
 
 def rising(waves, name, vdd):
-    return measure.crossings(waves.time, waves[name], vdd / 2, "rise", hysteresis=0.1)
-
-
-def output_edges(waves, start=None):
-    edges = measure.crossings(waves.time, waves["v(clk_p)"] - waves["v(clk_n)"], 0.0, "rise", hysteresis=0.05)
-    return edges if start is None else edges[edges >= start]
+    return measure.crossings(waves.time, waves[name], vdd / 2, "rise", hysteresis=0.1 * vdd)
 
 
 def fine_codes(waves, times, vdd):
@@ -437,45 +371,105 @@ def fine_codes(waves, times, vdd):
     return code
 
 
-def settling_figures(waves, step_at, run_at, target, stop, vdd):
-    ref = rising(waves, "v(ref)", vdd)
-    fb = rising(waves, "v(xtop.fb)", vdd)
-    held = ref[(ref > step_at) & (ref < run_at)]
-    if len(held) < 1:
-        raise LoopError("no reference edge between the phase step and the run write")
-    start_error = measure.phase_error(held, fb)[0]
-    ref = ref[(ref > run_at) & (ref < stop - REF_PERIOD / 2)]
+def settling_run(simulator, result):
+    environment = simulator.environment
+    band, fine, frequency, gain, gain_shift = preset(result)
+    plan = Plan(**SETTLE, band=band, fine=fine, ratio=RATIO_N // 4 - 4, gain_shift=gain_shift, n=RATIO_N,
+                frequency_hz=frequency, gain_hz=gain, vdd=environment.vdd)
+    codes = result.parameters.map_codes
+    row = [result.parameters.frequency(band, code) for code in codes]
+    settle_parameters = " ".join(f"code{k + 1}={code} freq{k + 1}={hz:.9g}"
+                                 for k, (code, hz) in enumerate(zip(codes, row)))
+    waves, decided = run_plan(simulator, plan, lambda path: loop_deck(environment, plan, path, settle_parameters))
+    figures = settling_figures(waves, plan)
+    figures["settle_shift_ns"] = decided["shift_s"] * 1e9
+    return figures, plan
+
+
+def settling_figures(waves, plan):
+    vdd = plan.vdd
+    ref, fb = rising(waves, "v(ref)", vdd), rising(waves, "v(xtop.fb)", vdd)
+    run_at = plan.edge(plan.run_edge) - REF_PERIOD / 4
+    ref = ref[(ref > run_at) & (ref < plan.end_at - REF_PERIOD / 2)]
     error = measure.phase_error(ref, fb)
-
     lock = np.interp(ref, waves.time, waves["v(lock)"]) > vdd / 2
-    lock_edge = next((k for k in range(len(ref)) if lock[k:].all()), None)
 
-    # the 32-cycle average frequency of fb, over the window that ends at each fb edge
+    # fb's 32-cycle average frequency against f_ref, from the edge counts
     fb = fb[fb > run_at]
     average = (fb[AVERAGE_CYCLES:] - fb[:-AVERAGE_CYCLES]) / AVERAGE_CYCLES
-    in_band = np.abs(average / REF_PERIOD - 1) <= FREQUENCY_PPM * 1e-6
-    first = next((k for k in range(len(in_band)) if in_band[k:].all()), None)
-    frequency_at = None if first is None else fb[first + AVERAGE_CYCLES]
+    inside = np.abs(average / REF_PERIOD - 1) <= FREQUENCY_PPM * 1e-6
+    first = next((k for k in range(inside.size) if inside[k:].all()), None)
+    lock_edge = next((k for k in range(lock.size) if lock[k:].all()), None)
+    quiet = np.abs(error) <= SETTLED_ERROR
+    phase_edge = next((k for k in range(quiet.size) if quiet[k:].all()), None)
 
-    result = {"settle_start_error_ps": start_error * 1e12, "settle_run_cycles": len(ref)}
-    if lock_edge is not None:
-        result["settle_lock_ns"] = (ref[lock_edge] - run_at) * 1e9
-    if frequency_at is not None:
-        result["settle_frequency_ns"] = (frequency_at - run_at) * 1e9
-    result["settle_locked"] = int(lock_edge is not None and frequency_at is not None)
+    result = {"settle_start_error_ps": error[0] * 1e12, "settle_run_cycles": int(ref.size)}
+    if phase_edge is not None:
+        result["settle_phase_ns"] = (ref[phase_edge] - ref[0]) * 1e9
+    result["settle_locked"] = int(lock_edge is not None and first is not None)
     if not result["settle_locked"]:
         return result
-
-    result["settle_ns"] = max(result["settle_lock_ns"], result["settle_frequency_ns"])
-    window = ref >= frequency_at
-    out = output_edges(waves)
-    out = out[(out >= ref[window][0]) & (out <= ref[-1])]
+    frequency_at = fb[first + AVERAGE_CYCLES]
+    result["settle_ns"] = max(ref[lock_edge] - ref[0], frequency_at - ref[0]) * 1e9
+    window = ref >= max(frequency_at, ref[lock_edge])
     result.update({
         "settled_cycles": int(window.sum()),
         "static_phase_error_ps": abs(float(np.mean(error[window]))) * 1e12,
-        "settle_phase_pp_ps": float(np.ptp(error[window])) * 1e12,
-        "settle_dj_pp_ps": measure.tie_peak_to_peak(out, 1 / target) * 1e12})
+        "limit_cycle_pp_ps": measure.limit_cycle(error[window]) * 1e12})
     return result
+
+
+def lock_run(simulator, result):
+    environment = simulator.environment
+    band, fine, frequency, gain, gain_shift = preset(result)
+    plan = Plan(**LOCKED, band=band, fine=fine, ratio=RATIO_N // 4 - 4, gain_shift=gain_shift, n=RATIO_N,
+                frequency_hz=frequency, gain_hz=gain, vdd=environment.vdd)
+    saved = "v(clk_p) v(clk_n) v(xtop.t1p) v(xtop.t1n)"
+    waves, decided = run_plan(simulator, plan, lambda path: loop_deck(environment, plan, path, saved=saved))
+    vdd = plan.vdd
+    check_presets(waves, plan)
+
+    run_at = plan.edge(plan.run_edge) - REF_PERIOD / 4
+    ref = rising(waves, "v(ref)", vdd)
+    ref = ref[(ref > run_at) & (ref < plan.end_at)]
+    fb = rising(waves, "v(xtop.fb)", vdd)
+    error = measure.phase_error(ref, fb)
+    ring = measure.crossings(waves.time, waves["v(xtop.t1p)"] - waves["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
+    fb_in = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < ref[-1])]
+    counts = [int(np.sum((ring > a) & (ring <= b))) for a, b in zip(fb_in[:-1], fb_in[1:])]
+    codes = fine_codes(waves, ref, vdd)
+    early = np.interp(ref + REF_PERIOD * 0.75, waves.time, waves["v(early)"]) > vdd / 2
+
+    # a sign is judged where the error is clear of the detector's offset; fb starts late, so the code must rise
+    clear = np.abs(error) > SIGN_CLEAR
+    signs_right = int(np.sum((error[clear] < 0) == early[clear]))
+    code_rise = float(np.mean(codes[1:]) - codes[0])
+    output = measure.crossings(waves.time, waves["v(clk_p)"] - waves["v(clk_n)"], 0.0, "rise", hysteresis=0.05)
+    figures = {
+        "locked_count_min": min(counts), "locked_count_max": max(counts),
+        "locked_start_error_ps": error[0] * 1e12, "locked_end_error_ps": error[-1] * 1e12,
+        "locked_signs_right": signs_right, "locked_signs_clear": int(clear.sum()), "locked_code_rise": code_rise,
+        "locked_fine_preset": plan.fine, "locked_fine_corrected": decided["fine"],
+        "locked_hold_ghz": decided["hold_frequency_hz"] / 1e9,
+        "locked_within_cycle_pp_ps": measure.within_cycle_jitter(output, fb_in, RATIO_N, ref[0], ref[-1]) * 1e12,
+        "power_mw": power(waves, environment.vcc, vdd, ref[0], ref[-1])}
+    for k, value in enumerate(error):
+        figures[f"locked_error{k}_ps"] = value * 1e12
+    ok = (min(counts) == max(counts) == RATIO_N and clear.sum() > 0 and signs_right == clear.sum()
+          and code_rise > 0 and abs(error[-1]) < abs(error[0]))
+    return figures, ok, plan, error, decided
+
+
+def check_presets(waves, plan):
+    """The logic's own band, ratio and en, left unconnected, must equal the held presets by the end."""
+    def code(prefix, width):
+        return sum(int(np.interp(plan.end_at, waves.time, waves[f"v({prefix}{b})"]) > plan.vdd / 2) << b
+                   for b in range(width))
+
+    seen = (code("band_logic", 6), code("ratio_logic", 3),
+            int(np.interp(plan.end_at, waves.time, waves["v(en_logic)"]) > plan.vdd / 2))
+    if seen != (plan.band, plan.ratio, 1):
+        raise LoopError(f"the logic holds band, ratio, en = {seen}, not the preset {(plan.band, plan.ratio, 1)}")
 
 
 def power(waves, vcc, vdd, start, end):
@@ -485,32 +479,73 @@ def power(waves, vcc, vdd, start, end):
     return total * 1e3
 
 
-def main():
-    bench = Bench()
-    bench.characterise()
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        for branch in [pool.submit(bench.lock_run), pool.submit(bench.settling_run), pool.submit(bench.time_slice)]:
-            branch.result()
-    figures = bench.figures
+# the bench
 
-    # a single transistor run from the 1 ns step through the relock would take its hold and 100 cycles
-    full_ns = (SETTLE_STEP_EDGE + RUN_AFTER_STEP + SETTLE_CYCLES) * REF_PERIOD * 1e9
-    figures["cpu_full_estimate_min"] = bench.cpu["slice"] * full_ns / (SLICE * 1e9) / 60
-    figures["locked"] = int(bool(figures.get("settle_locked")) and bench.lock_ok)
-    if "settle_dj_pp_ps" in figures:
-        figures["dj_pp_ps"] = max(figures["settle_dj_pp_ps"], figures["locked_dj_pp_ps"])
-    figures["ratio_n"] = bench.n
-    for name, seconds in bench.cpu.items():
-        group = f"cpu_{'characterise' if name.startswith('characterise') else name}_s"
+def noise_sources(environment, result):
+    """The ring's and the detector's noise, when the noise sources are in the project."""
+    try:
+        from whetgear import noise
+    except ImportError:
+        return None
+    return noise
+
+
+def main(mode):
+    environment = Environment.from_signoff()
+    if RATIO_N not in (16, 20, 24, 28, 32):
+        raise LoopError(f"N = {RATIO_N} is not a ratio of the IP")
+    if mode == "loop" and not COSIM.is_file():
+        raise LoopError(f"{COSIM} is missing: make verilator")
+    simulator = Simulator(environment, cores=3)
+    started = time.process_time()
+    result = characterise.characterise(simulator)
+    (environment.folder / "plant.json").write_text(result.parameters.to_json())
+    figures = dict(result.figures)
+
+    from whetgear import model
+    model_started = time.process_time()
+    figures.update(model.bench_figures(result.parameters, result.targets,
+                                       characterise.far_temperature(environment.temperature_c)))
+    python_model = time.process_time() - model_started
+
+    if mode == "loop":
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            settling = pool.submit(settling_run, simulator, result)
+            locked = pool.submit(lock_run, simulator, result)
+            settle_figures, settle_plan = settling.result()
+            lock_figures, lock_ok, lock_plan, lock_error, lock_decided = locked.result()
+        figures.update(settle_figures)
+        figures.update(lock_figures)
+        figures["locked"] = int(bool(settle_figures.get("settle_locked")) and lock_ok)
+        if "limit_cycle_pp_ps" in settle_figures:
+            figures["dj_pp_ps"] = settle_figures["limit_cycle_pp_ps"] + lock_figures["locked_within_cycle_pp_ps"]
+        figures.update(model.compare(result.parameters, settle_plan, settle_figures, lock_plan, lock_error,
+                                     lock_decided))
+        lock_ns = (lock_plan.end_at - lock_plan.edge(lock_plan.run_edge)) * 1e9
+        full_ns = (settle_plan.end_at) * 1e9
+        figures["cpu_full_estimate_min"] = simulator.cpu["locked"] / (lock_plan.end_at * 1e9) * full_ns / 60
+        figures["locked_run_ns"] = lock_ns
+
+    python = time.process_time() - started
+    for name, seconds in simulator.cpu.items():
+        group = "cpu_characterise_s" if name.startswith(("ring", "detector")) else f"cpu_{name}_s"
         figures[group] = figures.get(group, 0.0) + seconds
-    figures["cpu_two_run_min"] = sum(seconds for name, seconds in bench.cpu.items() if name != "slice") / 60
+    figures["cpu_python_s"] = python
+    figures["cpu_python_model_s"] = python_model
+    figures["cpu_total_min"] = (sum(simulator.cpu.values()) + python) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
+    if len(sys.argv) < 2 or sys.argv[1] not in ("model", "loop", "decide"):
+        print("usage: loop.py model | loop | decide STEM", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
-    except (LoopError, measure.MeasureError, FileNotFoundError) as error:
+        if sys.argv[1] == "decide":
+            decide(sys.argv[2])
+        else:
+            main(sys.argv[1])
+    except (LoopError, CharacteriseError, measure.MeasureError, FileNotFoundError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -25,3 +25,9 @@ def test_failed_operating_point_is_read_from_the_log():
     assert convergence.failed_operating_point("Error: Transient op failed, timestep too small")
     assert not convergence.failed_operating_point("Note: Dynamic gmin stepping completed\nTotal analysis time = 3")
     assert not convergence.failed_operating_point("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08")
+
+
+def test_a_stuck_transient_is_worth_another_option_set():
+    assert convergence.failed_to_converge("doAnalyses: TRAN:  Timestep too small; time = 5.96776e-09")
+    assert convergence.failed_to_converge("Error: Transient op failed, timestep too small")
+    assert not convergence.failed_to_converge("Total analysis time (seconds) = 18.0")

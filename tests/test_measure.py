@@ -19,6 +19,7 @@ from whetgear.measure import (  # noqa: E402
     moving_frequency,
     periods,
     phase_error,
+    read_operating_point,
     read_raw,
     read_wrdata,
     settle_time,
@@ -510,3 +511,18 @@ def test_within_cycle_jitter_needs_whole_cycles_of_n_edges():
         within_cycle_jitter(output, feedback, 32, 0.0, 1.5 * reference)
     with pytest.raises(MeasureError):
         within_cycle_jitter(np.delete(output, 40), feedback, 32, 0.0, 12 * reference)
+
+
+def test_operating_point_is_read_by_name(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_bytes(raw_text(np.array([0.7]), {"v(xtop.vbn)": np.array([0.78])}, plotname="Operating Point"))
+    point = read_operating_point(path)
+    assert point["v(xtop.vbn)"] == pytest.approx(0.78)
+    assert point["time"] == pytest.approx(0.7)
+    two = tmp_path / "two.raw"
+    two.write_bytes(raw_text(np.array([0.0, 1.0]), {"v(a)": np.array([1.0, 2.0])}))
+    with pytest.raises(MeasureError):
+        read_operating_point(two)
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(MeasureError):
+        read_operating_point(tmp_path / "empty.raw")

@@ -27,6 +27,8 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(
 # Ring readings take 35 steps a cycle. Trapezoidal steps of that size read f about 0.3 % low, alike at every code,
 # which moves the map and not its gains; the loop bench's own runs measure the frequency it presets.
 STEPS_PER_CYCLE = 35
+# the band step's shape is normalised to its own final frequency, which coarser steps do not move
+STEP_STEPS_PER_CYCLE = 25
 HIGHEST_HZ = 4.6e9
 START_SETTLE = 3e-9
 FINE_SETTLE = 0.6e-9
@@ -39,7 +41,7 @@ STEP_AT = 4e-9
 STEP_WATCH = 70e-9
 STEP_READ = 2.5e-9
 STEP_TAIL = 25e-9
-MAP_BANDS = (20, 40)
+FIRST_UNITS = 12.0
 SETTLED_WITHIN = 1e-3
 
 # ref's source edge against fb's that puts the two pin edges together at typ; the run reads the real difference
@@ -92,20 +94,23 @@ class Simulator:
         self.cpu = {}
         self.lock = threading.Lock()
 
-    def run(self, name, text):
+    def run(self, name, text, read=True):
         folder = self.environment.folder
         deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
         spent = 0.0
         for options, variant in convergence.variants(text):
             deck.write_text(variant)
             with open(log, "w") as stream:
-                process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder, stdout=stream,
-                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                # a deck with its own control section writes its raw file itself, and -r would remove it
+                command = ["ngspice", "-b", deck.name] if ".control" in text else ["ngspice", "-b", "-r", raw.name,
+                                                                                   deck.name]
+                process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                           stdin=subprocess.DEVNULL)
                 _, status, usage = os.wait4(process.pid, 0)
                 process.returncode = os.waitstatus_to_exitcode(status)
             spent += usage.ru_utime + usage.ru_stime
             output = log.read_text(errors="replace")
-            if not convergence.failed_operating_point(output):
+            if not convergence.failed_to_converge(output):
                 break
         bad = [line.strip() for line in output.splitlines()
                if NGSPICE_ERROR.search(line) and "warning" not in line.lower()]
@@ -113,7 +118,7 @@ class Simulator:
             raise CharacteriseError(f"ngspice failed on {deck.name}: {bad[:2] or process.returncode}; see {log}")
         with self.lock:
             self.cpu[name] = spent
-        return measure.read_raw(raw)
+        return measure.read_raw(raw) if read else raw
 
     def run_all(self, jobs):
         """jobs: name to deck text, or to a function of no arguments that runs its own decks."""
@@ -160,7 +165,8 @@ def ring_top(top_text, sources):
     return "\n".join(lines)
 
 
-def ring_deck(environment, stem, segments, stop, highest_hz=HIGHEST_HZ, temperature_c=None, saved=""):
+def ring_deck(environment, stem, segments, stop, highest_hz=HIGHEST_HZ, temperature_c=None, saved="",
+              steps=STEPS_PER_CYCLE):
     """The ring with its bias, both CML dividers, the output buffer and the tree."""
     vdd = environment.vdd
     pins = ["en"] + [f"band{b}" for b in reversed(range(6))] + [f"fine{b}" for b in reversed(range(12))]
@@ -195,7 +201,7 @@ ctreen treen 0 200f
 
 {convergence.options_block()}
 .save v(xtop.t1p) v(xtop.t1n) {saved}
-.tran 1p {stop:.4e} 0 {1 / (highest_hz * STEPS_PER_CYCLE):.4e}
+.tran 1p {stop:.4e} 0 {1 / (highest_hz * steps):.4e}
 .end
 """
 
@@ -243,16 +249,19 @@ def binned_frequency(edges, width):
 
 # tuning map
 
-def fit_map(points):
+def fit_map(points, units=None):
     """period(band, fine) = t0 + (k - m fine) / (units + band): the ring's fixed delay and a collector time
-    constant that goes as its capacitance over the tail current. points: (band, fine, hz)."""
+    constant that goes as its capacitance over the tail current. points: (band, fine, hz). With units given,
+    three points in two bands are enough."""
     bands = np.array([p[0] for p in points], float)
     fines = np.array([p[1] for p in points], float)
     periods = 1 / np.array([p[2] for p in points], float)
-    if len({int(b) for b in bands}) < 3 or len(points) < 5:
+    if units is None and (len({int(b) for b in bands}) < 3 or len(points) < 5):
         raise CharacteriseError("the tuning map needs two fine codes in at least three bands")
+    if units is not None and (len({int(b) for b in bands}) < 2 or len(points) < 3):
+        raise CharacteriseError("the first tuning map needs three points in two bands")
     best = None
-    for units in np.arange(1.0, 200.0, 0.25):
+    for units in np.arange(1.0, 200.0, 0.25) if units is None else [units]:
         basis = np.column_stack([np.ones_like(bands), 1 / (units + bands), -fines / (units + bands)])
         coefficients, *_ = np.linalg.lstsq(basis, periods, rcond=None)
         residual = float(np.sum((basis @ coefficients - periods) ** 2))
@@ -279,6 +288,23 @@ def target_codes(fit, n):
     band = best[0]
     fine = (fit["k"] - (1 / target - fit["t0"]) * (fit["units"] + band)) / fit["m"]
     return band, fine
+
+
+def plant_target(parameters, n):
+    """target_codes on the plant's own map, so that the preset lands on N f_ref in the model."""
+    target = n / REF_PERIOD
+    best = None
+    for band in range(BANDS):
+        low, high = parameters.frequency(band, 0), parameters.frequency(band, FINE_MAX)
+        centre = math.log(target / math.sqrt(low * high)) / math.log(high / low)
+        if best is None or abs(centre) < abs(best[1]):
+            best = (band, centre)
+    band = best[0]
+    low, high = 0.0, float(FINE_MAX)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if parameters.frequency(band, middle) < target else (low, middle)
+    return band, 0.5 * (low + high)
 
 
 def band_response(times, frequencies, before, after):
@@ -462,23 +488,22 @@ def characterise(simulator, noise=None):
     environment = simulator.environment
     far = far_temperature(environment.temperature_c)
 
-    # first wave: a band step from a low band to a high one, and two bands for the map
+    # first wave: a band step from a low band to a high one, and the detector
     step_segments = [Segment(0.0, STEP_FROM_BAND, 2048, STEP_AT - STEP_READ, 3),
                      Segment(STEP_AT, STEP_TO_BAND, 2048, STEP_WATCH - STEP_READ)]
     ends, step_stop = fine_ends(STEP_TO_BAND, 2.4e9, STEP_AT + STEP_WATCH, FINE_SETTLE)
     step_segments += ends
-    decks = {"ring_step": ring_deck(environment, "ring_step", step_segments, step_stop)}
+    first = simulator.run_all({
+        "ring_step": ring_deck(environment, "ring_step", step_segments, step_stop, steps=STEP_STEPS_PER_CYCLE),
+        "detector": lambda: detector_offset(simulator)})
+    offset, below, above = first.pop("detector")
     layouts = {"ring_step": (step_segments, step_stop)}
-    for band in MAP_BANDS:
-        segments, stop = fine_ends(band, 1.3e9 + 30e6 * band)
-        decks[f"ring_b{band}"] = ring_deck(environment, f"ring_b{band}", segments, stop)
-        layouts[f"ring_b{band}"] = (segments, stop)
-    first = simulator.run_all(decks)
-
     readings = {name: segment_frequencies(first[name], *layouts[name]) for name in first}
-    points = [(segment.band, segment.fine, frequency) for name in readings for frequency, segment in readings[name]
-              if segment.fine in (0, FINE_MAX)]
-    fit = fit_map(points)
+
+    # the first map takes the design's 12 fixed tail units, and the second wave's bands refine it
+    points = [(segment.band, segment.fine, frequency) for frequency, segment in readings["ring_step"]
+              if segment.band == STEP_FROM_BAND or segment.fine in (0, FINE_MAX)]
+    fit = fit_map(points, units=FIRST_UNITS)
 
     # the step, binned by the nanosecond from its start
     edges = ring_edges(first["ring_step"])
@@ -490,9 +515,10 @@ def characterise(simulator, noise=None):
     times, values = extend_tail(times, values, after, tail_share, tail_tau)
     response = band_response(times, values, before, after)
 
-    # second wave: the band of every target, the far temperature and the detector
+    # second wave: the band of every target and the far temperature
     targets = {n: target_codes(fit, n) for n in RATIOS}
-    measured = {band for band, fine, frequency in points}
+    measured = {band for band in {p[0] for p in points}
+                if {0, FINE_MAX} <= {fine for b, fine, frequency in points if b == band}}
     top_band = targets[32][0]
     decks, layouts = {}, {}
     for n, (band, fine) in targets.items():
@@ -507,9 +533,7 @@ def characterise(simulator, noise=None):
         if n == 32:
             decks["ring_far"] = ring_deck(environment, "ring_far", segments, stop, highest * 1.15, temperature_c=far)
             layouts["ring_far"] = (segments, stop)
-    decks["detector"] = lambda: detector_offset(simulator)
     second = simulator.run_all(decks)
-    offset, below, above = second.pop("detector")
 
     readings = {name: segment_frequencies(waves, *layouts[name]) for name, waves in second.items()}
     points += [(segment.band, segment.fine, frequency) for name in readings if name != "ring_far"
@@ -519,9 +543,9 @@ def characterise(simulator, noise=None):
     there = [frequency for frequency, segment in readings["ring_far"]]
     drift = float(np.mean([b / a - 1 for a, b in zip(here, there)]) / (far - environment.temperature_c))
     stages = divider_delay(second[f"ring_b{top_band}"], environment.vdd)
-    targets = {n: target_codes(fit, n) for n in RATIOS}
 
     parameters = plant_parameters(environment, fit, points, drift, response, sum(stages), offset, noise)
+    targets = {n: plant_target(parameters, n) for n in RATIOS}
     figures = {
         "step_before_ghz": before / 1e9, "step_after_ghz": after / 1e9, "step_tail_tau_ns": tail_tau * 1e9,
         "step_tail_misfit_ppm": tail_misfit * 1e6,

@@ -18,6 +18,7 @@ OPTIONS = (
     "gshunt=1e-12 rshunt=1e9",
 )
 FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
+STUCK = re.compile(r"Timestep too small", re.I)
 
 
 def options_block(options=OPTIONS[0]):
@@ -35,3 +36,9 @@ def variants(text):
 
 def failed_operating_point(log):
     return bool(FAILED.search(log))
+
+
+def failed_to_converge(log):
+    """An operating point that failed, or a transient that stopped on a step too small to go on: both depend on
+    the solver's options and are worth another set."""
+    return failed_operating_point(log) or bool(STUCK.search(log))

@@ -126,6 +126,22 @@ def read_raw(path, plot=None):
     return _waveforms(data[:, 0], dict(zip(names[1:], data[:, 1:].T)), path, chosen["title"])
 
 
+def read_operating_point(path):
+    """Node voltages and branch currents of a raw file holding one operating point, by name."""
+    path = os.fspath(path)
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    if not blob.strip():
+        raise MeasureError(f"{path}: empty raw file")
+    plots = _raw_plots(blob, path)
+    if len(plots) != 1 or plots[0]["data"].shape[0] != 1:
+        raise MeasureError(f"{path}: {len(plots)} plots, one plot of one point expected")
+    values = dict(zip(plots[0]["names"], plots[0]["data"][0]))
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError(f"{path}: NaN or infinity in the operating point")
+    return values
+
+
 def _raw_plots(blob, path):
     plots = []
     position = 0

@@ -1,3 +1,4 @@
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -41,6 +42,11 @@ class Loop:
     def step(self, ref_offset_s=0.0):
         controller, plant = self.controller, self.plant
         controller.step(plant.early, plant.tap32_edges, plant.bias_ok)
+        self.step_plant(ref_offset_s)
+
+    def step_plant(self, ref_offset_s=0.0):
+        """The plant's period after a controller step that was taken on its own."""
+        controller, plant = self.controller, self.plant
         plant.cycle(controller.band, controller.fine, controller.ratio, controller.en, ref_offset_s=ref_offset_s)
         trace = self.trace
         trace.ring_phase.append(plant.phase)
@@ -84,12 +90,15 @@ def settled_after(lock, ring_phase, n, start=0):
     return first - start
 
 
-def output_time_error(ring_phase, n, period):
-    """The output's time error at each ref edge: ring cycles short of N a period, in seconds of ring time,
-    with the mean frequency offset removed."""
+def output_time_error(ring_phase, n, period, ref_offsets=None):
+    """The output's time error against the ideal grid at each ref edge: ring cycles short of N a period, in
+    seconds of ring time, plus the ref edge's own move off the grid (the ring was read there), with the mean
+    frequency offset removed."""
     ring_phase = np.asarray(ring_phase, float)
     cycles = np.arange(ring_phase.size)
     error = (n * cycles - (ring_phase - ring_phase[0])) * period / n
+    if ref_offsets is not None:
+        error = error + np.asarray(ref_offsets, float)
     slope = np.polyfit(cycles, error, 1)
     return error - np.polyval(slope, cycles)
 
@@ -142,3 +151,324 @@ def tones(low=0.3e6, high=20e6, count=10, period=10e-9, cycles=2 ** 16):
     record = cycles * period
     wanted = np.geomspace(low, high, count)
     return np.unique(np.round(wanted * record)) / record
+
+
+# sequences of the control logic, as software drives its registers
+
+ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_FINE, ADDR_GAIN = range(5)
+CTRL_EN, CTRL_RUN, CTRL_RESUME, CTRL_AUTO = 1, 2, 4, 8
+STATE_LOCKED = 5
+RATIOS = (16, 20, 24, 28, 32)
+DESIGN_STEP_PPM = 50
+
+
+def gain_shift(parameters, band, fine):
+    """The gain register: every gain of the logic assumes a fine step of 50 ppm and scales by a power of two."""
+    low, high = parameters.frequency(band, max(fine - 64, 0)), parameters.frequency(band, min(fine + 64, 4095))
+    step_ppm = (high / low - 1) / (min(fine + 64, 4095) - max(fine - 64, 0)) * 1e6
+    return int(min(max(round(math.log2(DESIGN_STEP_PPM / step_ppm)), 0), 3))
+
+
+def write(loop, address, data, ref_offset_s=0.0):
+    loop.controller.write(address, data)
+    loop.step(ref_offset_s)
+
+
+def run_until(loop, done, limit):
+    """Steps until done(loop) or the limit; returns the cycles taken, or None."""
+    for cycle in range(limit):
+        loop.step()
+        if done(loop):
+            return cycle + 1
+    return None
+
+
+def cold_start(parameters, n, shift, seed=1, ring_start_s=0.0, scale=1.0, limit=2500):
+    """From reset with the ring off: the ratio write, then en with automatic mode. Returns the loop and the cycle
+    of the enabling write within its trace."""
+    from whetgear.control import Controller
+
+    plant = Plant(parameters, n, seed=seed, ring_start_s=ring_start_s, cold=True)
+    plant.frequency_scale = scale
+    loop = Loop(Controller(), plant)
+    write(loop, ADDR_GAIN, shift)
+    write(loop, ADDR_RATIO, n // 4 - 4)
+    start = len(loop.trace.lock)
+    write(loop, ADDR_CTRL, CTRL_EN | CTRL_AUTO)
+    run_until(loop, lambda lp: lp.controller.sequencer.state == STATE_LOCKED, limit)
+    return loop, start
+
+
+def relock_time(loop, n, start, hold=64, limit=1500):
+    """Cycles from the write at `start` until lock and a 32-cycle average within 200 ppm hold for `hold` cycles."""
+    for _ in range(limit // 50):
+        if len(loop.trace.lock) - start > hold + AVERAGE_CYCLES:
+            trace = loop.trace
+            settled = settled_after(trace.lock[start:], trace.ring_phase[start:], n)
+            if settled is not None and len(trace.lock) - start - settled >= hold:
+                return settled
+        loop.run(50)
+    return None
+
+
+def visit_all(parameters, shift, seed=1, temperature_c=None):
+    """Cold start at N = 16, then every other ratio in turn, each locked, so the store holds all five."""
+    from whetgear.control import Controller
+
+    plant = Plant(parameters, RATIOS[0], seed=seed, cold=True)
+    if temperature_c is not None:
+        plant.temperature_c = temperature_c
+    loop = Loop(Controller(), plant)
+    write(loop, ADDR_GAIN, shift)
+    write(loop, ADDR_RATIO, 0)
+    write(loop, ADDR_CTRL, CTRL_EN | CTRL_AUTO)
+    for n in RATIOS:
+        if n != RATIOS[0]:
+            write(loop, ADDR_RATIO, n // 4 - 4)
+        if run_until(loop, lambda lp: lp.controller.sequencer.state == STATE_LOCKED, 4000) is None:
+            raise ModelError(f"the model did not lock at N = {n} while visiting the ratios")
+        loop.run(100)
+    return loop
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def settle_into(base, n):
+    """A copy of the visited loop relocked into ratio n and left 100 cycles in lock."""
+    base.trace = Trace()
+    loop = copy.deepcopy(base)
+    write(loop, ADDR_RATIO, n // 4 - 4)
+    if run_until(loop, lambda lp: lp.controller.sequencer.state == STATE_LOCKED, 3000) is None:
+        raise ModelError(f"the model did not relock into N = {n}")
+    loop.run(100)
+    # the history is not needed by the copies and would make each copy slow
+    loop.trace = Trace()
+    return loop
+
+
+def relock_case(settled, target, error_s, scale=1.0, temperature_c=None):
+    """Changes the ring's scale or temperature, writes the target ratio with fb error_s from the edge that takes
+    it, and times the relock in cycles (None if it never comes)."""
+    loop = copy.deepcopy(settled)
+    loop.plant.frequency_scale = scale
+    if temperature_c is not None:
+        loop.plant.temperature_c = temperature_c
+    start = len(loop.trace.lock)
+    loop.controller.write(ADDR_RATIO, target // 4 - 4)
+    loop.controller.step(loop.plant.early, loop.plant.tap32_edges, loop.plant.bias_ok)
+    loop.plant.align(error_s, target)
+    loop.step_plant()
+    return relock_time(loop, target, start)
+
+
+RELOCK_ERRORS = (-6e-9, -3e-9, 0.0, 3e-9, 6e-9)
+
+
+def relock_figures(parameters, targets, shift, far_temperature_c, seed=1, limit=1500):
+    """Worst relock over every ordered pair of ratios and start error, with the stored codes exact, two fine steps
+    either way off, and stored at the far end of the temperature range."""
+    period = parameters.ref_period_s
+    here = visit_all(parameters, shift, seed)
+    far = visit_all(parameters, shift, seed, temperature_c=far_temperature_c)
+    worst, worst_case, count = 0, None, 0
+    for source in RATIOS:
+        near_loop, far_loop = settle_into(here, source), settle_into(far, source)
+        for target in RATIOS:
+            if target == source:
+                continue
+            band, fine = targets[target]
+            step = parameters.frequency(band, fine + 1) / parameters.frequency(band, fine) - 1
+            cases = [("exact", near_loop, 1.0, None), ("two steps high", near_loop, 1 + 2 * step, None),
+                     ("two steps low", near_loop, 1 - 2 * step, None),
+                     ("stored at the far temperature", far_loop, 1.0, parameters.temperature_c)]
+            for label, settled, scale, temperature in cases:
+                for error in RELOCK_ERRORS:
+                    cycles = relock_case(settled, target, error, scale, temperature)
+                    count += 1
+                    if cycles is None:
+                        # nothing can be worse than no relock, so the search stops at the first
+                        return relock_result(limit, (source, target, error, label), count, period, failed=1)
+                    if cycles > worst:
+                        worst, worst_case = cycles, (source, target, error, label)
+    return relock_result(worst, worst_case, count, period)
+
+
+def relock_result(cycles, case, count, period, failed=0):
+    source, target, error, label = case
+    return {"relock_ns": cycles * period * 1e9, "relock_cases": count, "relock_failed": failed,
+            "relock_worst_from_n": source, "relock_worst_to_n": target, "relock_worst_error_ns": error * 1e9,
+            "relock_worst_case": label}
+
+
+
+def cold_start_figures(parameters, targets, shift, seed=1, ring_late_s=1e-6, limit=2500):
+    """Worst cold start over N, with the target at mid band and scaled to fine 256 and 3840 of its band, and with
+    the ring starting at once after the bias or ring_late_s after power-up."""
+    period = parameters.ref_period_s
+    worst, worst_case, count = 0, None, 0
+    for n in RATIOS:
+        band, fine = targets[n]
+        target = n / period
+        scales = [1.0] + [target / parameters.frequency(band, code) for code in (256, 3840)]
+        for scale, late in [(scale, 0.0) for scale in scales] + [(1.0, ring_late_s)]:
+            loop, start = cold_start(parameters, n, shift, seed, late, scale, limit)
+            cycles = relock_time(loop, n, start, limit=limit)
+            count += 1
+            cycles = limit if cycles is None else cycles
+            if cycles > worst:
+                worst, worst_case = cycles, (n, scale, late)
+    n, scale, late = worst_case
+    return {"cold_start_ns": worst * period * 1e9, "cold_start_cases": count, "cold_start_worst_n": n,
+            "cold_start_worst_scale": scale, "cold_start_worst_ring_late_ns": late * 1e9}
+
+
+def phase_step(parameters, band, fine, n, shift, error_s, run_word, cycles, scale=1.0):
+    """The loop bench's runs in the model: presets written with the ring held, fb error_s from the edge that takes
+    the run write, then `cycles` reference cycles. Returns fb's error at that edge and at each one after it, and
+    the lock flag at each."""
+    from whetgear.control import Controller
+
+    controller = Controller()
+    for address, data in ((ADDR_FINE, fine), (ADDR_RATIO, n // 4 - 4), (ADDR_BAND, band), (ADDR_GAIN, shift)):
+        controller.write(address, data)
+        controller.step(0, 0, 1)
+    plant = Plant(parameters, n, start_error_s=error_s)
+    plant.frequency_scale = scale
+    loop = Loop(controller, plant)
+    controller.write(ADDR_CTRL, run_word)
+    loop.run(cycles)
+    return np.concatenate([[error_s], loop.trace.error_s]), np.asarray(loop.trace.lock), loop.trace
+
+
+def settled_within(errors, bound=20e-12):
+    """Reference cycles until |error| stays within bound; None if it never does."""
+    outside = np.flatnonzero(np.abs(np.asarray(errors)) > bound)
+    if outside.size == 0:
+        return 0
+    return None if outside[-1] == len(errors) - 1 else int(outside[-1]) + 1
+
+
+def compare(parameters, settle_plan, settle_figures, lock_plan, lock_errors, lock_decided):
+    """The model beside the loop bench's runs: the settling run's phase step and the lock run's ten cycles."""
+    period = parameters.ref_period_s
+    errors, lock, _ = phase_step(parameters, settle_plan.band, settle_plan.fine, settle_plan.n,
+                                 settle_plan.gain_shift, settle_figures["settle_start_error_ps"] * 1e-12,
+                                 settle_plan.run_word, settle_plan.cycles)
+    figures = {}
+    cycles = settled_within(errors)
+    if cycles is not None:
+        figures["model_settle_phase_ns"] = cycles * period * 1e9
+    if cycles is not None and "settle_phase_ns" in settle_figures and settle_figures["settle_phase_ns"] > 0:
+        transistor = settle_figures["settle_phase_ns"]
+        figures["model_error_pct"] = abs(cycles * period * 1e9 - transistor) / transistor * 100
+
+    # the lock run's start: its corrected fine code and the ring's rate there from the hold
+    fine = lock_decided["fine"]
+    wanted = lock_decided["predicted_hz"] + (fine - lock_plan.fine) * lock_plan.gain_hz
+    scale = wanted / parameters.frequency(lock_plan.band, fine)
+    errors, _, _ = phase_step(parameters, lock_plan.band, fine, lock_plan.n, lock_plan.gain_shift,
+                              lock_errors[0], lock_plan.run_word, len(lock_errors) - 1, scale)
+    for k, value in enumerate(errors):
+        figures[f"model_locked_error{k}_ps"] = value * 1e12
+    return figures
+
+
+def bench_figures(parameters, targets, far_temperature_c):
+    """The model bench's figures at the corner whose parameters these are."""
+    band, fine = targets[32]
+    shift = gain_shift(parameters, band, round(fine))
+    targets = {n: (band, int(round(fine))) for n, (band, fine) in targets.items()}
+    figures = {"gain_shift": shift}
+    figures.update(cold_start_figures(parameters, targets, shift))
+    figures.update(relock_figures(parameters, targets, shift, far_temperature_c))
+    if any(entry.white_fm_s or entry.flicker_fm for entry in parameters.noise):
+        figures.update(noise_figures(parameters, targets, shift))
+    return figures
+
+
+# noise: bandwidth, random jitter and the lock detector's windows
+
+SETTLE_CYCLES = 3000
+RECORD_CYCLES = 2 ** 16
+RJ_CYCLES = 2 ** 17
+TONE_SHARE = 0.2
+
+
+def noisy_loop(parameters, band, fine, n, shift, seed):
+    """A warm loop started in tracking at the target codes, with the plant's noise, run until its gain settles."""
+    from whetgear.control import Controller
+
+    controller = Controller()
+    for address, data in ((ADDR_FINE, fine), (ADDR_RATIO, n // 4 - 4), (ADDR_BAND, band), (ADDR_GAIN, shift)):
+        controller.write(address, data)
+        controller.step(0, 0, 1)
+    loop = Loop(controller, Plant(parameters, n, seed=seed))
+    controller.write(ADDR_CTRL, CTRL_EN | CTRL_RUN | CTRL_RESUME)
+    loop.run(SETTLE_CYCLES)
+    return loop
+
+
+def window_counts(early, width):
+    """Early signs and sign changes in every window of `width` consecutive cycles."""
+    early = np.asarray(early, int)
+    changes = np.concatenate([[0], np.abs(np.diff(early))])
+    kernel = np.ones(width, int)
+    return np.convolve(early, kernel, "valid"), np.convolve(changes[1:], kernel[:-1], "valid")
+
+
+def tracking_bandwidth(parameters, band, fine, n, shift, seed):
+    """Jitter transfer from ref to the output at tones placed on ref's phase, sized at a fifth of the loop's own
+    rms error so that the loop's gain stays its own."""
+    loop = noisy_loop(parameters, band, fine, n, shift, seed)
+    own = float(np.std(loop.trace.error_s[-1000:]))
+    frequencies = tones(0.3e6, 45e6, 14, parameters.ref_period_s, RECORD_CYCLES)
+    amplitude = TONE_SHARE * own / math.sqrt(len(frequencies) / 2)
+    phases = np.random.default_rng(seed).uniform(0, 2 * math.pi, len(frequencies))
+    times = np.arange(1, RECORD_CYCLES + 1) * parameters.ref_period_s
+    offsets = amplitude * np.sin(2 * math.pi * np.outer(times, frequencies) + phases).sum(axis=1)
+    start = len(loop.trace.ring_phase)
+    for offset in offsets:
+        loop.step(float(offset))
+    output = output_time_error(loop.trace.ring_phase[start - 1:], n, parameters.ref_period_s,
+                               np.concatenate([[0.0], offsets]))[1:]
+    gains = tone_transfer(offsets, output, frequencies, parameters.ref_period_s)
+    return bandwidth(frequencies, gains), own, loop
+
+
+def noise_figures(parameters, targets, shift, seed=1):
+    figures = {}
+    bandwidths = {}
+    balances, changes = {32: [], 128: []}, {32: [], 128: []}
+    for n in RATIOS:
+        band, fine = targets[n]
+        found, own, loop = tracking_bandwidth(parameters, band, fine, n, shift, seed + n)
+        if found is None:
+            raise ModelError(f"no tracking bandwidth found at N = {n}: |H| stays above 1/sqrt(2) to 45 MHz")
+        bandwidths[n] = found
+        figures[f"bw_n{n}_mhz"] = found / 1e6
+        figures[f"locked_rms_error_n{n}_ps"] = own * 1e12
+        for width in (32, 128):
+            early, change = window_counts(loop.trace.early[SETTLE_CYCLES:], width)
+            balances[width].append(np.max(np.abs(2 * early - width)))
+            changes[width].append(np.min(change))
+    figures["bw_min_mhz"] = min(bandwidths.values()) / 1e6
+    figures["bw_max_mhz"] = max(bandwidths.values()) / 1e6
+
+    band, fine = targets[32]
+    loop = noisy_loop(parameters, band, fine, 32, shift, seed)
+    start = len(loop.trace.ring_phase)
+    loop.run(RJ_CYCLES)
+    output = output_time_error(loop.trace.ring_phase[start:], 32, parameters.ref_period_s)
+    rj, _, _ = phase_noise_integral(output, parameters.ref_period_s)
+    figures["rj_ps"] = rj * 1e12
+
+    # the lock detector's windows: the largest balance and the fewest changes seen in lock, with a quarter more
+    # room, bound the thresholds that never drop a locked loop
+    for width, name in ((32, "acquire"), (128, "hold")):
+        figures[f"{name}_balance_seen"] = int(max(balances[width]))
+        figures[f"{name}_changes_seen"] = int(min(changes[width]))
+        figures[f"{name}_balance_proposed"] = int(min(width, 2 * math.ceil(0.625 * max(balances[width]))))
+        figures[f"{name}_changes_proposed"] = int(math.floor(0.75 * min(changes[width])))
+    return figures

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import math
@@ -58,6 +59,9 @@ class PlantParameters:
         self.duty = {int(n): float(value) for n, value in self.duty.items()}
         self.noise = [entry if isinstance(entry, RatioNoise) else RatioNoise(**entry) for entry in self.noise]
         self.check()
+        self.rows = self.map_hz.tolist()
+        self.noise_by_ratio = {entry.n: entry for entry in self.noise}
+        self.response_arrays = tuple(np.array(column, float) for column in zip(*self.band_response))
 
     def check(self):
         codes = np.asarray(self.map_codes)
@@ -90,16 +94,19 @@ class PlantParameters:
         """Settled frequency at these codes; fine may be fractional."""
         if not 0 <= band < BANDS:
             raise PlantError(f"band {band} is outside 0 to {BANDS - 1}")
-        hz = float(np.interp(fine, self.map_codes, self.map_hz[band]))
+        codes, row = self.map_codes, self.rows[band]
+        k = min(max(bisect.bisect_right(codes, fine) - 1, 0), len(codes) - 2)
+        hz = row[k] + (row[k + 1] - row[k]) * (fine - codes[k]) / (codes[k + 1] - codes[k])
         if temperature_c is not None:
             hz *= 1 + self.drift_per_k * (temperature_c - self.temperature_c)
         return hz
 
     def ratio_noise(self, n):
-        return next(entry for entry in self.noise if entry.n == n)
+        return self.noise_by_ratio[n]
 
     def to_json(self):
-        fields = dataclasses.asdict(self)
+        fields = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
+        fields["noise"] = [dataclasses.asdict(entry) for entry in self.noise]
         fields["map_hz"] = [[float(f"{hz:.9g}") for hz in row] for row in self.map_hz]
         fields["duty"] = {str(n): value for n, value in self.duty.items()}
         # one line a field, and one a band of the map
@@ -159,6 +166,8 @@ class Plant:
         self.period = parameters.ref_period_s
         self.random = np.random.default_rng(seed)
         self.temperature_c = parameters.temperature_c
+        # moves the whole ring, as codes stored a few steps off would
+        self.frequency_scale = 1.0
         self.time_s = 0.0
         self.edges = 0
         self.n = n
@@ -178,7 +187,9 @@ class Plant:
         self.start_error_s = start_error_s
 
         # noise state
-        self.flicker = np.zeros(len(FLICKER_POLES_HZ))
+        self.flicker = [0.0] * len(FLICKER_POLES_HZ)
+        self.flicker_duration = None
+        self.normals, self.drawn = [], 0
         self.noise_time_s = 0.0
 
         # what the logic sees
@@ -192,7 +203,7 @@ class Plant:
     # settled ring
 
     def settled_frequency(self, band, fine):
-        return self.parameters.frequency(band, fine, self.temperature_c)
+        return self.parameters.frequency(band, fine, self.temperature_c) * self.frequency_scale
 
     def _start(self, band, fine):
         """A warm plant starts running and settled at its first codes, with fb start_error_s after the first edge."""
@@ -202,10 +213,15 @@ class Plant:
         self.align(self.start_error_s)
         self.sample = self._detect(0.0)
 
-    def align(self, error_s):
-        """Moves the divider so that fb rises error_s after the present ref edge, as a realigned ratio write does."""
+    def align(self, error_s, n=None):
+        """Moves the divider, at ratio n if given, so that fb rises error_s after the present ref edge, as a
+        realigned ratio write does."""
         if not self.running:
             raise PlantError("the divider can only be aligned while the ring runs")
+        if n is not None:
+            if n not in RATIOS:
+                raise PlantError(f"N = {n} is not one of {RATIOS}")
+            self.n = n
         self.divider_origin = self.phase + (error_s - self.parameters.divider_delay_s) * self.frequency_hz
         self.phase_error_s = error_s
 
@@ -274,11 +290,11 @@ class Plant:
         """exp(x g(t)) at time `at`, the share of the last band step still to settle."""
         if self.band_offset == 0.0:
             return 1.0
-        response = self.parameters.band_response
+        times, shares = self.parameters.response_arrays
         since = at - self.band_since
-        if since >= response[-1][0]:
+        if since >= times[-1]:
             return 1.0
-        return math.exp(self.band_offset * float(np.interp(since, *zip(*response))))
+        return math.exp(self.band_offset * float(np.interp(since, times, shares)))
 
     def _run(self, band, fine, start, end):
         settled = self.settled_frequency(band, fine)
@@ -286,7 +302,8 @@ class Plant:
         if self.band_offset and start - self.band_since < self.parameters.band_response[-1][0]:
             steps = max(1, math.ceil(duration / SETTLING_STEP))
             times = np.linspace(start, end, 2 * steps + 1)
-            values = np.array([self._settling(at) for at in times])
+            response_times, shares = self.parameters.response_arrays
+            values = np.exp(self.band_offset * np.interp(times - self.band_since, response_times, shares))
             # Simpson's rule over the settling steps
             cycles = settled * duration / (6 * steps) * (values[0] + values[-1] + 4 * values[1:-1:2].sum()
                                                          + 2 * values[2:-1:2].sum())
@@ -296,19 +313,29 @@ class Plant:
         self.frequency_hz = settled * self._settling(end)
         self.phase += cycles + self._noise_cycles(duration)
 
+    def _normal(self):
+        """The next seeded standard normal, drawn in blocks because one draw at a time is slow."""
+        if self.drawn >= len(self.normals):
+            self.normals = self.random.standard_normal(4096).tolist()
+            self.drawn = 0
+        self.drawn += 1
+        return self.normals[self.drawn - 1]
+
     def _noise_cycles(self, duration):
         """Ring cycles gained from noise over duration: a white-FM random walk and the flicker generator."""
         noise = self.parameters.ratio_noise(self.n)
-        walk = math.sqrt(noise.white_fm_s * duration) * self.random.standard_normal() if noise.white_fm_s else 0.0
+        walk = math.sqrt(noise.white_fm_s * duration) * self._normal() if noise.white_fm_s else 0.0
         fractional = 0.0
         if noise.flicker_fm:
             # each pole carries h / D of variance, D poles per unit of ln f
-            density = 2 / math.log(10)
-            spread = math.sqrt(noise.flicker_fm / density)
-            decay = np.exp(-2 * math.pi * np.asarray(FLICKER_POLES_HZ) * duration)
-            self.flicker = decay * self.flicker + spread * np.sqrt(1 - decay ** 2) * self.random.standard_normal(
-                self.flicker.size)
-            fractional = float(self.flicker.sum())
+            spread = math.sqrt(noise.flicker_fm * math.log(10) / 2)
+            if duration != self.flicker_duration:
+                decays = [math.exp(-2 * math.pi * pole * duration) for pole in FLICKER_POLES_HZ]
+                self.flicker_steps = [(decay, spread * math.sqrt(1 - decay * decay)) for decay in decays]
+                self.flicker_duration = duration
+            self.flicker = [decay * state + size * self._normal()
+                            for state, (decay, size) in zip(self.flicker, self.flicker_steps)]
+            fractional = sum(self.flicker)
         gained = -walk + fractional * duration
         self.noise_time_s += gained
         return gained * self.frequency_hz
@@ -321,7 +348,7 @@ class Plant:
     def _detect(self, at):
         parameters = self.parameters
         noise = parameters.detector_noise_s
-        moved = parameters.detector_offset_s + (noise * self.random.standard_normal() if noise else 0.0)
+        moved = parameters.detector_offset_s + (noise * self._normal() if noise else 0.0)
         position = self._fb_position(at + moved) % 1.0
         return int(position < parameters.duty[self.n])
 

@@ -1,12 +1,10 @@
 * ring and feedback divider as one phase model, fitted at one band by the loop bench
 * f = pwl(fine; code1 freq1 ... code5 freq5), phase in ring cycles on cphase
-* fb and tap32 are read from the same phase, so their edges carry no time-step error
 
-.subckt osc_divider vcc vdd band5 band4 band3 band2 band1 band0
-+ fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ratio2 ratio1 ratio0 t2p t2n fb tap32
+.subckt osc_divider vdd fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ratio2 ratio1 ratio0 f1 tap32 taps
 + code1=0 freq1=3.0g code2=1024 freq2=3.1g code3=2048 freq3=3.2g code4=3072 freq4=3.3g code5=4095 freq5=3.4g
-+ tapmid=1.6 tapswing=0.28 delay=0.5 edge=70
++ delay=0.5 edge=70 tapmid=1.6
 
 .func bit(x, supply) {min(max(4*x/supply - 1.5, 0), 1)}
 
@@ -22,12 +20,12 @@ bphase 0 phase i='v(freq)'
 cphase phase 0 1n
 rphase phase 0 1t
 
-* tap 2, an eighth of a cycle after tap 1
-bt2p t2p 0 v='tapmid + 0.5*tapswing*tanh(2.5*sin(2*pi*(v(phase) - 0.125)))/tanh(2.5)'
-bt2n t2n 0 v='tapmid - 0.5*tapswing*tanh(2.5*sin(2*pi*(v(phase) - 0.125)))/tanh(2.5)'
-
-* fb rises delay ring cycles after every count-th cycle of tap 1
-bfb fb 0 v='v(vdd)*(0.5 + 0.5*tanh(edge*sin(2*pi*(v(phase) - delay)/v(count))))'
+* f1 is the divider's first flip-flop output, which falls as fb rises; fb and tap32 are read from the same
+* phase, so their edges carry no time-step error
+bf1 f1 0 v='v(vdd)*(0.5 - 0.5*tanh(edge*sin(2*pi*(v(phase) - delay)/v(count))))'
 btap tap32 0 v='v(vdd)*(0.5 + 0.5*tanh(edge*sin(2*pi*(v(phase) - delay)/32)))'
+
+* the ring's taps at their mid level, so that the CML cells on them load the bias as in the top and stay still
+btaps taps 0 v='tapmid'
 
 .ends osc_divider
