@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// cold start, band search, preloaded relock at a ratio change, band moves,
-// lock time-out with one retry of the search, and cal_fail. It runs while the
-// ctrl register's auto bit is set; with the bit clear the filter follows run.
+// runs while the ctrl register's auto bit is set; with the bit clear it stays
+// idle and the filter follows run
 module whetgear_sequencer #(
   parameter logic [5:0]  BAND_RESET     = 6'd32,
   parameter logic [11:0] FINE_RESET     = 12'd2048,
@@ -36,6 +35,7 @@ module whetgear_sequencer #(
   input  logic        store_valid,
   input  logic [5:0]  store_band,
   input  logic [19:0] store_integ,
+  input  logic [19:0] store_moved,
   output logic [2:0]  state,
   output logic [5:0]  band,
   output logic [2:0]  ratio,
@@ -187,7 +187,7 @@ module whetgear_sequencer #(
         settle_relock_next = 1'b1;
         band_next          = store_band;
         load               = 1'b1;
-        load_value         = store_integ;
+        load_value         = lock ? store_moved : store_integ;
       end else begin
         state_next   = STATE_SEARCH;
         search_start = 1'b1;
