@@ -34,6 +34,11 @@ STOP_AFTER_EDGE = 0.2e-9
 # a moved cycle lasts T + shift with the shift taken in [SHIFT_LOW, SHIFT_LOW + T)
 SHIFT_LOW = -4e-9
 OSCILLATOR_HZ_PER_VOLT = 1e9
+# Nothing in the settling top runs at the ring's rate, so its steps may be long between edges; on the edges the
+# truncation error keeps them short, as in the detector's characterisation.
+SETTLE_ACCURACY = ".options trtol=1"
+# the detector compares fb with this copy of ref, which has passed a copy of fb's last stage
+MATCHED = "xtop.xbbpd.ref_matched"
 
 @dataclass
 class Plan:
@@ -150,7 +155,7 @@ def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""
     vdd = plan.vdd
     pins = code_pins()
     held = [pin if pin.startswith("fine") else pin.replace("_in", "_logic") for pin in pins]
-    outputs = ["gear1", "gear0", "lock", held[0], *held[19:], *pins[7:19], *held[1:7]]
+    outputs = ["flag", "cal_fail", "gear1", "gear0", "lock", held[0], *held[19:], *pins[7:19], *held[1:7]]
     levels = [1] + bits(plan.band, 6) + [0] * 12 + bits(plan.ratio, 3)
     sources = "\n".join(f"vc_{pin} {pin} 0 {level * vdd:g}" for pin, level, hold in zip(pins, levels, held)
                         if hold != pin)
@@ -169,7 +174,7 @@ ctreen treen 0 200f"""
         top = f".include {TOP}\n.include {SETTLE_TOP}\n.include {PHASE_MODEL}"
         instance = (f"xtop vcc vdd ref {' '.join(pins)} early tap32 bias_ok clk_p clk_n whetgear_settle "
                     f"{settle_parameters}")
-    hold_saved = "v(ref) v(xtop.fb)" + (" v(xtop.t1p) v(xtop.t1n)" if settle_parameters is None else "")
+    hold_saved = f"v({MATCHED}) v(xtop.fb)" + (" v(xtop.t1p) v(xtop.t1n)" if settle_parameters is None else "")
     fix_alters = "\n".join(f"alter vfix{b} dc = $&fix{b}" for b in range(12))
     hold_hz = 1 / REF_PERIOD
     return f"""* whetgear loop {plan.stem}, corner {environment.corner}
@@ -217,12 +222,13 @@ aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)
 
 {convergence.options_block()}
-.save v(ref) v(xtop.fb) v(lock) v(gear1) v(gear0) v(early) i(vvcc) i(vvdd) {saved}
+{"" if settle_parameters is None else SETTLE_ACCURACY}
+.save v(ref) v({MATCHED}) v(xtop.fb) v(lock) v(gear1) v(gear0) v(early) i(vvcc) i(vvdd) {saved}
 .save {' '.join(f'v({h})' for p, h in zip(pins, held) if p != h)}
 .save {' '.join(f'v({p})' for p in pins[7:19])}
 .control
 stop when time = {plan.stop_at:.6e}
-tran 1p {plan.end_at:.6e} 0 {6e-12:.4e}
+tran 1p {plan.end_at:.6e} 0 {6e-12 if settle_parameters is None else 50e-12:.4e}
 wrdata {plan.stem}_hold.txt {hold_saved}
 shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
 load {plan.stem}_decide.raw
@@ -247,10 +253,10 @@ write {plan.stem}.raw
 def decide(stem):
     folder = Path.cwd()
     plan = Plan(**json.loads((folder / f"{stem}_plan.json").read_text()))
-    names = ["v(ref)", "v(xtop.fb)"] + (["v(xtop.t1p)", "v(xtop.t1n)"] if plan.correct_fine else [])
+    names = [f"v({MATCHED})", "v(xtop.fb)"] + (["v(xtop.t1p)", "v(xtop.t1n)"] if plan.correct_fine else [])
     hold = measure.read_wrdata(folder / f"{stem}_hold.txt", names)
     fb = measure.crossings(hold.time, hold["v(xtop.fb)"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
-    ref = measure.crossings(hold.time, hold["v(ref)"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
+    ref = measure.crossings(hold.time, hold[f"v({MATCHED})"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
     fb = fb[fb > plan.edge(1)]
     if fb.size < 2 or ref.size < 2:
         raise LoopError(f"{stem}: fb rose {fb.size} and ref {ref.size} times in the hold")
@@ -263,7 +269,7 @@ def decide(stem):
     else:
         frequency = plan.n / float(np.median(np.diff(fb)))
 
-    # ref's pin edge against its grid, which the buffer delays; the moved cycle carries it along
+    # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
 
     # fb's edges ahead: the hold's rate, and from the correction write on the corrected one
@@ -388,7 +394,7 @@ def settling_run(simulator, result):
 
 def settling_figures(waves, plan):
     vdd = plan.vdd
-    ref, fb = rising(waves, "v(ref)", vdd), rising(waves, "v(xtop.fb)", vdd)
+    ref, fb = rising(waves, f"v({MATCHED})", vdd), rising(waves, "v(xtop.fb)", vdd)
     run_at = plan.edge(plan.run_edge) - REF_PERIOD / 4
     ref = ref[(ref > run_at) & (ref < plan.end_at - REF_PERIOD / 2)]
     error = measure.phase_error(ref, fb)
@@ -430,7 +436,7 @@ def lock_run(simulator, result):
     check_presets(waves, plan)
 
     run_at = plan.edge(plan.run_edge) - REF_PERIOD / 4
-    ref = rising(waves, "v(ref)", vdd)
+    ref = rising(waves, f"v({MATCHED})", vdd)
     ref = ref[(ref > run_at) & (ref < plan.end_at)]
     fb = rising(waves, "v(xtop.fb)", vdd)
     error = measure.phase_error(ref, fb)

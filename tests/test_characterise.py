@@ -76,14 +76,16 @@ def test_settling_time_is_the_last_reading_outside():
 def test_ladder_threshold_brackets_the_flip():
     errors = np.array([4, -4, 2, -2, 0, 1, -1]) * PS
     early = errors < -0.5 * PS
-    offset, below, above = characterise.ladder_threshold(errors, early)
-    assert (below, above) == (-1 * PS, 0.0)
+    offset, below, above, polarity = characterise.ladder_threshold(errors, early)
+    assert (below, above, polarity) == (-1 * PS, 0.0, 1)
     assert offset == pytest.approx(-0.5 * PS)
-    # a detector that reads late as early has the opposite sign convention and must not pass
-    with pytest.raises(CharacteriseError):
-        characterise.ladder_threshold(errors, errors > 0.5 * PS)
+    # a detector that reads late as early is measured as inverted, not passed as right
+    offset, below, above, polarity = characterise.ladder_threshold(errors, errors > 1.5 * PS)
+    assert (below, above, polarity) == (1 * PS, 2 * PS, -1)
     with pytest.raises(CharacteriseError):
         characterise.ladder_threshold(errors, np.ones(7, bool))
+    with pytest.raises(CharacteriseError):
+        characterise.ladder_threshold(errors, np.array([1, 0, 1, 0, 1, 0, 1], bool))
 
 
 def test_ladder_runs_from_its_ends_inwards():

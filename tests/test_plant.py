@@ -71,6 +71,15 @@ def test_fb_late_reads_late_and_early_reads_early():
         assert plant.cycle(50, fine, 4).early == sign, start
 
 
+def test_an_inverted_detector_reads_the_other_way():
+    parameters = quiet(detector_polarity=-1)
+    fine = fine_for(parameters, 50, 3.2e9)
+    assert Plant(parameters, 32, start_error_s=1 * NS).cycle(50, fine, 4).early == 1
+    assert Plant(parameters, 32, start_error_s=-1 * NS).cycle(50, fine, 4).early == 0
+    with pytest.raises(PlantError):
+        quiet(detector_polarity=0)
+
+
 def test_sign_follows_the_sample_of_the_edge_before():
     parameters = quiet()
     hz = 3.2e9 * (1 + 1e-3)

@@ -44,8 +44,8 @@ STEP_TAIL = 25e-9
 FIRST_UNITS = 12.0
 SETTLED_WITHIN = 1e-3
 
-# ref's source edge against fb's that puts the two pin edges together at typ; the run reads the real difference
-DETECTOR_ALIGN = 0.132e-9
+# ref's source edge against fb's; a first run finds where the matched edges meet
+DETECTOR_ALIGN = 0.0
 
 
 class CharacteriseError(RuntimeError):
@@ -98,7 +98,7 @@ class Simulator:
         folder = self.environment.folder
         deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
         spent = 0.0
-        for options, variant in convergence.variants(text):
+        for attempt, (options, variant) in enumerate(convergence.variants(text)):
             deck.write_text(variant)
             with open(log, "w") as stream:
                 # a deck with its own control section writes its raw file itself, and -r would remove it
@@ -112,6 +112,7 @@ class Simulator:
             output = log.read_text(errors="replace")
             if not convergence.failed_to_converge(output):
                 break
+            log.rename(folder / f"{name}.attempt{attempt + 1}.log")
         bad = [line.strip() for line in output.splitlines()
                if NGSPICE_ERROR.search(line) and "warning" not in line.lower()]
         if process.returncode != 0 or bad:
@@ -398,46 +399,55 @@ xearly earlylog early bench 0 sg13g2_buf_1
 {convergence.options_block()}
 * long steps between edges and short ones on them: within 0.1 ps of a 1 ps step run at the pins
 .options trtol=1 reltol=1e-4
-.save v(ref) v(fb) v(early)
+.save v(ref) v(xbbpd.ref_matched) v(fb) v(early)
 .tran 1p {stop:.4e} 0 50p
 .end
 """
 
 
 def detector_offset(simulator):
-    """fb minus ref at half vdd where the sign flips: a coarse ladder over ±12 ps, then a fine one about its flip."""
-    centre = 0.0
-    for name, span, count in (("detector_coarse", 12e-12, 13), ("detector_fine", 1.5e-12, 13)):
-        offset, below, above = detector_ladder(simulator, name, detector_offsets(centre, span, count))
-        centre = offset
-    return offset, below, above
+    """fb minus the detector's matched ref at half vdd where the sign flips: one cycle to find where the two edges
+    meet, a coarse ladder over ±12 ps about it, then a fine one about the coarse flip."""
+    errors, _ = detector_run(simulator, "detector_find", np.array([0.0]))
+    centre = -float(errors[0])
+    offset = 0.0
+    for name, span, count in (("detector_coarse", 12e-12, 9), ("detector_fine", 1.5e-12, 9)):
+        offset, below, above, polarity = ladder_threshold(*detector_run(simulator, name,
+                                                                        detector_offsets(centre + offset, span,
+                                                                                         count)))
+    return offset, below, above, polarity
 
 
-def detector_ladder(simulator, name, offsets):
+def detector_run(simulator, name, offsets):
+    """fb against the matched ref and the sign read, at each offset of the ladder."""
     environment = simulator.environment
     vdd = environment.vdd
     waves = simulator.run(name, detector_deck(environment, offsets))
-    ref = measure.crossings(waves.time, waves["v(ref)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    ref = measure.crossings(waves.time, waves["v(xbbpd.ref_matched)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     fb = measure.crossings(waves.time, waves["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     if ref.size != len(offsets) + 2:
         raise CharacteriseError(f"{ref.size} ref edges in {name}, {len(offsets) + 2} expected")
     ref = ref[2:]
     errors = measure.phase_error(ref, fb)
     early = np.interp(ref + 6.5e-9, waves.time, waves["v(early)"]) > vdd / 2
-    return ladder_threshold(errors, early)
+    return errors, early
 
 
 def ladder_threshold(errors, early):
-    """The flip point between the latest fb read as early and the earliest read as late."""
+    """The flip point between the latest fb read as early and the earliest read as late, and the detector's
+    polarity: 1 when it reads fb early below the flip, as it must, and -1 when it reads it the other way."""
     errors, early = np.asarray(errors, float), np.asarray(early, bool)
     earlies, lates = errors[early], errors[~early]
     if earlies.size == 0 or lates.size == 0:
         raise CharacteriseError(f"the detector gave one sign over fb - ref of {errors.min() * 1e12:.1f} to "
                                 f"{errors.max() * 1e12:.1f} ps")
-    if earlies.max() > lates.min():
-        raise CharacteriseError(f"the detector's signs overlap: early at {earlies.max() * 1e12:.2f} ps, "
-                                f"late at {lates.min() * 1e12:.2f} ps")
-    return 0.5 * (earlies.max() + lates.min()), float(earlies.max()), float(lates.min())
+    if earlies.max() < lates.min():
+        return 0.5 * (earlies.max() + lates.min()), float(earlies.max()), float(lates.min()), 1
+    if lates.max() < earlies.min():
+        return 0.5 * (lates.max() + earlies.min()), float(lates.max()), float(earlies.min()), -1
+    raise CharacteriseError(f"the detector's signs overlap: early from {earlies.min() * 1e12:.2f} to "
+                            f"{earlies.max() * 1e12:.2f} ps, late from {lates.min() * 1e12:.2f} to "
+                            f"{lates.max() * 1e12:.2f} ps")
 
 
 # divider
@@ -496,7 +506,7 @@ def characterise(simulator, noise=None):
     first = simulator.run_all({
         "ring_step": ring_deck(environment, "ring_step", step_segments, step_stop, steps=STEP_STEPS_PER_CYCLE),
         "detector": lambda: detector_offset(simulator)})
-    offset, below, above = first.pop("detector")
+    offset, below, above, polarity = first.pop("detector")
     layouts = {"ring_step": (step_segments, step_stop)}
     readings = {name: segment_frequencies(first[name], *layouts[name]) for name in first}
 
@@ -544,7 +554,7 @@ def characterise(simulator, noise=None):
     drift = float(np.mean([b / a - 1 for a, b in zip(here, there)]) / (far - environment.temperature_c))
     stages = divider_delay(second[f"ring_b{top_band}"], environment.vdd)
 
-    parameters = plant_parameters(environment, fit, points, drift, response, sum(stages), offset, noise)
+    parameters = plant_parameters(environment, fit, points, drift, response, sum(stages), offset, polarity, noise)
     targets = {n: plant_target(parameters, n) for n in RATIOS}
     figures = {
         "step_before_ghz": before / 1e9, "step_after_ghz": after / 1e9, "step_tail_tau_ns": tail_tau * 1e9,
@@ -554,7 +564,8 @@ def characterise(simulator, noise=None):
         "map_worst_error_pct": fit["worst_error"] * 100, "map_units": fit["units"],
         "drift_ppm_per_k": drift * 1e6, "far_temperature_c": far,
         "cml_delay_ps": stages[1] * 1e12, "c2c_delay_ps": stages[0] * 1e12,
-        "detector_offset_ps": offset * 1e12, "detector_bracket_ps": (above - below) * 1e12}
+        "detector_offset_ps": offset * 1e12, "detector_bracket_ps": (above - below) * 1e12,
+        "detector_polarity": polarity}
     for n, (band, fine) in targets.items():
         low, high = parameters.frequency(band, 0), parameters.frequency(band, FINE_MAX)
         figures[f"band_n{n}"] = band
@@ -563,7 +574,7 @@ def characterise(simulator, noise=None):
     return Result(parameters, figures, points, fit, targets)
 
 
-def plant_parameters(environment, fit, points, drift, response, delay, offset, noise):
+def plant_parameters(environment, fit, points, drift, response, delay, offset, polarity, noise):
     codes = [0, 1024, 2048, 3072, FINE_MAX]
     rows = [[map_frequency(fit, band, code) for code in codes] for band in range(BANDS)]
 
@@ -580,6 +591,7 @@ def plant_parameters(environment, fit, points, drift, response, delay, offset, n
         corner=environment.corner, run=f"python3 benches/loop.py model, corner {environment.corner}, schematic",
         temperature_c=environment.temperature_c, map_codes=codes, map_hz=rows, drift_per_k=drift,
         band_response=response, divider_delay_s=delay, duty={n: 0.5 for n in RATIOS}, detector_offset_s=offset,
+        detector_polarity=polarity,
         detector_noise_s=0.0 if noise is None else noise.detector_noise_s,
         noise=[RatioNoise(n, 0.0, 0.0) for n in RATIOS] if noise is None else noise.ratio_noise(),
         bias_ok_delay_s=300e-9, ring_start_delay_s=250e-9)

@@ -51,6 +51,7 @@ class PlantParameters:
     bias_ok_delay_s: float
     ring_start_delay_s: float
     ref_period_s: float = 10e-9
+    detector_polarity: int = 1
     notes: str = ""
 
     def __post_init__(self):
@@ -75,6 +76,8 @@ class PlantParameters:
             raise PlantError("a band's frequency does not rise with the fine code")
         if not self.ref_period_s > 0:
             raise PlantError("ref_period_s must be positive")
+        if self.detector_polarity not in (1, -1):
+            raise PlantError(f"detector_polarity must be 1 or -1, got {self.detector_polarity}")
         times = [point[0] for point in self.band_response]
         if (len(self.band_response) < 2 or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:]))
                 or self.band_response[0][1] != 1 or self.band_response[-1][1] != 0):
@@ -350,7 +353,8 @@ class Plant:
         noise = parameters.detector_noise_s
         moved = parameters.detector_offset_s + (noise * self._normal() if noise else 0.0)
         position = self._fb_position(at + moved) % 1.0
-        return int(position < parameters.duty[self.n])
+        high = position < parameters.duty[self.n]
+        return int(high if parameters.detector_polarity > 0 else not high)
 
     def _error(self):
         position = self._fb_position(0.0)

@@ -2,7 +2,7 @@
 * f = pwl(fine; code1 freq1 ... code5 freq5), phase in ring cycles on cphase
 
 .subckt osc_divider vdd fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ratio2 ratio1 ratio0 f1 tap32 taps
++ ratio2 ratio1 ratio0 f1 tap32 tapp tapn
 + code1=0 freq1=3.0g code2=1024 freq2=3.1g code3=2048 freq3=3.2g code4=3072 freq4=3.3g code5=4095 freq5=3.4g
 + delay=0.5 edge=70 tapmid=1.6
 
@@ -25,7 +25,9 @@ rphase phase 0 1t
 bf1 f1 0 v='v(vdd)*(0.5 - 0.5*tanh(edge*sin(2*pi*(v(phase) - delay)/v(count))))'
 btap tap32 0 v='v(vdd)*(0.5 + 0.5*tanh(edge*sin(2*pi*(v(phase) - delay)/32)))'
 
-* the ring's taps at their mid level, so that the CML cells on them load the bias as in the top and stay still
-btaps taps 0 v='tapmid'
+* the ring's taps held apart by 50 mV, so that the output buffer on them loads the bias as in the top and stays
+* still
+btapp tapp 0 v='tapmid + 0.025'
+btapn tapn 0 v='tapmid - 0.025'
 
 .ends osc_divider

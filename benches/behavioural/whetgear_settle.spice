@@ -1,5 +1,6 @@
-* the IP with its ring and feedback divider replaced by the fitted phase model; the CML cells stay in place on
-* the model's still taps, so nothing runs at the ring's rate
+* the IP with its ring and feedback divider replaced by the fitted phase model, and the output buffer on the
+* model's still taps, so nothing runs at the ring's rate. The CML dividers are left out: their balanced latches
+* on still taps stop the bias cell's operating point from converging, and they only load vbcml with base currents.
 
 .subckt whetgear_settle vcc vdd ref en_in band_in5 band_in4 band_in3 band_in2 band_in1 band_in0
 + fine_in11 fine_in10 fine_in9 fine_in8 fine_in7 fine_in6 fine_in5 fine_in4 fine_in3 fine_in2 fine_in1 fine_in0
@@ -14,12 +15,10 @@ xdrv vdd en_in band_in5 band_in4 band_in3 band_in2 band_in1 band_in0 fine_in11 f
 
 xbias vcc vdd en band5 band4 band3 band2 band1 band0 vload vbn vbcml ibp_c2c bias_ok bias
 xosc vdd fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ratio2 ratio1 ratio0 f1 tap32_raw taps osc_divider
++ ratio2 ratio1 ratio0 f1 tap32_raw tapp tapn osc_divider
 + code1={code1} freq1={freq1} code2={code2} freq2={freq2} code3={code3} freq3={freq3}
 + code4={code4} freq4={freq4} code5={code5} freq5={freq5} delay={delay} tapmid={tapmid}
-xdiv2 vcc vbcml taps taps d2p d2n cml_div2
-xdiv4 vcc vdd vbcml ibp_c2c d2p d2n d4 cml_div2_c2c
-xout vcc vbcml taps taps clk_p clk_n outbuf
+xout vcc vbcml tapp tapn clk_p clk_n outbuf
 
 * the divider's own output stage: the stretch gate held open as at even P, buf_4 and its 15 fF
 xfbgate fb_int f1 vdd vdd 0 sg13g2_nand2_1
@@ -28,9 +27,6 @@ xcfb fb 0 cparasitic c=15f
 xdtap tap32 tap32_raw vdd 0 sg13g2_buf_1
 xbbpd vdd ref fb early bbpd
 
-xwd2p d2p 0 cparasitic c=5f
-xwd2n d2n 0 cparasitic c=5f
-xwd4 d4 0 cparasitic c=5f
 xwvload vload 0 cparasitic c=20f
 xwvbn vbn 0 cparasitic c=20f
 xwvbcml vbcml 0 cparasitic c=30f
