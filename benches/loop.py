@@ -34,6 +34,7 @@ STOP_AFTER_EDGE = 0.2e-9
 # a moved cycle lasts T + shift with the shift taken in [SHIFT_LOW, SHIFT_LOW + T)
 SHIFT_LOW = -4e-9
 OSCILLATOR_HZ_PER_VOLT = 1e9
+HOLD_READ = 15e-9
 # Nothing in the settling top runs at the ring's rate, so its steps may be long between edges; on the edges the
 # truncation error keeps them short, as in the detector's characterisation.
 SETTLE_ACCURACY = ".options trtol=1"
@@ -228,7 +229,7 @@ aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
 .save {' '.join(f'v({p})' for p in pins[7:19])}
 .control
 stop when time = {plan.stop_at:.6e}
-tran 1p {plan.end_at:.6e} 0 {6e-12 if settle_parameters is None else 50e-12:.4e}
+tran 1p {plan.end_at:.6e} 0 {8e-12 if settle_parameters is None else 50e-12:.4e}
 wrdata {plan.stem}_hold.txt {hold_saved}
 shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
 load {plan.stem}_decide.raw
@@ -264,17 +265,19 @@ def decide(stem):
     frequency, fine, predicted = plan.frequency_hz, plan.fine, plan.frequency_hz
     if plan.correct_fine:
         ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-        frequency, predicted = hold_frequency(ring, plan)
-        fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
+        frequency, drift = hold_frequency(ring, plan)
+        predicted = frequency
+        fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - frequency) / plan.gain_hz), 0), 4095))
     else:
         frequency = plan.n / float(np.median(np.diff(fb)))
 
     # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
 
-    # fb's edges ahead: the hold's rate, and from the correction write on the corrected one
+    # fb's edges ahead: the hold's rate, and the corrected one from the run edge on, where the logic's fine output
+    # takes the code loaded a cycle before; 0.3 ns covers the logic, its bridge and the code drivers
     last = fb[-1]
-    change = plan.edge(plan.fine_edge) + 0.2e-9
+    change = plan.edge(plan.run_edge) + 0.3e-9
     target = plan.edge(plan.run_edge) + delay
     shift = 0.0
     for _ in range(3):
@@ -300,21 +303,18 @@ def decide(stem):
     write_values(folder / f"{stem}_decide.raw", values)
     (folder / f"{stem}_decided.json").write_text(json.dumps(
         {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": predicted,
-         "window_set": "A" if select_a else "B"}))
+         "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift if plan.correct_fine else 0.0}))
 
 
 def hold_frequency(ring, plan):
-    """The ring's rate over the last part of the hold, and its mean over the run to come, from an exponential fit
-    of its drift (the HBTs' self-heating) binned by the nanosecond."""
-    late = ring[ring > plan.edge(1)]
+    """The ring's rate over the last 5 ns of the hold, and the drift that it still had there (the HBTs'
+    self-heating), from a straight line through the last 15 ns binned by the nanosecond."""
+    late = ring[ring > plan.stop_at - HOLD_READ]
     times, values = characterise.binned_frequency(late, 1e-9)
     if times.size < 8:
-        raise LoopError(f"{plan.stem}: {times.size} ns of ring readings in the hold")
-    final, share, tau, _ = characterise.fit_exponential(times, values, np.arange(5e-9, 100e-9, 1e-9))
-    now = float(np.mean(values[-5:]))
-    start, end = plan.edge(plan.run_edge), plan.end_at
-    mean_ahead = final * (1 + share * tau / (end - start) * (math.exp(-start / tau) - math.exp(-end / tau)))
-    return now, mean_ahead
+        raise LoopError(f"{plan.stem}: {times.size} ns of ring readings at the end of the hold")
+    slope = float(np.polyfit(times, values, 1)[0])
+    return float(np.mean(values[-5:])), slope
 
 
 def write_values(path, values):
@@ -328,7 +328,7 @@ def write_values(path, values):
 # runs
 
 SETTLE = dict(stem="settle", hold_edges=4, run_edge=7, cycles=100, error_s=1e-9, run_word=0b011, correct_fine=False)
-LOCKED = dict(stem="locked", hold_edges=6, run_edge=10, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True)
+LOCKED = dict(stem="locked", hold_edges=5, run_edge=9, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True)
 AVERAGE_CYCLES = 32
 FREQUENCY_PPM = 200
 SETTLED_ERROR = 20e-12

@@ -5,11 +5,11 @@ The behavioural cells in ``benches/behavioural`` stand in for the ring and the
 dividers where a transistor run would be too long. The settling run of the
 loop bench's two-run form closes the loop on ``whetgear_settle``, which
 replaces the ring and the feedback divider by the phase model ``osc_divider``,
-fitted on transistors near the target, and keeps the bias cell, the detector,
-the output buffer and the code drivers on transistors. The lock run of that
-form puts all seven cells on transistors (see *Loop bench*, section Run time
-and the two-run form). The other behavioural cells close
-the stand-alone loop deck ``benches/behavioural/loop.sp``.
+fitted to the loop model's characterisation at the target band, and keeps the
+bias cell, the detector, the output buffer and the code drivers on
+transistors. The lock run of that form puts all seven cells on transistors
+(see *Loop bench*). The other behavioural cells close the stand-alone loop
+deck ``benches/behavioural/loop.sp``.
 
 Cells
 -----
@@ -34,11 +34,17 @@ the sign at the falling edge.
 
 ``osc_divider`` models the ring and the feedback divider as one phase. f is a
 piecewise-linear function of the fine code through five points that the loop
-bench fits at one band, and fb and tap32 are read from the same phase, so their
-edges carry no time-step error. fb rises ``delay`` ring cycles after every
-count-th cycle. ``whetgear_settle`` places this model in the IP with a kit
-buf_4 on fb, the output stage of the real divider, so that the detector sees
-the same fb edge as on transistors.
+bench takes from the model's map at one band, and f1 and tap32 are read from
+the same phase, so their edges carry no time-step error. f1 stands for the
+divider's first flip-flop output and falls ``delay`` ring cycles after every
+count-th cycle. ``whetgear_settle`` places this model in the IP behind the real
+divider's output stage (a kit nand2_1 with its other input high, as at even P,
+a kit buf_4 and the cell's 15 fF), so that the detector sees the same fb edge
+as on transistors. The model's taps stand still, 50 mV apart about
+``tapmid``, and carry the output buffer, so nothing runs at the ring's rate.
+The CML dividers are left out of this top: with their latches balanced on still
+taps the bias cell's operating point does not converge, and they load vbcml
+with base currents only.
 
 Ports and parameters
 --------------------
@@ -55,11 +61,11 @@ cml_div2         vcc vbcml cip cin qp qn                                      sw
 cml_div2_c2c     vcc vdd vbcml ibp_c2c cip cin d4                             tclk 25 ps, tedge 40 ps, isupply 1.6 mA
 tspc_div         vdd ck ratio2 ratio1 ratio0 fb tap32                         tclk 30 ps, tedge 40 ps
 bbpd             vdd ref fb early                                             tclk 20 ps, tedge 40 ps
-osc_divider      vcc vdd band5 … band0 fine11 … fine0 ratio2 ratio1 ratio0    code1 … code5, freq1 … freq5,
-                 t2p t2n fb tap32                                             tapmid 1.6 V, tapswing 0.28 V,
-                                                                              delay 0.5 cycle, edge 70
+osc_divider      vdd fine11 … fine0 ratio2 ratio1 ratio0 f1 tap32 tapp tapn   code1 … code5, freq1 … freq5,
+                                                                              delay 0.5 cycle, edge 70,
+                                                                              tapmid 1.6 V
 whetgear_settle  vcc vdd ref en_in band_in5 … band_in0 fine_in11 … fine_in0   code1 … code5, freq1 … freq5,
-                 ratio_in2 ratio_in1 ratio_in0 early tap32 bias_ok clk_p      tapmid, tapswing, delay
+                 ratio_in2 ratio_in1 ratio_in0 early tap32 bias_ok clk_p      delay, tapmid
                  clk_n
 ================ ============================================================ ==========================================
 
