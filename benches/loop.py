@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import dataclasses
 import json
 import math
 import os
 import sys
 import time
+import unittest.mock
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,8 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from whetgear import characterise, convergence, measure  # noqa: E402
+from whetgear import characterise, convergence, measure, model, noise  # noqa: E402
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
+from whetgear.plant import RatioNoise  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 50e-12
@@ -487,13 +490,34 @@ def power(waves, vcc, vdd, start, end):
 
 # the bench
 
-def noise_sources(environment, result):
-    """The ring's and the detector's noise, when the noise sources are in the project."""
+def measure_noise(environment, band, fine):
+    """The noise sources at the N = 32 band. Where the noise sources cannot find the detector's input chain (the
+    detector's copy of fb's last stage is not an inverter chain), the ring's sources are still measured and the
+    detector's own noise is left out, which the bench says on stderr and in noise_detector_read."""
+    folder = environment.folder / "noise"
     try:
-        from whetgear import noise
-    except ImportError:
-        return None
-    return noise
+        return noise.measure(os.environ, folder, band, fine), 1
+    except noise.NoiseError as error:
+        if "inverter chain" not in str(error):
+            raise
+        print(f"loop bench: the detector's noise is left out: {error}", file=sys.stderr)
+    with unittest.mock.patch.object(noise, "detector_noise", lambda setting: (0.0, {})):
+        return noise.measure(os.environ, folder, band, fine), 0
+
+
+def ring_noise(sources, result):
+    """The plant's noise from the noise sources measured at the N = 32 band. The sources give L(f) = W / f**2 +
+    F / f**3 for each device group at their carrier, as fractional-frequency noise, so the plant's timing rate is
+    c = W / f0**2 and its flicker coefficient h = 2 F / f0**2 at every ratio; the bias group's roll-off is left out,
+    which can only add noise."""
+    carrier = sources.carrier_hz
+    white = sum(group["white"] for group in sources.ring.values()) / carrier ** 2
+    flicker = 2 * sum(group["flicker"] for group in sources.ring.values()) / carrier ** 2
+    result.parameters = dataclasses.replace(result.parameters, detector_noise_s=sources.detector_rms_s,
+                                            noise=[RatioNoise(n, white, flicker) for n in (16, 20, 24, 28, 32)])
+    return {"noise_white_fm_s": white, "noise_flicker_fm": flicker,
+            "noise_detector_ps": sources.detector_rms_s * 1e12,
+            "noise_l1mhz_dbc": float(10 * np.log10(carrier ** 2 * (white / 1e12 + flicker / 2e18)))}
 
 
 def main(mode):
@@ -505,16 +529,26 @@ def main(mode):
     simulator = Simulator(environment, cores=3)
     started = time.process_time()
     result = characterise.characterise(simulator)
-    (environment.folder / "plant.json").write_text(result.parameters.to_json())
     figures = dict(result.figures)
+    noise_cpu = 0.0
 
-    from whetgear import model
-    model_started = time.process_time()
-    figures.update(model.bench_figures(result.parameters, result.targets,
-                                       characterise.far_temperature(environment.temperature_c)))
-    python_model = time.process_time() - model_started
+    if mode == "model":
+        # the ring's and the detector's noise at the N = 32 band, then the model
+        band, fine = result.targets[32]
+        sources, detector_read = measure_noise(environment, band, int(round(fine)))
+        (environment.folder / "noise_sources.json").write_text(sources.to_json())
+        figures.update(ring_noise(sources, result))
+        figures["noise_detector_read"] = detector_read
+        noise_cpu = sum(sources.cpu_s.values())
+        (environment.folder / "plant.json").write_text(result.parameters.to_json())
+        model_started = time.process_time()
+        figures.update(model.bench_figures(result.parameters, result.targets,
+                                           characterise.far_temperature(environment.temperature_c)))
+        figures["cpu_model_s"] = time.process_time() - model_started
 
     if mode == "loop":
+        # the model's figures are the model bench's; here the model only meets the transistor runs
+        (environment.folder / "plant.json").write_text(result.parameters.to_json())
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             settling = pool.submit(settling_run, simulator, result)
             locked = pool.submit(lock_run, simulator, result)
@@ -525,20 +559,19 @@ def main(mode):
         figures["locked"] = int(bool(settle_figures.get("settle_locked")) and lock_ok)
         if "limit_cycle_pp_ps" in settle_figures:
             figures["dj_pp_ps"] = settle_figures["limit_cycle_pp_ps"] + lock_figures["locked_within_cycle_pp_ps"]
+        model_started = time.process_time()
         figures.update(model.compare(result.parameters, settle_plan, settle_figures, lock_plan, lock_error,
                                      lock_decided))
-        lock_ns = (lock_plan.end_at - lock_plan.edge(lock_plan.run_edge)) * 1e9
-        full_ns = (settle_plan.end_at) * 1e9
-        figures["cpu_full_estimate_min"] = simulator.cpu["locked"] / (lock_plan.end_at * 1e9) * full_ns / 60
-        figures["locked_run_ns"] = lock_ns
+        figures["cpu_model_s"] = time.process_time() - model_started
+        figures["cpu_full_estimate_min"] = simulator.cpu["locked"] / lock_plan.end_at * settle_plan.end_at / 60
 
     python = time.process_time() - started
     for name, seconds in simulator.cpu.items():
         group = "cpu_characterise_s" if name.startswith(("ring", "detector")) else f"cpu_{name}_s"
         figures[group] = figures.get(group, 0.0) + seconds
+    figures["cpu_noise_s"] = noise_cpu
     figures["cpu_python_s"] = python
-    figures["cpu_python_model_s"] = python_model
-    figures["cpu_total_min"] = (sum(simulator.cpu.values()) + python) / 60
+    figures["cpu_total_min"] = (sum(simulator.cpu.values()) + noise_cpu + python) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -552,6 +585,6 @@ if __name__ == "__main__":
             decide(sys.argv[2])
         else:
             main(sys.argv[1])
-    except (LoopError, CharacteriseError, measure.MeasureError, FileNotFoundError, ImportError) as error:
+    except (LoopError, CharacteriseError, measure.MeasureError, model.ModelError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

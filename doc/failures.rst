@@ -523,6 +523,58 @@ went onto transistors together, in the lock run.
        at once. The slice, characterisation and lock decks converge the same
        way.
      - loop bench settling hold run, schematic, typ
+   * - The bias cell's operating point failed in the loop decks with
+       behavioural sources for ref and the register lines
+     - The first Newton pass drives a self-heating node of the bias cell to
+       NaN, and the behavioural sources, even at 0 V, led every option set
+       there. Node sets from an operating point without them did not help the
+       settling top.
+     - ref comes from an XSPICE digital oscillator through a dac_bridge and a
+       kit buf_4, and the register lines from a d_source and XSPICE gates, so
+       the decks hold no behavioural source outside the phase model.
+     - loop bench settling and lock decks, schematic, typ, development runs
+       not recorded
+   * - A PWL or PULSE source altered at a stop kept its old waveform
+     - ngspice keeps the tables of these sources when they are altered during
+       a paused transient; a DC value takes effect.
+     - The stop sets the digital oscillator's control (a DC value) for one
+       cycle, and a second stop, set from the first, restores it. The window
+       set and the fine correction's data are DC values too.
+     - small test decks of ngspice 45, not recorded
+   * - No operating point for the settling top with the CML dividers on the
+       phase model's still taps
+     - The dividers' latches sit balanced on equal taps, and the bias cell's
+       operating point then fails at every option set.
+     - The taps are held 50 mV apart and the dividers are left out of the
+       settling top; they load vbcml with base currents only. The output
+       buffer stays on the taps.
+     - settling deck, schematic, typ, development runs not recorded
+   * - The raw file of a deck with its own control section was missing
+     - ``ngspice -b -r`` removes the file that the control section's
+       ``write`` made under the same name.
+     - Decks with a control section are run without ``-r``.
+     - operating point deck of the loop bench, not recorded
+   * - The lock run started 114 ps late against the 15 ps aimed at
+     - The stop took the fine correction to act from the edge that writes it,
+       but the logic's fine output takes a loaded code one edge later, so the
+       ring ran a cycle at the hold's rate, 0.9 % slow.
+     - The correction is taken to act from the run edge, 0.3 ns after it.
+     - lock run at typ, schematic, with the settled map of the first
+       characterisation, development run
+   * - The fine correction left the ring 690 ppm fast in the lock run
+     - An exponential fitted to the hold's drift predicted more drift than
+       came; the ring had settled by 80 ns. The gain per code at the preset
+       was also 4 % off.
+     - The correction uses the ring's rate over the last 5 ns of the hold.
+       The tracking gear takes up what the gain leaves.
+     - lock run at typ, schematic, development run
+   * - A ring reading stopped with a time step too small
+     - At band 3 the first option set (gshunt, noopiter) lost the emitter
+       follower of stage 1 at 2.6 ns.
+     - A transient that stops on a time step too small is run again with the
+       next option set, as a failed operating point is.
+     - model bench characterisation at typ, schematic, development run
+
 
 Noise
 -----

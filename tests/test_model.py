@@ -98,6 +98,11 @@ def test_bandwidth_of_a_known_low_pass():
     omega = math.acos(1 - a * a / (2 * (1 - a)))
     assert model.bandwidth(frequencies, gains) == pytest.approx(omega / (2 * math.pi * PERIOD), rel=0.05)
     assert model.bandwidth(frequencies[:3], gains[:3]) is None
+    assert model.bandwidth(frequencies[-3:], gains[-3:]) is None
+    # scattered readings about the same filter give the same corner once smoothed
+    scatter = gains * (1 + 0.08 * np.cos(np.arange(len(gains)) * 2.0))
+    assert model.bandwidth(frequencies, scatter, smooth=3) == pytest.approx(
+        omega / (2 * math.pi * PERIOD), rel=0.1)
 
 
 def test_tones_are_whole_cycles_of_the_record():

@@ -428,7 +428,7 @@ def detector_run(simulator, name, offsets):
     if ref.size != len(offsets) + 2:
         raise CharacteriseError(f"{ref.size} ref edges in {name}, {len(offsets) + 2} expected")
     ref = ref[2:]
-    errors = measure.phase_error(ref, fb)
+    errors = measure.phase_error(ref, fb, REF_PERIOD / 2)
     early = np.interp(ref + 6.5e-9, waves.time, waves["v(early)"]) > vdd / 2
     return errors, early
 

@@ -133,10 +133,15 @@ def tone_transfer(input_s, output_s, frequencies, period):
     return np.array(gains)
 
 
-def bandwidth(frequencies, gains):
-    """The lowest frequency where |H| falls through 1/sqrt(2), interpolated in log f; None if it never does."""
+def bandwidth(frequencies, gains, smooth=1):
+    """The lowest frequency where |H| falls through 1/sqrt(2), interpolated in log f; None if it never does, or
+    if it is below 1/sqrt(2) at the first tone. With smooth = 3, |H| is first averaged over each tone and its
+    neighbours, because tones measured in a noisy loop scatter."""
     magnitude = np.abs(np.asarray(gains))
     frequencies = np.asarray(frequencies, float)
+    if smooth > 1:
+        padded = np.pad(magnitude, smooth // 2, mode="edge")
+        magnitude = np.convolve(padded, np.ones(smooth) / smooth, "valid")
     below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
     if below.size == 0 or below[0] == 0:
         return None
@@ -391,9 +396,11 @@ def bench_figures(parameters, targets, far_temperature_c):
 # noise: bandwidth, random jitter and the lock detector's windows
 
 SETTLE_CYCLES = 3000
-RECORD_CYCLES = 2 ** 16
+RECORD_CYCLES = 2 ** 17
 RJ_CYCLES = 2 ** 17
-TONE_SHARE = 0.2
+# the tones together carry 0.4 of the loop's own rms error, which adds 16 % to its variance; smaller tones
+# drown in the ring's noise within the record
+TONE_SHARE = 0.4
 
 
 def noisy_loop(parameters, band, fine, n, shift, seed):
@@ -434,7 +441,7 @@ def tracking_bandwidth(parameters, band, fine, n, shift, seed):
     output = output_time_error(loop.trace.ring_phase[start - 1:], n, parameters.ref_period_s,
                                np.concatenate([[0.0], offsets]))[1:]
     gains = tone_transfer(offsets, output, frequencies, parameters.ref_period_s)
-    return bandwidth(frequencies, gains), own, loop
+    return bandwidth(frequencies, gains, smooth=3), own, loop, frequencies, gains
 
 
 def noise_figures(parameters, targets, shift, seed=1):
@@ -443,9 +450,12 @@ def noise_figures(parameters, targets, shift, seed=1):
     balances, changes = {32: [], 128: []}, {32: [], 128: []}
     for n in RATIOS:
         band, fine = targets[n]
-        found, own, loop = tracking_bandwidth(parameters, band, fine, n, shift, seed + n)
+        found, own, loop, frequencies, gains = tracking_bandwidth(parameters, band, fine, n, shift, seed + n)
         if found is None:
-            raise ModelError(f"no tracking bandwidth found at N = {n}: |H| stays above 1/sqrt(2) to 45 MHz")
+            # |H| never crossed within the tones: the tone at the end that it stayed on the far side of
+            # bounds the bandwidth, and is given as the figure
+            found = frequencies[-1] if abs(gains[0]) >= 1 / math.sqrt(2) else frequencies[0]
+            figures[f"bw_n{n}_bound"] = 1
         bandwidths[n] = found
         figures[f"bw_n{n}_mhz"] = found / 1e6
         figures[f"locked_rms_error_n{n}_ps"] = own * 1e12
