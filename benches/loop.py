@@ -265,27 +265,31 @@ def decide(stem):
     if fb.size < 2 or ref.size < 2:
         raise LoopError(f"{stem}: fb rose {fb.size} and ref {ref.size} times in the hold")
 
-    frequency, fine, predicted = plan.frequency_hz, plan.fine, plan.frequency_hz
+    frequency, fine, predicted, drift = plan.frequency_hz, plan.fine, plan.frequency_hz, 0.0
     if plan.correct_fine:
+        # the ring still slows as it warms; its rate is carried on along the hold's last slope up to the run
+        # edge, where the corrected code aims at f_ref N, and taken as steady after that
         ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-        frequency, drift = hold_frequency(ring, plan)
-        predicted = frequency
-        fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - frequency) / plan.gain_hz), 0), 4095))
+        now, drift = hold_frequency(ring, plan)
+        ahead = plan.edge(plan.run_edge) - plan.stop_at
+        frequency = now + drift * ahead / 2
+        predicted = now + drift * ahead
+        fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
     else:
         frequency = plan.n / float(np.median(np.diff(fb)))
 
     # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
 
-    # fb's edges ahead: the hold's rate, and the corrected one from the run edge on, where the logic's fine output
-    # takes the code loaded a cycle before; 0.3 ns covers the logic, its bridge and the code drivers
+    # fb's edges ahead: the hold's mean rate up to the run edge, and the corrected one from there on, where the
+    # logic's fine output takes the code loaded a cycle before; 0.3 ns covers the logic, its bridge and the drivers
     last = fb[-1]
     change = plan.edge(plan.run_edge) + 0.3e-9
     target = plan.edge(plan.run_edge) + delay
     shift = 0.0
     for _ in range(3):
         moved = change + shift
-        rate_after = frequency + (fine - plan.fine) * plan.gain_hz
+        rate_after = predicted + (fine - plan.fine) * plan.gain_hz
         cycles_to_change = (moved - last) * frequency
 
         def fb_edge(j):
@@ -306,7 +310,7 @@ def decide(stem):
     write_values(folder / f"{stem}_decide.raw", values)
     (folder / f"{stem}_decided.json").write_text(json.dumps(
         {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": predicted,
-         "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift if plan.correct_fine else 0.0}))
+         "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift}))
 
 
 def hold_frequency(ring, plan):
@@ -412,7 +416,8 @@ def settling_figures(waves, plan):
     quiet = np.abs(error) <= SETTLED_ERROR
     phase_edge = next((k for k in range(quiet.size) if quiet[k:].all()), None)
 
-    result = {"settle_start_error_ps": error[0] * 1e12, "settle_run_cycles": int(ref.size)}
+    result = {"settle_start_error_ps": error[0] * 1e12, "settle_run_cycles": int(ref.size),
+              "settle_errors": error}
     if phase_edge is not None:
         result["settle_phase_ns"] = (ref[phase_edge] - ref[0]) * 1e9
     result["settle_locked"] = int(lock_edge is not None and first is not None)
@@ -554,14 +559,15 @@ def main(mode):
             locked = pool.submit(lock_run, simulator, result)
             settle_figures, settle_plan = settling.result()
             lock_figures, lock_ok, lock_plan, lock_error, lock_decided = locked.result()
+        settle_errors = settle_figures.pop("settle_errors")
         figures.update(settle_figures)
         figures.update(lock_figures)
         figures["locked"] = int(bool(settle_figures.get("settle_locked")) and lock_ok)
         if "limit_cycle_pp_ps" in settle_figures:
             figures["dj_pp_ps"] = settle_figures["limit_cycle_pp_ps"] + lock_figures["locked_within_cycle_pp_ps"]
         model_started = time.process_time()
-        figures.update(model.compare(result.parameters, settle_plan, settle_figures, lock_plan, lock_error,
-                                     lock_decided))
+        figures.update(model.compare(result.parameters, settle_plan, settle_figures, settle_errors, lock_plan,
+                                     lock_error, lock_decided))
         figures["cpu_model_s"] = time.process_time() - model_started
         figures["cpu_full_estimate_min"] = simulator.cpu["locked"] / lock_plan.end_at * settle_plan.end_at / 60
 

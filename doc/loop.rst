@@ -104,8 +104,65 @@ added from the settled part of the settling run.
 Results
 -------
 
-Results of the runs at each corner are given below with the command that made
-them.
+``signoff sim signoff/whetgear.toml loop --corner typ`` (N = 32, schematic of
+all seven cells; the settling run has the phase model for the ring and the
+dividers):
+
+============================== ============= ================= ==================
+Figure                         typ           Run               Limit
+============================== ============= ================= ==================
+locked                         1             both              1
+settle_ns                      770           settling
+settle_phase_ns                350           settling
+static_phase_error_ps          1.22          settling          at most 20
+limit_cycle_pp_ps              8.04          settling, 23
+                                             settled cycles
+locked_within_cycle_pp_ps      4.53          lock
+dj_pp_ps                       12.57         both              at most 40
+power_mw                       37.31         lock              at most 60
+model_error_pct                0.0           settling, model   at most 20
+model_trajectory_error_pct     0.54          settling, model
+preset (band, fine)            44, 2233      characterisation
+start error of the settling    978 ps        settling
+run
+hold rate, corrected fine      3.1869 GHz,   lock
+                               2556
+ring cycles per fb cycle       32 in each    lock
+signs right                    11 of 11      lock
+error, start to end            30.2 to       lock
+                               −7.9 ps
+============================== ============= ================= ==================
+
+The model settles in 35 cycles like the settling run, so model_error_pct is
+0 at the resolution of one reference cycle; cycle by cycle the two phase
+errors differ by 0.54 % of the step in rms. Lock is asserted 77 cycles after
+the run write in both.
+
+The lock run started 30 ps late rather than 15 ps, because the ring was still
+slowing by about 0.15 MHz a nanosecond at the end of the 55 ns hold. Its ten
+cycles beside the model's, from the same start and the corrected code:
+
+===== ========================== ==========================
+Cycle Lock run, transistors (ps) Model (ps)
+===== ========================== ==========================
+0     30.2                       30.2
+1     31.8                       30.2
+2     23.3                       28.3
+3     14.4                       26.2
+4     5.3                        24.1
+5     −3.4                       22.0
+6     −12.2                      19.8
+7     −12.5                      17.6
+8     −10.9                      15.3
+9     −9.4                       13.1
+10    −7.9                       10.8
+===== ========================== ==========================
+
+Both correct in the right direction from the first decision on. The
+transistor loop moves about four times faster over the first six cycles,
+because its ring, still cooling from its operating point, runs faster than the
+rate measured at the stop, which the model takes as fixed; once the tracking
+gear has turned (cycle 6) both move about 2 ps a cycle.
 
 CPU time
 --------
@@ -114,3 +171,17 @@ Each part of the bench prints its CPU time (``cpu_*_s``), counted from the
 ngspice processes and the script itself. ``cpu_full_estimate_min`` scales the
 lock run's CPU per simulated nanosecond to a single transistor run of the
 settling run's length.
+
+============================================ ================
+Part (``loop --corner typ``)                 CPU time
+============================================ ================
+characterisation                             255 s
+settling run, 1080 ns                        310 s
+lock run, 200 ns                             774 s
+model beside the runs                        under 1 s
+whole bench                                  22.3 min
+single transistor run, estimated             69.7 min
+============================================ ================
+
+The two runs go side by side, so the bench takes about 17 minutes of wall
+time on three cores.

@@ -64,8 +64,10 @@ divider_delay_s     ring to d4 through both CML         fb's place against the r
 detector_offset_s   ladders of ref against fb through   the sign's threshold
                     fb's real output stage
 detector_polarity   the same ladders                    the sign's direction
-noise               whetgear/noise.py when it is in     bandwidth, random jitter, lock windows
-                    the project
+noise               the noise sources at the N = 32     bandwidth, random jitter, lock windows
+                    band (whetgear/noise.py), the same
+                    fractional-frequency noise at every
+                    ratio
 duty                tspc_div's design (50 %)            fb's level far from its edge
 bias_ok_delay_s,    the architecture's budget (300 ns,  cold start only
 ring_start_delay_s  250 ns); not simulated
@@ -133,11 +135,16 @@ Relock
 
 Bandwidth
     A loop started in tracking with the plant's noise runs 3000 cycles, then
-    2^16 cycles with fourteen tones from 0.3 to 45 MHz on ref's phase, each a
-    whole number of cycles of the record and together a fifth of the loop's
-    own rms error. The jitter transfer from ref to the output at each tone
-    comes from correlating both with it, and the bandwidth is where |H| falls
-    through 1/√2, interpolated in log f.
+    2^17 cycles with fourteen tones from 0.3 to 45 MHz on ref's phase, each a
+    whole number of cycles of the record and together 0.4 of the loop's own
+    rms error, which adds 16 % to its variance. The jitter transfer from ref
+    to the output at each tone comes from correlating both with it, and the
+    bandwidth is where |H|, averaged over each tone and its neighbours, falls
+    through 1/√2, interpolated in log f. Where it never falls, the highest
+    tone is given as the figure and ``bw_nN_bound`` is set. The noise sources
+    are measured at the N = 32 band only, because a measurement takes about
+    two CPU minutes, and the other ratios take the same fractional-frequency
+    noise.
 
 Random jitter
     A locked loop at N = 32 with the plant's noise runs 2^17 cycles. The
@@ -154,26 +161,43 @@ Lock windows
 Figures
 -------
 
-============================ ============ ======== ===============================
-Figure                       Limit        typ      Run
-============================ ============ ======== ===============================
-relock_ns                    at most 1000 4550     model, see below
-cold_start_ns                at most 8000 8180     model, see below
-bw_min_mhz, bw_max_mhz       2 to 5                not run: no noise sources yet
-rj_ps                        at most 8             not run: no noise sources yet
-============================ ============ ======== ===============================
+Figures from ``signoff sim signoff/whetgear.toml model --corner typ``
+(schematic, model), with the noise sources of the same corner.
 
-The typical figures come from the model on a parameter set that the
-characterisation wrote at typ (``python3 benches/loop.py model``'s own code
-run through the signoff environment of the typical corner, schematic), with
-the control twin as merged before the logic's ready marker. The relock's worst
-case was N = 16 to N = 32 from −6 ns with every code stored at 125 °C: the
-drift of −114 ppm/K over 98 K leaves the stored codes 1.1 % off, and the
-relock gear needs 455 cycles to pull that in. The cold start's worst case
-was N = 32 with the ring starting 1 µs after power-up. With codes stored at
-the corner's own temperature the relock took 79 to 101 cycles.
+=================================== ============ ======== ===============================
+Figure                              Limit        typ      Worst case
+=================================== ============ ======== ===============================
+relock_ns                           at most 1000 5830     N = 24 to 32 from 3 ns, codes
+                                                          stored at 125 °C
+cold_start_ns                       at most 8000 8620     N = 32 at mid band
+bw_min_mhz                          at least 2   2.11     N = 32
+bw_max_mhz                          at most 5    11.1     N = 16
+rj_ps                               at most 8    15.0     N = 32 (the row is judged at
+                                                          slow)
+=================================== ============ ======== ===============================
 
-Characterisation at typ (schematic, the same run):
+The relock row is missed only in the cases with every code stored at the far
+end of the temperature range. The ring drifts by −114 ppm/K at the N = 32
+band, so codes stored at 125 °C are 1.1 % off at 27 °C, beyond what the
+preloaded relock pulls in within 1 µs. With the codes exact or two steps off,
+every pair relocked within about 100 cycles.
+
+The noise sources give the ring −74.2 dBc/Hz at 1 MHz from 3.2 GHz at typ,
+most of it from the bias group, against −90 dBc/Hz in the architecture's
+budget. With that noise the locked loop's rms phase error is 9 to 11 ps, the
+tracking gain sits at its upper bound, and the bandwidth falls from 11.1 MHz
+at N = 16 to 2.1 MHz at N = 32. The same noise keeps the lock detector from
+holding lock: in the locked runs some 32-cycle windows held 32 signs of one
+side and no sign change, so no thresholds can be proposed at typ from these
+runs (``acquire_balance_seen`` 32, ``acquire_changes_seen`` 0,
+``hold_balance_seen`` 122, ``hold_changes_seen`` 1). The cold start misses its
+row for the same reason, since lock comes and goes after acquisition.
+
+The noise sources could not read the detector as merged (its copy of fb's
+last stage is not a chain of inverters), so the detector's own noise is left
+out of these runs and ``noise_detector_read`` is 0.
+
+Characterisation at typ (same run):
 
 =================================== =========== ===================================
 Figure                              typ         Note
@@ -185,14 +209,12 @@ highest f in the step (GHz)         3.540       about 23 ns after the step
 band step settled to 0.1 % (ns)     103.7       architecture budget: 50 ns
 map worst error (%)                 1.39        short readings against the fit
 drift at the N = 32 band (ppm/K)    −114        27 °C against 125 °C
-detector offset (ps)                −6.08       ref from buf_4 at the pin
+detector offset at ref_matched (ps) 0.31        bracket 0.37 ps
 cml_div2 and cml_div2_c2c (ps)      187, 226
-fine step at N = 32 (ppm)           12.9        from the fit, band 44
+targets (band, fine)                N = 16: 4, 1457; 20: 10, 1432; 24: 17, 2373;
+                                    28: 28, 2177; 32: 44, 2233
+fine step at the targets (ppm)      25.9, 22.3, 19.5, 16.1, 12.9
 =================================== =========== ===================================
-
-The detector offset in this table was measured at the ref pin, before the
-detector gained its copy of fb's last stage; the ladder now reads it at
-``ref_matched``.
 
 CPU time
 --------
@@ -200,12 +222,14 @@ CPU time
 =================================== =========== ===================================
 Part                                typ (s)     Note
 =================================== =========== ===================================
-band step run                       154
-target bands and far temperature    143         six runs, one of them retried
-detector ladders                    63
-model, Python                       70          relock 400 cases, cold start 20
+characterisation (ngspice)          252         band step run, six band runs,
+                                                detector ladders
+noise sources (ngspice)             110
+model (Python)                      107         relock 400 cases, cold start 20,
+                                                bandwidth at 5 ratios, random jitter
+whole bench                         476         7.9 minutes
 =================================== =========== ===================================
 
-The model bench thus takes about 7 CPU minutes at typ, within the 10 minutes
-that the architecture gives it but over the 5 minutes aimed at. The band step
-run alone takes 2.5 minutes, because the band takes over 100 ns to settle.
+The bench stays within the 10 minutes that the architecture gives it but not
+within the 5 minutes aimed at. The band step run alone takes about 2.5
+minutes, because the band takes over 100 ns to settle.

@@ -355,13 +355,20 @@ def settled_within(errors, bound=20e-12):
     return None if outside[-1] == len(errors) - 1 else int(outside[-1]) + 1
 
 
-def compare(parameters, settle_plan, settle_figures, lock_plan, lock_errors, lock_decided):
+TRAJECTORY_CYCLES = 40
+
+
+def compare(parameters, settle_plan, settle_figures, settle_errors, lock_plan, lock_errors, lock_decided):
     """The model beside the loop bench's runs: the settling run's phase step and the lock run's ten cycles."""
     period = parameters.ref_period_s
     errors, lock, _ = phase_step(parameters, settle_plan.band, settle_plan.fine, settle_plan.n,
                                  settle_plan.gain_shift, settle_figures["settle_start_error_ps"] * 1e-12,
                                  settle_plan.run_word, settle_plan.cycles)
     figures = {}
+    # the two trajectories over the relock, cycle by cycle, as a share of the step
+    length = min(TRAJECTORY_CYCLES, len(errors), len(settle_errors))
+    difference = np.asarray(errors[:length]) - np.asarray(settle_errors[:length])
+    figures["model_trajectory_error_pct"] = float(np.sqrt(np.mean(difference ** 2)) / abs(settle_errors[0]) * 100)
     cycles = settled_within(errors)
     if cycles is not None:
         figures["model_settle_phase_ns"] = cycles * period * 1e9
