@@ -273,31 +273,47 @@ RELOCK_ERRORS = (-6e-9, -3e-9, 0.0, 3e-9, 6e-9)
 
 def relock_figures(parameters, targets, shift, far_temperature_c, seed=1, limit=1500):
     """Worst relock over every ordered pair of ratios and start error, with the stored codes exact, two fine steps
-    either way off, and stored at the far end of the temperature range."""
+    either way off, and stored at the far end of the temperature range. A loop that cannot lock at every ratio
+    to store the codes counts as a relock that never comes."""
     period = parameters.ref_period_s
-    here = visit_all(parameters, shift, seed)
-    far = visit_all(parameters, shift, seed, temperature_c=far_temperature_c)
     worst, worst_case, count = 0, None, 0
-    for source in RATIOS:
-        near_loop, far_loop = settle_into(here, source), settle_into(far, source)
-        for target in RATIOS:
-            if target == source:
-                continue
-            band, fine = targets[target]
-            step = parameters.frequency(band, fine + 1) / parameters.frequency(band, fine) - 1
-            cases = [("exact", near_loop, 1.0, None), ("two steps high", near_loop, 1 + 2 * step, None),
-                     ("two steps low", near_loop, 1 - 2 * step, None),
-                     ("stored at the far temperature", far_loop, 1.0, parameters.temperature_c)]
-            for label, settled, scale, temperature in cases:
-                for error in RELOCK_ERRORS:
-                    cycles = relock_case(settled, target, error, scale, temperature)
-                    count += 1
-                    if cycles is None:
-                        # nothing can be worse than no relock, so the search stops at the first
-                        return relock_result(limit, (source, target, error, label), count, period, failed=1)
-                    if cycles > worst:
-                        worst, worst_case = cycles, (source, target, error, label)
-    return relock_result(worst, worst_case, count, period)
+    here = {}
+    for label_far in (False, True):
+        if label_far:
+            here = {"relock_stored_here_ns": worst * period * 1e9}
+        try:
+            visited = visit_all(parameters, shift, seed, temperature_c=far_temperature_c if label_far else None)
+        except ModelError as error:
+            figures = relock_result(limit, (0, 0, 0.0, f"visit failed: {error}"), count, period, failed=1)
+            figures["relock_visit_failed_far"] = int(label_far)
+            return figures | here
+        for source in RATIOS:
+            try:
+                settled = settle_into(visited, source)
+            except ModelError:
+                return relock_result(limit, (source, source, 0.0, "relock into the source failed"), count, period,
+                                     failed=1) | here
+            for target in RATIOS:
+                if target == source:
+                    continue
+                band, fine = targets[target]
+                step = parameters.frequency(band, fine + 1) / parameters.frequency(band, fine) - 1
+                if label_far:
+                    cases = [("stored at the far temperature", 1.0, parameters.temperature_c)]
+                else:
+                    cases = [("exact", 1.0, None), ("two steps high", 1 + 2 * step, None),
+                             ("two steps low", 1 - 2 * step, None)]
+                for label, scale, temperature in cases:
+                    for error in RELOCK_ERRORS:
+                        cycles = relock_case(settled, target, error, scale, temperature)
+                        count += 1
+                        if cycles is None:
+                            # nothing can be worse than no relock, so the search stops at the first
+                            return relock_result(limit, (source, target, error, label), count, period,
+                                                 failed=1) | here
+                        if cycles > worst:
+                            worst, worst_case = cycles, (source, target, error, label)
+    return relock_result(worst, worst_case, count, period) | here
 
 
 def relock_result(cycles, case, count, period, failed=0):
