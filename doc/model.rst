@@ -161,75 +161,105 @@ Lock windows
 Figures
 -------
 
-Figures from ``signoff sim signoff/whetgear.toml model --corner typ``
-(schematic, model), with the noise sources of the same corner.
+Figures from ``signoff sim signoff/whetgear.toml model --corner C`` (schematic,
+model), with the noise sources of the same corner. The slow corner was not run,
+because the ring does not reach 3.2 GHz there on the schematic as merged.
 
-=================================== ============ ======== ===============================
-Figure                              Limit        typ      Worst case
-=================================== ============ ======== ===============================
-relock_ns                           at most 1000 5830     N = 24 to 32 from 3 ns, codes
-                                                          stored at 125 °C
-cold_start_ns                       at most 8000 8620     N = 32 at mid band
-bw_min_mhz                          at least 2   2.11     N = 32
-bw_max_mhz                          at most 5    11.1     N = 16
-rj_ps                               at most 8    15.0     N = 32 (the row is judged at
-                                                          slow)
-=================================== ============ ======== ===============================
+=================================== ============ ======== ======== ======================
+Figure                              Limit        typ      fast     Worst case
+=================================== ============ ======== ======== ======================
+relock_ns                           at most 1000 5830     15000    codes stored at the
+                                                                   far temperature
+relock_stored_here_ns                            about    2660     codes exact or two
+                                                 1000              steps off
+cold_start_ns                       at most 8000 8620     25000    typ: N = 32 mid band;
+                                                                   fast: N = 16 at fine
+                                                                   256, never locked
+bw_min_mhz                          at least 2   2.11     1.96     N = 32
+bw_max_mhz                          at most 5    11.1     6.78     N = 16
+rj_ps                               at most 8    15.0     18.4     N = 32; the row is
+                                    (slow)                         judged at slow
+ring at 1 MHz from 3.2 GHz (dBc/Hz)              −74.2    −72.8    noise sources
+=================================== ============ ======== ======== ======================
 
-The relock row is missed only in the cases with every code stored at the far
-end of the temperature range. The ring drifts by −114 ppm/K at the N = 32
-band, so codes stored at 125 °C are 1.1 % off at 27 °C, beyond what the
-preloaded relock pulls in within 1 µs. With the codes exact or two steps off,
-every pair relocked within about 100 cycles.
+At typ the relock row is missed only in the cases with every code stored at
+the far end of the temperature range. The ring drifts by −114 ppm/K at the
+N = 32 band, so codes stored at 125 °C are 1.1 % off at 27 °C, beyond what the
+preloaded relock pulls in within 1 µs; with the codes exact or two steps off,
+every pair relocked within about 100 cycles. At fast the drift is −167 ppm/K,
+and at 125 °C the loop does not lock at N = 16 at all: the search ends at band
+1, the fine code runs to its rail, and after three band moves between bands 1
+and 2 the sequencer raises cal_fail, so no codes can be stored there and the
+relock is counted as never coming. With codes stored at −40 °C the worst
+relock at fast took 2660 ns.
 
-The noise sources give the ring −74.2 dBc/Hz at 1 MHz from 3.2 GHz at typ,
-most of it from the bias group, against −90 dBc/Hz in the architecture's
-budget. With that noise the locked loop's rms phase error is 9 to 11 ps, the
-tracking gain sits at its upper bound, and the bandwidth falls from 11.1 MHz
-at N = 16 to 2.1 MHz at N = 32. The same noise keeps the lock detector from
-holding lock: in the locked runs some 32-cycle windows held 32 signs of one
-side and no sign change, so no thresholds can be proposed at typ from these
-runs (``acquire_balance_seen`` 32, ``acquire_changes_seen`` 0,
-``hold_balance_seen`` 122, ``hold_changes_seen`` 1). The cold start misses its
-row for the same reason, since lock comes and goes after acquisition.
+The noise sources give the ring −74.2 dBc/Hz at 1 MHz from 3.2 GHz at typ and
+−72.8 dBc/Hz at fast, most of it from the bias group, against −90 dBc/Hz in
+the architecture's budget. With that noise the locked loop's rms phase error
+is 9 to 13 ps, the tracking gain sits at its upper bound at N = 32, and the
+bandwidth falls from 11.1 MHz (6.8 MHz at fast) at N = 16 to about 2 MHz at
+N = 32. The same noise keeps the lock detector from holding lock: in the
+locked runs some 32-cycle windows held 32 signs of one side and no sign
+change, so no thresholds can be proposed from these runs
+(``acquire_balance_seen`` 32 and ``acquire_changes_seen`` 0 at both corners,
+``hold_balance_seen`` 122 typ and 128 fast). The cold start misses its row
+for the same reason at typ, since lock comes and goes after acquisition.
 
 The noise sources could not read the detector as merged (its copy of fb's
 last stage is not a chain of inverters), so the detector's own noise is left
 out of these runs and ``noise_detector_read`` is 0.
 
-Characterisation at typ (same run):
+Characterisation (same runs):
 
-=================================== =========== ===================================
-Figure                              typ         Note
-=================================== =========== ===================================
-band 8 before the step (GHz)        1.907
-band 56 after the step (GHz)        3.400       final of the fitted tail
-lowest f in the step (GHz)          1.167       1 to 3 ns after the step
-highest f in the step (GHz)         3.540       about 23 ns after the step
-band step settled to 0.1 % (ns)     103.7       architecture budget: 50 ns
-map worst error (%)                 1.39        short readings against the fit
-drift at the N = 32 band (ppm/K)    −114        27 °C against 125 °C
-detector offset at ref_matched (ps) 0.31        bracket 0.37 ps
-cml_div2 and cml_div2_c2c (ps)      187, 226
-targets (band, fine)                N = 16: 4, 1457; 20: 10, 1432; 24: 17, 2373;
-                                    28: 28, 2177; 32: 44, 2233
-fine step at the targets (ppm)      25.9, 22.3, 19.5, 16.1, 12.9
-=================================== =========== ===================================
+=================================== =========== =========== =====================
+Figure                              typ         fast        Note
+=================================== =========== =========== =====================
+band 8 before the step (GHz)        1.907       2.258
+band 56 after the step (GHz)        3.400       4.155       final of the fitted
+                                                            tail
+lowest f in the step (GHz)          1.167       1.409       1 to 3 ns after the
+                                                            step
+highest f in the step (GHz)         3.540       4.529       about 23 ns after
+                                                            the step
+band step settled to 0.1 % (ns)     103.7       117.6       architecture budget:
+                                                            50 ns
+map worst error (%)                 1.39        0.98        short readings
+                                                            against the fit
+drift at the N = 32 band (ppm/K)    −114        −167        to the far end
+detector offset at ref_matched (ps) 0.31        −0.16       bracket 0.37, 0.41
+cml_div2, cml_div2_c2c (ps)         187, 226    177, 163
+N = 32 target (band, fine)          44, 2233    24, 1959
+N = 16 target (band, fine)          4, 1457     1, 2327
+fine step, N = 16 and 32 (ppm)      25.9, 12.9  24.1, 17.2
+=================================== =========== =========== =====================
 
 CPU time
 --------
 
-=================================== =========== ===================================
-Part                                typ (s)     Note
-=================================== =========== ===================================
-characterisation (ngspice)          252         band step run, six band runs,
-                                                detector ladders
-noise sources (ngspice)             110
-model (Python)                      107         relock 400 cases, cold start 20,
-                                                bandwidth at 5 ratios, random jitter
-whole bench                         476         7.9 minutes
-=================================== =========== ===================================
+=================================== =========== =========== =====================
+Part                                typ (s)     fast (s)    Note
+=================================== =========== =========== =====================
+characterisation (ngspice)          252         253         band step run, six
+                                                            band runs, detector
+noise sources (ngspice)             110         91
+model (Python)                      107         66          fast stops at the
+                                                            first relock that
+                                                            never comes
+whole bench                         476         416         7.9 and 6.9 minutes
+=================================== =========== =========== =====================
 
 The bench stays within the 10 minutes that the architecture gives it but not
 within the 5 minutes aimed at. The band step run alone takes about 2.5
 minutes, because the band takes over 100 ns to settle.
+
+Planted fault
+-------------
+
+``tests/faults/bbpd_input_pair_crossed.patch`` wires the detector's
+sense-amplifier input pair crossed, a slip in the detector's schematic. The
+characterisation reads the detector as it is, with its sign inverted
+(``detector_polarity`` −1, offset −0.34 ps at typ in a run of the detector
+ladders on the patched netlist), and the model's loop then tracks nothing:
+|H| stays below 0.06 at every tone, so the least bandwidth is given as the
+lowest tone, 0.3 MHz, and the row bandwidth_low fails. The fault reruns the
+model bench, so it takes its 7 to 8 CPU minutes a corner.
