@@ -111,3 +111,21 @@ def test_far_temperature_is_the_farther_end():
     assert characterise.far_temperature(27) == 125
     assert characterise.far_temperature(125) == -40
     assert characterise.far_temperature(-40) == 125
+
+
+def test_plant_target_takes_a_band_that_was_read():
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from whetgear.plant import PlantParameters
+    parameters = PlantParameters.load(Path(__file__).resolve().parent / "cases" / "plant_typ.json")
+    band, fine = characterise.plant_target(parameters, 32)
+    assert parameters.frequency(band, fine) == pytest.approx(3.2e9, rel=1e-9)
+    # a neighbour that holds the target well inside its range is taken when it was read and the other was not
+    for other in (band - 1, band + 1):
+        low, high = parameters.frequency(other, 0), parameters.frequency(other, 4095)
+        if low < 3.2e9 < high and abs(math.log(3.2e9 / math.sqrt(low * high)) / math.log(high / low)) < 0.375:
+            assert characterise.plant_target(parameters, 32, {other})[0] == other
+            break
+    else:
+        pytest.fail("no neighbour of the N = 32 band holds 3.2 GHz in the middle of its range")
+    assert characterise.plant_target(parameters, 32, {band})[0] == band

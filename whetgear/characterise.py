@@ -291,15 +291,18 @@ def target_codes(fit, n):
     return band, fine
 
 
-def plant_target(parameters, n):
-    """target_codes on the plant's own map, so that the preset lands on N f_ref in the model."""
+def plant_target(parameters, n, measured=()):
+    """target_codes on the plant's own map, so that the preset lands on N f_ref in the model. A band that was
+    read at both ends of its fine code is taken before a fitted one wherever it holds the target inside the
+    middle three quarters of its range, because its gain per code is its own."""
     target = n / REF_PERIOD
     best = None
     for band in range(BANDS):
         low, high = parameters.frequency(band, 0), parameters.frequency(band, FINE_MAX)
         centre = math.log(target / math.sqrt(low * high)) / math.log(high / low)
-        if best is None or abs(centre) < abs(best[1]):
-            best = (band, centre)
+        rank = (not (band in measured and abs(centre) < 0.375), abs(centre))
+        if best is None or rank < best[1]:
+            best = (band, rank)
     band = best[0]
     low, high = 0.0, float(FINE_MAX)
     for _ in range(40):
@@ -555,7 +558,9 @@ def characterise(simulator, noise=None):
     stages = divider_delay(second[f"ring_b{top_band}"], environment.vdd)
 
     parameters = plant_parameters(environment, fit, points, drift, response, sum(stages), offset, polarity, noise)
-    targets = {n: plant_target(parameters, n) for n in RATIOS}
+    read = {band for band in {p[0] for p in points}
+            if {0, FINE_MAX} <= {fine for b, fine, frequency in points if b == band}}
+    targets = {n: plant_target(parameters, n, read) for n in RATIOS}
     figures = {
         "step_before_ghz": before / 1e9, "step_after_ghz": after / 1e9, "step_tail_tau_ns": tail_tau * 1e9,
         "step_tail_misfit_ppm": tail_misfit * 1e6,
