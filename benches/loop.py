@@ -2,7 +2,6 @@
 import concurrent.futures
 import dataclasses
 import json
-import math
 import os
 import sys
 import time
@@ -265,6 +264,7 @@ def decide(stem):
     if fb.size < 2 or ref.size < 2:
         raise LoopError(f"{stem}: fb rose {fb.size} and ref {ref.size} times in the hold")
 
+    # the phase model runs at exactly the preset's rate once the preset has reached the fine pins
     frequency, fine, predicted, drift = plan.frequency_hz, plan.fine, plan.frequency_hz, 0.0
     if plan.correct_fine:
         # the ring still slows as it warms; its rate is carried on along the hold's last slope up to the run
@@ -275,8 +275,6 @@ def decide(stem):
         frequency = now + drift * ahead / 2
         predicted = now + drift * ahead
         fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
-    else:
-        frequency = plan.n / float(np.median(np.diff(fb)))
 
     # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
@@ -340,7 +338,6 @@ AVERAGE_CYCLES = 32
 FREQUENCY_PPM = 200
 SETTLED_ERROR = 20e-12
 SIGN_CLEAR = 2e-12
-DESIGN_STEP_PPM = 50
 
 
 def preset(result, n=RATIO_N):
@@ -351,9 +348,7 @@ def preset(result, n=RATIO_N):
     frequency = parameters.frequency(band, fine)
     gain = (parameters.frequency(band, min(fine + 64, 4095)) - parameters.frequency(band, max(fine - 64, 0))) / (
         min(fine + 64, 4095) - max(fine - 64, 0))
-    step_ppm = gain / frequency * 1e6
-    gain_shift = int(min(max(round(math.log2(DESIGN_STEP_PPM / step_ppm)), 0), 3))
-    return band, fine, frequency, gain, gain_shift
+    return band, fine, frequency, gain, model.gain_shift(parameters, band, fine)
 
 
 def run_plan(simulator, plan, deck):

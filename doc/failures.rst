@@ -622,6 +622,30 @@ went onto transistors together, in the lock run.
      - A transient that stops on a time step too small is run again with the
        next option set, as a failed operating point is.
      - model bench characterisation at typ, schematic, development run
+   * - The lock run at fast ran away by 37 ps a cycle and failed its checks
+     - The N = 32 target fell on band 24, which the characterisation had not
+       read (it read 25), so its gain per code came from the fitted map. The
+       fine correction of 814 codes for the ring's 1.1 % of warming then left
+       the ring 0.37 % fast.
+     - A target takes a band read at both ends of its fine code wherever that
+       band holds N f_ref in the middle three quarters of its range.
+     - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
+   * - The lock run at fast still ran away, by 18 ps a cycle (third attempt)
+     - On band 25, read at both ends, the fine correction of 1060 codes for
+       the ring's 1.6 % of warming left it 0.18 % fast: the gain per code at
+       the preset is an average over the band's line, and a tenth of it over
+       a correction this large is beyond what ten tracking cycles take up.
+       The start error was −1.9 ps, so the code fell, as it should, and the
+       check for a rising code failed too. The settling run of the same
+       bench started 208 ps off its 1 ns, because the stop read the phase
+       model's rate from fb edges that included the cycles before the preset
+       reached the fine pins.
+     - The settling run's stop now takes the phase model's rate from the
+       preset. For the lock run a correction in two steps, the second with
+       the gain measured between the two, is needed and not built; lock at
+       fast stays pending. Attempts: the first loop bench (detector offset,
+       two wrong signs), band 24 (37 ps a cycle), band 25 (18 ps a cycle).
+     - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
 
 
 Noise

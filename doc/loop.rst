@@ -133,6 +133,43 @@ error, start to end            30.2 to       lock
                                −7.9 ps
 ============================== ============= ================= ==================
 
+At fast (``signoff sim signoff/whetgear.toml loop --corner fast``, the same
+bench before the settling run's stop took the phase model's rate from the
+preset) the N = 32 preset was band 25 and fine 831:
+
+============================== ============= ================= ==================
+Figure                         fast          Run               Limit
+============================== ============= ================= ==================
+locked                         0             both              1
+settle_ns                      740           settling
+static_phase_error_ps          0.14          settling          at most 20
+limit_cycle_pp_ps              9.26          settling, 26
+                                             settled cycles
+locked_within_cycle_pp_ps      1.06          lock
+dj_pp_ps                       10.31         both              at most 40
+power_mw                       32.52         lock              at most 60
+model_error_pct                21.9          settling, model   at most 20
+model_trajectory_error_pct     5.41          settling, model
+start error of the settling    1208 ps       settling
+run
+hold rate, corrected fine      3.1481 GHz,   lock
+                               1891
+signs right                    10 of 10      lock
+error, start to end            −1.9 to       lock
+                               −177.4 ps
+============================== ============= ================= ==================
+
+The lock run at fast counts 32 ring cycles in every fb cycle and every clear
+sign is right, but its fine correction of 1060 codes, for the 1.6 % that the
+ring slowed while warming in the hold, left it 0.18 % fast, so its error grows
+by 18 ps a cycle and ``locked`` is 0 (see *Design failures*, section
+Transistor loop). An earlier run of the bench at fast, with the preset on band
+24 whose gain came from the fitted map, ran away by 37 ps a cycle; its
+settling run agreed with the model to 0.0 % (0.57 % of the step cycle by
+cycle), against 21.9 % here, where the settling run started 208 ps off its
+1 ns and the relock's first proportional step ran the fine code into its
+rail.
+
 The model settles in 35 cycles like the settling run, so model_error_pct is
 0 at the resolution of one reference cycle; cycle by cycle the two phase
 errors differ by 0.54 % of the step in rms. Lock is asserted 77 cycles after
@@ -182,6 +219,10 @@ model beside the runs                        under 1 s
 whole bench                                  22.3 min
 single transistor run, estimated             69.7 min
 ============================================ ================
+
+At fast the bench took 28.0 CPU minutes (characterisation 265 s, settling run
+293 s, lock run 1119 s), and a single transistor run would take about 101
+minutes.
 
 The two runs go side by side, so the bench takes about 17 minutes of wall
 time on three cores.
