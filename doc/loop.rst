@@ -106,7 +106,11 @@ Results
 
 ``signoff sim signoff/whetgear.toml loop --corner typ`` (N = 32, schematic of
 all seven cells; the settling run has the phase model for the ring and the
-dividers):
+dividers). This run came before three later changes of the bench: the lock
+run's stop carries the ring's last drift up to the run edge, a target prefers
+a band read at both ends of its fine code, and the settling run's stop takes
+the phase model's rate from the preset. The typical corner has not been run
+again since.
 
 ============================== ============= ================= ==================
 Figure                         typ           Run               Limit

@@ -170,8 +170,8 @@ Figure                              Limit        typ      fast     Worst case
 =================================== ============ ======== ======== ======================
 relock_ns                           at most 1000 5830     15000    codes stored at the
                                                                    far temperature
-relock_stored_here_ns                            about    2660     codes exact or two
-                                                 1000              steps off
+relock_stored_here_ns                            not      2660     codes exact or two
+                                                 printed           steps off
 cold_start_ns                       at most 8000 8620     25000    typ: N = 32 mid band;
                                                                    fast: N = 16 at fine
                                                                    256, never locked
@@ -182,11 +182,11 @@ rj_ps                               at most 8    15.0     18.4     N = 32; the r
 ring at 1 MHz from 3.2 GHz (dBc/Hz)              −74.2    −72.8    noise sources
 =================================== ============ ======== ======== ======================
 
-At typ the relock row is missed only in the cases with every code stored at
-the far end of the temperature range. The ring drifts by −114 ppm/K at the
-N = 32 band, so codes stored at 125 °C are 1.1 % off at 27 °C, beyond what the
-preloaded relock pulls in within 1 µs; with the codes exact or two steps off,
-every pair relocked within about 100 cycles. At fast the drift is −167 ppm/K,
+At typ the worst relock was a case with every code stored at the far end of
+the temperature range. The ring drifts by −114 ppm/K at the N = 32 band, so
+codes stored at 125 °C are 1.1 % off at 27 °C, beyond what the preloaded
+relock pulls in within 1 µs. The typical run came before the bench printed
+the worst of the other cases apart (``relock_stored_here_ns``). At fast the drift is −167 ppm/K,
 and at 125 °C the loop does not lock at N = 16 at all: the search ends at band
 1, the fine code runs to its rail, and after three band moves between bands 1
 and 2 the sequencer raises cal_fail, so no codes can be stored there and the
