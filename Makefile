@@ -39,6 +39,9 @@ crossings: netlists
 loop: netlists verilator
 	WHETGEAR_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
 
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 test: netlists verilator
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
@@ -66,7 +69,7 @@ build/verilator/whetgear_cosim.inc: build/verilator/whetgear_cosim.so
 logic:
 	$(PYTHON) benches/logic.py
 
-model layout sweep:
+layout sweep:
 	@echo "make $@: not built yet"; exit 1
 
 clean:
