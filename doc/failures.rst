@@ -261,6 +261,86 @@ bbpd
        2.44 ps, and L = 0.2 um on the first and third stages gives 1.93 ps.
        Longer devices (0.26 um) or a wider second stage gave no further gain.
      - bbpd.sp, 30 mismatch samples at typ
+   * - In the transistor loop at fast the detector read fb leading ref by 1.3
+       and 3.4 ps as late, an offset of about −3.5 ps that bbpd.sp did not
+       show
+     - fb came from tspc_div's nand2_1 and buf_4 with a 35.6 ps edge, ref
+       from a buf_4 with 26.5 ps. The delay of the input buffers follows the
+       input edge by about 0.37 ps per ps, and the testbenches drove both
+       inputs through a buf_4 from ideal edges, so they hid it.
+     - ref passes a copy of fb's last stage (``ref_matched``), the threshold
+       is taken between fb and ref_matched, and every detector testbench
+       drives fb through tspc_div's output stage. ref_matched and fb then
+       have edges within 0.5 ps of each other at typ, slow and fast.
+     - loop bench, lock run at fast; bbpd.sp with the real stages, typ, slow
+       and fast
+   * - The threshold of a first edge after power-up (+2.74 ps) differed from
+       that of an edge after a full reference cycle (+0.02 ps)
+     - The sense amplifier's tail floated through the precharge phase at the
+       level that the last evaluation left (about 0.8 V, against 1.0 V from
+       the operating point).
+     - M11 precharges the tail with the other nodes. Both edges then gave
+       7.08 ps, and MSK went from 19 to 27.5 um.
+     - bbpd.sp, bisection on the first and on the second edge, typ
+   * - With the tail precharged to vdd the threshold at ss, wcs passives
+       and −40 °C is 5.65 ps, against −0.39 ps at typ
+     - The tail has to fall from vdd before the input pair conducts, a
+       delay that MSK's delay does not follow over temperature.
+     - Not fixed. An nMOS from vdd on clk_b, which holds the tail near
+       vdd − Vt, gave 3.82 ps there with MSK at 19 um, but it charges the
+       tail in weak inversion and never settles, so the threshold of an edge
+       after a full cycle (−2.94 ps) differed from that of a first edge
+       (−0.08 ps) and history_errors was 2 at typ and slow. The pMOS stays.
+     - bbpd.sp at the crossings of benches/crossings/cmos.toml, and
+       bbpd_history.sp at typ, slow and fast with the nMOS
+   * - Threshold follows the difference between the fb edge and
+       ref_matched's (open): 12.4, 7.4 and 2.7 ps at typ for fb edges of
+       24.6, 35.0 and 45.3 ps against 51.9 ps, about 0.47 ps per ps, with
+       the balanced first stage (2.25/1.5 um at L = 0.2 um)
+     - The first input stage works in its fast-input regime (its delay of 10
+       to 30 ps is shorter than the edges), where the delay from mid-rail to
+       mid-rail grows with the input's transition time. The later stages
+       pass on part of the slower edge.
+     - Not fixed. The three attempts below lower the sensitivity to about
+       0.36 ps per ps at typ. The row detector_edge_threshold stands in
+       signoff/pending with 17.6 ps at slow.
+     - bbpd_edge.sp, typ
+   * - First attempt: a skewed, short first stage
+     - A strong nMOS and a weak pMOS give a low trip point for the rising
+       edge, so that a slower edge trips the stage earlier.
+     - Kept at 4/0.75 um, L = 0.13 um: 9.45, 5.45 and 2.38 ps at typ
+       (0.36 ps per ps), 17.57, 13.81 and 9.68 ps at slow, 3.94, 0.82 and
+       −1.66 ps at fast. 5/0.5 um gave 0.28 ps per ps at typ but slowed fb
+       and ref_matched from 55 to 58 ps, 3/0.5 um gave 0.42, and a weak
+       second stage (2/1 um) 0.30, because it passes on a slower edge.
+     - bbpd_edge.sp at typ, slow and fast; the other sizes in a copy of it
+       with fixed loads, typ, not kept
+   * - Second attempt: the sense amplifier's input pair on the fb pin and on
+       ref_matched, with no buffers, clocked from the copy's nand2 output
+     - With equal edges the difference of the two inputs stays constant
+       through the edge. With unequal edges the StrongARM integrates a
+       convex current over a window after its clock, which favours the
+       steeper edge.
+     - Dropped: 8.3 ps at typ for fb at 25.6 ps against 52.3 ps (0.31 ps per
+       ps). Moving the clock from 100 ps before to 80 ps after ref_matched's
+       mid-rail crossing gave 7.3, 7.3, 15.8 and −4.2 ps, with no flat
+       setting. With an ideal linear ramp of 25 ps on fb the same circuit
+       gave 0.24 ps, so the shape of the real edge matters as much as its 20
+       to 80 % time.
+     - a bisection testbench with the bbpd_edge drivers, typ, not kept
+   * - Third attempt: a track-and-hold of transmission gates on fb and
+       ref_matched in front of the sense amplifier
+     - A sampled pair compares the two levels at one instant, so with equal
+       edges the threshold is zero. With unequal edges the error is the
+       offset of the sampling instant from ref_matched's mid-rail crossing
+       times (1 − S_fb/S_ref).
+     - Dropped: 5.4 ps at typ for fb at 24 ps against 51.5 ps with the
+       sampling edge 5 ps after that crossing. An earlier sampling instant
+       leaves the held levels below 0.5 V, where the sense amplifier did not
+       resolve, and the instant would have to track a gate delay within
+       1.5 ps over the corners.
+     - a bisection testbench with the bbpd_edge drivers and an external
+       sampling clock, typ, not kept
 
 Logic
 -----
@@ -307,6 +387,66 @@ Logic
      - The slip starts 32 signs into the early half, which keeps every window
        within the balance limit, so only the change count can drop lock.
      - mutations of the RTL run against the logic testbench
+   * - Relock from a 1 ns step took 120 to 160 cycles, and up to 310 at a
+       fine step of 3e-5 of f
+     - The relock integrator, released at the first sign change at 1/16 of
+       the gain, wound up in the first stages and relaxed at 1/16 a cycle,
+       slower than the gain halves, so tracking began 3 to 4 steps off with
+       a proportional step of 2.
+     - Relock integral gain 1/8 of the gain, tracking entered at 4 steps:
+       88 cycles median and 94 worst at 5e-5.
+     - the twin closed around a stand-in phase model in Python, before the
+       loop model's plant existed; runs not recorded
+   * - The frequency gear left the integrator 100 to 210 steps off
+     - Its first window held the slew from the starting phase, during which
+       the code sat on one side.
+     - The window starts at the first sign change: 30 steps or less.
+     - the twin on the same stand-in model, cold starts at N = 16 and 32;
+       runs not recorded
+   * - Icarus stopped advancing time at the first band search
+     - The sequencer's block reads the search's outputs and writes its start,
+       and both blocks set defaults before overriding them, so each woke the
+       other without end.
+     - The search forms its outputs in locals, assigns them once, and makes
+       them independent of start and abort.
+     - cocotb run of random register traffic against the twin
+   * - A target 9 % above the ring's top (20 % above band 63 at mid-scale)
+       gave a false lock, and no ``cal_fail``
+     - The phase slipped by about a fifth of a period a cycle, the sampled signs
+       aliased and the frequency gear's integrator wandered. The relock
+       halved its gain to tracking on the slip's sign changes, the 32-cycle
+       window passed on them, and every lock restarted the 20 µs time-out
+       before the monitor dropped it.
+     - The search counts a band that leaves the target beyond 1/16 of f from
+       mid-scale as a time-out, and only a lock that a monitor window has
+       confirmed stops the time-out.
+     - logic bench case of a calibration that can't succeed, on the
+       stand-in plant
+   * - ``cal_fail`` at band 63 for a target at fine code 3850
+     - The frequency gear's step of 4096 codes was clipped at the rails on
+       one side, so the signs balanced with the integrator away from the
+       centre, which ran to 4095.
+     - The proportional step is cut to the integrator's distance from the
+       nearer rail.
+     - ``make logic``, case lock at band 63, model's typical plant
+   * - Every relock between visited ratios searched
+     - The store took an entry only at a lock that the monitor had
+       confirmed, 256 cycles later, and the ratio changed before that.
+     - The entry is written when lock is first asserted; only the time-out
+       and the move count wait for the monitor.
+     - ``make logic``, case relock between visited ratios
+   * - The N = 24 preload was 52 codes off after 20 K of warming at N = 16
+     - The preload read the entry in the same cycle as the refresh that
+       carries the drift to it, and the carry was in codes, equal at every
+       ratio, while a code at N = 24 is two thirds of a code at N = 16 in f.
+     - The preload reads the entry as the refresh leaves it, and the carry is
+       scaled by M/N: 2.5 codes.
+     - ``make logic``, case relock between visited ratios
+   * - A relock between visited ratios took 101 cycles against 100
+     - Lock was taken one edge after the window that passed.
+     - Lock is taken at the edge whose sign completes the window. The
+       relocks now take 80 to 91 cycles, so the margin stays thin.
+     - ``make logic``, case relock between visited ratios
 
 Behavioural loop
 ----------------
@@ -442,3 +582,125 @@ went onto transistors together, in the lock run.
        at once. The slice, characterisation and lock decks converge the same
        way.
      - loop bench settling hold run, schematic, typ
+   * - The bias cell's operating point failed in the loop decks with
+       behavioural sources for ref and the register lines
+     - The first Newton pass drives a self-heating node of the bias cell to
+       NaN, and the behavioural sources, even at 0 V, led every option set
+       there. Node sets from an operating point without them did not help the
+       settling top.
+     - ref comes from an XSPICE digital oscillator through a dac_bridge and a
+       kit buf_4, and the register lines from a d_source and XSPICE gates, so
+       the decks hold no behavioural source outside the phase model.
+     - loop bench settling and lock decks, schematic, typ, development runs
+       not recorded
+   * - A PWL or PULSE source altered at a stop kept its old waveform
+     - ngspice keeps the tables of these sources when they are altered during
+       a paused transient; a DC value takes effect.
+     - The stop sets the digital oscillator's control (a DC value) for one
+       cycle, and a second stop, set from the first, restores it. The window
+       set and the fine correction's data are DC values too.
+     - small test decks of ngspice 45, not recorded
+   * - No operating point for the settling top with the CML dividers on the
+       phase model's still taps
+     - The dividers' latches sit balanced on equal taps, and the bias cell's
+       operating point then fails at every option set.
+     - The taps are held 50 mV apart and the dividers are left out of the
+       settling top; they load vbcml with base currents only. The output
+       buffer stays on the taps.
+     - settling deck, schematic, typ, development runs not recorded
+   * - The raw file of a deck with its own control section was missing
+     - ``ngspice -b -r`` removes the file that the control section's
+       ``write`` made under the same name.
+     - Decks with a control section are run without ``-r``.
+     - operating point deck of the loop bench, not recorded
+   * - The lock run started 114 ps late against the 15 ps aimed at
+     - The stop took the fine correction to act from the edge that writes it,
+       but the logic's fine output takes a loaded code one edge later, so the
+       ring ran a cycle at the hold's rate, 0.9 % slow.
+     - The correction is taken to act from the run edge, 0.3 ns after it.
+     - lock run at typ, schematic, with the settled map of the first
+       characterisation, development run
+   * - The fine correction left the ring 690 ppm fast in the lock run
+     - An exponential fitted to the hold's drift predicted more drift than
+       came; the ring had settled by 80 ns. The gain per code at the preset
+       was also 4 % off.
+     - The correction uses the ring's rate over the last 5 ns of the hold.
+       The tracking gear takes up what the gain leaves.
+     - lock run at typ, schematic, development run
+   * - A ring reading stopped with a time step too small
+     - At band 3 the first option set (gshunt, noopiter) lost the emitter
+       follower of stage 1 at 2.6 ns.
+     - A transient that stops on a time step too small is run again with the
+       next option set, as a failed operating point is.
+     - model bench characterisation at typ, schematic, development run
+   * - The lock run at fast ran away by 37 ps a cycle and failed its checks
+     - The N = 32 target fell on band 24, which the characterisation had not
+       read (it read 25), so its gain per code came from the fitted map. The
+       fine correction of 814 codes for the ring's 1.1 % of warming then left
+       the ring 0.37 % fast.
+     - A target takes a band read at both ends of its fine code wherever that
+       band holds N f_ref in the middle three quarters of its range.
+     - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
+   * - The lock run at fast still ran away, by 18 ps a cycle (third attempt)
+     - On band 25, read at both ends, the fine correction of 1060 codes for
+       the ring's 1.6 % of warming left it 0.18 % fast: the gain per code at
+       the preset is an average over the band's line, and a tenth of it over
+       a correction this large is beyond what ten tracking cycles take up.
+       The start error was −1.9 ps, so the code fell, as it should, and the
+       check for a rising code failed too. The settling run of the same
+       bench started 208 ps off its 1 ns, because the stop read the phase
+       model's rate from fb edges that included the cycles before the preset
+       reached the fine pins.
+     - The settling run's stop now takes the phase model's rate from the
+       preset. For the lock run a correction in two steps, the second with
+       the gain measured between the two, is needed and not built; lock at
+       fast stays pending. Attempts: the first loop bench (detector offset,
+       two wrong signs), band 24 (37 ps a cycle), band 25 (18 ps a cycle).
+     - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
+
+
+Noise
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Ring phase noise of −74.1 dBc/Hz at 1 MHz from 3.2 GHz at slow
+       against the architecture plan's −90 dBc/Hz, and a linearised random
+       jitter of 10.2 ps against the specification's 8 ps (open)
+     - The bias cell's noise reaches the ring through vload and vbn. The
+       replica copies the relative noise of its reference (the bias current
+       times 10 kohm of rppd) onto the loads' drop, so it becomes a relative
+       change of the ring's frequency. The ring's own devices give
+       −86.1 dBc/Hz, mostly the HBTs' base resistance and shot noise.
+     - Not fixed here. vload and vbn need filtering well below the loop's
+       bandwidth, or a quieter reference, and the ring's own devices need
+       about 4 dB less noise for the plan's budget. See *Noise estimate*,
+       section Results.
+     - ``python3 -m whetgear.noise --band 63 --fine 4095`` through
+       ``signoff sim`` at slow, schematic
+   * - No operating point for the deck of four copies of the top
+     - The first option set of the retry order (gshunt and noopiter) ran into
+       the NaN of the bias HBT's thermal node.
+     - The noise decks start from gshunt=1e-12, rshunt=1e9 and noopiter and
+       then try the others in order.
+     - development runs of the ISF deck at slow, not recorded
+   * - Operating point of the twin deck took 9 s of CPU
+     - An .ic on the taps of every copy made ngspice step gmin through about
+       1800 iterations.
+     - A 1 mA, 40 ps current pulse into one collector of each copy starts the
+       rings together, and the operating point takes about 500 iterations.
+     - start run at slow, development run not recorded
+   * - Frozen devices' .noise stopped with too many iterations
+     - Every terminal is held by a source, but the plain Newton pass did not
+       converge on the devices' internal nodes. With the iteration limit
+       raised to 1000 it converged by gmin stepping after the limit, at each
+       of the seven analyses.
+     - noopiter, so that gmin stepping starts at once. The frozen run fell
+       from 17.7 s to 3.7 s of CPU.
+     - frozen device run at slow, development run not recorded

@@ -4,13 +4,13 @@
 // every output into dout, and a d_cosim instance lists each from its top bit
 module whetgear_cosim (
   input  logic [25:0] din,
-  output logic [24:0] dout
+  output logic [26:0] dout
 );
 
   logic [5:0]  band;
   logic [11:0] fine;
   logic [2:0]  ratio;
-  logic        en, lock;
+  logic        en, lock, cal_fail, flag;
   logic [1:0]  gear;
 
   whetgear_ctrl ctrl (
@@ -27,9 +27,11 @@ module whetgear_cosim (
     .ratio    (ratio),
     .en       (en),
     .lock     (lock),
-    .gear     (gear)
+    .gear     (gear),
+    .cal_fail (cal_fail),
+    .flag     (flag)
   );
 
-  assign dout = {gear, lock, en, ratio, fine, band};
+  assign dout = {flag, cal_fail, gear, lock, en, ratio, fine, band};
 
 endmodule
