@@ -16,12 +16,14 @@ from whetgear import convergence, measure  # noqa: E402
 TOP = ROOT / "spice/whetgear.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
-# neighbours at both ends, at the carry of bit 4 and at the carry of bit 5 and the step after it, where the step
-# doubles; bands 0 and 63 come from the anchors
-SWEEP_BANDS = (1, 15, 16, 31, 32, 33, 62)
+# neighbours at both ends and the first step of each tail DAC segment, where the step in units doubles and the
+# step in current is largest (8 of 156 units from band 48); bands 0 and 63 come from the anchors
+SWEEP_BANDS = (1, 16, 17, 32, 33, 48, 49, 62)
 ANCHOR_BANDS = (0, 63)
 TOP_CODE = 4095
 STEPS_PER_CYCLE = 50
+# the sweep reads ratios of f, which it scales to the anchors, so it takes fewer steps
+SWEEP_STEPS_PER_CYCLE = 40
 # a 20 ps current pulse into t1p starts the ring from its balanced operating point within half a nanosecond
 KICK = "ikick 0 t1p pulse(0 100u 10p 5p 5p 20p 1)"
 START = 0.5e-9
@@ -185,7 +187,7 @@ def ceiling_ghz(band, speed):
 
 
 def step_for(band, speed):
-    return 1e-9 / (STEPS_PER_CYCLE * ceiling_ghz(band, speed))
+    return 1e-9 / (SWEEP_STEPS_PER_CYCLE * ceiling_ghz(band, speed))
 
 
 # decks
@@ -260,6 +262,19 @@ def after_window(band, speed):
     return (AFTER_CYCLES + 1.2) / (floor_ghz(band, speed) * 1e9)
 
 
+def replica_load(netlist):
+    """The PSP instance of the bias cell's replica load, the hv pMOS whose gate is vload."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    body = re.search(r"(?ims)^\.subckt\s+bias\s.*?^\.ends", text)
+    if not body:
+        raise BenchError(f"{netlist}: no subckt bias")
+    found = [words[0].lower() for words in (line.split() for line in body[0].split("\n"))
+             if len(words) > 5 and words[5].lower() == "sg13_hv_pmos" and words[2].lower() == "vload"]
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: {len(found)} hv pMOS with the gate on vload in bias, one expected")
+    return f"n.xbias.{found[0]}.nsg13_hv_pmos"
+
+
 def anchor_deck(header, netlist, band, fine, vdd, speed):
     """The codes held until vbn has recovered from the ring's start, then the other end of the fine range."""
     other = 0 if fine == TOP_CODE else TOP_CODE
@@ -267,9 +282,14 @@ def anchor_deck(header, netlist, band, fine, vdd, speed):
     stop = hold + FINE_SETTLE + after_window(band, speed) + 0.3 / (floor_ghz(band, speed) * 1e9)
     lines = top_deck(f"osc anchor, band {band}, fine {fine} then {other}", header, netlist, band, fine,
                      (hold, other), vdd)
-    # the step follows the held code, which is the slower one at band 0
-    step = 1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, fine == TOP_CODE))
-    lines += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata anchor_b{band}.txt {SAVED} v(fb)", ".endc", ".end"]
+    # the step follows the faster end of the fine range in both anchors. Sized from the held code at band 0, it
+    # was T/53 there and T/47 after the switch, and the typical run stopped on a step too small in the bias npn
+    step = 1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, True))
+    # the replica's drain voltage and the PSP saturation voltage tell whether its load is in triode
+    replica = replica_load(netlist)
+    saved = f"{SAVED} v(fb) @{replica}[vds] @{replica}[vdss]"
+    lines += [f"save {saved}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata anchor_b{band}.txt {saved}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", hold
 
 
@@ -303,14 +323,14 @@ def simulate(folder, name, text):
         process.returncode = os.waitstatus_to_exitcode(status)
         seconds += usage.ru_utime + usage.ru_stime
         output = log.read_text(errors="replace")
-        if not convergence.failed_operating_point(output):
+        if not convergence.failed_to_converge(output):
             break
-        print(f"osc: {name}: no operating point with {options}", file=sys.stderr)
+        print(f"osc: {name}: no operating point or a stuck transient with {options}", file=sys.stderr)
     bad = [line for line in output.split("\n")
            if re.search(r"(?i)^\s*error\b|solution failed|op failed|timestep too small|aborted", line)]
     if process.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed: {(bad or ['exit code %d' % process.returncode])[0].strip()}; see {log}")
-    print(f"osc: {name}: {seconds:.0f} s of cpu" + (f", operating point on attempt {attempts}" if attempts > 1 else ""),
+    print(f"osc: {name}: {seconds:.0f} s of cpu" + (f", converged on attempt {attempts}" if attempts > 1 else ""),
           file=sys.stderr)
     return attempts
 
@@ -355,7 +375,13 @@ def read_anchor(folder, band, hold, vdd, speed):
     held = window_frequency(edges, hold - HOLD_WINDOW, hold, 3)
     after = window_frequency(edges, hold + FINE_SETTLE, hold + FINE_SETTLE + after_window(band, speed), AFTER_CYCLES)
     fb = measure.crossings(waves.time, waves["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    return dict(early=early, held=held, after=after, count=divider_count(edges, fb[(fb >= FB_FIRST) & (fb <= hold)]))
+    window = (waves.time >= hold - HOLD_WINDOW) & (waves.time <= hold)
+    replica = {suffix: [name for name in waves.names if name.lower().endswith(f"[{suffix}]")] for suffix in ("vds", "vdss")}
+    if any(len(names) != 1 for names in replica.values()):
+        raise BenchError(f"anchor_b{band}.txt: no replica drain and saturation voltages")
+    vds, vdss = (float(waves[names[0]][window].mean()) for names in replica.values())
+    return dict(early=early, held=held, after=after, count=divider_count(edges, fb[(fb >= FB_FIRST) & (fb <= hold)]),
+                vload=float(waves["v(vload)"][window].mean()), replica_vds=vds, replica_vdss=vdss)
 
 
 def settled(sweep, anchors):
@@ -467,6 +493,14 @@ def main():
         tap_low_3g2_v=tap_low,
         vload_band1_v=raw[1]["vload"],
         vload_band62_v=raw[62]["vload"],
+        vload_band0_v=bottom["vload"],
+        vload_band63_v=top["vload"],
+        replica_vds_band0_v=bottom["replica_vds"],
+        replica_vdss_band0_v=bottom["replica_vdss"],
+        replica_vds_band63_v=top["replica_vds"],
+        replica_vdss_band63_v=top["replica_vdss"],
+        fine_step_min_ppm=min((1 + value) ** (1 / TOP_CODE) - 1 for value in ranges) * 1e6,
+        fine_step_max_ppm=max((1 + value) ** (1 / TOP_CODE) - 1 for value in ranges) * 1e6,
         cpu_min=(cpu.ru_utime + cpu.ru_stime) / 60,
     )
     for name, value in figures.items():
