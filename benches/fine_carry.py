@@ -18,8 +18,8 @@ TOP_CODE = 4095
 LOWER_BITS = 7
 SEGMENT = 1 << LOWER_BITS
 SHORT_F = 1e-6
-# a fresh operating point from reset takes about 2 s with these options, where one started from the last
-# solution took up to 30 s
+# noopiter keeps the first Newton pass off the bias npn's self-heating node, which it can drive to NaN. Each
+# later code starts from the last solution, which halves the time of a band
 OPTIONS = ".options rshunt=1e9 noopiter"
 ADDITIVITY_LSB = 0.25
 
@@ -38,10 +38,10 @@ def die(message):
 
 
 def codes():
-    """Code 0, the first code of every segment count, each lower bit alone, and two codes that check additivity."""
+    """The first code of every segment count, each lower bit alone, and the last code of every segment count."""
     upper = [SEGMENT * segment for segment in range(TOP_CODE // SEGMENT + 1)]
     lower = [1 << bit for bit in range(LOWER_BITS)]
-    return upper + lower + [SEGMENT - 1, TOP_CODE]
+    return upper + lower + [code + SEGMENT - 1 for code in upper]
 
 
 def levels(code, vdd):
@@ -65,7 +65,7 @@ def deck(header, netlist, band, codes, vdd, frequency):
     lines += [OPTIONS, ".control", "set num_threads=1", "set numdgt=15"]
     for bit in range(12):
         lines.append(f"compose level{bit} values " + " ".join(f"{levels(code, vdd)[bit]:g}" for code in codes))
-    lines += ["let index = 0", f"while index < {len(codes)}", "  reset"]
+    lines += ["let index = 0", f"while index < {len(codes)}"]
     lines += [f"  alter vfine{bit} dc = level{bit}[index]" for bit in range(12)]
     lines += [f"  sp lin 1 {frequency:.6e} {frequency:.6e}",
               '  echo "code $&index"',
@@ -131,26 +131,28 @@ def parse(stdout, count, log):
 
 
 def weights(capacitance):
-    """Segment and lower-bit weights from the summed capacitance at each code of codes().
+    """Segment and lower-bit weights, the fall at every segment boundary, and the largest departure from additivity,
+    from the summed capacitance at each code of codes().
 
     A cell is a shunt branch from one collector to ground, so its admittance adds to one diagonal entry whatever
-    the others do, and the sum at any code is that at code 0 less the weights of the cells that it opens."""
-    count = TOP_CODE // SEGMENT
+    the others do, and the sum at the last code of a segment count is that at its first code less every lower
+    bit. Each boundary is read directly, from the last code of one count to the first of the next."""
+    count = TOP_CODE // SEGMENT + 1
     if len(capacitance) != len(codes()):
         raise CarryError(f"{len(capacitance)} codes read, {len(codes())} expected")
-    upper = capacitance[:count + 1]
-    lower = capacitance[count + 1:count + 1 + LOWER_BITS]
-    segments = [upper[index] - upper[index + 1] for index in range(count)]
+    first = capacitance[:count]
+    lower = capacitance[count:count + LOWER_BITS]
+    last = capacitance[count + LOWER_BITS:]
+    segments = [first[index] - first[index + 1] for index in range(count - 1)]
     bits = [capacitance[0] - value for value in lower]
-    checks = capacitance[-2:]
-    predicted = [capacitance[0] - sum(bits), capacitance[0] - sum(segments) - sum(bits)]
-    error = max(abs(value - guess) for value, guess in zip(checks, predicted))
-    return segments, bits, error
+    boundaries = [last[index] - first[index + 1] for index in range(count - 1)]
+    error = max(abs(value - (start - sum(bits))) for start, value in zip(first, last))
+    return segments, bits, boundaries, error
 
 
-def carry_falls(segments, bits):
+def carry_falls(boundaries, bits):
     """The fall of summed capacitance at each carry: (name, fall), the segment boundaries first."""
-    falls = [(f"segment {index}", weight - sum(bits)) for index, weight in enumerate(segments)]
+    falls = [(f"segment {index}", fall) for index, fall in enumerate(boundaries)]
     falls += [("bit 0", bits[0])]
     falls += [(f"bit {bit}", bits[bit] - sum(bits[:bit])) for bit in range(1, len(bits))]
     return falls
@@ -170,11 +172,11 @@ def main():
             frequency = analysis_ghz(band, speed) * 1e9
             stdout, log = run_deck(folder, f"carries_b{band}", deck(header, netlist, band, run_codes, vdd, frequency))
             capacitance = [sum(nodes) for _, nodes in parse(stdout, len(run_codes), log)]
-            segments, bits, error = weights(capacitance)
+            segments, bits, boundaries, error = weights(capacitance)
             errors.append(error)
             spans.append(capacitance[0] - capacitance[-1])
             lsb = spans[-1] / TOP_CODE
-            for name, fall in carry_falls(segments, bits):
+            for name, fall in carry_falls(boundaries, bits):
                 falls.append(fall)
                 if name.startswith("segment"):
                     margins.append(fall / lsb)
@@ -183,7 +185,7 @@ def main():
                     [(f"bit {index}", value) for index, value in enumerate(bits)]:
                 table.append([band, f"weight of {name}", f"{frequency:.6e}", f"{weight * 1e18:.3f}", f"{weight / lsb:.3f}"])
         if max(errors) > ADDITIVITY_LSB * min(spans) / TOP_CODE:
-            raise CarryError(f"codes {SEGMENT - 1} and {TOP_CODE} differ from the sum of the weights by "
+            raise CarryError(f"the last code of a segment count differs from the sum of the weights by "
                              f"{max(errors) * 1e18:.2f} aF, more than {ADDITIVITY_LSB} lsb")
     except (CarryError, osc.BenchError) as error:
         die(str(error))

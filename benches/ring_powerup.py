@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Power-up of bias and ring in both supply orders: the largest voltage across any two terminals of an lv device."""
+"""Power-up of bias and ring in both supply orders: the largest voltage across any two terminals of an lv device,
+the ring's start and the release of the hold line."""
 import itertools
 import os
 import re
@@ -11,9 +12,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
 
-RAMP_US = 0.2
-GAP_US = 0.1
-HOLD_US = 0.05
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from whetgear import measure  # noqa: E402
+
+RAMP_US = 0.1
+GAP_US = 0.05
+HOLD_US = 0.1
+# the last part of the hold, where the ring must run and the hold line must be low
+CHECK_US = 0.03
+START_CYCLES = 20
+START_SWING_V = 0.2
+# well below the threshold of the hv clamps
+RELEASED_V = 0.1
+# after the check the codes swing to band 63 and fine 0 and back, so the peaks take in code switching
+TOGGLE_US = (0.01, 0.025)
+AFTER_US = 0.04
 BAND = 0
 FINE = 4095
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -78,18 +92,26 @@ def deck(header, netlist, order, pairs, instances):
              '.include "bench_cells.spice"']
     lines += supplies(order)
     lines += ["xenbuf en vdd vdd 0 sg13g2_buf_1"]
+
+    # codes held at band 0 and fine 4095 through the ramps, then toggled once
+    settled = 2 * RAMP_US + GAP_US + HOLD_US
+    on, off = (settled + toggle for toggle in TOGGLE_US)
+    lines += [f"vtoggle toggle 0 pwl(0 0 {on}u 0 {on + 5e-5}u {{vdd}} {off}u {{vdd}} {off + 5e-5}u 0)",
+              "xtoggleinv togglen toggle vdd 0 sg13g2_inv_1"]
     for name, width, value in (("band", 6, BAND), ("fine", 12, FINE)):
         for bit in range(width):
-            source = "vdd" if (value >> bit) & 1 else "0"
+            source = "togglen" if (value >> bit) & 1 else "toggle"
             lines.append(f"x{name}buf{bit} {name}{bit} {source} vdd 0 sg13g2_buf_1")
     lines += instances
     lines += [f"c{net} {net} 0 {load:g}" for net, load in osc.TAP_LOADS.items()]
     # the c2c sink of the bias cell sees its load's diode, as in the top
     lines += ["xc2c ibp_c2c ibp_c2c vdd vdd sg13_lv_pmos w=4u l=0.5u"]
-    stop = 2 * RAMP_US + GAP_US + HOLD_US
-    lines += [".options method=trap", ".control", "set num_threads=1", f"tran 20p {stop}u 0 50p"]
+    stop = settled + AFTER_US
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran 20p {stop}u 0 80p", f"wrdata {order[0]}_first.txt v(t1p) v(t1n) v(hold)"]
     for index, (a, b) in enumerate(pairs):
-        difference = f"v({a})" if b in GROUND else f"v({b})" if a in GROUND else f"v({a})-v({b})"
+        # quoted, because names from bus instances carry brackets
+        difference = f'v("{a}")' if b in GROUND else f'v("{b}")' if a in GROUND else f'v("{a}")-v("{b}")'
         lines += [f"let peak = vecmax(abs({difference}))", f"echo \"pair {index} $&peak\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -127,7 +149,21 @@ def run(folder, header, netlist, order, devices, instances):
     peaks = read_peaks(done.stdout, len(pairs), f"{order[0]} first, {log}")
     index = max(peaks, key=peaks.get)
     owners = [name for name, terminals in devices if set(pairs[index]) <= set(terminals)]
-    return peaks[index], f"{owners[0]} between {pairs[index][0]} and {pairs[index][1]}"
+    waves = measure.read_wrdata(Path(folder) / f"{order[0]}_first.txt")
+    settled = (2 * RAMP_US + GAP_US + HOLD_US) * 1e-6
+    return (peaks[index], f"{owners[0]} between {pairs[index][0]} and {pairs[index][1]}",
+            *after_powerup(waves.time, waves["v(t1p)"] - waves["v(t1n)"], waves["v(hold)"],
+                           settled - CHECK_US * 1e-6, settled))
+
+
+def after_powerup(time, ring, hold, start, stop):
+    """Cycles and peak-to-peak swing of the ring between start and stop, and the highest hold level there."""
+    span = (time >= start) & (time <= stop)
+    if span.sum() < 2:
+        raise PowerupError(f"no points between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    swing = float(ring[span].max() - ring[span].min())
+    edges = measure.crossings(time[span], ring[span], 0.0, "rise", hysteresis=START_SWING_V / 2)
+    return max(edges.size - 1, 0), swing, float(hold[span].max())
 
 
 def main():
@@ -135,7 +171,7 @@ def main():
     if not (folder and header and netlist):
         die("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     try:
-        osc.kit_cells(folder, ["sg13g2_buf_1"], netlist)
+        osc.kit_cells(folder, ["sg13g2_buf_1", "sg13g2_inv_1"], netlist)
         instances = osc.top_instances(INSTANCES)
         circuits = subcircuits([netlist])
         devices = []
@@ -149,11 +185,16 @@ def main():
             raise PowerupError("no lv devices found")
         results = [(order, *run(folder, header, netlist, order, devices, instances))
                    for order in (("vdd", "vcc"), ("vcc", "vdd"))]
-    except (PowerupError, osc.BenchError) as error:
+    except (PowerupError, osc.BenchError, measure.MeasureError) as error:
         die(str(error))
-    for order, peak, where in results:
-        print(f"ring_powerup: {order[0]} first, {peak:.3f} V at {where}", file=sys.stderr)
-        print(f"lv_max_v_{order[0]}_first = {peak:.4f}")
+    for order, peak, where, cycles, swing, hold in results:
+        name = f"{order[0]}_first"
+        print(f"ring_powerup: {order[0]} first, {peak:.3f} V at {where}; {cycles} ring cycles of {swing:.3f} V "
+              f"and hold at {hold:.3f} V or below in the last {CHECK_US * 1e3:.0f} ns", file=sys.stderr)
+        print(f"lv_max_v_{name} = {peak:.4f}")
+        print(f"ring_started_{name} = {int(cycles >= START_CYCLES and swing >= START_SWING_V)}")
+        print(f"hold_released_{name} = {int(hold <= RELEASED_V)}")
+        print(f"hold_max_v_{name} = {hold:.4f}")
     print(f"lv_devices = {len(devices)}")
 
 
