@@ -240,6 +240,9 @@ def sweep_deck(header, netlist, bands, vdd, speed):
     """Each band from its own operating point: fine 0 for a few cycles, then fine 4095."""
     lines = top_deck("osc sweep, bands " + " ".join(map(str, bands)), header, netlist, 0, 0, (1e-9, TOP_CODE), vdd,
                      SWEEP_DROPS)
+    replica = replica_load(netlist)
+    saved = f"{SAVED} @{replica}[vds] @{replica}[vdss]"
+    lines.append(f"save {saved}")
     for band in bands:
         switch, stop = sweep_times(band, speed)
         for bit, level in enumerate(bits(band, 6)):
@@ -248,7 +251,7 @@ def sweep_deck(header, netlist, bands, vdd, speed):
             lines.append(f"alter @vfine{bit}[pwl] = [ 0 0 {switch:.4e} 0 {switch + 20e-12:.4e} {level * vdd:g} ]")
         step = step_for(band, speed)
         tail = 0.3 / (floor_ghz(band, speed) * 1e9)
-        lines += [f"tran {step:.3e} {stop + tail:.4e} 0 {step:.3e}", f"wrdata sweep_b{band}.txt {SAVED}", "destroy all"]
+        lines += [f"tran {step:.3e} {stop + tail:.4e} 0 {step:.3e}", f"wrdata sweep_b{band}.txt {saved}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -350,6 +353,26 @@ def window_frequency(edges, start, stop, cycles):
     return measure.frequency(inside)
 
 
+def replica_levels(waves, window, where):
+    """Mean drain and saturation voltages of the replica load over a window."""
+    found = {suffix: [name for name in waves.names if name.lower().endswith(f"[{suffix}]")] for suffix in ("vds", "vdss")}
+    if any(len(names) != 1 for names in found.values()):
+        raise BenchError(f"{where}: no replica drain and saturation voltages")
+    return tuple(float(waves[names[0]][window].mean()) for names in found.values())
+
+
+def triode_from(rows):
+    """The lowest band from which the replica load is in triode at every higher band read."""
+    lowest = None
+    for row in sorted(rows, key=lambda row: row["band"], reverse=True):
+        if row["replica_vds"] >= row["replica_vdss"]:
+            break
+        lowest = row["band"]
+    if lowest is None:
+        raise BenchError("the replica load is not in triode at the top band")
+    return lowest
+
+
 def read_sweep(folder, band, vcc, speed):
     waves = measure.read_wrdata(Path(folder) / f"sweep_b{band}.txt")
     switch, stop = sweep_times(band, speed)
@@ -359,7 +382,9 @@ def read_sweep(folder, band, vcc, speed):
     high = window_frequency(edges, switch + FINE_SETTLE, stop, SWEEP_CYCLES)
     span = (waves.time >= start) & (waves.time <= switch)
     collector = waves["v(xring_core.c1n)"][span]
+    vds, vdss = replica_levels(waves, span, f"sweep_b{band}.txt")
     return dict(band=band, low=low, high=high, swing=float(collector.max() - collector.min()),
+                replica_vds=vds, replica_vdss=vdss,
                 tap_high=float(waves["v(t1p)"][span].max()), tap_low=float(waves["v(t1p)"][span].min()),
                 vload=float(waves["v(vload)"][span].mean()),
                 ring_mw=measure.average_power(waves.time, vcc + 0 * waves.time, waves["i(vccr)"], start, switch) * 1e3,
@@ -376,10 +401,7 @@ def read_anchor(folder, band, hold, vdd, speed):
     after = window_frequency(edges, hold + FINE_SETTLE, hold + FINE_SETTLE + after_window(band, speed), AFTER_CYCLES)
     fb = measure.crossings(waves.time, waves["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     window = (waves.time >= hold - HOLD_WINDOW) & (waves.time <= hold)
-    replica = {suffix: [name for name in waves.names if name.lower().endswith(f"[{suffix}]")] for suffix in ("vds", "vdss")}
-    if any(len(names) != 1 for names in replica.values()):
-        raise BenchError(f"anchor_b{band}.txt: no replica drain and saturation voltages")
-    vds, vdss = (float(waves[names[0]][window].mean()) for names in replica.values())
+    vds, vdss = replica_levels(waves, window, f"anchor_b{band}.txt")
     return dict(early=early, held=held, after=after, count=divider_count(edges, fb[(fb >= FB_FIRST) & (fb <= hold)]),
                 vload=float(waves["v(vload)"][window].mean()), replica_vds=vds, replica_vdss=vdss)
 
@@ -467,6 +489,8 @@ def main():
         swing = at_frequency(raw, "swing", 3.2)[0]
         tap_high = at_frequency(raw, "tap_high", 3.2)[0]
         tap_low = at_frequency(raw, "tap_low", 3.2)[0]
+        levels = {**raw, **{band: dict(anchors[band], band=band) for band in ANCHOR_BANDS}}
+        triode = triode_from(levels.values())
     except (BenchError, measure.MeasureError) as error:
         die(str(error))
 
@@ -499,6 +523,7 @@ def main():
         replica_vdss_band0_v=bottom["replica_vdss"],
         replica_vds_band63_v=top["replica_vds"],
         replica_vdss_band63_v=top["replica_vdss"],
+        replica_triode_from_band=triode,
         fine_step_min_ppm=min((1 + value) ** (1 / TOP_CODE) - 1 for value in ranges) * 1e6,
         fine_step_max_ppm=max((1 + value) ** (1 / TOP_CODE) - 1 for value in ranges) * 1e6,
         cpu_min=(cpu.ru_utime + cpu.ru_stime) / 60,
@@ -506,8 +531,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     table = Path(folder) / f"osc_{corner}.csv"
-    table.write_text("band,f_fine0_ghz,f_fine4095_ghz\n" + "".join(
-        f"{band},{sweep[band]['low'] / 1e9:.6f},{sweep[band]['high'] / 1e9:.6f}\n" for band in sorted(sweep)))
+    table.write_text("band,f_fine0_ghz,f_fine4095_ghz,vload_v,replica_vds_v,replica_vdss_v\n" + "".join(
+        f"{band},{sweep[band]['low'] / 1e9:.6f},{sweep[band]['high'] / 1e9:.6f},{levels[band]['vload']:.4f},"
+        f"{levels[band]['replica_vds']:.4f},{levels[band]['replica_vdss']:.4f}\n" for band in sorted(sweep)))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ C {iopin.sym} -400 320 0 0 {name=p9 lab=tail4}
 C {opin.sym} -400 360 0 0 {name=p10 lab=hold}
 C {opin.sym} -400 400 0 0 {name=p11 lab=seg[30:0]}
 C {opin.sym} -400 440 0 0 {name=p12 lab=bit[6:0]}
-T {tail dac. the band code's two top bits pick a segment of 16 bands, whose step is 1, 2, 4 or 8 units: a stage draws 44, 60, 108 and 172 units at bands 0, 16, 32 and 48 and 276 at band 63, so that a step stays under 5 % of the current. A unit carries a sixteenth of the bias current} 0 -100 0 0 0.3 0.3 {}
+T {tail dac. the band code's two top bits pick a segment of 16 bands, whose step is 1, 2, 4 or 8 units: a stage draws 44, 60, 92 and 156 units at bands 0, 16, 32 and 48 and 276 at band 63, so that a step stays near 5 % of the current or below. A unit carries a sixteenth of the bias current} 0 -100 0 0 0.3 0.3 {}
 T {each switch carries the four stages' units of its group, 1 um for every 4 units, so that every group sees the same 9 mV} 0 -60 0 0 0.3 0.3 {}
 T {the always-on switch has its gate at vdd, so no tail current flows before vdd is up} 0 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1[3:0] w=1u l=1u ng=1 m=44 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -256,3 +256,19 @@ def test_an_empty_window_fails():
     time = np.linspace(0, 10 * NS, 11)
     with pytest.raises(ring_powerup.PowerupError):
         ring_powerup.after_powerup(time, time, time, 20 * NS, 30 * NS)
+
+
+def test_triode_is_read_from_the_top_band_down():
+    rows = [dict(band=band, replica_vds=0.28, replica_vdss=vdss)
+            for band, vdss in ((0, 0.13), (16, 0.2), (32, 0.3), (48, 0.4), (63, 0.5))]
+    assert osc.triode_from(rows) == 32
+    assert osc.triode_from(list(reversed(rows))) == 32
+    rows[1]["replica_vdss"] = 0.35
+    assert osc.triode_from(rows) == 16
+    rows[3]["replica_vdss"] = 0.2
+    assert osc.triode_from(rows) == 63
+
+
+def test_a_replica_out_of_triode_at_the_top_fails():
+    with pytest.raises(osc.BenchError):
+        osc.triode_from([dict(band=63, replica_vds=0.3, replica_vdss=0.25)])
