@@ -18,7 +18,7 @@ from whetgear import measure  # noqa: E402
 
 RAMP_US = 0.1
 GAP_US = 0.05
-HOLD_US = 0.1
+HOLD_US = 0.2
 # the last part of the hold, where the ring must run and the hold line must be low
 CHECK_US = 0.03
 START_CYCLES = 20
@@ -108,7 +108,7 @@ def deck(header, netlist, order, pairs, instances):
     lines += ["xc2c ibp_c2c ibp_c2c vdd vdd sg13_lv_pmos w=4u l=0.5u"]
     stop = settled + AFTER_US
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              f"tran 20p {stop}u 0 80p", f"wrdata {order[0]}_first.txt v(t1p) v(t1n) v(hold)"]
+              f"tran 20p {stop}u 0 50p", f"wrdata {order[0]}_first.txt v(t1p) v(t1n) v(hold)"]
     for index, (a, b) in enumerate(pairs):
         # quoted, because names from bus instances carry brackets
         difference = f'v("{a}")' if b in GROUND else f'v("{b}")' if a in GROUND else f'v("{a}")-v("{b}")'

@@ -323,18 +323,22 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2580 0 0 {name=x15[6:0] VDD=vdd VSS=GND p
 C {lab_pin.sym} -40 2580 0 0 {name=l1134 lab=fine[6:0]}
 C {lab_pin.sym} 40 2580 0 1 {name=l1135 lab=bit[6:0]}
 T {hold: high, and every fine switch node clamped to ground, until the bias runs. vbn needs both vdd (en) and vcc, so the clamps hold through either supply order} 0 2700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=M25 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=M41 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2830 0 1 {name=l1136 lab=hold}
 C {lab_pin.sym} -20 2800 0 0 {name=l1137 lab=GND}
 C {lab_pin.sym} 20 2770 0 1 {name=l1138 lab=vcc}
 C {lab_pin.sym} 20 2800 0 1 {name=l1139 lab=vcc}
 T {weak pull-up, a few ua} -40 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 2800 0 0 {name=M26 w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 2800 0 0 {name=M42 w=1u l=1u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 2770 0 1 {name=l1140 lab=hold}
 C {lab_pin.sym} 300 2800 0 0 {name=l1141 lab=vbn}
 C {lab_pin.sym} 340 2830 0 1 {name=l1142 lab=GND}
 C {lab_pin.sym} 340 2800 0 1 {name=l1143 lab=GND}
-T {8 units, 15 ua, overpower the pull-up once vbn is up} 280 2850 0 0 0.2 0.2 {}
+T {64 units, 120 ua, overpower the pull-up once vbn is up and clear the coupling capacitor in about 20 ns} 280 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2800 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2770 0 0 {name=l1150 lab=vcc}
+C {lab_pin.sym} 640 2830 0 0 {name=l1151 lab=hold}
+T {about 0.95 pf, several times the clamp gates: hold follows a fast vcc ramp, which the pull-up alone trails by some 100 ns while the collectors lift the open switch nodes past 1.32 v} 600 2850 0 0 0.2 0.2 {}
 T {wire loads: dac to the core edge} 0 2940 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3020 0 0 {name=C1[3:0] model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 0 2990 0 0 {name=l1144 lab=tail1,tail2,tail3,tail4}

@@ -22,10 +22,49 @@ Ring
      - The osc bench scaled its band sweep, which loads each tap with 10 fF,
        to settled end bands with the same light load. cml_div2,
        cml_div2_c2c and outbuf slow the ring by 3 to 5 % at band 63.
-     - The end bands are run with their real loads. The row band_high is
-       now missed at slow with 3.08 GHz and stays open.
+     - The end bands are run with their real loads. band_high was then
+       missed at slow with 3.08 GHz. It was met after the changes of the
+       next entry.
      - loop bench characterisation at slow (a 100 ns run at band 63, fine
        4095), osc bench, schematic
+   * - Top band 3.08 GHz at slow, against 3.2 GHz and the plan's 3.45 GHz
+     - The collector held about 184 fF, 61 % of it the hv pMOS load, 19 %
+       the fine DAC's off state with a resistor bleed on every switch node,
+       and 12 % a 16-finger rppd.
+     - Loads of two 11 um fingers on one drain with a 10 kohm rppd in the
+       gate (an active-inductor load), one short rppd in parallel, a minimum
+       hv nMOS hold clamp in place of each bleed, and unary segments of the
+       smallest cmim. Band 63 at fine 4095 reached 3.74 GHz at slow.
+     - osc bench at slow, schematic (run osc_slow9)
+   * - The osc anchor at band 0 stopped at typ on a step too small in the
+       replica's npn of the bias cell, 0.16 to 17 ns into the run, whatever
+       the operating-point options
+     - The anchors' step was sized from the held code. At band 0 that is
+       fine 0, so the step was T/53 there and T/47 once the fine code had
+       moved to 4095. Development runs of the same deck with a 12 ps step
+       (T/58 after the switch) went through.
+     - The step of both anchors follows the faster end of the fine range.
+       The deck also retries with the next option set on a stuck transient,
+       and the bench prints any attempt past the first.
+     - osc bench at typ, schematic (runs osc_typ3 and osc_typ4 failed,
+       osc_typ5 passed on the first attempt)
+   * - 1.55 V across the lv switch of a fine unit during power-up, in both
+       supply orders
+     - The hold line was pulled up by a weak pMOS alone and trailed a 100 ns
+       vcc ramp by about 100 ns. The collectors rose with vcc and lifted the
+       open switch nodes through their unit capacitors before the clamps
+       turned on.
+     - A 0.95 pF cmim from vcc to hold, so hold follows the ramp, and a
+       64-unit pull-down that clears it within about 20 ns once the bias
+       runs. With 16 units the release took 110 ns at typ and did not end
+       within 170 ns of the last supply at slow.
+     - ring_powerup bench, schematic (pu_typ1 at typ, and with 16 units
+       pu_typ2 at typ and pu_slow1 at slow, vdd first)
+   * - ring_powerup stopped on a step too small in a follower npn
+     - A maximum step of 80 ps is about a tenth of the ring's period at band
+       0, and the same VBIC stall as in the osc anchors followed.
+     - The bench keeps a 50 ps maximum step.
+     - ring_powerup bench at typ, schematic, development run
    * - Operating point of the osc decks failed at some corners and codes
      - The self-heating node of the bias HBT xq1 went to NaN in the first
        Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.
@@ -34,13 +73,14 @@ Ring
        options in a fixed order (whetgear/convergence.py).
      - osc bench at typ and fast, crossings at slow and cold and at ff with
        wcs passives, schematic
-   * - Fine DAC reverses at its upper carries with mismatch (open)
+   * - Fine DAC reversed at its upper carries with mismatch
      - The kit draws cmim mismatch once per instance, and a binary upper
-       bit swaps up to 64 units for 63. The nominal margins of 35 to 240 aF
-       are below the spread (637 aF at 2047 to 2048 over 10 samples).
-     - Not fixed. A segmented upper DAC of equal instances is needed. Rows
-       fine_monotonic_mismatch and fine_monotonic (fast) stand in
-       signoff/pending.
+       bit swapped up to 64 units for 63. The nominal margins of 35 to 240 aF
+       were below the spread (637 aF at 2047 to 2048 over 10 samples).
+     - The upper five bits became 31 equal segments of two units each, so a
+       segment boundary swaps two units for the lower bits, and the lower
+       bits were set below binary weight. See the fine_carry entries of
+       *Fine DAC monotonicity*, section Results.
      - fine_carry bench, schematic, typ with 10 mismatch samples, and fast
    * - Fine code sign reversed, f fell as the code rose
      - A set bit closed its switch and added capacitance.
