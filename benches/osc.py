@@ -24,6 +24,9 @@ TOP_CODE = 4095
 STEPS_PER_CYCLE = 50
 # the sweep reads ratios of f, which it scales to the anchors, so it takes fewer steps
 SWEEP_STEPS_PER_CYCLE = 40
+# steps above about 15 ps stall the npn models of the bias and the followers on a step too small, whatever the
+# period, so no deck steps longer than this
+LONGEST_STEP = 12e-12
 # a 20 ps current pulse into t1p starts the ring from its balanced operating point within half a nanosecond
 KICK = "ikick 0 t1p pulse(0 100u 10p 5p 5p 20p 1)"
 START = 0.5e-9
@@ -187,7 +190,7 @@ def ceiling_ghz(band, speed):
 
 
 def step_for(band, speed):
-    return 1e-9 / (SWEEP_STEPS_PER_CYCLE * ceiling_ghz(band, speed))
+    return min(1e-9 / (SWEEP_STEPS_PER_CYCLE * ceiling_ghz(band, speed)), LONGEST_STEP)
 
 
 # decks
@@ -285,9 +288,8 @@ def anchor_deck(header, netlist, band, fine, vdd, speed):
     stop = hold + FINE_SETTLE + after_window(band, speed) + 0.3 / (floor_ghz(band, speed) * 1e9)
     lines = top_deck(f"osc anchor, band {band}, fine {fine} then {other}", header, netlist, band, fine,
                      (hold, other), vdd)
-    # the step follows the faster end of the fine range in both anchors. Sized from the held code at band 0, it
-    # was T/53 there and T/47 after the switch, and the typical run stopped on a step too small in the bias npn
-    step = 1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, True))
+    # the step follows the faster end of the fine range in both anchors
+    step = min(1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, True)), LONGEST_STEP)
     # the replica's drain voltage and the PSP saturation voltage tell whether its load is in triode
     replica = replica_load(netlist)
     saved = f"{SAVED} v(fb) @{replica}[vds] @{replica}[vdss]"

@@ -36,18 +36,19 @@ Ring
        hv nMOS hold clamp in place of each bleed, and unary segments of the
        smallest cmim. Band 63 at fine 4095 reached 3.74 GHz at slow.
      - osc bench at slow, schematic (run osc_slow9)
-   * - The osc anchor at band 0 stopped at typ on a step too small in the
-       replica's npn of the bias cell, 0.16 to 17 ns into the run, whatever
-       the operating-point options
-     - The anchors' step was sized from the held code. At band 0 that is
-       fine 0, so the step was T/53 there and T/47 once the fine code had
-       moved to 4095. Development runs of the same deck with a 12 ps step
-       (T/58 after the switch) went through.
-     - The step of both anchors follows the faster end of the fine range.
-       The deck also retries with the next option set on a stuck transient,
-       and the bench prints any attempt past the first.
-     - osc bench at typ, schematic (runs osc_typ3 and osc_typ4 failed,
-       osc_typ5 passed on the first attempt)
+   * - osc decks at the lowest bands stopped on a step too small in an npn
+       of the bias cell or a follower, 0.16 to 17 ns into the run, with
+       every option set tried
+     - The decks' steps were sized from the ring's period alone. Steps of
+       15 ps and more (the band 0 anchor at typ, sized from fine 0, and the
+       band 1 sweep at slow with 40 steps a cycle) stall the VBIC models,
+       while every run at 12 ps or less went through.
+     - The anchors' step follows the faster end of the fine range, and no
+       deck steps longer than 12 ps. A deck also retries with the next
+       option set on a stuck transient, and the bench prints any attempt
+       past the first.
+     - osc bench, schematic (osc_typ3 and osc_typ4 at typ, a first
+       osc_slow10 at slow)
    * - 1.55 V across the lv switch of a fine unit during power-up, in both
        supply orders
      - The hold line was pulled up by a weak pMOS alone and trailed a 100 ns
