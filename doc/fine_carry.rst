@@ -2,173 +2,122 @@ Fine DAC monotonicity
 =====================
 
 The fine DAC raises f by removing capacitance from the eight collector nodes
-of the ring (see the ring document, section Fine DAC). In the symmetric four-stage ring
-every collector node has the same sensitivity of the period to its
-capacitance, so to first order f rises at a code step exactly when the
-capacitance summed over the eight nodes falls. The fine_carry bench checks
-this at the carries of the code, where a wrong bit weight shows first. The
-carries are the steps 2^k - 1 to 2^k and 4095 - 2^k to 4096 - 2^k for k = 1 to
-11. That is 21 distinct steps, because k = 11 gives 2047 to 2048 from both
-ends. They are run at bands 0, 32 and 63.
+of the ring (see *Ring oscillator*, section Fine DAC). In the symmetric
+four-stage ring every collector node has to first order the same
+sensitivity of the period to its capacitance, so f rises at a code step
+exactly when the capacitance summed over the eight nodes falls. The
+fine_carry bench checks this at every carry of the code, where a wrong
+weight shows first: the 31 boundaries between unary segments (code 128k + 127
+to 128(k + 1)) and the carries of the seven lower bits (code 2^b - 1 to 2^b).
+It runs at bands 0 and 63, the ends of the frequency range.
 
 Measurement
 -----------
 
 The bench biases the ring with the bias cell and applies the band and fine
-codes from DC sources through sg13g2_buf_1, as the osc bench does. Each
-collector node is an ngspice sp port (50 ohm) behind a series capacitor. The
-sp analysis solves the operating point once and returns the admittance matrix
-of the eight ports. The capacitance of a node is C = Im(Y_kk)/w, and the
-bench sums it over the eight nodes.
+codes from DC sources through sg13g2_buf_1, as the osc bench does, so the
+decoder of ring_dac sets every switch. Each collector node is an ngspice sp
+port (50 ohm) behind 1 uF, which leaves the operating point untouched. The
+sp analysis returns the admittance matrix of the eight ports, the
+capacitance of a node is C = Im(Y_kk)/w, and the bench sums it over the
+nodes.
 
-Y_kk is the admittance of one node with the other seven collectors shorted. A
-DAC branch is a shunt from one collector to ground, so its admittance adds to
-exactly one diagonal entry, whatever the rest of the ring does. The
-open-circuit impedance of a node (a test current with the other nodes open)
-is not used, because at the balanced operating point it is dominated by the
-regenerative loop of the ring. The series capacitors are 1e-21 F during the
-transients and 1 uF for the sp analysis, so the ports load neither. All codes
-of a band run in one ngspice process, in a .control loop that alters the fine
-sources.
+Y_kk is the admittance of one node with the other seven shorted. A DAC cell
+is a shunt from one collector to ground, so its admittance adds to exactly
+one diagonal entry, whatever the rest of the ring does. The open-circuit
+impedance of a node is not used, because at the balanced operating point it
+is dominated by the regenerative loop of the ring.
 
-The switched step of a unit depends on f, because the off-state capacitance
-of its switch node is seen through the 52 kohm bleed. At typ and band 0 the
-2047 to 2048 fall is -32, +83 and +152 aF at 0.88, 1.25 and 1.63 GHz. Each
-band therefore starts with two 10 ns transients (4 ps step) at codes 0 and
-4095, which give the period over rises 3 to 8 of t1p - t1n. Every pair of
-codes runs at the frequency found by interpolating the period linearly at the
-middle code of the pair, and both codes of a pair see exactly that frequency.
+Every band runs 71 codes in one ngspice process, in a .control loop that
+alters the fine sources and resets the operating point for each code:
 
-These early cycles run slow of the settled ring, because the HBTs are still
-heating. Against the settled f that the osc bench gives at band 0, code 0 and
-band 63, code 4095, the transients read 0.7 to 2.1 % low at typ and slow and
-4.5 to 4.7 % low at fast. Falls grow with f, so the
-error makes the bench pessimistic. A 45 ns transient would settle, but it
-costs about 80 s of CPU for each of the six transients of a run.
+* the first code of every segment count (128k, k = 0 to 31),
+* each lower bit alone (2^b, b = 0 to 6),
+* the last code of every segment count (128k + 127).
+
+The fall at a segment boundary is read directly from its two codes. The fall
+at the carry into bit b is w_b less the sum of the lower weights, where w_b
+is the capacitance at code 0 less that at 2^b. The binary cells are shunts
+on their own switch nodes, so these falls do not depend on the segment
+count. The bench checks that assumption at every segment count, where the
+last code must equal the first less the sum of the lower weights within a
+quarter of an LSB, and stops otherwise.
+
+The analysis frequency is the mid-range f of the band from the osc bench's
+estimate for the corner. The weight of a lower bit is its divider's share of
+a unit, which moves little with f, while a unit's switched step rises with
+f, so the falls at band 0 are the smallest.
 
 Figures
 -------
 
-=================== ====== ====================================================
-Figure              Unit   Meaning
-=================== ====== ====================================================
-fine_reversals             carries where the summed capacitance does not fall
-fine_c_step_min_af  aF     smallest fall over all carries and bands
-fine_c_step_max_af  aF     largest fall over all carries and bands
-fine_c_span_ff      fF     summed capacitance at code 0 less that at code 4095,
-                           least of the three bands
-=================== ====== ====================================================
+=============================== ====== =============================================
+Figure                          Unit   Meaning
+=============================== ====== =============================================
+fine_reversals                         carries where the summed capacitance does not
+                                       fall, over both bands
+fine_c_step_min_af              aF     smallest fall over all carries and bands
+fine_c_step_max_af              aF     largest fall
+fine_c_span_ff                  fF     capacitance at code 0 less that at 4095, the
+                                       lesser band
+fine_segment_margin_min_lsb     LSB    smallest fall at a segment boundary, in mean
+                                       steps (span / 4095)
+fine_segment_margin_max_lsb     LSB    largest fall at a segment boundary
+fine_additivity_error_af        aF     largest departure of a last code from the sum
+                                       of the weights
+=============================== ====== =============================================
 
 fine_monotonic judges fine_reversals (at most 0) at every corner, and
-fine_monotonic_mismatch judges it in 10 mismatch samples at typ. A failed
-measure, a missing or unread line, or a value that is not finite stops the
+fine_monotonic_mismatch judges it in 10 mismatch samples at typ. A missing
+or unread line, a value that is not finite or an ngspice error stops the
 bench with a non-zero exit. The bench writes fine_carry.csv into the run
-folder, a row for each band and pair, with the two transient frequencies, the
-analysis frequency, the summed capacitance on both sides and the fall.
+folder, with a row for every carry and weight at each band.
 
 Results
 -------
 
-Schematic netlists of bias and ring, no mismatch, one ngspice thread. f is
-from the 10 ns transients (band 0 at code 0, band 63 at code 4095).
+Schematic netlists of bias, ring_core and ring_dac, no mismatch, one
+ngspice thread (``signoff sim signoff/whetgear.toml fine_carry --corner C
+--samples 0``, runs fc_typ5, fc_slow1 and fc_fast1). A carry is named by the
+bit it sets, or by the segment count it leaves.
 
-============================== ========= ========= =========
-Figure                         typ       slow      fast
-============================== ========= ========= =========
-fine_reversals                 0         0         4
-smallest fall (aF)             34.7      48.9      -4.8
-carry of the smallest fall     b0 255    b0 1      b0 255
-largest fall (aF)              236.3     288.5     188.0
-span, band 0 (fF)              183.5     210.9     156.2
-span, band 32 (fF)             191.2     217.6     164.0
-span, band 63 (fF)             190.6     216.1     163.6
-summed C, band 0, code 0 (fF)  1189      1308      1079
-f, band 0 (GHz)                1.175     1.029     1.324
-f, band 63 (GHz)               3.688     3.189     4.324
-run time, one thread (s)       217       285       228
-============================== ========= ========= =========
+=================================== ========= ========= =========
+Figure                              typ       slow      fast
+=================================== ========= ========= =========
+fine_reversals                      0         0         0
+smallest fall (aF), bit 0           8.8       8.9       8.2
+falls at segment boundaries (aF)    151-153   168-173   129-130
+smallest segment margin (LSB)       6.65      6.80      6.31
+largest fall (aF)                   153       173       130
+span, lesser band (fF)              92.8      101.3     83.2
+additivity error (aF)               2.6       2.3       2.8
+analysis f, band 0 / 63 (GHz)       1.38/4.33 1.11/3.50 1.73/5.43
+CPU time (min)                      6.7       15.3      6.5
+=================================== ========= ========= =========
 
-A carry is named by its lower code. The largest falls are at 2047 to 2048 at
-bands 32 and 63. A typical fall away from the big carries is 40 to 60 aF, one
-LSB cell, or 30 to 40 ppm of the summed capacitance. At typ and fast the
-weakest carries are those into bits 4 to 8 at band 0, taken from the low end
-of the code. A unit's step shrinks at low f, while the weight of an LSB cell
-(bits 0 to 4, cmim divider) hardly moves. At typ and band 0 the 0 to 1 fall is
-46.5, 46.1 and 45.7 aF at 0.88, 1.25 and 1.63 GHz.
+A segment weighs 2.90 to 2.95 fF at typ (128 LSB of the span), and its
+boundary falls by about 6.7 LSB. The lower-bit weights, in LSB of the span,
+are 0.45, 1.20, 3.09, 7.33, 14.92, 30.43 and 64.06 for bits 0 to 6 at typ
+and band 0, and move by less than 0.1 LSB from band 0 to band 63 and across
+the corners. Each carry into a lower bit therefore falls by 0.4 to 3.5 LSB,
+and the carry into bit 6 by 6.7 LSB. The smallest fall is that of bit 0
+itself. The code steps are therefore uneven, from 0.4 LSB at bit 0 to about
+6.7 LSB at a segment boundary, around a mean step of one LSB.
 
-At fast the four reversals are 31, 63, 127 and 255 at band 0 (-2.7 to
--4.8 aF, about 0.1 LSB cell). The same carries from the top end, at a
-frequency 11 % higher, fall by 8 to 12 aF. A development run at fast with
-45 ns transients (settled f 1.380 GHz at code 0 and 1.555 GHz at code 4095)
-gives falls of +3.3, +3.4, +3.0 and +1.4 aF at these four carries. Their sign
-therefore rests on a 4 % error in the analysis frequency, and either way the
-margin lies within 0.12 LSB cell of zero. The row fails at fast as the bench
-stands.
+At slow the operating point of each code takes about twice as long as at
+typ and fast, which sets the slow corner's CPU time.
 
-Mismatch
---------
-
-signoff draws a sample by switching the header to the mismatch sections of
-the kit (mos_tt_mismatch for lv and hv MOS, res_typ_mismatch,
-cap_typ_mismatch and hbt_typ_mismatch, with dio_tt) and by setting .option
-seed to the sample number. The mismatch of the kit reaches the cmim caps.
-cap_cmim scales its core by agauss(1, 0.01) divided by the square root of its
-area in um^2, which is 0.65 % for a 1.55u unit. The draw is made once for each
-instance, so the m units of one instance (m=8 for bit 11 on each node) move
-together. The cparasitic wire loads and the diodes do not vary.
-
-Every one of the 10 samples reverses at least one carry, so
-fine_monotonic_mismatch fails (1 to 15 reversals, against 0 without
-mismatch). The 11 runs of typ took 2388 s of CPU, 217 s each.
-
-====== ========= ================ ===================================
-Seed   Reversals Smallest fall    Carries reversed (lower code)
-                 (aF)
-====== ========= ================ ===================================
-1      15        -333.7           511, 1023, 2047, 3071, 3583
-2      10        -162.2           31, 127, 511, 1023, 3071, 3967
-3      8         -131.9           511, 1023, 3071, 3583
-4      6         -261.0           1023, 3071
-5      9         -112.6           63, 255, 2047, 3839, 4031
-6      4         -648.0           31, 2047
-7      13        -184.9           63, 255, 1023, 3071, 3839
-8      8         -349.6           511, 1023, 3071, 3583
-9      1         -4.3             63
-10     2         -29.4            127, 3967
-====== ========= ================ ===================================
-
-Of the 36 reversed carries, 20 reverse at all three bands and the other 16 at
-band 0 alone, where the nominal margins are smallest. The large ones follow
-the bit weights rather than f. Over the 10 samples at band 32 the standard
-deviation of the fall is 637 aF at 2047 to 2048, 228 aF at 1023 to 1024,
-121 aF at 511 to 512, 80 aF at 255 to 256, 22 aF at 31 to 32 and 0.9 aF at 1
-to 2. It grows with the number of units that change sides.
-
-Two development runs with cap_typ_mismatch alone (seeds 1 and 2, everything
-else typ) give 9 and 6 reversals, with smallest falls of -235 and -121 aF, at
-the same carries. The cmim mismatch alone is therefore enough to reverse them.
-
-At typ a big carry falls by 35 to 240 aF, while the switched step of one unit
-has a standard deviation of about 15.5 aF (0.65 % of 3.8 fF, times the 0.63
-share of the cmim in the step). The 2047 to 2048 carry swaps 64 units for 63,
-so its standard deviation is about sqrt(127) x 15.5 = 175 aF with independent
-units, and about 415 aF with one draw for each instance as the kit does it.
-These two figures are estimates, not simulations, and the spread of the
-samples lies above the lower one. As drawn, the fine DAC is not monotonic
-under mismatch at its upper carries.
+MISMATCH
 
 Limits of the method
 --------------------
 
 The check is first order. It assumes that every collector node has the same
-sensitivity of the period to its capacitance, although stage 4 carries bits 0
-to 8 and its nodes hold 20 to 45 fF more than those of the other stages. It
-uses only the imaginary part of the admittance, and the conductance of the DAC
-branches (bleed and switch) also changes with the code. It is a small-signal
-reading at the balanced operating point and at the fundamental, so the large
-swing and the harmonics are left out. The analysis frequency is that of the
-start-up cycles, as described above.
+sensitivity of the period to its capacitance, although the lower bits sit on
+six of the eight nodes. It uses only the imaginary part of the admittance,
+and the conductance of the DAC cells also changes with the code. It is a
+small-signal reading at the balanced operating point and at the
+fundamental, so the large swing and the harmonics are left out.
 
 Not run: the extracted netlists (no layout yet), mismatch at slow and fast
-(the row is typ only), a transient that confirms any single carry, and a full
-signoff run.
+(the row is typ only) and a transient that confirms any single carry.

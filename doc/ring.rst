@@ -1,179 +1,336 @@
 Ring oscillator
 ===============
 
-The ring has four differential ECL stages. Each stage is an npn13G2 pair
-(Nx=1) with its tail on the band DAC, two collector loads and two npn13G2
-emitter followers with fixed sinks. A collector load is an sg13_hv_pmos in
-triode (w=6u l=0.4u, m=16) with its gate at vload, in parallel with an rppd
-(w=0.5u l=28u, m=16). The pMOS carries most of the band 63 current, and the
-rppd carries most of the band 0 current, which keeps the load resistive at the
-lowest band. The replica in the bias cell holds one finger of each, so a fully
-switched side drops the bias current times one rppd finger.
+The oscillator is a four-stage differential ECL ring. It is drawn as two leaf
+cells. ring_core holds the four stages and the fine DAC's capacitors,
+switches and hold clamps, and is the block that is laid out. ring_dac holds
+the tail DAC, the fine DAC's decoder and the hold line. The SPICE top
+(``whetgear``) connects them to the bias cell, which sets vload and vbn.
 
 Stage 1 drives cml_div2 (t1p, t1n) and stage 2 drives outbuf (t2p, t2n).
-Stages 3 and 4 carry a dummy of those loads, made of 4 fF of tap line and a
-1.5u cmim (about 3.6 fF) on each side.
+Stage 4 feeds stage 1 crossed, which closes the ring with an odd number of
+inversions. Stages 3 and 4 carry dummies of the tap loads, so that all four
+stages see the same load.
 
-Tail and follower currents
---------------------------
+Stage
+-----
 
-vbn is the gate of an sg13_hv_nmos unit (w=1u l=1u) whose source sits on a
-grounded lv switch. The diode stack of 64 units in the bias cell carries four
-times the bias current (120 uA at 27 C), so one unit carries 1.9 uA, PTAT over
-an rppd. A stage tail is 192 fixed units plus 16 units for each band step, which
-is (12 + band) times 30 uA at typ. Each follower sinks 80 units (0.15 mA).
+Each stage (ring_stage) is an npn13G2 pair on its tail line, two collector
+loads and two npn13G2 emitter followers on hv nMOS sinks at vbn.
 
-vload holds the replica drop at the bias current times 10 kohm of rppd (0.3 V
-at 27 C). It falls as the band rises, from about 1.8 V at band 0 to about
-0.95 V at band 63 at typ, and to about 0.5 V at band 63 at the slow corner
-(schematic, run not recorded).
-With en low the bias cell pulls vload and vbn to ground, so the loads are fully
-on, the tails are off and the collectors sit at vcc.
+=================== ======================================= ==========================================
+Device              Size                                    Reason
+=================== ======================================= ==========================================
+pair                npn13G2, Nx=1                           below 1 mA at band 63, under the peak of fT
+load                sg13_hv_pmos w=22u l=0.4u, ng=2         triode load, two 11 um fingers on one drain
+load gate resistor  rppd w=0.5u l=19u (about 10 kohm)       active-inductor load, see below
+parallel load       rppd w=1u l=16.3u (4.3 kohm)            carries most of the band 0 current
+follower            npn13G2, Nx=1
+follower sink       sg13_hv_nmos w=40u l=0.5u, ng=4         about 0.15 mA, one short device
+=================== ======================================= ==========================================
 
-The taps sit one Vbe and half a swing below vcc.
+The pMOS load has its gate at vload, which the swing replica of the bias
+cell sets, and works in triode at the upper bands. Its gate reaches vload
+through a resistor. At the ring's rate the gate then rides on the drain,
+which removes about half of the channel's gate capacitance from the
+collector (16 % more f at band 63 and slow, schematic, run not recorded).
+The parallel rppd is one short, wide strip (about 2 fF), because a long
+narrow resistor of the same conductance carries about twenty times the
+capacitance.
+
+The follower sink is one four-finger device rather than 80 unit cells,
+which would put about 30 fF on the tap.
+
+Tail DAC
+--------
+
+A tail unit is an sg13_hv_nmos (w=1u l=1u) at vbn over a grounded lv nMOS
+switch, and carries a sixteenth of the bias current. Each stage draws 44
+fixed units, whose switch has its gate at vdd, so no tail current flows
+before vdd is up. The band code's two top bits pick one of four segments of
+16 bands, in which a band step adds 1, 2, 4 or 8 units. This keeps each
+step near 5 % of the tail current or below, where a binary DAC would step by
+1/44 at band 0 and 1/276 at band 63.
+
+=========== ============= =================
+Band        Units a stage Step (units)
+=========== ============= =================
+0 to 15     44 to 59      1
+16 to 31    60 to 90      2
+32 to 47    92 to 152     4
+48 to 63    156 to 276    8
+=========== ============= =================
+
+Each switch carries the units of all four stages in its group, 1 um of width
+for every four units, so every group drops the same 9 mV.
 
 Fine DAC
 --------
 
-Every fine bit is a switched capacitor on a collector node, so every bit sees
-the same node and the same sensitivity. A unit is a cap_cmim (w=l=1.55u,
-3.8 fF) from the collector to a switch node, an sg13_lv_nmos switch (w=1u) to
-ground, and an rppd bleed (w=0.5u l=100u, 52 kohm) from the switch node to
-ground. The bleed's capacitance holds the off state at about 2.3 fF, so a unit
-moves 1.5 fF. A shorter bleed makes the weight of a unit depend on f, and a
-longer one adds off-state capacitance.
+The fine DAC removes capacitance from the eight collector nodes as the code
+rises, so a higher fine code raises f. A unit (ring_unit) is the smallest
+cap_cmim (w=l=1.14u, about 2.1 fF) from a collector to a switch node, an
+sg13_lv_nmos switch (w=0.5u) to ground, a minimum sg13_hv_nmos hold clamp
+(w=0.3u l=0.45u) to ground and 0.2 fF of wire. A unit switches about 1.4 fF.
 
-=========== ============================================================
-Bits        Arrangement
-=========== ============================================================
-11, 10, 9   64, 32 and 16 units, spread over all eight collector nodes
-8, 7, 6, 5  8, 4, 2 and 1 units on stage 4
-4 to 0      one unit cap into a cmim divider on the switch node, stage 4
-=========== ============================================================
+The upper five bits (fine[11:7]) drive 31 equal unary segments. Each segment
+is a pair of units on the two collectors of one stage, and segment j sits on
+stage (j mod 4) + 1, so the segments spread evenly over the ring. Every
+segment has the same units, switch and clamp, and on and off capacitance
+scale together.
 
-Bits 0 to 4 use a wider switch (6u or 12u), so that its on resistance adds no
-droop with f. They weigh 1/32 to 1/2 of a unit less 3 %, which keeps the carry
-into bit 5 positive. Each fine line passes a kit inverter inside the ring, so a
-set bit opens its switch and a higher code raises f.
+The lower seven bits are binary. Bit 6 is one unit (half a segment). Bits 5
+to 0 each hang a cmim divider to ground on the switch node of a unit, and
+each switch is widened with its divider so that its on resistance times the
+node capacitance stays near that of a unit, and the weights hold from 1 to
+6 GHz. The weights are set below binary so that every carry lowers the
+capacitance with margin under mismatch (see *Fine DAC monotonicity*).
 
-Self-heating
-------------
+=========== ======== =========================== ==============
+Bit         Node     Divider (cmim, square side)  Switch width
+=========== ======== =========================== ==============
+6           c4p      none (one unit)              0.5u
+5           c4n      1.34u                        1u
+4           c1p      2.35u                        2u
+3           c1n      3.73u                        4u
+2           c2p      6.03u                        8u
+1           c2n      9.97u                        16u
+0           c3p      16.64u                       16u
+=========== ======== =========================== ==============
 
-The HBTs heat by tens of kelvin (the VBIC model of the kit has self-heating
-on), so f at a fixed code settles for about 30 ns after the ring starts or
-after the tail current changes. The first cycles after start-up run about 2 %
-slow (schematic, run not recorded). The osc bench scales its
-start-up readings to settled readings taken at bands 0 and 63.
+The decoder in ring_dac is built of kit nand2, nor2 and inverter cells. A
+segment line seg[j] is high, and segment j connected, while fine[11:7] is
+at most j. Each lower bit passes a kit inverter, so a set bit opens its
+switch. fine[11] reaches 31 gate inputs, so it is buffered by a buf_4 and an
+inv_4 inside ring_dac.
+
+Power-on hold
+-------------
+
+While vcc rises, an open switch node would follow its collector through the
+unit capacitor to well above the 1.32 V that an lv device may see. Every
+switch node therefore carries a minimum hv nMOS clamp on the hold line. A
+cap_cmim of 25 um by 25 um (about 0.95 pF, several times the clamp gates) from
+vcc makes hold follow a vcc ramp of any speed, and a weak hv pMOS
+(w=0.3u l=10u) keeps it at vcc afterwards. 64 tail units at vbn (120 uA)
+pull hold down once the bias runs and clear the capacitor in about 20 ns.
+vbn needs both en (vdd) and vcc, so the clamps hold through either supply
+order. A clamp adds 0.23 fF to a switch node, where a resistor bleed would
+have added several femtofarads.
+
+Floorplan and wire loads
+------------------------
+
+The core is planned as four slices in two rows, stages 1 and 2 above and
+stages 4 and 3 below, so that every stage output, including the return from
+stage 4 to stage 1, runs to an adjacent slice. Stages 1 and 2 face the
+dividers and the output buffer. A slice is about 30 um wide and 60 um tall.
+The load, pair, follower and sink sit at the top, and the fine units of the
+slice's two collectors stand in two columns below them. The tail DAC and
+decoder (ring_dac) sit along the lower edge of the core, and the segment and
+bit lines enter each column from below.
+
+The wire loads assume 0.1 fF for every um of minimum-width Metal2 or Metal3.
+The kit's magic extraction rules give Metal2 18 aF/um² of area and 35 aF/um
+of fringe to substrate, about 0.075 fF/um for a 0.2 um line, and coupling to
+neighbouring lines makes up the rest.
+
+=========================== ================ ============ ====================
+Net                         Length (um)      Load (fF)    Placed in
+=========================== ================ ============ ====================
+collector (c1p to c4n)      50               5            ring_core
+stage output to next pair   30               3            ring_core
+tail line, pair to edge     30               3            ring_core
+vload, vbn, hold            150              15           ring_core
+switch node of a unit       2                0.2          ring_unit
+tail line, DAC to edge      60               6            ring_dac
+segment and bit lines       80               8            ring_dac
+band lines to the switches  40               4            ring_dac
+taps t1p, t1n, t2p, t2n     50               5            top
+vload, vbn between cells    200              20           top
+=========================== ================ ============ ====================
+
+The dummy loads on stages 3 and 4 are a cap_cmim equal to the measured input
+of the tap's cell at typ (11.6 fF for cml_div2, 4.4 fF for outbuf) and the
+15 fF of line that a real tap sees.
 
 Ports
 -----
 
-=========== ====== ==========================================================
-Port        Dir    Description
-=========== ====== ==========================================================
-vcc         supply 2.5 V, pairs, loads and followers
-vdd         supply 1.2 V, fine-code inverters, gate of the always-on DAC switch
-band[5:0]   in     1.2 V CMOS band code, a set bit adds tail current
-fine[11:0]  in     1.2 V CMOS fine code, a set bit removes capacitance
-vload       in     gate of the hv pMOS loads, from the bias replica loop
-vbn         in     gate of the hv nMOS unit current sources
-t1p, t1n    out    stage 1 follower outputs, to cml_div2 cip and cin
-t2p, t2n    out    stage 2 follower outputs, to outbuf inp and inn
-=========== ====== ==========================================================
+The ports of both cells are fixed by the top. Bus ports are drawn as one pin
+for each bit, because xschem writes a top-level bus pin as a comma-joined
+list and ngspice then leaves the ports after it open without an error.
 
-The bus ports are drawn as one pin per bit (band[5] first). xschem writes a
-top-level bus pin as a comma-joined list on the commented .subckt line, and
-ngspice misreads a .subckt line that carries two such lists by leaving the
-ports after them open without an error. One pin per bit gives the same names
-in the same order.
+ring_core:
+
+=============== ====== ========================================================
+Port            Dir    Description
+=============== ====== ========================================================
+vcc             supply 2.5 V
+vload           in     gate of the pMOS loads, from the bias replica
+vbn             in     gate of the follower sinks
+tail1 to tail4  inout  stage tails, to ring_dac
+hold            in     gate of every hold clamp, high until the bias runs
+seg[30:0]       in     segment lines, high connects the segment
+bit[6:0]        in     lower bit lines, high connects the bit
+t1p, t1n        out    stage 1 followers, to cml_div2
+t2p, t2n        out    stage 2 followers, to outbuf
+=============== ====== ========================================================
+
+ring_dac:
+
+=============== ====== ========================================================
+Port            Dir    Description
+=============== ====== ========================================================
+vcc             supply 2.5 V, hold pull-up
+vdd             supply 1.2 V, decoder and gate of the fixed tail switch
+band[5:0]       in     band code, 1.2 V CMOS, a higher code adds tail current
+fine[11:0]      in     fine code, 1.2 V CMOS, a higher code raises f
+vbn             in     gate of the tail units
+tail1 to tail4  inout  stage tails
+hold            out    hold line
+seg[30:0]       out    segment lines
+bit[6:0]        out    lower bit lines
+=============== ====== ========================================================
+
+Self-heating
+------------
+
+The HBTs heat by tens of kelvin (the kit's VBIC model has self-heating on),
+so f at a fixed code settles for some 30 ns after the ring starts or the tail
+current changes, and vbn takes about 15 ns to recover from the ring's start.
+The osc bench therefore holds each end band for at least 12 ns before it
+reads f, and scales its short band sweep to those settled readings.
 
 Results
 -------
 
-Every figure in this section comes from the schematic with wire loads. The
-taps are loaded as described in the osc bench.
+Every figure in this section comes from the schematic with the floorplan
+wire loads, one ngspice thread a deck.
 
-Tap levels at the band nearest 3.2 GHz (osc bench, schematic):
+The osc bench (``signoff sim signoff/whetgear.toml osc --corner C --out
+build/runs/NAME``, runs osc_typ6, osc_slow10 and osc_fast5) holds bands 0
+and 63 for at least 12 ns with the top's real loads (cml_div2, cml_div2_c2c,
+tspc_div, bbpd, outbuf and the 100 ohm and 200 fF tree), reads f at both
+ends of the fine range, and counts the ring cycles in one fb period at ratio
+code 0, which must be 16. Bands 1, 16, 17, 32, 33, 48, 49 and 62 run in two
+sweep decks with the same loads less the CMOS divider and the detector, and
+are scaled to the settled ends. The sweep covers the first step of each
+tail DAC segment, where the step in units doubles. The operating point of
+every deck converged with the first option set, and no deck was run again.
 
-=========================== ======== ======== ========
-Quantity                    typ      slow     fast
-=========================== ======== ======== ========
-band nearest 3.2 GHz        45       63       25
-tap high level (V)          1.76     1.67     1.92
-tap low level (V)           1.50     1.39     1.63
-collector swing (V)         0.29     0.34     0.23
-=========================== ======== ======== ========
+================================== =========== =========== ===========
+Figure                             typ         slow        fast       
+================================== =========== =========== ===========
+f at band 0, fine 0 (GHz)          1.229       1.055       1.450      
+f at band 63, fine 4095 (GHz)      4.614       3.739       5.829      
+least overlap (%)                  85.0        85.5        83.6       
+divider_ok                         1           1           1          
+largest band step (%)              3.12        3.00        3.29       
+least fine range (%)               13.4        13.0        13.4       
+largest fine range (%)             25.2        25.2        24.8       
+least mean fine step (ppm)         30.6        29.8        30.8       
+largest mean fine step (ppm)       54.9        54.9        54.1       
+band nearest 3.2 GHz               41.7        54.6        31.1       
+ring power at 3.2 GHz (mW)         5.77        8.00        5.07       
+bias power at 3.2 GHz (mW)         2.54        3.12        2.43       
+collector swing at 3.2 GHz (V)     0.285       0.375       0.250      
+tap high level at 3.2 GHz (V)      1.696       1.650       1.766      
+tap low level at 3.2 GHz (V)       1.436       1.336       1.527      
+vload at band 0 (V)                1.769       1.641       1.926      
+vload at band 63 (V)               0.966       0.589       1.237      
+replica vds / vdss, band 0 (V)     0.308/0.159 0.373/0.203 0.279/0.131
+replica vds / vdss, band 63 (V)    0.309/0.613 0.375/0.781 0.280/0.533
+replica in triode from band        48          48          48         
+start drift, band 63 (%)           1.00        0.92        1.04       
+CPU time (min)                     9.2         9.2         12.5       
+================================== =========== =========== ===========
 
-Range, steps and power (osc bench, schematic, ``signoff sim
-signoff/whetgear.toml osc --corner C``). The band sweep runs every band with
-10 fF on each tap and is scaled to settled runs of bands 0 and 63 with the
-real loads (cml_div2, cml_div2_c2c, outbuf and the tree). The budgets are
-those of the architecture plan (sections Oscillator budgets and Power and
-jitter budgets).
+The CPU time is that of the bench's four decks, which run side by side. At
+fast it exceeds the 12 minutes that the plan gives the osc bench, because
+the band 63 anchor at 5.8 GHz takes 290 s alone.
 
-============================== ======= ======= ======= ==================
-Figure                         typ     slow    fast    plan budget
-============================== ======= ======= ======= ==================
-f at band 0, fine 0 (GHz)      1.19    1.03    1.37    1.3 at most
-f at band 63, fine 4095 (GHz)  3.61    3.08    4.39    4.4 at least
-least overlap (%)              45.6    48.7    36.6    25 at least
-largest band step (%)          7.4     7.4     8.0     4 at most
-fine range, least (%)          5.7     6.2     5.2     12 at least
-fine range, most (%)           13.6    14.4    12.6
-ring power near 3.2 GHz (mW)   21.6    28.9    16.4    15 at most (typ)
-bias power near 3.2 GHz (mW)   1.79    1.95    1.79    2 at most (typ)
-============================== ======= ======= ======= ==================
+The bands cover 1.05 to 3.74 GHz at slow and 1.45 to 5.83 GHz at fast. The
+top band at slow is 8 % above the plan's schematic budget of 3.45 GHz, which
+leaves room for the extraction loss that the plan expects of a compact core
+(under 8 %). That loss is not yet measured. The lowest band at fast
+(1.45 GHz) is above the plan's schematic budget of 1.3 GHz, though below the
+specification's 1.6 GHz. Neighbouring bands overlap by at least 83 % of the
+fine range, the largest band step is 3.3 % and f rises with both codes at
+every corner. The least fine range, 13.0 % at slow and band 63, gives a mean
+fine step of 29.8 ppm, just under the plan's 3e-5. The ring takes 5.8 mW at
+3.2 GHz at typ, against the plan's 15 mW.
 
-The ring misses the specification's band coverage at slow. With its real
-loads and settled, band 63 at fine 4095 reaches 3.08 GHz against 3.2 GHz, so
-the top band needs about 4 % more speed at 125 C with wcs passives and HBTs,
-before any margin for extraction. It misses five of the plan's budgets as
-well. The lowest band reaches 1.37 GHz at fast against 1.3 GHz, the top band
-3.61 GHz at typ against 4.4 GHz, the largest band step is 7.4 to 8.0 %
-against 4 %, the least fine range 5.2 to 6.2 % against 12 %, and the ring
-takes 21.6 mW at typ against 15 mW. The band overlap row (25 %) is met at
-every corner.
+At the band nearest 3.2 GHz the taps swing 0.24 to 0.31 V single-ended
+about a common level of 1.49 to 1.65 V, inside the input window of the CML
+dividers (0.2 to 0.4 V, 1.25 to 1.7 V, see *CML dividers and output
+buffer*, section Input levels).
 
-The band step is largest at band 0 (12 fixed steps) and falls to 0.5 % at band
-63. The fine range is largest at band 0 and falls as the tail current grows,
-because the load and HBT delays, which the fine DAC does not touch, take a
-growing share of the period.
+f and vload
+-----------
 
-Crossings (``make crossings``, osc_short, schematic): the end bands and their
-neighbours. The runs at slow and cold and at ff with wcs passives used the
-loaded anchors above; the two runs at 125 C came before that change and
-scaled to anchors with 10 fF on each tap, which read 3 to 5 % high at band 63.
+vload falls as the band rises, because the replica must pass more current
+through the same drop. The tables give f at both ends of the fine range,
+vload and the replica pMOS's drain voltage (vds) and PSP saturation voltage
+(vdss), held at fine 0 except at band 63. The replica's pMOS is in triode
+where vds is below vdss.
 
-======================== ============ ============ ============ ============
-Figure                   slow, cold   ff, wcs,     fast, hot,   ss, bcs,
-                         (ss, −40 C)  −40 C        low supply   125 C
-======================== ============ ============ ============ ============
-f at band 0 (GHz)        0.97         1.01         1.44         1.40
-f at band 63 (GHz)       3.11         3.31         4.29         4.12
-least overlap (%)        55.3         51.9         38.4         35.8
-divider chain            1            1            1            1
-collector swing (V)      0.22         0.25         0.37         0.38
-anchors                  loaded       loaded       10 fF        10 fF
-======================== ============ ============ ============ ============
+Slow corner (osc_slow10):
 
-At slow and cold the top band misses 3.2 GHz as it does at slow. With ss
-transistors and bcs passives the collector swing at band 31 grows to 0.38 V,
-and the divider chain still divides right.
+===== ========= ========= ======= ======= =======
+Band  f, fine 0 f, 4095   vload   vds     vdss
+===== ========= ========= ======= ======= =======
+0     1.055     1.321     1.641   0.373   0.203  
+1     1.083     1.339     1.626   0.377   0.209  
+16    1.460     1.769     1.507   0.377   0.263  
+17    1.504     1.818     1.494   0.377   0.269  
+32    2.020     2.393     1.336   0.378   0.350  
+33    2.074     2.453     1.318   0.378   0.360  
+48    2.672     3.097     1.074   0.381   0.496  
+49    2.731     3.158     1.043   0.382   0.513  
+62    3.272     3.697     0.620   0.384   0.762  
+63    3.301     3.739     0.589   0.375   0.781  
+===== ========= ========= ======= ======= =======
 
-Further figures:
+Fast corner (osc_fast5):
 
-=============================================== ============ =================================
-Figure                                          Value        Run
-=============================================== ============ =================================
-drift of f at band 32, fine 2048, 27 C to 125 C −0.0066 %/K  osc bench, schematic, typ
-largest voltage on an lv device, vdd first      1.21 V       power-up bench, schematic, typ
-largest voltage on an lv device, vcc first      1.20 V       power-up bench, schematic, typ
-fine step near 3.2 GHz (band 44)                15.7 ppm     loop bench characterisation,
-                                                per code     schematic, typ
-=============================================== ============ =================================
+===== ========= ========= ======= ======= =======
+Band  f, fine 0 f, 4095   vload   vds     vdss
+===== ========= ========= ======= ======= =======
+0     1.450     1.810     1.926   0.279   0.131  
+1     1.492     1.826     1.913   0.284   0.137  
+16    2.065     2.486     1.820   0.284   0.185  
+17    2.133     2.563     1.810   0.284   0.190  
+32    2.956     3.493     1.694   0.284   0.255  
+33    3.044     3.593     1.681   0.284   0.263  
+48    4.043     4.690     1.515   0.287   0.362  
+49    4.143     4.798     1.495   0.287   0.374  
+62    5.079     5.761     1.249   0.290   0.526  
+63    5.132     5.829     1.237   0.280   0.533  
+===== ========= ========= ======= ======= =======
 
-The drift is within the architecture plan's 0.03 %/K, and the power-up figures
-are within its 1.32 V limit for lv devices. The fine step of 15.7 ppm per code
-lies below the plan's fine step budget of 3e-5 to 7.5e-5 of f, and is about a
-third of the 50 ppm that the logic's gears assume. The loop bench scales the
-gains with the gain register to match (see *Control logic*, section Registers).
+vload stays between 0.59 V (slow, band 63) and 1.93 V (fast, band 0). The
+replica's pMOS is in triode from band 48 up at every corner. At band 33
+and below it is in saturation, with vds 0.02 to 0.17 V above vdss, while
+the parallel rppd carries most of the current, so the load stays resistive
+and the replica still holds the swing. Bands 34 to 47 were not read.
+
+REACH
+
+Power-up
+--------
+
+POWERUP
+
+Fine DAC
+--------
+
+The fine_carry bench checks every segment boundary and lower-bit carry at
+bands 0 and 63 (see *Fine DAC monotonicity*). No carry reverses at typ,
+slow or fast, and the smallest fall is 8 aF, at bit 0.
+
+Not run
+-------
+
+The crossings (``make crossings``) were not run on the split ring. No
+layout exists, so nothing here is extracted.
