@@ -102,6 +102,30 @@ def test_twin_out_of_step_is_refused():
         noise.time_shift(time, quiet, kicked)
 
 
+def test_glitch_pairs_are_dropped():
+    times = np.array([0.0, 1.0, 1.02, 1.03, 2.0, 3.0]) * PERIOD / 2
+    directions = np.array([1, -1, 1, -1, 1, -1])
+    kept, ways = noise.drop_glitches(times, directions, 0.1 * PERIOD)
+    assert kept.tolist() == pytest.approx((np.array([0.0, 1.03, 2.0, 3.0]) * PERIOD / 2).tolist())
+    assert ways.tolist() == [1, -1, 1, -1]
+
+
+def test_a_kick_that_recrosses_zero_keeps_the_stages_in_step():
+    kicks = schedule(4)
+    time, quiet, kicked = twin_waves(kicks)
+    # a short pulse back across zero just after a rising crossing of stage 1
+    tq, dq = noise.zero_crossings(time, kicked[0])
+    at = tq[np.flatnonzero(dq > 0)[3]] + 2 * PS
+    kicked[0] = kicked[0] - 0.5 * ((time > at) & (time < at + 5 * PS))
+    with pytest.raises(NoiseError):
+        noise.time_shift(time, quiet, kicked)
+    times, shifts = noise.time_shift(time, quiet, kicked, PERIOD)
+    clean_times, clean_shifts = noise.time_shift(*twin_waves(kicks))
+    assert times.size == clean_times.size
+    assert np.allclose(shifts, clean_shifts, atol=8 * PS)
+    assert np.sum(~np.isclose(shifts, clean_shifts, atol=0.01 * PS)) == 1
+
+
 def test_crossings_refuse_nan():
     with pytest.raises(NoiseError):
         noise.zero_crossings([0.0, 1.0, 2.0], [1.0, math.nan, -1.0])
@@ -418,49 +442,81 @@ xq3 vcc cp outp 0 npn13G2 Nx=1
 xq4 vcc cn outn 0 npn13G2 Nx=1
 xm3 outp vbn 0 0 sg13_hv_nmos w=1u l=1u m=80
 xm4 outn vbn 0 0 sg13_hv_nmos w=1u l=1u m=80
-xm5 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=192
-xm6 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=16
-xm7 tail vbn 0 0 sg13_hv_nmos w=1u l=1u m=16
 xc1 cp 0 cap_cmim w=1.5e-6 l=1.5e-6
 .ends
-.subckt ring vcc vload vbn t1p t1n
+.subckt ring_core vcc vload vbn tail1 tail2 t1p t1n
 xs1 vcc o2n o2p t1p t1n c1p c1n tail1 vload vbn stage
 xs2 vcc t1p t1n o2p o2n c2p c2n tail2 vload vbn stage
 .ends
+.subckt ring_dac vcc vbn en tail1 tail2
+xm5 tail1 vbn 0 0 sg13_hv_nmos w=1u l=1u m=192
+xm6 tail1 vbn s0 0 sg13_hv_nmos w=1u l=1u m=16
+xm7 tail1 vbn s0 0 sg13_hv_nmos w=1u l=1u m=16
+xm8 tail2 vbn 0 0 sg13_hv_nmos w=1u l=1u m=192
+xm9 tail2 vbn s0 0 sg13_hv_nmos w=1u l=1u m=16
+xm10 tail2 vbn s0 0 sg13_hv_nmos w=1u l=1u m=16
+xm11 s0 en 0 0 sg13_lv_nmos w=4u l=0.13u
+.ends
+.subckt div vcc inp inn outp outn
+xq1 outn inp dt 0 npn13G2 Nx=1
+xq2 outp inn dt 0 npn13G2 Nx=1
+xr1 vcc outn 0 rppd w=1e-6 l=10e-6
+xr2 vcc outp 0 rppd w=1e-6 l=10e-6
+xm1 dt vbn 0 0 sg13_hv_nmos w=1u l=1u m=20
+.ends
+.subckt top vcc vload vbn en t1p t1n
+xring_dac vcc vbn en tail1 tail2 ring_dac
+xring_core vcc vload vbn tail1 tail2 t1p t1n ring_core
+xdiv2 vcc t1p t1n d2p d2n div
+.ends
 """
+PINS = ["vcc", "xq.vload", "xq.vbn", "xq.en", "xq.t1p", "xq.t1n"]
+
+
+def split_ring(text=RING, only=noise.RING_CELLS):
+    return noise.find_ring(noise.flatten(noise.parse_subckts(text), "top", PINS, "xq", only=only), "vcc")
 
 
 def test_find_ring_roles_and_counts():
-    subckts = noise.parse_subckts(RING)
-    devices = noise.flatten(subckts, "ring", ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring")
-    ring = noise.find_ring(devices, "vcc")
-    assert ring.tail == "xq.xring.tail1"
-    assert {ring.collector, ring.partner} == {"xq.xring.c1n", "xq.xring.c1p"}
+    ring = split_ring()
+    assert ring.tail == "xq.tail1"
+    assert {ring.collector, ring.partner} == {"xq.xring_core.c1n", "xq.xring_core.c1p"}
     assert ring.taps[ring.collector] in ("xq.t1n", "xq.t1p")
     assert sorted(d.model for d in ring.roles["load"]) == ["rppd", "sg13_hv_pmos"]
-    assert [d.path for d in ring.roles["tail"]] == ["xq.xring.xs1.xm5", "xq.xring.xs1.xm6", "xq.xring.xs1.xm7"]
+    assert [d.path for d in ring.roles["tail"]] == ["xq.xring_dac.xm5", "xq.xring_dac.xm6", "xq.xring_dac.xm7"]
     assert [ring.counts[d.path] for d in ring.roles["tail"]] == [2, 2, 2]
     assert all(ring.counts[d.path] == 4 for d in ring.roles["load"] + ring.roles["pair"] + ring.roles["sink"])
+
+
+def test_flatten_takes_only_the_ring_cells():
+    devices = noise.flatten(noise.parse_subckts(RING), "top", PINS, "xq", only=noise.RING_CELLS)
+    assert {d.path.split(".")[1] for d in devices} == {"xring_core", "xring_dac"}
+    everything = noise.flatten(noise.parse_subckts(RING), "top", PINS, "xq")
+    assert any(d.path.startswith("xq.xdiv2.") for d in everything)
+    with pytest.raises(NoiseError):
+        noise.find_ring(everything, "vcc")
+
+
+def test_ring_without_its_dac_is_refused():
+    with pytest.raises(NoiseError, match="tail"):
+        split_ring(only=("xring_core",))
 
 
 def fed_ring():
     text = RING.replace("xm1 cn vload vcc vcc", "xm1 cn gn vcc vcc").replace("xm2 cp vload vcc vcc", "xm2 cp gp vcc vcc")
     text = text.replace("xc1 cp 0 cap_cmim", "xr3 vload gn 0 rppd w=0.5e-6 l=19e-6\nxr4 vload gp 0 rppd w=0.5e-6 "
                         "l=19e-6\nxc1 cp 0 cap_cmim")
-    subckts = noise.parse_subckts(text)
-    return noise.find_ring(noise.flatten(subckts, "ring", ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"],
-                                         "xq.xring"), "vcc")
+    return split_ring(text)
 
 
 def test_find_ring_finds_the_fed_gates():
     ring = fed_ring()
-    gate = ring.collector.replace("xq.xring.c1", "xq.xring.xs1.g")
+    gate = ring.collector.replace("xq.xring_core.c1", "xq.xring_core.xs1.g")
     assert ring.gates[ring.collector] == gate and ring.feeds[gate] == "xq.vload"
     assert len(ring.feeds) == 4
-    assert [d.path for d in ring.roles["gate"]] == [f"xq.xring.xs1.xr{3 if ring.collector.endswith('n') else 4}"]
+    assert [d.path for d in ring.roles["gate"]] == [f"xq.xring_core.xs1.xr{3 if ring.collector.endswith('n') else 4}"]
     assert ring.counts[ring.roles["gate"][0].path] == 4
-    plain = noise.find_ring(noise.flatten(noise.parse_subckts(RING), "ring",
-                                          ["vcc", "xq.vload", "xq.vbn", "xq.t1p", "xq.t1n"], "xq.xring"), "vcc")
+    plain = split_ring()
     assert plain.gates == {} and plain.feeds == {} and plain.roles["gate"] == []
 
 
@@ -497,8 +553,8 @@ def test_mos_flicker_ignores_the_gate_weight():
 
 
 def test_find_ring_refuses_a_ring_without_pairs():
-    subckts = noise.parse_subckts(RING.replace("npn13G2", "npn13G2l"))
-    devices = noise.flatten(subckts, "ring", ["vcc", "vl", "vb", "a", "b"], "xq.xring")
+    devices = noise.flatten(noise.parse_subckts(RING.replace("npn13G2", "npn13G2l")), "top", PINS, "xq",
+                            only=noise.RING_CELLS)
     with pytest.raises(NoiseError):
         noise.find_ring([d for d in devices if d.model != "npn13g2l"], "vcc")
 

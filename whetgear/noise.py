@@ -32,13 +32,15 @@ BIAS_GROUP = "bias"
 
 # the top's cells that load nothing on the ring's taps, and its code drivers, which hold static levels here
 DROPPED = ("xdivp", "xbbpd", "xdtap", "xdrv", "xdiv4")
+# the ring is its core (stages and fine DAC) and the tail and segment DAC that feeds it
+RING_CELLS = ("xring_core", "xring_dac")
 CODE_NETS = ["en"] + [f"band{b}" for b in range(6)] + [f"fine{b}" for b in range(12)] + [f"ratio{b}" for b in range(3)]
 
 KICKS_PER_RING = 12
 SETTLE_PERIODS = 1.0
 START_S = 0.45e-9
 PULSE_S = 2e-12
-KICK_CHARGE = {"collector": 2e-15, "tap": 1e-15, "tail": 1e-15}
+KICK_CHARGE = {"collector": 1e-15, "tap": 1e-15, "tail": 1e-15}
 FED_GATE = "gate"
 STEPS_PER_PERIOD = 100
 PHASES = 16
@@ -104,9 +106,9 @@ def _instance(line):
     return words[0], words[1:split - 1], words[split - 1], " ".join(words[split:])
 
 
-def flatten(subckts, name, top_nodes, prefix, only=""):
+def flatten(subckts, name, top_nodes, prefix, only=None):
     """Kit devices under one instance of a project subcircuit, with node names as ngspice flattens them,
-    from those of its instances whose labels start with only."""
+    from those of its instances whose labels are in only (every instance when only is None)."""
     ports, lines = subckts[name]
     if len(ports) != len(top_nodes):
         raise NoiseError(f"{name} has {len(ports)} ports, its instance gives {len(top_nodes)}")
@@ -119,9 +121,11 @@ def flatten(subckts, name, top_nodes, prefix, only=""):
 
     devices = []
     for line in lines:
-        if not line.startswith("x") or not line.startswith(only):
+        if not line.startswith("x"):
             continue
         label, nodes, model, params = _instance(line)
+        if only is not None and label not in only:
+            continue
         path = f"{prefix}.{label}"
         if model in subckts:
             devices += flatten(subckts, model, [node(n) for n in nodes], path)
@@ -225,14 +229,32 @@ def zero_crossings(t, v):
     return t[index] + share * (t[index + 1] - t[index]), np.where(above[index + 1], 1, -1)
 
 
-def time_shift(t, quiet, kicked):
+def drop_glitches(times, directions, shortest):
+    """Crossings without the pairs that lie closer than shortest together. A kick that lands just after a
+    crossing can pull the node back across zero for a picosecond, and such a pair is no transition."""
+    keep = np.ones(times.size, bool)
+    k = 0
+    while k + 1 < times.size:
+        if times[k + 1] - times[k] < shortest:
+            keep[k:k + 2] = False
+            k += 2
+        else:
+            k += 1
+    return times[keep], directions[keep]
+
+
+def time_shift(t, quiet, kicked, period=None):
     """Delay of the kicked ring's crossings behind the twin's, at the twin's crossing times, over every stage.
 
-    quiet and kicked are lists of differential waveforms, one a stage, on the shared time axis."""
+    quiet and kicked are lists of differential waveforms, one a stage, on the shared time axis. With the period
+    given, crossing pairs closer than a tenth of it are dropped first."""
     times, shifts = [], []
     for stage, (q, k) in enumerate(zip(quiet, kicked)):
         tq, dq = zero_crossings(t, q)
         tk, dk = zero_crossings(t, k)
+        if period:
+            tq, dq = drop_glitches(tq, dq, 0.1 * period)
+            tk, dk = drop_glitches(tk, dk, 0.1 * period)
         count = min(tq.size, tk.size)
         if count < 4 or abs(tq.size - tk.size) > 1 or np.any(dq[:count] != dk[:count]):
             raise NoiseError(f"stage {stage + 1}: the kicked ring and its twin do not cross in step")
@@ -352,8 +374,11 @@ class Setting:
             raise NoiseError("the top has no code nets " + ", ".join(absent))
         self.core = self.folder / "noise_core.spice"
         self.core.write_text(_drop_instances(TOP.read_text(), self.dropped))
+        missing = [cell for cell in RING_CELLS if cell not in labels]
+        if missing:
+            raise NoiseError("the top has no ring instance " + ", ".join(missing))
         pins = ["vcc", "vdd", "ref"] + [f"pin_{port}" for port in ports[3:]]
-        self.ring = find_ring(flatten(self.subckts, "whetgear", pins, "xq", only="xring"), "vcc")
+        self.ring = find_ring(flatten(self.subckts, "whetgear", pins, "xq", only=RING_CELLS), "vcc")
 
     def code_level(self, net, fine=None):
         fine = self.fine if fine is None else fine
@@ -635,7 +660,7 @@ def analyse_isf(setting, waves, kicks):
         if not own:
             continue
         kicked = [waves[f"v({a})"] - waves[f"v({b})"] for a, b in _differentials(setting, label)]
-        times, shifts = time_shift(waves.time, quiet, kicked)
+        times, shifts = time_shift(waves.time, quiet, kicked, period)
         jumps, spreads = kick_jumps(times, shifts, [k.time for k in own], period)
         phases = cycle_phase(rising, [k.time for k in own])
         phases = np.array([(p - offsets[k.node][1]) % 1.0 for p, k in zip(phases, own)])
