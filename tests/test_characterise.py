@@ -12,18 +12,25 @@ from whetgear.characterise import CharacteriseError  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
-RING = {"t0": 0.19e-9, "k": 7.2e-9, "m": 0.3e-12, "units": 12.0}
+RING = {"t0": 0.19e-9, "k": 30e-9, "m": 1.2e-12, "units": 44.0}
 
 
 def test_map_fit_recovers_a_known_ring():
     points = [(band, fine, characterise.map_frequency(RING, band, fine)) for band in (8, 20, 40, 56)
               for fine in (0, 4095)]
     fit = characterise.fit_map(points)
-    assert fit["units"] == pytest.approx(12.0, abs=0.25)
+    assert fit["units"] == pytest.approx(44.0, abs=0.25)
     assert fit["worst_error"] < 1e-4
     for band, fine in ((0, 0), (63, 4095), (33, 1000)):
         assert characterise.map_frequency(fit, band, fine) == pytest.approx(
             characterise.map_frequency(RING, band, fine), rel=2e-3)
+
+
+def test_band_units_follow_the_segmented_dac():
+    assert [characterise.band_units(b) for b in (0, 1, 15, 16, 17, 31, 32, 33, 47, 48, 49, 63)] == \
+        [0, 1, 15, 16, 18, 46, 48, 52, 108, 112, 120, 232]
+    steps = [characterise.band_units(b + 1) - characterise.band_units(b) for b in range(63)]
+    assert all(step > 0 for step in steps)
 
 
 def test_map_fit_needs_three_bands():
@@ -102,7 +109,7 @@ def test_ring_top_drops_the_static_cells_and_keeps_the_rest():
     live = [line.split()[0] for line in inside.splitlines() if line.strip() and not line.startswith(("*", "+"))]
     for name in ("xdrv", "xdivp", "xdtap", "xbbpd"):
         assert name not in live
-    for name in ("xbias", "xring", "xdiv2", "xdiv4", "xout", "xcharload", "vcode_en"):
+    for name in ("xbias", "xring_core", "xring_dac", "xdiv2", "xdiv4", "xout", "xcharload", "vcode_en"):
         assert name in live
     assert not any(line.startswith("+") and "whetgear_drivers" in line for line in inside.splitlines())
 

@@ -110,3 +110,27 @@ def test_tones_are_whole_cycles_of_the_record():
     record = 2 ** 16 * PERIOD
     assert np.allclose(frequencies * record, np.round(frequencies * record))
     assert len(frequencies) == 10
+
+
+class RampLoop:
+    """A stand-in loop that records the plant's temperature at each step and drops lock in chosen cycles."""
+
+    def __init__(self, unlocked_at):
+        self.plant = type("Plant", (), {"temperature_c": 125.0})()
+        self.controller = type("Controller", (), {"lock": 1})()
+        self.unlocked_at, self.seen, self.trace = unlocked_at, [], None
+
+    def step(self):
+        self.seen.append(self.plant.temperature_c)
+        self.controller.lock = int(len(self.seen) not in self.unlocked_at)
+
+
+@pytest.mark.parametrize("start, end", [(125.0, 27.0), (-40.0, 27.0)])
+def test_temperature_ramp_is_a_straight_line_to_the_corner(start, end):
+    loop = RampLoop({3, 7})
+    loop.plant.temperature_c = start
+    unlocked = model.ramp_temperature(loop, end, cycles=10)
+    assert loop.seen == pytest.approx([start + (end - start) * k / 10 for k in range(1, 11)])
+    assert loop.plant.temperature_c == end
+    assert unlocked == 2
+    assert isinstance(loop.trace, model.Trace) and loop.trace.lock == []

@@ -38,10 +38,10 @@ MEASURED_CYCLES = 5
 STEP_FROM_BAND = 8
 STEP_TO_BAND = 56
 STEP_AT = 4e-9
-STEP_WATCH = 70e-9
+STEP_WATCH = 40e-9
 STEP_READ = 2.5e-9
-STEP_TAIL = 25e-9
-FIRST_UNITS = 12.0
+STEP_TAIL = 15e-9
+FIRST_UNITS = 44.0
 SETTLED_WITHIN = 1e-3
 
 # ref's source edge against fb's; a first run finds where the matched edges meet
@@ -88,7 +88,7 @@ class Environment:
 class Simulator:
     """Runs ngspice decks, several at once, and keeps the CPU time of each."""
 
-    def __init__(self, environment, cores=3):
+    def __init__(self, environment, cores=2):
         self.environment = environment
         self.cores = cores
         self.cpu = {}
@@ -250,11 +250,18 @@ def binned_frequency(edges, width):
 
 # tuning map
 
+def band_units(band):
+    """Tail units that the band code switches on above band 0. The tail DAC is segmented: band[5:4] picks a
+    segment whose unit step doubles from one to the next, and band[3:0] counts steps within it."""
+    segment, step = divmod(int(band), 16)
+    return 2 ** segment * (16 + step) - 16
+
+
 def fit_map(points, units=None):
-    """period(band, fine) = t0 + (k - m fine) / (units + band): the ring's fixed delay and a collector time
-    constant that goes as its capacitance over the tail current. points: (band, fine, hz). With units given,
-    three points in two bands are enough."""
-    bands = np.array([p[0] for p in points], float)
+    """period(band, fine) = t0 + (k - m fine) / (units + band_units(band)): the ring's fixed delay and a
+    collector time constant that goes as its capacitance over the tail current, with units the fixed tail units.
+    points: (band, fine, hz). With units given, three points in two bands are enough."""
+    bands = np.array([band_units(p[0]) for p in points], float)
     fines = np.array([p[1] for p in points], float)
     periods = 1 / np.array([p[2] for p in points], float)
     if units is None and (len({int(b) for b in bands}) < 3 or len(points) < 5):
@@ -262,7 +269,7 @@ def fit_map(points, units=None):
     if units is not None and (len({int(b) for b in bands}) < 2 or len(points) < 3):
         raise CharacteriseError("the first tuning map needs three points in two bands")
     best = None
-    for units in np.arange(1.0, 200.0, 0.25) if units is None else [units]:
+    for units in np.arange(4.0, 400.0, 0.25) if units is None else [units]:
         basis = np.column_stack([np.ones_like(bands), 1 / (units + bands), -fines / (units + bands)])
         coefficients, *_ = np.linalg.lstsq(basis, periods, rcond=None)
         residual = float(np.sum((basis @ coefficients - periods) ** 2))
@@ -274,7 +281,7 @@ def fit_map(points, units=None):
 
 
 def map_frequency(fit, band, fine):
-    return 1 / (fit["t0"] + (fit["k"] - fit["m"] * fine) / (fit["units"] + band))
+    return 1 / (fit["t0"] + (fit["k"] - fit["m"] * fine) / (fit["units"] + band_units(band)))
 
 
 def target_codes(fit, n):
@@ -287,7 +294,7 @@ def target_codes(fit, n):
         if best is None or abs(centre) < abs(best[1]):
             best = (band, centre)
     band = best[0]
-    fine = (fit["k"] - (1 / target - fit["t0"]) * (fit["units"] + band)) / fit["m"]
+    fine = (fit["k"] - (1 / target - fit["t0"]) * (fit["units"] + band_units(band))) / fit["m"]
     return band, fine
 
 

@@ -253,6 +253,23 @@ def settle_into(base, n):
     return loop
 
 
+# the die's temperature moves far slower than the loop tracks; this is slow enough for the tracking gear to follow
+TEMPERATURE_RAMP_CYCLES = 5000
+
+
+def ramp_temperature(loop, temperature_c, cycles=TEMPERATURE_RAMP_CYCLES):
+    """Moves the plant's temperature in a straight line to temperature_c over `cycles` reference cycles. Returns
+    the cycles in which lock was low."""
+    start = loop.plant.temperature_c
+    unlocked = 0
+    for k in range(1, cycles + 1):
+        loop.plant.temperature_c = start + (temperature_c - start) * k / cycles
+        loop.step()
+        unlocked += not loop.controller.lock
+    loop.trace = Trace()
+    return unlocked
+
+
 def relock_case(settled, target, error_s, scale=1.0, temperature_c=None):
     """Changes the ring's scale or temperature, writes the target ratio with fb error_s from the edge that takes
     it, and times the relock in cycles (None if it never comes)."""
@@ -273,11 +290,13 @@ RELOCK_ERRORS = (-6e-9, -3e-9, 0.0, 3e-9, 6e-9)
 
 def relock_figures(parameters, targets, shift, far_temperature_c, seed=1, limit=1500):
     """Worst relock over every ordered pair of ratios and start error, with the stored codes exact, two fine steps
-    either way off, and stored at the far end of the temperature range. A loop that cannot lock at every ratio
-    to store the codes counts as a relock that never comes."""
+    either way off, and stored at the far end of the temperature range. Codes stored at the far end are carried
+    back by the store: the loop stays locked at the source ratio while the temperature returns to the corner's,
+    and the ratio write moves every stored integrator by the drift seen there. A loop that cannot lock at every
+    ratio to store the codes counts as a relock that never comes."""
     period = parameters.ref_period_s
     worst, worst_case, count = 0, None, 0
-    here = {}
+    here, unlocked = {}, 0
     for label_far in (False, True):
         if label_far:
             here = {"relock_stored_here_ns": worst * period * 1e9}
@@ -293,13 +312,16 @@ def relock_figures(parameters, targets, shift, far_temperature_c, seed=1, limit=
             except ModelError:
                 return relock_result(limit, (source, source, 0.0, "relock into the source failed"), count, period,
                                      failed=1) | here
+            if label_far:
+                unlocked += ramp_temperature(settled, parameters.temperature_c)
+                here["relock_ramp_unlocked_cycles"] = unlocked
             for target in RATIOS:
                 if target == source:
                     continue
                 band, fine = targets[target]
                 step = parameters.frequency(band, fine + 1) / parameters.frequency(band, fine) - 1
                 if label_far:
-                    cases = [("stored at the far temperature", 1.0, parameters.temperature_c)]
+                    cases = [("stored at the far temperature", 1.0, None)]
                 else:
                     cases = [("exact", 1.0, None), ("two steps high", 1 + 2 * step, None),
                              ("two steps low", 1 - 2 * step, None)]
@@ -394,7 +416,7 @@ def compare(parameters, settle_plan, settle_figures, settle_errors, lock_plan, l
 
     # the lock run's start: its corrected fine code and the ring's rate there from the hold
     fine = lock_decided["fine"]
-    wanted = lock_decided["predicted_hz"] + (fine - lock_plan.fine) * lock_plan.gain_hz
+    wanted = lock_decided["predicted_hz"] + (fine - lock_decided["base_fine"]) * lock_decided["gain_hz"]
     scale = wanted / parameters.frequency(lock_plan.band, fine)
     errors, _, _ = phase_step(parameters, lock_plan.band, fine, lock_plan.n, lock_plan.gain_shift,
                               lock_errors[0], lock_plan.run_word, len(lock_errors) - 1, scale)
