@@ -253,8 +253,9 @@ def settle_into(base, n):
     return loop
 
 
-# the die's temperature moves far slower than the loop tracks; this is slow enough for the tracking gear to follow
-TEMPERATURE_RAMP_CYCLES = 5000
+# 0.5 ms for the whole range: far faster than a die warms, and slow enough for the tracking gear to follow (it
+# loses lock on the 3 % of typ in 0.05 ms)
+TEMPERATURE_RAMP_CYCLES = 50000
 
 
 def ramp_temperature(loop, temperature_c, cycles=TEMPERATURE_RAMP_CYCLES):
