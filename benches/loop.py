@@ -2,6 +2,7 @@
 import concurrent.futures
 import dataclasses
 import json
+import math
 import os
 import sys
 import time
@@ -62,6 +63,7 @@ class Plan:
     frequency_hz: float
     gain_hz: float
     vdd: float
+    first_stop_edge: int = 0
 
     def edge(self, k):
         return (k + 0.5) * REF_PERIOD
@@ -77,6 +79,14 @@ class Plan:
     @property
     def fine_edge(self):
         return self.run_edge - 1
+
+    @property
+    def first_stop_at(self):
+        return self.edge(self.first_stop_edge) + STOP_AFTER_EDGE
+
+    @property
+    def first_fine_edge(self):
+        return self.first_stop_edge + 1
 
     def writes(self):
         """(edge, address, data) before the stop, on the ideal grid."""
@@ -99,13 +109,17 @@ def bits(value, width):
 
 def register_file(path, plan):
     """d_source rows: wdata[15:0], addr[3:0], we, rst_n for the preset writes, then the windows of the fine
-    correction and the run write, centred on the grid's edges (set A) and half a period later (set B). A write
-    holds from half a period before its edge to half a period after."""
-    columns = 16 + 4 + 2 + 4
+    correction and the run write, centred on the grid's edges (set A) and half a period later (set B), and the
+    window of a first fine correction on the grid. A write holds from half a period before its edge to half a
+    period after."""
+    first = bool(plan.first_stop_edge)
+    columns = 16 + 4 + 2 + 4 + first
     timeline = sorted({0.0, plan.edge(0) + REF_PERIOD / 2}
                       | {plan.edge(k) + sign * REF_PERIOD / 2 for k, _, _ in plan.writes() for sign in (-1, 1)}
                       | {plan.edge(k) + offset + sign * REF_PERIOD / 2 for k in (plan.fine_edge, plan.run_edge)
-                         for offset in (0.0, REF_PERIOD / 2) for sign in (-1, 1)})
+                         for offset in (0.0, REF_PERIOD / 2) for sign in (-1, 1)}
+                      | ({plan.edge(plan.first_fine_edge) + sign * REF_PERIOD / 2 for sign in (-1, 1)} if first
+                         else set()))
     timeline = sorted({round(at, 13) for at in timeline})
     lines = []
     for at in timeline:
@@ -120,6 +134,9 @@ def register_file(path, plan):
                                                  (plan.run_edge, 0.0), (plan.run_edge, REF_PERIOD / 2)]):
             centre = plan.edge(edge) + offset
             levels[22 + column] = int(centre - REF_PERIOD / 2 - 1e-15 <= at < centre + REF_PERIOD / 2 - 1e-15)
+        if first:
+            centre = plan.edge(plan.first_fine_edge)
+            levels[26] = int(centre - REF_PERIOD / 2 - 1e-15 <= at < centre + REF_PERIOD / 2 - 1e-15)
         lines.append(f"{at * 1e9:.4f}n " + " ".join(f"{level}s" for level in levels))
     path.write_text("\n".join(lines) + "\n")
 
@@ -132,24 +149,28 @@ def gate(kind, name, inputs, output):
 
 
 def register_logic(plan):
-    """The logic's register inputs: the preset rows, or'd with the fine correction and the run write in the
+    """The logic's register inputs: the preset rows, or'd with the fine corrections and the run write in the
     window set that the stop selects."""
     lines = [gate("not", "selb", ["sel_a"], "sel_b")]
     for write in ("w1", "w2"):
         lines += [gate("and", f"{write}a", [f"{write}_a", "sel_a"], f"{write}_as"),
                   gate("and", f"{write}b", [f"{write}_b", "sel_b"], f"{write}_bs"),
                   gate("or", write, [f"{write}_as", f"{write}_bs"], write)]
+    fix = "w1"
+    if plan.first_stop_edge:
+        lines.append(gate("or", "wfix", ["w1", "w0"], "wfix"))
+        fix = "wfix"
     run_bits = {b for b in range(16) if (plan.run_word >> b) & 1}
     for b in range(16):
         terms = [f"pre_wdata{b}", "w2"] if b in run_bits else [f"pre_wdata{b}"]
         if plan.correct_fine and b < 12:
-            lines.append(gate("and", f"fix{b}", [f"fix{b}_d", "w1"], f"fix{b}_w"))
+            lines.append(gate("and", f"fix{b}", [f"fix{b}_d", fix], f"fix{b}_w"))
             terms.append(f"fix{b}_w")
         lines.append(gate("or", f"wdata{b}", terms + ["low_d"], f"wdata{b}"))
     for b in range(4):
-        terms = [f"pre_addr{b}"] + (["w1"] if plan.correct_fine and (3 >> b) & 1 else [])
+        terms = [f"pre_addr{b}"] + ([fix] if plan.correct_fine and (3 >> b) & 1 else [])
         lines.append(gate("or", f"addr{b}", terms + ["low_d"], f"addr{b}"))
-    lines.append(gate("or", "we", ["pre_we", "w2"] + (["w1"] if plan.correct_fine else []), "we"))
+    lines.append(gate("or", "we", ["pre_we", "w2"] + ([fix] if plan.correct_fine else []), "we"))
     return "\n".join(lines)
 
 
@@ -165,6 +186,7 @@ def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""
     registers = [f"wdata{b}" for b in reversed(range(16))] + [f"addr{b}" for b in reversed(range(4))]
     inputs = [*registers, "we", "bias_ok_d", "tap32_d", "early_d", "rst_n", "ref_d"]
     preset = [f"pre_{name}" for name in registers] + ["pre_we", "rst_n", "w1_a", "w1_b", "w2_a", "w2_b"]
+    preset += ["w0"] if plan.first_stop_edge else []
     controls = ["sel_a_v", "low_v"] + [f"fix{b}_v" for b in range(12)]
     tree = """rtreep clk_p treep 100
 ctreep treep 0 200f
@@ -180,6 +202,16 @@ ctreen treen 0 200f"""
     hold_saved = f"v({MATCHED}) v(xtop.fb)" + (" v(xtop.t1p) v(xtop.t1n)" if settle_parameters is None else "")
     fix_alters = "\n".join(f"alter vfix{b} dc = $&fix{b}" for b in range(12))
     hold_hz = 1 / REF_PERIOD
+    first_stop = ""
+    if plan.first_stop_edge:
+        first_stop = f"""wrdata {plan.stem}_first.txt {hold_saved}
+shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
+load {plan.stem}_first.raw
+{fix_alters}
+setplot tran1
+stop when time = {plan.stop_at:.6e}
+resume
+"""
     return f"""* whetgear loop {plan.stem}, corner {environment.corner}
 {environment.includes()}{top}
 vvcc vcc 0 {{vcc}}
@@ -230,9 +262,9 @@ aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
 .save {' '.join(f'v({h})' for p, h in zip(pins, held) if p != h)}
 .save {' '.join(f'v({p})' for p in pins[7:19])}
 .control
-stop when time = {plan.stop_at:.6e}
+stop when time = {plan.first_stop_at if plan.first_stop_edge else plan.stop_at:.6e}
 tran 1p {plan.end_at:.6e} 0 {8e-12 if settle_parameters is None else 50e-12:.4e}
-wrdata {plan.stem}_hold.txt {hold_saved}
+{first_stop}wrdata {plan.stem}_hold.txt {hold_saved}
 shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
 load {plan.stem}_decide.raw
 alter vrefctl dc = $&moved_control
@@ -253,9 +285,39 @@ write {plan.stem}.raw
 
 # the stop: fb's phase and the ring's frequency in the hold decide ref's move and the fine correction
 
+def ring_rate(folder, name, plan, stop):
+    """The ring's rate near a stop and its drift there, from the hold written at that stop."""
+    hold = measure.read_wrdata(folder / name, [f"v({MATCHED})", "v(xtop.fb)", "v(xtop.t1p)", "v(xtop.t1n)"])
+    ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
+    return hold_frequency(ring, plan, stop)
+
+
+def heating(first, last, apart, span):
+    """The ring's change between two reads of its drift (Hz/s) apart seconds apart, and its further change over
+    span after the second. The drift decays exponentially as the HBTs' heating settles, and where the two reads
+    do not show such a decay it is taken as a straight line through them."""
+    if first and 0 < last / first < 1:
+        tau = apart / math.log(first / last)
+        return (first - last) * tau, last * tau * (1 - math.exp(-span / tau))
+    return 0.5 * (first + last) * apart, last * span
+
+
+def decide_first(folder, plan):
+    """The first fine correction, from the rate and drift at the first stop and the map's gain per code."""
+    now, drift = ring_rate(folder, f"{plan.stem}_first.txt", plan, plan.first_stop_at)
+    predicted = now + drift * (plan.edge(plan.run_edge) - plan.first_stop_at)
+    fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
+    write_values(folder / f"{plan.stem}_first.raw", {f"fix{b}": plan.vdd * ((fine >> b) & 1) for b in range(12)})
+    (folder / f"{plan.stem}_first.json").write_text(json.dumps(
+        {"fine": fine, "frequency_hz": now, "drift_hz_per_s": drift, "read_at_s": plan.first_stop_at - 2.5e-9}))
+
+
 def decide(stem):
     folder = Path.cwd()
     plan = Plan(**json.loads((folder / f"{stem}_plan.json").read_text()))
+    if plan.first_stop_edge and not (folder / f"{stem}_first.json").is_file():
+        decide_first(folder, plan)
+        return
     names = [f"v({MATCHED})", "v(xtop.fb)"] + (["v(xtop.t1p)", "v(xtop.t1n)"] if plan.correct_fine else [])
     hold = measure.read_wrdata(folder / f"{stem}_hold.txt", names)
     fb = measure.crossings(hold.time, hold["v(xtop.fb)"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
@@ -266,15 +328,28 @@ def decide(stem):
 
     # the phase model runs at exactly the preset's rate once the preset has reached the fine pins
     frequency, fine, predicted, drift = plan.frequency_hz, plan.fine, plan.frequency_hz, 0.0
+    base, gain, measured = plan.fine, plan.gain_hz, 0
     if plan.correct_fine:
         # the ring still slows as it warms; its rate is carried on along the hold's last slope up to the run
         # edge, where the corrected code aims at f_ref N, and taken as steady after that
         ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
         now, drift = hold_frequency(ring, plan)
         ahead = plan.edge(plan.run_edge) - plan.stop_at
-        frequency = now + drift * ahead / 2
-        predicted = now + drift * ahead
-        fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
+        change = drift * ahead
+        if plan.first_stop_edge:
+            # the first correction's own gain: the ring's move between the stops less the heating that the
+            # drifts read at the two stops account for
+            first = json.loads((folder / f"{stem}_first.json").read_text())
+            heated, change = heating(first["drift_hz_per_s"], drift, plan.stop_at - 2.5e-9 - first["read_at_s"],
+                                     ahead)
+            base = first["fine"]
+            if base != plan.fine:
+                step = (now - first["frequency_hz"] - heated) / (base - plan.fine)
+                if 0.5 * plan.gain_hz < step < 2 * plan.gain_hz:
+                    gain, measured = step, 1
+        frequency = now + change / 2
+        predicted = now + change
+        fine = int(min(max(round(base + (plan.n / REF_PERIOD - predicted) / gain), 0), 4095))
 
     # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
@@ -287,7 +362,7 @@ def decide(stem):
     shift = 0.0
     for _ in range(3):
         moved = change + shift
-        rate_after = predicted + (fine - plan.fine) * plan.gain_hz
+        rate_after = predicted + (fine - base) * gain
         cycles_to_change = (moved - last) * frequency
 
         def fb_edge(j):
@@ -308,13 +383,15 @@ def decide(stem):
     write_values(folder / f"{stem}_decide.raw", values)
     (folder / f"{stem}_decided.json").write_text(json.dumps(
         {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": predicted,
-         "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift}))
+         "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift, "base_fine": base, "gain_hz": gain,
+         "gain_measured": measured}))
 
 
-def hold_frequency(ring, plan):
-    """The ring's rate over the last 5 ns of the hold, and the drift that it still had there (the HBTs'
+def hold_frequency(ring, plan, stop=None):
+    """The ring's rate over the last 5 ns before a stop, and the drift that it still had there (the HBTs'
     self-heating), from a straight line through the last 15 ns binned by the nanosecond."""
-    late = ring[ring > plan.stop_at - HOLD_READ]
+    stop = plan.stop_at if stop is None else stop
+    late = ring[(ring > stop - HOLD_READ) & (ring <= stop)]
     times, values = characterise.binned_frequency(late, 1e-9)
     if times.size < 8:
         raise LoopError(f"{plan.stem}: {times.size} ns of ring readings at the end of the hold")
@@ -333,7 +410,10 @@ def write_values(path, values):
 # runs
 
 SETTLE = dict(stem="settle", hold_edges=4, run_edge=7, cycles=100, error_s=1e-9, run_word=0b011, correct_fine=False)
-LOCKED = dict(stem="locked", hold_edges=5, run_edge=9, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True)
+# the lock run corrects the fine code twice: at edge 6 from the map's gain, and at edge 10 from the gain that
+# the first correction showed
+LOCKED = dict(stem="locked", hold_edges=8, run_edge=11, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True,
+              first_stop_edge=5)
 AVERAGE_CYCLES = 32
 FREQUENCY_PPM = 200
 SETTLED_ERROR = 20e-12
@@ -358,7 +438,8 @@ def run_plan(simulator, plan, deck):
     register_path = folder / f"{plan.stem}_registers.txt"
     register_file(register_path, plan)
     text = deck(register_path)
-    for stale in (f"{plan.stem}_decided.json", f"{plan.stem}_decide.raw"):
+    for stale in (f"{plan.stem}_decided.json", f"{plan.stem}_decide.raw", f"{plan.stem}_first.json",
+                  f"{plan.stem}_first.raw"):
         (folder / stale).unlink(missing_ok=True)
     waves = simulator.run(plan.stem, text)
     decided = folder / f"{plan.stem}_decided.json"
@@ -526,7 +607,7 @@ def main(mode):
         raise LoopError(f"N = {RATIO_N} is not a ratio of the IP")
     if mode == "loop" and not COSIM.is_file():
         raise LoopError(f"{COSIM} is missing: make verilator")
-    simulator = Simulator(environment, cores=3)
+    simulator = Simulator(environment, cores=2)
     started = time.process_time()
     result = characterise.characterise(simulator)
     figures = dict(result.figures)

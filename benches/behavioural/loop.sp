@@ -29,9 +29,16 @@ vbn vbn 0 pwl(0 0 {ton} 0 {ton + 50p} 0.8)
 vref ref 0 pulse(0 1.2 {tref} 50p 50p 4.95n 10n)
 
 * analog blocks
-xring vcc vdd band5 band4 band3 band2 band1 band0
+xring_dac vcc vdd band5 band4 band3 band2 band1 band0
 + fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ vload vbn t1p t1n t2p t2n ring
++ vbn tail1 tail2 tail3 tail4 hold
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20 seg19 seg18 seg17 seg16 seg15 seg14
++ seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 ring_dac
+xring_core vcc vload vbn tail1 tail2 tail3 tail4 hold
++ seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21 seg20 seg19 seg18 seg17 seg16 seg15 seg14
++ seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 t1p t1n t2p t2n ring_core
 xdiv2 vcc vbcml t1p t1n q2p q2n cml_div2
 xdiv4 vcc vdd vbcml ibp_c2c q2p q2n d4 cml_div2_c2c
 xdivp vdd d4 ratio2 ratio1 ratio0 fb tap32 tspc_div
@@ -50,17 +57,18 @@ ain [ref early tap32] [ref_logic early_logic tap32_logic] logic_in
 alogic [wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8
 + wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
 + addr3 addr2 addr1 addr0 we bias_ok tap32_logic early_logic rst_n ref_logic]
-+ [gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic ratio0_logic
++ [flag_logic cal_fail_logic gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic ratio0_logic
 + fine11_logic fine10_logic fine9_logic fine8_logic fine7_logic fine6_logic
 + fine5_logic fine4_logic fine3_logic fine2_logic fine1_logic fine0_logic
 + band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic] whetgear_logic
 .model whetgear_logic d_cosim simulation={whetgear_cosim_lib} delay=20p
 
-aout [gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic ratio0_logic
+aout [flag_logic cal_fail_logic gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic
++ ratio0_logic
 + fine11_logic fine10_logic fine9_logic fine8_logic fine7_logic fine6_logic
 + fine5_logic fine4_logic fine3_logic fine2_logic fine1_logic fine0_logic
 + band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic]
-+ [gear1 gear0 lock en ratio2 ratio1 ratio0
++ [flag cal_fail gear1 gear0 lock en ratio2 ratio1 ratio0
 + fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + band5 band4 band3 band2 band1 band0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)
@@ -127,7 +135,7 @@ foreach start_error 1n -1n
   end
 
   * time interval error of the ring against 3.2 GHz, from its phase in cycles
-  let tie = v(xring.phase)/3.2e9 - time
+  let tie = v(xring_core.phase)/3.2e9 - time
   let after = time gt tlock
   let tie_high = vecmax(tie*after - (1 - after))
   let tie_low = vecmin(tie*after + (1 - after))
