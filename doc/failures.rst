@@ -659,6 +659,51 @@ went onto transistors together, in the lock run.
      - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
 
 
+Loop model
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Relock with codes stored at 125 °C never came at typ (N = 20 to 24)
+     - The split ring drifts by +323 ppm/K at typ, 3.2 % over the range. The
+       model first moved the temperature at the ratio write, so the store's
+       drift carry never saw the drift. With the temperature brought back in
+       0.05 ms while the loop held the source ratio, the tracking gear could
+       not follow 6 ppm a cycle, the loop dropped lock and searched again,
+       and a band move left the other stored codes without the carry.
+     - The temperature returns over 0.5 ms (0.6 ppm a cycle), which the
+       tracking gear follows with lock held throughout. Without the ring's
+       noise the worst relock is then 1070 ns, and 1000 ns with the codes
+       stored at typ itself.
+     - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic
+       (15000 ns, relock failed), and runs of the model alone on that run's
+       parameters
+   * - Relock from codes stored at −40 °C counted as never coming at slow
+       (open)
+     - At slow the split ring's N = 32 band is 16 % slower at −40 °C than at
+       125 °C (+975 ppm/K), and the loop does not lock at N = 32 there while
+       it visits the ratios, so no codes can be stored at the far
+       temperature.
+     - Not fixed here: the ring's frequency at a fixed code must hold over
+       temperature, as the ratiometric bias intends.
+     - ``signoff sim signoff/whetgear.toml model --corner slow``, schematic
+   * - Relock and cold start miss their rows at typ with the ring's noise
+       (open)
+     - The ring's phase noise (−74.4 dBc/Hz at 1 MHz from 3.2 GHz, the bias
+       cell's share −75.3 dBc/Hz) leaves the locked loop 9 to 12 ps rms of
+       phase error, and its 32-cycle windows then hold up to 32 signs of one
+       side, so lock is asserted and dropped again. The same cases without
+       noise relock within 1070 ns and start within 7420 ns.
+     - Not fixed here: the bias cell's noise is being reduced, and the lock
+       detector's thresholds are the logic's.
+     - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic
+
 Noise
 -----
 
@@ -704,3 +749,16 @@ Noise
      - noopiter, so that gmin stepping starts at once. The frozen run fell
        from 17.7 s to 3.7 s of CPU.
      - frozen device run at slow, development run not recorded
+   * - The ISF fit of the split ring failed at typ: collector kicks 7 to 10
+       did not settle
+     - A 2 fC kick that landed 6 ps after a rising crossing of stage 1 pulled
+       its collectors back across zero for 1.5 ps. The extra pair of
+       crossings put that stage one period out of step with the twin from
+       there on. The split ring's collector takes about six times the old
+       ring's delay per unit charge (ISF rms 1364 s/C against 222 s/C), so
+       2 fC is no longer a small kick.
+     - Collector kicks of 1 fC, as the taps and tails take, and pairs of
+       crossings closer than a tenth of a period are dropped before the
+       kicked copy is paired with the twin.
+     - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic,
+       first run on the split ring

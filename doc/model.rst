@@ -58,7 +58,7 @@ map_hz              band step run and a short run at    f at fine 0, 1024, 2048,
 drift_per_k         the N = 32 band at the far end of   stored codes at the other temperature
                     the temperature range
 band_response       band 8 to band 56, watched for      band changes of the search, the band
-                    70 ns and its tail fitted           move and every ratio change
+                    40 ns and its tail fitted           move and every ratio change
 divider_delay_s     ring to d4 through both CML         fb's place against the ring's count
                     dividers
 detector_offset_s   ladders of ref against fb through   the sign's threshold
@@ -84,18 +84,23 @@ TSPC divider's first gate stays on d4 as the load of cml_div2_c2c. A reading
 is the mean frequency of the last five ring cycles of a segment, at 35 time
 steps a cycle (25 in the band step run).
 
-The runs go in two waves on three cores. The first holds band 8 at fine 2048
-for 4 ns, steps to band 56, watches it for 70 ns, and reads band 56 at fine 0
-and 4095; at the same time the detector is measured. A first map, with the
-design's 12 fixed tail units, places each target N f_ref (N = 16 to 32) in a
+The runs go in two waves on two cores. The first holds band 8 at fine 2048
+for 4 ns, steps to band 56, watches it for 40 ns, and reads band 56 at fine 0
+and 4095. At the same time the detector is measured. A first map, with the
+DAC's 44 fixed tail units, places each target N f_ref (N = 16 to 32) in a
 band, and the second wave reads every such band at fine 0 and 4095, and the
 N = 32 band again at the far end of the temperature range (125 °C from typ
-and slow, −40 °C from fast). The map is then fitted to
+and fast, −40 °C from slow). The map is then fitted to
 
-    1 / f = t0 + (k − m · fine) / (u + band)
+    1 / f = t0 + (k − m · fine) / (u + w(band))
 
 the ring's fixed delay and a collector time constant that goes as its
-capacitance over the tail current. A band read at both ends of the fine code
+capacitance over the tail current. w(band) is the number of tail units that
+the band code adds to the fixed ones in the segmented tail DAC of the ring
+DAC: band[5:4] selects a segment whose unit step is 1, 2, 4 or 8 units and
+band[3:0] counts steps within it, so w = 2^band[5:4] · (16 + band[3:0]) − 16
+(0 at band 0, 232 at band 63). u is fitted, and the first map starts from the
+DAC's 44 fixed units. A band read at both ends of the fine code
 keeps its own line of period against code; the fit fills the rest. Each
 target's codes are then taken on the plant's own map.
 
@@ -130,8 +135,13 @@ Relock
     6 ns from the edge that takes the write, and is timed as a cold start is.
     Cases: every ordered pair of ratios, with the stored codes exact, with the
     ring two fine steps either way off them, and with every code stored at the
-    far end of the temperature range and the ring at the corner's temperature
-    from the write on.
+    far end of the temperature range. In the last case the loop visits the
+    ratios at the far temperature, relocks into the source ratio there, and
+    stays locked while the temperature returns to the corner's in a straight
+    line over 50 000 reference cycles (0.5 ms). The ratio write then moves
+    every stored integrator by the drift that the source ratio saw, as the
+    store of the logic does. A faster ramp (0.05 ms) drops the loop out of
+    lock at typ, whose ring drifts by +323 ppm/K.
 
 Bandwidth
     A loop started in tracking with the plant's noise runs 3000 cycles, then
@@ -161,96 +171,99 @@ Lock windows
 Figures
 -------
 
-Figures from ``signoff sim signoff/whetgear.toml model --corner C`` (schematic,
-model), with the noise sources of the same corner. The slow corner was not run,
-because the ring does not reach 3.2 GHz there on the schematic as merged.
+Figures from ``signoff sim signoff/whetgear.toml model --corner C`` (schematic
+of the split ring, model), with the noise sources of the same corner. The
+typical run came before the temperature ramp of the far-stored relock was
+slowed to 0.5 ms. The slow and fast runs have it.
 
-=================================== ============ ======== ======== ======================
-Figure                              Limit        typ      fast     Worst case
-=================================== ============ ======== ======== ======================
-relock_ns                           at most 1000 5830     15000    codes stored at the
-                                                                   far temperature
-relock_stored_here_ns                            not      2660     codes exact or two
-                                                 printed           steps off
-cold_start_ns                       at most 8000 8620     25000    typ: N = 32 mid band;
-                                                                   fast: N = 16 at fine
-                                                                   256, never locked
-bw_min_mhz                          at least 2   2.11     1.96     N = 32
-bw_max_mhz                          at most 5    11.1     6.78     N = 16
-rj_ps                               at most 8    15.0     18.4     N = 32; the row is
-                                    (slow)                         judged at slow
-ring at 1 MHz from 3.2 GHz (dBc/Hz)              −74.2    −72.8    noise sources
-=================================== ============ ======== ======== ======================
+=================================== ============ ======== ======== ======== ======================
+Figure                              Limit        typ      slow     fast     Worst case
+=================================== ============ ======== ======== ======== ======================
+relock_ns                           at most 1000 15000    15000    15000    codes stored at the
+                                                                            far temperature
+relock_stored_here_ns                            7230     2400     6610     codes exact or two
+                                                                            steps off
+cold_start_ns                       at most 8000 9540     8270     12360    N = 32, ring 1 µs
+                                                                            late
+bw_min_mhz                          at least 2   4.15     2.89     0.99     N = 32
+bw_max_mhz                          at most 5    12.2     7.62     1.94     N = 16 (fast: N = 20)
+rj_ps                               at most 8    11.0     13.1     20.3     N = 32; the row is
+                                    (slow)                                  judged at slow
+ring at 1 MHz (dBc/Hz)                           −74.4    −74.0    −73.9    noise sources
+locked rms phase error (ps)                      9.2 to   10.6 to  15.7 to  over the ratios
+                                                 12.2     14.7     29.6
+=================================== ============ ======== ======== ======== ======================
 
-At typ the worst relock was a case with every code stored at the far end of
-the temperature range. The ring drifts by −114 ppm/K at the N = 32 band, so
-codes stored at 125 °C are 1.1 % off at 27 °C, beyond what the preloaded
-relock pulls in within 1 µs. The typical run came before the bench printed
-the worst of the other cases apart (``relock_stored_here_ns``). At fast the drift is −167 ppm/K,
-and at 125 °C the loop does not lock at N = 16 at all: the search ends at band
-1, the fine code runs to its rail, and after three band moves between bands 1
-and 2 the sequencer raises cal_fail, so no codes can be stored there and the
-relock is counted as never coming. With codes stored at −40 °C the worst
-relock at fast took 2660 ns.
+The ring's phase noise limits every row of the model. The ring gives −74.4
+dBc/Hz at 1 MHz from 3.2 GHz at typ, most of it from the bias cell (see *Noise
+estimate*), so the locked loop's phase error is 9 to 30 ps rms. With that error some 32-cycle
+windows hold 32 signs of one side and no sign change
+(``acquire_balance_seen`` 32, ``acquire_changes_seen`` 0 at every corner), so
+lock is asserted and dropped again, and the relock and cold start wait for a
+lock that holds 64 cycles. Run alone on the typical run's parameters with the
+noise set to zero, the model relocks within 1070 ns (1000 ns with the codes
+stored at typ) and starts within 7420 ns.
 
-The noise sources give the ring −74.2 dBc/Hz at 1 MHz from 3.2 GHz at typ and
-−72.8 dBc/Hz at fast, most of it from the bias group, against −90 dBc/Hz in
-the architecture's budget. With that noise the locked loop's rms phase error
-is 9 to 13 ps, the tracking gain sits at its upper bound at N = 32, and the
-bandwidth falls from 11.1 MHz (6.8 MHz at fast) at N = 16 to about 2 MHz at
-N = 32. The same noise keeps the lock detector from holding lock: in the
-locked runs some 32-cycle windows held 32 signs of one side and no sign
-change, so no thresholds can be proposed from these runs
-(``acquire_balance_seen`` 32 and ``acquire_changes_seen`` 0 at both corners,
-``hold_balance_seen`` 122 typ and 128 fast). The cold start misses its row
-for the same reason at typ, since lock comes and goes after acquisition.
+The split ring drifts strongly with temperature at its N = 32 band: +323 ppm/K
+from 27 to 125 °C at typ, +975 ppm/K from 125 to −40 °C at slow and +295 ppm/K
+from −40 to 125 °C at fast, against the architecture's 0.03 %/K. At typ the
+run's 0.05 ms ramp dropped the loop out of lock and the relock from N = 20 to
+24 never came. At slow the ring is 16 % slower at −40 °C and the loop does not
+lock at N = 32 there, so no codes can be stored at the far temperature and
+the relock is counted as never coming. At fast, with the 0.5 ms ramp, lock
+was low in 12205 of the 250 000 ramp cycles under the ring's noise, and the
+relock from N = 20 to 32 from −6 ns never came.
 
-The noise sources could not read the detector as merged (its copy of fb's
-last stage is not a chain of inverters), so the detector's own noise is left
-out of these runs and ``noise_detector_read`` is 0.
+The tracking gain adapts to one rate of sign changes at every ratio, and the
+fine step per code falls from N = 16 to N = 32 (59 to 40 ppm at typ), so at
+typ and slow the bandwidth is highest at N = 16 and lowest at N = 32, 3 to 4
+times apart. The gain register is one for every ratio (``gain_shift`` 1 at typ
+and slow, 0 at fast). At fast the same noise leaves 16 to 30 ps of phase error
+and the bandwidth falls to 1.0 to 1.9 MHz.
 
 Characterisation (same runs):
 
-=================================== =========== =========== =====================
-Figure                              typ         fast        Note
-=================================== =========== =========== =====================
-band 8 before the step (GHz)        1.907       2.258
-band 56 after the step (GHz)        3.400       4.155       final of the fitted
-                                                            tail
-lowest f in the step (GHz)          1.167       1.409       1 to 3 ns after the
-                                                            step
-highest f in the step (GHz)         3.540       4.529       about 23 ns after
-                                                            the step
-band step settled to 0.1 % (ns)     103.7       117.6       architecture budget:
-                                                            50 ns
-map worst error (%)                 1.39        0.98        short readings
-                                                            against the fit
-drift at the N = 32 band (ppm/K)    −114        −167        to the far end
-detector offset at ref_matched (ps) 0.31        −0.16       bracket 0.37, 0.41
-cml_div2, cml_div2_c2c (ps)         187, 226    177, 163
-N = 32 target (band, fine)          44, 2233    24, 1959
-N = 16 target (band, fine)          4, 1457     1, 2327
-fine step, N = 16 and 32 (ppm)      25.9, 12.9  24.1, 17.2
-=================================== =========== =========== =====================
+=================================== =========== =========== =========== =====================
+Figure                              typ         slow        fast        Note
+=================================== =========== =========== =========== =====================
+band 8 before the step (GHz)        1.666       1.416       1.973  
+band 56 after the step (GHz)        4.008       3.269       5.035       final of the fitted
+                                                                        tail
+lowest f in the step (GHz)          1.029       0.823       1.290       1 to 3 ns after the
+                                                                        step
+highest f in the step (GHz)         4.115       3.277       5.324  
+band step settled to 0.1 % (ns)     24.5        26.1        17.9        architecture budget:
+                                                                        50 ns
+map worst error (%)                 2.29        2.19        2.52        short readings
+                                                                        against the fit
+fixed tail units of the fit         28.5        31.3        27.3        44 in the DAC
+drift at the N = 32 band (ppm/K)    +323        +975        +295        to the far end
+detector offset at ref_matched (ps) −0.33       0.71        −0.66       bracket 0.37, 0.51,
+                                                                        0.39
+cml_div2, cml_div2_c2c (ps)         179, 226    195, 120    172, 163
+N = 32 target (band, fine)          44, 897     54, 2030    31, 2235
+N = 16 target (band, fine)          5, 2671     16, 1941    0, 1950 
+fine step, N = 16 and 32 (ppm)      59.4, 40.3  53.4, 34.9  61.2, 43.9     mean over the band
+=================================== =========== =========== =========== =====================
 
 CPU time
 --------
 
-=================================== =========== =========== =====================
-Part                                typ (s)     fast (s)    Note
-=================================== =========== =========== =====================
-characterisation (ngspice)          252         253         band step run, six
-                                                            band runs, detector
-noise sources (ngspice)             110         91
-model (Python)                      107         66          fast stops at the
-                                                            first relock that
-                                                            never comes
-whole bench                         476         416         7.9 and 6.9 minutes
-=================================== =========== =========== =====================
+=================================== =========== =========== =========== =====================
+Part                                typ (s)     slow (s)    fast (s)    Note
+=================================== =========== =========== =========== =====================
+characterisation (ngspice)          773         828         930         band step run, six
+                                                                        band runs, detector
+noise sources (ngspice)             330         426         403         ISF transient 280
+                                                                        and 347
+model and script (Python)           115         88          142    
+whole bench                         1217        1342        1475        20.3 and 22.4 min
+=================================== =========== =========== =========== =====================
 
-The bench stays within the 10 minutes that the architecture gives it but not
-within the 5 minutes aimed at. The band step run alone takes about 2.5
-minutes, because the band takes over 100 ns to settle.
+The bench takes twice the 10 CPU minutes that the architecture gives it. The
+split ring costs about three times the first ring's CPU a simulated
+nanosecond, the band step run alone takes 5 to 6 minutes, and a ring reading
+that stops on a time step too small is run again (band 5 at typ, once).
 
 Planted fault
 -------------
@@ -261,5 +274,8 @@ characterisation reads the detector as it is, with its sign inverted
 (``detector_polarity`` −1, offset −0.34 ps at typ in a run of the detector
 ladders on the patched netlist), and the model's loop then tracks nothing:
 |H| stays below 0.06 at every tone, so the least bandwidth is given as the
-lowest tone, 0.3 MHz, and the row bandwidth_low fails. The fault reruns the
-model bench, so it takes its 7 to 8 CPU minutes a corner.
+lowest tone, 0.3 MHz, and the row bandwidth_low fails. That reading was made
+on the first ring and has not been repeated on the split ring. The row is met
+on the split ring at typ and slow, so the fault can be judged there. It
+reruns the whole model bench, about 20 CPU minutes a corner against the
+5 minutes that a fault's bench may take.

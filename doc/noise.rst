@@ -12,10 +12,11 @@ loads. No cell is laid out.
 
 ``measure(environment, folder, band, fine)`` runs the whole estimate at the
 corner that signoff's header sets and returns ``NoiseSources``. The model bench
-calls it. For the figures here it ran as a command bench,
-``python3 -m whetgear.noise --band B --fine F``, through ``signoff sim
-signoff/whetgear.toml noise --corner C``. That bench is not part of the
-committed configuration.
+calls it at its N = 32 target and writes ``noise_sources.json`` into its run
+folder, and the figures of the split ring below come from those runs. The
+command ``python3 -m whetgear.noise --band B --fine F`` runs the same
+estimate alone, with the options of the method checks, from a command bench
+that is not part of the committed configuration.
 
 Ring phase noise
 ----------------
@@ -32,8 +33,8 @@ because the codes are static. cml_div2 is then loaded by its wire alone. The
 copies start together from one short current pulse into a collector.
 
 Each kicked copy takes 12 triangular current pulses 4 ps wide into one kind
-of node: the collectors of stage 1 (2 fC), the follower outputs of stage 1
-(1 fC) and the tail of stage 1 (1 fC). The first comes at 0.45 ns, when the
+of node: the collectors of stage 1, the follower outputs of stage 1 and the
+tail of stage 1, 1 fC each. The first comes at 0.45 ns, when the
 rings have reached their full swing, and the pulses come 1 5/12 periods apart
 and alternate between the two sides of the pair, so the 12 kicks fall on 12
 phases spread evenly over the cycle. Their sign alternates in pairs. The delay
@@ -41,14 +42,18 @@ of every zero crossing of the four stages' collector differences behind the
 twin's settles within one period of a kick, and the step in the mean delay
 across each kick, over its charge, is the ISF at that phase (s/C, positive
 when a positive charge delays the ring). A Fourier series of four harmonics is
-fitted to each kind of node. The ISF of any other node of a kind is that of
+fitted to each kind of node. A kick that lands just after a crossing can
+pull the collector back across zero for a picosecond or two. Such a pair of
+crossings, closer than a tenth of a period, is no transition and is dropped
+before the crossings of the kicked copy and the twin are paired. The ISF of any other node of a kind is that of
 the kicked node, delayed by the lag of the node's waveform behind the kicked
 node's in the twin (from their cross-correlation).
 
 Device noise
 ~~~~~~~~~~~~
 
-The ring's devices are found from the netlist by their topology: the pairs
+The ring's devices are found in the ring core and the ring DAC (the top's
+``xring_core`` and ``xring_dac``) by their topology: the pairs
 share a tail, the followers sit on the collectors, the loads join a collector
 to vcc, the sinks sit on the taps and the tail DAC's units on the tails. The
 devices of one stage stand for all: both loads of one collector, the pair
@@ -193,58 +198,57 @@ jitter.
 Results
 -------
 
-Each column is one run of ``python3 -m whetgear.noise --band B --fine F``
-through ``signoff sim signoff/whetgear.toml noise --corner C``, schematic. The
-codes are those nearest 3.2 GHz (band 63 and fine 4095 at slow, where the ring
-falls short). L(f) is at the ring's frequency in the run, and the last rows
-pass the sources through the linearised loop at 3.2 GHz. The CPU times vary
-by about a third with the load of the machine.
+Each column comes from one run of the model bench,
+``signoff sim signoff/whetgear.toml model --corner C`` (schematic, split ring),
+which measures the sources at its N = 32 target. L(f) is at the ring's
+frequency in the run, and the last rows pass the sources through the
+linearised loop at 3.2 GHz. The CPU times vary by about a third with the load
+of the machine.
 
 ========================================== ============ ============ ============
 Figure                                     slow         typ          fast
 ========================================== ============ ============ ============
-band, fine                                 63, 4095     45, 2048     25, 2048
-ring frequency in the run (GHz)            3.106        3.230        3.272
-ISF rms, collector / tap / tail (s/C)      164 / 615 /  222 / 683 /  348 / 597 /
-                                           27           47           86
-L at 1 MHz, ring devices (dBc/Hz)          −86.4        −86.0        −85.6
-L at 1 MHz, bias cell (dBc/Hz)             −74.6        −74.2        −73.1
-L at 1 MHz, total (dBc/Hz)                 −74.3        −73.9        −72.9
-L at 1 MHz, total at 3.2 GHz (dBc/Hz)      −74.1        −74.0        −73.1
-detector rms timing noise (ps)             0.211        0.120        0.072
-fine step (ppm of f per code)              12.5         11.7         13.7
-rj, 10 kHz to 50 MHz, 3 MHz loop (ps)      10.17        10.76        12.18
-rms timing error at the detector (ps)      10.19        10.79        12.28
-CPU of the ngspice runs (s)                94.0         108.1        110.9
-CPU of the whole signoff sim (s)           99.3         114.3        116.8
+band, fine                                 54, 2030     44, 897      31, 2235
+ring frequency in the run (GHz)            3.208        3.210        3.200
+ISF rms, collector / tap / tail (s/C)      830 / 853 /  1364 / 930 / 2574 / 644 /
+                                           197          378          691
+L at 1 MHz, ring devices (dBc/Hz)          −83.5        −81.8        −80.8
+L at 1 MHz, bias cell (dBc/Hz)             −74.5        −75.3        −74.9
+L at 1 MHz, total (dBc/Hz)                 −74.0        −74.4        −73.9
+detector rms timing noise (ps)             0.290        0.167        0.099
+fine step (ppm of f per code)              26.2         30.9         86.9
+rj, 10 kHz to 50 MHz, 3 MHz loop (ps)      10.72        10.51        11.20
+rms timing error at the detector (ps)      10.76        10.58        11.43
+CPU of the noise runs (s)                  426          330          403
 ========================================== ============ ============ ============
 
-The ring's devices at slow, L at 1 MHz from 3.106 GHz (dBc/Hz):
+L at 1 MHz by group of devices, at the ring's frequency in each run
+(dBc/Hz). White and flicker are summed, and the count is the number of devices
+of the group's kind and size in the ring:
 
-============================ ====== ========= ==========
-Group                        white  flicker   devices
-============================ ====== ========= ==========
-pair HBTs                    −92.4  −98.4     8
-followers                    −90.7  −127.2    8
-sinks                        −93.7  −102.7    8
-load pMOS                    −97.1  −105.9    8
-load rppd                    −106.4 −145.1    8
-tail DAC units               −112.6 −115.0    4 each
-bias cell (vbn and vload)    −76.3  −79.6
-============================ ====== ========= ==========
+============================ ======= ======= ======= =========
+Group                        slow    typ     fast    devices
+============================ ======= ======= ======= =========
+bias cell (vbn and vload)    −74.5   −75.3   −74.9
+load pMOS                    −89.6   −87.5   −84.8   8
+pair HBTs                    −89.7   −87.8   −87.7   8
+followers                    −90.1   −88.0   −89.7   8
+sinks                        −90.1   −90.3   −94.2   8
+load rppd                    −98.8   −95.2   −90.4   8
+load gate rppd               −100.7  −95.4   −92.0   8
+tail DAC units               −101.9  −98.5   −95.3   4 each
+============================ ======= ======= ======= =========
 
-About half of the HBTs' share is the thermal noise of their base resistances
-(rb, rbi and rbp together give 56 % of the pair devices' white noise and 51 %
-of the followers' at 1 GHz), which their gm turns into current while they
-switch. Shot noise and the emitter resistance give the rest. Much of it lands
-on the tap nodes, whose ISF is nearly four times the collectors'. The bias
-cell's noise reaches the ring mostly through vload (7.1e-8 of fractional
-frequency per root hertz at 1 MHz, against 2.4e-8 through vbn and 8.6e-8
-together). The replica holds the loads' drop to its reference, the bias
-current times 10 kohm of rppd, so the reference's relative noise (the beta
-multiplier's resistor is the largest single part) becomes a relative change
-of the ring's swing and frequency. The fitted pole of the bias density is at
-8.9 MHz at slow.
+The bias cell sets the ring's phase noise at every corner, 6 to 9 dB above
+the ring's own devices together. Its noise reaches the ring mostly
+through vload: at typ 7.8e-8 of fractional frequency per root hertz at
+1 MHz through vload, 2.1e-8 through vbn and 9.5e-8 together. The ring's
+sensitivity to vload (1.67 per volt at typ, 0.74 at slow) includes the load
+gates that the active inductors feed from it. The split ring's collectors
+carry less capacitance than the first ring's, so a unit of charge there
+moves the ring's timing about six times as much (ISF rms 1364 s/C at typ
+against 222 s/C), and its own devices give 4 dB more noise than the first
+ring's at typ (−81.8 against −86.0 dBc/Hz).
 
 At slow, through the linearised loop at 3 MHz and 3.2 GHz (``doc/phase_noise.py``
 on ``tests/cases/noise_slow.json``), the sources give, each alone:
@@ -252,27 +256,28 @@ on ``tests/cases/noise_slow.json``), the sources give, each alone:
 ================================ ===========
 Source                           rj (ps)
 ================================ ===========
-bias cell                        9.49
-ring thermal                     2.69
-detector quantisation            2.36
-ring flicker                     0.72
-detector                         0.06
-fine step                        0.04
+bias cell                        9.73
+ring thermal                     3.65
+detector quantisation            2.49
+ring flicker                     0.87
+detector                         0.09
+fine step                        0.08
 delta-sigma                      below 0.01
-total                            10.17
+total                            10.72
 ================================ ===========
 
 The bias cell alone takes the random jitter past the specification's 8 ps at
-slow, and the ring at slow misses the architecture plan's −90 dBc/Hz at 1 MHz
-by 15.9 dB. The ring's own devices alone give −86.1 dBc/Hz at 3.2 GHz,
-3.9 dB short of that budget, and 2.8 ps of random jitter through the loop
-against the plan's 2 ps. With more bandwidth the loop removes more of the
-oscillator's noise. The same sources give 21.9, 13.2, 10.2, 7.6 and 6.0 ps at
-1, 2, 3, 5 and 8 MHz (``doc/phase_noise.py``, slow).
+slow, and the ring misses the architecture plan's −90 dBc/Hz at 1 MHz by
+16 dB. Its own devices alone give −83.5 dBc/Hz, 6.5 dB short of that budget,
+and 3.7 ps of random jitter through the loop against the plan's 2 ps. With
+more bandwidth the loop removes more of the oscillator's noise. The same
+sources give 22.1, 13.6, 10.7, 8.2 and 6.7 ps at 1, 2, 3, 5 and 8 MHz
+(``doc/phase_noise.py``, slow). The model bench's own random jitter, with the
+loop's real gears and bandwidth, is given in *Loop model*.
 
-The ngspice runs at slow took 6.3 s for the start run, 72.7 s for the ISF
-transient, 4.1 s for the frozen devices, 6.2 s for the bias cell, 4.4 s for
-the detector's two transients and 0.3 s for its frozen devices.
+The ngspice runs at slow took 34.0 s for the start run, 347.3 s for the ISF
+transient, 12.9 s for the frozen devices, 20.3 s for the bias cell, 10.8 s for
+the detector's two transients and 0.4 s for its frozen devices.
 
 .. image:: phase_noise.png
 
@@ -286,9 +291,9 @@ The estimate leaves out the fine DAC's switches, bleeds and LSB cells behind
 their capacitors, the base currents of cml_div2 and outbuf on the taps, the
 switches under the tail DAC (held by sources), supply and reference noise, and
 the dividers' jitter. Stage 1 stands for all four stages, although it alone
-drives cml_div2. The kicks fall in the ring's first 6 ns, while its HBTs are
-still heating, so f is about 0.5 % above its settled value. At slow the ring
-reaches 3.11 GHz at band 63 and fine 4095, and its noise is scaled to 3.2 GHz.
+drives cml_div2 and the fine DAC's segments are not spread evenly over the
+stages. The kicks fall in the ring's first 6 ns, while its HBTs are still
+heating, so f is about 0.5 % above its settled value.
 
 Interface
 ---------
