@@ -333,7 +333,9 @@ def decide(stem):
         # the ring still slows as it warms; its rate is carried on along the hold's last slope up to the run
         # edge, where the corrected code aims at f_ref N, and taken as steady after that
         ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-        now, drift = hold_frequency(ring, plan)
+        # the logic's fine output takes the first correction an edge after its write
+        since = plan.edge(plan.first_fine_edge + 1) + 0.5e-9 if plan.first_stop_edge else 0.0
+        now, drift = hold_frequency(ring, plan, since=since)
         ahead = plan.edge(plan.run_edge) - plan.stop_at
         change = drift * ahead
         if plan.first_stop_edge:
@@ -387,11 +389,11 @@ def decide(stem):
          "gain_measured": measured}))
 
 
-def hold_frequency(ring, plan, stop=None):
+def hold_frequency(ring, plan, stop=None, since=0.0):
     """The ring's rate over the last 5 ns before a stop, and the drift that it still had there (the HBTs'
-    self-heating), from a straight line through the last 15 ns binned by the nanosecond."""
+    self-heating), from a straight line through the last 15 ns binned by the nanosecond, none before since."""
     stop = plan.stop_at if stop is None else stop
-    late = ring[(ring > stop - HOLD_READ) & (ring <= stop)]
+    late = ring[(ring > max(stop - HOLD_READ, since)) & (ring <= stop)]
     times, values = characterise.binned_frequency(late, 1e-9)
     if times.size < 8:
         raise LoopError(f"{plan.stem}: {times.size} ns of ring readings at the end of the hold")

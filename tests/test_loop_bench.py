@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,3 +75,17 @@ def test_settling_plan_has_no_first_correction(tmp_path):
     loop.register_file(path, settle)
     assert all(len(row.split()) == 1 + 26 for row in path.read_text().splitlines())
     assert "wfix" not in loop.register_logic(settle)
+
+
+def test_hold_rate_skips_a_code_change_before_since():
+    locked = plan()
+    # the ring steps from 3.18 to 3.20 GHz at 75 ns, with no drift on either side
+    before = np.arange(0, 75 * NS, 1 / 3.18e9)
+    edges = np.concatenate([before, before[-1] + np.arange(1, 64) / 3.20e9])
+    now, drift = loop.hold_frequency(edges, locked, since=75.5 * NS)
+    assert now == pytest.approx(3.20e9, rel=2e-4)
+    assert abs(drift) * 10 * NS < 0.5e6
+    now, drift = loop.hold_frequency(edges, locked)
+    assert drift > 1e15
+    with pytest.raises(loop.LoopError):
+        loop.hold_frequency(edges, locked, since=80 * NS)
