@@ -1,0 +1,91 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+
+NS = 1e-9
+
+
+def exponential_drift(start, tau):
+    """Rate change and drift of a ring whose heating decays as exp(-t / tau), from a drift of start at t = 0."""
+    def change(t):
+        return start * tau * (1 - math.exp(-t / tau))
+
+    def drift(t):
+        return start * math.exp(-t / tau)
+
+    return change, drift
+
+
+@pytest.mark.parametrize("tau", [20 * NS, 60 * NS])
+def test_heating_follows_a_decaying_drift(tau):
+    change, drift = exponential_drift(-4e14, tau)
+    between, after = loop.heating(drift(10 * NS), drift(40 * NS), 30 * NS, 30 * NS)
+    assert between == pytest.approx(change(40 * NS) - change(10 * NS), rel=1e-9)
+    assert after == pytest.approx(change(70 * NS) - change(40 * NS), rel=1e-9)
+
+
+def test_heating_without_decay_is_a_straight_line():
+    between, after = loop.heating(-1e14, -2e14, 30 * NS, 10 * NS)
+    assert between == pytest.approx(-1.5e14 * 30 * NS)
+    assert after == pytest.approx(-2e14 * 10 * NS)
+    between, after = loop.heating(0.0, 1e14, 30 * NS, 10 * NS)
+    assert after == pytest.approx(1e14 * 10 * NS)
+
+
+def plan(**changes):
+    fields = dict(loop.LOCKED, band=40, fine=2000, ratio=4, gain_shift=2, n=32, frequency_hz=3.2e9, gain_hz=1e5,
+                  vdd=1.2)
+    fields.update(changes)
+    return loop.Plan(**fields)
+
+
+def window(rows, column):
+    """Start and end (s) of the rows in which a column of the register file is high."""
+    times = [(float(row.split()[0][:-1]) * NS, row.split()[1:][column] == "1s") for row in rows]
+    high = [t for t, on in times if on]
+    after = [t for t, on in times if not on and t > high[0]]
+    return high[0], after[0]
+
+
+def test_first_correction_has_its_own_window_on_the_grid(tmp_path):
+    locked = plan()
+    path = tmp_path / "registers.txt"
+    loop.register_file(path, locked)
+    rows = path.read_text().splitlines()
+    assert all(len(row.split()) == 1 + 27 for row in rows)
+    start, end = window(rows, 26)
+    assert (start, end) == (pytest.approx(locked.edge(6) - 5 * NS), pytest.approx(locked.edge(6) + 5 * NS))
+    assert locked.first_stop_at < start < locked.stop_at
+    logic = loop.register_logic(locked)
+    assert "[w1 w0] wfix" in logic and "[fix0_d wfix] fix0_w" in logic
+
+
+def test_settling_plan_has_no_first_correction(tmp_path):
+    settle = loop.Plan(**loop.SETTLE, band=40, fine=2000, ratio=4, gain_shift=2, n=32, frequency_hz=3.2e9,
+                       gain_hz=1e5, vdd=1.2)
+    path = tmp_path / "registers.txt"
+    loop.register_file(path, settle)
+    assert all(len(row.split()) == 1 + 26 for row in path.read_text().splitlines())
+    assert "wfix" not in loop.register_logic(settle)
+
+
+def test_hold_rate_skips_a_code_change_before_since():
+    locked = plan()
+    # the ring steps from 3.18 to 3.20 GHz at 75 ns, with no drift on either side
+    before = np.arange(0, 75 * NS, 1 / 3.18e9)
+    edges = np.concatenate([before, before[-1] + np.arange(1, 64) / 3.20e9])
+    now, drift = loop.hold_frequency(edges, locked, since=75.5 * NS)
+    assert now == pytest.approx(3.20e9, rel=2e-4)
+    assert abs(drift) * 10 * NS < 0.5e6
+    now, drift = loop.hold_frequency(edges, locked)
+    assert drift > 1e15
+    with pytest.raises(loop.LoopError):
+        loop.hold_frequency(edges, locked, since=80 * NS)
