@@ -447,6 +447,61 @@ Logic
      - Lock is taken at the edge whose sign completes the window. The
        relocks now take 80 to 91 cycles, so the margin stays thin.
      - ``make logic``, case relock between visited ratios
+   * - On the measured typical plant the map-changing cases tested nothing:
+       the 2 % step never came, the 0.6 map locked at band 46 and the band 63
+       target was never placed
+     - The plant's parameters now keep their own copy of the map, taken when
+       they are made, and the harness wrote ``map_hz`` after that.
+     - The harness rebuilds the parameters with the new map
+       (``plants.remap``).
+     - ``signoff sim signoff/whetgear.toml logic``, run main0: 8 of 13 failed
+   * - ``cal_fail`` at band 63 for a target at fine code 3850
+     - The search residual there is 2 % of f, the proportional step is cut
+       to the 245 codes left to the rail, and the frequency gear's integral
+       reached 4095 while the phase was still 2.5 ns late.
+     - Only tracking fails at the rail. The time-out catches an acquisition
+       that never ends.
+     - the twin on the measured plant, case lock at band 63; runs not
+       recorded
+   * - The N = 24 preload was 17 codes off after 20 K of warming
+     - The carry d·M/N assumes the same fine step in Hz in every band. The
+       measured map has 38.9 kHz at N = 16 and 45.5 kHz at N = 24.
+     - Carry weights per ratio, written from the calibrated fine step
+       (register 7): 1.8 codes.
+     - the twin on the measured plant with its noise at the first estimate;
+       runs not recorded
+   * - Cold start at N = 28 took 796 to 810 cycles against 800
+     - The search chose band 30 for a target at code 742, and relock's
+       integral pushed the integrator below 512, which moved the band and
+       restarted the frequency gear.
+     - No band move in the relock gear: 703 cycles.
+     - the twin on the measured plant, case cold start at every N; runs not
+       recorded
+   * - No lock within 800 cycles at N = 28, lock dropped in 8 locked runs and
+       relocks over 130 cycles
+     - The measured ring adds 4.9 ps rms of random walk a cycle, and the
+       tracking gain, at most 4 steps (2 ps a cycle), could not hold it. The
+       signs ran to one side for 50 cycles at a time.
+     - Tracking enters at 16 steps, with 16 steps as its upper bound.
+     - ``signoff sim signoff/whetgear.toml logic``, run main0
+   * - Relocks between visited ratios took up to 115 cycles on the quiet
+       plant, and on the measured one 41 of 48 took over 100
+     - The relock integral at the large early gains swung the preloaded
+       integrator by up to 250 codes, and each halving waited for the phase
+       to come back. Tracking's integral, at gain/64, then took out the rest
+       with a time constant of 64 cycles.
+     - A relock from stored or written codes keeps its integrator, and
+       tracking runs its first 64 cycles at gain/16: 72 cycles on average over
+       48 relocks, none over 100.
+     - the twin on both plants, 48 relocks at four seeds; runs not recorded
+   * - Store entries up to 27 codes off on the measured plant
+     - Each entry was a snapshot of an integrator with 4 to 6 codes rms of
+       noise, and every ratio change carried that noise to all the other
+       entries.
+     - The store takes the running mean of the integrator, carries drift only
+       from the locked state, and rewrites the entry when lock is confirmed.
+     - the twin on the measured plant, case relock between visited ratios;
+       runs not recorded
 
 Behavioural loop
 ----------------

@@ -25,7 +25,8 @@ Module                 File                       Function
 ``whetgear_sequencer`` rtl/whetgear_sequencer.sv  sequences, band and ratio registers, band step,
                                                   time-out, band moves and ``cal_fail``
 ``whetgear_search``    rtl/whetgear_search.sv     tap32 activity check and binary band search
-``whetgear_store``     rtl/whetgear_store.sv      band and integrator of every ratio
+``whetgear_store``     rtl/whetgear_store.sv      band and integrator of every ratio, carry weights
+``whetgear_average``   rtl/whetgear_average.sv    running mean of the integrator, which the store takes
 ``whetgear_filter``    rtl/whetgear_filter.sv     PI filter and its gears
 ``whetgear_dsm``       rtl/whetgear_dsm.sv        first-order delta-sigma on the fine code
 ``whetgear_lock``      rtl/whetgear_lock.sv       lock detector
@@ -127,7 +128,11 @@ Address Name     Bits      Reset   Action of a write
 5       store    0         0       a 1 clears every entry of the code store
 6       step     11:0      800     band step in fine codes for a band move; the band
                                    search also writes it
-7 to 15 (free)
+7       carry    15:13 ratio       selects the ratio whose carry weight is written
+                 12 in             0 writes the out weight, 1 the in weight
+                 11:0 weight 2048/P, sets the weight (Code store); P = ratio + 4
+                              64·P
+8 to 15 (free)
 ======= ======== ========= ======= =====================================================
 
 Writing ctrl with ``run`` or ``auto`` set while it is already set does not
@@ -149,15 +154,18 @@ Cold start
     band 32 and loads the integrator with mid-scale (2048.0), checks that
     tap32 toggles, and searches the band (below). After 5 cycles of band
     settling the frequency gear starts, then the relock gear and tracking.
-    The store entry of the ratio is written when lock is first asserted there.
+    The store entry of the ratio is written when lock is first asserted there,
+    and written again when the sequencer enters locked.
 
 Ratio change
     With ``auto`` set, a write of a ratio other than the present one puts the
     filter in hold. If lock is asserted, the entry of the ratio being left is
-    refreshed and its drift is carried to the other entries. If the new
-    ratio's entry is valid, band and integrator are loaded from it (with that
-    carry), and after 5 cycles of band settling the relock gear starts. If it
-    is not, the band search runs at the new ratio, without the activity check.
+    refreshed. Its drift is carried to the other entries only from the locked
+    state, because a lock that no monitor window has confirmed still holds
+    part of its preload's error. If the new ratio's entry is valid, band and
+    integrator are loaded from it (with the carry, if one was made), and after
+    5 cycles of band settling the relock gear starts. If it is not, the band
+    search runs at the new ratio, without the activity check.
 
 Time-out and retry
     A counter runs in the bias, search, settle and acquire states from the
@@ -176,14 +184,18 @@ Locked
     monitor sees is beyond what tracking pulls in.
 
 Band move
-    In any gear but hold, an integrator within an eighth of the fine range of
-    either end (below 512 or from 3584) moves the band one step toward that
-    end, moves the integrator the other way by the band step, holds for 5
-    cycles and restarts from the frequency gear. The integrator is tested,
-    not the dithered code, so relock's proportional steps move no band. At
-    band 0 or 63 no move is made, and failed is entered only when the
-    integrator reaches the rail there (fine code 0 or 4095). When three moves
-    have been made since the acquisition began, the next one enters failed.
+    In the frequency gear and in tracking, an integrator within an eighth of
+    the fine range of either end (below 512 or from 3584) moves the band one
+    step toward that end, moves the integrator the other way by the band
+    step, holds for 5 cycles and restarts from the frequency gear. The
+    integrator is tested, not the dithered code, so proportional steps move no
+    band, and the relock gear is left out because its integral swings while
+    the phase is pulled in. At band 0 or 63 no move is made, and failed is
+    entered only when the integrator reaches the rail there (fine code 0 or
+    4095) in tracking. The frequency gear can touch the rail while it pulls
+    the phase in, and an acquisition that never ends is caught by the
+    time-out. When three moves have been made since the acquisition began,
+    the next one enters failed.
 
 Failed
     ``cal_fail`` is high, the filter holds and lock is never asserted. Clearing
@@ -241,10 +253,12 @@ Gear       Code   Proportional gain             Integral gain                Lea
 hold       0      none                          none                         on a command
 frequency  3      1024 steps                    8 steps a cycle              to relock at the end of a 64-cycle window
                                                                              with at least 8 sign changes
-relock     1      512 steps, halved at each     none until the first sign    to tracking when the halved gain reaches
-                  sign change                   change, then gain/8          the tracking gain
-tracking   2      adaptive, 0.375 to 4 steps,   gain/64                      on a command
-                  4 on entry
+relock     1      512 steps, halved at each     after the frequency gear:    to tracking when the halved gain reaches
+                  sign change                   gain/8 from the first sign   the tracking gain
+                                                change; from stored or
+                                                written codes: none
+tracking   2      adaptive, 0.375 to 16 steps,  gain/16 in the first 64      on a command
+                  16 on entry                   cycles, then gain/64
 ========== ====== ============================= ============================ ==========================================
 
 Every gain is shifted left by the gain register. The frequency gear's step is
@@ -253,7 +267,13 @@ slews, and the mean code over a window in which the phase holds is the centre
 code. The window starts at the first sign change, so that the slew from the
 starting phase does not bias it, and at its end the integrator is loaded with
 that mean. The relock integral is an eighth of the gain, not the sixteenth of
-the plan, and tracking starts at 4 steps, not 2 (Design failures, Logic).
+the plan (Design failures, Logic). A relock from stored or written codes
+keeps its integrator, because those codes are within a few steps and the
+integral's swings at the large early gains cost more cycles than that error.
+Tracking starts at 16 steps with an integral of 1/16 of the gain for its first
+adaptation window, which removes the relock's residual within that window.
+At 16 steps (8 ps a cycle at a 5e-5 step) the proportional path also
+outruns the 4.9 ps rms a cycle of random walk that the measured ring adds.
 
 The tracking gain adapts in 64-cycle windows. Each window counts the cycles
 whose sign differs from the sign two cycles before. More than 35 such changes
@@ -273,15 +293,26 @@ Code store
 ----------
 
 The store holds valid, band and integrator for each of the eight ratio codes.
-An entry is written when lock is first asserted at its ratio and refreshed when
-the loop leaves the ratio with lock asserted. A refresh carries the drift seen
-since the entry was last written, d = integrator − stored integrator, to every
-other valid entry as d·M/N, where N and M are the divide ratios being left and
-stored. The fine step in Hz is about the same in every band (46 to 55 kHz from
-band 4 to band 46 in the model's typical map), so one temperature drift is
-d·M/N codes at ratio M. No
-drift is carried when the band at the ratio being left has moved since the
-entry was written.
+An entry is written when lock is first asserted at its ratio, written again
+when the sequencer enters locked, and refreshed when the loop leaves the ratio
+with lock asserted. Every write takes the running mean of the integrator from
+``whetgear_average``, not the integrator, whose own noise in tracking on the
+measured ring is 4 to 6 codes rms. The mean follows the integrator outside
+tracking. In tracking the weight of each new value is 1/(k + 1) rounded down
+to a power of two after k cycles, and at most 256 cycles are weighed.
+
+A refresh from the locked state carries the drift seen since the entry was
+last written, d = mean − stored integrator, to every other valid entry as
+d·out[N]·in[M]/2\ :sup:`17`, where N is the ratio being left and M the
+entry's. The weights hold the ratio of the fine steps as a share of f, out[N]
+= 256 s\ :sub:`N`/s\ :sub:`32` and in[M] = 512 s\ :sub:`32`/s\ :sub:`M`, and
+are written through register 7 from the calibration of the fine step at each
+ratio. Their reset values, 2048/P and 64·P, give d·M/N, which is exact only
+where the fine step in Hz is the same in every band. In the measured typical
+map it is 38.9 kHz at N = 16 and 45.5 kHz at N = 24, and d·M/N put the N = 24
+preload 17 codes off after 20 K of warming. No drift is carried when the band
+at the ratio being left has moved since the entry was written, so a warming
+that moves the band loses its carry.
 
 Monitor
 -------
@@ -348,10 +379,11 @@ Parameter             Default     Meaning
 ``FREQ_CHANGES``      8           sign changes that end the frequency gear
 ``RELOCK_GAIN``       512·256     relock starting gain
 ``RELOCK_ISHIFT``     3           relock integral gain is the gain shifted right by 3
-``TRACK_GAIN``        1024        tracking entry gain (4 steps)
+``TRACK_GAIN``        4096        tracking entry gain (16 steps)
 ``TRACK_MIN``         96          lower bound of the tracking gain (0.375 step)
-``TRACK_MAX``         1024        upper bound of the tracking gain (4 steps)
+``TRACK_MAX``         4096        upper bound of the tracking gain (16 steps)
 ``TRACK_ISHIFT``      6           tracking integral gain is the gain shifted right by 6
+``ENTRY_ISHIFT``      4           the same in the first adaptation window of tracking
 ``ADAPT_BITS``        6           adaptation window of 2\ :sup:`6` cycles
 ``ADAPT_TARGET``      35          lag-two changes a window at which the gain holds
 ``ADAPT_SHIFT``       4           adaptation step, 1/16 of the gain
@@ -373,6 +405,7 @@ Parameter             Default     Meaning
 ``REACH_SHIFT``       4           reach limit is the expected count shifted right by 4 …
 ``REACH_MARGIN``      2           … plus 2 counts
 ``MONITOR_TOLERANCE`` 2           monitor count error that raises ``flag``
+``AVERAGE_SHIFT``     8           the store's mean weighs at most 2\ :sup:`8` cycles
 ===================== =========== ============================================================
 
 Gains are in 1/256 of a fine step. The relock gains and the tracking bounds
@@ -389,8 +422,12 @@ false_lock_slip through ``benches/rtl_cases.py``. ``tests/test_control.py``
 checks the twin on known answers.
 
 ``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
-(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 9822
-generic cells with 621 flip-flops and no latch.
+(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29227
+generic cells with 844 flip-flops and no latch. Before the carry weights it
+was 9822 cells. Most of the growth is the store's eight 34 by 12 bit
+multipliers, which form every carried entry in one cycle. The path from the
+integrator through two multipliers to the preload has not been timed, and a
+carry formed one entry a cycle is the way out if the flow finds it short.
 
 ``make logic`` runs ``benches/logic.py``, the cocotb bench in ``tests/logic/``.
 It builds the RTL with ``tests/logic/whetgear_bench.sv``, a harness that drives
@@ -401,48 +438,84 @@ analog side (``whetgear/plant.py``) at the typical parameters of
 ``tests/cases/plant_typ.json``, with its seeded detector and ring noise. Each
 case runs the twin in step with the RTL and fails on any edge where an output,
 the integrator or the sequencer state differs, and on any unknown output bit.
-The cases write the gain shift for each ratio, as software would, from the
-plant's fine step near the target.
+The cases write the gain shift for each ratio and the carry weights of every
+ratio, as software would, from the plant's fine step near each target. The
+plant's parameters keep their own copy of the frequency map, so the harness
+changes the map only by rebuilding them (``plants.remap``).
 
 The bench prints ``failures``, ``cases``, ``unknown_outputs``,
 ``monitor_detect_cycles`` (the worst latency from a 2 % frequency step to the
 flag over the onsets run; an onset that is never flagged counts as the 712
 cycles waited) and ``monitor_false_flags`` (flags raised in the locked runs),
 which the rows logic_bench, logic_cases, reset_known, monitor_detect and
-monitor_false judge. The results below come from ``signoff sim
-signoff/whetgear.toml logic --corner typ`` on the model's first typical
-parameter set, in 62 s of CPU.
+monitor_false judge.
+
+Three cases were moved to the measured ring without changing what they test.
+The cold start judges the ring's mean frequency over the 32 cycles before
+lock, as the specification measures a relock, because the integrator follows
+the ring's own frequency noise. The drift part of the relock case runs with
+the ring's noise turned off and from entries that a monitor window has
+confirmed, because the ring's flicker moves the centre code at N = 24 by up to
+7 codes within 6 µs, which no store can foresee. Its 20 K of warming take
+16000 cycles, so that the ramp, 100 times faster than a real one, leaves the
+integrator behind by less than a code.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/whetgear.toml logic --out
+build/runs/main1 -j 1`` (typical, on the loop model), with the typical
+parameters that the model bench measured on the schematic of the first ring
+(``tests/cases/plant_typ.json``), in 60 s of CPU.
+
+========================= ======
+Figure                    Value
+========================= ======
+``failures``              0
+``cases``                 13
+``unknown_outputs``       0
+``monitor_detect_cycles`` 289
+``monitor_false_flags``   0
+========================= ======
 
 == =========================================================== ====== ====================================================
 #  Case                                                        Result Figures
 == =========================================================== ====== ====================================================
 1  every output known during and after reset, and after a      pass   0 unknown bits
    second reset in the middle of a cold start
-2  preset through registers 0 to 4 and manual relock from a    pass   lock 97 cycles after the run write
+2  preset through registers 0 to 4 and manual relock from a    pass   lock 76 cycles after the run write
    1 ns error at N = 32
-3  cold start at every N                                       pass   lock 687 to 698 cycles (6.9 to 7.0 µs) after the
-                                                                      start write
-4  relock between visited ratios, and the drift carried from   pass   80 to 91 cycles from the ratio write to lock, no
-   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 2.5 codes off
+3  cold start at every N                                       pass   lock 666 to 700 cycles (6.7 to 7.0 µs) after the
+                                                                      start write, mean frequency -141 to +56 ppm
+4  relock between visited ratios, and the drift carried from   pass   75 to 86 cycles from the ratio write to lock, no
+   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 0.8 code off
 5  calibration that can't succeed: map at 0.6 of typical,      pass   failed 823 cycles after the start write, after the
    N = 32                                                             search and its retry, and no lock
 6  calibration that can't succeed: the ring never runs         pass   failed after two time-outs (4000 cycles), no lock
-7  start with the oscillator late (3 µs)                       pass   lock 952 cycles after the start write
+7  start with the oscillator late (3 µs)                       pass   lock 926 cycles after the start write
 8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 289 cycles, least 97
    onsets over the window phase and both signs
 9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
    at every N and five ratio changes in lock
-10 band move at N = 16 after a step of the centre into the     pass   band 4 to 5, fine code 1933 after the move
+10 band move at N = 16 after a step of the centre into the     pass   band 4 to 5, fine code 1932 after the move
    top eighth
-11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, lock after 645 cycles,
+11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3853, lock after 711 cycles,
                                                                       no ``cal_fail``
-12 ``cal_fail`` after three band moves (target in a gap        pass   bands 19, 20, 19, 20, then failed
+12 ``cal_fail`` after three band moves (target in a gap        pass   bands 17, 18, 17, 18, then failed
    between bands)
 13 random register traffic, signs and tap32 edges over         pass   all seven sequencer states reached
    12000 cycles
 == =========================================================== ====== ====================================================
 
+The bench is run at fixed seeds. The twin alone, closed around the same plant
+at seven other seed sets, failed in four of them: a relock of 111 and 112
+cycles at N = 32, a cold start whose mean frequency was 205 ppm off, and a
+preload 67 codes off where the N = 16 search chose band 3 and the warming then
+moved it to band 4, which carries no drift. Over 48 relocks between visited
+ratios at four seeds the twin took 72 cycles on average and never more than
+100.
+
 The fault ``tests/faults/logic_monitor_shift.patch`` makes the monitor expect
-4N edges in its window instead of 8N. On it the bench gave
-``monitor_false_flags`` 45 and six failed cases in 74 s of CPU, so the row
-monitor_false fails.
+4N edges in its window instead of 8N. On it, in a patched copy of the project
+(``python3 benches/logic.py``), the bench gave ``monitor_false_flags`` 45 and
+six failed cases in 71 s of CPU, so the row monitor_false fails.

@@ -10,10 +10,11 @@ module whetgear_ctrl #(
   parameter int          FREQ_CHANGES    = 8,
   parameter int          RELOCK_GAIN     = 512 * 256,
   parameter int          RELOCK_ISHIFT   = 3,
-  parameter int          TRACK_GAIN      = 1024,
+  parameter int          TRACK_GAIN      = 4096,
   parameter int          TRACK_MIN       = 96,
-  parameter int          TRACK_MAX       = 1024,
+  parameter int          TRACK_MAX       = 4096,
   parameter int          TRACK_ISHIFT    = 6,
+  parameter int          ENTRY_ISHIFT    = 4,
   parameter int          ADAPT_BITS      = 6,
   parameter int          ADAPT_TARGET    = 35,
   parameter int          ADAPT_SHIFT     = 4,
@@ -34,7 +35,8 @@ module whetgear_ctrl #(
   parameter int          STEP_SCALE      = 1667,
   parameter int          REACH_SHIFT     = 4,
   parameter int          REACH_MARGIN    = 2,
-  parameter int          MONITOR_TOLERANCE = 2
+  parameter int          MONITOR_TOLERANCE = 2,
+  parameter int          AVERAGE_SHIFT   = 8
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -64,10 +66,10 @@ module whetgear_ctrl #(
   localparam logic [1:0] GEAR_TRACK     = 2'd2;
 
   logic                  run, auto_mode, start, resume, cold;
-  logic                  ratio_write, band_write, fine_write, store_clear, step_write;
+  logic                  ratio_write, band_write, fine_write, store_clear, step_write, weight_write;
   logic [1:0]            gain_shift;
   logic [COUNT_BITS-1:0] tap_count;
-  logic [19:0]           code, integ;
+  logic [19:0]           code, integ, average;
 
   logic [2:0]            state, sequencer_command, manual_command, command;
   logic                  sequencer_load, load;
@@ -77,13 +79,10 @@ module whetgear_ctrl #(
   logic [5:0]            search_value, search_result;
   logic [11:0]           search_step;
   logic [2:0]            store_ratio;
-  logic                  store_update, store_valid;
+  logic                  store_update, store_carry, store_valid;
   logic [5:0]            store_band;
   logic [19:0]           store_integ, store_moved;
   logic                  restart, good;
-
-  logic unused;
-  assign unused = ^reg_wdata[15:12];
 
   whetgear_regs regs (
     .ref_clk    (ref_clk),
@@ -102,7 +101,8 @@ module whetgear_ctrl #(
     .band_write (band_write),
     .fine_write (fine_write),
     .store_clear(store_clear),
-    .step_write (step_write)
+    .step_write (step_write),
+    .weight_write(weight_write)
   );
 
   whetgear_tap_count #(
@@ -160,6 +160,7 @@ module whetgear_ctrl #(
     .search_abort     (search_abort),
     .store_ratio      (store_ratio),
     .store_update     (store_update),
+    .store_carry      (store_carry),
     .restart          (restart)
   );
 
@@ -195,10 +196,13 @@ module whetgear_ctrl #(
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .clear       (store_clear),
+    .weight_write(weight_write),
+    .weight_data (reg_wdata),
     .update      (store_update),
+    .carry       (store_carry),
     .update_ratio(ratio),
     .update_band (band),
-    .update_integ(integ),
+    .update_integ(average),
     .read_ratio  (store_ratio),
     .read_valid  (store_valid),
     .read_band   (store_band),
@@ -226,6 +230,7 @@ module whetgear_ctrl #(
     .TRACK_MIN    (TRACK_MIN),
     .TRACK_MAX    (TRACK_MAX),
     .TRACK_ISHIFT (TRACK_ISHIFT),
+    .ENTRY_ISHIFT (ENTRY_ISHIFT),
     .ADAPT_BITS   (ADAPT_BITS),
     .ADAPT_TARGET (ADAPT_TARGET),
     .ADAPT_SHIFT  (ADAPT_SHIFT)
@@ -240,6 +245,17 @@ module whetgear_ctrl #(
     .code      (code),
     .integ     (integ),
     .gear      (gear)
+  );
+
+  whetgear_average #(
+    .FINE_RESET(FINE_RESET),
+    .SHIFT     (AVERAGE_SHIFT)
+  ) average_integ (
+    .ref_clk (ref_clk),
+    .rst_n   (rst_n),
+    .tracking(gear == GEAR_TRACK),
+    .integ   (integ),
+    .average (average)
   );
 
   whetgear_dsm #(

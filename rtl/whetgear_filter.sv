@@ -9,10 +9,11 @@ module whetgear_filter #(
   parameter int          FREQ_CHANGES  = 8,
   parameter int          RELOCK_GAIN   = 512 * 256,
   parameter int          RELOCK_ISHIFT = 3,
-  parameter int          TRACK_GAIN    = 1024,
+  parameter int          TRACK_GAIN    = 4096,
   parameter int          TRACK_MIN     = 96,
-  parameter int          TRACK_MAX     = 1024,
+  parameter int          TRACK_MAX     = 4096,
   parameter int          TRACK_ISHIFT  = 6,
+  parameter int          ENTRY_ISHIFT  = 4,
   parameter int          ADAPT_BITS    = 6,
   parameter int          ADAPT_TARGET  = 35,
   parameter int          ADAPT_SHIFT   = 4
@@ -44,7 +45,7 @@ module whetgear_filter #(
   localparam logic signed [23:0] CODE_MAX = 24'sd1048575;
 
   logic [GAIN_BITS-1:0]   gain;
-  logic                   released;
+  logic                   released, preloaded, fresh;
   logic                   last_early, prior_early;
   logic [1:0]             history;
   logic [ADAPT_BITS-1:0]  adapt_count;
@@ -105,9 +106,12 @@ module whetgear_filter #(
     released_next = released;
     case (gear)
       GEAR_RELOCK: begin
+        // a relock from stored or written codes keeps its integrator, whose
+        // swings at the large early gains cost more cycles than the codes'
+        // error; a relock after the frequency gear releases it at once
         if (changed) begin
           gain_next     = gain >> 1;
-          released_next = 1'b1;
+          released_next = !preloaded;
           if ((gain >> 1) <= track_gain) begin
             gear_next = GEAR_TRACK;
             gain_next = track_gain;
@@ -139,7 +143,7 @@ module whetgear_filter #(
     if (gear == GEAR_RELOCK && released_next)
       istep = gain_next >> RELOCK_ISHIFT;
     else if (gear == GEAR_TRACK)
-      istep = gain_next >> TRACK_ISHIFT;
+      istep = gain_next >> (fresh ? ENTRY_ISHIFT : TRACK_ISHIFT);
     else if (gear == GEAR_FREQ)
       istep = freq_igain;
 
@@ -172,6 +176,8 @@ module whetgear_filter #(
       gear          <= GEAR_HOLD;
       gain          <= GAIN_BITS'(RELOCK_GAIN);
       released      <= 1'b0;
+      preloaded     <= 1'b0;
+      fresh         <= 1'b0;
       integ         <= {FINE_RESET, 8'd0};
       last_early    <= 1'b0;
       prior_early   <= 1'b0;
@@ -201,10 +207,11 @@ module whetgear_filter #(
           freq_sum     <= '0;
         end
         COMMAND_RELOCK: begin
-          gear     <= GEAR_RELOCK;
-          gain     <= relock_gain;
-          released <= 1'b0;
-          history  <= 2'b00;
+          gear      <= GEAR_RELOCK;
+          gain      <= relock_gain;
+          released  <= 1'b0;
+          preloaded <= 1'b1;
+          history   <= 2'b00;
         end
         COMMAND_TRACK: begin
           gear          <= GEAR_TRACK;
@@ -212,25 +219,35 @@ module whetgear_filter #(
           history       <= 2'b00;
           adapt_count   <= '0;
           adapt_changes <= '0;
+          fresh         <= 1'b1;
         end
         default: begin
           if (gear != GEAR_HOLD) begin
             history <= {history[0], 1'b1};
             if (freq_exit) begin
-              gear     <= GEAR_RELOCK;
-              gain     <= relock_gain;
-              released <= 1'b0;
-              history  <= 2'b00;
-              integ    <= freq_sum_next[SUM_BITS-1:FREQ_BITS];
+              gear      <= GEAR_RELOCK;
+              gain      <= relock_gain;
+              released  <= 1'b0;
+              preloaded <= 1'b0;
+              history   <= 2'b00;
+              integ     <= freq_sum_next[SUM_BITS-1:FREQ_BITS];
             end else begin
               gear     <= gear_next;
               gain     <= gain_next;
               released <= released_next;
               integ    <= integ_next;
             end
+            // tracking starts with a larger integral gain for its first
+            // adaptation window, to take out the relock's residual quickly
+            if (gear == GEAR_RELOCK && gear_next == GEAR_TRACK) begin
+              adapt_count   <= '0;
+              adapt_changes <= '0;
+              fresh         <= 1'b1;
+            end
             if (gear == GEAR_TRACK) begin
               adapt_count   <= adapt_count + 1'b1;
               adapt_changes <= (&adapt_count) ? '0 : window_changes;
+              fresh         <= fresh && !(&adapt_count);
             end
             if (gear == GEAR_FREQ && !freq_armed) begin
               freq_armed <= changed;

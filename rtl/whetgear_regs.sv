@@ -17,7 +17,8 @@ module whetgear_regs (
   output logic        band_write,
   output logic        fine_write,
   output logic        store_clear,
-  output logic        step_write
+  output logic        step_write,
+  output logic        weight_write
 );
 
   localparam logic [3:0] ADDR_CTRL  = 4'd0;
@@ -27,6 +28,7 @@ module whetgear_regs (
   localparam logic [3:0] ADDR_GAIN  = 4'd4;
   localparam logic [3:0] ADDR_STORE = 4'd5;
   localparam logic [3:0] ADDR_STEP  = 4'd6;
+  localparam logic [3:0] ADDR_CARRY = 4'd7;
 
   logic ctrl_write;
 
@@ -45,6 +47,7 @@ module whetgear_regs (
   assign fine_write  = reg_we && reg_addr == ADDR_FINE;
   assign store_clear = reg_we && reg_addr == ADDR_STORE && reg_wdata[0];
   assign step_write  = reg_we && reg_addr == ADDR_STEP;
+  assign weight_write = reg_we && reg_addr == ADDR_CARRY;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -48,6 +48,7 @@ module whetgear_sequencer #(
   output logic        search_abort,
   output logic [2:0]  store_ratio,
   output logic        store_update,
+  output logic        store_carry,
   output logic        restart
 );
 
@@ -59,8 +60,8 @@ module whetgear_sequencer #(
   localparam logic [2:0] STATE_LOCKED  = 3'd5;
   localparam logic [2:0] STATE_FAILED  = 3'd6;
 
-  localparam logic [1:0] GEAR_HOLD  = 2'd0;
   localparam logic [1:0] GEAR_TRACK = 2'd2;
+  localparam logic [1:0] GEAR_FREQ  = 2'd3;
 
   localparam logic [2:0] COMMAND_NONE   = 3'd0;
   localparam logic [2:0] COMMAND_HOLD   = 3'd1;
@@ -72,7 +73,8 @@ module whetgear_sequencer #(
 
   // the band moves when the integrator, not the dithered code, comes within an
   // eighth of the fine range of either end, so relock's large proportional
-  // steps do not move it
+  // steps do not move it; relock is also left out because its integral swings
+  // while the phase is pulled in
   localparam logic [11:0] NEAR_LOW  = 12'd512;
   localparam logic [11:0] NEAR_HIGH = 12'd3584;
 
@@ -88,7 +90,7 @@ module whetgear_sequencer #(
   logic [11:0]           band_step, step_next;
 
   logic [11:0]           whole;
-  logic                  running, timing, timeout, new_ratio, near_low, near_high;
+  logic                  moving, timing, timeout, new_ratio, near_low, near_high;
   logic                  at_end, rail;
   logic [19:0]           step_integ, moved_down, moved_up;
 
@@ -101,7 +103,7 @@ module whetgear_sequencer #(
 
   assign cal_fail    = state == STATE_FAILED;
   assign whole       = integ[19:8];
-  assign running     = gear != GEAR_HOLD;
+  assign moving      = gear == GEAR_FREQ || gear == GEAR_TRACK;
   assign near_low    = whole < NEAR_LOW;
   assign near_high   = whole >= NEAR_HIGH;
 
@@ -113,6 +115,12 @@ module whetgear_sequencer #(
   assign timeout     = timing && timer == TIMER_BITS'(TIMEOUT_CYCLES - 1);
   assign new_ratio   = ratio_write && reg_wdata[2:0] != ratio;
   assign store_ratio = ratio_write ? reg_wdata[2:0] : ratio;
+
+  // a lock that no monitor window has confirmed refreshes its own entry but
+  // carries no drift, because its integrator still holds part of the preload's
+  // error; formed outside the sequence so that the store's moved entry, which
+  // depends on it, does not loop back into the block that reads that entry
+  assign store_carry = auto_mode && !cold && new_ratio && lock && state == STATE_LOCKED;
 
   // a band move re-centres the integrator by the measured band step
   assign step_integ = {band_step, 8'd0};
@@ -187,7 +195,7 @@ module whetgear_sequencer #(
         settle_relock_next = 1'b1;
         band_next          = store_band;
         load               = 1'b1;
-        load_value         = lock ? store_moved : store_integ;
+        load_value         = store_carry ? store_moved : store_integ;
       end else begin
         state_next   = STATE_SEARCH;
         search_start = 1'b1;
@@ -236,10 +244,13 @@ module whetgear_sequencer #(
           end
         end
         STATE_ACQUIRE, STATE_LOCKED: begin
-          if (running && rail) begin
+          // the frequency and relock gears can touch the rail while they pull
+          // the phase in, so only tracking fails there and the time-out
+          // catches an acquisition that never ends
+          if (gear == GEAR_TRACK && rail) begin
             state_next = STATE_FAILED;
             command    = COMMAND_HOLD;
-          end else if (running && (near_high || near_low) && !at_end) begin
+          end else if (moving && (near_high || near_low) && !at_end) begin
             command = COMMAND_HOLD;
             if (moves == 2'(MOVES)) begin
               state_next = STATE_FAILED;
@@ -259,8 +270,9 @@ module whetgear_sequencer #(
           end else if (state == STATE_ACQUIRE && lock) begin
             // the time-out and the move count take a lock only once a monitor
             // window has confirmed its frequency, though lock itself is asserted
-            // without waiting
-            store_update = !store_valid;
+            // without waiting; the entry is written at the first lock and again,
+            // without a carry, at the confirmation
+            store_update = !store_valid || good;
             if (good) begin
               state_next   = STATE_LOCKED;
               timer_next   = '0;

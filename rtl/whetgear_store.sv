@@ -1,12 +1,16 @@
 `timescale 1ns / 1ps
 
-// the fine step in Hz is about the same in every band, so a drift of d codes
-// seen at divide ratio N is carried to the entry of ratio M as d M / N codes
+// a drift of d codes seen at ratio N is carried to the entry of ratio M as
+// d out[N] in[M] / 2^17 codes; the reset weights give d M / N, which holds
+// where the fine step in Hz is the same in every band
 module whetgear_store (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        clear,
+  input  logic        weight_write,
+  input  logic [15:0] weight_data,
   input  logic        update,
+  input  logic        carry,
   input  logic [2:0]  update_ratio,
   input  logic [5:0]  update_band,
   input  logic [19:0] update_integ,
@@ -17,18 +21,20 @@ module whetgear_store (
   output logic [19:0] read_moved
 );
 
-  localparam int SCALE_BITS = 11;
+  localparam int SCALE_BITS = 17;
 
   logic [7:0]         valid;
   logic [5:0]         band  [8];
   logic [19:0]        integ [8];
+  logic [11:0]        out_weight [8];
+  logic [11:0]        in_weight  [8];
 
   logic               follow;
   logic signed [21:0] drift;
   logic signed [33:0] per_divide;
   logic [19:0]        moved [8];
 
-  // 2048 / P for the ratio being left, P = ratio + 4
+  // reset out weights, 2048 / P with P = ratio + 4
   function automatic logic [11:0] reciprocal(input logic [2:0] ratio);
     case (ratio)
       3'd0:    return 12'd512;
@@ -43,27 +49,27 @@ module whetgear_store (
   endfunction
 
   function automatic logic [19:0] carried(input logic [19:0] value, input logic signed [33:0] amount,
-                                          input logic [3:0] divide);
-    logic signed [37:0] shift;
-    logic signed [38:0] sum;
-    shift = ($signed({{4{amount[33]}}, amount}) * $signed({34'd0, divide})) >>> SCALE_BITS;
-    sum   = $signed({19'd0, value}) + $signed({shift[37], shift});
+                                          input logic [11:0] weight);
+    logic signed [46:0] shift;
+    logic signed [47:0] sum;
+    shift = ($signed({{13{amount[33]}}, amount}) * $signed({35'd0, weight})) >>> SCALE_BITS;
+    sum   = $signed({28'd0, value}) + $signed({shift[46], shift});
     if (sum < 0)
       return 20'd0;
-    else if (sum > 39'sd1048575)
+    else if (sum > 48'sd1048575)
       return 20'hfffff;
     else
       return sum[19:0];
   endfunction
 
-  assign follow     = valid[update_ratio] && band[update_ratio] == update_band;
+  assign follow     = carry && valid[update_ratio] && band[update_ratio] == update_band;
   assign drift      = $signed({2'b00, update_integ}) - $signed({2'b00, integ[update_ratio]});
-  assign per_divide = $signed({{12{drift[21]}}, drift}) * $signed({22'd0, reciprocal(update_ratio)});
+  assign per_divide = $signed({{12{drift[21]}}, drift}) * $signed({22'd0, out_weight[update_ratio]});
 
   always_comb
     for (int i = 0; i < 8; i++)
       moved[i] = follow && valid[i] && 3'(i) != update_ratio
-                 ? carried(integ[i], per_divide, 4'(i) + 4'd4) : integ[i];
+                 ? carried(integ[i], per_divide, in_weight[i]) : integ[i];
 
   // read_moved is the entry as the update in this cycle leaves it, for a
   // preload taken in the same cycle as the update of the ratio being left
@@ -71,6 +77,21 @@ module whetgear_store (
   assign read_band  = band[read_ratio];
   assign read_integ = integ[read_ratio];
   assign read_moved = moved[read_ratio];
+
+  // carry weights, written by ratio: bit 12 selects in over out
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 8; i++) begin
+        out_weight[i] <= reciprocal(3'(i));
+        in_weight[i]  <= 12'(64 * (i + 4));
+      end
+    end else if (weight_write) begin
+      if (weight_data[12])
+        in_weight[weight_data[15:13]] <= weight_data[11:0];
+      else
+        out_weight[weight_data[15:13]] <= weight_data[11:0];
+    end
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

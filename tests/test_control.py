@@ -36,7 +36,7 @@ def test_register_preset_reaches_outputs_at_the_next_edge():
     assert controller.en == 1 and controller.gear == 0
 
 
-def test_relock_halves_the_gain_and_releases_the_integrator_at_the_first_change():
+def test_relock_from_preset_codes_halves_the_gain_and_keeps_the_integrator():
     controller = Controller()
     write(controller, 3, 2000)
     write(controller, 0, 3)
@@ -46,12 +46,68 @@ def test_relock_halves_the_gain_and_releases_the_integrator_at_the_first_change(
     assert controller.fine == 2000 + 512 and controller.integ == 2000 << 8
     controller.step(0, 0, 0)
     assert controller.integ == 2000 << 8
+    # first change: gain 256 steps, and still no integral step
+    controller.step(1, 0, 0)
+    assert controller.integ == 2000 << 8
+    assert controller.fine == 2000 - 256
+    controller.step(1, 0, 0)
+    assert controller.integ == 2000 << 8
+
+
+def test_relock_after_the_frequency_gear_releases_the_integrator_at_the_first_change():
+    controller = Controller()
+    filt = controller.filter
+    filt.evaluate(0, 2, 0, 0, 0)
+    filt.commit()
+    filt.freq_armed, filt.freq_count, filt.freq_changes = 1, 63, 8
+    filt.freq_sum = 2000 << 8 << 6
+    filt.history, filt.last_early = 3, 0
+    filt.evaluate(0, 0, 0, 0, 0)
+    filt.commit()
+    assert filt.gear == 1 and filt.preloaded == 0
+    start = filt.integ
+    filt.history = 3
+    filt.evaluate(1, 0, 0, 0, 0)
+    filt.commit()
     # first change: gain 256 steps, integral step 256/8 down
-    controller.step(1, 0, 0)
-    assert controller.integ == (2000 - 32) << 8
-    assert controller.fine == 2000 - 32 - 256
-    controller.step(1, 0, 0)
-    assert controller.integ == (2000 - 64) << 8
+    assert filt.integ == start - (32 << 8)
+
+
+def test_tracking_integral_is_larger_in_its_first_window():
+    controller = Controller()
+    write(controller, 3, 1500)
+    write(controller, 0, 7)
+    assert controller.gear == 2 and controller.filter.fresh == 1
+    gain = controller.parameters.track_gain
+    controller.step(0, 0, 0)
+    assert controller.integ == (1500 << 8) + (gain >> controller.parameters.entry_ishift)
+    stepped(controller, 63)
+    assert controller.filter.fresh == 0
+    before = controller.integ
+    controller.step(0, 0, 0)
+    assert controller.integ - before == controller.filter.gain >> controller.parameters.track_ishift
+
+
+def test_average_follows_outside_tracking_and_is_the_running_mean_in_it():
+    controller = Controller()
+    average = controller.average
+    average.evaluate(0, 1000 << 8)
+    average.commit()
+    assert average.average == 1000 << 8
+    # 1000 then 1064: the first tracking value replaces, the second is weighed a half
+    for value in (1000, 1064):
+        average.evaluate(1, value << 8)
+        average.commit()
+    assert average.average == 1032 << 8
+    # a long run of one value settles on it, and one far value then moves it by 1/256 of the distance only
+    for _ in range(2000):
+        average.evaluate(1, 1100 << 8)
+        average.commit()
+    assert abs(average.average - (1100 << 8)) <= 256
+    before = average.average
+    average.evaluate(1, 1356 << 8)
+    average.commit()
+    assert average.average - before == ((1356 << 8) - before) >> 8
 
 
 def test_delta_sigma_mean_is_the_fraction():
@@ -104,24 +160,57 @@ def test_store_carries_the_drift_scaled_by_the_divide_ratios_only_at_the_same_ba
     controller = Controller()
     store = controller.store
     for ratio, integ in ((0, 1000 << 8), (2, 3000 << 8), (4, 2000 << 8)):
-        store.evaluate(0, 1, ratio, 20, integ)
+        store.evaluate(0, 1, 0, ratio, 20, integ)
         store.commit()
     # 10 codes at N = 16 are 15 at N = 24 and 20 at N = 32
-    store.evaluate(0, 1, 0, 20, 1010 << 8)
+    store.evaluate(0, 1, 1, 0, 20, 1010 << 8)
     store.commit()
     assert store.read(0) == (1, 20, 1010 << 8)
     assert store.read(2) == (1, 20, 3015 << 8)
     assert store.read(4) == (1, 20, 2020 << 8)
     # and 20 codes down at N = 32 are 10 at N = 16 and 15 at N = 24
-    store.evaluate(0, 1, 4, 20, 2000 << 8)
+    store.evaluate(0, 1, 1, 4, 20, 2000 << 8)
     store.commit()
     assert store.read(0) == (1, 20, 1000 << 8)
     assert store.read(2) == (1, 20, 3000 << 8)
     # a band that moved in between carries nothing
-    store.evaluate(0, 1, 0, 21, 500 << 8)
+    store.evaluate(0, 1, 1, 0, 21, 500 << 8)
     store.commit()
     assert store.read(2)[2] == 3000 << 8
     assert store.read(1)[0] == 0
+
+
+def test_store_update_without_carry_writes_only_its_own_entry():
+    controller = Controller()
+    store = controller.store
+    for ratio, integ in ((0, 1000 << 8), (2, 3000 << 8)):
+        store.evaluate(0, 1, 0, ratio, 20, integ)
+        store.commit()
+    store.evaluate(0, 1, 0, 0, 20, 1010 << 8)
+    store.commit()
+    assert store.read(0)[2] == 1010 << 8
+    assert store.read(2)[2] == 3000 << 8
+
+
+def test_carry_weights_written_by_ratio_replace_the_divide_ratios():
+    controller = Controller()
+    store = controller.store
+    for ratio, integ in ((0, 1000 << 8), (2, 3000 << 8)):
+        store.evaluate(0, 1, 0, ratio, 20, integ)
+        store.commit()
+    # out weight 300 at N = 16 and in weight 700 at N = 24: 10 codes are 10 * 300 * 700 / 2^17 = 16.02 at N = 24
+    for data in (0 << 13 | 300, 2 << 13 | 1 << 12 | 700):
+        write(controller, 7, data)
+    assert store.out_weight[0] == 300 and store.in_weight[2] == 700
+    assert store.out_weight[2] == 341 and store.in_weight[0] == 256
+    store.evaluate(0, 1, 1, 0, 20, 1010 << 8)
+    store.commit()
+    carried = (10 << 8) * 300 * 700 >> 17
+    assert store.read(2)[2] == (3000 << 8) + carried
+    # and back at the reset weights of N = 24 and N = 16, which do not undo it
+    store.evaluate(0, 1, 1, 2, 20, 3000 << 8)
+    store.commit()
+    assert store.read(0)[2] == (1010 << 8) + (-carried * 341 * 256 >> 17)
 
 
 def test_garbled_input_is_refused():

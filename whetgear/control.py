@@ -12,7 +12,7 @@ COMMAND_NONE, COMMAND_HOLD, COMMAND_FREQ, COMMAND_RELOCK, COMMAND_TRACK = 0, 1, 
 STATE_NAMES = ("idle", "bias", "search", "settle", "acquire", "locked", "failed")
 STATE_IDLE, STATE_BIAS, STATE_SEARCH, STATE_SETTLE, STATE_ACQUIRE, STATE_LOCKED, STATE_FAILED = range(7)
 
-ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_FINE, ADDR_GAIN, ADDR_STORE, ADDR_STEP = range(7)
+ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_FINE, ADDR_GAIN, ADDR_STORE, ADDR_STEP, ADDR_CARRY = range(8)
 
 CODE_MAX = (1 << 20) - 1
 COUNT_BITS = 10
@@ -30,10 +30,11 @@ class Parameters:
     freq_changes: int = 8
     relock_gain: int = 512 * 256
     relock_ishift: int = 3
-    track_gain: int = 1024
+    track_gain: int = 4096
     track_min: int = 96
-    track_max: int = 1024
+    track_max: int = 4096
     track_ishift: int = 6
+    entry_ishift: int = 4
     adapt_bits: int = 6
     adapt_target: int = 35
     adapt_shift: int = 4
@@ -55,6 +56,7 @@ class Parameters:
     reach_shift: int = 4
     reach_margin: int = 2
     monitor_tolerance: int = 2
+    average_shift: int = 8
 
 
 def clamp_code(value):
@@ -88,6 +90,7 @@ class Registers:
         self.fine_write = int(we and address == ADDR_FINE)
         self.store_clear = int(we and address == ADDR_STORE and bool(data & 1))
         self.step_write = int(we and address == ADDR_STEP)
+        self.weight_write = int(we and address == ADDR_CARRY)
         self.next = (self.en, self.run, self.auto_mode, self.gain_shift)
         if we and address == ADDR_CTRL:
             self.next = (data & 1, (data >> 1) & 1, (data >> 3) & 1, self.gain_shift)
@@ -211,28 +214,31 @@ class Search:
 
 
 class Store:
-    """Valid, band and integrator of each ratio. An update carries its drift to the other entries, scaled by
-    their divide ratio over the one being left, through the reciprocal 2048 / P."""
+    """Valid, band and integrator of each ratio. An update carries its drift d to every other entry M as
+    d out[N] in[M] / 2^17, N the ratio being left. The reset weights, 2048 / P out and 64 P in, give d M / N."""
 
     RECIPROCALS = (512, 410, 341, 293, 256, 228, 205, 186)
+    SCALE_BITS = 17
 
     def __init__(self):
         self.valid = [0] * 8
         self.band = [0] * 8
         self.integ = [0] * 8
+        self.out_weight = list(self.RECIPROCALS)
+        self.in_weight = [64 * (index + 4) for index in range(8)]
 
     def read(self, ratio):
         return self.valid[ratio], self.band[ratio], self.integ[ratio]
 
-    def moved(self, ratio, band, integ):
+    def moved(self, ratio, band, integ, carry=1):
         """Each entry as an update of ratio with band and integ would leave it."""
-        follow = self.valid[ratio] and self.band[ratio] == band
-        per_divide = (integ - self.integ[ratio]) * self.RECIPROCALS[ratio]
-        return [clamp_code(self.integ[index] + ((per_divide * (index + 4)) >> 11))
+        follow = carry and self.valid[ratio] and self.band[ratio] == band
+        per_divide = (integ - self.integ[ratio]) * self.out_weight[ratio]
+        return [clamp_code(self.integ[index] + ((per_divide * self.in_weight[index]) >> self.SCALE_BITS))
                 if follow and self.valid[index] and index != ratio else self.integ[index] for index in range(8)]
 
-    def evaluate(self, clear, update, ratio, band, integ):
-        self.now_moved = self.moved(ratio, band, integ)
+    def evaluate(self, clear, update, carry, ratio, band, integ, weight_write=0, data=0):
+        self.now_moved = self.moved(ratio, band, integ, carry)
         self.next = (list(self.valid), list(self.band), list(self.integ))
         valid, bands, integs = self.next
         if clear:
@@ -243,9 +249,13 @@ class Store:
                     valid[index], bands[index], integs[index] = 1, band, integ
                 else:
                     integs[index] = self.now_moved[index]
+        self.next_weights = (list(self.out_weight), list(self.in_weight))
+        if weight_write:
+            self.next_weights[(data >> 12) & 1][(data >> 13) & 7] = data & 0xFFF
 
     def commit(self):
         self.valid, self.band, self.integ = self.next
+        self.out_weight, self.in_weight = self.next_weights
 
 
 class Sequencer:
@@ -258,10 +268,9 @@ class Sequencer:
         self.timer = self.wait_count = self.retried = self.moves = self.settle_relock = 0
         self.bias_meta = self.bias_ready = 0
 
-    def evaluate(self, regs, data, gear, integ, lock, flag, good, search, store):
+    def evaluate(self, regs, data, gear, integ, average, lock, flag, good, search, store):
         p = self.p
         whole = integ >> 8
-        running = gear != GEAR_HOLD
         near_low, near_high = whole < self.NEAR_LOW, whole >= self.NEAR_HIGH
         at_end = (near_high and self.band == 63) or (near_low and self.band == 0)
         rail = at_end and whole in (0xFFF, 0)
@@ -270,7 +279,7 @@ class Sequencer:
         new_ratio = regs.ratio_write and (data & 7) != self.ratio
         self.store_ratio = data & 7 if regs.ratio_write else self.ratio
         store_valid, store_band, store_integ = store.read(self.store_ratio)
-        store_moved = store.moved(self.ratio, self.band, integ)[self.store_ratio]
+        store_moved = store.moved(self.ratio, self.band, average)[self.store_ratio]
 
         step_integ = self.band_step << 8
         moved_down = CODE_MAX if integ > CODE_MAX - step_integ else integ + step_integ
@@ -280,7 +289,7 @@ class Sequencer:
         timer = self.timer + 1 if timing else 0
         wait, retried, moves, settle_relock = self.wait_count, self.retried, self.moves, self.settle_relock
         command, load, load_value = COMMAND_NONE, 0, p.fine_reset << 8
-        search_start = search_check = search_abort = store_update = 0
+        search_start = search_check = search_abort = store_update = store_carry = 0
 
         if regs.ratio_write:
             ratio = data & 7
@@ -307,10 +316,10 @@ class Sequencer:
         elif new_ratio and self.state != STATE_BIAS:
             command, timer, retried, moves = COMMAND_HOLD, 0, 0, 0
             if lock:
-                store_update = 1
+                store_update, store_carry = 1, int(self.state == STATE_LOCKED)
             if self.state != STATE_SEARCH and store_valid:
                 state, wait, settle_relock = STATE_SETTLE, 0, 1
-                band, load, load_value = store_band, 1, store_moved if lock else store_integ
+                band, load, load_value = store_band, 1, store_moved if store_carry else store_integ
             else:
                 state, search_start, load = STATE_SEARCH, 1, 1
                 search_check = int(self.state == STATE_SEARCH)
@@ -338,9 +347,9 @@ class Sequencer:
                 state = STATE_ACQUIRE
                 command = COMMAND_RELOCK if self.settle_relock else COMMAND_FREQ
         elif self.state in (STATE_ACQUIRE, STATE_LOCKED):
-            if running and rail:
+            if gear == GEAR_TRACK and rail:
                 state, command = STATE_FAILED, COMMAND_HOLD
-            elif running and (near_high or near_low) and not at_end:
+            elif gear in (GEAR_FREQ, GEAR_TRACK) and (near_high or near_low) and not at_end:
                 command = COMMAND_HOLD
                 if self.moves == p.moves:
                     state = STATE_FAILED
@@ -351,7 +360,7 @@ class Sequencer:
             elif flag and gear == GEAR_TRACK:
                 state, command = STATE_ACQUIRE, COMMAND_FREQ
             elif self.state == STATE_ACQUIRE and lock:
-                store_update = int(not store_valid)
+                store_update = int(not store_valid or good)
                 if good:
                     state, timer, retried, moves = STATE_LOCKED, 0, 0, 0
             elif self.state == STATE_LOCKED and not lock:
@@ -362,7 +371,7 @@ class Sequencer:
 
         self.command, self.load, self.load_value = command, load, load_value
         self.search_start, self.search_check, self.search_abort = search_start, search_check, search_abort
-        self.store_update = store_update
+        self.store_update, self.store_carry = store_update, store_carry
         self.restart = int(band != self.band or ratio != self.ratio)
         self.next = dict(state=state, band=band, ratio=ratio, band_step=band_step,
                          timer=timer & ((1 << max(p.timeout_cycles, 1).bit_length()) - 1),
@@ -384,10 +393,12 @@ class Filter:
         self.gear = GEAR_HOLD
         self.gain = p.relock_gain
         self.released = 0
+        self.preloaded = 0
         self.integ = p.fine_reset << 8
         self.last_early = self.prior_early = 0
         self.history = 0
         self.adapt_count = self.adapt_changes = 0
+        self.fresh = 0
         self.freq_armed = self.freq_count = self.freq_changes = self.freq_sum = 0
 
     def evaluate(self, early, command, gain_shift, load, load_value):
@@ -408,7 +419,7 @@ class Filter:
         gear_next, gain_next, released_next = self.gear, self.gain, self.released
         if self.gear == GEAR_RELOCK:
             if changed:
-                gain_next, released_next = self.gain >> 1, 1
+                gain_next, released_next = self.gain >> 1, int(not self.preloaded)
                 if self.gain >> 1 <= track_gain:
                     gear_next, gain_next = GEAR_TRACK, track_gain
         elif self.gear == GEAR_TRACK and adapt_end:
@@ -422,7 +433,7 @@ class Filter:
         if self.gear == GEAR_RELOCK and released_next:
             istep = gain_next >> p.relock_ishift
         elif self.gear == GEAR_TRACK:
-            istep = gain_next >> p.track_ishift
+            istep = gain_next >> (p.entry_ishift if self.fresh else p.track_ishift)
         elif self.gear == GEAR_FREQ:
             istep = freq_igain
         direction = -1 if early else 1
@@ -436,9 +447,10 @@ class Filter:
         freq_sum_next = (self.freq_sum + self.code) & ((1 << (20 + p.freq_bits)) - 1)
         freq_exit = self.gear == GEAR_FREQ and freq_end and freq_changes_next >= p.freq_changes
 
-        after = dict(gear=self.gear, gain=self.gain, released=self.released, integ=self.integ,
+        after = dict(gear=self.gear, gain=self.gain, released=self.released, preloaded=self.preloaded,
+                   integ=self.integ,
                    last_early=int(early), prior_early=self.last_early, history=self.history,
-                   adapt_count=self.adapt_count, adapt_changes=self.adapt_changes,
+                   adapt_count=self.adapt_count, adapt_changes=self.adapt_changes, fresh=self.fresh,
                    freq_armed=self.freq_armed, freq_count=self.freq_count, freq_changes=self.freq_changes,
                    freq_sum=self.freq_sum)
         if command == COMMAND_HOLD:
@@ -447,19 +459,22 @@ class Filter:
             after.update(gear=GEAR_FREQ, gain=freq_gain, history=0, freq_armed=0, freq_count=0, freq_changes=0,
                        freq_sum=0)
         elif command == COMMAND_RELOCK:
-            after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, history=0)
+            after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, preloaded=1, history=0)
         elif command == COMMAND_TRACK:
-            after.update(gear=GEAR_TRACK, gain=track_gain, history=0, adapt_count=0, adapt_changes=0)
+            after.update(gear=GEAR_TRACK, gain=track_gain, history=0, adapt_count=0, adapt_changes=0, fresh=1)
         elif self.gear != GEAR_HOLD:
             after["history"] = ((self.history << 1) | 1) & 3
             if freq_exit:
-                after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, history=0,
+                after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, preloaded=0, history=0,
                            integ=freq_sum_next >> p.freq_bits)
             else:
                 after.update(gear=gear_next, gain=gain_next, released=released_next, integ=integ_next)
+                if self.gear == GEAR_RELOCK and gear_next == GEAR_TRACK:
+                    after.update(adapt_count=0, adapt_changes=0, fresh=1)
             if self.gear == GEAR_TRACK:
                 after["adapt_count"] = (self.adapt_count + 1) & ((1 << p.adapt_bits) - 1)
                 after["adapt_changes"] = 0 if adapt_end else window_changes
+                after["fresh"] = int(self.fresh and not adapt_end)
             if self.gear == GEAR_FREQ and not self.freq_armed:
                 after["freq_armed"] = int(changed)
             elif self.gear == GEAR_FREQ:
@@ -473,6 +488,27 @@ class Filter:
     def commit(self):
         for name, value in self.next.items():
             setattr(self, name, value)
+
+
+class Average:
+    """Mean of the integrator since tracking began, which the store takes; it follows the integrator in every other
+    gear. The weight of each new value halves as the count of tracking cycles doubles, down to 2^-average_shift."""
+
+    def __init__(self, p):
+        self.p = p
+        self.average = p.fine_reset << 8
+        self.count = 0
+
+    def evaluate(self, tracking, integ):
+        limit = 1 << self.p.average_shift
+        shift = min((self.count + 1).bit_length() - 1, self.p.average_shift)
+        if tracking:
+            self.next = (self.average + ((integ - self.average) >> shift), min(self.count + 1, limit))
+        else:
+            self.next = (integ, 0)
+
+    def commit(self):
+        self.average, self.count = self.next
 
 
 class DeltaSigma:
@@ -586,6 +622,7 @@ class Controller:
         self.store = Store()
         self.sequencer = Sequencer(p)
         self.filter = Filter(p)
+        self.average = Average(p)
         self.delta_sigma = DeltaSigma(p)
         self.lock_detector = LockDetector(p)
         self.monitor = Monitor(p)
@@ -610,8 +647,8 @@ class Controller:
         # the search's outputs do not depend on start or abort, which the sequencer forms from them, so the
         # search is evaluated once for its outputs and again for its next state
         self.search.evaluate(0, 0, 0, sequencer.ratio, regs.gain_shift, count)
-        sequencer.evaluate(regs, data, filt.gear, filt.integ, self.lock_detector.lock, self.monitor.flag,
-                           self.monitor.good, self.search, self.store)
+        sequencer.evaluate(regs, data, filt.gear, filt.integ, self.average.average, self.lock_detector.lock,
+                           self.monitor.flag, self.monitor.good, self.search, self.store)
         self.search.evaluate(sequencer.search_start, sequencer.search_check, sequencer.search_abort,
                              sequencer.ratio, regs.gain_shift, count)
 
@@ -631,13 +668,16 @@ class Controller:
         self.delta_sigma.evaluate(filt.code)
         self.monitor.evaluate(filt.gear == GEAR_TRACK, sequencer.restart, sequencer.ratio, count)
         self.lock_detector.evaluate(early, filt.gear == GEAR_TRACK, self.monitor.flag)
-        self.store.evaluate(regs.store_clear, sequencer.store_update, sequencer.ratio, sequencer.band, filt.integ)
+        self.average.evaluate(filt.gear == GEAR_TRACK, filt.integ)
+        self.store.evaluate(regs.store_clear, sequencer.store_update, sequencer.store_carry, sequencer.ratio,
+                            sequencer.band, self.average.average, regs.weight_write, data)
 
         regs.commit()
         self.tap_counter.commit(tap32_edges)
         self.search.commit()
         sequencer.commit(bias_ok)
         filt.commit()
+        self.average.commit()
         self.delta_sigma.commit()
         self.monitor.commit()
         self.lock_detector.commit()

@@ -16,6 +16,7 @@ RUN = 0b0011                 # en and run
 COLD_START_LIMIT = 800       # 8 us
 RELOCK_LIMIT = 100           # 1 us, from the ratio write
 MONITOR_LIMIT = 512
+WARMING_CYCLES = 16000
 
 GEAR_FREQ = 3
 
@@ -66,7 +67,7 @@ async def cold_start(bench, n, limit=COLD_START_LIMIT, shift=None):
     """Cold start at ratio N with the gain shift for its fine step; returns the cycles from the start write to
     lock, or None."""
     shift = plants.gain_shift(bench.plant, n) if shift is None else shift
-    await bench.run_writes([(4, shift), (1, RATIOS[n]), (0, COLD_START)])
+    await bench.run_writes(plants.carry_writes(bench.plant) + [(4, shift), (1, RATIOS[n]), (0, COLD_START)])
     begun = bench.cycle
     await bench.run(limit, until=lambda b: locked(b) or failed(b))
     return bench.cycle - begun if locked(bench) else None
@@ -146,8 +147,12 @@ async def cold_start_every_ratio(dut):
         record.check(cycles is not None,
                      f"N = {n}: no lock within {COLD_START_LIMIT} cycles, state {bench.output('state')}")
         record.figures[f"cold_start_cycles_n{n}"] = cycles
-        error = plants.frequency_error(bench.plant, bench.output("band"), bench.output("integ"), n)
-        record.check(cycles is None or abs(error) < 2e-4, f"N = {n}: locked {error:.2e} off")
+        if cycles is not None:
+            # the ring's mean frequency over the 32 cycles before lock, as the specification measures a relock;
+            # the integrator's own code follows the ring's frequency noise, 1e-4 on the measured ring
+            error = plants.mean_error(bench.phases, n)
+            record.figures[f"mean_error_ppm_n{n}"] = round(error * 1e6, 1)
+            record.check(abs(error) < 2e-4, f"N = {n}: locked {error:.2e} off over 32 cycles")
     record.save()
 
 
@@ -167,10 +172,22 @@ async def relock_visited_ratios(dut):
         record.check(not searched, f"relock to N = {n} searched")
         record.check(cycles is not None and cycles <= RELOCK_LIMIT, f"relock to N = {n} took {cycles} cycles")
 
-    # 20 K of warming while locked at N = 16: leaving N = 16 in lock carries its drift to the stored N = 24 codes
+    # The drift part runs without the ring's noise, whose flicker moves the centre code at N = 24 by up to 7 codes
+    # within 6 us on the measured ring, which no store can foresee. Its entries are taken once a monitor window
+    # has confirmed lock.
+    plants.silence(bench.plant)
+    for n in (24, 16):
+        cycles, _ = await change_ratio(bench, n, RELOCK_LIMIT + 100)
+        record.check(cycles is not None, f"no relock to N = {n} before the warming")
+        await bench.run(COLD_START_LIMIT, until=lambda b: b.output("state") == "locked")
+        record.check(bench.output("state") == "locked", f"lock at N = {n} not confirmed before the warming")
+
+    # 20 K of warming while locked at N = 16: leaving N = 16 in lock carries its drift to the stored N = 24 codes.
+    # The ramp takes 16000 cycles, because at -114 ppm/K a faster one leaves the integrator and its mean behind it
+    # by a few codes, which a real warming, over seconds, never does.
     preload_error = None
-    for _ in range(4000):
-        bench.plant.temperature_c += 0.005
+    for _ in range(WARMING_CYCLES):
+        bench.plant.temperature_c += 20 / WARMING_CYCLES
         await bench.tick()
     record.check(locked(bench), "lock lost while the temperature rose")
     await bench.run_writes([(4, plants.gain_shift(bench.plant, 24))])

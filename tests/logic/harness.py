@@ -1,6 +1,8 @@
 """Drives whetgear_bench around the loop model's analog side and checks the RTL against its Python twin at every
 rising edge of ref_clk."""
 
+from collections import deque
+
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from whetgear.control import STATE_NAMES, Controller
@@ -9,6 +11,8 @@ PERIOD_PS = 10_000
 TAP_PULSE_PS = 2_000
 TAP_SLOTS = 4
 FIELDS = ("band", "fine", "ratio", "en", "lock", "gear", "cal_fail", "flag", "integ", "state")
+# ring phase kept for the mean frequency over the last 32 periods
+PHASE_SAMPLES = 33
 
 
 class BenchError(Exception):
@@ -36,6 +40,7 @@ class Bench:
         self.last_tap_ps = -PERIOD_PS
         self.paused = False
         self.seen = None
+        self.phases = deque(maxlen=PHASE_SAMPLES)
 
     # stimulus
 
@@ -140,6 +145,7 @@ class Bench:
         if not self.paused:
             plant.cycle(twin.band, twin.fine, twin.ratio, twin.en)
             self.schedule_taps(plant.tap32_times_s)
+            self.phases.append(getattr(plant, "phase", None))
         write, self.pending = self.pending, None
         self.drive(plant.early, plant.bias_ok, write)
         if write is not None:

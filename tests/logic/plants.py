@@ -1,10 +1,11 @@
 """Plants for the logic bench: the loop model's analog side at its typical parameters, and the changes of its
 frequency map that the cases need."""
 
+import dataclasses
 import math
 from pathlib import Path
 
-from whetgear.plant import Plant, PlantParameters
+from whetgear.plant import Plant, PlantParameters, RatioNoise
 
 ROOT = Path(__file__).resolve().parents[2]
 TYPICAL = ROOT / "tests" / "cases" / "plant_typ.json"
@@ -48,14 +49,49 @@ def gain_shift(plant, n):
     return int(min(max(round(math.log2(DESIGN_STEP / step)), 0), 3))
 
 
-def frequency_error(plant, band, integ, n):
-    """Error of the settled frequency at the integrator's code, as a share of N times the reference."""
-    return frequency(plant, band, integ / 256) / (n * REFERENCE_HZ) - 1
+def relative_step(plant, n):
+    """Fine step as a share of f over 128 codes about the preset of ratio N."""
+    band, fine = preset(plant, n)
+    low, high = max(fine - 64, 0), min(fine + 64, 4095)
+    return (frequency(plant, band, high) / frequency(plant, band, low) - 1) / (high - low)
+
+
+def carry_writes(plant, ratios=(16, 20, 24, 28, 32)):
+    """Register 7 writes that set the store's carry weights from the fine step at each ratio, taken against the
+    step at N = 32: out 256 s / s32 and in 512 s32 / s."""
+    steps = {n: relative_step(plant, n) for n in ratios}
+    writes = []
+    for n, step in steps.items():
+        code = n // 4 - 4
+        out_weight = round(256 * step / steps[32])
+        in_weight = round(512 * steps[32] / step)
+        writes += [(7, code << 13 | min(out_weight, 4095)), (7, code << 13 | 1 << 12 | min(in_weight, 4095))]
+    return writes
+
+
+def mean_error(phases, n):
+    """Error of the ring's mean frequency over the periods between the first and last of phases, its cycle count
+    at successive ref edges, as a share of N times the reference."""
+    if len(phases) < 2 or any(phase is None for phase in phases):
+        raise ValueError("the ring's phase is not known over the whole span")
+    return (phases[-1] - phases[0]) / ((len(phases) - 1) * n) - 1
+
+
+def remap(plant, map_hz):
+    """Gives the plant a new frequency map from the next period on. The parameters are rebuilt, because they keep
+    their own copy of the map, taken when they are made, and never read map_hz again."""
+    plant.parameters = dataclasses.replace(plant.parameters, map_hz=map_hz)
+
+
+def silence(plant):
+    """Turns the ring's phase noise off from the next period on."""
+    quiet = [RatioNoise(entry.n, 0.0, 0.0) for entry in plant.parameters.noise]
+    plant.parameters = dataclasses.replace(plant.parameters, noise=quiet)
 
 
 def scale(plant, factor):
     """Every frequency of the map times factor, from the next period on."""
-    plant.parameters.map_hz = plant.parameters.map_hz * factor
+    remap(plant, plant.parameters.map_hz * factor)
 
 
 def move_centre(plant, band, integ, steps):
@@ -73,7 +109,7 @@ def open_gap(plant, n, narrowing):
     the mid-scale frequencies of the two bands about it."""
     parameters = plant.parameters
     middle = parameters.map_hz[:, [parameters.map_codes.index(2048)]]
-    parameters.map_hz = middle + (parameters.map_hz - middle) / narrowing
+    remap(plant, middle + (parameters.map_hz - middle) / narrowing)
     target = n * REFERENCE_HZ
     lower = max(b for b in range(64) if frequency(plant, b, 2048) <= target)
     between = math.sqrt(frequency(plant, lower, 2048) * frequency(plant, lower + 1, 2048))

@@ -3,9 +3,9 @@
 module whetgear_tb;
 
   localparam real   STEP_PS    = 0.5;
-  localparam int    TRACK_GAIN = 1024;
+  localparam int    TRACK_GAIN = 4096;
   localparam int    TRACK_MIN  = 96;
-  localparam int    TRACK_MAX  = 1024;
+  localparam int    TRACK_MAX  = 4096;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -203,19 +203,16 @@ module whetgear_tb;
     check(en == 1'b0 && ratio == 3'd4 && band == 6'd39, "clearing en keeps the codes");
     end_case();
 
-    begin_case("relock gain halves at each sign change, integrator released at the first");
+    begin_case("relock gain halves at each sign change, integrator kept in a relock from preset codes");
     preset(4, 39, 2000);
     start_relock();
     expected_gain = 512;
     last = 1'b1;
     integ_expected = {12'd2000, 8'd0};
-    // runs of 3, 2, 1 signs between changes, down to 8 steps
-    for (int run_index = 0; expected_gain > 8; run_index++) begin
-      for (int k = 0; k < 3 - (run_index % 3) && expected_gain > 8; k++) begin
+    // runs of 3, 2, 1 signs between changes, down to twice the tracking gain
+    for (int run_index = 0; expected_gain > TRACK_GAIN / 128; run_index++) begin
+      for (int k = 0; k < 3 - (run_index % 3) && expected_gain > TRACK_GAIN / 128; k++) begin
         drive_sign(last);
-        if (expected_gain < 512)
-          integ_expected = last ? integ_expected - expected_gain * 256 / 8
-                                : integ_expected + expected_gain * 256 / 8;
         expected_fine = last ? integ_expected / 256 - expected_gain : integ_expected / 256 + expected_gain;
         check(fine == 12'(expected_fine),
               $sformatf("gain %0d sign %b: fine %0d, expected %0d", expected_gain, last, fine, expected_fine));
@@ -279,7 +276,9 @@ module whetgear_tb;
     check(dut.ctrl.filter.gain == TRACK_GAIN, $sformatf("gain %0d/256 after a resume", dut.ctrl.filter.gain));
     drive_sign(1'b0);
     drive_sign(1'b0);
-    check(fine >= 12'd1500 && fine <= 12'd1506, $sformatf("fine %0d after two late signs from 1500", fine));
+    // the proportional step plus at most two integral steps
+    check(fine >= 12'(1500 + TRACK_GAIN / 256) && fine <= 12'(1502 + TRACK_GAIN / 256),
+          $sformatf("fine %0d after two late signs from 1500", fine));
     write_register(4'd0, 16'd1);
     end_case();
 
