@@ -224,7 +224,7 @@ Step 7 counts the upper neighbour when step 6 found its band at or below the
 target, and the lower one otherwise, so the two bands about the target are
 always compared. At band 63 found at or below the target there is no upper
 neighbour and step 7 is skipped. The difference of the two counts, at least
-one, times 1667/P fine codes per count (one count of 96 cycles is 1/(12N) of f,
+one, times 1667/P fine codes per count (one count of 96 cycles is 1/(12P) of f,
 at a fine step of 5e-5 of f), shifted by the gain shift, is written to the band
 step register. The found band is within reach when its count is within
 12P/16 + 2 counts of 12P (about 1/16 of f and the counting error); otherwise the
@@ -308,9 +308,9 @@ entry's. The weights hold the ratio of the fine steps as a share of f, out[N]
 = 256 s\ :sub:`N`/s\ :sub:`32` and in[M] = 512 s\ :sub:`32`/s\ :sub:`M`, and
 are written through register 7 from the calibration of the fine step at each
 ratio. Their reset values, 2048/P and 64·P, give d·M/N, which is exact only
-where the fine step in Hz is the same in every band. In the measured typical
-map it is 38.9 kHz at N = 16 and 45.5 kHz at N = 24, and d·M/N put the N = 24
-preload 17 codes off after 20 K of warming. No drift is carried when the band
+where the fine step in Hz is the same in every band. In the first ring's
+typical map it is 38.9 kHz at N = 16 and 45.5 kHz at N = 24, and d·M/N put the
+N = 24 preload 17 codes off after 20 K of warming. No drift is carried when the band
 at the ratio being left has moved since the entry was written, so a warming
 that moves the band loses its carry.
 
@@ -456,7 +456,7 @@ lock, as the specification measures a relock, because the integrator follows
 the ring's own frequency noise. The drift part of the relock case runs with
 the ring's noise turned off and from entries that a monitor window has
 confirmed, because the ring's flicker moves the centre code at N = 24 by up to
-7 codes within 6 µs, which no store can foresee. Its 20 K of warming take
+7 codes within 6 µs on the first ring, which no store can foresee. Its 20 K of warming take
 16000 cycles, so that the ramp, 100 times faster than a real one, leaves the
 integrator behind by less than a code.
 
@@ -464,58 +464,74 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/whetgear.toml logic --out
-build/runs/main1 -j 1`` (typical, on the loop model), with the typical
-parameters that the model bench measured on the schematic of the first ring
-(``tests/cases/plant_typ.json``), in 60 s of CPU.
+build/runs/NAME -j 1`` (typical, on the loop model) with the typical parameters
+that the model bench measured on the schematic, first of the single ring
+(run main1) and then of the split ring (run split1), which
+``tests/cases/plant_typ.json`` now holds. A run takes about 60 s of CPU.
 
-========================= ======
-Figure                    Value
-========================= ======
-``failures``              0
-``cases``                 13
-``unknown_outputs``       0
-``monitor_detect_cycles`` 289
-``monitor_false_flags``   0
-========================= ======
+========================= =========== ==========
+Figure                    First ring  Split ring
+========================= =========== ==========
+``failures``              0           0
+``cases``                 13          13
+``unknown_outputs``       0           0
+``monitor_detect_cycles`` 289         257
+``monitor_false_flags``   0           0
+CPU (s)                   60          56
+========================= =========== ==========
+
+The cases gave these figures on the split ring.
 
 == =========================================================== ====== ====================================================
 #  Case                                                        Result Figures
 == =========================================================== ====== ====================================================
 1  every output known during and after reset, and after a      pass   0 unknown bits
    second reset in the middle of a cold start
-2  preset through registers 0 to 4 and manual relock from a    pass   lock 76 cycles after the run write
+2  preset through registers 0 to 4 and manual relock from a    pass   lock 85 cycles after the run write
    1 ns error at N = 32
-3  cold start at every N                                       pass   lock 666 to 700 cycles (6.7 to 7.0 µs) after the
-                                                                      start write, mean frequency -141 to +56 ppm
-4  relock between visited ratios, and the drift carried from   pass   75 to 86 cycles from the ratio write to lock, no
-   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 0.8 code off
+3  cold start at every N                                       pass   lock 668 to 690 cycles (6.7 to 6.9 µs) after the
+                                                                      start write, mean frequency -182 to +134 ppm
+4  relock between visited ratios, and the drift carried from   pass   60 to 70 cycles from the ratio write to lock, no
+   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 3.2 codes off
 5  calibration that can't succeed: map at 0.6 of typical,      pass   failed 823 cycles after the start write, after the
    N = 32                                                             search and its retry, and no lock
 6  calibration that can't succeed: the ring never runs         pass   failed after two time-outs (4000 cycles), no lock
-7  start with the oscillator late (3 µs)                       pass   lock 926 cycles after the start write
-8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 289 cycles, least 97
+7  start with the oscillator late (3 µs)                       pass   lock 925 cycles after the start write
+8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 257 cycles, least 97
    onsets over the window phase and both signs
 9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
    at every N and five ratio changes in lock
-10 band move at N = 16 after a step of the centre into the     pass   band 4 to 5, fine code 1932 after the move
+10 band move at N = 16 after a step of the centre into the     pass   band 6 to 7, fine code 2753 after the move
    top eighth
-11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3853, lock after 711 cycles,
+11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3849, lock after 626 cycles,
                                                                       no ``cal_fail``
-12 ``cal_fail`` after three band moves (target in a gap        pass   bands 17, 18, 17, 18, then failed
+12 ``cal_fail`` after three band moves (target in a gap        pass   bands 27, 26, 27, 26, then failed
    between bands)
 13 random register traffic, signs and tap32 edges over         pass   all seven sequencer states reached
    12000 cycles
 == =========================================================== ====== ====================================================
 
-The bench is run at fixed seeds. The twin alone, closed around the same plant
-at seven other seed sets, failed in four of them: a relock of 111 and 112
-cycles at N = 32, a cold start whose mean frequency was 205 ppm off, and a
-preload 67 codes off where the N = 16 search chose band 3 and the warming then
-moved it to band 4, which carries no drift. Over 48 relocks between visited
-ratios at four seeds the twin took 72 cycles on average and never more than
-100.
+The split ring's noise is that of the first ring (4.9 ps rms of random walk a
+cycle), so a 32-cycle mean of its frequency has about 90 ppm rms of white FM
+alone, and the cold start's mean at lock comes within 18 ppm of the 200 ppm of
+the check at N = 16.
+
+The bench is run at fixed seeds. The twin alone, closed around the same
+plants at seven other seed sets, failed as follows. On the first ring, four
+sets failed: relocks of 111 and 112 cycles at N = 32, a cold start whose mean
+frequency was 205 ppm off, and a preload 67 codes off where the N = 16 search
+chose band 3 and the warming then moved it to band 4, which carries no drift.
+On the split ring, four sets failed: in three the band move left the fine code
+at 3455 to 3471, above the case's 3384, and in one the preload was 8.7 codes
+off. The band step register holds the search's count difference, one count
+(416 codes at N = 16) or two, against a band step of about 370 codes there, so
+the move lands up to 460 codes from the new centre and the frequency gear
+takes out the rest. Over 48 relocks between visited ratios at four seeds the
+twin took 72 cycles on average on the first ring and 69 on the split ring, and
+none took over 100.
 
 The fault ``tests/faults/logic_monitor_shift.patch`` makes the monitor expect
 4N edges in its window instead of 8N. On it, in a patched copy of the project
 (``python3 benches/logic.py``), the bench gave ``monitor_false_flags`` 45 and
-six failed cases in 71 s of CPU, so the row monitor_false fails.
+six failed cases on either ring (71 and 70 s of CPU), so the row
+monitor_false fails.
