@@ -274,6 +274,19 @@ Tracking starts at 16 steps with an integral of 1/16 of the gain for its first
 adaptation window, which removes the relock's residual within that window.
 At 16 steps (8 ps a cycle at a 5e-5 step) the proportional path also
 outruns the 4.9 ps rms a cycle of random walk that the measured ring adds.
+With the upper bound at 4 steps that noise kept the signs on one side for 50
+cycles at a time, and lock was dropped in locked runs.
+
+The wider bound moves the tracking bandwidth. ``tracking_bandwidth`` of
+``whetgear/model.py`` on the split ring's typical parameters, with the gain
+register at 1 for every ratio as the model bench writes it, gave 22.6 MHz at
+N = 32 and 22.3 MHz at N = 16, the gain settling at 22.5 and 12.9 codes. With
+the former bounds of 4 steps it gave 4.2 and 13.3 MHz, the gain held at its
+bound at both ratios. These runs were made by hand and are not recorded. The
+spread across ratios is gone because the gain now settles on the change rate
+rather than on its bound, but both figures are above the specification's
+5 MHz, which the adaptation target would have to lower at the cost of the
+lock detector's margin under this noise.
 
 The tracking gain adapts in 64-cycle windows. Each window counts the cycles
 whose sign differs from the sign two cycles before. More than 35 such changes

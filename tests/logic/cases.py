@@ -6,7 +6,7 @@ import random
 
 import cocotb
 
-from figures import rising_edges, worst_latency
+from figures import mean_error, rising_edges, worst_latency
 from harness import Bench
 import plants
 
@@ -150,7 +150,7 @@ async def cold_start_every_ratio(dut):
         if cycles is not None:
             # the ring's mean frequency over the 32 cycles before lock, as the specification measures a relock;
             # the integrator's own code follows the ring's frequency noise, 1e-4 on the measured ring
-            error = plants.mean_error(bench.phases, n)
+            error = mean_error(bench.phases, n)
             record.figures[f"mean_error_ppm_n{n}"] = round(error * 1e6, 1)
             record.check(abs(error) < 2e-4, f"N = {n}: locked {error:.2e} off over 32 cycles")
     record.save()

@@ -21,3 +21,11 @@ def rising_edges(levels, before=0):
         count += level == 1 and last == 0
         last = level
     return count
+
+
+def mean_error(phases, n):
+    """Error of the ring's mean frequency over the periods between the first and last of phases, its cycle count
+    at successive ref edges, as a share of N times the reference."""
+    if len(phases) < 2 or any(not isinstance(phase, (int, float)) or isinstance(phase, bool) for phase in phases):
+        raise ValueError(f"the ring's phase is not known over the whole span: {list(phases)[:4]}")
+    return (phases[-1] - phases[0]) / ((len(phases) - 1) * n) - 1

@@ -69,14 +69,6 @@ def carry_writes(plant, ratios=(16, 20, 24, 28, 32)):
     return writes
 
 
-def mean_error(phases, n):
-    """Error of the ring's mean frequency over the periods between the first and last of phases, its cycle count
-    at successive ref edges, as a share of N times the reference."""
-    if len(phases) < 2 or any(phase is None for phase in phases):
-        raise ValueError("the ring's phase is not known over the whole span")
-    return (phases[-1] - phases[0]) / ((len(phases) - 1) * n) - 1
-
-
 def remap(plant, map_hz):
     """Gives the plant a new frequency map from the next period on. The parameters are rebuilt, because they keep
     their own copy of the map, taken when they are made, and never read map_hz again."""

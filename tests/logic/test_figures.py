@@ -7,7 +7,7 @@ import pytest
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-from figures import rising_edges, worst_latency  # noqa: E402
+from figures import mean_error, rising_edges, worst_latency  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", HERE.parents[1] / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(spec)
@@ -27,6 +27,21 @@ def test_a_run_without_a_flag_counts_as_the_cycles_waited():
 def test_worst_latency_refuses_garbled_input(latencies):
     with pytest.raises(ValueError):
         worst_latency(latencies, 712)
+
+
+def test_mean_error_of_a_ring_200_ppm_fast_and_slow():
+    fast = [k * 32 * 1.0002 for k in range(33)]
+    slow = [100.0 + k * 32 * 0.9998 for k in range(33)]
+    assert mean_error(fast, 32) == pytest.approx(2e-4, abs=1e-9)
+    assert mean_error(slow, 32) == pytest.approx(-2e-4, abs=1e-9)
+    # the same ring judged at half the ratio is 100 % fast, not 200 ppm
+    assert mean_error(fast, 16) == pytest.approx(1.0004, abs=1e-9)
+
+
+@pytest.mark.parametrize("phases", [[], [12.0], [0.0, None, 64.0], [0.0, "32", 64.0]])
+def test_mean_error_refuses_a_missing_phase(phases):
+    with pytest.raises(ValueError):
+        mean_error(phases, 32)
 
 
 def test_rising_edges_counts_rises_only():
