@@ -482,7 +482,7 @@ Logic
      - The measured ring adds 4.9 ps rms of random walk a cycle, and the
        tracking gain, at most 4 steps (2 ps a cycle), could not hold it. The
        signs ran to one side for 50 cycles at a time.
-     - Tracking enters at 16 steps, with 16 steps as its upper bound.
+     - Tracking's upper bound is 16 steps, and it enters at 10.
      - ``signoff sim signoff/whetgear.toml logic``, run main0
    * - Relocks between visited ratios took up to 115 cycles on the quiet
        plant, and on the measured one 41 of 48 took over 100
@@ -491,8 +491,8 @@ Logic
        to come back. Tracking's integral, at gain/64, then took out the rest
        with a time constant of 64 cycles.
      - A relock from stored or written codes keeps its integrator, and
-       tracking runs its first 64 cycles at gain/16: 72 cycles on average over
-       48 relocks, none over 100.
+       tracking runs its first 64 cycles at gain/16: 74 and 78 cycles on
+       average over 48 relocks on the two rings, none over 100.
      - the twin on both plants, 48 relocks at four seeds; runs not recorded
    * - Store entries up to 27 codes off on the measured plant
      - Each entry was a snapshot of an integrator with 4 to 6 codes rms of

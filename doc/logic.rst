@@ -258,7 +258,7 @@ relock     1      512 steps, halved at each     after the frequency gear:    to 
                                                 change; from stored or
                                                 written codes: none
 tracking   2      adaptive, 0.375 to 16 steps,  gain/16 in the first 64      on a command
-                  16 on entry                   cycles, then gain/64
+                  10 on entry                   cycles, then gain/64
 ========== ====== ============================= ============================ ==========================================
 
 Every gain is shifted left by the gain register. The frequency gear's step is
@@ -270,17 +270,24 @@ that mean. The relock integral is an eighth of the gain, not the sixteenth of
 the plan (Design failures, Logic). A relock from stored or written codes
 keeps its integrator, because those codes are within a few steps and the
 integral's swings at the large early gains cost more cycles than that error.
-Tracking starts at 16 steps with an integral of 1/16 of the gain for its first
+Tracking starts at 10 steps with an integral of 1/16 of the gain for its first
 adaptation window, which removes the relock's residual within that window.
-At 16 steps (8 ps a cycle at a 5e-5 step) the proportional path also
-outruns the 4.9 ps rms a cycle of random walk that the measured ring adds.
-With the upper bound at 4 steps that noise kept the signs on one side for 50
-cycles at a time, and lock was dropped in locked runs.
+Its upper bound of 16 steps (8 ps a cycle at a 5e-5 step) lets the
+proportional path outrun the 4.9 ps rms a cycle of random walk that the
+measured rings add. With the bound at 4 steps that noise kept the signs on
+one side for 50 cycles at a time, and lock was dropped in locked runs. The
+entry gain is a compromise. At 16 steps the bench's relocks were asserted
+sooner, but the model bench's relock, which also waits for the 32-cycle mean
+frequency to stay within 200 ppm, took 2880 ns on the split ring's typical
+parameters, against 1020 ns at 10 steps and 1010 ns at 8 steps, where lock
+came late in more of the bench's relocks (``relock_figures`` of
+``whetgear/model.py`` with the codes stored at the typical temperature, run
+by hand and not recorded).
 
 The wider bound moves the tracking bandwidth. ``tracking_bandwidth`` of
 ``whetgear/model.py`` on the split ring's typical parameters, with the gain
-register at 1 for every ratio as the model bench writes it, gave 22.6 MHz at
-N = 32 and 22.3 MHz at N = 16, the gain settling at 22.5 and 12.9 codes. With
+register at 1 for every ratio as the model bench writes it, gave 22.5 MHz at
+N = 32 and 22.4 MHz at N = 16, the gain settling at 23.5 and 16.1 codes. With
 the former bounds of 4 steps it gave 4.2 and 13.3 MHz, the gain held at its
 bound at both ratios. These runs were made by hand and are not recorded. The
 spread across ratios is gone because the gain now settles on the change rate
@@ -392,7 +399,7 @@ Parameter             Default     Meaning
 ``FREQ_CHANGES``      8           sign changes that end the frequency gear
 ``RELOCK_GAIN``       512·256     relock starting gain
 ``RELOCK_ISHIFT``     3           relock integral gain is the gain shifted right by 3
-``TRACK_GAIN``        4096        tracking entry gain (16 steps)
+``TRACK_GAIN``        2560        tracking entry gain (10 steps)
 ``TRACK_MIN``         96          lower bound of the tracking gain (0.375 step)
 ``TRACK_MAX``         4096        upper bound of the tracking gain (16 steps)
 ``TRACK_ISHIFT``      6           tracking integral gain is the gain shifted right by 6
@@ -479,8 +486,9 @@ Results
 The figures below come from ``signoff sim signoff/whetgear.toml logic --out
 build/runs/NAME -j 1`` (typical, on the loop model) with the typical parameters
 that the model bench measured on the schematic, first of the single ring
-(run main1) and then of the split ring (run split1), which
-``tests/cases/plant_typ.json`` now holds. A run takes about 60 s of CPU.
+(run main2, made in a copy of the project with the first ring's parameters)
+and then of the split ring (run split3), which ``tests/cases/plant_typ.json``
+now holds. A run takes 40 to 60 s of CPU.
 
 ========================= =========== ==========
 Figure                    First ring  Split ring
@@ -488,9 +496,9 @@ Figure                    First ring  Split ring
 ``failures``              0           0
 ``cases``                 13          13
 ``unknown_outputs``       0           0
-``monitor_detect_cycles`` 289         257
+``monitor_detect_cycles`` 257         257
 ``monitor_false_flags``   0           0
-CPU (s)                   60          56
+CPU (s)                   46          38
 ========================= =========== ==========
 
 The cases gave these figures on the split ring.
@@ -500,23 +508,23 @@ The cases gave these figures on the split ring.
 == =========================================================== ====== ====================================================
 1  every output known during and after reset, and after a      pass   0 unknown bits
    second reset in the middle of a cold start
-2  preset through registers 0 to 4 and manual relock from a    pass   lock 85 cycles after the run write
+2  preset through registers 0 to 4 and manual relock from a    pass   lock 90 cycles after the run write
    1 ns error at N = 32
-3  cold start at every N                                       pass   lock 668 to 690 cycles (6.7 to 6.9 µs) after the
-                                                                      start write, mean frequency -182 to +134 ppm
-4  relock between visited ratios, and the drift carried from   pass   60 to 70 cycles from the ratio write to lock, no
-   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 3.2 codes off
+3  cold start at every N                                       pass   lock 675 to 698 cycles (6.8 to 7.0 µs) after the
+                                                                      start write, mean frequency -106 to +122 ppm
+4  relock between visited ratios, and the drift carried from   pass   63 to 76 cycles from the ratio write to lock, no
+   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 3.5 codes off
 5  calibration that can't succeed: map at 0.6 of typical,      pass   failed 823 cycles after the start write, after the
    N = 32                                                             search and its retry, and no lock
 6  calibration that can't succeed: the ring never runs         pass   failed after two time-outs (4000 cycles), no lock
-7  start with the oscillator late (3 µs)                       pass   lock 925 cycles after the start write
+7  start with the oscillator late (3 µs)                       pass   lock 936 cycles after the start write
 8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 257 cycles, least 97
    onsets over the window phase and both signs
 9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
    at every N and five ratio changes in lock
-10 band move at N = 16 after a step of the centre into the     pass   band 6 to 7, fine code 2753 after the move
+10 band move at N = 16 after a step of the centre into the     pass   band 6 to 7, fine code 3053 after the move
    top eighth
-11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3849, lock after 626 cycles,
+11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, lock after 631 cycles,
                                                                       no ``cal_fail``
 12 ``cal_fail`` after three band moves (target in a gap        pass   bands 27, 26, 27, 26, then failed
    between bands)
@@ -526,25 +534,28 @@ The cases gave these figures on the split ring.
 
 The split ring's noise is that of the first ring (4.9 ps rms of random walk a
 cycle), so a 32-cycle mean of its frequency has about 90 ppm rms of white FM
-alone, and the cold start's mean at lock comes within 18 ppm of the 200 ppm of
-the check at N = 16.
+alone, and the cold start's mean at lock can come near the 200 ppm of the
+check. On the first ring it reached 79 ppm (run main2), and with an entry gain
+of 16 steps it had reached 182 ppm on the split ring.
+
+On the first ring the relocks took 77 to 98 cycles (run main2), so the margin
+to the case's 100 cycles is 2 cycles there.
 
 The bench is run at fixed seeds. The twin alone, closed around the same
-plants at seven other seed sets, failed as follows. On the first ring, four
-sets failed: relocks of 111 and 112 cycles at N = 32, a cold start whose mean
-frequency was 205 ppm off, and a preload 67 codes off where the N = 16 search
-chose band 3 and the warming then moved it to band 4, which carries no drift.
-On the split ring, four sets failed: in three the band move left the fine code
-at 3455 to 3471, above the case's 3384, and in one the preload was 8.7 codes
-off. The band step register holds the search's count difference, one count
-(416 codes at N = 16) or two, against a band step of about 370 codes there, so
-the move lands up to 460 codes from the new centre and the frequency gear
-takes out the rest. Over 48 relocks between visited ratios at four seeds the
-twin took 72 cycles on average on the first ring and 69 on the split ring, and
-none took over 100.
+plants at seven other seed sets (runs by hand, not recorded), failed as
+follows. On the first ring two sets failed: a relock of 115 cycles at N = 32,
+and a preload 65 codes off where the N = 16 search chose band 3 and the
+warming then moved it to band 4, which carries no drift. On the split ring two
+sets failed: the band move left the fine code at 3475, above the case's 3384,
+and the preload was 8.9 codes off. The band step register holds the search's
+count difference, one count (416 codes at N = 16) or two, against a band step
+of about 370 codes there, so the move lands up to 460 codes from the new
+centre and the frequency gear takes out the rest. Over 48 relocks between
+visited ratios at four seeds the twin took 78 cycles on average on the first
+ring and 74 on the split ring, and none took over 100.
 
 The fault ``tests/faults/logic_monitor_shift.patch`` makes the monitor expect
 4N edges in its window instead of 8N. On it, in a patched copy of the project
 (``python3 benches/logic.py``), the bench gave ``monitor_false_flags`` 45 and
-six failed cases on either ring (71 and 70 s of CPU), so the row
-monitor_false fails.
+six failed cases on either ring (71 s of CPU on the first ring with an entry
+gain of 16 steps, 53 s on the split ring), so the row monitor_false fails.

@@ -9,7 +9,7 @@ module whetgear_filter #(
   parameter int          FREQ_CHANGES  = 8,
   parameter int          RELOCK_GAIN   = 512 * 256,
   parameter int          RELOCK_ISHIFT = 3,
-  parameter int          TRACK_GAIN    = 4096,
+  parameter int          TRACK_GAIN    = 2560,
   parameter int          TRACK_MIN     = 96,
   parameter int          TRACK_MAX     = 4096,
   parameter int          TRACK_ISHIFT  = 6,

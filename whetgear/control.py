@@ -30,7 +30,7 @@ class Parameters:
     freq_changes: int = 8
     relock_gain: int = 512 * 256
     relock_ishift: int = 3
-    track_gain: int = 4096
+    track_gain: int = 2560
     track_min: int = 96
     track_max: int = 4096
     track_ishift: int = 6

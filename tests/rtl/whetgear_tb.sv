@@ -3,7 +3,7 @@
 module whetgear_tb;
 
   localparam real   STEP_PS    = 0.5;
-  localparam int    TRACK_GAIN = 4096;
+  localparam int    TRACK_GAIN = 2560;
   localparam int    TRACK_MIN  = 96;
   localparam int    TRACK_MAX  = 4096;
 
