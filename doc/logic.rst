@@ -442,7 +442,7 @@ false_lock_slip through ``benches/rtl_cases.py``. ``tests/test_control.py``
 checks the twin on known answers.
 
 ``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
-(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29227
+(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29349
 generic cells with 844 flip-flops and no latch. Before the carry weights it
 was 9822 cells. Most of the growth is the store's eight 34 by 12 bit
 multipliers, which form every carried entry in one cycle. The path from the
