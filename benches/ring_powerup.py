@@ -25,7 +25,8 @@ START_CYCLES = 20
 START_SWING_V = 0.2
 # well below the threshold of the hv clamps
 RELEASED_V = 0.1
-# after the check the codes swing to band 63 and fine 0 and back, so the peaks take in code switching
+# after the check the fine code swings to 0 and back, so the peaks take in the switching of every fine switch.
+# the band stays at 0: at band 63 the ring outruns the 50 ps step, and the bias npn stalled on it at slow
 TOGGLE_US = (0.01, 0.025)
 AFTER_US = 0.04
 BAND = 0
@@ -93,15 +94,17 @@ def deck(header, netlist, order, pairs, instances):
     lines += supplies(order)
     lines += ["xenbuf en vdd vdd 0 sg13g2_buf_1"]
 
-    # codes held at band 0 and fine 4095 through the ramps, then toggled once
+    # codes held at band 0 and fine 4095 through the ramps, then the fine code toggled once
     settled = 2 * RAMP_US + GAP_US + HOLD_US
     on, off = (settled + toggle for toggle in TOGGLE_US)
     lines += [f"vtoggle toggle 0 pwl(0 0 {on}u 0 {on + 5e-5}u {{vdd}} {off}u {{vdd}} {off + 5e-5}u 0)",
               "xtoggleinv togglen toggle vdd 0 sg13g2_inv_1"]
     for name, width, value in (("band", 6, BAND), ("fine", 12, FINE)):
         for bit in range(width):
-            source = "togglen" if (value >> bit) & 1 else "toggle"
-            lines.append(f"x{name}buf{bit} {name}{bit} {source} vdd 0 sg13g2_buf_1")
+            level = "vdd" if (value >> bit) & 1 else "0"
+            if name == "fine":
+                level = "togglen" if (value >> bit) & 1 else "toggle"
+            lines.append(f"x{name}buf{bit} {name}{bit} {level} vdd 0 sg13g2_buf_1")
     lines += instances
     lines += [f"c{net} {net} 0 {load:g}" for net, load in osc.TAP_LOADS.items()]
     # the c2c sink of the bias cell sees its load's diode, as in the top

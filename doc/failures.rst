@@ -61,11 +61,16 @@ Ring
        within 170 ns of the last supply at slow.
      - ring_powerup bench, schematic (pu_typ1 at typ, and with 16 units
        pu_typ2 at typ and pu_slow1 at slow, vdd first)
-   * - ring_powerup stopped on a step too small in a follower npn
+   * - ring_powerup stopped on a step too small in an npn of a follower at
+       typ, and of the bias cell at slow
      - A maximum step of 80 ps is about a tenth of the ring's period at band
-       0, and the same VBIC stall as in the osc anchors followed.
-     - The bench keeps a 50 ps maximum step.
-     - ring_powerup bench at typ, schematic, development run
+       0, and 50 ps about a sixth at band 63, where the first form of the
+       code toggle took the ring. The same VBIC stall as in the osc decks
+       followed.
+     - The bench keeps a 50 ps maximum step and toggles the fine code alone,
+       at band 0.
+     - ring_powerup bench, schematic (a development run at typ, and the
+       first pu_slow3 at slow)
    * - Operating point of the osc decks failed at some corners and codes
      - The self-heating node of the bias HBT xq1 went to NaN in the first
        Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.

@@ -48,9 +48,9 @@ A tail unit is an sg13_hv_nmos (w=1u l=1u) at vbn over a grounded lv nMOS
 switch, and carries a sixteenth of the bias current. Each stage draws 44
 fixed units, whose switch has its gate at vdd, so no tail current flows
 before vdd is up. The band code's two top bits pick one of four segments of
-16 bands, in which a band step adds 1, 2, 4 or 8 units. This keeps each
-step near 5 % of the tail current or below, where a binary DAC would step by
-1/44 at band 0 and 1/276 at band 63.
+16 bands, in which a band step adds 1, 2, 4 or 8 units. Each step then
+stays near 5 % of the tail current or below over a 6.3 to 1 range of
+current, which one fixed step size could not give with 64 bands.
 
 =========== ============= =================
 Band        Units a stage Step (units)
@@ -198,9 +198,10 @@ Self-heating
 
 The HBTs heat by tens of kelvin (the kit's VBIC model has self-heating on),
 so f at a fixed code settles for some 30 ns after the ring starts or the tail
-current changes, and vbn takes about 15 ns to recover from the ring's start.
-The osc bench therefore holds each end band for at least 12 ns before it
-reads f, and scales its short band sweep to those settled readings.
+current changes, and vbn recovers from the ring's start for some 15 ns. The
+first cycles run 0.9 to 1.4 % faster than the ring after 12 ns (start drift
+in the results). The osc bench therefore holds each end band for at least
+12 ns before it reads f, and scales its short band sweep to those readings.
 
 Results
 -------
@@ -220,30 +221,30 @@ tail DAC segment, where the step in units doubles. The operating point of
 every deck converged with the first option set, and no deck was run again.
 
 ================================== =========== =========== ===========
-Figure                             typ         slow        fast       
+Figure                             typ         slow        fast
 ================================== =========== =========== ===========
-f at band 0, fine 0 (GHz)          1.229       1.055       1.450      
-f at band 63, fine 4095 (GHz)      4.614       3.739       5.829      
-least overlap (%)                  85.0        85.5        83.6       
-divider_ok                         1           1           1          
-largest band step (%)              3.12        3.00        3.29       
-least fine range (%)               13.4        13.0        13.4       
-largest fine range (%)             25.2        25.2        24.8       
-least mean fine step (ppm)         30.6        29.8        30.8       
-largest mean fine step (ppm)       54.9        54.9        54.1       
-band nearest 3.2 GHz               41.7        54.6        31.1       
-ring power at 3.2 GHz (mW)         5.77        8.00        5.07       
-bias power at 3.2 GHz (mW)         2.54        3.12        2.43       
-collector swing at 3.2 GHz (V)     0.285       0.375       0.250      
-tap high level at 3.2 GHz (V)      1.696       1.650       1.766      
-tap low level at 3.2 GHz (V)       1.436       1.336       1.527      
-vload at band 0 (V)                1.769       1.641       1.926      
-vload at band 63 (V)               0.966       0.589       1.237      
+f at band 0, fine 0 (GHz)          1.229       1.055       1.450
+f at band 63, fine 4095 (GHz)      4.614       3.739       5.829
+least overlap (%)                  85.0        85.5        83.6
+divider_ok                         1           1           1
+largest band step (%)              3.12        3.00        3.29
+least fine range (%)               13.4        13.0        13.4
+largest fine range (%)             25.2        25.2        24.8
+least mean fine step (ppm)         30.6        29.8        30.8
+largest mean fine step (ppm)       54.9        54.9        54.1
+band nearest 3.2 GHz               41.7        54.6        31.1
+ring power at 3.2 GHz (mW)         5.77        8.00        5.07
+bias power at 3.2 GHz (mW)         2.54        3.12        2.43
+collector swing at 3.2 GHz (V)     0.285       0.375       0.250
+tap high level at 3.2 GHz (V)      1.696       1.650       1.766
+tap low level at 3.2 GHz (V)       1.436       1.336       1.527
+vload at band 0 (V)                1.769       1.641       1.926
+vload at band 63 (V)               0.966       0.589       1.237
 replica vds / vdss, band 0 (V)     0.308/0.159 0.373/0.203 0.279/0.131
 replica vds / vdss, band 63 (V)    0.309/0.613 0.375/0.781 0.280/0.533
-replica in triode from band        48          48          48         
-start drift, band 63 (%)           1.00        0.92        1.04       
-CPU time (min)                     9.2         9.2         12.5       
+replica in triode from band        48          48          48
+start drift, band 63 (%)           1.00        0.92        1.04
+CPU time (min)                     9.2         9.2         12.5
 ================================== =========== =========== ===========
 
 The CPU time is that of the bench's four decks, which run side by side. At
@@ -280,16 +281,16 @@ Slow corner (osc_slow10):
 ===== ========= ========= ======= ======= =======
 Band  f, fine 0 f, 4095   vload   vds     vdss
 ===== ========= ========= ======= ======= =======
-0     1.055     1.321     1.641   0.373   0.203  
-1     1.083     1.339     1.626   0.377   0.209  
-16    1.460     1.769     1.507   0.377   0.263  
-17    1.504     1.818     1.494   0.377   0.269  
-32    2.020     2.393     1.336   0.378   0.350  
-33    2.074     2.453     1.318   0.378   0.360  
-48    2.672     3.097     1.074   0.381   0.496  
-49    2.731     3.158     1.043   0.382   0.513  
-62    3.272     3.697     0.620   0.384   0.762  
-63    3.301     3.739     0.589   0.375   0.781  
+0     1.055     1.321     1.641   0.373   0.203
+1     1.083     1.339     1.626   0.377   0.209
+16    1.460     1.769     1.507   0.377   0.263
+17    1.504     1.818     1.494   0.377   0.269
+32    2.020     2.393     1.336   0.378   0.350
+33    2.074     2.453     1.318   0.378   0.360
+48    2.672     3.097     1.074   0.381   0.496
+49    2.731     3.158     1.043   0.382   0.513
+62    3.272     3.697     0.620   0.384   0.762
+63    3.301     3.739     0.589   0.375   0.781
 ===== ========= ========= ======= ======= =======
 
 Fast corner (osc_fast5):
@@ -297,16 +298,16 @@ Fast corner (osc_fast5):
 ===== ========= ========= ======= ======= =======
 Band  f, fine 0 f, 4095   vload   vds     vdss
 ===== ========= ========= ======= ======= =======
-0     1.450     1.810     1.926   0.279   0.131  
-1     1.492     1.826     1.913   0.284   0.137  
-16    2.065     2.486     1.820   0.284   0.185  
-17    2.133     2.563     1.810   0.284   0.190  
-32    2.956     3.493     1.694   0.284   0.255  
-33    3.044     3.593     1.681   0.284   0.263  
-48    4.043     4.690     1.515   0.287   0.362  
-49    4.143     4.798     1.495   0.287   0.374  
-62    5.079     5.761     1.249   0.290   0.526  
-63    5.132     5.829     1.237   0.280   0.533  
+0     1.450     1.810     1.926   0.279   0.131
+1     1.492     1.826     1.913   0.284   0.137
+16    2.065     2.486     1.820   0.284   0.185
+17    2.133     2.563     1.810   0.284   0.190
+32    2.956     3.493     1.694   0.284   0.255
+33    3.044     3.593     1.681   0.284   0.263
+48    4.043     4.690     1.515   0.287   0.362
+49    4.143     4.798     1.495   0.287   0.374
+62    5.079     5.761     1.249   0.290   0.526
+63    5.132     5.829     1.237   0.280   0.533
 ===== ========= ========= ======= ======= =======
 
 vload stays between 0.59 V (slow, band 63) and 1.93 V (fast, band 0). The
@@ -315,7 +316,12 @@ and below it is in saturation, with vds 0.02 to 0.17 V above vdss, while
 the parallel rppd carries most of the current, so the load stays resistive
 and the replica still holds the swing. Bands 34 to 47 were not read.
 
-REACH
+The replica amplifier's output stage in the bias cell (an hv pMOS over a
+sink of 80 tail units) drives vload. At band 63 and slow, vload (0.59 V)
+sits 0.35 V above the sink's PSP saturation voltage (0.24 V), and the pMOS
+is in saturation, so vload is within the stage's reach with margin
+(operating point of bias, ring_dac and ring_core at band 63 and fine 4095,
+schematic, development run).
 
 Power-up
 --------
