@@ -71,6 +71,13 @@ Ring
        at band 0.
      - ring_powerup bench, schematic (a development run at typ, and the
        first pu_slow3 at slow)
+   * - 1.37 to 1.53 V across a kit nand2 or nor2 of the fine decoder when
+       the fine code toggles after power-up, every corner (open)
+     - The series node inside the cell's stack is coupled past the rails as
+       the output switches, as in the other CMOS blocks.
+     - Not fixed. The rows powerup_vdd_first and powerup_vcc_first stand in
+       signoff/pending with these figures.
+     - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3)
    * - Operating point of the osc decks failed at some corners and codes
      - The self-heating node of the bias HBT xq1 went to NaN in the first
        Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.

@@ -326,7 +326,35 @@ schematic, development run).
 Power-up
 --------
 
-POWERUP
+The ring_powerup bench (``signoff sim signoff/whetgear.toml ring_powerup
+--corner C --out build/runs/NAME``, runs pu_typ3, pu_slow3 and pu_fast3)
+ramps one supply in 100 ns, waits 50 ns and ramps the other, with bias,
+ring_dac and ring_core as in the top, band 0 and fine 4095 (every fine
+switch open). 200 ns after the second ramp it reads the last 30 ns, where
+the ring must run (at least 20 cycles of 0.2 V differential) and hold must
+be below 0.1 V. The fine code then swings to 0 and back. The largest
+voltage across any two terminals of any lv device is taken over the whole
+run.
+
+=================================== ============ ============ ============
+Figure                              typ          slow         fast
+=================================== ============ ============ ============
+ring runs, vdd first / vcc first    yes / yes    yes / yes    yes / yes
+hold at most (V), both orders       0.001        0.001        0.001
+largest lv voltage (V), vdd first   1.525        1.372        1.520
+largest lv voltage (V), vcc first   1.525        1.372        1.520
+where                               nand2 x10[2] nor2 x8      nor2 x13[6]
+CPU time (min)                      11.4         10.6         15.5
+=================================== ============ ============ ============
+
+The largest voltage is the same in both orders at every corner, and lies
+across the series node of a kit nand2 or nor2 in ring_dac's fine decoder
+(between the output and the inner node of the stack), so it comes from the
+fine-code toggle and not from a ramp. This is the stack-node overshoot of
+the kit cells that the other CMOS blocks show as well, and it misses the
+1.32 V limit. The bench does not yet report the ramps apart from the toggle.
+The open fine switch nodes, which reached 1.55 V before the hold line
+followed vcc through its capacitor, no longer set the peak.
 
 Fine DAC
 --------
