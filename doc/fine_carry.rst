@@ -29,7 +29,8 @@ impedance of a node is not used, because at the balanced operating point it
 is dominated by the regenerative loop of the ring.
 
 Every band runs 71 codes in one ngspice process, in a .control loop that
-alters the fine sources and resets the operating point for each code:
+alters the fine sources and solves each code's operating point from the
+last one:
 
 * the first code of every segment count (128k, k = 0 to 31),
 * each lower bit alone (2^b, b = 0 to 6),
@@ -106,6 +107,12 @@ itself. The code steps are therefore uneven, from 0.4 LSB at bit 0 to about
 
 At slow the operating point of each code takes about twice as long as at
 typ and fast, which sets the slow corner's CPU time.
+
+These three runs came before the hold line of ring_dac got its coupling
+capacitor and its 64-unit pull-down. Hold is low at the operating point
+that the bench linearises, so neither touches the collector admittances,
+but slow and fast were not run again. The typical corner was run again on
+the final cells with the mismatch samples below.
 
 MISMATCH
 
