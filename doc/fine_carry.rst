@@ -114,7 +114,38 @@ that the bench linearises, so neither touches the collector admittances,
 but slow and fast were not run again. The typical corner was run again on
 the final cells with the mismatch samples below.
 
-MISMATCH
+Mismatch
+--------
+
+signoff draws a sample by switching the header to the mismatch sections of
+the kit and by setting .option seed to the sample number. The kit's cmim
+mismatch is drawn once for each instance, so every unit of the fine DAC
+draws its own. The run ``signoff sim signoff/whetgear.toml fine_carry
+--corner typ --samples 10 -j 3 --out build/runs/fc_mc1`` on the final cells
+took 52 CPU minutes for the nominal run and the 10 samples.
+
+====== ========= ============ ============================ =========
+Seed   Reversals Least fall   Least segment boundary       Additivity
+                 (aF)         (aF, LSB, where)             (aF)
+====== ========= ============ ============================ =========
+none   0         8.81         152.7, 6.65, b0 segment 15   0.15
+1      0         9.09         92.8, 4.04, b0 segment 1    0.15
+2      0         8.93         115.7, 5.04, b0 segment 26   0.15
+3      0         8.90         81.3, 3.54, b0 segment 4    0.15
+4      0         8.77         104.6, 4.62, b63 segment 15  0.15
+5      0         8.71         67.2, 2.93, b0 segment 29   0.15
+6      0         8.76         91.7, 4.00, b0 segment 19   0.15
+7      0         8.80         64.4, 2.81, b0 segment 25   0.15
+8      0         9.01         115.8, 5.03, b0 segment 3    0.15
+9      0         8.84         132.6, 5.85, b63 segment 7   0.15
+10     0         9.07         121.5, 5.28, b0 segment 5    0.15
+====== ========= ============ ============================ =========
+
+No carry reverses in any sample. The smallest segment margin falls from
+6.65 LSB without mismatch to 2.81 LSB (64 aF) in the worst sample. The
+carries of the lower bits spread with the size of the cells they swap, from
+0.4 aF at bit 0 to 83 aF at bit 6 (118 to 201 aF) over the samples at either
+band, and the least of them stays at bit 0 (8.7 to 9.1 aF).
 
 Limits of the method
 --------------------
