@@ -361,7 +361,8 @@ Fine DAC
 
 The fine_carry bench checks every segment boundary and lower-bit carry at
 bands 0 and 63 (see *Fine DAC monotonicity*). No carry reverses at typ,
-slow or fast, and the smallest fall is 8 aF, at bit 0.
+slow or fast, nor in 10 mismatch samples at typ, and the smallest fall is
+8 aF, at bit 0.
 
 Not run
 -------
