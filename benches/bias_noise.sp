@@ -74,7 +74,7 @@ rnin nin 0 1meg
 .options method=trap
 .control
 set num_threads=1
-tran 5p 16n 0 5p
+tran 5p 18n 0 5p
 let vload_v = v(vload0)
 let vbn_v = v(vbn0)
 let d0 = v(t1p0) - v(t1n0)
