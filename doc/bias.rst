@@ -17,11 +17,11 @@ so K = 8) sets the bias current through an rppd of w=0.5u l=5.7u (about
 resistor, so it is PTAT over R. A pMOS mirror of 10 uA units (hv, w=2u l=2u)
 copies it into the vbn diode, the swing reference and the CML outputs.
 
-The vbn diode is 64 ring units on an hv switch held on from vcc. It carries
-120 uA, four times the bias current, so that vbn recovers within 6 ns from the
-charge that the band switches kick into the 20 pF of unit gates. Its switch is
-an hv nMOS (w=20u l=0.5u) with its gate at vcc, sized for the same 12 mV as a
-DAC switch.
+The vbn diode is 128 ring units on an hv switch held on from vcc. It carries
+240 uA, eight times the bias current, so that vbn recovers within about 3 ns
+from the charge that the band switches kick into the gates of the ring's
+units. Its switch is an hv nMOS (w=40u l=0.5u) with its gate at vcc, sized for
+the same 12 mV as a DAC switch.
 
 Start-up and enable
 -------------------
@@ -39,10 +39,11 @@ and bias_ok is low.
 Swing replica
 -------------
 
-The replica is one finger of a ring collector load (hv pMOS w=6u l=0.4u and
-rppd w=0.5u l=28u) above an npn13G2 and a tail DAC with one unit for each band
-step, 1/16 of a ring stage. The base of the npn sits one Vbe below vcc, as the
-on side of a ring pair does, so the DAC sees the ring's tail voltage. The
+The replica is a copy of one ring collector load (hv pMOS w=22u l=0.4u ng=2
+and rppd w=1u l=16.3u) above an npn13G2 and a copy of one stage's tail DAC
+(44 fixed units and the band's units, decoded as in ring_dac). The base of the
+npn sits one Vbe below vcc, as the on side of a ring pair does, so the DAC sees
+the ring's tail voltage. The
 reference node is vcc less the bias current through 10 kohm of rppd
 (w=0.5u l=16.8u).
 
@@ -80,11 +81,101 @@ bias_ok     out    1.2 V CMOS, high once the bias current is up
 
 As in the ring, band is drawn as one pin per bit (band[5] first).
 
+Noise
+-----
+
+The bias cell reaches the ring's frequency through vload and vbn. The bias
+noise bench (``benches/bias_noise.sp``) holds two copies of bias, ring_dac and
+ring_core with the top's wire loads, at fine 2048 and band 45 (typ), 63 (slow)
+or 25 (fast). It first measures the ring's sensitivity to each net. In one
+copy a series source raises the ring's vload by 5 mV at 8 ns and its vbn by
+5 mV at 12 ns, and the ring's period over nine cycles after each step, against
+the twin's, gives the fractional frequency change per volt. The gate nets carry
+no DC current, so the series sources leave the replica loop as it is. A .noise
+analysis of the twin at its operating point then gives the noise of vload, of
+vbn and of their sum weighted by the two sensitivities, which keeps the
+correlation that the replica loop sets between them. L at 1 MHz is that
+fractional frequency noise at 3.2 GHz. Only the bias cell is counted, and the
+ring's own devices are not in it.
+
+Each column is ``signoff sim build/bias.toml bias_noise --corner C``, where
+build/bias.toml includes signoff/whetgear.toml and adds the bench, on the
+schematic. The bands were chosen from the ring before it was split, so the
+ring runs above 3.2 GHz in them.
+
+==================================================== ========== ========== ==========
+Figure                                               typ        slow       fast
+==================================================== ========== ========== ==========
+ring frequency in the run (GHz)                      3.405      3.600      2.846
+sensitivity to vload (1/V)                           −1.74      −0.36      −4.20
+sensitivity to vbn (1/V)                             −1.31      +0.70      failed
+vload noise at 1 MHz (nV/√Hz)                        47.4       130        31.6
+vload noise, 10 kHz to 50 MHz (µV rms)               202        464        144
+vbn noise at 1 MHz (nV/√Hz)                          17.4       24.2       12.9
+vbn noise, 10 kHz to 50 MHz (µV rms)                 54         70         43
+L at 1 MHz from 3.2 GHz, bias cell (dBc/Hz)          −76.5      −77.7      failed
+CPU of the whole signoff sim (s)                     370        360        390
+==================================================== ========== ========== ==========
+
+At fast the ring ran at 2.85 GHz in band 25, too slow for nine cycles after
+the vbn step to fit in the 16 ns run, so the vbn sensitivity and L were not
+measured. The bench then ran to 16 ns and now runs to 18 ns, which leaves the
+typ and slow figures as they were. The fast run was not repeated. The vload
+path alone gives −70.5 dBc/Hz there.
+
+The sensitivities depend on how long after the step they are read, most
+likely because the ring's HBTs heat or cool after it. At typ an earlier form of the same
+bench with three copies, which read 2 to 10 ns after each step, gave −1.88 and
+−0.18 per volt and −74.2 dBc/Hz (727 s of CPU). The noise estimate's frozen
+sensitivities leave the heating out. The ring's own devices were not measured
+on the split ring, so the total at 1 MHz is not given here. Before the split
+they gave −86 dBc/Hz, so the bias cell alone misses the plan's −90 dBc/Hz for
+the whole ring by 12 to 14 dB.
+
+The device columns of the summed .noise, grouped by hand, give each part's
+share at 1 MHz (dBc/Hz at 3.2 GHz):
+
+========================================= ========== ==========
+Group                                     typ        slow
+========================================= ========== ==========
+beta multiplier (M1 to M8, R1)            −80.7      −80.7
+reference (R2, M16, M17)                  −83.0      −84.8
+replica amplifier (M34 to M40, R4)        −83.1      −83.8
+replica tail DAC                          −86.8      −94.8
+replica load and npn (M18, R3, Q1, Q2)    −88.4      −94.1
+vbn diode (M13 to M15)                    −94.2      −94.6
+========================================= ========== ==========
+
+The beta multiplier's relative noise reaches the reference through M16 and
+the replica through its tail DAC, and in the ratiometric design the two
+cancel. At 1 MHz they do not. Scratch .noise runs at typ with the gates of
+M16, of the replica DAC or of both held on a noiseless source showed the DAC's
+path about twice as large as M16's and of opposite sign. That fits a replica
+load whose incremental resistance at its 0.3 V drop is about twice its ratio
+V/I, so that the replica node moves twice as far as the reference and the
+difference passes to vload.
+
+Band-step settling
+------------------
+
+The band step bench (``benches/bias_step.sp``, read by
+``tests/bias_settling.py``) runs bias, ring_dac and ring_core with the top's
+kit buffers on the codes. The ring starts from a current pulse, the band is
+written at 25 ns and the run goes on to 85 ns. The settling time is the time
+after the write from which f, averaged over two cycles, stays within 0.1 % of
+its mean over the last 10 ns. The dip is how far f falls below that final
+value, on the side of the old band, once it has first come within 0.1 % (a
+dip within 0.1 % is no dip). A large step (band 8 to 56) and a one-band step
+across the carry of bit 5 (band 31 to 32) run in turn.
+
+STEPRESULTS
+
 Results
 -------
 
-The figures below come from transistor runs of the schematic. The bench that
-made them was not recorded, except where a bench is named.
+The rows below predate the split ring and the benches above. They come from
+transistor runs of the schematic whose bench was not recorded, except where a
+bench is named.
 
 ================================================ ========================== ================================
 Figure                                           Value                      Run
@@ -96,8 +187,8 @@ f error 50 ns after a one-band step              0.07 %                     sche
 bias power near 3.2 GHz, typ / slow / fast       1.77 / 1.95 / 1.79 mW      osc bench, schematic
 ================================================ ========================== ================================
 
-The bias power is within the architecture plan's budget of 2 mW at typ, and
-the band-step figure is within its band-step settling budget of 0.1 % of f
-within 50 ns. The bias start-up from en takes longer than
-55 ns on transistors in the loop bench, so that bench holds en, band and ratio
-at their presets from the operating point on.
+The osc bench was not run on the split ring with this cell, so the ring and
+bias power and the osc figures of the split ring are not given here. The bias
+start-up from en takes longer than 55 ns on transistors in the loop bench, so
+that bench holds en, band and ratio at their presets from the operating point
+on.

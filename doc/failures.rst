@@ -112,6 +112,32 @@ Bias
        they switch, and a 30 uA vbn diode faced 20 pF of gates.
      - The vbn diode carries 120 uA. f is then 0.07 % off after 50 ns.
      - run not recorded
+   * - The bias cell puts the split ring at -76.5 dBc/Hz at 1 MHz from 3.2 GHz
+       at typ, against the plan's -90 dBc/Hz for the whole ring
+     - The beta multiplier's relative noise reaches the reference through its
+       30 uA copy and the replica through its tail DAC. The two should cancel,
+       but the replica's path is about twice the reference's, which fits a
+       replica load whose incremental resistance is twice its ratio V/I. The
+       rest reaches the ring through vload (about −1.7 of fractional
+       frequency per volt at typ). The reference resistor, the amplifier and
+       the replica's devices add about as much again.
+     - Open. An RC filter on a separate vbn for the bias's own gates and one
+       on the reference, with a larger amplifier pair, gave -82 dBc/Hz in
+       scratch .noise runs, but needs the start-up bypass below.
+     - bias_noise bench, typ, schematic (build/runs/noise2_typ)
+   * - A filtered reference and vbn settled in microseconds after en
+     - A bypass pulse timed from en ended 50 to 90 ns after en, before the
+       core had started at about 100 ns. Timed from the vbn ready signal, it
+       held until 360 ns, but the 20 pF cap on the filtered reference charges
+       through the 10 kohm reference resistor and was still 0.18 V off when
+       the bypass opened. vload then followed the reference's 2.4 us filter
+       and came within 0.1 % of f (estimated from vload) only after 1.5 us.
+     - Open. A 5 pF cap with a 480 kohm resistor was tried next. That
+       start-up transient stopped at 694 ns (time step too small in the
+       replica npn) and was not pursued in the time available. The schematic
+       keeps the unfiltered cell.
+     - scratch copies of the bias noise deck with en stepped at 10 ns and the
+       ring not started, typ (not committed)
 
 CML dividers and output buffer
 ------------------------------
