@@ -40,7 +40,8 @@ def deck_times(deck):
 def settling(edges, write, stop, tolerance=TOLERANCE):
     """Settling time after the write into the tolerance of the final f, and the depth of f below its final
     value, on the side of the old f, once f has first come within the tolerance (a fraction of the final f).
-    A depth within the tolerance is no dip."""
+    A depth within the tolerance is no dip. reverse is how far f first moves past the old f, away from the
+    new one (a fraction of the old f)."""
     times, freqs = measure.moving_frequency(edges, CYCLES)
     before = (times >= write - BEFORE_WINDOW) & (times <= write)
     final = times >= stop - FINAL_WINDOW
@@ -60,7 +61,9 @@ def settling(edges, write, stop, tolerance=TOLERANCE):
     if reached.size == 0:
         raise SettlingError("f never reaches its final value")
     dip = max(0.0, float(np.max(-direction * error[reached[0]:])))
-    return dict(settle_ns=(settled - write) * 1e9, dip_pct=dip * 100, old_ghz=old / 1e9, new_ghz=new / 1e9)
+    reverse = max(0.0, float(np.max(direction * (old - freqs[after]) / old)))
+    return dict(settle_ns=(settled - write) * 1e9, dip_pct=dip * 100, reverse_pct=reverse * 100,
+                old_ghz=old / 1e9, new_ghz=new / 1e9)
 
 
 def read_run(path, write, stop):

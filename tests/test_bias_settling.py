@@ -100,3 +100,20 @@ def test_missing_and_garbled_runs_fail(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("title\n.param twrite=25n tstop=85n\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bias_settling.main() == 1
+
+
+@pytest.mark.parametrize("old, new", [(2.0e9, 2.8e9), (2.8e9, 2.0e9)])
+def test_wrong_way_excursion_after_the_write(old, new):
+    sign = 1 if new > old else -1
+
+    def frequency(t):
+        if t < WRITE:
+            return old
+        if t < WRITE + 3 * NS:
+            return old * (1 - sign * 0.2)
+        return new
+
+    result = settling(edges_of(frequency), WRITE, STOP)
+    assert result["reverse_pct"] == pytest.approx(20, abs=1)
+    monotonic = settling(edges_of(exponential(old, new, 5 * NS)), WRITE, STOP)
+    assert monotonic["reverse_pct"] < 0.01
