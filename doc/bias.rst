@@ -108,20 +108,19 @@ Figure                                               typ        slow       fast
 ==================================================== ========== ========== ==========
 ring frequency in the run (GHz)                      3.405      3.600      2.846
 sensitivity to vload (1/V)                           −1.74      −0.36      −4.20
-sensitivity to vbn (1/V)                             −1.31      +0.70      failed
+sensitivity to vbn (1/V)                             −1.31      +0.70      −3.57
 vload noise at 1 MHz (nV/√Hz)                        47.4       130        31.6
 vload noise, 10 kHz to 50 MHz (µV rms)               202        464        144
 vbn noise at 1 MHz (nV/√Hz)                          17.4       24.2       12.9
 vbn noise, 10 kHz to 50 MHz (µV rms)                 54         70         43
-L at 1 MHz from 3.2 GHz, bias cell (dBc/Hz)          −76.5      −77.7      failed
-CPU of the whole signoff sim (s)                     370        360        390
+L at 1 MHz from 3.2 GHz, bias cell (dBc/Hz)          −76.5      −77.7      −72.6
+CPU of the whole signoff sim (s)                     370        360        351
 ==================================================== ========== ========== ==========
 
-At fast the ring ran at 2.85 GHz in band 25, too slow for nine cycles after
-the vbn step to fit in the 16 ns run, so the vbn sensitivity and L were not
-measured. The bench then ran to 16 ns and now runs to 18 ns, which leaves the
-typ and slow figures as they were. The fast run was not repeated. The vload
-path alone gives −70.5 dBc/Hz there.
+The typ and slow runs ran to 16 ns. At fast the ring runs at 2.85 GHz in band
+25, too slow for nine cycles after the vbn step to fit in 16 ns, so the bench
+now runs to 18 ns, which leaves the typ and slow figures as they were. The
+fast column is from the longer run (390 s of CPU for the failed one).
 
 The sensitivities depend on how long after the step they are read, most
 likely because the ring's HBTs heat or cool after it. At typ an earlier form of the same
@@ -130,21 +129,21 @@ bench with three copies, which read 2 to 10 ns after each step, gave −1.88 and
 sensitivities leave the heating out. The ring's own devices were not measured
 on the split ring, so the total at 1 MHz is not given here. Before the split
 they gave −86 dBc/Hz, so the bias cell alone misses the plan's −90 dBc/Hz for
-the whole ring by 12 to 14 dB.
+the whole ring by 12 to 17 dB.
 
 The device columns of the summed .noise, grouped by hand, give each part's
 share at 1 MHz (dBc/Hz at 3.2 GHz):
 
-========================================= ========== ==========
-Group                                     typ        slow
-========================================= ========== ==========
-beta multiplier (M1 to M8, R1)            −80.7      −80.7
-reference (R2, M16, M17)                  −83.0      −84.8
-replica amplifier (M34 to M40, R4)        −83.1      −83.8
-replica tail DAC                          −86.8      −94.8
-replica load and npn (M18, R3, Q1, Q2)    −88.4      −94.1
-vbn diode (M13 to M15)                    −94.2      −94.6
-========================================= ========== ==========
+========================================= ========== ========== ==========
+Group                                     typ        slow       fast
+========================================= ========== ========== ==========
+beta multiplier (M1 to M8, R1)            −80.7      −80.7      −79.0
+reference (R2, M16, M17)                  −83.0      −84.8      −78.2
+replica amplifier (M34 to M40, R4)        −83.1      −83.8      −79.5
+replica tail DAC                          −86.8      −94.8      −79.6
+replica load and npn (M18, R3, Q1, Q2)    −88.4      −94.1      −83.2
+vbn diode (M13 to M15)                    −94.2      −94.6      −92.1
+========================================= ========== ========== ==========
 
 The beta multiplier's relative noise reaches the reference through M16 and
 the replica through its tail DAC, and in the ratiometric design the two
@@ -165,10 +164,32 @@ written at 25 ns and the run goes on to 85 ns. The settling time is the time
 after the write from which f, averaged over two cycles, stays within 0.1 % of
 its mean over the last 10 ns. The dip is how far f falls below that final
 value, on the side of the old band, once it has first come within 0.1 % (a
-dip within 0.1 % is no dip). A large step (band 8 to 56) and a one-band step
-across the carry of bit 5 (band 31 to 32) run in turn.
+dip within 0.1 % is no dip). The reverse move is how far f first goes past
+the old f, away from the new one. A large step (band 8 to 56) and a one-band
+step across the carry of bit 5 (band 31 to 32) run in turn, at fine 2048.
 
-STEPRESULTS
+The figures are from ``signoff sim build/bias.toml bias_step --corner typ``
+on the schematic, which took 961 s of CPU. The bench was not run at slow or
+fast.
+
+============================================= ============ ============
+Figure (typ)                                  8 to 56      31 to 32
+============================================= ============ ============
+f before and after (GHz)                      1.652, 4.069 2.615, 2.653
+settling to 0.1 % of f (ns after the write)   25.4         11.0
+dip after first reaching 0.1 % (% of f)       0.005        0.092
+reverse move past the old f (% of old f)      36.8         2.4
+largest overshoot (% of f)                    2.1          0.4
+============================================= ============ ============
+
+Both steps settle well within the plan's 50 ns at typ, and neither dips back
+once it has settled. Right after the write, however, f first moves the wrong
+way, for about 5 ns. In the large step the band switches kick vbn down by
+48 mV, which takes current from every tail unit and briefly lifts vload by
+43 mV, and vload must then slew 0.58 V down to the new band's load
+resistance. f then overshoots by 2.1 % and settles. The overshoot and the
+waveforms of vload and vbn are read from the same runs by hand and are not
+printed by the bench.
 
 Results
 -------
