@@ -126,10 +126,9 @@ The sensitivities depend on how long after the step they are read, most
 likely because the ring's HBTs heat or cool after it. At typ an earlier form of the same
 bench with three copies, which read 2 to 10 ns after each step, gave −1.88 and
 −0.18 per volt and −74.2 dBc/Hz (727 s of CPU). The noise estimate's frozen
-sensitivities leave the heating out. The ring's own devices were not measured
-on the split ring, so the total at 1 MHz is not given here. Before the split
-they gave −86 dBc/Hz, so the bias cell alone misses the plan's −90 dBc/Hz for
-the whole ring by 12 to 17 dB.
+sensitivities leave the heating out. This bench does not measure the ring's
+own devices, so the total at 1 MHz is not given here. The bias cell alone
+misses the plan's −90 dBc/Hz for the whole ring by 12 to 17 dB.
 
 The device columns of the summed .noise, grouped by hand, give each part's
 share at 1 MHz (dBc/Hz at 3.2 GHz):
