@@ -22,19 +22,18 @@ build/netlists/%.spice: design/%.sch $(SCHEMATICS)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
 
-BLOCK_BENCHES := osc tspc_div bbpd bbpd_history cml_div2 cml_div2_c2c outbuf fine_carry ring_powerup
+BLOCK_BENCHES := osc tspc_div bbpd bbpd_history bbpd_edge cml_div2 cml_div2_c2c outbuf fine_carry ring_powerup
 
 benches: netlists
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	signoff sim $(CONFIG) rtl_cases
 
-# once outside CI: the slow-cold, fast-hot-low and passive-against-transistor crossings
+# once outside CI: the slow-cold, fast-hot-low and passive-against-transistor crossings; drift and
+# the band step's settling are read by the model bench at every corner
 crossings: netlists
-	signoff sim benches/crossings/osc.toml osc_short --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings/osc
-	signoff sim benches/crossings/osc.toml drift --corner typ,typ_hot --out build/crossings/drift
-	signoff sim benches/crossings/osc.toml band_step --corner typ --out build/crossings/band_step
+	signoff sim benches/crossings/osc.toml osc --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings/osc
 	signoff sim benches/crossings/cml.toml cml_div2 cml_div2_c2c outbuf --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossings/cml
-	signoff sim benches/crossings/cmos.toml tspc_div bbpd --corner slow_cold,fast_hot_low --out build/crossings/cmos
+	signoff sim benches/crossings/cmos.toml tspc_div bbpd bbpd_edge --corner slow_cold,fast_hot_low --samples 0 -j 1 --out build/crossings/cmos
 
 loop: netlists verilator
 	WHETGEAR_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
