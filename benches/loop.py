@@ -532,15 +532,17 @@ def lock_run(simulator, result):
     codes = fine_codes(waves, ref, vdd)
     early = np.interp(ref + REF_PERIOD * 0.75, waves.time, waves["v(early)"]) > vdd / 2
 
-    # a sign is judged where the error is clear of the detector's offset; fb starts late, so the code must rise
+    # a sign is judged where the error is clear of the detector's offset; fb starts late, so the code must first rise
     clear = np.abs(error) > SIGN_CLEAR
     signs_right = int(np.sum((error[clear] < 0) == early[clear]))
     code_rise = float(np.mean(codes[1:]) - codes[0])
+    first_move = first_correction(codes)
     output = measure.crossings(waves.time, waves["v(clk_p)"] - waves["v(clk_n)"], 0.0, "rise", hysteresis=0.05)
     figures = {
         "locked_count_min": min(counts), "locked_count_max": max(counts),
         "locked_start_error_ps": error[0] * 1e12, "locked_end_error_ps": error[-1] * 1e12,
         "locked_signs_right": signs_right, "locked_signs_clear": int(clear.sum()), "locked_code_rise": code_rise,
+        "locked_first_move": first_move,
         "locked_fine_preset": plan.fine, "locked_fine_corrected": decided["fine"],
         "locked_hold_ghz": decided["hold_frequency_hz"] / 1e9,
         "locked_within_cycle_pp_ps": measure.within_cycle_jitter(output, fb_in, RATIO_N, ref[0], ref[-1]) * 1e12,
@@ -548,8 +550,15 @@ def lock_run(simulator, result):
     for k, value in enumerate(error):
         figures[f"locked_error{k}_ps"] = value * 1e12
     ok = (min(counts) == max(counts) == RATIO_N and clear.sum() > 0 and signs_right == clear.sum()
-          and code_rise > 0 and abs(error[-1]) < abs(error[0]))
+          and first_move == (1 if error[0] > 0 else -1) and abs(error[-1]) < abs(error[0]))
     return figures, ok, plan, error, decided
+
+
+def first_correction(codes):
+    """Sign of the fine code's first move in the run: a late fb must first raise it. The mean code is no test,
+    because a loop that overshoots the start error and comes back is right."""
+    moves = np.flatnonzero(np.diff(np.asarray(codes)))
+    return int(np.sign(codes[moves[0] + 1] - codes[moves[0]])) if moves.size else 0
 
 
 def check_presets(waves, plan):

@@ -652,12 +652,33 @@ went onto transistors together, in the lock run.
        model's rate from fb edges that included the cycles before the preset
        reached the fine pins.
      - The settling run's stop now takes the phase model's rate from the
-       preset. For the lock run a correction in two steps, the second with
-       the gain measured between the two, is needed and not built; lock at
-       fast stays pending. Attempts: the first loop bench (detector offset,
+       preset. The lock run now corrects in two steps, the second with the
+       gain measured between the two. It has not been run at fast on the
+       split ring, so lock at fast stays pending. Attempts: the first loop bench (detector offset,
        two wrong signs), band 24 (37 ps a cycle), band 25 (18 ps a cycle).
      - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
-
+   * - The lock run's second correction aimed 1.6 % low at typ (split ring)
+     - The logic's fine output takes a loaded code an edge after its write, so
+       the first correction, written at edge 6, acted at edge 7 (75 ns),
+       inside the 15 ns that the second stop read. The step of 20 MHz read as
+       a drift of +1.76 MHz/ns, whose straight line put the ring 52 MHz fast
+       at the run edge, and the second code was set 470 codes low. The hold
+       itself showed no heating drift on the split ring at typ (3.1795 GHz
+       within 0.01 % from 27 to 74 ns).
+     - The second stop reads the ring only from 0.5 ns after edge 7. On the
+       same hold this gives 112.8 kHz per code against the map's 111.3 kHz
+       and a second code of 1080.
+     - ``signoff sim signoff/whetgear.toml loop --corner typ``, schematic,
+       stopped after its second stop
+   * - ``locked`` 0 at typ on the split ring with every sign right
+     - The lock run required the mean fine code over its ten cycles to lie
+       above the code at the run edge. The tracking gear raised the code by 8
+       after the 13 ps late start, the error crossed zero at cycle 3, and the
+       code fell by 17, so the mean ended 1.5 codes below the start although
+       the error fell from 13.0 to −6.3 ps.
+     - The check asks for the code's first move to have the sign that the
+       start error calls for. Not rerun since.
+     - ``signoff sim signoff/whetgear.toml loop --corner typ``, schematic
 
 Loop model
 ----------

@@ -89,3 +89,9 @@ def test_hold_rate_skips_a_code_change_before_since():
     assert drift > 1e15
     with pytest.raises(loop.LoopError):
         loop.hold_frequency(edges, locked, since=80 * NS)
+
+
+@pytest.mark.parametrize("codes, sign", [([1080, 1088, 1088, 1072, 1071], 1), ([1080, 1080, 1072, 1090], -1),
+                                         ([1080, 1080, 1080], 0)])
+def test_first_correction_is_the_sign_of_the_first_move(codes, sign):
+    assert loop.first_correction(codes) == sign
