@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design by reading it against the specification,
 working concrete cases through it by hand. No circuit was simulated in that
 review. A second reading of the plan found six more cases, listed after the
-first twelve. Each row gives the failing case, its severity, the fix (or the
-reason there is none), the test or run that covers it, and whether that
-coverage has been run. "Not yet built" means the part or the run that would
-cover the case does not exist yet; such cases stand in signoff/pending.
+first twelve, and a review of the first loop found ten more. Each row gives
+the failing case, its severity, the fix (or the reason there is none), the
+test or run that covers it, and whether that coverage has been run. "Not yet
+built" means the part or the run that would cover the case does not exist
+yet; such cases stand in signoff/pending.
 
 First review
 ------------
@@ -32,7 +33,7 @@ First review
        or less. The cold-start gear exits only on a settled integrator.
      - logic testbench (relock gain and freeze); loop bench, relock from
        1 ns at typ; model relock at every ratio pair and corner
-     - run (logic, loop at typ); model not yet built
+     - run (logic bench, loop at typ, model relock at every corner)
    * - 2
      - Free-running 256-cycle monitor windows straddle a ratio change and
        flag a locked loop.
@@ -40,7 +41,7 @@ First review
      - Windows restart after each ratio or band write, straddling windows
        are discarded, and the monitor can only drop lock.
      - logic bench: ratio changes in lock, 2 % error at every N
-     - not yet built
+     - run (logic bench)
    * - 3
      - A fixed tracking gain gives 1.2 MHz of bandwidth with a noisy slow
        ring and over 5 MHz with a quiet one.
@@ -49,7 +50,7 @@ First review
        from the sign-change rate at the loop delay.
      - logic testbench (loop gain held from 1.5 to 6 ps of jitter); model
        bandwidth rows
-     - run (logic); model not yet built
+     - run (logic bench, model bandwidth rows)
    * - 4
      - At N = 16 a truncating search leaves more error than the fine range
        covers, and the loop hangs unlocked.
@@ -58,7 +59,7 @@ First review
        comparison, the band move in every gear, a 20 us time-out.
      - osc bench overlap; model cold start at band edges; logic bench
        railing case
-     - run (osc bench); search and model not yet built
+     - run (osc bench, logic bench, model cold start)
    * - 5
      - A beta multiplier's current moves 1.7 to 3.4 times over temperature,
        so a ring with a fixed swing drifts by several percent.
@@ -67,7 +68,7 @@ First review
        multiple of the same current, so f goes as 1/(R C).
      - osc bench at every corner; drift at a fixed code; model relock 10 K
        after the store
-     - run (osc bench, drift at typ); model not yet built
+     - run (osc bench, model drift at every corner)
    * - 6
      - An 80-cycle transistor loop leaves no locked cycles, and three
        corners on one thread take 75 minutes.
@@ -84,8 +85,8 @@ First review
        highest frequency.
      - osc bench f_high_ghz (end bands with their real loads) and
        divider_ok; extracted ring
-     - run: 3.61 GHz at typ, missed at slow with 3.08 GHz (open);
-       extraction not yet built
+     - run: 4.61, 3.74 and 5.83 GHz at typ, slow and fast on the split
+       ring (schematic); extraction not yet built
    * - 8
      - 11 fine bits at 5e-5 reach only 10 % and leave no margin for the
        spread of the fine gain.
@@ -121,7 +122,7 @@ First review
      - minor
      - bias_ok from the bias cell, a tap32 activity check and one retry.
      - logic bench: oscillator late
-     - bias_ok built; sequencer not yet built
+     - run (logic bench, sequencer cases)
 
 Second review
 -------------
@@ -155,7 +156,8 @@ Second review
        seen at the active ratio, and keep an integral path through the
        halving gain.
      - model: relock with codes stored at the opposite temperature extreme
-     - not yet built
+     - built (store with drift carry, logic bench); the model relock from
+       the far temperature never locks within 15 us on the split ring, open
    * - S3
      - Follower-node and collector-node fine bits change relative weight
        with band, so the fine DAC can reverse at the carry between them.
@@ -166,8 +168,8 @@ Second review
        upper DAC is needed.
      - fine carry bench (summed collector capacitance at every carry, bands
        0, 32 and 63), rows fine_monotonic and fine_monotonic_mismatch
-     - run; met at typ and slow, missed at fast (four carries at band 0,
-       about 0.1 of an LSB cell) and in every mismatch sample; open
+     - run: the unary upper segments of the split ring leave no reversed
+       carry at any corner or in 10 mismatch samples; met
    * - S4
      - A band move in service re-centres the fine code from two coarse
        counts and lands about 2 % off, where the relock gear cannot lock.
@@ -175,7 +177,8 @@ Second review
      - To be built with the band move: restart from a frequency gear that
        captures the worst re-centring error.
      - model: drift through a band move at N = 16
-     - not yet built
+     - built (logic bench band move at N = 16 passes); the model case is
+       not run yet, open
    * - S5
      - The cold-start frequency gear always exits after 16 cycles with up
        to 2 % left, which the frozen-integrator relock cannot remove.
@@ -184,7 +187,8 @@ Second review
        worst search residual, an integral gain that removes it in about 60
        cycles, and an exit on recurring sign changes.
      - model: worst search residual at N = 16
-     - not yet built
+     - built (logic bench cold start at every N passes); the model cold
+       start misses 8 us at every corner on the split ring, open
    * - S6
      - No run crosses low resistors with slow pMOS. The tail current rises
        as 1/R, and slow pMOS loads can run out of range at the top bands.
@@ -192,5 +196,109 @@ Second review
      - Each block's shortest bench is run once at ss with bcs passives and
        ff with wcs, outside CI, with the slow-cold and fast-hot crossings.
      - ``make crossings``; results in the block documents
-     - run: the ring, the dividers and the detector work at both; the
-       slow and cold crossing misses 3.2 GHz at the top band, as slow does
+     - run on the first ring: the ring, the dividers and the detector
+       work at both; the slow and cold crossing missed 3.2 GHz at the top
+       band, as slow did. Not rerun on the split ring
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read against its netlists and benches, with
+short runs of single blocks. Findings 13 to 22 below came out of that
+reading, and the plan was changed to follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - 13
+     - The detector's threshold follows the difference between its input
+       edges by about 0.37 ps per ps. At fast, fb from tspc_div's output
+       stage is 10 ps slower than ref, and the lock run read a 3.5 ps
+       offset.
+     - serious
+     - ref passes a copy of fb's last stage (inv_1, nand2_1, buf_4 and
+       their wire loads) into the node ref_matched, and every detector
+       bench and the settling run feed fb through the real stage.
+     - bbpd_edge bench, row detector_edge_threshold (fb edges of 25 to
+       45 ps against ref_matched, within 1 ps); lock run at fast
+     - run: built, but the row detector_edge_threshold is missed (9.45, 17.57 and 3.94 ps largest threshold at typ, slow and fast, three attempts recorded, pending); the lock run at fast has not run on the split ring
+   * - 14
+     - Band 63 at full fine reaches 3.08 GHz at slow on the schematic,
+       against 3.2 GHz after extraction.
+     - serious
+     - The ring is split into ring_core and ring_dac. The loads are short rppd with pMOS whose gates are fed through resistors (active-inductor loads), the fine DAC is made of equal unary segments with minimum hv clamps, and the wire loads come from a floorplan of the core.
+     - osc bench at every corner; the extracted core's row core_band_high
+     - run: 3.74 GHz at slow on the schematic (osc bench), row band_top_schematic (3.45 GHz) met; the extracted row waits for the core layout
+   * - 15
+     - The lock run's deterministic jitter at fast was its own start step,
+       not jitter.
+     - serious
+     - Deterministic jitter is taken from settled windows only, with the
+       loop's mean phase trajectory removed.
+     - pytest case on a signal with a known step and a known limit cycle
+       (tests/test_measure.py)
+     - run, passes
+   * - 16
+     - CI's osc bench ran its four long decks one after another and lost
+       anchor runs to failed operating points, and the loop at fast took
+       89 minutes.
+     - serious
+     - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run, and its heating correction is made in two steps.
+     - each bench's CPU time in doc/ci.rst; CI wall time in the closing
+       note of every change
+     - run: osc 9.2, 9.2 and 12.5 CPU minutes at typ, slow and fast; the loop bench (46.5 at typ) and the model bench (20 to 25) are over their budgets, pending
+   * - 17
+     - cml_div2.sp and outbuf.sp are driven from ideal sines through
+       50 ohm, unlike the ring's followers.
+     - minor
+     - Not changed yet.
+     - cml_div2 and outbuf benches
+     - not built, pending (review_17_cml_bench_drive)
+   * - 18
+     - A resistor bleed on every unary segment of the fine DAC costs most
+       of its tuning and about 20 % of the top band.
+     - serious
+     - The upper fine bits are 31 equal unary segments, each with its own switch and a minimum hv nMOS clamp (0.23 fF, against several fF for a bleed) that the vcc-domain hold line of ring_dac keeps on while vdd rises.
+     - fine_carry bench; osc overlap; ring_powerup in both supply orders
+     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders, but a kit-cell stack node of the decoder reaches 1.37 to 1.53 V, pending
+   * - 19
+     - A preloaded relock with a frozen integrator stalls on any frequency
+       offset above about 0.08 %, and a band move re-centred from a coarse
+       count misses by 1 to 2 %.
+     - serious
+     - The integrator is released at the first sign change with a gain
+       tied to the proportional gain, stored integrators carry the drift
+       seen at the active ratio, and a band move restarts from the
+       frequency gear.
+     - model relock with codes stored at the opposite end of the
+       temperature range; logic bench band move at N = 16
+     - run: the logic bench passes its relock and band move cases; the model relock with codes stored at the far temperature never locks within 15 us at any corner, because of the ring's noise and drift, pending
+   * - 20
+     - The cold-start frequency gear always exits after 16 cycles and would
+       take about 14 us to pull in the worst search residual.
+     - serious
+     - A proportional step above the worst residual, an integral gain near
+       8, and an exit on recurring sign changes.
+     - model cold start at N = 16; logic bench cold start at every N
+     - run: the logic bench passes cold start at every N; the model cold start is 8.3 to 12.4 us against 8 us, pending
+   * - 21
+     - At band 63 the band-move rule raises cal_fail in the fine code's
+       top eighth.
+     - serious
+     - At band 0 and 63 no move is made, and cal_fail waits for the fine
+       code's rail.
+     - logic bench case at band 63; the loop at slow on the extracted core
+     - run: the logic bench passes the band 63 case; the extracted loop at slow waits for the layout
+   * - 22
+     - The detector's offset sigma was sampled at typ only.
+     - minor
+     - A project row of the detector's offset sigma at slow.
+     - bbpd bench, 30 samples at slow, row detector_offset_sigma_slow
+     - run: 2.54 ps at slow against 6.6 ps (schematic), met
