@@ -1,15 +1,15 @@
 Behavioural cells and loop
 ==========================
 
-The behavioural cells in ``benches/behavioural`` stand in for the ring and the
-dividers where a transistor run would be too long. The settling run of the
-loop bench's two-run form closes the loop on ``whetgear_settle``, which
-replaces the ring and the feedback divider by the phase model ``osc_divider``,
-fitted to the loop model's characterisation at the target band, and keeps the
-bias cell, the detector, the output buffer and the code drivers on
-transistors. The lock run of that form puts all seven cells on transistors
-(see *Loop bench*). The other behavioural cells close the stand-alone loop
-deck ``benches/behavioural/loop.sp``.
+The behavioural cells in ``benches/behavioural`` stand in for the ring (ring_dac
+and ring_core, split as the transistor ring is) and the dividers where a
+transistor run would be too long. The settling run of the loop bench's two-run
+form closes the loop on ``whetgear_settle``, which replaces the ring and the
+feedback divider by the phase model ``osc_divider``, fitted to the loop model's
+characterisation at the target band, and keeps the bias cell, the detector, the
+output buffer and the code drivers on transistors. The lock run of that form
+puts all seven cells on transistors (see *Loop bench*). The other behavioural
+cells close the stand-alone loop deck ``benches/behavioural/loop.sp``.
 
 Cells
 -----
@@ -52,8 +52,10 @@ Ports and parameters
 ================ ============================================================ ==========================================
 Cell             Ports                                                        Parameters (default)
 ================ ============================================================ ==========================================
-ring             vcc vdd band5 … band0 fine11 … fine0 vload vbn t1p t1n t2p   fzero 1.3 GHz, fstep 49.2 MHz,
-                 t2n                                                          kfine 5e-5, swing 0.3 V, vdrop 1.0 V,
+ring_dac         vcc vdd band5 … band0 fine11 … fine0 vbn tail1 … tail4 hold  none: tail1 … tail4 carry band / 64 (V),
+                 seg30 … seg0 bit6 … bit0                                     seg30 … seg0 the thermometer of fine[11:7]
+ring_core        vcc vload vbn tail1 … tail4 hold seg30 … seg0 bit6 … bit0    fzero 1.3 GHz, fstep 49.2 MHz,
+                 t1p t1n t2p t2n                                              kfine 5e-5, swing 0.3 V, vdrop 1.0 V,
                                                                               sharp 2.5, phase0 −0.25, vbn_on 0.5 V,
                                                                               isupply 6 mA
 cml_div2         vcc vbcml cip cin qp qn                                      swing 0.3 V, vdrop 1.0 V, tclk 15 ps,
@@ -100,18 +102,17 @@ Results
 -------
 
 One run of ``ngspice -b benches/behavioural/loop.sp`` (ngspice 45, one thread,
-trap, steps of at most 1.5 ps). These figures come from the behavioural model,
-not from transistors, and the jitter is that of a noiseless run.
+trap, steps of at most 1.5 ps) on the split behavioural ring. These figures
+come from the behavioural model, not from transistors, and the jitter is that
+of a noiseless run.
 
 =================================== ========= =========
 Figure                              +1 ns     −1 ns
 =================================== ========= =========
-initial error (ps)                  1000.4    −1000.1
-settled within 20 ps (ns)           240       250
-lock asserted after (ns)            700       690
+settled within 20 ps (ns)           270       220
+lock asserted after (ns)            690       650
 locked at the end                   1         1
-static phase error (ps)             1.02      1.41
-fb against ref, peak to peak (ps)   5.0       5.0
-output jitter, peak to peak (ps)    4.35      4.90
-CPU time of the transient (s)       64.5      69.6
+static phase error (ps)             1.33      1.20
+output jitter, peak to peak (ps)    8.04      7.92
+CPU time of the run (s)             171       171
 =================================== ========= =========
