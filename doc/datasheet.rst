@@ -51,35 +51,43 @@ Characteristics
 ---------------
 
 Loop figures come from the loop bench in its two-run form at N = 32 (see
-the loop bench document). Block figures come from each block's own bench.
-All are schematic runs, on the corners of the Whetgear specification (typ:
-tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, wcs passives and HBTs; fast: ff,
-1.26 V, −40 C, bcs passives and HBTs).
+the loop bench document), model figures from the model bench, and block
+figures from each block's own bench. All transistor figures are schematic
+runs, on the corners of the Whetgear specification (typ: tt, 1.2 V, 27 C;
+slow: ss, 1.14 V, 125 C, wcs passives and HBTs; fast: ff, 1.26 V, −40 C, bcs
+passives and HBTs), from one clean-clone CI run of this release, with the
+model and loop benches at slow run on their own on the same code (doc/ci.rst).
 
-=================================== ========== ======= ======= ======= =============================
-Parameter                           Limit      typ     slow    fast    Run
-=================================== ========== ======= ======= ======= =============================
-lock at N = 32                      locked     yes     no      no      loop bench
-settling from 1 ns (ns)                        708             728     loop, settling run
-static phase error (ps)             20         0.25            0.52    loop, settling run
-deterministic jitter, pk-pk (ps)    40         5.4             18.4    loop, lock run
-power at 3.2 GHz (mW)               60 (typ)   37.3            32.2    loop, lock run
-lowest band, fine 0 (GHz)           1.6        1.19    1.03    1.37    osc bench
-highest band, fine 4095 (GHz)       3.2        3.61    3.08    4.39    osc bench
-least band overlap (%)              25         45.6    48.7    36.6    osc bench
-ring power near 3.2 GHz (mW)                   21.6    28.9    16.4    osc bench
-detector threshold (ps)                        0.25    1.10    0.22    bbpd_history bench
-detector hysteresis (ps)                       0.03    0.03    0.00    bbpd_history bench
-least fb duty, P = 4 to 8 (%)       40 to 60   49.3    49.0    49.5    tspc_div bench
-cml_div2 power at 3.2 GHz (mW)                 2.88    2.66    3.08    cml_div2 bench
-cml_div2_c2c power at 3.2 GHz (mW)             1.62    1.49    1.78    cml_div2_c2c bench
-output swing at 3.2 GHz (mV pp)                590     618     553     outbuf bench, tree load
-fine DAC reversals at carries       0          0       0       4       fine_carry bench
-=================================== ========== ======= ======= ======= =============================
+=================================== ========== ========= ========= ========= =============================
+Parameter                           Limit      typ       slow      fast      Run
+=================================== ========== ========= ========= ========= =============================
+lock at N = 32                      locked     yes       yes       yes       loop bench, lock run
+static phase error (ps)             20         0.47      0.03      1.55      loop, settling run
+deterministic jitter, pk-pk (ps)    40         31.8      30.2      18.2      loop bench
+power at 3.2 GHz (mW)               60 (typ)   22.3      24.1      22.0      loop, lock run
+relock (ns)                         1000       >15000    >15000    >15000    model bench (model)
+cold start (ns)                     8000       7410      7420      11660     model bench (model)
+tracking bandwidth (MHz)            2 to 5     22 to 23  22 to 23  18 to 21  model bench (model)
+random jitter, rms (ps)             8 (slow)   10.8      11.9      11.4      model bench (estimate)
+lowest band, fine 0 (GHz)           1.6        1.23      1.05      1.45      osc bench
+highest band, fine 4095 (GHz)       3.2        4.61      3.74      5.83      osc bench
+least band overlap (%)              25         85.0      85.5      83.6      osc bench
+largest band step (%)                          3.12      3.00      3.29      osc bench
+least fine range (%)                           13.4      13.0      13.4      osc bench
+ring power near 3.2 GHz (mW)                   5.8       8.0       5.1       osc bench
+bias power near 3.2 GHz (mW)                   2.5       3.1       2.4       osc bench
+detector offset sigma (ps)          6.6        2.24      2.54                bbpd bench, 30 samples
+detector threshold, edges (ps)      1          9.45      17.57     3.94      bbpd_edge bench
+least fb duty, P = 4 to 8 (%)       40 to 60   49.0                          tspc_div bench
+fine DAC reversals at carries       0          0         0         0         fine_carry bench
+=================================== ========== ========= ========= ========= =============================
 
-The loop does not lock at slow, because the top band reaches only 3.08 GHz,
-and at fast its lock run shows a detector offset of about 3.5 ps in the whole
-transistor loop. The fine DAC reverses at its upper carries under mismatch.
-These are open items of this release. Random jitter, relock and cold start
-from the model, the monitor, the band search and the stored codes are not
-built yet.
+The loop locks on transistors at every corner. The ring's phase noise, about
+−74 dBc/Hz at 1 MHz from 3.2 GHz and mostly from the bias cell, keeps the
+model's relock from holding lock and sets the random jitter, and the logic's
+tracking gain, raised to hold lock under that noise, puts the bandwidth
+above 5 MHz. The detector's threshold still follows its input edges, and a
+kit-cell stack node of the fine decoder exceeds 1.32 V when the fine code
+toggles after power-up. These are open items of this release, listed in
+signoff/pending with the parts not built yet (layout, the logic's flow, the
+recorded sweeps).

@@ -858,6 +858,16 @@ Loop model
      - Not fixed here: the bias cell's noise is being reduced, and the lock
        detector's thresholds are the logic's.
      - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic
+   * - The model and loop benches stopped at slow on the final split ring
+     - The band-step run read its first band (band 8) over 1.5 to 4 ns,
+       where the final ring at slow gives only three cycles, and the
+       reading needs four.
+     - The step comes at 6 ns and the first band is read over 3.5 ns from
+       2.5 ns.
+     - clean-clone ``.ci/run`` before the change (both benches at slow
+       stopped with "3 ring edges from 1.50 to 4.00 ns, 4 needed"), then
+       ``signoff sim signoff/whetgear.toml model --corner slow`` and the
+       same for loop on the mended code, schematic: both ran through
 
 Noise
 -----

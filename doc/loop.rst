@@ -115,8 +115,9 @@ Results
 
 ``signoff sim signoff/whetgear.toml loop --corner typ`` (N = 32, schematic of
 all seven cells with the split ring; the settling run has the phase model for
-the ring and the dividers). The slow and fast corners have not been run on the
-split ring.
+the ring and the dividers), with the logic as it stood before its bench was
+mended on the measured plant. The corners with the final logic follow at the
+end of this section.
 
 ============================== ============= ================= ==================
 Figure                         typ           Run               Limit
@@ -182,6 +183,31 @@ Cycle Lock run, transistors (ps) Model (ps)
 Both correct in the right direction from the first decision on. The
 transistor loop moves about twice as fast as the model over the first five
 cycles and overshoots further.
+
+Every corner
+~~~~~~~~~~~~
+
+The loop bench at typ and fast from one clean-clone ``.ci/run`` and at slow
+from ``WHETGEAR_N=32 signoff sim signoff/whetgear.toml loop --corner slow``
+on the same code, with the final logic (schematic, settling run on the phase
+model).
+
+============================== ======== ======== ========
+Figure                         typ      slow     fast
+============================== ======== ======== ========
+locked                         1        1        1
+static_phase_error_ps          0.47     0.03     1.55
+dj_pp_ps                       31.8     30.2     18.2
+model_error_pct                0.0      0.0      0.0
+power_mw                       22.3     24.1     22.0
+lock run start error (ps)      15.3     20.5     25.8
+lock run end error (ps)        −6.5     4.9      9.3
+CPU (min)                      48.0     45.5     67.5
+============================== ======== ======== ========
+
+The final logic's tracking gain, raised so that lock holds under the ring's
+noise, gives a limit cycle of about ±15 ps, which dominates the deterministic
+jitter at typ and slow.
 
 CPU time
 --------

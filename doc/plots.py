@@ -47,7 +47,8 @@ def tuning(run, out):
 def lock(run, out):
     waves = measure.read_raw(run / "spec" / "loop" / "typ" / "settle.raw")
     vdd = float(np.max(waves["v(ref)"]))
-    ref = measure.crossings(waves.time, waves["v(ref)"], vdd / 2, "rise", hysteresis=0.1)
+    # the detector compares fb with ref after its copy of fb's last stage
+    ref = measure.crossings(waves.time, waves["v(xtop.xbbpd.ref_matched)"], vdd / 2, "rise", hysteresis=0.1)
     fb = measure.crossings(waves.time, waves["v(xtop.fb)"], vdd / 2, "rise", hysteresis=0.1)
     # from the phase step on; the hold cycles before it have ref at an arbitrary place
     ref = ref[ref > STEP_AT]
@@ -59,7 +60,7 @@ def lock(run, out):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     top.plot(ref * 1e9, error * 1e12, ".-", markersize=3)
-    top.set_ylabel("t(fb) - t(ref) (ps)")
+    top.set_ylabel("t(fb) - t(ref_matched) (ps)")
     top.set_yscale("symlog", linthresh=20)
     top.grid(alpha=0.3)
     top.set_title("preloaded relock from 1 ns, settling run, typ, N = 32")

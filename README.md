@@ -5,14 +5,16 @@ digital PLL that multiplies a 100 MHz reference by N = 16, 20, 24, 28 or 32,
 giving 1.6 to 3.2 GHz. A four-stage ECL ring of npn13G2 pairs is held to a
 constant swing by a replica of its loads, and its tail current is a multiple
 of the same bias current, so the frequency at a fixed code goes as 1/(R C)
-rather than with the bias. A 6-bit tail DAC selects the band and a 12-bit
-switched-capacitor DAC tunes within it. Two CML divide-by-two stages and a
-TSPC divide-by-4-to-8 bring the ring down to the reference, a sense-amplifier
-detector gives one early or late decision per reference cycle, and a CML
-buffer drives the tile clock tree. The control logic is synthesisable
-SystemVerilog that runs at the reference rate. It presets the ratio, band,
-fine code and integrator from registers and relocks through a gear-shifted PI
-filter with a delta-sigma on the fine code.
+rather than with the bias. The ring is two cells: ring_dac holds the 6-bit
+tail DAC that selects the band and the decoder of the fine code, and ring_core
+holds the stages and the 12-bit switched-capacitor DAC that tunes within a
+band, whose upper five bits drive 31 equal segments. Two CML divide-by-two
+stages and a TSPC divide-by-4-to-8 bring the ring down to the reference, a
+sense-amplifier detector gives one early or late decision per reference cycle,
+and a CML buffer drives the tile clock tree. The control logic is
+synthesisable SystemVerilog that runs at the reference rate. It presets the
+ratio, band, fine code and integrator from registers and relocks through a
+gear-shifted PI filter with a delta-sigma on the fine code.
 
 ```
  ref ─┬─────────────────────────────────────────────────────► bbpd ── early ──┐
@@ -29,45 +31,56 @@ filter with a delta-sigma on the fine code.
 ## Results
 
 Every figure below comes from a transistor-level simulation of the
-schematics (no cell is laid out yet) or from the behavioural phase model
-where the run says so. The runs are `signoff sim signoff/whetgear.toml BENCH
---corner C` of the benches named, and the loop runs are `make loop`; `make
-test` runs them all again.
+schematics (no cell is laid out yet) or from the loop model where the run
+says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
+on this change; the model and loop benches at slow come from
+`signoff sim signoff/whetgear.toml model --corner slow` and the same for
+`loop`, run on the same code after that run's slow benches were mended.
+doc/ci.rst gives each bench's CPU time.
 
 | Figure | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| loop locked at N = 32 | 1 | 1 | no preset | 0 | loop bench, two-run form |
-| settling time from 1 ns (ns) | | 708 | | 728 | loop, settling run (phase model for ring and dividers) |
-| static phase error (ps) | 20 | 0.25 | | 0.52 | loop, settling run |
-| deterministic jitter, pk-pk (ps) | 40 | 5.4 | | 18.4 | loop, lock run on all seven cells |
-| power at 3.2 GHz (mW) | 60 | 37.3 | | 32.2 | loop, lock run |
-| lowest band, fine 0 (GHz) | 1.6 | 1.19 | 1.03 | 1.37 | osc bench |
-| highest band, fine 4095 (GHz) | 3.2 | 3.61 | 3.08 | 4.39 | osc bench, ring with its real loads |
-| least band overlap (%) | 25 | 45.6 | 48.7 | 36.6 | osc bench |
-| divider chain at both ends | 1 | 1 | 1 | 1 | osc bench |
-| detector threshold after early / late (ps) | | 0.25 / 0.28 | 1.10 / 1.13 | 0.22 / 0.22 | bbpd_history bench |
-| detector offset from mismatch, sigma (ps) | 6.6 | 1.99 | | | bbpd bench, 30 samples |
-| fine DAC reversals | 0 | 0 | 0 | 4 | fine_carry bench |
-| fine DAC reversals with mismatch | 0 | 1 to 15 in each of 10 samples | | | fine_carry bench |
+| loop locked at N = 32 | 1 | 1 | 1 | 1 | loop bench, lock run on every cell |
+| static phase error (ps) | 20 | 0.47 | 0.03 | 1.55 | loop, settling run |
+| deterministic jitter, pk-pk (ps) | 40 | 31.8 | 30.2 | 18.2 | loop, settled windows and the lock run |
+| model against transistors, settling (%) | 20 | 0.0 | 0.0 | 0.0 | loop bench |
+| power at 3.2 GHz (mW) | 60 (typ) | 22.3 | 24.1 | 22.0 | loop, lock run |
+| relock (ns) | 1000 | none in 15000 | none in 15000 | none in 15000 | model bench, model |
+| cold start (ns) | 8000 | 7410 | 7420 | 11660 | model bench, model |
+| tracking bandwidth (MHz) | 2 to 5 | 22.1 to 23.1 | 21.7 to 22.8 | 17.5 to 21.3 | model bench, model |
+| random jitter, rms (ps) | 8 at slow | 10.8 | 11.9 | 11.4 | model bench, estimate from .noise and the ISF |
+| lowest band, fine 0 (GHz) | 1.6 | 1.23 | 1.05 | 1.45 | osc bench |
+| highest band, fine 4095 (GHz) | 3.2 | 4.61 | 3.74 | 5.83 | osc bench, with floorplan wire loads |
+| least band overlap (%) | 25 | 85.0 | 85.5 | 83.6 | osc bench |
+| largest band step (%) | | 3.12 | 3.00 | 3.29 | osc bench |
+| least fine range (%) | | 13.4 | 13.0 | 13.4 | osc bench |
+| ring / bias power near 3.2 GHz (mW) | | 5.8 / 2.5 | 8.0 / 3.1 | 5.1 / 2.4 | osc bench |
+| fine DAC reversals | 0 | 0 | 0 | 0 | fine_carry bench, every segment boundary |
+| fine DAC reversals, 10 mismatch samples | 0 | 0 | | | fine_carry bench |
+| detector offset from mismatch, sigma (ps) | 6.6 | 2.24 | 2.54 | | bbpd bench, 30 samples |
+| detector threshold, fb edges 25 to 45 ps (ps) | 1 | 9.45 | 17.57 | 3.94 | bbpd_edge bench |
+| logic bench failures / cases | 0 / 12 | 0 / 13 | | | logic bench, model |
+| monitor: 2 % error flagged within (cycles) | 512 | 257 | | | logic bench, model |
 
-At slow the ring reaches only 3.08 GHz with its real loads, so the loop finds
-no preset for 3.2 GHz there. At fast the settling run locks, but in the lock
-run the detector shows an offset of about 3.5 ps in the whole transistor
-loop, so two of nine clear signs are wrong. These, the fine DAC under
-mismatch and every part not built yet are listed in signoff/pending. The
-loop bench is described in doc/loop.rst, and the design failures met so far
-in doc/failures.rst. The 20 ns slice of the whole transistor loop took 66 s
-of CPU at typ, so a single transistor run of the relock would take about an
-hour a corner, and the loop bench uses the two-run form (45 CPU minutes at
-typ, 61 at fast).
+The loop locks on transistors at every corner, but the ring's phase noise
+(about -74 dBc/Hz at 1 MHz from 3.2 GHz, most of it from the bias cell) keeps
+the model's relock from holding lock, so relock, random jitter and, through
+the tracking gain that the logic needs under that noise, the bandwidth miss
+their rows. The ring also drifts +324 ppm/K at typ and +990 ppm/K at slow.
+These, the detector's edge threshold, the power-up overshoot on the fine
+decoder's kit cells and every part not built yet are listed in
+signoff/pending. The blocks are described in doc/, the design failures met
+so far in doc/failures.rst and the review findings in doc/design_review.rst.
 
-The plots are generated by doc/plots.py: the tuning curves from the osc
-bench of a `make test` run, and the relock from the settling run of
-`make loop`.
+The plots are generated by doc/plots.py from the osc and loop benches of the
+`.ci/run` above, and doc/phase_noise.py draws the phase noise by source from
+the model bench at slow.
 
 ![tuning](doc/tuning.png)
 
 ![lock](doc/lock.png)
+
+![phase noise](doc/phase_noise.png)
 
 ## Use
 
@@ -80,21 +93,22 @@ make test            # pytest, then the whole sign-off run
 
 `make loop CORNER=slow N=16` picks another corner or ratio. It prints the
 loop bench's figures and the verdict on each of its rows, and exits non-zero
-while any of them is missed or not measured (model_agreement waits for the
-loop model). `make test` builds
-the xschem netlists and the Verilator library of the logic, runs the pytest
-cases, runs `signoff run signoff/whetgear.toml` and prints signoff/pending.
-CI (`.ci/run`) installs what these need and calls `make test`.
+while any of them is missed or not measured. `make test` builds the xschem
+netlists and the Verilator library of the logic, runs the pytest cases, runs
+`signoff run signoff/whetgear.toml` and prints signoff/pending. CI
+(`.ci/run`) installs what these need and calls `make test`.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make netlists` | xschem netlists of the seven cells into build/netlists |
+| `make netlists` | xschem netlists of the eight cells into build/netlists |
 | `make verilator` | the logic's d_cosim library through `ngspice vlnggen` |
 | `make benches CORNER=typ` | every block bench at one corner |
+| `make model CORNER=typ` | the model bench: block characterisation and the sampled z-domain loop |
+| `make logic` | the cocotb bench of the logic around the loop model, on Icarus |
 | `make crossings` | the crossing corners, run once outside CI |
-| `make model`, `make logic`, `make layout`, `make sweep` | not built yet; each stops with a message |
+| `make layout`, `make sweep` | not built yet; each stops with a message |
 
 ## Sign-off
 
@@ -107,14 +121,14 @@ is on the pending list, signoff/pending, which also lists every part of the
 specification that is not built yet under keys without a colon.
 
 The tools that the build uses are ngspice 45 (with d_cosim and vlnggen),
-xschem, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the
-IHP SG13G2 PDK under PDK_ROOT.
+xschem, Verilator, Icarus Verilog, Python 3 with numpy, pytest and cocotb,
+and the IHP SG13G2 PDK under PDK_ROOT.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| design/ | xschem schematics and symbols of the seven cells |
+| design/ | xschem schematics and symbols of the eight cells and their subcells |
 | spice/ | the hand-written SPICE top, whetgear |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | benches/ | block benches, the loop bench, behavioural cells and crossings |
