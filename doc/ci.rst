@@ -15,11 +15,11 @@ Last whole run
 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the branch that became
 this change, on 8 cores: 72.9 minutes of wall time and 410 CPU minutes (user).
 Two more runs of the loop and model benches at slow shared the cores for the
-last 50 minutes, because that run's slow loop and model benches failed on the
-band-step reading (mended since, see the Loop section of doc/failures.rst).
-The slow figures below come from those two runs
+last 50 minutes, because that run's slow loop and model benches stopped on
+the band-step reading (open, see the Loop model section of
+doc/failures.rst). The slow figures below come from those two runs
 (``signoff sim signoff/whetgear.toml model --corner slow`` and the same for
-loop, on the mended code).
+loop, with the band-step reading moved, a change that is not landed).
 
 Bench time
 ----------

@@ -55,8 +55,10 @@ the loop bench document), model figures from the model bench, and block
 figures from each block's own bench. All transistor figures are schematic
 runs, on the corners of the Whetgear specification (typ: tt, 1.2 V, 27 C;
 slow: ss, 1.14 V, 125 C, wcs passives and HBTs; fast: ff, 1.26 V, −40 C, bcs
-passives and HBTs), from one clean-clone CI run of this release, with the
-model and loop benches at slow run on their own on the same code (doc/ci.rst).
+passives and HBTs), from one clean-clone CI run of this release. The model
+and loop benches stop at slow on their band-step reading there, and their
+slow figures come from runs with that reading moved, which is not landed
+(doc/ci.rst).
 
 =================================== ========== ========= ========= ========= =============================
 Parameter                           Limit      typ       slow      fast      Run

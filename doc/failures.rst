@@ -862,12 +862,17 @@ Loop model
      - The band-step run read its first band (band 8) over 1.5 to 4 ns,
        where the final ring at slow gives only three cycles, and the
        reading needs four.
-     - The step comes at 6 ns and the first band is read over 3.5 ns from
-       2.5 ns.
-     - clean-clone ``.ci/run`` before the change (both benches at slow
-       stopped with "3 ring edges from 1.50 to 4.00 ns, 4 needed"), then
-       ``signoff sim signoff/whetgear.toml model --corner slow`` and the
-       same for loop on the mended code, schematic: both ran through
+     - Open. With the step at 6 ns and the first band read over 3.5 ns
+       from 2.5 ns both benches ran through at slow, but the later readings
+       then started at other times and a band 5 reading at typ took a
+       maximum step of 13.8 ps, where npn13G2 stalls on "timestep too
+       small" under every option. The change is not landed. The ring
+       readings need the osc bench's 12 ps cap on the step first.
+     - clean-clone ``.ci/run`` (both benches at slow stopped with "3 ring
+       edges from 1.50 to 4.00 ns, 4 needed"); ``signoff sim
+       signoff/whetgear.toml model --corner slow`` and the same for loop
+       with the change, schematic (ran through); model and loop at typ
+       with the change (stopped on ring_b5)
 
 Noise
 -----

@@ -189,7 +189,8 @@ Every corner
 
 The loop bench at typ and fast from one clean-clone ``.ci/run`` and at slow
 from ``WHETGEAR_N=32 signoff sim signoff/whetgear.toml loop --corner slow``
-on the same code, with the final logic (schematic, settling run on the phase
+with the band-step reading moved (not landed, since the landed bench stops
+there on that reading), with the final logic (schematic, settling run on the phase
 model).
 
 ============================== ======== ======== ========

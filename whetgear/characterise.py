@@ -37,9 +37,9 @@ MEASURED_CYCLES = 5
 # the band step run: a low band, then a step to a high one, watched until it has settled
 STEP_FROM_BAND = 8
 STEP_TO_BAND = 56
-STEP_AT = 6e-9
+STEP_AT = 4e-9
 STEP_WATCH = 40e-9
-STEP_READ = 3.5e-9
+STEP_READ = 2.5e-9
 STEP_TAIL = 15e-9
 FIRST_UNITS = 44.0
 SETTLED_WITHIN = 1e-3

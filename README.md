@@ -33,9 +33,11 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 Every figure below comes from a transistor-level simulation of the
 schematics (no cell is laid out yet) or from the loop model where the run
 says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
-on this change; the model and loop benches at slow come from
+on this change. There the model and loop benches stop at slow on their
+band-step reading, so their slow figures come from
 `signoff sim signoff/whetgear.toml model --corner slow` and the same for
-`loop`, run on the same code after that run's slow benches were mended.
+`loop` with that reading moved, a change that is not landed because it
+upset a reading at typ (doc/failures.rst).
 doc/ci.rst gives each bench's CPU time.
 
 | Figure | Limit | typ | slow | fast | Run |
