@@ -188,7 +188,7 @@ Second review
        cycles, and an exit on recurring sign changes.
      - model: worst search residual at N = 16
      - built (logic bench cold start at every N passes); the model cold
-       start misses 8 us at every corner on the split ring, open
+       start misses 8 us at fast on the split ring (11.7 us), open
    * - S6
      - No run crosses low resistors with slow pMOS. The tail current rises
        as 1/R, and slow pMOS loads can run out of range at the top bands.
@@ -228,7 +228,7 @@ reading, and the plan was changed to follow them.
        bench and the settling run feed fb through the real stage.
      - bbpd_edge bench, row detector_edge_threshold (fb edges of 25 to
        45 ps against ref_matched, within 1 ps); lock run at fast
-     - run: built, but the row detector_edge_threshold is missed (9.45, 17.57 and 3.94 ps largest threshold at typ, slow and fast, three attempts recorded, pending); the lock run at fast has not run on the split ring
+     - run: built, but the row detector_edge_threshold is missed (9.45, 17.57 and 3.94 ps largest threshold at typ, slow and fast, three attempts recorded, pending); the lock run at fast locks on the split ring (clean-clone run)
    * - 14
      - Band 63 at full fine reaches 3.08 GHz at slow on the schematic,
        against 3.2 GHz after extraction.
@@ -253,7 +253,7 @@ reading, and the plan was changed to follow them.
      - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run, and its heating correction is made in two steps.
      - each bench's CPU time in doc/ci.rst; CI wall time in the closing
        note of every change
-     - run: osc 9.2, 9.2 and 12.5 CPU minutes at typ, slow and fast; the loop bench (46.5 at typ) and the model bench (20 to 25) are over their budgets, pending
+     - run: osc 9.2, 9.2 and 12.5 CPU minutes at typ, slow and fast; the loop bench (48 and 68 CPU minutes at typ and fast) and the model bench (19 and 23) are over their budgets, pending
    * - 17
      - cml_div2.sp and outbuf.sp are driven from ideal sines through
        50 ohm, unlike the ring's followers.
@@ -287,7 +287,7 @@ reading, and the plan was changed to follow them.
      - A proportional step above the worst residual, an integral gain near
        8, and an exit on recurring sign changes.
      - model cold start at N = 16; logic bench cold start at every N
-     - run: the logic bench passes cold start at every N; the model cold start is 8.3 to 12.4 us against 8 us, pending
+     - run: the logic bench passes cold start at every N; the model cold start is 7.4 us at typ and 11.7 us at fast against 8 us, pending
    * - 21
      - At band 63 the band-move rule raises cal_fail in the fine code's
        top eighth.
