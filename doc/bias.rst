@@ -157,7 +157,7 @@ Band-step settling
 ------------------
 
 The band step bench (``benches/bias_step.sp``, read by
-``tests/bias_settling.py``) runs bias, ring_dac and ring_core with the top's
+``whetgear/bias_settling.py``) runs bias, ring_dac and ring_core with the top's
 kit buffers on the codes. The ring starts from a current pulse, the band is
 written at 25 ns and the run goes on to 85 ns. The settling time is the time
 after the write from which f, averaged over two cycles, stays within 0.1 % of

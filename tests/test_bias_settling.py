@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import bias_settling  # noqa: E402
-from bias_settling import SettlingError, deck_times, read_run, settling  # noqa: E402
+from whetgear import bias_settling  # noqa: E402
+from whetgear.bias_settling import SettlingError, deck_times, read_run, settling  # noqa: E402
 
 NS = 1e-9
 WRITE = 25 * NS
