@@ -30,16 +30,20 @@ STEPS_PER_CYCLE = 35
 # the band step's shape is normalised to its own final frequency, which coarser steps do not move
 STEP_STEPS_PER_CYCLE = 25
 HIGHEST_HZ = 4.6e9
+# steps above about 15 ps stall npn13G2's self-heating on "timestep too small" whatever the period (13.8 ps did at
+# typ), so no ring reading steps longer than the osc bench's cap
+LONGEST_STEP = 12e-12
 START_SETTLE = 3e-9
 FINE_SETTLE = 0.6e-9
 MEASURED_CYCLES = 5
 
-# the band step run: a low band, then a step to a high one, watched until it has settled
+# the band step run: a low band, then a step to a high one, watched until it has settled; band 8 is read over
+# 3.5 ns before the step, where the ring at slow gives five cycles (1.5 ns held only three)
 STEP_FROM_BAND = 8
 STEP_TO_BAND = 56
-STEP_AT = 4e-9
+STEP_AT = 6e-9
 STEP_WATCH = 40e-9
-STEP_READ = 2.5e-9
+STEP_READ = 3.5e-9
 STEP_TAIL = 15e-9
 FIRST_UNITS = 44.0
 SETTLED_WITHIN = 1e-3
@@ -202,7 +206,7 @@ ctreen treen 0 200f
 
 {convergence.options_block()}
 .save v(xtop.t1p) v(xtop.t1n) {saved}
-.tran 1p {stop:.4e} 0 {1 / (highest_hz * steps):.4e}
+.tran 1p {stop:.4e} 0 {min(1 / (highest_hz * steps), LONGEST_STEP):.4e}
 .end
 """
 
