@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -8,9 +9,18 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from whetgear import model  # noqa: E402
+from whetgear.plant import PlantParameters, RatioNoise  # noqa: E402
 
 PERIOD = 10e-9
 PS = 1e-12
+CASE = Path(__file__).resolve().parent / "cases" / "plant_typ.json"
+# the gain register that the model bench writes at typ
+SHIFT = 1
+
+
+def quiet_typical():
+    parameters = PlantParameters.load(CASE)
+    return dataclasses.replace(parameters, noise=[RatioNoise(entry.n, 0.0, 0.0) for entry in parameters.noise])
 
 
 def phase_with_offset(cycles, n, ppm_from):
@@ -134,3 +144,43 @@ def test_temperature_ramp_is_a_straight_line_to_the_corner(start, end):
     assert loop.plant.temperature_c == end
     assert unlocked == 2
     assert isinstance(loop.trace, model.Trace) and loop.trace.lock == []
+
+
+def test_search_counts_tap32_three_entries_back():
+    parameters = quiet_typical()
+    loop, _ = model.cold_start(parameters, 16, SHIFT, limit=1, done=lambda lp: True)
+    origin = loop.plant.tap_origin
+    counts = {}
+    for _ in range(600):
+        entry = len(loop.trace.lock)
+        loop.step()
+        counts[entry] = loop.controller.tap_counter.count
+    phase = loop.trace.ring_phase
+    for entry, count in counts.items():
+        if entry > model.COUNT_LAG:
+            edges = math.floor((phase[entry - model.COUNT_LAG] - origin) / 32) - math.floor(-origin / 32)
+            # the first two edges fill the counter's reset synchroniser
+            assert count == max(edges - 2, 0)
+
+
+def test_worst_residual_keeps_a_band_almost_one_count_fast():
+    parameters = quiet_typical()
+    loop, start, scale, band, residual = model.worst_residual_start(parameters, 16, SHIFT)
+    # 6P + 1 counts of 32 ring cycles, less one cycle, in 48 reference cycles
+    assert parameters.frequency(band, 2048) * scale / 1.6e9 == pytest.approx(799 / 768, rel=1e-9)
+    assert residual == pytest.approx(2048 - model.centre_code(parameters, band, scale, 1.6e9))
+    assert residual > 600
+    assert model.relock_time(loop, 16, start, limit=2500) is not None
+
+    # with the seed's own tap32 phase the same ring leaves a band far nearer the target
+    free, free_start = model.cold_start(parameters, 16, SHIFT, scale=scale)
+    other = model.searched_band(free.trace, free_start)
+    assert abs(2048 - model.centre_code(parameters, other, scale, 1.6e9)) < residual / 2
+
+
+def test_band_move_in_service_relocks():
+    figures = model.band_move_figures(quiet_typical(), SHIFT, drift=5e-6)
+    assert figures["band_move_failed"] == 0
+    assert figures["band_move_unlocked_cycles"] == 0
+    assert figures["band_move_step_codes"] > 0
+    assert 0 < figures["band_move_relock_ns"] < 15000

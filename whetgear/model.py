@@ -38,10 +38,14 @@ class Loop:
         self.plant = plant
         self.trace = Trace()
         self.cycles = 0
+        # fractional change of the ring's frequency each reference cycle
+        self.drift = 0.0
 
     def step(self, ref_offset_s=0.0):
         controller, plant = self.controller, self.plant
         controller.step(plant.early, plant.tap32_edges, plant.bias_ok)
+        if self.drift:
+            plant.frequency_scale *= 1 + self.drift
         self.step_plant(ref_offset_s)
 
     def step_plant(self, ref_offset_s=0.0):
@@ -188,19 +192,22 @@ def run_until(loop, done, limit):
     return None
 
 
-def cold_start(parameters, n, shift, seed=1, ring_start_s=0.0, scale=1.0, limit=2500):
-    """From reset with the ring off: the ratio write, then en with automatic mode. Returns the loop and the cycle
-    of the enabling write within its trace."""
+def cold_start(parameters, n, shift, seed=1, ring_start_s=0.0, scale=1.0, limit=2500, tap_origin=None,
+               done=None):
+    """From reset with the ring off: the ratio write, then en with automatic mode, run until done(loop), by default
+    the locked state. Returns the loop and the cycle of the enabling write within its trace."""
     from whetgear.control import Controller
 
     plant = Plant(parameters, n, seed=seed, ring_start_s=ring_start_s, cold=True)
     plant.frequency_scale = scale
+    if tap_origin is not None:
+        plant.tap_origin = tap_origin
     loop = Loop(Controller(), plant)
     write(loop, ADDR_GAIN, shift)
     write(loop, ADDR_RATIO, n // 4 - 4)
     start = len(loop.trace.lock)
     write(loop, ADDR_CTRL, CTRL_EN | CTRL_AUTO)
-    run_until(loop, lambda lp: lp.controller.sequencer.state == STATE_LOCKED, limit)
+    run_until(loop, done or (lambda lp: lp.controller.sequencer.state == STATE_LOCKED), limit)
     return loop, start
 
 
@@ -346,10 +353,74 @@ def relock_result(cycles, case, count, period, failed=0):
             "relock_worst_case": label}
 
 
+# the band search's worst residual
+
+TAP_DIVIDE = 32
+# the count that the logic takes at an edge is tap32's count at the ring phase of the trace entry three edges
+# before, one of them the plant's own and two the synchroniser's
+COUNT_LAG = 3
+
+
+def centre_code(parameters, band, scale, frequency):
+    """Fractional fine code at which band runs at frequency with the ring scaled."""
+    low, high = 0.0, 4095.0
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if parameters.frequency(band, middle) * scale < frequency else (low, middle)
+    return 0.5 * (low + high)
+
+
+def searched_band(trace, start):
+    """The band that the search left, read at the first settle state from start; None if it never left one."""
+    states = trace.state[start:]
+    return trace.band[start + states.index("settle")] if "settle" in states else None
+
+
+def worst_residual_start(parameters, n, shift, seed=1, limit=2500):
+    """Cold start in which the band search leaves the widest error it can. A coarse step keeps its band when it
+    counts at most 6P tap32 edges over 48 cycles, and a band almost one count fast still does so when its window
+    opens just after an edge. The ring is scaled so that an even band, at mid-scale, runs one ring cycle short of
+    6P + 1 counts, and tap32 is placed half a ring cycle past the window's opening. The odd band above it is then
+    too fast at step 6, and step 7 keeps the even band. Returns the loop, the cycle of the enabling write, the
+    scale, the band the search left and the residual in fine codes below mid-scale."""
+    from whetgear.control import Parameters
+
+    logic = Parameters()
+    period = parameters.ref_period_s
+    target = n / period
+    expected = n // 4 * (logic.coarse_cycles // 8)
+    cycles = TAP_DIVIDE * (expected + 1) - 1
+    # band 0 is never counted by a coarse step, so the even bands from 2 up are the ones a step can keep
+    scales = {band: cycles / (logic.coarse_cycles * period * parameters.frequency(band, logic.fine_reset))
+              for band in range(2, 64, 2)}
+
+    def clear_path(band):
+        # every coarse step before the band's own must keep or drop its band whatever tap32's phase
+        tested = [(band & -(2 * mask)) | mask for mask in (32, 16, 8, 4, 2)]
+        return all(parameters.frequency(other, logic.fine_reset) * scales[band] <= target
+                   for other in tested if other < band)
+
+    band = min([b for b in scales if clear_path(b)] or scales, key=lambda b: abs(math.log(scales[b])))
+    scale = scales[band]
+
+    def window_opens(loop):
+        search = loop.controller.search
+        return search.phase == search.COUNT and search.timer == 0 and search.step < 5 and loop.controller.band == band
+
+    # a first run finds the ring phase at which the window opens, and the second, from the same seed, runs the
+    # same way up to there
+    probe, _ = cold_start(parameters, n, shift, seed, scale=scale, limit=limit, done=window_opens)
+    origin = (probe.trace.ring_phase[-1 - COUNT_LAG] - 0.5) % TAP_DIVIDE if window_opens(probe) else None
+    loop, start = cold_start(parameters, n, shift, seed, scale=scale, limit=limit, tap_origin=origin)
+    chosen = searched_band(loop.trace, start)
+    residual = math.nan if chosen is None else logic.fine_reset - centre_code(parameters, chosen, scale, n / period)
+    return loop, start, scale, chosen, residual
+
 
 def cold_start_figures(parameters, targets, shift, seed=1, ring_late_s=1e-6, limit=2500):
     """Worst cold start over N, with the target at mid band and scaled to fine 256 and 3840 of its band, and with
-    the ring starting at once after the bias or ring_late_s after power-up."""
+    the ring starting at once after the bias or ring_late_s after power-up, and at N = 16 with the widest residual
+    that the band search can leave."""
     period = parameters.ref_period_s
     worst, worst_case, count = 0, None, 0
     for n in RATIOS:
@@ -363,9 +434,58 @@ def cold_start_figures(parameters, targets, shift, seed=1, ring_late_s=1e-6, lim
             cycles = limit if cycles is None else cycles
             if cycles > worst:
                 worst, worst_case = cycles, (n, scale, late)
-    n, scale, late = worst_case
+
+    loop, start, scale, band, residual = worst_residual_start(parameters, RATIOS[0], shift, seed, limit)
+    cycles = relock_time(loop, RATIOS[0], start, limit=limit)
+    count += 1
+    cycles = limit if cycles is None else cycles
+    if cycles > worst:
+        worst, worst_case = cycles, (RATIOS[0], scale, 0.0)
+    n, worst_scale, late = worst_case
     return {"cold_start_ns": worst * period * 1e9, "cold_start_cases": count, "cold_start_worst_n": n,
-            "cold_start_worst_scale": scale, "cold_start_worst_ring_late_ns": late * 1e9}
+            "cold_start_worst_scale": worst_scale, "cold_start_worst_ring_late_ns": late * 1e9,
+            "cold_start_residual_ns": cycles * period * 1e9, "cold_start_residual_fine": residual,
+            "cold_start_residual_band": band, "cold_start_residual_scale": scale}
+
+
+# a band move in service
+
+# 2 ppm a reference cycle (200 ppm/us) is far faster than a die drifts, and a third of the rate at which tracking
+# was seen to lose lock
+BAND_MOVE_DRIFT = 2e-6
+
+
+def band_move_figures(parameters, shift, n=16, seed=1, drift=BAND_MOVE_DRIFT, limit=1500):
+    """A cold start at ratio n, then the ring slowing by `drift` each cycle until the integrator reaches the top
+    eighth of the fine range and the band moves up. The drift goes on through the relock, which is timed from the
+    move as relock_time times a ratio write."""
+    period = parameters.ref_period_s
+    failed = {"band_move_relock_ns": limit * period * 1e9, "band_move_failed": 1}
+    loop, _ = cold_start(parameters, n, shift, seed)
+    if loop.controller.sequencer.state != STATE_LOCKED:
+        return failed
+
+    loop.trace = Trace()
+    loop.drift = -drift
+    band = loop.controller.band
+    unlocked = 0
+    # a fifth of the frequency is more than the fine range holds
+    for cycle in range(int(0.2 / drift)):
+        loop.step()
+        if loop.controller.band != band:
+            break
+        unlocked += not loop.controller.lock
+    else:
+        return failed | {"band_move_unlocked_cycles": unlocked}
+
+    moved = len(loop.trace.lock) - 1
+    controller = loop.controller
+    landing = controller.integ / 256 - centre_code(parameters, controller.band, loop.plant.frequency_scale, n / period)
+    cycles = relock_time(loop, n, moved, limit=limit)
+    return {"band_move_relock_ns": (limit if cycles is None else cycles) * period * 1e9,
+            "band_move_failed": int(cycles is None), "band_move_drift_cycles": cycle + 1,
+            "band_move_unlocked_cycles": unlocked, "band_move_from_band": band,
+            "band_move_step_codes": controller.sequencer.band_step, "band_move_landing_codes": landing}
 
 
 def phase_step(parameters, band, fine, n, shift, error_s, run_word, cycles, scale=1.0):
@@ -433,6 +553,7 @@ def bench_figures(parameters, targets, far_temperature_c):
     targets = {n: (band, int(round(fine))) for n, (band, fine) in targets.items()}
     figures = {"gain_shift": shift}
     figures.update(cold_start_figures(parameters, targets, shift))
+    figures.update(band_move_figures(parameters, shift))
     figures.update(relock_figures(parameters, targets, shift, far_temperature_c))
     if any(entry.white_fm_s or entry.flicker_fm for entry in parameters.noise):
         figures.update(noise_figures(parameters, targets, shift))
