@@ -116,3 +116,85 @@ static phase error (ps)             1.33      1.20
 output jitter, peak to peak (ps)    8.04      7.92
 CPU time of the run (s)             171       171
 =================================== ========= =========
+
+Band move and search residual in the loop model
+-----------------------------------------------
+
+Two cases of the second design review run in the loop model (*Loop model*)
+at N = 16, and the model bench prints their figures with its own.
+
+Band move in service (S4)
+    A cold start at N = 16 reaches the locked state, and the ring then
+    slows by 2 ppm every reference cycle (200 ppm/µs), a third of the rate
+    at which a temperature ramp dropped lock at typ. When the integrator
+    reaches the top eighth of the fine range, the band moves up and the
+    loop restarts from the frequency gear. The drift goes on through the
+    relock, which is timed from the cycle of the move until lock is
+    asserted and the 32-cycle mean frequency is within 200 ppm, both held
+    for 64 cycles. The limit is that of the relock, 1000 ns.
+
+Search residual (S5)
+    A coarse step of the band search keeps its band when it counts at most
+    6P tap32 edges in 48 cycles. A band almost one count fast (1/24 of f
+    at N = 16) is still kept when its window opens just after a tap32
+    edge. Step 6 then finds the odd band above too fast and step 7 keeps
+    the even band, so the target is left about 4 % below that band's
+    mid-scale. The case scales the ring so that an even band runs one ring
+    cycle short of 6P + 1 counts in the window, and places tap32's phase
+    half a ring cycle past the window's opening. Of the even bands it takes
+    the one whose scale is nearest 1 and whose earlier coarse steps decide
+    alike at any tap32 phase. N = 16 is taken because its coarse count is
+    the coarsest, and it leaves the widest residual in fine codes. The case
+    is one of the cold starts of ``cold_start_ns``.
+
+Figures
+~~~~~~~
+
+The model bench's runs ``model_typ``, ``model_slow`` and ``model_fast``
+(schematic of the split ring) wrote the plant parameters, with the ring's
+noise. The two cases and ``cold_start_figures`` were then run alone on them
+at commit 86ab161, once with that noise and once with it set to zero, with
+the targets and the gain register found as the bench finds them. These
+figures come from the model.
+
+=============================== ============ ============= ============= =============
+Figure (noise / none)           Limit        typ           slow          fast
+=============================== ============ ============= ============= =============
+``band_move_relock_ns``         at most 1000 1440 / 1440   1550 / 1580   1430 / 1400
+``band_move_from_band``                      6             16            0
+``band_move_step_codes``                     1664          1664          832
+``band_move_landing_codes``                  −1328 / −1328 −1253 / −1253 −355 / −354
+``band_move_unlocked_cycles``                0 / 0         0 / 0         0 / 0
+``cold_start_residual_ns``      at most 8000 6900 / 6930   6770 / 6720   6810 / 6790
+``cold_start_residual_fine``                 769           815           761
+``cold_start_residual_band``                 8             18            2
+``cold_start_ns``, all 21 cases at most 8000 7470 / 7460   9660 / 7460   11270 / 11700
+=============================== ============ ============= ============= =============
+
+The band move misses its limit at every corner, and the landing error does
+not set the time. At typ the loop spends 5 cycles in settle, 75 in the
+frequency gear, 32 in the relock gear and 32 in tracking before lock is
+asserted, 144 cycles after the move. With the band step register written
+near the true step before the drift (1 and 76 codes off after the move at
+typ and slow), the relock still took 136 and 134 cycles. The frequency
+gear's 64-cycle window, the relock gear and the lock detector's 32-cycle
+window together take more than 1000 ns.
+
+The band step register is the search's count difference times 416 codes,
+shifted by the gain register. At N = 16 with the gain register at 1 one
+count writes 832 codes, while a band step there is about 335 codes. The
+searches at typ and slow read two counts, so the move lands about 1300
+codes (7 %) low. The frequency gear removes that in about 5 more cycles
+than an exact step needs at typ, and 25 more at slow.
+
+The worst residual of the search is 4.0 % of f at every corner, 761 to 815
+fine codes. The existing cold start cases leave at most 408 codes (2.2 %) at
+typ and 482 codes (2.5 %) at slow at N = 16, both with the ring scaled to
+fine 256 of the target band. At fast the same scaling puts the target at
+fine 256 of band 0, and the search leaves band 0 with 1792 codes (9.6 %).
+That case lies at the end of the band range rather than in the search's
+error, and it sets ``cold_start_ns`` at fast.
+
+The band move adds 1.9 to 3.0 s of CPU to the model bench at typ with the
+noise (two runs on a shared machine), most of it in the 38 800 cycles of
+drift before the move. The worst residual adds 0.07 to 0.12 s.

@@ -176,9 +176,13 @@ Second review
      - serious
      - To be built with the band move: restart from a frequency gear that
        captures the worst re-centring error.
-     - model: drift through a band move at N = 16
-     - built (logic bench band move at N = 16 passes); the model case is
-       not run yet, open
+     - model: the ring drifting through a band move at N = 16,
+       ``band_move_relock_ns`` against the relock limit of 1000 ns
+     - run (logic bench band move at N = 16 passes); the model relocks
+       1440 ns after the move at typ and 1550 ns at slow, and 1360 ns even
+       with an exact band step, because the frequency gear, the relock gear
+       and the lock window take that long (see *Band move and search
+       residual in the loop model*), open
    * - S5
      - The cold-start frequency gear always exits after 16 cycles with up
        to 2 % left, which the frozen-integrator relock cannot remove.
@@ -186,9 +190,13 @@ Second review
      - To be built with the cold start: a proportional gain above the
        worst search residual, an integral gain that removes it in about 60
        cycles, and an exit on recurring sign changes.
-     - model: worst search residual at N = 16
-     - built (logic bench cold start at every N passes); the model cold
-       start misses 8 us at fast on the split ring (11.7 us), open
+     - model: cold start at N = 16 with the widest residual the search
+       can leave, ``cold_start_residual_ns`` and one case of
+       ``cold_start_ns``
+     - run (logic bench cold start at every N passes); the residual of 769
+       and 815 fine codes (4.0 %) is pulled in within 6900 ns at typ and
+       6770 ns at slow, met. Other cases of ``cold_start_ns`` miss 8 us at
+       slow and fast (9660 and 11270 ns), open
    * - S6
      - No run crosses low resistors with slow pMOS. The tail current rises
        as 1/R, and slow pMOS loads can run out of range at the top bands.
