@@ -581,6 +581,38 @@ Logic
        from the locked state, and rewrites the entry when lock is confirmed.
      - the twin on the measured plant, case relock between visited ratios;
        runs not recorded
+   * - A band move in service at N = 16 relocked 1440 ns (typ), 1550 ns
+       (slow) and 1430 ns (fast) after the move, against 1000 ns
+     - The band step register is the search's count difference scaled by
+       the gain register, 1664 codes at typ and slow against a band step of
+       about 335, so the move landed up to 1330 codes (7 % of f) low. The
+       frequency gear then slewed that out and still needed its 64-cycle
+       window, so lock came 144 cycles after the move, and 136 cycles even
+       with the register written to the exact step.
+     - The move restarts the relock gear with its integral at gain/8 from
+       the first cycle: 840, 850 and 720 ns with the noise (830, 770 and 740
+       ns without), the landing unchanged.
+     - model, ``band_move_figures`` alone on the model bench's plants of the
+       split ring, runs logic/base and logic/after1; logic bench case 10 (146
+       cycles on the former logic, run oldbench; 77 now, run bench1)
+   * - The relock with codes stored at the far temperature never came at typ,
+       even with the noise at zero (16 to 20 from +3 ns)
+     - The carry leaves the preloads 0.03 to 1.0 % off at typ, because the
+       reset weights give d·M/N, while the measured fine step falls from 59
+       ppm at N = 16 to 40 ppm at N = 32, not by half. A relock from stored codes keeps
+       its integrator, so once the halved gain is below the preload's error
+       the phase walks without a sign change and the gain stops halving. At
+       N = 20 the preload was 108 codes above the centre, and the loop
+       slipped cycles in tracking for over 1300 cycles.
+     - Open. Releasing the integrator at the first sign change (gain/16)
+       relocked in 1550 ns, but lengthened the relocks from codes stored at
+       typ from 790 to 900 ns without noise; a release only after a run of
+       six equal signs kept those at 790 ns and relocked the far case in
+       1570 ns, but took the noisy ones from 1120 to 4420 ns. Neither was
+       kept.
+     - model, ``relock_figures`` at typ with the noise at zero, run
+       logic/base; trials of the twin, run logic/try1 and others by hand,
+       not recorded
 
 Behavioural loop
 ----------------

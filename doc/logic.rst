@@ -187,10 +187,11 @@ Band move
     In the frequency gear and in tracking, an integrator within an eighth of
     the fine range of either end (below 512 or from 3584) moves the band one
     step toward that end, moves the integrator the other way by the band
-    step, holds for 5 cycles and restarts from the frequency gear. The
-    integrator is tested, not the dithered code, so proportional steps move no
-    band, and the relock gear is left out because its integral swings while
-    the phase is pulled in. At band 0 or 63 no move is made, and failed is
+    step, holds for 5 cycles and restarts the relock gear with its integral
+    running from the first cycle (Loop filter). The integrator is tested,
+    not the dithered code, so proportional steps move no band, and the
+    relock gear is left out because its integral swings while the phase is
+    pulled in. At band 0 or 63 no move is made, and failed is
     entered only when the integrator reaches the rail there (fine code 0 or
     4095) in tracking. The frequency gear can touch the rail while it pulls
     the phase in, and an acquisition that never ends is caught by the
@@ -255,7 +256,9 @@ frequency  3      1024 steps                    8 steps a cycle              to 
                                                                              with at least 8 sign changes
 relock     1      512 steps, halved at each     after the frequency gear:    to tracking when the halved gain reaches
                   sign change                   gain/8 from the first sign   the tracking gain
-                                                change; from stored or
+                                                change; after a band move:
+                                                gain/8 from the first
+                                                cycle; from stored or
                                                 written codes: none
 tracking   2      adaptive, 0.375 to 16 steps,  gain/16 in the first 64      on a command
                   10 on entry                   cycles, then gain/64
@@ -270,6 +273,22 @@ that mean. The relock integral is an eighth of the gain, not the sixteenth of
 the plan (Design failures, Logic). A relock from stored or written codes
 keeps its integrator, because those codes are within a few steps and the
 integral's swings at the large early gains cost more cycles than that error.
+
+A band move lands as far from the new centre as the band step register is
+wrong. The register holds the search's count difference, and one count of the
+96-cycle window is 1/(12P) of f, 2.1 % at N = 16, against a band step of
+about 1.8 % there. The count difference of one or two, scaled by the gain
+register, gave 832 or 1664 codes in the loop model at N = 16, where a band
+step is about 335 codes, so the move landed up to 1330 codes (7 % of f) low
+(``band_move_figures`` on the model bench's split-ring plants, run
+logic/base).
+The relock gear then starts with its integral released, at an eighth of the
+gain from the first cycle. Its 512-step proportional gain (1024 at gain
+register 1) pulls the phase in while the integral slews across the landing
+error at 64 to 128 codes a cycle, and the gain halves from the first sign
+change as in any relock. The frequency gear, which followed a move before,
+needed its 64-cycle window after the slew (Design failures, Logic).
+
 Tracking starts at 10 steps with an integral of 1/16 of the gain for its first
 adaptation window, which removes the relock's residual within that window.
 Its upper bound of 16 steps (8 ps a cycle at a 5e-5 step) lets the
@@ -442,8 +461,9 @@ false_lock_slip through ``benches/rtl_cases.py``. ``tests/test_control.py``
 checks the twin on known answers.
 
 ``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
-(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29349
-generic cells with 844 flip-flops and no latch. Before the carry weights it
+(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29431
+generic cells with 846 flip-flops and no latch (29349 and 844 before the band
+move's restart through the relock gear). Before the carry weights it
 was 9822 cells. Most of the growth is the store's eight 34 by 12 bit
 multipliers, which form every carried entry in one cycle. The path from the
 integrator through two multipliers to the preload has not been timed, and a
@@ -522,8 +542,9 @@ The cases gave these figures on the split ring.
    onsets over the window phase and both signs
 9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
    at every N and five ratio changes in lock
-10 band move at N = 16 after a step of the centre into the     pass   band 6 to 7, fine code 3053 after the move
-   top eighth
+10 band move at N = 16 after a step of the centre into the     pass   band 6 to 7, fine code 3053 after the move, lock
+   top eighth, relocked without the frequency gear within             77 cycles after the move (run bench1)
+   100 cycles
 11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, lock after 631 cycles,
                                                                       no ``cal_fail``
 12 ``cal_fail`` after three band moves (target in a gap        pass   bands 27, 26, 27, 26, then failed
@@ -541,6 +562,15 @@ of 16 steps it had reached 182 ppm on the split ring.
 On the first ring the relocks took 77 to 98 cycles (run main2), so the margin
 to the case's 100 cycles is 2 cycles there.
 
+Case 10 was tightened with the band move's restart through the relock gear.
+It now also fails when the frequency gear runs after the move or lock comes
+more than 100 cycles after it. Run bench1 (``signoff sim
+signoff/whetgear.toml logic --samples 0 -j 1``, split ring) passed all 13
+cases with the figures above, and case 10 locked 77 cycles after the move.
+The same case on the former logic (commit c2f7b5d, in a copy of the project,
+``python3 benches/logic.py``, run oldbench) failed: lock came 146 cycles after
+the move, through the frequency gear.
+
 The bench is run at fixed seeds. The twin alone, closed around the same
 plants at seven other seed sets (runs by hand, not recorded), failed as
 follows. On the first ring two sets failed: a relock of 115 cycles at N = 32,
@@ -548,9 +578,11 @@ and a preload 65 codes off where the N = 16 search chose band 3 and the
 warming then moved it to band 4, which carries no drift. On the split ring two
 sets failed: the band move left the fine code at 3475, above the case's 3384,
 and the preload was 8.9 codes off. The band step register holds the search's
-count difference, one count (416 codes at N = 16) or two, against a band step
-of about 370 codes there, so the move lands up to 460 codes from the new
-centre and the frequency gear takes out the rest. Over 48 relocks between
+count difference, one count (416 codes at N = 16, where the bench writes the
+gain register as 0) or two, against a band step of about 370 codes there, so
+in this bench the move lands up to 460 codes from the new centre. The loop
+model writes one gain register for every ratio (1 at typ), so one count is
+832 codes there and the move lands up to 1330 codes low. Over 48 relocks between
 visited ratios at four seeds the twin took 78 cycles on average on the first
 ring and 74 on the split ring, and none took over 100.
 

@@ -201,8 +201,13 @@ windows hold 32 signs of one side and no sign change
 (``acquire_balance_seen`` 32, ``acquire_changes_seen`` 0 at every corner), so
 lock is asserted and dropped again, and the relock and cold start wait for a
 lock that holds 64 cycles. Run alone on the typical run's parameters with the
-noise set to zero, the model relocks within 1070 ns (1000 ns with the codes
-stored at typ) and starts within 7420 ns.
+noise set to zero (``relock_figures`` and ``cold_start_figures`` at commit
+c2f7b5d, run logic/base), the model relocks within 790 ns with the codes
+stored at typ and starts within 7460 ns. With the codes stored at the far
+temperature the relock from N = 16 to 20 never comes. The ratio write's carry
+leaves that preload 108 codes (0.55 %) above the centre, and the relock gear,
+which keeps the integrator of stored codes frozen, stalls on it (Design
+failures, Logic).
 
 The split ring drifts strongly with temperature at its N = 32 band: +323 ppm/K
 from 27 to 125 °C at typ, +975 ppm/K from 125 to −40 °C at slow and +295 ppm/K

@@ -39,6 +39,7 @@ module whetgear_filter #(
   localparam logic [2:0] COMMAND_FREQ   = 3'd2;
   localparam logic [2:0] COMMAND_RELOCK = 3'd3;
   localparam logic [2:0] COMMAND_TRACK  = 3'd4;
+  localparam logic [2:0] COMMAND_SLEW   = 3'd5;
 
   localparam int GAIN_BITS = 22;
   localparam int SUM_BITS  = 20 + FREQ_BITS;
@@ -108,7 +109,8 @@ module whetgear_filter #(
       GEAR_RELOCK: begin
         // a relock from stored or written codes keeps its integrator, whose
         // swings at the large early gains cost more cycles than the codes'
-        // error; a relock after the frequency gear releases it at once
+        // error; a relock after the frequency gear releases it at once, and
+        // one after a band move (COMMAND_SLEW) starts with it released
         if (changed) begin
           gain_next     = gain >> 1;
           released_next = !preloaded;
@@ -211,6 +213,13 @@ module whetgear_filter #(
           gain      <= relock_gain;
           released  <= 1'b0;
           preloaded <= 1'b1;
+          history   <= 2'b00;
+        end
+        COMMAND_SLEW: begin
+          gear      <= GEAR_RELOCK;
+          gain      <= relock_gain;
+          released  <= 1'b1;
+          preloaded <= 1'b0;
           history   <= 2'b00;
         end
         COMMAND_TRACK: begin

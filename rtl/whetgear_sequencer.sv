@@ -67,6 +67,7 @@ module whetgear_sequencer #(
   localparam logic [2:0] COMMAND_HOLD   = 3'd1;
   localparam logic [2:0] COMMAND_FREQ   = 3'd2;
   localparam logic [2:0] COMMAND_RELOCK = 3'd3;
+  localparam logic [2:0] COMMAND_SLEW   = 3'd5;
 
   localparam int TIMER_BITS = $clog2(TIMEOUT_CYCLES + 1);
   localparam int WAIT_BITS  = $clog2(BIAS_CYCLES + SETTLE_CYCLES + 1);
@@ -83,7 +84,7 @@ module whetgear_sequencer #(
   logic [WAIT_BITS-1:0]  wait_count, wait_next;
   logic                  retried, retried_next;
   logic [1:0]            moves, moves_next;
-  logic                  settle_relock, settle_relock_next;
+  logic [2:0]            settle_command, settle_command_next;
   logic [2:0]            state_next;
   logic [5:0]            band_next;
   logic [2:0]            ratio_next;
@@ -128,22 +129,22 @@ module whetgear_sequencer #(
   assign moved_up   = integ < step_integ ? 20'd0 : integ - step_integ;
 
   always_comb begin
-    state_next         = state;
-    band_next          = band;
-    ratio_next         = ratio;
-    step_next          = band_step;
-    timer_next         = timing ? timer + 1'b1 : '0;
-    wait_next          = wait_count;
-    retried_next       = retried;
-    moves_next         = moves;
-    settle_relock_next = settle_relock;
-    command            = COMMAND_NONE;
-    load               = 1'b0;
-    load_value         = {FINE_RESET, 8'd0};
-    search_start       = 1'b0;
-    search_check       = 1'b0;
-    search_abort       = 1'b0;
-    store_update       = 1'b0;
+    state_next          = state;
+    band_next           = band;
+    ratio_next          = ratio;
+    step_next           = band_step;
+    timer_next          = timing ? timer + 1'b1 : '0;
+    wait_next           = wait_count;
+    retried_next        = retried;
+    moves_next          = moves;
+    settle_command_next = settle_command;
+    command             = COMMAND_NONE;
+    load                = 1'b0;
+    load_value          = {FINE_RESET, 8'd0};
+    search_start        = 1'b0;
+    search_check        = 1'b0;
+    search_abort        = 1'b0;
+    store_update        = 1'b0;
 
     if (ratio_write)
       ratio_next = reg_wdata[2:0];
@@ -190,12 +191,12 @@ module whetgear_sequencer #(
       if (lock)
         store_update = 1'b1;
       if (state != STATE_SEARCH && store_valid) begin
-        state_next         = STATE_SETTLE;
-        wait_next          = '0;
-        settle_relock_next = 1'b1;
-        band_next          = store_band;
-        load               = 1'b1;
-        load_value         = store_carry ? store_moved : store_integ;
+        state_next          = STATE_SETTLE;
+        wait_next           = '0;
+        settle_command_next = COMMAND_RELOCK;
+        band_next           = store_band;
+        load                = 1'b1;
+        load_value          = store_carry ? store_moved : store_integ;
       end else begin
         state_next   = STATE_SEARCH;
         search_start = 1'b1;
@@ -228,10 +229,10 @@ module whetgear_sequencer #(
               load         = 1'b1;
             end
           end else if (search_done) begin
-            band_next          = search_result;
-            state_next         = STATE_SETTLE;
-            wait_next          = '0;
-            settle_relock_next = 1'b0;
+            band_next           = search_result;
+            state_next          = STATE_SETTLE;
+            wait_next           = '0;
+            settle_command_next = COMMAND_FREQ;
             if (search_step_valid)
               step_next = search_step;
           end
@@ -240,7 +241,7 @@ module whetgear_sequencer #(
           wait_next = wait_count + 1'b1;
           if (wait_count == WAIT_BITS'(SETTLE_CYCLES - 1)) begin
             state_next = STATE_ACQUIRE;
-            command    = settle_relock ? COMMAND_RELOCK : COMMAND_FREQ;
+            command    = settle_command;
           end
         end
         STATE_ACQUIRE, STATE_LOCKED: begin
@@ -255,13 +256,17 @@ module whetgear_sequencer #(
             if (moves == 2'(MOVES)) begin
               state_next = STATE_FAILED;
             end else begin
-              state_next         = STATE_SETTLE;
-              wait_next          = '0;
-              settle_relock_next = 1'b0;
-              moves_next         = moves + 1'b1;
-              load               = 1'b1;
-              band_next          = near_high ? band + 1'b1 : band - 1'b1;
-              load_value         = near_high ? moved_up : moved_down;
+              state_next          = STATE_SETTLE;
+              wait_next           = '0;
+              // the band step is known only to a count or two of the search,
+              // so the relock gear starts with its integral running, which
+              // slews the integrator across the landing error within about 50
+              // cycles, where the frequency gear's window alone takes 64
+              settle_command_next = COMMAND_SLEW;
+              moves_next          = moves + 1'b1;
+              load                = 1'b1;
+              band_next           = near_high ? band + 1'b1 : band - 1'b1;
+              load_value          = near_high ? moved_up : moved_down;
             end
           end else if (flag && gear == GEAR_TRACK) begin
             // a frequency error that tracking cannot pull in
@@ -297,25 +302,25 @@ module whetgear_sequencer #(
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= STATE_IDLE;
-      band          <= BAND_RESET;
-      ratio         <= 3'd0;
-      band_step     <= STEP_RESET;
-      timer         <= '0;
-      wait_count    <= '0;
-      retried       <= 1'b0;
-      moves         <= '0;
-      settle_relock <= 1'b0;
+      state          <= STATE_IDLE;
+      band           <= BAND_RESET;
+      ratio          <= 3'd0;
+      band_step      <= STEP_RESET;
+      timer          <= '0;
+      wait_count     <= '0;
+      retried        <= 1'b0;
+      moves          <= '0;
+      settle_command <= COMMAND_FREQ;
     end else begin
-      state         <= state_next;
-      band          <= band_next;
-      ratio         <= ratio_next;
-      band_step     <= step_next;
-      timer         <= timer_next;
-      wait_count    <= wait_next;
-      retried       <= retried_next;
-      moves         <= moves_next;
-      settle_relock <= settle_relock_next;
+      state          <= state_next;
+      band           <= band_next;
+      ratio          <= ratio_next;
+      band_step      <= step_next;
+      timer          <= timer_next;
+      wait_count     <= wait_next;
+      retried        <= retried_next;
+      moves          <= moves_next;
+      settle_command <= settle_command_next;
     end
   end
 

@@ -73,6 +73,22 @@ def test_relock_after_the_frequency_gear_releases_the_integrator_at_the_first_ch
     assert filt.integ == start - (32 << 8)
 
 
+def test_band_move_relocks_with_the_integral_running_from_the_first_cycle():
+    controller = Controller()
+    sequencer, filt = controller.sequencer, controller.filter
+    controller.registers.auto_mode = 1
+    sequencer.state, filt.gear, filt.integ = 4, 2, 3600 << 8
+    controller.step(0, 0, 0)
+    assert (controller.state, controller.band, controller.gear) == ("settle", 33, 0)
+    assert controller.integ == (3600 - 800) << 8
+    stepped(controller, 5)
+    assert controller.gear == 1 and (filt.released, filt.preloaded) == (1, 0)
+    # no sign change yet: gain 512 steps, integral step 64 up
+    controller.step(0, 0, 0)
+    assert controller.integ == (2800 + 64) << 8
+    assert controller.fine == 2800 + 64 + 512
+
+
 def test_tracking_integral_is_larger_in_its_first_window():
     controller = Controller()
     write(controller, 3, 1500)

@@ -8,7 +8,7 @@ signals flow within one edge.
 from dataclasses import dataclass, fields
 
 GEAR_HOLD, GEAR_RELOCK, GEAR_TRACK, GEAR_FREQ = 0, 1, 2, 3
-COMMAND_NONE, COMMAND_HOLD, COMMAND_FREQ, COMMAND_RELOCK, COMMAND_TRACK = 0, 1, 2, 3, 4
+COMMAND_NONE, COMMAND_HOLD, COMMAND_FREQ, COMMAND_RELOCK, COMMAND_TRACK, COMMAND_SLEW = 0, 1, 2, 3, 4, 5
 STATE_NAMES = ("idle", "bias", "search", "settle", "acquire", "locked", "failed")
 STATE_IDLE, STATE_BIAS, STATE_SEARCH, STATE_SETTLE, STATE_ACQUIRE, STATE_LOCKED, STATE_FAILED = range(7)
 
@@ -265,7 +265,8 @@ class Sequencer:
         self.p = p
         self.state = STATE_IDLE
         self.band, self.ratio, self.band_step = p.band_reset, 0, p.step_reset
-        self.timer = self.wait_count = self.retried = self.moves = self.settle_relock = 0
+        self.timer = self.wait_count = self.retried = self.moves = 0
+        self.settle_command = COMMAND_FREQ
         self.bias_meta = self.bias_ready = 0
 
     def evaluate(self, regs, data, gear, integ, average, lock, flag, good, search, store):
@@ -287,7 +288,7 @@ class Sequencer:
 
         state, band, ratio, band_step = self.state, self.band, self.ratio, self.band_step
         timer = self.timer + 1 if timing else 0
-        wait, retried, moves, settle_relock = self.wait_count, self.retried, self.moves, self.settle_relock
+        wait, retried, moves, settle_command = self.wait_count, self.retried, self.moves, self.settle_command
         command, load, load_value = COMMAND_NONE, 0, p.fine_reset << 8
         search_start = search_check = search_abort = store_update = store_carry = 0
 
@@ -318,7 +319,7 @@ class Sequencer:
             if lock:
                 store_update, store_carry = 1, int(self.state == STATE_LOCKED)
             if self.state != STATE_SEARCH and store_valid:
-                state, wait, settle_relock = STATE_SETTLE, 0, 1
+                state, wait, settle_command = STATE_SETTLE, 0, COMMAND_RELOCK
                 band, load, load_value = store_band, 1, store_moved if store_carry else store_integ
             else:
                 state, search_start, load = STATE_SEARCH, 1, 1
@@ -338,14 +339,14 @@ class Sequencer:
                 else:
                     retried, search_start, search_check, load = 1, 1, 1, 1
             elif search.done:
-                band, state, wait, settle_relock = search.result, STATE_SETTLE, 0, 0
+                band, state, wait, settle_command = search.result, STATE_SETTLE, 0, COMMAND_FREQ
                 if search.step_valid:
                     band_step = search.step_codes
         elif self.state == STATE_SETTLE:
             wait = self.wait_count + 1
             if self.wait_count == p.settle_cycles - 1:
                 state = STATE_ACQUIRE
-                command = COMMAND_RELOCK if self.settle_relock else COMMAND_FREQ
+                command = self.settle_command
         elif self.state in (STATE_ACQUIRE, STATE_LOCKED):
             if gear == GEAR_TRACK and rail:
                 state, command = STATE_FAILED, COMMAND_HOLD
@@ -354,7 +355,7 @@ class Sequencer:
                 if self.moves == p.moves:
                     state = STATE_FAILED
                 else:
-                    state, wait, settle_relock, moves, load = STATE_SETTLE, 0, 0, self.moves + 1, 1
+                    state, wait, settle_command, moves, load = STATE_SETTLE, 0, COMMAND_SLEW, self.moves + 1, 1
                     band = (self.band + 1 if near_high else self.band - 1) & 63
                     load_value = moved_up if near_high else moved_down
             elif flag and gear == GEAR_TRACK:
@@ -375,7 +376,7 @@ class Sequencer:
         self.restart = int(band != self.band or ratio != self.ratio)
         self.next = dict(state=state, band=band, ratio=ratio, band_step=band_step,
                          timer=timer & ((1 << max(p.timeout_cycles, 1).bit_length()) - 1),
-                         wait_count=wait, retried=retried, moves=moves & 3, settle_relock=settle_relock)
+                         wait_count=wait, retried=retried, moves=moves & 3, settle_command=settle_command)
 
     def commit(self, bias_ok):
         for name, value in self.next.items():
@@ -460,6 +461,8 @@ class Filter:
                        freq_sum=0)
         elif command == COMMAND_RELOCK:
             after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, preloaded=1, history=0)
+        elif command == COMMAND_SLEW:
+            after.update(gear=GEAR_RELOCK, gain=relock_gain, released=1, preloaded=0, history=0)
         elif command == COMMAND_TRACK:
             after.update(gear=GEAR_TRACK, gain=track_gain, history=0, adapt_count=0, adapt_changes=0, fresh=1)
         elif self.gear != GEAR_HOLD:

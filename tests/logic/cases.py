@@ -316,26 +316,32 @@ async def locked_runs_raise_no_flag(dut):
 @cocotb.test()
 async def band_move(dut):
     """at N = 16 a frequency step puts the centre in the fine code's top eighth: the band moves up by one, the
-    fine code is re-centred and the loop relocks from the frequency gear"""
+    fine code is re-centred and the loop relocks from the relock gear within the relock limit"""
     record = Record("band move at N = 16")
     bench = await start(dut, plants.make(16, seed=50), record)
     record.check(await cold_start(bench, 16) is not None, "no lock at N = 16")
     await bench.run(200)
     band, integ = bench.output("band"), bench.output("integ") >> 8
     plants.move_centre(bench.plant, band, bench.output("integ"), 3584 + 300 - integ)
-    gears, moved_integ = set(), None
+    gears, moved_integ, moved_at, lock_cycles = set(), None, None, None
     for _ in range(4000):
         await bench.tick()
-        gears.add(bench.output("gear"))
         if moved_integ is None and bench.output("band") != band:
-            moved_integ = bench.output("integ") >> 8
-        if moved_integ is not None and bench.output("state") == "locked":
+            moved_integ, moved_at = bench.output("integ") >> 8, bench.cycle
+        if moved_integ is None:
+            continue
+        gears.add(bench.output("gear"))
+        if lock_cycles is None and locked(bench):
+            lock_cycles = bench.cycle - moved_at
+        if bench.output("state") == "locked":
             break
     record.check(bench.output("band") == band + 1, f"band {bench.output('band')} after the move, from {band}")
     record.check(moved_integ is not None and moved_integ < 3584 - 200, f"fine code {moved_integ} after the move")
-    record.check(GEAR_FREQ in gears, "no frequency gear after the move")
+    record.check(GEAR_FREQ not in gears, "frequency gear after the move")
+    record.check(lock_cycles is not None and lock_cycles <= RELOCK_LIMIT, f"lock {lock_cycles} cycles after the move")
     record.check(locked(bench) and not failed(bench), f"state {bench.output('state')} after the move")
-    record.figures.update(band_before=band, band_after=bench.output("band"), fine_after_move=moved_integ)
+    record.figures.update(band_before=band, band_after=bench.output("band"), fine_after_move=moved_integ,
+                          lock_cycles=lock_cycles)
     record.save()
 
 
