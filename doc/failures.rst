@@ -608,11 +608,14 @@ Logic
        relocked in 1550 ns, but lengthened the relocks from codes stored at
        typ from 790 to 900 ns without noise; a release only after a run of
        six equal signs kept those at 790 ns and relocked the far case in
-       1570 ns, but took the noisy ones from 1120 to 4420 ns. Neither was
-       kept.
+       1570 ns, but took the noisy ones from 1120 to 4420 ns. Reset weights
+       of d·(M/N)\ :sup:`0.7` with a release at a sign change that ends a
+       run of fewer than 5 equal signs gave 930 ns (1170 ns with the noise),
+       but 890 ns (1170 ns) for codes stored at typ and 8170 ns for the far
+       case at fast. None was kept.
      - model, ``relock_figures`` at typ with the noise at zero, run
-       logic/base; trials of the twin, run logic/try1 and others by hand,
-       not recorded
+       logic/base; trials of the twin, run logic/try1 and others listed in
+       the run folder's notes
 
 Behavioural loop
 ----------------
