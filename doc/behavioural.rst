@@ -128,7 +128,8 @@ Band move in service (S4)
     slows by 2 ppm every reference cycle (200 ppm/µs), a third of the rate
     at which a temperature ramp dropped lock at typ. When the integrator
     reaches the top eighth of the fine range, the band moves up and the
-    loop restarts from the frequency gear. The drift goes on through the
+    loop restarts in the relock gear with its integrator running. The
+    drift goes on through the
     relock, which is timed from the cycle of the move until lock is
     asserted and the 32-cycle mean frequency is within 200 ppm, both held
     for 64 cycles. The limit is that of the relock, 1000 ns.
@@ -152,15 +153,17 @@ Figures
 
 The model bench's runs ``model_typ``, ``model_slow`` and ``model_fast``
 (schematic of the split ring) wrote the plant parameters, with the ring's
-noise. The two cases and ``cold_start_figures`` were then run alone on them
-at commit 86ab161, once with that noise and once with it set to zero, with
-the targets and the gain register found as the bench finds them. These
-figures come from the model.
+noise. The two cases and ``cold_start_figures`` were then run alone on them,
+once with that noise and once with it set to zero, with the targets and the
+gain register found as the bench finds them. These figures come from the
+model. The band move's figures are those of the logic that restarts a move in
+the relock gear (commit 1f89b24), and the last column of the band move rows
+gives the earlier logic's, which restarted it from the frequency gear.
 
-=============================== ============ ============= ============= =============
-Figure (noise / none)           Limit        typ           slow          fast
-=============================== ============ ============= ============= =============
-``band_move_relock_ns``         at most 1000 1440 / 1440   1550 / 1580   1430 / 1400
+=============================== ============ ============= ============= ============= ===================
+Figure (noise / none)           Limit        typ           slow          fast          earlier logic
+=============================== ============ ============= ============= ============= ===================
+``band_move_relock_ns``         at most 1000 840 / 830     850 / 770     720 / 740     1440 to 1580
 ``band_move_from_band``                      6             16            0
 ``band_move_step_codes``                     1664          1664          832
 ``band_move_landing_codes``                  −1328 / −1328 −1253 / −1253 −355 / −354
@@ -169,23 +172,22 @@ Figure (noise / none)           Limit        typ           slow          fast
 ``cold_start_residual_fine``                 769           815           761
 ``cold_start_residual_band``                 8             18            2
 ``cold_start_ns``, all 21 cases at most 8000 7470 / 7460   9660 / 7460   11270 / 11700
-=============================== ============ ============= ============= =============
-
-The band move misses its limit at every corner, and the landing error does
-not set the time. At typ the loop spends 5 cycles in settle, 75 in the
-frequency gear, 32 in the relock gear and 32 in tracking before lock is
-asserted, 144 cycles after the move. With the band step register written
-near the true step before the drift (1 and 76 codes off after the move at
-typ and slow), the relock still took 136 and 134 cycles. The frequency
-gear's 64-cycle window, the relock gear and the lock detector's 32-cycle
-window together take more than 1000 ns.
+=============================== ============ ============= ============= ============= ===================
 
 The band step register is the search's count difference times 416 codes,
 shifted by the gain register. At N = 16 with the gain register at 1 one
 count writes 832 codes, while a band step there is about 335 codes. The
 searches at typ and slow read two counts, so the move lands about 1300
-codes (7 %) low. The frequency gear removes that in about 5 more cycles
-than an exact step needs at typ, and 25 more at slow.
+codes (7 %) low.
+
+With the earlier logic the move restarted from the frequency gear, and at
+typ the loop spent 5 cycles in settle, 75 in the frequency gear, 32 in the
+relock gear and 32 in tracking before lock was asserted, 144 cycles after
+the move. With the band step register written near the true step before the
+drift, the relock still took 136 and 134 cycles at typ and slow, so the
+landing error did not set the time. The relock gear with its integrator
+released from the first cycle pulls in the same landing error, and the move
+now meets its limit at every corner.
 
 The worst residual of the search is 4.0 % of f at every corner, 761 to 815
 fine codes. The existing cold start cases leave at most 408 codes (2.2 %) at

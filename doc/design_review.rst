@@ -174,15 +174,17 @@ Second review
      - A band move in service re-centres the fine code from two coarse
        counts and lands about 2 % off, where the relock gear cannot lock.
      - serious
-     - To be built with the band move: restart from a frequency gear that
-       captures the worst re-centring error.
+     - A band move restarts in the relock gear with its integrator released
+       from the first cycle, which pulls in the re-centring error. A restart
+       from the frequency gear, the first fix, captured the error but took
+       1440 to 1580 ns because of the gear's 64-cycle window.
      - model: the ring drifting through a band move at N = 16,
-       ``band_move_relock_ns`` against the relock limit of 1000 ns
-     - run (logic bench band move at N = 16 passes); the model relocks
-       1440 ns after the move at typ and 1550 ns at slow, and 1360 ns even
-       with an exact band step, because the frequency gear, the relock gear
-       and the lock window take that long (see *Band move and search
-       residual in the loop model*), open
+       ``band_move_relock_ns`` against the relock limit of 1000 ns; logic
+       bench case 10, lock within 100 cycles of the move without the
+       frequency gear
+     - run: 840 ns at typ, 850 ns at slow and 720 ns at fast in the model
+       on the plants of the model bench (see *Band move and search residual
+       in the loop model*); the logic bench passes, met
    * - S5
      - The cold-start frequency gear always exits after 16 cycles with up
        to 2 % left, which the frozen-integrator relock cannot remove.

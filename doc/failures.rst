@@ -75,9 +75,13 @@ Ring
        the fine code toggles after power-up, every corner (open)
      - The series node inside the cell's stack is coupled past the rails as
        the output switches, as in the other CMOS blocks.
-     - Not fixed. The rows powerup_vdd_first and powerup_vcc_first stand in
-       signoff/pending with these figures.
-     - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3)
+     - Not fixed. The same deck with gear integration in place of
+       trapezoidal still gave 1.459 V at typ in both orders, so the peak is
+       not trapezoidal ringing on the small stack node. The rows
+       powerup_vdd_first and powerup_vcc_first stand in signoff/pending
+       with these figures.
+     - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3), and a
+       copy with gear integration at typ (pu_gear_typ, not committed)
    * - Operating point of the osc decks failed at some corners and codes
      - The self-heating node of the bias HBT xq1 went to NaN in the first
        Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.
@@ -897,17 +901,17 @@ Loop model
      - The band-step run read its first band (band 8) over 1.5 to 4 ns,
        where the final ring at slow gives only three cycles, and the
        reading needs four.
-     - Open. With the step at 6 ns and the first band read over 3.5 ns
-       from 2.5 ns both benches ran through at slow, but the later readings
-       then started at other times and a band 5 reading at typ took a
-       maximum step of 13.8 ps, where npn13G2 stalls on "timestep too
-       small" under every option. The change is not landed. The ring
-       readings need the osc bench's 12 ps cap on the step first.
+     - The band step moved to 6 ns, with band 8 read over the 3.5 ns
+       before it. Moving it alone shifted the later readings, and a band 5
+       reading at typ then took a maximum step of 13.8 ps, where npn13G2
+       stalls on "timestep too small" under every option. Every ring
+       reading now steps at most 12 ps, as the osc bench's decks do, and
+       both benches run through at every corner.
      - clean-clone ``.ci/run`` (both benches at slow stopped with "3 ring
-       edges from 1.50 to 4.00 ns, 4 needed"); ``signoff sim
-       signoff/whetgear.toml model --corner slow`` and the same for loop
-       with the change, schematic (ran through); model and loop at typ
-       with the change (stopped on ring_b5)
+       edges from 1.50 to 4.00 ns, 4 needed"); with the fix, ``signoff sim
+       signoff/whetgear.toml model`` at typ, slow and fast and ``loop`` at
+       typ, slow and fast, schematic (runs model_typ, model_slow,
+       model_fast, loop_typ, loop_slow, loop_fast)
 
 Noise
 -----
