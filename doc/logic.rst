@@ -128,10 +128,10 @@ Address Name     Bits      Reset   Action of a write
 5       store    0         0       a 1 clears every entry of the code store
 6       step     11:0      800     band step in fine codes for a band move; the band
                                    search also writes it
-7       carry    15:13 ratio       selects the ratio whose carry weight is written
-                 12 in             0 writes the out weight, 1 the in weight
-                 11:0 weight 2048/P, sets the weight (Code store); P = ratio + 4
-                              64·P
+7       carry    15:13     0       selects the ratio whose carry weight is written
+                 12        0       0 writes the out weight, 1 the in weight
+                 11:0      2048/P, sets the weight, out or in (Code store);
+                           64·P    P = ratio + 4
 8 to 15 (free)
 ======= ======== ========= ======= =====================================================
 

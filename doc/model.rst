@@ -149,7 +149,7 @@ Bandwidth
     whole number of cycles of the record and together 0.4 of the loop's own
     rms error, which adds 16 % to its variance. The jitter transfer from ref
     to the output at each tone comes from correlating both with it, and the
-    bandwidth is where |H|, averaged over each tone and its neighbours, falls
+    bandwidth is where \|H\|, averaged over each tone and its neighbours, falls
     through 1/√2, interpolated in log f. Where it never falls, the highest
     tone is given as the figure and ``bw_nN_bound`` is set. The noise sources
     are measured at the N = 32 band only, because a measurement takes about
@@ -278,7 +278,7 @@ sense-amplifier input pair crossed, a slip in the detector's schematic. The
 characterisation reads the detector as it is, with its sign inverted
 (``detector_polarity`` −1, offset −0.34 ps at typ in a run of the detector
 ladders on the patched netlist), and the model's loop then tracks nothing:
-|H| stays below 0.06 at every tone, so the least bandwidth is given as the
+\|H\| stays below 0.06 at every tone, so the least bandwidth is given as the
 lowest tone, 0.3 MHz, and the row bandwidth_low fails. That reading was made
 on the first ring and has not been repeated on the split ring. The row is met
 on the split ring at typ and slow, so the fault can be judged there. It
