@@ -38,6 +38,7 @@ STOP_AFTER_EDGE = 0.2e-9
 SHIFT_LOW = -4e-9
 OSCILLATOR_HZ_PER_VOLT = 1e9
 HOLD_READ = 15e-9
+EDGE_GUARD = 0.5e-9
 # Nothing in the settling top runs at the ring's rate, so its steps may be long between edges; on the edges the
 # truncation error keeps them short, as in the detector's characterisation.
 SETTLE_ACCURACY = ".options trtol=1"
@@ -390,10 +391,14 @@ def decide(stem):
 
 
 def hold_frequency(ring, plan, stop=None, since=0.0):
-    """The ring's rate over the last 5 ns before a stop, and the drift that it still had there (the HBTs'
-    self-heating), from a straight line through the last 15 ns binned by the nanosecond, none before since."""
+    """The ring's rate over the last 5 ns before the reference edge of a stop, and the drift that it still had
+    there (the HBTs' self-heating), from a straight line through the last 15 ns binned by the nanosecond, none
+    before since."""
     stop = plan.stop_at if stop is None else stop
-    late = ring[(ring > max(stop - HOLD_READ, since)) & (ring <= stop)]
+    # the reference edge's switching shortens the ring's periods around it, and one such bin at the end of the
+    # short window after a fine correction read a drift 5 times the real one at fast
+    end = stop - STOP_AFTER_EDGE - EDGE_GUARD
+    late = ring[(ring > max(end - HOLD_READ, since)) & (ring <= end)]
     times, values = characterise.binned_frequency(late, 1e-9)
     if times.size < 8:
         raise LoopError(f"{plan.stem}: {times.size} ns of ring readings at the end of the hold")

@@ -91,6 +91,16 @@ def test_hold_rate_skips_a_code_change_before_since():
         loop.hold_frequency(edges, locked, since=80 * NS)
 
 
+def test_hold_rate_leaves_out_the_periods_at_the_stop_edge():
+    locked = plan()
+    # 3.20 GHz, flat, with periods 0.1 % short from 0.3 ns before the stop's reference edge
+    edges = np.arange(0, locked.edge(locked.hold_edges) - 0.3 * NS, 1 / 3.20e9)
+    edges = np.concatenate([edges, edges[-1] + np.arange(1, 8) / 3.2032e9])
+    now, drift = loop.hold_frequency(edges, locked, since=75.5 * NS)
+    assert now == pytest.approx(3.20e9, rel=2e-5)
+    assert abs(drift) < 1e12
+
+
 @pytest.mark.parametrize("codes, sign", [([1080, 1088, 1088, 1072, 1071], 1), ([1080, 1080, 1072, 1090], -1),
                                          ([1080, 1080, 1080], 0)])
 def test_first_correction_is_the_sign_of_the_first_move(codes, sign):
