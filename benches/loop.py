@@ -41,6 +41,10 @@ HOLD_READ = 15e-9
 # Nothing in the settling top runs at the ring's rate, so its steps may be long between edges; on the edges the
 # truncation error keeps them short, as in the detector's characterisation.
 SETTLE_ACCURACY = ".options trtol=1"
+# With XSPICE devices in a deck ngspice lowers trtol from 7 to 1 unless xtrtol is set. The transistor top keeps 7,
+# as the ring readings and the osc bench have it, because its steps sit at the maximum step nearly everywhere and
+# trtol=1 mostly adds rejected steps around the edges.
+LOCK_ACCURACY = "set xtrtol=7"
 # the detector compares fb with this copy of ref, which has passed a copy of fb's last stage
 MATCHED = "xtop.xbbpd.ref_matched"
 
@@ -262,6 +266,7 @@ aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
 .save {' '.join(f'v({h})' for p, h in zip(pins, held) if p != h)}
 .save {' '.join(f'v({p})' for p in pins[7:19])}
 .control
+{LOCK_ACCURACY if settle_parameters is None else ""}
 stop when time = {plan.first_stop_at if plan.first_stop_edge else plan.stop_at:.6e}
 tran 1p {plan.end_at:.6e} 0 {8e-12 if settle_parameters is None else 50e-12:.4e}
 {first_stop}wrdata {plan.stem}_hold.txt {hold_saved}

@@ -1,5 +1,7 @@
 import math
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -136,3 +138,35 @@ def test_plant_target_takes_a_band_that_was_read():
     else:
         pytest.fail("no neighbour of the N = 32 band holds 3.2 GHz in the middle of its range")
     assert characterise.plant_target(parameters, 32, {band})[0] == band
+
+
+def child(tmp_path, script):
+    log = tmp_path / "run.log"
+    stream = open(log, "w")
+    process = subprocess.Popen([sys.executable, "-c", script], stdout=stream, stderr=subprocess.STDOUT)
+    return process, log, stream
+
+
+FALLS_BACK = ("import sys, time\nsys.stderr.write('Warning: source stepping failed\\nNote: Transient op started\\n')\n"
+              "time.sleep(30)\n")
+
+
+def test_a_watched_run_stops_at_the_transient_operating_point(tmp_path):
+    process, log, stream = child(tmp_path, FALLS_BACK)
+    started = time.monotonic()
+    usage, stopped = characterise.finish(process, log, watch=True, poll=0.05)
+    stream.close()
+    assert stopped and time.monotonic() - started < 10
+    assert process.returncode != 0
+    assert "next option set" in log.read_text()
+
+
+def test_the_last_option_set_runs_to_its_end(tmp_path):
+    process, log, stream = child(tmp_path, "import sys\nsys.stderr.write('Note: Transient op started\\n')\n")
+    usage, stopped = characterise.finish(process, log, watch=False)
+    stream.close()
+    assert not stopped and process.returncode == 0
+    process, log, stream = child(tmp_path, "print('Total analysis time (seconds) = 1.0')\n")
+    usage, stopped = characterise.finish(process, log, watch=True, poll=0.05)
+    stream.close()
+    assert not stopped and process.returncode == 0 and usage.ru_utime >= 0

@@ -95,3 +95,17 @@ def test_hold_rate_skips_a_code_change_before_since():
                                          ([1080, 1080, 1080], 0)])
 def test_first_correction_is_the_sign_of_the_first_move(codes, sign):
     assert loop.first_correction(codes) == sign
+
+
+def test_lock_deck_keeps_the_default_truncation_error_and_settling_deck_does_not(tmp_path):
+    environment = loop.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "typ", 1.2, 2.5,
+                                   27.0)
+    locked = loop.loop_deck(environment, plan(), tmp_path / "registers.txt")
+    settle = loop.loop_deck(environment, loop.Plan(**loop.SETTLE, band=40, fine=2000, ratio=4, gain_shift=2, n=32,
+                                                   frequency_hz=3.2e9, gain_hz=1e5, vdd=1.2),
+                            tmp_path / "registers.txt", settle_parameters="code1=0 freq1=3.2e9")
+    control = locked[locked.index(".control"):]
+    assert control.index(loop.LOCK_ACCURACY) < control.index("tran 1p")
+    assert loop.LOCK_ACCURACY not in settle and loop.SETTLE_ACCURACY in settle
+    for deck in (locked, settle):
+        assert len(list(loop.convergence.variants(deck))) == len(loop.convergence.OPTIONS)

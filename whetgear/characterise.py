@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -102,7 +103,8 @@ class Simulator:
         folder = self.environment.folder
         deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
         spent = 0.0
-        for attempt, (options, variant) in enumerate(convergence.variants(text)):
+        variants = list(convergence.variants(text))
+        for attempt, (options, variant) in enumerate(variants):
             deck.write_text(variant)
             with open(log, "w") as stream:
                 # a deck with its own control section writes its raw file itself, and -r would remove it
@@ -110,11 +112,10 @@ class Simulator:
                                                                                    deck.name]
                 process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                            stdin=subprocess.DEVNULL)
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
+                usage, stopped = finish(process, log, watch=attempt < len(variants) - 1)
             spent += usage.ru_utime + usage.ru_stime
             output = log.read_text(errors="replace")
-            if not convergence.failed_to_converge(output):
+            if not stopped and not convergence.failed_to_converge(output):
                 break
             log.rename(folder / f"{name}.attempt{attempt + 1}.log")
         bad = [line.strip() for line in output.splitlines()
@@ -131,6 +132,33 @@ class Simulator:
             futures = {name: pool.submit(job) if callable(job) else pool.submit(self.run, name, job)
                        for name, job in jobs.items()}
             return {name: future.result() for name, future in futures.items()}
+
+
+def finish(process, log, watch, poll=0.5):
+    """Waits for ngspice and returns its resource usage and whether it was stopped. A watched run is stopped
+    as soon as its operating point falls back to a transient run, so that the next option set starts minutes
+    earlier. The last set is left to run it."""
+    seen = 0
+    while watch:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage, False
+        with open(log, "rb") as stream:
+            stream.seek(max(seen - len(convergence.TRANSIENT_OP), 0))
+            text = stream.read()
+            seen = stream.tell()
+        if convergence.TRANSIENT_OP in text:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            with open(log, "a") as stream:
+                stream.write("\nstopped at the transient operating point; the next option set follows\n")
+            return usage, True
+        time.sleep(poll)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage, False
 
 
 # ring readings

@@ -19,6 +19,9 @@ OPTIONS = (
 )
 FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
 STUCK = re.compile(r"Timestep too small", re.I)
+# ngspice's last resort once gmin and source stepping have failed, announced on stderr as it starts. On the whole
+# top it has only ever ended on "timestep too small", after minutes.
+TRANSIENT_OP = b"Transient op started"
 
 
 def options_block(options=OPTIONS[0]):
