@@ -137,6 +137,8 @@ line through ten one-nanosecond bins of the ring's rate, which scatter by 50
 to 140 ppm about it. In the run before, one bin of +456 ppm at the stop gave a
 drift four and a half times the run after's and a predicted rise of 900 ppm
 up to the run edge. The fine code was lowered for it, fb fell behind by about
-5 ps a cycle, and the run did not lock. The deterministic jitter moves with
-the lock run's within-cycle jitter, which follows the fine code's moves in
-the ten cycles.
+5 ps a cycle, and the run did not lock. That bin holds the periods next to
+the stop's reference edge, whose switching shortens them, so the stops now
+read the ring only up to 0.5 ns before that edge (see doc/failures.rst). The
+deterministic jitter moves with the lock run's within-cycle jitter, which
+follows the fine code's moves in the ten cycles.

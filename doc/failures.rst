@@ -897,6 +897,20 @@ Loop model
      - Not fixed here: the bias cell's noise is being reduced, and the lock
        detector's thresholds are the logic's.
      - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic
+   * - The lock run at fast did not lock after the band-step reading moved
+     - The stop before the run edge fits the ring's drift as a straight line
+       through 1 ns bins of its rate up to the stop, 0.2 ns after a
+       reference edge. The last bin held the periods around that edge, which
+       its switching shortens, and read 456 ppm high. The fitted drift was
+       4.5 times the real one, the fine code was set 17 codes low, and the
+       error grew from 35.7 to 85.7 ps over the ten cycles.
+     - The stops read the ring only up to 0.5 ns before their reference
+       edge. On the held waves of the runs at typ, slow and fast this moves
+       the read rate by at most 0.3 MHz and the drift at fast from
+       9.7e13 to 2.0e13 Hz/s.
+     - ``signoff sim signoff/whetgear.toml loop --corner fast``, schematic
+       (run loop_fast); the held waves of loop_typ, loop_slow and loop_fast
+       read again with the new window
    * - The model and loop benches stopped at slow on the final split ring
      - The band-step run read its first band (band 8) over 1.5 to 4 ns,
        where the final ring at slow gives only three cycles, and the
