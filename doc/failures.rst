@@ -174,10 +174,15 @@ Bias
        rest reaches the ring through vload (about −1.7 of fractional
        frequency per volt at typ). The reference resistor, the amplifier and
        the replica's devices add about as much again.
-     - Open. An RC filter on a separate vbn for the bias's own gates and one
-       on the reference, with a larger amplifier pair, gave -82 dBc/Hz in
-       scratch .noise runs, but needs the start-up bypass below.
-     - bias_noise bench, typ, schematic (build/runs/noise2_typ)
+     - Partly fixed. The core runs at 120 uA, the reference at 120 uA through
+       2.5 kohm, the amplifier at twice its current, and the replica is two
+       stages. The DC operating point is unchanged and the
+       cell gives −80.5 dBc/Hz at typ (see doc/bias.rst, Noise), still short
+       of the plan. An RC filter on a separate vbn for the bias's own gates
+       and one on the reference, with a larger amplifier pair, gave -82 dBc/Hz
+       in scratch .noise runs, but needs the start-up bypass below.
+     - bias_noise bench, typ, schematic (build/runs/noise2_typ), and
+       ``signoff sim benches/bias.toml bias_noise --corner typ`` after the fix
    * - A filtered reference and vbn settled in microseconds after en
      - A bypass pulse timed from en ended 50 to 90 ns after en, before the
        core had started at about 100 ns. Timed from the vbn ready signal, it
@@ -191,6 +196,42 @@ Bias
        keeps the unfiltered cell.
      - scratch copies of the bias noise deck with en stepped at 10 ns and the
        ring not started, typ (not committed)
+   * - Ideal filters on the reference and on the core's mirror gate left the
+       bias cell at −79.9 dBc/Hz, and a filter on the reference alone raised
+       its noise to −72.6 dBc/Hz
+     - The core's noise reaches the ring through vbn and through the
+       reference, and the two paths partly cancel. Without the reference's
+       share, the core's share grows. The amplifier, the replica DAC and the
+       replica load each gave −83 to −88 dBc/Hz, which no filter on the
+       reference or on the core removes.
+     - Every group was made quieter in place (the fix of the entry above)
+       rather than filtered, which needs no bypass at start-up.
+     - scratch .noise of one copy of bias, ring_dac and ring_core at typ, with
+       the bench's sensitivities and noiseless 1 Mohm and 1 uF filters (not
+       committed)
+   * - With the core at 120 uA, bias_ok came 265 ns after en, against 126 ns
+       before, and f settled to 0.1 % (estimated) only after about 400 ns
+     - The 1 uA pull-up and the w=0.3u l=4u kick faced four times the gate
+       capacitance of the core. The core sat at a few microamperes for about
+       100 ns before it ran away to its operating point.
+     - The pull-up is l=5u (about 4 uA) and the kick w=1u l=1u. bias_ok comes
+       37 ns after en at typ, 60 ns at slow and 23 ns at fast. f is within
+       0.1 % (estimated) by 102, 180 and 114 ns. The old cell took 286 ns at
+       typ and 417 ns at slow.
+     - scratch transient of one copy of bias, ring_dac and ring_core, en
+       stepped with both supplies up, stage 1 and 2 outputs tied so that the
+       ring stays at its balanced point, gear integration, f error estimated
+       from vload and vbn with the bias noise bench's sensitivities (not
+       committed)
+   * - With a longer amplifier pair (w=6u l=3u, m=4), f settled 31.9 ns after a
+       one-band step (31 to 32) against 11.0 ns before, and dipped 0.67 %
+       after first reaching 0.1 %
+     - The pair's gate capacitance on the replica and reference nodes cut
+       the replica loop's phase margin, and vload rang for about 30 ns.
+     - The pair is w=2u l=1u, m=4, and the Miller cmim is doubled with the
+       amplifier's current. The pair's flicker noise costs 0.4 dB at typ.
+     - bias_step bench, typ, schematic (run bias/new_step_typ), and scratch band
+       steps with the ring held at its balanced point (not committed)
 
 CML dividers and output buffer
 ------------------------------
