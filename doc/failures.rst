@@ -215,9 +215,9 @@ Bias
        capacitance of the core. The core sat at a few microamperes for about
        100 ns before it ran away to its operating point.
      - The pull-up is l=5u (about 4 uA) and the kick w=1u l=1u. bias_ok comes
-       37 ns after en at typ, 60 ns at slow and 23 ns at fast. f is within
-       0.1 % (estimated) by 102, 180 and 114 ns. The old cell took 286 ns at
-       typ and 417 ns at slow.
+       37 ns after en at typ, 60 ns at slow and 21 ns at fast. f is within
+       0.1 % (estimated) by 102, 202 and 86 ns. The old cell took 286, 417
+       and 195 ns.
      - scratch transient of one copy of bias, ring_dac and ring_core, en
        stepped with both supplies up, stage 1 and 2 outputs tied so that the
        ring stays at its balanced point, gear integration, f error estimated
