@@ -13,13 +13,9 @@ Last whole run
 --------------
 
 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the branch that became
-this change, on 8 cores: 72.9 minutes of wall time and 410 CPU minutes (user).
-Two more runs of the loop and model benches at slow shared the cores for the
-last 50 minutes, because that run's slow loop and model benches stopped on
-the band-step reading (open, see the Loop model section of
-doc/failures.rst). The slow figures below come from those two runs
-(``signoff sim signoff/whetgear.toml model --corner slow`` and the same for
-loop, with the band-step reading moved, a change that is not landed).
+this change, on 8 cores with nothing else running: 53.6 minutes of wall time
+and 356 CPU minutes (user and system), within both budgets of the whole run.
+The loop and model benches still miss their own budgets (below).
 
 Bench time
 ----------
@@ -32,28 +28,27 @@ Mismatch samples are summed over their runs.
 ======================== ======= ======= ======= ==========================
 Bench                    typ     slow    fast    Kind
 ======================== ======= ======= ======= ==========================
-osc                      9.7     9.8     13.2    CPU, 3 threads
-loop                     48.0    45.5    67.5    CPU
-model                    19.4    18.4    22.7    CPU
-fine_carry               6.6     17.1    6.4     wall
-fine_carry, 10 samples   66.8                    wall, summed
-ring_powerup             10.6    9.4     13.7    wall
-bbpd, 30 + 30 samples    46.1                    wall, typ and slow summed
-tspc_div                 14.1    12.8    16.2    wall
-cml_div2                 6.0     8.9     8.2     wall
-cml_div2_c2c             5.9     5.7     5.3     wall
-bbpd_history             2.0     2.1     2.0     wall
-bbpd_edge                1.9     1.9     1.7     wall
-logic                    0.7                     CPU
-rtl_cases                0.1                     wall
-fault (logic)            0.9                     wall
+osc                      7.7     7.7     10.2    CPU, 3 threads
+loop                     36.8    36.6    44.8    CPU
+model                    14.0    14.6    17.2    CPU
+fine_carry               4.5     10.5    5.7     wall
+fine_carry, 10 samples   46                      wall, summed
+ring_powerup             9.2     8.2     12.2    wall
+bbpd, 30 + 30 samples    34                      wall, typ and slow summed
+tspc_div                 10.6    10.2    8.0     wall
+cml_div2                 3.9     3.3     3.0     wall
+cml_div2_c2c             1.9     2.1     2.3     wall
+bbpd_history             1.0     1.1     1.1     wall
+bbpd_edge                1.4     1.3     1.2     wall
+logic                    0.5                     CPU
+fault (logic)            0.6                     wall
 ======================== ======= ======= ======= ==========================
 
 The loop bench is over its budget at every corner: its lock run of ten
-reference cycles on transistors alone takes 27 to 45 CPU minutes on the split
+reference cycles on transistors alone takes 22 to 28 CPU minutes on the split
 ring, about three times the first ring's CPU per simulated nanosecond. The
-model bench spends most of its time in the ring's characterisation (11 to 15
-CPU minutes) and the noise estimate (6 to 7). Both stand in signoff/pending
+model bench spends most of its time in the ring's characterisation (8 to 11
+CPU minutes) and the noise estimate (4 to 5). Both stand in signoff/pending
 (ci_cpu_budget) until they fit.
 
 Loop bench time

@@ -260,10 +260,10 @@ reading, and the plan was changed to follow them.
        anchor runs to failed operating points, and the loop at fast took
        89 minutes.
      - serious
-     - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run, and its heating correction is made in two steps.
+     - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run, and its heating correction is made in two steps. The lock deck keeps trtol 7, and a run whose operating point falls back to a transient is stopped and retried with the next option set.
      - each bench's CPU time in doc/ci.rst; CI wall time in the closing
        note of every change
-     - run: osc 9.2, 9.2 and 12.5 CPU minutes at typ, slow and fast; the loop bench (48 and 68 CPU minutes at typ and fast) and the model bench (19 and 23) are over their budgets, pending
+     - run: the whole clean-clone run took 53.6 minutes of wall time and 356 CPU minutes; osc 7.7, 7.7 and 10.2 CPU minutes at typ, slow and fast; the loop bench (36.8, 36.6 and 44.8) and the model bench (14.0, 14.6 and 17.2) are over their budgets, pending
    * - 17
      - cml_div2.sp and outbuf.sp are driven from ideal sines through
        50 ohm, unlike the ring's followers.

@@ -187,24 +187,25 @@ cycles and overshoots further.
 Every corner
 ~~~~~~~~~~~~
 
-The loop bench at typ and fast from one clean-clone ``.ci/run`` and at slow
-from ``WHETGEAR_N=32 signoff sim signoff/whetgear.toml loop --corner slow``
-with the band-step reading moved (not landed, since the landed bench stops
-there on that reading), with the final logic (schematic, settling run on the phase
-model).
+The loop bench at every corner from one clean-clone ``.ci/run``, with the
+final logic (schematic, settling run on the phase model).
 
 ============================== ======== ======== ========
 Figure                         typ      slow     fast
 ============================== ======== ======== ========
 locked                         1        1        1
-static_phase_error_ps          0.47     0.03     1.55
-dj_pp_ps                       31.8     30.2     18.2
-model_error_pct                0.0      0.0      0.0
-power_mw                       22.3     24.1     22.0
-lock run start error (ps)      15.3     20.5     25.8
-lock run end error (ps)        −6.5     4.9      9.3
-CPU (min)                      48.0     45.5     67.5
+static_phase_error_ps          0.89     1.68     0.54
+dj_pp_ps                       32.3     30.4     20.2
+model_error_pct                0.0      14.3     0.0
+power_mw                       24.5     26.8     24.0
+lock run start error (ps)      15.1     17.6     18.4
+lock run end error (ps)        −4.2     3.8      −7.8
+CPU (min)                      36.8     36.6     44.8
 ============================== ======== ======== ========
+
+At slow the settling run's phase settles within 280 ns and the model's
+within 240 ns, which gives the 14.3 % of model_error_pct, while the two
+trajectories differ by 0.5 % (model_trajectory_error_pct).
 
 The final logic's tracking gain, raised so that lock holds under the ring's
 noise, gives a limit cycle of about ±15 ps, which dominates the deterministic
@@ -221,15 +222,16 @@ settling run's length.
 ============================================ ================
 Part (``loop --corner typ``)                 CPU time
 ============================================ ================
-characterisation                             683 s
-settling run, 1080 ns                        501 s
-lock run, 220 ns                             1602 s
+characterisation                             511 s
+settling run, 1080 ns                        338 s
+lock run, 220 ns                             1357 s
 model beside the runs                        under 1 s
-whole bench                                  46.5 min
-single transistor run, estimated             131 min
+whole bench                                  36.8 min
+single transistor run, estimated             111 min
 ============================================ ================
 
-The two runs go side by side, so the bench takes about 35 minutes of wall
-time on two cores. The split ring costs about three times the first ring's CPU
-a simulated nanosecond, and the lock run alone takes about 27 minutes,
-so the bench misses the 30 CPU minutes that the architecture gives it.
+These come from the clean-clone ``.ci/run`` above. The two runs go side by
+side, so the bench takes about 30 minutes of wall time on two cores. The split
+ring costs about three times the first ring's CPU a simulated nanosecond, and
+the lock run alone takes about 23 minutes, so the bench misses the 30 CPU
+minutes that the architecture gives it.

@@ -171,32 +171,34 @@ Lock windows
 Figures
 -------
 
-Figures from ``signoff sim signoff/whetgear.toml model --corner C`` (schematic
-of the split ring, model), with the noise sources of the same corner. The
-typical run came before the temperature ramp of the far-stored relock was
-slowed to 0.5 ms. The slow and fast runs have it.
+Figures from the model bench of one clean-clone ``.ci/run`` (schematic of
+the split ring with the reworked bias cell, model), with the noise sources of
+the same corner.
 
 =================================== ============ ======== ======== ======== ======================
 Figure                              Limit        typ      slow     fast     Worst case
 =================================== ============ ======== ======== ======== ======================
 relock_ns                           at most 1000 15000    15000    15000    codes stored at the
                                                                             far temperature
-relock_stored_here_ns                            7230     2400     6610     codes exact or two
+relock_stored_here_ns                            850      930      1320     codes exact or two
                                                                             steps off
-cold_start_ns                       at most 8000 9540     8270     12360    N = 32, ring 1 µs
-                                                                            late
-bw_min_mhz                          at least 2   4.15     2.89     0.99     N = 32
-bw_max_mhz                          at most 5    12.2     7.62     1.94     N = 16 (fast: N = 20)
-rj_ps                               at most 8    11.0     13.1     20.3     N = 32; the row is
+band_move_relock_ns                 at most 1000 830      660      730      N = 16
+cold_start_ns                       at most 8000 7440     7400     11190    ring 1 µs late (typ,
+                                                                            slow); fast: N = 16
+                                                                            at the end of band 0
+cold_start_residual_ns                           6780     6700     6820     N = 16
+bw_min_mhz                          at least 2   22.3     21.9     21.1
+bw_max_mhz                          at most 5    22.7     22.4     22.3
+rj_ps                               at most 8    8.34     7.82     8.96     N = 32; the row is
                                     (slow)                                  judged at slow
-ring at 1 MHz (dBc/Hz)                           −74.4    −74.0    −73.9    noise sources
-locked rms phase error (ps)                      9.2 to   10.6 to  15.7 to  over the ratios
-                                                 12.2     14.7     29.6
+ring at 1 MHz (dBc/Hz)                           −77.0    −77.5    −76.1    noise sources
+locked rms phase error (ps)                      8.0 to   7.5 to   8.4 to   over the ratios
+                                                 9.2      8.0      9.6
 =================================== ============ ======== ======== ======== ======================
 
-The ring's phase noise limits every row of the model. The ring gives −74.4
+The ring's phase noise limits most rows of the model. The ring gives −77.0
 dBc/Hz at 1 MHz from 3.2 GHz at typ, most of it from the bias cell (see *Noise
-estimate*), so the locked loop's phase error is 9 to 30 ps rms. With that error some 32-cycle
+estimate*), so the locked loop's phase error is 7.5 to 9.6 ps rms. With that error some 32-cycle
 windows hold 32 signs of one side and no sign change
 (``acquire_balance_seen`` 32, ``acquire_changes_seen`` 0 at every corner), so
 lock is asserted and dropped again, and the relock and cold start wait for a

@@ -198,6 +198,17 @@ jitter.
 Results
 -------
 
+The bias cell was reworked after the runs of the tables below, with its
+core, reference, amplifier and replica at higher current (doc/bias.rst). The
+model bench of the latest clean-clone ``.ci/run`` (schematic) gives a total of
+−77.0 dBc/Hz at typ, −77.5 at slow and −76.1 at fast at 1 MHz, and random
+jitter of 8.34, 7.82 and 8.96 ps in the bench's own noisy loop. Through the
+linearised 3 MHz loop at slow (``doc/phase_noise.py`` on that run's
+noise_sources.json, which drew doc/phase_noise.png) the sources give the bias
+cell 6.04 ps, ring thermal 3.61 ps, detector quantisation 1.70 ps, ring
+flicker 0.89 ps and 7.29 ps together. The tables keep the earlier cell's
+runs, because they show how the figures were found.
+
 Each column comes from one run of the model bench,
 ``signoff sim signoff/whetgear.toml model --corner C`` (schematic, split ring),
 which measures the sources at its N = 32 target. L(f) is at the ring's

@@ -33,30 +33,27 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 Every figure below comes from a transistor-level simulation of the
 schematics (no cell is laid out yet) or from the loop model where the run
 says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
-on this change. There the model and loop benches stop at slow on their
-band-step reading, so their slow figures come from
-`signoff sim signoff/whetgear.toml model --corner slow` and the same for
-`loop` with that reading moved, a change that is not landed because it
-upset a reading at typ (doc/failures.rst).
+on this change, which took 53.6 minutes of wall time on 8 cores.
 doc/ci.rst gives each bench's CPU time.
 
 | Figure | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | loop locked at N = 32 | 1 | 1 | 1 | 1 | loop bench, lock run on every cell |
-| static phase error (ps) | 20 | 0.47 | 0.03 | 1.55 | loop, settling run |
-| deterministic jitter, pk-pk (ps) | 40 | 31.8 | 30.2 | 18.2 | loop, settled windows and the lock run |
-| model against transistors, settling (%) | 20 | 0.0 | 0.0 | 0.0 | loop bench |
-| power at 3.2 GHz (mW) | 60 (typ) | 22.3 | 24.1 | 22.0 | loop, lock run |
+| static phase error (ps) | 20 | 0.89 | 1.68 | 0.54 | loop, settling run |
+| deterministic jitter, pk-pk (ps) | 40 | 32.3 | 30.4 | 20.2 | loop, settled windows and the lock run |
+| model against transistors, settling (%) | 20 | 0.0 | 14.3 | 0.0 | loop bench |
+| power at 3.2 GHz (mW) | 60 (typ) | 24.5 | 26.8 | 24.0 | loop, lock run |
 | relock (ns) | 1000 | none in 15000 | none in 15000 | none in 15000 | model bench, model |
-| cold start (ns) | 8000 | 7410 | 7420 | 11660 | model bench, model |
-| tracking bandwidth (MHz) | 2 to 5 | 22.1 to 23.1 | 21.7 to 22.8 | 17.5 to 21.3 | model bench, model |
-| random jitter, rms (ps) | 8 at slow | 10.8 | 11.9 | 11.4 | model bench, estimate from .noise and the ISF |
+| relock after a band move (ns) | 1000 | 830 | 660 | 730 | model bench, model |
+| cold start (ns) | 8000 | 7440 | 7400 | 11190 | model bench, model |
+| tracking bandwidth (MHz) | 2 to 5 | 22.3 to 22.7 | 21.9 to 22.4 | 21.1 to 22.3 | model bench, model |
+| random jitter, rms (ps) | 8 at slow | 8.34 | 7.82 | 8.96 | model bench, estimate from .noise and the ISF |
 | lowest band, fine 0 (GHz) | 1.6 | 1.23 | 1.05 | 1.45 | osc bench |
 | highest band, fine 4095 (GHz) | 3.2 | 4.61 | 3.74 | 5.83 | osc bench, with floorplan wire loads |
-| least band overlap (%) | 25 | 85.0 | 85.5 | 83.6 | osc bench |
-| largest band step (%) | | 3.12 | 3.00 | 3.29 | osc bench |
+| least band overlap (%) | 25 | 84.9 | 85.4 | 83.4 | osc bench |
+| largest band step (%) | | 3.12 | 3.00 | 3.30 | osc bench |
 | least fine range (%) | | 13.4 | 13.0 | 13.4 | osc bench |
-| ring / bias power near 3.2 GHz (mW) | | 5.8 / 2.5 | 8.0 / 3.1 | 5.1 / 2.4 | osc bench |
+| ring / bias power near 3.2 GHz (mW) | | 5.8 / 4.7 | 8.0 / 5.8 | 5.1 / 4.4 | osc bench |
 | fine DAC reversals | 0 | 0 | 0 | 0 | fine_carry bench, every segment boundary |
 | fine DAC reversals, 10 mismatch samples | 0 | 0 | | | fine_carry bench |
 | detector offset from mismatch, sigma (ps) | 6.6 | 2.24 | 2.54 | | bbpd bench, 30 samples |
@@ -64,14 +61,20 @@ doc/ci.rst gives each bench's CPU time.
 | logic bench failures / cases | 0 / 12 | 0 / 13 | | | logic bench, model |
 | monitor: 2 % error flagged within (cycles) | 512 | 257 | | | logic bench, model |
 
-The loop locks on transistors at every corner, but the ring's phase noise
-(about -74 dBc/Hz at 1 MHz from 3.2 GHz, most of it from the bias cell) keeps
-the model's relock from holding lock, so relock, random jitter and, through
-the tracking gain that the logic needs under that noise, the bandwidth miss
-their rows. The ring also drifts +324 ppm/K at typ and +990 ppm/K at slow.
-These, the detector's edge threshold, the power-up overshoot on the fine
-decoder's kit cells and every part not built yet are listed in
-signoff/pending. The blocks are described in doc/, the design failures met
+The loop locks on transistors at every corner, and random jitter meets its
+row at slow, the corner where the specification sets it. The ring's phase
+noise (-77.0 dBc/Hz at 1 MHz from 3.2 GHz at typ, the bias cell still its
+largest part) needs a tracking gain that puts the bandwidth above 5 MHz.
+Relock misses its row because a relock from codes stored at the other end
+of the temperature range does not complete, and cold start misses at fast,
+where one case starts at the lowest band's end. The ring drifts +322 ppm/K
+at typ and +987 ppm/K at slow. These, the detector's edge threshold, the
+power-up overshoot on the fine decoder's kit cells and every part not built
+yet are listed in signoff/pending. The settling comparison at slow differs
+by 14.3 % because the transistor run's phase settles 4 cycles later (280
+against 240 ns), while the two trajectories differ by 0.5 %.
+
+The blocks are described in doc/, the design failures met
 so far in doc/failures.rst and the review findings in doc/design_review.rst.
 
 The plots are generated by doc/plots.py from the osc and loop benches of the
