@@ -24,9 +24,6 @@ TOP_CODE = 4095
 STEPS_PER_CYCLE = 50
 # the sweep reads ratios of f, which it scales to the anchors, so it takes fewer steps
 SWEEP_STEPS_PER_CYCLE = 40
-# steps above about 15 ps stall the npn models of the bias and the followers on a step too small, whatever the
-# period, so no deck steps longer than this
-LONGEST_STEP = 12e-12
 # a 20 ps current pulse into t1p starts the ring from its balanced operating point within half a nanosecond
 KICK = "ikick 0 t1p pulse(0 100u 10p 5p 5p 20p 1)"
 START = 0.5e-9
@@ -190,7 +187,7 @@ def ceiling_ghz(band, speed):
 
 
 def step_for(band, speed):
-    return min(1e-9 / (SWEEP_STEPS_PER_CYCLE * ceiling_ghz(band, speed)), LONGEST_STEP)
+    return min(1e-9 / (SWEEP_STEPS_PER_CYCLE * ceiling_ghz(band, speed)), convergence.LONGEST_STEP)
 
 
 # decks
@@ -289,7 +286,7 @@ def anchor_deck(header, netlist, band, fine, vdd, speed):
     lines = top_deck(f"osc anchor, band {band}, fine {fine} then {other}", header, netlist, band, fine,
                      (hold, other), vdd)
     # the step follows the faster end of the fine range in both anchors
-    step = min(1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, True)), LONGEST_STEP)
+    step = min(1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, True)), convergence.LONGEST_STEP)
     # the replica's drain voltage and the PSP saturation voltage tell whether its load is in triode
     replica = replica_load(netlist)
     saved = f"{SAVED} v(fb) @{replica}[vds] @{replica}[vdss]"

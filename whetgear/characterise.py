@@ -31,9 +31,6 @@ STEPS_PER_CYCLE = 35
 # the band step's shape is normalised to its own final frequency, which coarser steps do not move
 STEP_STEPS_PER_CYCLE = 25
 HIGHEST_HZ = 4.6e9
-# steps above about 15 ps stall npn13G2's self-heating on "timestep too small" whatever the period (13.8 ps did at
-# typ), so no ring reading steps longer than the osc bench's cap
-LONGEST_STEP = 12e-12
 START_SETTLE = 3e-9
 FINE_SETTLE = 0.6e-9
 MEASURED_CYCLES = 5
@@ -234,7 +231,7 @@ ctreen treen 0 200f
 
 {convergence.options_block()}
 .save v(xtop.t1p) v(xtop.t1n) {saved}
-.tran 1p {stop:.4e} 0 {min(1 / (highest_hz * steps), LONGEST_STEP):.4e}
+.tran 1p {stop:.4e} 0 {min(1 / (highest_hz * steps), convergence.LONGEST_STEP):.4e}
 .end
 """
 

@@ -19,6 +19,9 @@ OPTIONS = (
 )
 FAILED = re.compile(r"initial timepoint|Transient op failed|operating point could not", re.I)
 STUCK = re.compile(r"Timestep too small", re.I)
+# steps above about 12 to 15 ps stall npn13G2's self-heating on a step too small, whatever the period (13.8 ps did
+# in a ring reading at typ), so no transistor deck of the ring steps longer than this
+LONGEST_STEP = 12e-12
 # ngspice's last resort once gmin and source stepping have failed, announced on stderr as it starts. On the whole
 # top it has only ever ended on "timestep too small", after minutes.
 TRANSIENT_OP = b"Transient op started"
