@@ -308,11 +308,16 @@ def heating(first, last, apart, span):
     return 0.5 * (first + last) * apart, last * span
 
 
+def aimed_fine(plan, base, predicted_hz, gain_hz):
+    """The fine code that moves the ring from predicted_hz at code base to f_ref N, within the code's range."""
+    return int(min(max(round(base + (plan.n / REF_PERIOD - predicted_hz) / gain_hz), 0), 4095))
+
+
 def decide_first(folder, plan):
     """The first fine correction, from the rate and drift at the first stop and the map's gain per code."""
     now, drift = ring_rate(folder, f"{plan.stem}_first.txt", plan, plan.first_stop_at)
     predicted = now + drift * (plan.edge(plan.run_edge) - plan.first_stop_at)
-    fine = int(min(max(round(plan.fine + (plan.n / REF_PERIOD - predicted) / plan.gain_hz), 0), 4095))
+    fine = aimed_fine(plan, plan.fine, predicted, plan.gain_hz)
     write_values(folder / f"{plan.stem}_first.raw", {f"fix{b}": plan.vdd * ((fine >> b) & 1) for b in range(12)})
     (folder / f"{plan.stem}_first.json").write_text(json.dumps(
         {"fine": fine, "frequency_hz": now, "drift_hz_per_s": drift, "read_at_s": plan.first_stop_at - 2.5e-9}))
@@ -357,7 +362,7 @@ def decide(stem):
                     gain, measured = step, 1
         frequency = now + change / 2
         predicted = now + change
-        fine = int(min(max(round(base + (plan.n / REF_PERIOD - predicted) / gain), 0), 4095))
+        fine = aimed_fine(plan, base, predicted, gain)
 
     # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
