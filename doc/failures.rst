@@ -661,6 +661,19 @@ Logic
      - model, ``relock_figures`` at typ with the noise at zero, run
        logic/base; trials of the twin, run logic/try1 and others listed in
        the run folder's notes
+   * - The far-temperature relock, fourth trial (open)
+     - As above, and at slow the ring runs 16 % slower at −40 °C than at
+       125 °C (+987 ppm/K), so the loop can't lock at N = 32 while it stores
+       the codes there.
+     - Not kept. The preloaded relock released at the first sign change
+       with its integral at gain/16, as the plan has it, and the carry
+       weights written from the fine step at each target: 940 ns at typ
+       without noise (the far case met), but 2160 ns at typ with the noise
+       (two steps low, N = 32 to 24, +6 ns) and 1370 ns at fast. The
+       integral at gain/32 gave 1390 ns and at gain/8 8290 ns at typ with
+       the noise. At slow the store could not be filled at −40 °C.
+     - model, ``relock_figures`` with the trial twin and written weights on
+       the clean-clone run's plants (run s12, relock.py)
 
 Behavioural loop
 ----------------
@@ -1026,3 +1039,36 @@ Noise
        kicked copy is paired with the twin.
      - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic,
        first run on the split ring
+
+Tracking bandwidth
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - Tracking bandwidth of 21.1 to 22.7 MHz against at most 5 MHz (open,
+       three attempts)
+     - The gain adaptation holds 35 sign changes in 64 cycles, so the loop
+       runs at a linearised gain near 1.1, where successive errors tend to
+       alternate. The ring's white FM
+       (1.5e-15 s at typ) walks the phase by 3.9 ps rms a reference cycle. At
+       5 MHz (a linearised gain of 0.31) with 8 to 9 ps of locked error, the
+       proportional step comes to about 3.5 ps, which is under the walk, so
+       the loop slews for whole windows.
+     - Not fixed. Attempt 1: 14 changes in 64 gave 0.79 to 1.24 MHz at typ
+       and 14.2 ps of random jitter. Attempt 2: 20 changes gave 2.43 to
+       4.09 MHz and 9.42 ps at typ, and with the integral step at gain/32
+       3.24 to 4.25 MHz and 8.88 ps at slow and 3.20 to 4.43 MHz and 10.24
+       ps at fast. Both held runs of 32 equal signs in lock, so the lock
+       detector's windows can't tell lock from a slew. Attempt 3: 22 changes
+       with gain/32 gave 4.09 to 5.67 MHz at slow (8.11 ps) and up to
+       5.69 MHz at fast, and 24 changes gave 5.27 to 7.33 MHz at typ. The
+       adaptation is kept at 35. A bandwidth inside 2 to 5 MHz needs the
+       ring's noise about 6 dB lower, with random jitter under 8 ps at slow.
+     - model, ``noise_figures`` with the adaptation overridden, on the
+       clean-clone run's plants at typ, slow and fast (run s12, bw.py)
