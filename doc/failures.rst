@@ -661,6 +661,21 @@ Logic
      - model, ``relock_figures`` at typ with the noise at zero, run
        logic/base; trials of the twin, run logic/try1 and others listed in
        the run folder's notes
+   * - Cold start at N = 16 took 11190 ns at fast, against 8000 ns
+     - The ring was scaled so that the target sat at fine 256 of band 0,
+       1792 codes (11 % of f) below mid-scale, where the search can only end
+       in band 0. The frequency gear's step of 1024 codes did not hold the
+       phase, the sign changes of the slips ended its window after 69
+       cycles, and tracking began about 1080 codes off. Tracking slipped
+       until the monitor flagged the error and restarted the frequency gear,
+       and lock held from cycle 1119.
+     - A search that ends in band 0 or 63 with the target beyond its count
+       presets the fine code from that count (Band search): 690 cycles, and
+       7440 ns as the worst case at fast (ring 1 µs late, N = 24).
+     - model, ``cold_start_figures`` alone on the model bench's plants of
+       the split ring, run cold; logic bench case cold start at band 0
+       (no lock within 800 cycles on the former logic, run cold/bench_old;
+       683 cycles now, run cold/bench_final)
 
 Behavioural loop
 ----------------

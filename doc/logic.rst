@@ -152,8 +152,10 @@ Cold start
     A rising ``auto`` puts the filter in hold and waits for ``bias_ok``, taken
     through a two-flop synchroniser, and then 16 cycles. The search then sets
     band 32 and loads the integrator with mid-scale (2048.0), checks that
-    tap32 toggles, and searches the band (below). After 5 cycles of band
-    settling the frequency gear starts, then the relock gear and tracking.
+    tap32 toggles, and searches the band (below). A search that ends in band
+    0 or 63 loads the integrator again from its last count. After 5 cycles of
+    band settling the frequency gear starts, then the relock gear and
+    tracking.
     The store entry of the ratio is written when lock is first asserted there,
     and written again when the sequencer enters locked.
 
@@ -230,6 +232,33 @@ at a fine step of 5e-5 of f), shifted by the gain shift, is written to the band
 step register. The found band is within reach when its count is within
 12P/16 + 2 counts of 12P (about 1/16 of f and the counting error); otherwise the
 search counts as a time-out. The search takes 16 + 5·54 + 2·102 = 490 cycles.
+
+In band 0 and 63 the target can lie further from mid-scale than the frequency
+gear pulls in, because no band beyond them takes the rest. When the search
+ends in band 0 with a count above 12P, or in band 63 with one below it, the
+integrator is loaded with 2048 moved toward that end by 1667/P fine codes for
+each count of the distance from 12P but one, and by 1536 codes at most (fine
+code 512 or 3584). The count that is left out keeps the preset short of the
+target, and a distance of one count, which the counting gives on its own,
+moves nothing. The gain shift is not applied, because it is set from the fine
+step at N = 32, the smallest, and would carry the code past the target at
+N = 16.
+
+On the model's fast plant of the split ring (schematic, model) the cold start
+at N = 16 with the ring scaled so that the target sits at fine 256 of band 0
+took 1119 cycles without the preset. The frequency gear's step of 1024 codes
+did not hold the phase 1792 codes off, the slips gave its window the sign
+changes it leaves on, and tracking began about 1080 codes off. Lock came
+only after the monitor had flagged the error and restarted the frequency
+gear. With the
+preset at 800 the same start took 690 cycles. A target placed anywhere in
+band 0 from fine 200 up took 670 to 710 cycles at two seeds (up to 1180
+without the preset). Near the rail the proportional step is cut to the
+integrator's distance from it, and a target at fine 50 took 740 and 820
+cycles (1530 and 1590 without). These runs are in the run folder cold
+(``phases.py``, ``sweep.py`` and ``oldcase.py``, the former logic taken as the
+preset limit set to 0, which gave the same figures as the logic before the
+change).
 
 Loop filter
 -----------

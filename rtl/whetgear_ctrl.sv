@@ -35,6 +35,7 @@ module whetgear_ctrl #(
   parameter int          STEP_SCALE      = 1667,
   parameter int          REACH_SHIFT     = 4,
   parameter int          REACH_MARGIN    = 2,
+  parameter int          PRESET_LIMIT    = 1536,
   parameter int          MONITOR_TOLERANCE = 2,
   parameter int          AVERAGE_SHIFT   = 8
 ) (
@@ -77,7 +78,8 @@ module whetgear_ctrl #(
   logic                  search_start, search_check, search_abort;
   logic                  search_set, search_done, search_reach, search_step_valid;
   logic [5:0]            search_value, search_result;
-  logic [11:0]           search_step;
+  logic [11:0]           search_step, search_preset_code;
+  logic                  search_preset;
   logic [2:0]            store_ratio;
   logic                  store_update, store_carry, store_valid;
   logic [5:0]            store_band;
@@ -144,6 +146,8 @@ module whetgear_ctrl #(
     .search_reach     (search_reach),
     .search_step_valid(search_step_valid),
     .search_step      (search_step),
+    .search_preset    (search_preset),
+    .search_preset_code(search_preset_code),
     .store_valid      (store_valid),
     .store_band       (store_band),
     .store_integ      (store_integ),
@@ -173,7 +177,9 @@ module whetgear_ctrl #(
     .FINE_CYCLES    (FINE_CYCLES),
     .STEP_SCALE     (STEP_SCALE),
     .REACH_SHIFT    (REACH_SHIFT),
-    .REACH_MARGIN   (REACH_MARGIN)
+    .REACH_MARGIN   (REACH_MARGIN),
+    .FINE_RESET     (int'(FINE_RESET)),
+    .PRESET_LIMIT   (PRESET_LIMIT)
   ) search (
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
@@ -189,7 +195,9 @@ module whetgear_ctrl #(
     .result    (search_result),
     .reach     (search_reach),
     .step_valid(search_step_valid),
-    .step_codes(search_step)
+    .step_codes(search_step),
+    .preset    (search_preset),
+    .preset_code(search_preset_code)
   );
 
   whetgear_store store (

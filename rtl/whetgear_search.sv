@@ -11,7 +11,9 @@ module whetgear_search #(
   parameter int FINE_CYCLES     = 96,
   parameter int STEP_SCALE      = 1667,
   parameter int REACH_SHIFT     = 4,
-  parameter int REACH_MARGIN    = 2
+  parameter int REACH_MARGIN    = 2,
+  parameter int FINE_RESET      = 2048,
+  parameter int PRESET_LIMIT    = 1536
 ) (
   input  logic            ref_clk,
   input  logic            rst_n,
@@ -27,7 +29,9 @@ module whetgear_search #(
   output logic [5:0]      result,
   output logic            reach,
   output logic            step_valid,
-  output logic [11:0]     step_codes
+  output logic [11:0]     step_codes,
+  output logic            preset,
+  output logic [11:0]     preset_code
 );
 
   localparam logic [1:0] PHASE_IDLE     = 2'd0;
@@ -109,6 +113,11 @@ module whetgear_search #(
     logic        setting, finished, within_reach, step_known;
     logic [5:0]  setting_band, found_band;
     logic [11:0] found_step;
+    logic [BITS-1:0] end_count, end_error;
+    logic        outward;
+    logic [3:0]  end_counts;
+    logic [15:0] end_offset;
+    logic [11:0] offset;
 
     phase_next          = phase;
     step_next           = step;
@@ -125,6 +134,7 @@ module whetgear_search #(
     within_reach        = 1'b0;
     step_known          = 1'b0;
     found_step          = '0;
+    end_count           = window;
 
     case (phase)
       PHASE_ACTIVITY: begin
@@ -183,11 +193,24 @@ module whetgear_search #(
             within_reach = (upper_error < lower_error ? upper_error : lower_error) <= reach_limit;
             step_known   = 1'b1;
             found_step   = |product[20:12] ? 12'hfff : product[11:0];
+            end_count    = upper_error < lower_error ? upper_count : lower_count;
           end
         end
       end
       default: ;
     endcase
+
+    // at band 0 or 63 the target can lie beyond what the frequency gear pulls
+    // in from mid-scale, so the fine code starts from the band's own count, at
+    // 5e-5 of f a code without the gain shift and less one count for the
+    // counting's own error
+    outward    = (found_band == 6'd0 && end_count > expected)
+                 || (found_band == 6'd63 && end_count < expected);
+    end_error  = distance(end_count, expected);
+    // a preset is taken only within reach, 10 counts at most
+    end_counts = end_error > BITS'(15) ? 4'd15 : 4'(end_error);
+    end_offset = outward ? 16'(end_counts - 1'b1) * 16'(per_count(divide)) : '0;
+    offset     = end_offset > 16'(PRESET_LIMIT) ? 12'(PRESET_LIMIT) : end_offset[11:0];
 
     if (abort) begin
       phase_next = PHASE_IDLE;
@@ -207,6 +230,8 @@ module whetgear_search #(
     reach      = within_reach;
     step_valid = step_known;
     step_codes = found_step;
+    preset      = finished && outward;
+    preset_code = found_band == 6'd0 ? 12'(FINE_RESET) - offset : 12'(FINE_RESET) + offset;
   end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin

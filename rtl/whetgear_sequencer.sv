@@ -32,6 +32,8 @@ module whetgear_sequencer #(
   input  logic        search_reach,
   input  logic        search_step_valid,
   input  logic [11:0] search_step,
+  input  logic        search_preset,
+  input  logic [11:0] search_preset_code,
   input  logic        store_valid,
   input  logic [5:0]  store_band,
   input  logic [19:0] store_integ,
@@ -235,6 +237,10 @@ module whetgear_sequencer #(
             settle_command_next = COMMAND_FREQ;
             if (search_step_valid)
               step_next = search_step;
+            if (search_preset) begin
+              load       = 1'b1;
+              load_value = {search_preset_code, 8'd0};
+            end
           end
         end
         STATE_SETTLE: begin

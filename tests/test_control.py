@@ -237,3 +237,43 @@ def test_garbled_input_is_refused():
         controller.write(16, 0)
     with pytest.raises(ValueError):
         controller.write(0, 1 << 16)
+
+
+def searched_start(n, band_0_error, rate=1.02):
+    """Cold start on a ring whose band b runs at N f_ref (1 + band_0_error) rate^b (1 + 5e-5 (fine - 2048)), up to
+    the end of the band search. Returns the band found and the fine code of the integrator after it."""
+    controller = Controller()
+    write(controller, 1, n // 4 - 4)
+    write(controller, 0, 9)
+    edges = 0.0
+    for _ in range(1000):
+        frequency = n * (1 + band_0_error) * rate ** controller.band * (1 + 5e-5 * (controller.fine - 2048))
+        edges += frequency / 32
+        controller.step(0, int(edges), 1)
+        if controller.state == "settle":
+            break
+    return controller.band, controller.integ >> 8
+
+
+def target_code(band_0_error, band, rate=1.02):
+    return 2048 - ((1 + band_0_error) * rate ** band - 1) / 5e-5
+
+
+@pytest.mark.parametrize("n, error", [(16, 0.07), (16, 0.09), (32, 0.05)])
+def test_search_ending_in_band_0_presets_the_fine_code_from_its_count(n, error):
+    band, fine = searched_start(n, error)
+    assert band == 0
+    assert fine < 2048 and abs(fine - target_code(error, 0)) < 700
+
+
+@pytest.mark.parametrize("n, error", [(16, -0.07), (32, -0.05)])
+def test_search_ending_in_band_63_presets_the_fine_code_from_its_count(n, error):
+    rate = 1.0001
+    band, fine = searched_start(n, error, rate)
+    assert band == 63
+    assert fine > 2048 and abs(fine - target_code(error, 63, rate)) < 700
+
+
+def test_search_inside_the_range_leaves_mid_scale():
+    band, fine = searched_start(24, -0.4)
+    assert 0 < band < 63 and fine == 2048

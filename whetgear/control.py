@@ -55,6 +55,7 @@ class Parameters:
     step_scale: int = 1667
     reach_shift: int = 4
     reach_margin: int = 2
+    preset_limit: int = 1536
     monitor_tolerance: int = 2
     average_shift: int = 8
 
@@ -132,6 +133,16 @@ class Search:
     def per_count(self, divide):
         return (self.p.step_scale // divide) & 0xFFF
 
+    def end_preset(self, band, window, expected, divide):
+        # at band 0 or 63 the target can lie beyond what the frequency gear pulls in from mid-scale, so the
+        # fine code starts from the band's own count, at 5e-5 of f a code without the gain shift and less one
+        # count for the counting's own error
+        outward = (band == 0 and window > expected) or (band == 63 and window < expected)
+        counts = min(abs(window - expected), 15)
+        offset = min((counts - 1) * self.per_count(divide), self.p.preset_limit) if outward else 0
+        self.preset = int(outward)
+        self.preset_code = self.p.fine_reset - offset if band == 0 else self.p.fine_reset + offset
+
     def evaluate(self, start, check, abort, ratio, gain_shift, count):
         p = self.p
         divide = ratio + 4
@@ -148,6 +159,7 @@ class Search:
         reach_limit = (expected >> p.reach_shift) + p.reach_margin
         self.set_band, self.set_value = 0, self.tested
         self.done, self.result, self.reach, self.step_valid, self.step_codes = 0, self.tested, 0, 0, 0
+        self.preset, self.preset_code = 0, p.fine_reset
 
         if self.phase == self.ACTIVITY:
             if self.timer == p.activity_cycles - 1:
@@ -177,6 +189,7 @@ class Search:
                         after["phase"] = self.IDLE
                         self.done, self.result = 1, 63
                         self.reach = int(abs(window - expected) <= reach_limit)
+                        self.end_preset(63, window, expected, divide)
                     else:
                         tested = (self.tested + 1 if slow_enough else self.tested - 1) & 63
                         after.update(tested=tested, step=6)
@@ -200,6 +213,8 @@ class Search:
                     self.reach = int(min(upper_error, lower_error) <= reach_limit)
                     self.step_valid = 1
                     self.step_codes = 0xFFF if product >> 12 else product
+                    self.end_preset(self.result, upper_count if upper_error < lower_error else lower_count,
+                                    expected, divide)
 
         if abort:
             after["phase"] = self.IDLE
@@ -342,6 +357,8 @@ class Sequencer:
                 band, state, wait, settle_command = search.result, STATE_SETTLE, 0, COMMAND_FREQ
                 if search.step_valid:
                     band_step = search.step_codes
+                if search.preset:
+                    load, load_value = 1, search.preset_code << 8
         elif self.state == STATE_SETTLE:
             wait = self.wait_count + 1
             if self.wait_count == p.settle_cycles - 1:

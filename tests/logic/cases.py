@@ -363,6 +363,25 @@ async def band_63_top_eighth(dut):
 
 
 @cocotb.test()
+async def band_0_bottom_eighth(dut):
+    """with the target at fine 256 of band 0 the search ends in band 0, the fine code starts from its count and the
+    cold start locks within the limit"""
+    record = Record("cold start at band 0 with the target at fine 256")
+    plant = plants.make(16, seed=80)
+    plants.place_target(plant, 16, band=0, fine=256)
+    bench = await start(dut, plant, record)
+    cycles = await cold_start(bench, 16)
+    record.check(cycles is not None, f"no lock within {COLD_START_LIMIT} cycles, state {bench.output('state')}")
+    record.check(bench.output("band") == 0, f"band {bench.output('band')}")
+    if cycles is not None:
+        error = mean_error(bench.phases, 16)
+        record.figures["mean_error_ppm"] = round(error * 1e6, 1)
+        record.check(abs(error) < 2e-4, f"locked {error:.2e} off over 32 cycles")
+    record.figures.update(band=bench.output("band"), fine=bench.output("integ") >> 8, lock_cycles=cycles)
+    record.save()
+
+
+@cocotb.test()
 async def three_moves_fail(dut):
     """a target in a gap between bands makes the band move back and forth: the fourth move raises cal_fail"""
     record = Record("cal_fail after three band moves")
