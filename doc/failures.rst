@@ -676,6 +676,18 @@ Logic
        the split ring, run cold; logic bench case cold start at band 0
        (no lock within 800 cycles on the former logic, run cold/bench_old;
        683 cycles now, run cold/bench_final)
+   * - Cold starts with the ring 1 µs late took 7400 to 7440 ns at every
+       corner, 7 % under the limit
+     - The late ring costs three 16-cycle activity windows, and the
+       frequency gear then waits for a whole 64-cycle window from its first
+       sign change.
+     - Trial, not kept: a window of 32 cycles with 4 sign changes gave 7020,
+       7150 and 7210 ns at typ, slow and fast. The window's mean is the code
+       that the relock gear starts from, and a window of half the length
+       averages half as much of the ring's noise. The logic bench was not
+       run on it.
+     - model, ``cold_start_figures`` with ``freq_bits`` 5 and
+       ``freq_changes`` 4, run cold
 
 Behavioural loop
 ----------------
