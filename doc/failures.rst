@@ -674,6 +674,33 @@ Logic
        the noise. At slow the store could not be filled at −40 °C.
      - model, ``relock_figures`` with the trial twin and written weights on
        the clean-clone run's plants (run s12, relock.py)
+   * - Cold start at N = 16 took 11190 ns at fast, against 8000 ns
+     - The ring was scaled so that the target sat at fine 256 of band 0,
+       1792 codes (11 % of f) below mid-scale, where the search can only end
+       in band 0. The frequency gear's step of 1024 codes did not hold the
+       phase, the sign changes of the slips ended its window after 69
+       cycles, and tracking began about 1080 codes off. Tracking slipped
+       until the monitor flagged the error and restarted the frequency gear,
+       and lock held from cycle 1119.
+     - A search that ends in band 0 or 63 with the target beyond its count
+       presets the fine code from that count (Band search): 690 cycles, and
+       7440 ns as the worst case at fast (ring 1 µs late, N = 24).
+     - model, ``cold_start_figures`` alone on the model bench's plants of
+       the split ring, run cold; logic bench case cold start at band 0
+       (no lock within 800 cycles on the former logic, run cold/bench_old;
+       683 cycles now, run cold/bench_final)
+   * - Cold starts with the ring 1 µs late took 7400 to 7440 ns at every
+       corner, 7 % under the limit
+     - The late ring costs three 16-cycle activity windows, and the
+       frequency gear then waits for a whole 64-cycle window from its first
+       sign change.
+     - Trial, not kept: a window of 32 cycles with 4 sign changes gave 7020,
+       7150 and 7210 ns at typ, slow and fast. The window's mean is the code
+       that the relock gear starts from, and a window of half the length
+       averages half as much of the ring's noise. The logic bench was not
+       run on it.
+     - model, ``cold_start_figures`` with ``freq_bits`` 5 and
+       ``freq_changes`` 4, run cold
 
 Behavioural loop
 ----------------
