@@ -278,11 +278,11 @@ Planted fault
 ``tests/faults/bbpd_input_pair_crossed.patch`` wires the detector's
 sense-amplifier input pair crossed, a slip in the detector's schematic. The
 characterisation reads the detector as it is, with its sign inverted
-(``detector_polarity`` −1, offset −0.34 ps at typ in a run of the detector
-ladders on the patched netlist), and the model's loop then tracks nothing:
-\|H\| stays below 0.06 at every tone, so the least bandwidth is given as the
-lowest tone, 0.3 MHz, and the row bandwidth_low fails. That reading was made
-on the first ring and has not been repeated on the split ring. The row is met
-on the split ring at typ and slow, so the fault can be judged there. It
-reruns the whole model bench, about 20 CPU minutes a corner against the
-5 minutes that a fault's bench may take.
+(``detector_polarity`` −1, offset −0.34 ps at typ), and the model's loop then
+follows no tone on ref: the least bandwidth is given as the lowest tone, 0.30 MHz, and the row bandwidth_low
+fails. That figure comes from the model bench at typ on a patched clone of
+the split ring (run s12/fault_model_typ, schematic, 9.9 CPU minutes on a
+quiet machine). The fault's entry in signoff/whetgear.toml remakes the
+netlists after the patch and reruns the model bench, 10 to 17 CPU minutes a
+corner against the 5 minutes that a fault's bench may take (ci_cpu_budget in
+signoff/pending).
