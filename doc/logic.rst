@@ -250,8 +250,7 @@ took 1119 cycles without the preset. The frequency gear's step of 1024 codes
 did not hold the phase 1792 codes off, the slips gave its window the sign
 changes it leaves on, and tracking began about 1080 codes off. Lock came
 only after the monitor had flagged the error and restarted the frequency
-gear. With the
-preset at 800 the same start took 690 cycles. A target placed anywhere in
+gear. With the preset at 800 the same start took 690 cycles. A target placed anywhere in
 band 0 from fine 200 up took 670 to 710 cycles at two seeds (up to 1180
 without the preset). Near the rail the proportional step is cut to the
 integrator's distance from it, and a target at fine 50 took 740 and 820
