@@ -282,38 +282,46 @@ C {sg13g2_stdcells/sg13g2_buf_4.sym} 1600 1900 0 0 {name=x16 VDD=vdd VSS=GND pre
 C {lab_pin.sym} 1560 1900 0 0 {name=l1300 lab=fine[11]}
 C {lab_pin.sym} 1640 1900 0 1 {name=l1301 lab=u4}
 T {fine[11] reaches 31 gate inputs; through a buf_1 of the top alone it took 0.4 ns at slow} 1560 1940 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 2020 0 0 {name=x7 VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nand2.sym} 0 2020 0 0 {name=x7}
+C {lab_pin.sym} 0 1960 0 0 {name=lv7 lab=vdd}
 C {lab_pin.sym} -60 2000 0 0 {name=l1211 lab=nu1}
 C {lab_pin.sym} -60 2040 0 0 {name=l1212 lab=l1}
 C {lab_pin.sym} 60 2020 0 1 {name=l1213 lab=c2[0]}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 320 2020 0 0 {name=x8 VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nor2.sym} 320 2020 0 0 {name=x8}
+C {lab_pin.sym} 320 1960 0 0 {name=lv8 lab=vdd}
 C {lab_pin.sym} 260 2000 0 0 {name=l1214 lab=nu1}
 C {lab_pin.sym} 260 2040 0 0 {name=l1215 lab=l1}
 C {lab_pin.sym} 380 2020 0 1 {name=l1216 lab=c2[2]}
 T {level 2, complemented; its midpoint is fine[8] itself} -40 2070 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2140 0 0 {name=x9[2:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nor2.sym} 0 2140 0 0 {name=x9[2:0]}
+C {lab_pin.sym} 0 2080 0 0 {name=lv9 lab=vdd}
 C {lab_pin.sym} -60 2120 0 0 {name=l1217 lab=fine[9]}
 C {lab_pin.sym} -60 2160 0 0 {name=l1218 lab=c2[2],fine[8],c2[0]}
 C {lab_pin.sym} 60 2140 0 1 {name=l1219 lab=l3[2:0]}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 320 2140 0 0 {name=x10[2:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nand2.sym} 320 2140 0 0 {name=x10[2:0]}
+C {lab_pin.sym} 320 2080 0 0 {name=lv10 lab=vdd}
 C {lab_pin.sym} 260 2120 0 0 {name=l1220 lab=fine[9]}
 C {lab_pin.sym} 260 2160 0 0 {name=l1221 lab=c2[2],fine[8],c2[0]}
 C {lab_pin.sym} 380 2140 0 1 {name=l1222 lab=l3[6:4]}
 T {level 3} -40 2190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 2260 0 0 {name=x11[6:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nand2.sym} 0 2260 0 0 {name=x11[6:0]}
+C {lab_pin.sym} 0 2200 0 0 {name=lv11 lab=vdd}
 C {lab_pin.sym} -60 2240 0 0 {name=l1223 lab=nu3}
 C {lab_pin.sym} -60 2280 0 0 {name=l1224 lab=l3[6:0]}
 C {lab_pin.sym} 60 2260 0 1 {name=l1225 lab=c4[6:0]}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 320 2260 0 0 {name=x12[6:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nor2.sym} 320 2260 0 0 {name=x12[6:0]}
+C {lab_pin.sym} 320 2200 0 0 {name=lv12 lab=vdd}
 C {lab_pin.sym} 260 2240 0 0 {name=l1226 lab=nu3}
 C {lab_pin.sym} 260 2280 0 0 {name=l1227 lab=l3[6:0]}
 C {lab_pin.sym} 380 2260 0 1 {name=l1228 lab=c4[14:8]}
 T {level 4, complemented; its midpoint is fine[10] itself} -40 2310 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 2380 0 0 {name=x13[14:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nor2.sym} 0 2380 0 0 {name=x13[14:0]}
+C {lab_pin.sym} 0 2320 0 0 {name=lv13 lab=vdd}
 C {lab_pin.sym} -60 2360 0 0 {name=l1229 lab=u4}
 C {lab_pin.sym} -60 2400 0 0 {name=l1230 lab=c4[14],c4[13],c4[12],c4[11],c4[10],c4[9],c4[8],fine[10],c4[6],c4[5],c4[4],c4[3],c4[2],c4[1],c4[0]}
 C {lab_pin.sym} 60 2380 0 1 {name=l1231 lab=seg[14:0]}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 320 2380 0 0 {name=x14[14:0] VDD=vdd VSS=GND prefix=sg13g2_}
+C {dac_nand2.sym} 320 2380 0 0 {name=x14[14:0]}
+C {lab_pin.sym} 320 2320 0 0 {name=lv14 lab=vdd}
 C {lab_pin.sym} 260 2360 0 0 {name=l1232 lab=u4}
 C {lab_pin.sym} 260 2400 0 0 {name=l1233 lab=c4[14],c4[13],c4[12],c4[11],c4[10],c4[9],c4[8],fine[10],c4[6],c4[5],c4[4],c4[3],c4[2],c4[1],c4[0]}
 C {lab_pin.sym} 380 2380 0 1 {name=l1234 lab=seg[30:16]}
