@@ -72,16 +72,34 @@ Ring
      - ring_powerup bench, schematic (a development run at typ, and the
        first pu_slow3 at slow)
    * - 1.37 to 1.53 V across a kit nand2 or nor2 of the fine decoder when
-       the fine code toggles after power-up, every corner (open)
-     - The series node inside the cell's stack is coupled past the rails as
-       the output switches, as in the other CMOS blocks.
-     - Not fixed. The same deck with gear integration in place of
-       trapezoidal still gave 1.459 V at typ in both orders, so the peak is
-       not trapezoidal ringing on the small stack node. The rows
-       powerup_vdd_first and powerup_vcc_first stand in signoff/pending
-       with these figures.
-     - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3), and a
-       copy with gear integration at typ (pu_gear_typ, not committed)
+       the fine code toggles after power-up, every corner (open at fast)
+     - The series node of the cell's stack floats while both series devices
+       are off. When the rail-side input then turns its device off, that
+       device's gate coupling leaves the node beyond the rail, and nothing
+       restores it for nanoseconds. At typ the upper input of nand2 x10[2]
+       (fine[9]) fell first, and the fall of its lower input c2[2], a
+       decoder node, then took the stack node to -0.30 V, where it was
+       still -0.16 V 14 ns later. 1.525 V stood across the upper nMOS. In a lone nand2_1
+       with its upper input low, a 100 ps fall of the lower input takes the
+       node to -0.19 V and it is still at -0.16 V 8 ns later, and a 3 ns
+       fall still takes it to -0.12 V. The drive of the fine code
+       (about 130 ps kit buffer edges) and the switch-gate load are
+       therefore not the cause, and x10[2] drives no switch gate. Gear
+       integration gave 1.459 V at typ, so it is not trapezoidal ringing.
+     - The decoder uses dac_nand2 and dac_nor2, the kit cells with one more
+       0.5 um device that drives the stack node as the inverse of the
+       rail-side input. The largest lv voltage is then 1.312 V typ and
+       1.264 V slow in both orders, between an input and the output of a
+       decoder gate. At fast it is still 1.403 V (1.402 V with gear
+       integration). There vdd is 1.26 V, and the driven decoder nodes are
+       kicked beyond the rails by their inputs' gate coupling as they
+       switch (c2[2] to -0.14 V in the gear copy, l3[6] to 0.10 V above vdd
+       in the probe). The kit cells gave bumps of the same size at typ. Not
+       fixed.
+     - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3 and
+       pu_gear_typ before, fix_typ, fix_slow, fix_fast after), with probe
+       copies of its deck at typ and fast, a gear copy at fast and
+       single-cell decks at typ (not committed)
    * - Operating point of the osc decks failed at some corners and codes
      - The self-heating node of the bias HBT xq1 went to NaN in the first
        Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.

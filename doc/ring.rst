@@ -98,11 +98,21 @@ Bit         Node     Divider (cmim, square side)  Switch width
 0           c3p      16.64u                       16u
 =========== ======== =========================== ==============
 
-The decoder in ring_dac is built of kit nand2, nor2 and inverter cells. A
-segment line seg[j] is high, and segment j connected, while fine[11:7] is
-at most j. Each lower bit passes a kit inverter, so a set bit opens its
-switch. fine[11] reaches 31 gate inputs, so it is buffered by a buf_4 and an
-inv_4 inside ring_dac.
+The decoder in ring_dac is built of kit inverters and two cells of its own,
+dac_nand2 and dac_nor2. A segment line seg[j] is high, and segment j
+connected, while fine[11:7] is at most j. Each lower bit passes a kit
+inverter, so a set bit opens its switch. fine[11] reaches 31 gate inputs, so
+it is buffered by a buf_4 and an inv_4 inside ring_dac.
+
+dac_nand2 and dac_nor2 are the kit nand2_1 and nor2_1, with the same
+devices, sizes and pin roles, plus one 0.5 um device that drives the series
+node of the stack (s) as the inverse of the input on the rail side. In the
+kit cells that node floats while both series devices are off, and when the
+rail-side input then turns its device off, the gate coupling leaves the
+node about 0.2 V beyond the rail for nanoseconds. More than 1.32 V then
+stands between the output and the node (see *Design failures*). The logic
+function and the static output levels are those of the kit cells, and the
+fine DAC sees the decoder only through those levels.
 
 Power-on hold
 -------------
