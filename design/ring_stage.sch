@@ -66,13 +66,13 @@ C {lab_pin.sym} 940 340 0 0 {name=l30 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 980 370 0 1 {name=l31 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 340 0 1 {name=l32 sig_type=std_logic lab=GND}
 T {follower} 920 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 340 0 0 {name=M3 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 340 0 0 {name=M3 w=68u l=1u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X as=0 ad=0 ps=0 pd=0 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 310 0 1 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 340 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1300 370 0 1 {name=l35 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 340 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {follower sink, about 0.15 ma; one short 4-finger device, since 80 unit cells put 30 ff on the tap} 1240 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 340 0 0 {name=M4 w=40u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {follower sink, about 0.16 ma; 68 fingers of the tail unit's 1u by 1u, so that it tracks the tail over temperature (wider fingers lost a third of their share cold at slow); diffusions from the kit} 1240 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 340 0 0 {name=M4 w=68u l=1u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X as=0 ad=0 ps=0 pd=0 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 310 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1580 340 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1620 370 0 1 {name=l39 sig_type=std_logic lab=GND}

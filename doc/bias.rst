@@ -6,7 +6,11 @@ always-on switches of its unit stacks and its ready flag, which run from vdd.
 It makes one bias current and copies it into the ring's tail units, the swing
 reference of the ring loads and the CML cells. Because the tail unit and the
 swing reference both scale with the bias current, f at a fixed code goes as
-1/(R C).
+1/(R C), as long as the mirrors off vbn track the tail unit. At slow, where
+the units run at 0.10 V of overdrive when cold, a mirror of wider fingers lost
+a third of its ratio from 125 C to -40 C (the ring's follower sinks, see
+Ring), and the swing reference, at a higher drain voltage than the tail
+units, lost 11 %.
 
 Core
 ----

@@ -82,6 +82,22 @@ Ring
        with these figures.
      - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3), and a
        copy with gear integration at typ (pu_gear_typ, not committed)
+   * - The ring drifted +987 ppm/K at slow (+322 typ, +293 fast) against the
+       plan's 300, and at slow the loop could not lock at N = 32 at −40 °C
+     - The follower sinks (w=40u l=0.5u, four fingers) mirror vbn with
+       fingers ten times the tail unit's width. At slow their current fell
+       59 % from 125 °C to −40 °C while the tail fell 39 %, from 66.8 to 44.8
+       tail units, so the taps' pull-down weakened against the swing and the
+       ring at the N = 32 code ran 3.18 GHz hot and 2.66 GHz cold. Headroom,
+       the amplifier, the rppd's temperature coefficient and self-heating
+       were ruled out on the same runs.
+     - Sinks of 68 fingers of the tail unit's size (w=68u l=1u, ng=68),
+       which carry 68.0 units at both ends: -105, -147 and -83 ppm/K at typ,
+       slow and fast, at about 0.2 mA more from vcc.
+     - operating points of the characterisation's ring deck at slow (125 and
+       −40 °C) and typ (27 and 125 °C), scratch bench, runs drift/base_slow,
+       drift/base_typ, drift/e3_slow; model bench at typ, slow and fast on
+       the change (runs s12/sink_model_typ, _slow, _fast)
    * - Operating point of the osc decks failed at some corners and codes
      - The self-heating node of the bias HBT xq1 went to NaN in the first
        Newton pass, and a raised gmin (1e-11) stopped gmin stepping at typ.

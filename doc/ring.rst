@@ -26,7 +26,7 @@ load                sg13_hv_pmos w=22u l=0.4u, ng=2         triode load, two 11 
 load gate resistor  rppd w=0.5u l=19u (about 10 kohm)       active-inductor load, see below
 parallel load       rppd w=1u l=16.3u (4.3 kohm)            carries most of the band 0 current
 follower            npn13G2, Nx=1
-follower sink       sg13_hv_nmos w=40u l=0.5u, ng=4         about 0.15 mA, one short device
+follower sink       sg13_hv_nmos w=68u l=1u, ng=68          about 0.16 mA, 68 fingers of the tail unit
 =================== ======================================= ==========================================
 
 The pMOS load has its gate at vload, which the swing replica of the bias
@@ -38,8 +38,14 @@ The parallel rppd is one short, wide strip (about 2 fF), because a long
 narrow resistor of the same conductance carries about twenty times the
 capacitance.
 
-The follower sink is one four-finger device rather than 80 unit cells,
-which would put about 30 fF on the tap.
+The follower sink is drawn from fingers of the tail unit's size (1 um by
+1 um), so that its current stays a fixed multiple of the tail's over
+temperature. A sink of four 10 um fingers at l=0.5u carried 36.6 tail units
+at -40 C and 57.6 at 125 C at slow, and the ring at the N = 32 code then
+ran 16 % slower cold than hot (+987 ppm/K). The followers' pull-down
+weakened against the swing as the die cooled. With 68 unit fingers the
+model bench reads -105, -147 and -83 ppm/K at typ, slow and fast. The
+fingers share drains, and the kit works out their diffusions.
 
 Tail DAC
 --------
