@@ -674,6 +674,40 @@ Logic
        the noise. At slow the store could not be filled at −40 °C.
      - model, ``relock_figures`` with the trial twin and written weights on
        the clean-clone run's plants (run s12, relock.py)
+   * - On the sink ring the relock from codes stored at the far temperature
+       never came at any corner (15000 ns), and from codes stored at the
+       corner it took up to 1720 ns (typ), 820 ns (slow) and 1370 ns (fast)
+     - A preloaded relock froze its integrator until tracking. The carry
+       (d·M/N) left far-temperature preloads up to 0.28 % (typ) and 0.61 %
+       (fast) off, so once the halved gain was below that error the phase
+       walked and the gain stopped halving. A start near half a period of fb
+       also makes the signs alternate at full gain, each alternation halves
+       the gain, and the pull-in then ran at 128 steps (N = 20 to 32, +3 ns,
+       172 cycles).
+     - Open, partly fixed. Five equal signs at a gain of 64 steps or less
+       release the integral at gain/16, and the reset carry weights give
+       d·(M/N)\ :sup:`0.7`. Relock 1360, 1810 and 1400 ns (worst: typ N = 20
+       to 32 two steps low at 0 ns, slow 16 to 32 far at −3 ns, fast 24 to
+       20 two steps low at −3 ns), 1360, 850 and 1400 ns with the codes
+       stored at the corner. 13, 17 and 51 of the 400 cases take 1000 ns
+       or more. Band move 700, 710 and 730 ns and cold start 7620, 7360 and
+       7460 ns are unchanged.
+     - model, ``relock_figures`` with the noise on run s12's sink plants
+       (run relock, figures.py and fig_*.json; cases.py times every case)
+   * - The far-temperature relock on the sink ring, fifth trial
+     - As above.
+     - Not kept, worst relock with the noise at typ unless given: carry
+       weights of 1 (d in codes) on the former gear, 15000 ns; release on
+       five equal signs at any gain, 15000 ns (the integral wound up in the
+       pull-in); a stall that moves the integrator by the whole gain, 15000
+       ns (runs made by the noise moved it); the gain doubled on four or
+       five equal signs, 15000 and 2740 ns; the gain back to 512 steps on
+       seven equal signs above 64 steps, 9600 ns; changes of the first four
+       cycles ignored, 5680 ns. With the release kept, six equal signs gave
+       1270, 1850 and 1450 ns (typ, slow, fast), and an integral of gain/8
+       1090, 1910 and 1570 ns.
+     - model, trial twin in run relock (exp/, WG\_ variables), cases.py,
+       trials t1 to t23
    * - Cold start at N = 16 took 11190 ns at fast, against 8000 ns
      - The ring was scaled so that the target sat at fine 256 of band 0,
        1792 codes (11 % of f) below mid-scale, where the search can only end

@@ -130,8 +130,8 @@ Address Name     Bits      Reset   Action of a write
                                    search also writes it
 7       carry    15:13     0       selects the ratio whose carry weight is written
                  12        0       0 writes the out weight, 1 the in weight
-                 11:0      2048/P, sets the weight, out or in (Code store);
-                           64·P    P = ratio + 4
+                 11:0      see     sets the weight, out or in (Code store)
+                           text
 8 to 15 (free)
 ======= ======== ========= ======= =====================================================
 
@@ -287,7 +287,8 @@ relock     1      512 steps, halved at each     after the frequency gear:    to 
                                                 change; after a band move:
                                                 gain/8 from the first
                                                 cycle; from stored or
-                                                written codes: none
+                                                written codes: gain/16
+                                                after a stall
 tracking   2      adaptive, 0.375 to 16 steps,  gain/16 in the first 64      on a command
                   10 on entry                   cycles, then gain/64
 ========== ====== ============================= ============================ ==========================================
@@ -299,8 +300,19 @@ code. The window starts at the first sign change, so that the slew from the
 starting phase does not bias it, and at its end the integrator is loaded with
 that mean. The relock integral is an eighth of the gain, not the sixteenth of
 the plan (Design failures, Logic). A relock from stored or written codes
-keeps its integrator, because those codes are within a few steps and the
-integral's swings at the large early gains cost more cycles than that error.
+keeps its integrator while the gain is large, because the integral's swings
+at the large early gains cost more cycles than the codes' error.
+
+A code that is off by more than the halved gain stalls the relock. The phase
+then walks to one side, no sign change comes, and the gain stops halving. Five
+equal signs in a row at a gain of 64 steps or less (shifted by the gain
+register) release the integrator at gain/16, and it stays released until
+tracking starts. A run at a larger gain is the pull-in from the starting phase
+and releases nothing, because an integral released there winds up across the
+slew. Codes stored at the far end of the temperature range need this. On the
+sink ring's model plants the carry leaves them up to 0.17 % (typ), 0.51 %
+(slow) and 0.25 % (fast) off, against 0.01 % for a two-step error at the
+same temperature.
 
 A band move lands as far from the new centre as the band step register is
 wrong. The register holds the search's count difference, and one count of the
@@ -374,10 +386,25 @@ d·out[N]·in[M]/2\ :sup:`17`, where N is the ratio being left and M the
 entry's. The weights hold the ratio of the fine steps as a share of f, out[N]
 = 256 s\ :sub:`N`/s\ :sub:`32` and in[M] = 512 s\ :sub:`32`/s\ :sub:`M`, and
 are written through register 7 from the calibration of the fine step at each
-ratio. Their reset values, 2048/P and 64·P, give d·M/N, which is exact only
-where the fine step in Hz is the same in every band. In the first ring's
-typical map it is 38.9 kHz at N = 16 and 45.5 kHz at N = 24, and d·M/N put the
-N = 24 preload 17 codes off after 20 K of warming. No drift is carried when the band
+ratio. Their reset values, 2048/P\ :sup:`0.7` and 64·P\ :sup:`0.7` rounded
+(P = ratio + 4), give d·(M/N)\ :sup:`0.7`.
+
+===== ===== ===== ===== ===== ===== ===== ===== =====
+P     4     5     6     7     8     9     10    11
+===== ===== ===== ===== ===== ===== ===== ===== =====
+out   776   664   584   525   478   440   409   382
+in    169   197   224   250   274   298   321   343
+===== ===== ===== ===== ===== ===== ===== ===== =====
+
+d·M/N would be exact only where the fine step in Hz is the same in every
+band. On the sink ring's model plants the step at the targets falls from
+54.6 ppm of f at N = 16 to 35.3 ppm at N = 32 (typ), 47.2 to 32.5 ppm (slow)
+and 51.2 to 41.8 ppm (fast), which is closer to (N/M)\ :sup:`0.3` to
+(N/M)\ :sup:`0.6` than to N/M. For codes stored at the far end of the
+temperature range and carried back, the worst preload error over every
+pair of ratios was 2780, 2854 and 6135 ppm (typ, slow, fast) with the
+exponent at 1, 2484, 9441 and 1548 ppm at 0.5, and 1687, 5147 and
+2491 ppm at 0.7, which has the smallest worst case. No drift is carried when the band
 at the ratio being left has moved since the entry was written, so a warming
 that moves the band loses its carry.
 
@@ -434,46 +461,49 @@ first edges after reset.
 Parameters
 ----------
 
-===================== =========== ============================================================
-Parameter             Default     Meaning
-===================== =========== ============================================================
-``BAND_RESET``        32          band after reset
-``FINE_RESET``        2048        fine code and integrator after reset, and the search's code
-``STEP_RESET``        800         band step register after reset, fine codes
-``FREQ_GAIN``         1024·256    frequency gear's proportional gain
-``FREQ_IGAIN``        8·256       frequency gear's integral step
-``FREQ_BITS``         6           frequency gear's window of 2\ :sup:`6` cycles
-``FREQ_CHANGES``      8           sign changes that end the frequency gear
-``RELOCK_GAIN``       512·256     relock starting gain
-``RELOCK_ISHIFT``     3           relock integral gain is the gain shifted right by 3
-``TRACK_GAIN``        2560        tracking entry gain (10 steps)
-``TRACK_MIN``         96          lower bound of the tracking gain (0.375 step)
-``TRACK_MAX``         4096        upper bound of the tracking gain (16 steps)
-``TRACK_ISHIFT``      6           tracking integral gain is the gain shifted right by 6
-``ENTRY_ISHIFT``      4           the same in the first adaptation window of tracking
-``ADAPT_BITS``        6           adaptation window of 2\ :sup:`6` cycles
-``ADAPT_TARGET``      35          lag-two changes a window at which the gain holds
-``ADAPT_SHIFT``       4           adaptation step, 1/16 of the gain
-``ACQUIRE_CYCLES``    32          acquire window
-``ACQUIRE_BALANCE``   16          acquire balance limit
-``ACQUIRE_CHANGES``   6           acquire change minimum
-``HOLD_CYCLES``       128         hold window
-``HOLD_BALANCE``      64          hold balance limit
-``HOLD_CHANGES``      16          hold change minimum
-``BIAS_CYCLES``       16          wait after ``bias_ok``
-``SETTLE_CYCLES``     5           band settling before a count and before a gear starts
-``TIMEOUT_CYCLES``    2000        lock time-out (20 µs)
-``MOVES``             3           band moves before ``cal_fail``
-``ACTIVITY_CYCLES``   16          activity window
-``ACTIVITY_MIN``      4           tap32 edges that pass the activity check
-``COARSE_CYCLES``     48          window of search steps 1 to 5
-``FINE_CYCLES``       96          window of search steps 6 and 7
-``STEP_SCALE``        1667        fine codes for one count of the long window at P = 1
-``REACH_SHIFT``       4           reach limit is the expected count shifted right by 4 …
-``REACH_MARGIN``      2           … plus 2 counts
-``MONITOR_TOLERANCE`` 2           monitor count error that raises ``flag``
-``AVERAGE_SHIFT``     8           the store's mean weighs at most 2\ :sup:`8` cycles
-===================== =========== ============================================================
+======================= =========== ============================================================
+Parameter               Default     Meaning
+======================= =========== ============================================================
+``BAND_RESET``          32          band after reset
+``FINE_RESET``          2048        fine code and integrator after reset, and the search's code
+``STEP_RESET``          800         band step register after reset, fine codes
+``FREQ_GAIN``           1024·256    frequency gear's proportional gain
+``FREQ_IGAIN``          8·256       frequency gear's integral step
+``FREQ_BITS``           6           frequency gear's window of 2\ :sup:`6` cycles
+``FREQ_CHANGES``        8           sign changes that end the frequency gear
+``RELOCK_GAIN``         512·256     relock starting gain
+``RELOCK_ISHIFT``       3           relock integral gain is the gain shifted right by 3
+``RELOCK_STALL``        4           a preloaded relock stalls after 4 repeats of one sign
+``RELOCK_STALL_GAIN``   64·256      … at this gain or less, and then releases its integral
+``RELOCK_STALL_ISHIFT`` 4           at the gain shifted right by 4
+``TRACK_GAIN``          2560        tracking entry gain (10 steps)
+``TRACK_MIN``           96          lower bound of the tracking gain (0.375 step)
+``TRACK_MAX``           4096        upper bound of the tracking gain (16 steps)
+``TRACK_ISHIFT``        6           tracking integral gain is the gain shifted right by 6
+``ENTRY_ISHIFT``        4           the same in the first adaptation window of tracking
+``ADAPT_BITS``          6           adaptation window of 2\ :sup:`6` cycles
+``ADAPT_TARGET``        35          lag-two changes a window at which the gain holds
+``ADAPT_SHIFT``         4           adaptation step, 1/16 of the gain
+``ACQUIRE_CYCLES``      32          acquire window
+``ACQUIRE_BALANCE``     16          acquire balance limit
+``ACQUIRE_CHANGES``     6           acquire change minimum
+``HOLD_CYCLES``         128         hold window
+``HOLD_BALANCE``        64          hold balance limit
+``HOLD_CHANGES``        16          hold change minimum
+``BIAS_CYCLES``         16          wait after ``bias_ok``
+``SETTLE_CYCLES``       5           band settling before a count and before a gear starts
+``TIMEOUT_CYCLES``      2000        lock time-out (20 µs)
+``MOVES``               3           band moves before ``cal_fail``
+``ACTIVITY_CYCLES``     16          activity window
+``ACTIVITY_MIN``        4           tap32 edges that pass the activity check
+``COARSE_CYCLES``       48          window of search steps 1 to 5
+``FINE_CYCLES``         96          window of search steps 6 and 7
+``STEP_SCALE``          1667        fine codes for one count of the long window at P = 1
+``REACH_SHIFT``         4           reach limit is the expected count shifted right by 4 …
+``REACH_MARGIN``        2           … plus 2 counts
+``MONITOR_TOLERANCE``   2           monitor count error that raises ``flag``
+``AVERAGE_SHIFT``       8           the store's mean weighs at most 2\ :sup:`8` cycles
+======================= =========== ============================================================
 
 Gains are in 1/256 of a fine step. The relock gains and the tracking bounds
 scale with the inverse of the ring's fine step, which the gain register covers

@@ -9,6 +9,9 @@ module whetgear_filter #(
   parameter int          FREQ_CHANGES  = 8,
   parameter int          RELOCK_GAIN   = 512 * 256,
   parameter int          RELOCK_ISHIFT = 3,
+  parameter int          RELOCK_STALL  = 4,
+  parameter int          RELOCK_STALL_GAIN = 64 * 256,
+  parameter int          RELOCK_STALL_ISHIFT = 4,
   parameter int          TRACK_GAIN    = 2560,
   parameter int          TRACK_MIN     = 96,
   parameter int          TRACK_MAX     = 4096,
@@ -49,6 +52,7 @@ module whetgear_filter #(
   logic                   released, preloaded, fresh;
   logic                   last_early, prior_early;
   logic [1:0]             history;
+  logic [2:0]             run;
   logic [ADAPT_BITS-1:0]  adapt_count;
   logic [ADAPT_BITS:0]    adapt_changes;
   logic                   freq_armed;
@@ -56,8 +60,9 @@ module whetgear_filter #(
   logic [FREQ_BITS:0]     freq_changes;
   logic [SUM_BITS-1:0]    freq_sum;
 
-  logic [GAIN_BITS-1:0]   freq_gain, freq_igain, relock_gain, track_gain, track_min, track_max;
-  logic                   changed, changed_lag2;
+  logic [GAIN_BITS-1:0]   freq_gain, freq_igain, relock_gain, stall_gain, track_gain, track_min, track_max;
+  logic                   changed, changed_lag2, stalled;
+  logic [2:0]             run_next;
   logic [1:0]             gear_next;
   logic [GAIN_BITS-1:0]   gain_next, istep;
   logic                   released_next;
@@ -90,6 +95,7 @@ module whetgear_filter #(
   assign freq_gain   = GAIN_BITS'(FREQ_GAIN) << gain_shift;
   assign freq_igain  = GAIN_BITS'(FREQ_IGAIN) << gain_shift;
   assign relock_gain = GAIN_BITS'(RELOCK_GAIN) << gain_shift;
+  assign stall_gain  = GAIN_BITS'(RELOCK_STALL_GAIN) << gain_shift;
   assign track_gain  = GAIN_BITS'(TRACK_GAIN) << gain_shift;
   assign track_min   = GAIN_BITS'(TRACK_MIN) << gain_shift;
   assign track_max   = GAIN_BITS'(TRACK_MAX) << gain_shift;
@@ -100,6 +106,10 @@ module whetgear_filter #(
   assign changed_lag2 = history[1] && early != prior_early;
   assign window_changes = adapt_changes + {{ADAPT_BITS{1'b0}}, changed_lag2};
 
+  // equal signs in a row, saturating
+  assign run_next = history[0] && !changed ? (&run ? run : run + 1'b1) : 3'd0;
+  assign stalled  = preloaded && run_next >= 3'(RELOCK_STALL) && gain <= stall_gain;
+
   // gear and gain
   always_comb begin
     gear_next     = gear;
@@ -107,17 +117,20 @@ module whetgear_filter #(
     released_next = released;
     case (gear)
       GEAR_RELOCK: begin
-        // a relock from stored or written codes keeps its integrator, whose
-        // swings at the large early gains cost more cycles than the codes'
-        // error; a relock after the frequency gear releases it at once, and
-        // one after a band move (COMMAND_SLEW) starts with it released
+        // a relock from stored or written codes keeps its integrator until the
+        // phase stalls at a small gain, because its swings at the large early
+        // gains cost more cycles than the codes' error; a relock after the
+        // frequency gear releases it at once, and one after a band move
+        // (COMMAND_SLEW) starts with it released
         if (changed) begin
           gain_next     = gain >> 1;
-          released_next = !preloaded;
+          released_next = released || !preloaded;
           if ((gain >> 1) <= track_gain) begin
             gear_next = GEAR_TRACK;
             gain_next = track_gain;
           end
+        end else if (stalled) begin
+          released_next = 1'b1;
         end
       end
       GEAR_TRACK: begin
@@ -143,7 +156,7 @@ module whetgear_filter #(
   always_comb begin
     istep = '0;
     if (gear == GEAR_RELOCK && released_next)
-      istep = gain_next >> RELOCK_ISHIFT;
+      istep = gain_next >> (preloaded ? RELOCK_STALL_ISHIFT : RELOCK_ISHIFT);
     else if (gear == GEAR_TRACK)
       istep = gain_next >> (fresh ? ENTRY_ISHIFT : TRACK_ISHIFT);
     else if (gear == GEAR_FREQ)
@@ -184,6 +197,7 @@ module whetgear_filter #(
       last_early    <= 1'b0;
       prior_early   <= 1'b0;
       history       <= 2'b00;
+      run           <= '0;
       adapt_count   <= '0;
       adapt_changes <= '0;
       freq_armed    <= 1'b0;
@@ -214,6 +228,7 @@ module whetgear_filter #(
           released  <= 1'b0;
           preloaded <= 1'b1;
           history   <= 2'b00;
+          run       <= '0;
         end
         COMMAND_SLEW: begin
           gear      <= GEAR_RELOCK;
@@ -245,6 +260,7 @@ module whetgear_filter #(
               gain     <= gain_next;
               released <= released_next;
               integ    <= integ_next;
+              run      <= run_next;
             end
             // tracking starts with a larger integral gain for its first
             // adaptation window, to take out the relock's residual quickly

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // a drift of d codes seen at ratio N is carried to the entry of ratio M as
-// d out[N] in[M] / 2^17 codes; the reset weights give d M / N, which holds
-// where the fine step in Hz is the same in every band
+// d out[N] in[M] / 2^17 codes; the reset weights give d (M / N)^0.7, because
+// the fine step in ppm falls with frequency but by less than M / N
 module whetgear_store (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -34,17 +34,30 @@ module whetgear_store (
   logic signed [33:0] per_divide;
   logic [19:0]        moved [8];
 
-  // reset out weights, 2048 / P with P = ratio + 4
-  function automatic logic [11:0] reciprocal(input logic [2:0] ratio);
+  // reset weights, 2048 / P^0.7 out and 64 P^0.7 in with P = ratio + 4
+  function automatic logic [11:0] out_reset(input logic [2:0] ratio);
     case (ratio)
-      3'd0:    return 12'd512;
-      3'd1:    return 12'd410;
-      3'd2:    return 12'd341;
-      3'd3:    return 12'd293;
-      3'd4:    return 12'd256;
-      3'd5:    return 12'd228;
-      3'd6:    return 12'd205;
-      default: return 12'd186;
+      3'd0:    return 12'd776;
+      3'd1:    return 12'd664;
+      3'd2:    return 12'd584;
+      3'd3:    return 12'd525;
+      3'd4:    return 12'd478;
+      3'd5:    return 12'd440;
+      3'd6:    return 12'd409;
+      default: return 12'd382;
+    endcase
+  endfunction
+
+  function automatic logic [11:0] in_reset(input logic [2:0] ratio);
+    case (ratio)
+      3'd0:    return 12'd169;
+      3'd1:    return 12'd197;
+      3'd2:    return 12'd224;
+      3'd3:    return 12'd250;
+      3'd4:    return 12'd274;
+      3'd5:    return 12'd298;
+      3'd6:    return 12'd321;
+      default: return 12'd343;
     endcase
   endfunction
 
@@ -82,8 +95,8 @@ module whetgear_store (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < 8; i++) begin
-        out_weight[i] <= reciprocal(3'(i));
-        in_weight[i]  <= 12'(64 * (i + 4));
+        out_weight[i] <= out_reset(3'(i));
+        in_weight[i]  <= in_reset(3'(i));
       end
     end else if (weight_write) begin
       if (weight_data[12])

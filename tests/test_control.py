@@ -54,6 +54,34 @@ def test_relock_from_preset_codes_halves_the_gain_and_keeps_the_integrator():
     assert controller.integ == 2000 << 8
 
 
+def test_preloaded_relock_releases_the_integrator_on_a_stall_at_a_small_gain():
+    controller = Controller()
+    filt = controller.filter
+    write(controller, 3, 2000)
+    write(controller, 0, 3)
+    # three changes take the gain to 64 steps, the integrator frozen
+    for early in (1, 0, 1):
+        controller.step(early, 0, 0)
+    controller.step(0, 0, 0)
+    assert filt.gain == 64 << 8 and controller.integ == 2000 << 8 and filt.released == 0
+    # five equal signs in a row: released, integral step 64/16 from the fifth
+    stepped(controller, 3)
+    assert controller.integ == 2000 << 8
+    controller.step(0, 0, 0)
+    assert filt.released == 1 and controller.integ == 2004 << 8
+    # at a change the gain halves and the integral stays released
+    controller.step(1, 0, 0)
+    assert filt.gain == 32 << 8 and filt.released == 1 and controller.integ == 2002 << 8
+
+
+def test_preloaded_relock_keeps_its_integrator_on_a_run_at_a_large_gain():
+    controller = Controller()
+    write(controller, 3, 2000)
+    write(controller, 0, 3)
+    stepped(controller, 20)
+    assert controller.filter.released == 0 and controller.integ == 2000 << 8
+
+
 def test_relock_after_the_frequency_gear_releases_the_integrator_at_the_first_change():
     controller = Controller()
     filt = controller.filter
@@ -178,21 +206,21 @@ def test_store_carries_the_drift_scaled_by_the_divide_ratios_only_at_the_same_ba
     for ratio, integ in ((0, 1000 << 8), (2, 3000 << 8), (4, 2000 << 8)):
         store.evaluate(0, 1, 0, ratio, 20, integ)
         store.commit()
-    # 10 codes at N = 16 are 15 at N = 24 and 20 at N = 32
+    # 10 codes at N = 16 are 13.3 at N = 24 and 16.2 at N = 32
     store.evaluate(0, 1, 1, 0, 20, 1010 << 8)
     store.commit()
     assert store.read(0) == (1, 20, 1010 << 8)
-    assert store.read(2) == (1, 20, 3015 << 8)
-    assert store.read(4) == (1, 20, 2020 << 8)
-    # and 20 codes down at N = 32 are 10 at N = 16 and 15 at N = 24
+    assert store.read(2) == (1, 20, (3000 << 8) + 3395)
+    assert store.read(4) == (1, 20, (2000 << 8) + 4152)
+    # and 16.2 codes down at N = 32 are 10 at N = 16 and 13.3 at N = 24, but for the rounding
     store.evaluate(0, 1, 1, 4, 20, 2000 << 8)
     store.commit()
-    assert store.read(0) == (1, 20, 1000 << 8)
-    assert store.read(2) == (1, 20, 3000 << 8)
+    assert store.read(0) == (1, 20, (1000 << 8) + 1)
+    assert store.read(2) == (1, 20, (3000 << 8) + 3)
     # a band that moved in between carries nothing
     store.evaluate(0, 1, 1, 0, 21, 500 << 8)
     store.commit()
-    assert store.read(2)[2] == 3000 << 8
+    assert store.read(2)[2] == (3000 << 8) + 3
     assert store.read(1)[0] == 0
 
 
@@ -218,7 +246,7 @@ def test_carry_weights_written_by_ratio_replace_the_divide_ratios():
     for data in (0 << 13 | 300, 2 << 13 | 1 << 12 | 700):
         write(controller, 7, data)
     assert store.out_weight[0] == 300 and store.in_weight[2] == 700
-    assert store.out_weight[2] == 341 and store.in_weight[0] == 256
+    assert store.out_weight[2] == 584 and store.in_weight[0] == 169
     store.evaluate(0, 1, 1, 0, 20, 1010 << 8)
     store.commit()
     carried = (10 << 8) * 300 * 700 >> 17
@@ -226,7 +254,15 @@ def test_carry_weights_written_by_ratio_replace_the_divide_ratios():
     # and back at the reset weights of N = 24 and N = 16, which do not undo it
     store.evaluate(0, 1, 1, 2, 20, 3000 << 8)
     store.commit()
-    assert store.read(0)[2] == (1010 << 8) + (-carried * 341 * 256 >> 17)
+    assert store.read(0)[2] == (1010 << 8) + (-carried * 584 * 169 >> 17)
+
+
+def test_reset_carry_weights_scale_the_drift_by_the_ratio_to_the_power_0_7():
+    store = Controller().store
+    for index in range(8):
+        for other in range(8):
+            scale = store.out_weight[index] * store.in_weight[other] / 2 ** 17
+            assert scale == pytest.approx(((other + 4) / (index + 4)) ** 0.7, rel=4e-3)
 
 
 def test_garbled_input_is_refused():

@@ -30,6 +30,9 @@ class Parameters:
     freq_changes: int = 8
     relock_gain: int = 512 * 256
     relock_ishift: int = 3
+    relock_stall: int = 4
+    relock_stall_gain: int = 64 * 256
+    relock_stall_ishift: int = 4
     track_gain: int = 2560
     track_min: int = 96
     track_max: int = 4096
@@ -230,17 +233,19 @@ class Search:
 
 class Store:
     """Valid, band and integrator of each ratio. An update carries its drift d to every other entry M as
-    d out[N] in[M] / 2^17, N the ratio being left. The reset weights, 2048 / P out and 64 P in, give d M / N."""
+    d out[N] in[M] / 2^17, N the ratio being left. The reset weights, 2048 / P^0.7 out and 64 P^0.7 in, give
+    d (M / N)^0.7."""
 
-    RECIPROCALS = (512, 410, 341, 293, 256, 228, 205, 186)
+    OUT_WEIGHTS = (776, 664, 584, 525, 478, 440, 409, 382)
+    IN_WEIGHTS = (169, 197, 224, 250, 274, 298, 321, 343)
     SCALE_BITS = 17
 
     def __init__(self):
         self.valid = [0] * 8
         self.band = [0] * 8
         self.integ = [0] * 8
-        self.out_weight = list(self.RECIPROCALS)
-        self.in_weight = [64 * (index + 4) for index in range(8)]
+        self.out_weight = list(self.OUT_WEIGHTS)
+        self.in_weight = list(self.IN_WEIGHTS)
 
     def read(self, ratio):
         return self.valid[ratio], self.band[ratio], self.integ[ratio]
@@ -415,6 +420,7 @@ class Filter:
         self.integ = p.fine_reset << 8
         self.last_early = self.prior_early = 0
         self.history = 0
+        self.run = 0
         self.adapt_count = self.adapt_changes = 0
         self.fresh = 0
         self.freq_armed = self.freq_count = self.freq_changes = self.freq_sum = 0
@@ -425,6 +431,7 @@ class Filter:
         freq_gain = (p.freq_gain << gain_shift) & gain_mask
         freq_igain = (p.freq_igain << gain_shift) & gain_mask
         relock_gain = (p.relock_gain << gain_shift) & gain_mask
+        stall_gain = (p.relock_stall_gain << gain_shift) & gain_mask
         track_gain = (p.track_gain << gain_shift) & gain_mask
         track_min = (p.track_min << gain_shift) & gain_mask
         track_max = (p.track_max << gain_shift) & gain_mask
@@ -434,12 +441,17 @@ class Filter:
         window_changes = self.adapt_changes + changed_lag2
         adapt_end = self.adapt_count == (1 << p.adapt_bits) - 1
 
+        run_next = min(self.run + 1, 7) if self.history & 1 and not changed else 0
+        stalled = self.preloaded and run_next >= p.relock_stall and self.gain <= stall_gain
+
         gear_next, gain_next, released_next = self.gear, self.gain, self.released
         if self.gear == GEAR_RELOCK:
             if changed:
-                gain_next, released_next = self.gain >> 1, int(not self.preloaded)
+                gain_next, released_next = self.gain >> 1, int(self.released or not self.preloaded)
                 if self.gain >> 1 <= track_gain:
                     gear_next, gain_next = GEAR_TRACK, track_gain
+            elif stalled:
+                released_next = 1
         elif self.gear == GEAR_TRACK and adapt_end:
             if window_changes > p.adapt_target:
                 gain_next = self.gain - (self.gain >> p.adapt_shift)
@@ -449,7 +461,7 @@ class Filter:
 
         istep = 0
         if self.gear == GEAR_RELOCK and released_next:
-            istep = gain_next >> p.relock_ishift
+            istep = gain_next >> (p.relock_stall_ishift if self.preloaded else p.relock_ishift)
         elif self.gear == GEAR_TRACK:
             istep = gain_next >> (p.entry_ishift if self.fresh else p.track_ishift)
         elif self.gear == GEAR_FREQ:
@@ -466,7 +478,7 @@ class Filter:
         freq_exit = self.gear == GEAR_FREQ and freq_end and freq_changes_next >= p.freq_changes
 
         after = dict(gear=self.gear, gain=self.gain, released=self.released, preloaded=self.preloaded,
-                   integ=self.integ,
+                   integ=self.integ, run=self.run,
                    last_early=int(early), prior_early=self.last_early, history=self.history,
                    adapt_count=self.adapt_count, adapt_changes=self.adapt_changes, fresh=self.fresh,
                    freq_armed=self.freq_armed, freq_count=self.freq_count, freq_changes=self.freq_changes,
@@ -477,7 +489,7 @@ class Filter:
             after.update(gear=GEAR_FREQ, gain=freq_gain, history=0, freq_armed=0, freq_count=0, freq_changes=0,
                        freq_sum=0)
         elif command == COMMAND_RELOCK:
-            after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, preloaded=1, history=0)
+            after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, preloaded=1, history=0, run=0)
         elif command == COMMAND_SLEW:
             after.update(gear=GEAR_RELOCK, gain=relock_gain, released=1, preloaded=0, history=0)
         elif command == COMMAND_TRACK:
@@ -488,7 +500,7 @@ class Filter:
                 after.update(gear=GEAR_RELOCK, gain=relock_gain, released=0, preloaded=0, history=0,
                            integ=freq_sum_next >> p.freq_bits)
             else:
-                after.update(gear=gear_next, gain=gain_next, released=released_next, integ=integ_next)
+                after.update(gear=gear_next, gain=gain_next, released=released_next, integ=integ_next, run=run_next)
                 if self.gear == GEAR_RELOCK and gear_next == GEAR_TRACK:
                     after.update(adapt_count=0, adapt_changes=0, fresh=1)
             if self.gear == GEAR_TRACK:
