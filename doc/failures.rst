@@ -705,9 +705,17 @@ Logic
        seven equal signs above 64 steps, 9600 ns; changes of the first four
        cycles ignored, 5680 ns. With the release kept, six equal signs gave
        1270, 1850 and 1450 ns (typ, slow, fast), and an integral of gain/8
-       1090, 1910 and 1570 ns.
+       1090, 1910 and 1570 ns. A start near half a period of fb, where the
+       signs alternate at full gain, escapes when an alternation at more
+       than 64 steps neither halves the gain nor turns the proportional
+       step. That took the fast case N = 24 to 20 from 140 to 86 cycles, but
+       the worst relock moved only at fast (1320 ns), so it was not kept.
+       The remaining tail is in tracking. In the worst case at typ the
+       relock gear ended at cycle 49, and the ring's noise then kept the
+       signs on one side for up to 12 cycles at the entry gain of 10 steps,
+       so the 32-cycle lock window found its balance only at cycle 136.
      - model, trial twin in run relock (exp/, WG\_ variables), cases.py,
-       trials t1 to t23
+       trials t1 to t24
    * - Cold start at N = 16 took 11190 ns at fast, against 8000 ns
      - The ring was scaled so that the target sat at fine 256 of band 0,
        1792 codes (11 % of f) below mid-scale, where the search can only end
