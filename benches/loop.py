@@ -344,8 +344,7 @@ def decide(stem):
         # the ring still slows as it warms; its rate is carried on along the hold's last slope up to the run
         # edge, where the corrected code aims at f_ref N, and taken as steady after that
         ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-        # the logic's fine output takes the first correction an edge after its write
-        since = plan.edge(plan.first_fine_edge + 1) + 0.5e-9 if plan.first_stop_edge else 0.0
+        since = correction_settled(plan) if plan.first_stop_edge else 0.0
         now, drift = hold_frequency(ring, plan, since=since)
         ahead = plan.edge(plan.run_edge) - plan.stop_at
         change = drift * ahead
@@ -398,6 +397,15 @@ def decide(stem):
         {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": predicted,
          "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift, "base_fine": base, "gain_hz": gain,
          "gain_measured": measured}))
+
+
+# the logic's fine output takes the first correction an edge after its write, and the ring settles on the new
+# code about 0.9 ns after that edge at slow; a half-settled bin read a drift of 2e14 Hz/s there
+FINE_SETTLE = 1.0e-9
+
+
+def correction_settled(plan):
+    return plan.edge(plan.first_fine_edge + 1) + FINE_SETTLE
 
 
 def hold_frequency(ring, plan, stop=None, since=0.0):

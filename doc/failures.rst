@@ -1009,6 +1009,20 @@ went onto transistors together, in the lock run.
      - The check asks for the code's first move to have the sign that the
        start error calls for. Not rerun since.
      - ``signoff sim signoff/whetgear.toml loop --corner typ``, schematic
+   * - The lock run at slow did not lock after the follower sinks changed
+       (error 58 to 204 ps over the ten cycles)
+     - The second stop reads the ring from 0.5 ns after the edge at which the
+       first correction reaches the fine pins. At slow the ring settles on
+       the new code about 0.9 ns after that edge, and the first bin, half
+       settled, made the fitted drift 2.1e14 Hz/s. The code was set 69 codes
+       low.
+     - The second stop reads from 1 ns after that edge (FINE_SETTLE, test in
+       tests/test_loop_bench.py). Replaying the stops' decisions on the held
+       waves gives fine 2005 at slow (1936 before), 1080 at typ (1078) and
+       2397 at fast (2387).
+     - ``signoff sim signoff/whetgear.toml loop --corner slow``, schematic
+       (run s12/loop_slow); the decisions replayed on the held waves of
+       s12/loop_typ, loop_slow and loop_fast
 
 Loop model
 ----------

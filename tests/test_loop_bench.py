@@ -91,6 +91,23 @@ def test_hold_rate_skips_a_code_change_before_since():
         loop.hold_frequency(edges, locked, since=80 * NS)
 
 
+def test_hold_rate_waits_for_the_ring_to_settle_on_the_first_correction():
+    locked = plan()
+    # the new code reaches the ring 0.2 ns after the edge, and its rate moves from 3.18 to 3.20 GHz over 0.7 ns
+    edge = locked.edge(locked.first_fine_edge + 1)
+    times = [0.0]
+    while times[-1] < locked.stop_at:
+        t = times[-1]
+        share = min(max((t - edge - 0.2 * NS) / (0.7 * NS), 0.0), 1.0)
+        times.append(t + 1 / (3.18e9 + share * 0.02e9))
+    edges = np.array(times[1:])
+    now, drift = loop.hold_frequency(edges, locked, since=loop.correction_settled(locked))
+    assert now == pytest.approx(3.20e9, rel=2e-5)
+    assert abs(drift) < 2e13
+    _, early = loop.hold_frequency(edges, locked, since=edge + 0.5 * NS)
+    assert early > 5e13
+
+
 def test_hold_rate_leaves_out_the_periods_at_the_stop_edge():
     locked = plan()
     # 3.20 GHz, flat, with periods 0.1 % short from 0.3 ns before the stop's reference edge
