@@ -129,13 +129,13 @@ Seed   Reversals Least fall   Least segment boundary       Additivity
                  (aF)         (aF, LSB, where)             (aF)
 ====== ========= ============ ============================ =========
 none   0         8.81         152.7, 6.65, b0 segment 15   0.15
-1      0         9.09         92.8, 4.04, b0 segment 1    0.15
+1      0         9.09         92.8, 4.04, b0 segment 1     0.15
 2      0         8.93         115.7, 5.04, b0 segment 26   0.15
-3      0         8.90         81.3, 3.54, b0 segment 4    0.15
+3      0         8.90         81.3, 3.54, b0 segment 4     0.15
 4      0         8.77         104.6, 4.62, b63 segment 15  0.15
-5      0         8.71         67.2, 2.93, b0 segment 29   0.15
-6      0         8.76         91.7, 4.00, b0 segment 19   0.15
-7      0         8.80         64.4, 2.81, b0 segment 25   0.15
+5      0         8.71         67.2, 2.93, b0 segment 29    0.15
+6      0         8.76         91.7, 4.00, b0 segment 19    0.15
+7      0         8.80         64.4, 2.81, b0 segment 25    0.15
 8      0         9.01         115.8, 5.03, b0 segment 3    0.15
 9      0         8.84         132.6, 5.85, b63 segment 7   0.15
 10     0         9.07         121.5, 5.28, b0 segment 5    0.15
