@@ -520,9 +520,9 @@ checks the twin on known answers.
 
 ``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
 (every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29819
-generic cells with 849 flip-flops and no latch (run relock). It was 29431 and
-846 before the relock gear's stall release and the present reset carry
-weights, and 29349 and 844 before the band move's restart through the relock
+generic cells with 849 flip-flops and no latch (run s12). It was 29431 and
+846 before the band-end preset, the relock gear's stall release and the
+present reset carry weights, and 29349 and 844 before the band move's restart through the relock
 gear. Before the carry weights it
 was 9822 cells. Most of the growth is the store's eight 34 by 12 bit
 multipliers, which form every carried entry in one cycle. The path from the
