@@ -61,20 +61,20 @@ passives and HBTs), from one clean-clone CI run of this release.
 Parameter                           Limit      typ       slow      fast      Run
 =================================== ========== ========= ========= ========= =============================
 lock at N = 32                      locked     yes       yes       yes       loop bench, lock run
-static phase error (ps)             20         0.89      1.68      0.54      loop, settling run
-deterministic jitter, pk-pk (ps)    40         32.3      30.4      20.2      loop bench
-power at 3.2 GHz (mW)               60 (typ)   24.5      26.8      24.0      loop, lock run
-relock (ns)                         1000       >15000    >15000    >15000    model bench (model)
-relock after a band move (ns)       1000       830       660       730       model bench (model)
-cold start (ns)                     8000       7440      7400      11190     model bench (model)
-tracking bandwidth (MHz)            2 to 5     22 to 23  22        21 to 22  model bench (model)
-random jitter, rms (ps)             8 (slow)   8.34      7.82      8.96      model bench (estimate)
-lowest band, fine 0 (GHz)           1.6        1.23      1.05      1.45      osc bench
-highest band, fine 4095 (GHz)       3.2        4.61      3.74      5.83      osc bench
-least band overlap (%)              25         84.9      85.4      83.4      osc bench
-largest band step (%)                          3.12      3.00      3.30      osc bench
-least fine range (%)                           13.4      13.0      13.4      osc bench
-ring power near 3.2 GHz (mW)                   5.8       8.0       5.1       osc bench
+static phase error (ps)             20         0.43      0.29      0.57      loop, settling run
+deterministic jitter, pk-pk (ps)    40         17.3      25.0      19.9      loop bench
+power at 3.2 GHz (mW)               60 (typ)   24.9      27.0      24.5      loop, lock run
+relock (ns)                         1000       1450      2290      1420      model bench (model)
+relock after a band move (ns)       1000       700       750       710       model bench (model)
+cold start (ns)                     8000       7460      7310      7380      model bench (model)
+tracking bandwidth (MHz)            2 to 5     21 to 23  22 to 23  21 to 23  model bench (model)
+random jitter, rms (ps)             8 (slow)   7.58      7.13      9.42      model bench (estimate)
+lowest band, fine 0 (GHz)           1.6        1.22      1.05      1.44      osc bench
+highest band, fine 4095 (GHz)       3.2        4.65      3.79      5.90      osc bench
+least band overlap (%)              25         84.9      85.5      83.5      osc bench
+largest band step (%)                          3.13      3.01      3.29      osc bench
+least fine range (%)                           13.6      13.3      13.7      osc bench
+ring power near 3.2 GHz (mW)                   6.2       8.4       5.6       osc bench
 bias power near 3.2 GHz (mW)                   4.7       5.8       4.4       osc bench
 detector offset sigma (ps)          6.6        2.24      2.54                bbpd bench, 30 samples
 detector threshold, edges (ps)      1          9.45      17.57     3.94      bbpd_edge bench
@@ -82,13 +82,14 @@ least fb duty, P = 4 to 8 (%)       40 to 60   49.0                          tsp
 fine DAC reversals at carries       0          0         0         0         fine_carry bench
 =================================== ========== ========= ========= ========= =============================
 
-The loop locks on transistors at every corner, and random jitter meets its
-row at slow. The ring's phase noise, −77.0 dBc/Hz at 1 MHz from 3.2 GHz at
-typ with the bias cell still its largest part, needs the logic's tracking
-gain that puts the bandwidth above 5 MHz. A relock from codes stored at the
-other end of the temperature range does not complete, cold start misses
-8 µs at fast in the case at the lowest band's end, the detector's threshold
-still follows its input edges, and a kit-cell stack node of the fine decoder
-exceeds 1.32 V when the fine code toggles after power-up. These are open
-items of this release, listed in signoff/pending with the parts not built
-yet (layout, the logic's flow, the recorded sweeps).
+The loop locks on transistors at every corner, and cold start and random
+jitter (at slow) meet their rows. The ring drifts −106, −147 and −83 ppm/K at
+typ, slow and fast. The ring's phase noise, −77.6 dBc/Hz at 1 MHz from
+3.2 GHz at typ with the bias cell still its largest part, needs the logic's
+tracking gain that puts the bandwidth above 5 MHz. Relock takes 1420 to
+2290 ns, mostly in tracking and the lock detector's window under that noise,
+the detector's threshold still follows its input edges, and a decoder gate of
+the fine DAC exceeds 1.32 V at fast when the fine code toggles after
+power-up. These are open items of this release, listed in signoff/pending
+with the parts not built yet (layout, the logic's flow, the recorded
+sweeps).

@@ -68,7 +68,10 @@ First review
        multiple of the same current, so f goes as 1/(R C).
      - osc bench at every corner; drift at a fixed code; model relock 10 K
        after the store
-     - run (osc bench, model drift at every corner)
+     - run: the model bench reads -106, -147 and -83 ppm/K at typ, slow and
+       fast at the N = 32 code, within 0.03 %/K, since the follower sinks
+       are built from the tail unit's finger (+987 ppm/K at slow before);
+       met
    * - 6
      - An 80-cycle transistor loop leaves no locked cycles, and three
        corners on one thread take 75 minutes.
@@ -156,8 +159,10 @@ Second review
        seen at the active ratio, and keep an integral path through the
        halving gain.
      - model: relock with codes stored at the opposite temperature extreme
-     - built (store with drift carry, logic bench); the model relock from
-       the far temperature never locks within 15 us on the split ring, open
+     - built (store with drift carry, logic bench); with the stall release
+       of the relock gear the model relocks codes stored at the far
+       temperature in 1450 ns at typ, 2290 ns at slow and 1420 ns at fast
+       (clean-clone run), against 1000 ns, open
    * - S3
      - Follower-node and collector-node fine bits change relative weight
        with band, so the fine DAC can reverse at the carry between them.
@@ -182,9 +187,8 @@ Second review
        ``band_move_relock_ns`` against the relock limit of 1000 ns; logic
        bench case 10, lock within 100 cycles of the move without the
        frequency gear
-     - run: 840 ns at typ, 850 ns at slow and 720 ns at fast in the model
-       on the plants of the model bench (see *Band move and search residual
-       in the loop model*); the logic bench passes, met
+     - run: 700 ns at typ, 750 ns at slow and 710 ns at fast in the model
+       bench of the clean-clone run; the logic bench passes, met
    * - S5
      - The cold-start frequency gear always exits after 16 cycles with up
        to 2 % left, which the frozen-integrator relock cannot remove.
@@ -195,10 +199,11 @@ Second review
      - model: cold start at N = 16 with the widest residual the search
        can leave, ``cold_start_residual_ns`` and one case of
        ``cold_start_ns``
-     - run (logic bench cold start at every N passes); the residual of 769
-       and 815 fine codes (4.0 %) is pulled in within 6900 ns at typ and
-       6770 ns at slow, met. Other cases of ``cold_start_ns`` miss 8 us at
-       slow and fast (9660 and 11270 ns), open
+     - run (logic bench cold start at every N passes); the widest residual
+       starts within 6850, 6900 and 6910 ns at typ, slow and fast, and every
+       case of ``cold_start_ns`` within 7460, 7310 and 7380 ns (clean-clone
+       run), since a search that ends in band 0 or 63 presets the fine code
+       from its count, met
    * - S6
      - No run crosses low resistors with slow pMOS. The tail current rises
        as 1/R, and slow pMOS loads can run out of range at the top bands.
@@ -277,7 +282,7 @@ reading, and the plan was changed to follow them.
      - serious
      - The upper fine bits are 31 equal unary segments, each with its own switch and a minimum hv nMOS clamp (0.23 fF, against several fF for a bleed) that the vcc-domain hold line of ring_dac keeps on while vdd rises.
      - fine_carry bench; osc overlap; ring_powerup in both supply orders
-     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders, but a kit-cell stack node of the decoder reaches 1.37 to 1.53 V, pending
+     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders; the decoder's own gates drive their stack node, and the largest lv voltage is 1.312 V at typ and 1.264 V at slow (clean-clone run) and 1.403 V at fast (run powerup/fix_fast), pending at fast
    * - 19
      - A preloaded relock with a frozen integrator stalls on any frequency
        offset above about 0.08 %, and a band move re-centred from a coarse
@@ -289,7 +294,7 @@ reading, and the plan was changed to follow them.
        frequency gear.
      - model relock with codes stored at the opposite end of the
        temperature range; logic bench band move at N = 16
-     - run: the logic bench passes its relock and band move cases; the model relock with codes stored at the far temperature never locks within 15 us at any corner, because of the ring's noise and drift, pending
+     - run: the logic bench passes its relock and band move cases; the model relocks codes stored at the far temperature within 1420 to 2290 ns (clean-clone run) with a release on a stall at a small gain rather than at the first sign change, which wound the integrator up on starts near half a period, pending
    * - 20
      - The cold-start frequency gear always exits after 16 cycles and would
        take about 14 us to pull in the worst search residual.
@@ -297,7 +302,7 @@ reading, and the plan was changed to follow them.
      - A proportional step above the worst residual, an integral gain near
        8, and an exit on recurring sign changes.
      - model cold start at N = 16; logic bench cold start at every N
-     - run: the logic bench passes cold start at every N; the model cold start is 7.4 us at typ and 11.7 us at fast against 8 us, pending
+     - run: the logic bench passes cold start at every N, and the model cold start is 7.46, 7.31 and 7.38 us at typ, slow and fast (clean-clone run), met
    * - 21
      - At band 63 the band-move rule raises cal_fail in the fine code's
        top eighth.

@@ -188,28 +188,32 @@ Every corner
 ~~~~~~~~~~~~
 
 The loop bench at every corner from one clean-clone ``.ci/run``, with the
-final logic (schematic, settling run on the phase model).
+final logic and the tail-unit follower sinks (schematic, settling run on the
+phase model).
 
 ============================== ======== ======== ========
 Figure                         typ      slow     fast
 ============================== ======== ======== ========
 locked                         1        1        1
-static_phase_error_ps          0.89     1.68     0.54
-dj_pp_ps                       32.3     30.4     20.2
-model_error_pct                0.0      14.3     0.0
-power_mw                       24.5     26.8     24.0
-lock run start error (ps)      15.1     17.6     18.4
-lock run end error (ps)        −4.2     3.8      −7.8
-CPU (min)                      36.8     36.6     44.8
+static_phase_error_ps          0.43     0.29     0.57
+dj_pp_ps                       17.3     25.0     19.9
+limit_cycle_pp_ps              15.8     23.0     18.0
+model_error_pct                4.0      0.0      0.0
+model_trajectory_error_pct     0.4      0.6      0.5
+power_mw                       24.9     27.0     24.5
+lock run start error (ps)      12.8     17.7     15.6
+lock run end error (ps)        1.6      9.6      0.0
+CPU (min)                      40.2     39.1     51.9
 ============================== ======== ======== ========
 
-At slow the settling run's phase settles within 280 ns and the model's
-within 240 ns, which gives the 14.3 % of model_error_pct, while the two
-trajectories differ by 0.5 % (model_trajectory_error_pct).
+At typ the settling run's phase settles within 250 ns and the model's within
+240 ns, which gives the 4.0 % of model_error_pct, while the two trajectories
+differ by 0.4 %. The limit cycle of the tracking gain dominates the
+deterministic jitter.
 
-The final logic's tracking gain, raised so that lock holds under the ring's
-noise, gives a limit cycle of about ±15 ps, which dominates the deterministic
-jitter at typ and slow.
+A run of the bench at slow before the last change to the lock run did not
+lock: the second stop read the ring while it was still settling on the first
+correction and set the code 69 codes low (Design failures, Transistor loop).
 
 CPU time
 --------
@@ -222,16 +226,16 @@ settling run's length.
 ============================================ ================
 Part (``loop --corner typ``)                 CPU time
 ============================================ ================
-characterisation                             511 s
-settling run, 1080 ns                        338 s
-lock run, 220 ns                             1357 s
+characterisation                             519 s
+settling run, 1080 ns                        309 s
+lock run, 220 ns                             1584 s
 model beside the runs                        under 1 s
-whole bench                                  36.8 min
-single transistor run, estimated             111 min
+whole bench                                  40.2 min
+single transistor run, estimated             130 min
 ============================================ ================
 
 These come from the clean-clone ``.ci/run`` above. The two runs go side by
 side, so the bench takes about 30 minutes of wall time on two cores. The split
 ring costs about three times the first ring's CPU a simulated nanosecond, and
-the lock run alone takes about 23 minutes, so the bench misses the 30 CPU
+the lock run alone takes about 26 minutes, so the bench misses the 30 CPU
 minutes that the architecture gives it.

@@ -172,85 +172,76 @@ Figures
 -------
 
 Figures from the model bench of one clean-clone ``.ci/run`` (schematic of
-the split ring with the reworked bias cell, model), with the noise sources of
-the same corner.
+the split ring with the reworked bias cell and tail-unit follower sinks,
+model), with the noise sources of the same corner.
 
 =================================== ============ ======== ======== ======== ======================
 Figure                              Limit        typ      slow     fast     Worst case
 =================================== ============ ======== ======== ======== ======================
-relock_ns                           at most 1000 15000    15000    15000    codes stored at the
-                                                                            far temperature
-relock_stored_here_ns                            850      930      1320     codes exact or two
+relock_ns                           at most 1000 1450     2290     1420     N = 20 to 32 (typ,
+                                                                            slow), 16 to 32
+                                                                            (fast)
+relock_stored_here_ns                            1450     830      1420     codes exact or two
                                                                             steps off
-band_move_relock_ns                 at most 1000 830      660      730      N = 16
-cold_start_ns                       at most 8000 7440     7400     11190    ring 1 µs late (typ,
-                                                                            slow); fast: N = 16
-                                                                            at the end of band 0
-cold_start_residual_ns                           6780     6700     6820     N = 16
-bw_min_mhz                          at least 2   22.3     21.9     21.1
-bw_max_mhz                          at most 5    22.7     22.4     22.3
-rj_ps                               at most 8    8.34     7.82     8.96     N = 32; the row is
+band_move_relock_ns                 at most 1000 700      750      710      N = 16
+cold_start_ns                       at most 8000 7460     7310     7380     ring 1 µs late
+cold_start_residual_ns                           6850     6900     6910     N = 16
+bw_min_mhz                          at least 2   21.5     21.7     20.9
+bw_max_mhz                          at most 5    22.5     22.6     22.5
+rj_ps                               at most 8    7.58     7.13     9.42     N = 32; the row is
                                     (slow)                                  judged at slow
-ring at 1 MHz (dBc/Hz)                           −77.0    −77.5    −76.1    noise sources
-locked rms phase error (ps)                      8.0 to   7.5 to   8.4 to   over the ratios
-                                                 9.2      8.0      9.6
+ring at 1 MHz (dBc/Hz)                           −77.6    −78.3    −75.6    noise sources
+locked rms phase error (ps)                      7.1 to   6.6 to   8.7 to   over the ratios
+                                                 8.0      7.8      10.2
 =================================== ============ ======== ======== ======== ======================
 
-The ring's phase noise limits most rows of the model. The ring gives −77.0
+The ring's phase noise limits most rows of the model. The ring gives −77.6
 dBc/Hz at 1 MHz from 3.2 GHz at typ, most of it from the bias cell (see *Noise
-estimate*), so the locked loop's phase error is 7.5 to 9.6 ps rms. With that error some 32-cycle
-windows hold 32 signs of one side and no sign change
-(``acquire_balance_seen`` 32, ``acquire_changes_seen`` 0 at every corner), so
-lock is asserted and dropped again, and the relock and cold start wait for a
-lock that holds 64 cycles. Run alone on the typical run's parameters with the
-noise set to zero (``relock_figures`` and ``cold_start_figures`` at commit
-c2f7b5d, run logic/base), the model relocks within 790 ns with the codes
-stored at typ and starts within 7460 ns. With the codes stored at the far
-temperature the relock from N = 16 to 20 never comes. The ratio write's carry
-leaves that preload 108 codes (0.55 %) above the centre, and the relock gear,
-which keeps the integrator of stored codes frozen, stalls on it (Design
-failures, Logic).
+estimate*), so the locked loop's phase error is 6.6 to 10.2 ps rms over the
+corners. With that error some 32-cycle windows hold 24 to 28 signs of one
+side and two or three sign changes (``acquire_balance_seen``,
+``acquire_changes_seen``), which is near the lock detector's thresholds, so
+the relock's last 30 to 60 cycles go to tracking and the lock window. The
+relock gear itself ends within about 50 cycles in the worst cases. Codes
+stored at the far temperature now relock at every corner: a preloaded relock
+releases its integral on a stall at a small gain, and the ring drifts only
+−106, −147 and −83 ppm/K at typ, slow and fast, so the carry leaves the far
+preloads at most about 0.5 % off (slow). The worst relock at slow (2290 ns,
+N = 20 to 32 from −3 ns) is such a far case.
 
-The split ring drifts strongly with temperature at its N = 32 band: +323 ppm/K
-from 27 to 125 °C at typ, +975 ppm/K from 125 to −40 °C at slow and +295 ppm/K
-from −40 to 125 °C at fast, against the architecture's 0.03 %/K. At typ the
-run's 0.05 ms ramp dropped the loop out of lock and the relock from N = 20 to
-24 never came. At slow the ring is 16 % slower at −40 °C and the loop does not
-lock at N = 32 there, so no codes can be stored at the far temperature and
-the relock is counted as never coming. At fast, with the 0.5 ms ramp, lock
-was low in 12205 of the 250 000 ramp cycles under the ring's noise, and the
-relock from N = 20 to 32 from −6 ns never came.
+The ring drifted +323, +975 and +295 ppm/K with the former follower sinks,
+whose wide fingers did not track the tail units over temperature (Design
+failures, Ring). At slow the loop could not lock at N = 32 at −40 °C then, so
+no codes could be stored at the far temperature.
 
-The tracking gain adapts to one rate of sign changes at every ratio, and the
-fine step per code falls from N = 16 to N = 32 (59 to 40 ppm at typ), so at
-typ and slow the bandwidth is highest at N = 16 and lowest at N = 32, 3 to 4
-times apart. The gain register is one for every ratio (``gain_shift`` 1 at typ
-and slow, 0 at fast). At fast the same noise leaves 16 to 30 ps of phase error
-and the bandwidth falls to 1.0 to 1.9 MHz.
+The tracking gain adapts to one rate of sign changes at every ratio, and at
+that rate the loop's linearised gain is near one, so the bandwidth is about
+22 MHz at every ratio and corner. Attempts at an adaptation that holds 2 to
+5 MHz are in Design failures, Tracking bandwidth.
 
 Characterisation (same runs):
 
 =================================== =========== =========== =========== =====================
 Figure                              typ         slow        fast        Note
 =================================== =========== =========== =========== =====================
-band 8 before the step (GHz)        1.666       1.416       1.973  
-band 56 after the step (GHz)        4.008       3.269       5.035       final of the fitted
+band 8 before the step (GHz)        1.644       1.406       1.950  
+band 56 after the step (GHz)        4.024       3.297       5.068       final of the fitted
                                                                         tail
-lowest f in the step (GHz)          1.029       0.823       1.290       1 to 3 ns after the
+lowest f in the step (GHz)          1.041       0.855       1.277       1 to 3 ns after the
                                                                         step
-highest f in the step (GHz)         4.115       3.277       5.324  
-band step settled to 0.1 % (ns)     24.5        26.1        17.9        architecture budget:
+highest f in the step (GHz)         4.024       3.297       5.069  
+band step settled to 0.1 % (ns)     23.6        35.6        17.9        architecture budget:
                                                                         50 ns
-map worst error (%)                 2.29        2.19        2.52        short readings
+map worst error (%)                 2.14        2.01        2.31        short readings
                                                                         against the fit
-fixed tail units of the fit         28.5        31.3        27.3        44 in the DAC
-drift at the N = 32 band (ppm/K)    +323        +975        +295        to the far end
+fixed tail units of the fit         29.0        30.8        27.8        44 in the DAC
+drift at the N = 32 band (ppm/K)    −106        −147        −83         to the far end
 detector offset at ref_matched (ps) −0.33       0.71        −0.66       bracket 0.37, 0.51,
                                                                         0.39
-cml_div2, cml_div2_c2c (ps)         179, 226    195, 120    172, 163
-N = 32 target (band, fine)          44, 897     54, 2030    31, 2235
-N = 16 target (band, fine)          5, 2671     16, 1941    0, 1950 
-fine step, N = 16 and 32 (ppm)      59.4, 40.3  53.4, 34.9  61.2, 43.9     mean over the band
+cml_div2, cml_div2_c2c (ps)         182, 226    194, 122    168, 164
+N = 32 target (band, fine)          44, 912     54, 1822    31, 2270
+N = 16 target (band, fine)          6, 2334     17, 1372    0, 1988 
+fine step, N = 16 and 32 (ppm)      58.8, 41.1  53.3, 35.9  60.5, 44.1     mean over the band
 =================================== =========== =========== =========== =====================
 
 CPU time
@@ -259,18 +250,17 @@ CPU time
 =================================== =========== =========== =========== =====================
 Part                                typ (s)     slow (s)    fast (s)    Note
 =================================== =========== =========== =========== =====================
-characterisation (ngspice)          773         828         930         band step run, six
+characterisation (ngspice)          520         524         725         band step run, six
                                                                         band runs, detector
-noise sources (ngspice)             330         426         403         ISF transient 280
+noise sources (ngspice)             258         293         296         ISF transient 280
                                                                         and 347
-model and script (Python)           115         88          142    
-whole bench                         1217        1342        1475        20.3 and 22.4 min
+model and script (Python)           86          86          109    
+whole bench                         865         904         1129        14.4, 15.1 and 18.8 min
 =================================== =========== =========== =========== =====================
 
-The bench takes twice the 10 CPU minutes that the architecture gives it. The
-split ring costs about three times the first ring's CPU a simulated
-nanosecond, the band step run alone takes 5 to 6 minutes, and a ring reading
-that stops on a time step too small is run again (band 5 at typ, once).
+The bench takes 14 to 19 CPU minutes against the 10 that the architecture
+gives it. The split ring costs about three times the first ring's CPU a
+simulated nanosecond, and the band step run alone takes 5 to 6 minutes.
 
 Planted fault
 -------------
@@ -282,7 +272,10 @@ characterisation reads the detector as it is, with its sign inverted
 follows no tone on ref: the least bandwidth is given as the lowest tone, 0.30 MHz, and the row bandwidth_low
 fails. That figure comes from the model bench at typ on a patched clone of
 the split ring (run s12/fault_model_typ, schematic, 9.9 CPU minutes on a
-quiet machine). The fault's entry in signoff/whetgear.toml remakes the
-netlists after the patch and reruns the model bench, 10 to 17 CPU minutes a
-corner against the 5 minutes that a fault's bench may take (ci_cpu_budget in
+quiet machine), with the netlists remade after the patch. The fault is not
+yet an entry of signoff/whetgear.toml. Its row is judged only by the whole
+model bench, 14 to 19 CPU minutes a corner against the 5 minutes that a
+fault's bench may take, and a clean-clone run with the entry had passed 60
+minutes of wall time before the faults began, which leaves no room for three
+more model benches within CI's 75 minutes (fault_model_row in
 signoff/pending).

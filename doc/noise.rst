@@ -199,14 +199,16 @@ Results
 -------
 
 The bias cell was reworked after the runs of the tables below, with its
-core, reference, amplifier and replica at higher current (doc/bias.rst). The
-model bench of the latest clean-clone ``.ci/run`` (schematic) gives a total of
-−77.0 dBc/Hz at typ, −77.5 at slow and −76.1 at fast at 1 MHz, and random
-jitter of 8.34, 7.82 and 8.96 ps in the bench's own noisy loop. Through the
-linearised 3 MHz loop at slow (``doc/phase_noise.py`` on that run's
-noise_sources.json, which drew doc/phase_noise.png) the sources give the bias
-cell 6.04 ps, ring thermal 3.61 ps, detector quantisation 1.70 ps, ring
-flicker 0.89 ps and 7.29 ps together. The tables keep the earlier cell's
+core, reference, amplifier and replica at higher current (doc/bias.rst), and
+the ring's follower sinks were rebuilt from the tail unit's finger
+(doc/ring.rst). The model bench of the latest clean-clone ``.ci/run``
+(schematic) gives a total of −77.6 dBc/Hz at typ, −78.3 at slow and −75.6 at
+fast at 1 MHz, and random jitter of 7.58, 7.13 and 9.42 ps in the bench's own
+noisy loop. Through the linearised 3 MHz loop at slow (``doc/phase_noise.py``
+on that run's noise_sources.json, which drew doc/phase_noise.png) the sources
+give the bias cell 5.42 ps, ring thermal 3.58 ps, detector quantisation
+1.57 ps, ring flicker 0.66 ps and 6.71 ps together (5.24 ps for a 5 MHz
+loop). The tables keep the earlier cell's
 runs, because they show how the figures were found.
 
 Each column comes from one run of the model bench,

@@ -39,40 +39,39 @@ doc/ci.rst gives each bench's CPU time.
 | Figure | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | loop locked at N = 32 | 1 | 1 | 1 | 1 | loop bench, lock run on every cell |
-| static phase error (ps) | 20 | 0.89 | 1.68 | 0.54 | loop, settling run |
-| deterministic jitter, pk-pk (ps) | 40 | 32.3 | 30.4 | 20.2 | loop, settled windows and the lock run |
-| model against transistors, settling (%) | 20 | 0.0 | 14.3 | 0.0 | loop bench |
-| power at 3.2 GHz (mW) | 60 (typ) | 24.5 | 26.8 | 24.0 | loop, lock run |
-| relock (ns) | 1000 | none in 15000 | none in 15000 | none in 15000 | model bench, model |
-| relock after a band move (ns) | 1000 | 830 | 660 | 730 | model bench, model |
-| cold start (ns) | 8000 | 7440 | 7400 | 11190 | model bench, model |
-| tracking bandwidth (MHz) | 2 to 5 | 22.3 to 22.7 | 21.9 to 22.4 | 21.1 to 22.3 | model bench, model |
-| random jitter, rms (ps) | 8 at slow | 8.34 | 7.82 | 8.96 | model bench, estimate from .noise and the ISF |
-| lowest band, fine 0 (GHz) | 1.6 | 1.23 | 1.05 | 1.45 | osc bench |
-| highest band, fine 4095 (GHz) | 3.2 | 4.61 | 3.74 | 5.83 | osc bench, with floorplan wire loads |
-| least band overlap (%) | 25 | 84.9 | 85.4 | 83.4 | osc bench |
-| largest band step (%) | | 3.12 | 3.00 | 3.30 | osc bench |
-| least fine range (%) | | 13.4 | 13.0 | 13.4 | osc bench |
-| ring / bias power near 3.2 GHz (mW) | | 5.8 / 4.7 | 8.0 / 5.8 | 5.1 / 4.4 | osc bench |
+| static phase error (ps) | 20 | 0.43 | 0.29 | 0.57 | loop, settling run |
+| deterministic jitter, pk-pk (ps) | 40 | 17.3 | 25.0 | 19.9 | loop, settled windows and the lock run |
+| model against transistors, settling (%) | 20 | 4.0 | 0.0 | 0.0 | loop bench |
+| power at 3.2 GHz (mW) | 60 (typ) | 24.9 | 27.0 | 24.5 | loop, lock run |
+| relock (ns) | 1000 | 1450 | 2290 | 1420 | model bench, model |
+| relock after a band move (ns) | 1000 | 700 | 750 | 710 | model bench, model |
+| cold start (ns) | 8000 | 7460 | 7310 | 7380 | model bench, model |
+| tracking bandwidth (MHz) | 2 to 5 | 21.5 to 22.5 | 21.7 to 22.6 | 20.9 to 22.5 | model bench, model |
+| random jitter, rms (ps) | 8 at slow | 7.58 | 7.13 | 9.42 | model bench, estimate from .noise and the ISF |
+| lowest band, fine 0 (GHz) | 1.6 | 1.22 | 1.05 | 1.44 | osc bench |
+| highest band, fine 4095 (GHz) | 3.2 | 4.65 | 3.79 | 5.90 | osc bench, with floorplan wire loads |
+| least band overlap (%) | 25 | 84.9 | 85.5 | 83.5 | osc bench |
+| largest band step (%) | | 3.13 | 3.01 | 3.29 | osc bench |
+| least fine range (%) | | 13.6 | 13.3 | 13.7 | osc bench |
+| ring / bias power near 3.2 GHz (mW) | | 6.2 / 4.7 | 8.4 / 5.8 | 5.6 / 4.4 | osc bench |
 | fine DAC reversals | 0 | 0 | 0 | 0 | fine_carry bench, every segment boundary |
 | fine DAC reversals, 10 mismatch samples | 0 | 0 | | | fine_carry bench |
 | detector offset from mismatch, sigma (ps) | 6.6 | 2.24 | 2.54 | | bbpd bench, 30 samples |
 | detector threshold, fb edges 25 to 45 ps (ps) | 1 | 9.45 | 17.57 | 3.94 | bbpd_edge bench |
-| logic bench failures / cases | 0 / 12 | 0 / 13 | | | logic bench, model |
+| logic bench failures / cases | 0 / 12 | 0 / 14 | | | logic bench, model |
 | monitor: 2 % error flagged within (cycles) | 512 | 257 | | | logic bench, model |
 
-The loop locks on transistors at every corner, and random jitter meets its
-row at slow, the corner where the specification sets it. The ring's phase
-noise (-77.0 dBc/Hz at 1 MHz from 3.2 GHz at typ, the bias cell still its
-largest part) needs a tracking gain that puts the bandwidth above 5 MHz.
-Relock misses its row because a relock from codes stored at the other end
-of the temperature range does not complete, and cold start misses at fast,
-where one case starts at the lowest band's end. The ring drifts +322 ppm/K
-at typ and +987 ppm/K at slow. These, the detector's edge threshold, the
-power-up overshoot on the fine decoder's kit cells and every part not built
-yet are listed in signoff/pending. The settling comparison at slow differs
-by 14.3 % because the transistor run's phase settles 4 cycles later (280
-against 240 ns), while the two trajectories differ by 0.5 %.
+The loop locks on transistors at every corner, and cold start and random
+jitter (at slow, the corner where the specification sets it) meet their
+rows. The ring's follower sinks are built from the tail unit's finger, so
+the ring drifts -106, -147 and -83 ppm/K at typ, slow and fast, within the
+plan's 300 ppm/K, and codes stored at the other end of the temperature range
+now relock. Relock still misses its row, at 1450 to 2290 ns, in tracking and
+the lock detector's window under the ring's noise. The ring's phase noise
+(-77.6 dBc/Hz at 1 MHz from 3.2 GHz at typ, the bias cell still its largest
+part) needs a tracking gain that puts the bandwidth above 5 MHz. These, the
+detector's edge threshold, the power-up overshoot on the fine decoder at
+fast and every part not built yet are listed in signoff/pending.
 
 The blocks are described in doc/, the design failures met
 so far in doc/failures.rst and the review findings in doc/design_review.rst.
