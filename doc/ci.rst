@@ -13,8 +13,8 @@ Last whole run
 --------------
 
 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the branch that became
-this change, on 8 cores with nothing else running: 53.6 minutes of wall time
-and 356 CPU minutes (user and system), within both budgets of the whole run.
+this change, on 8 cores with nothing else running: 52.9 minutes of wall time
+and 357 CPU minutes (user and system), within both budgets of the whole run.
 The loop and model benches still miss their own budgets (below).
 
 Bench time
@@ -28,27 +28,29 @@ Mismatch samples are summed over their runs.
 ======================== ======= ======= ======= ==========================
 Bench                    typ     slow    fast    Kind
 ======================== ======= ======= ======= ==========================
-osc                      7.7     7.7     10.2    CPU, 3 threads
-loop                     36.8    36.6    44.8    CPU
-model                    14.0    14.6    17.2    CPU
-fine_carry               4.5     10.5    5.7     wall
-fine_carry, 10 samples   46                      wall, summed
-ring_powerup             9.2     8.2     12.2    wall
+osc                      8.2     8.2     11.0    CPU, 3 threads
+loop                     36.5    35.4    44.4    CPU
+model                    14.4    14.9    18.4    CPU
+fine_carry               5.2     10.5    6.1     wall
+fine_carry, 10 samples   45                      wall, summed
+ring_powerup             9.2     8.3     12.0    wall
 bbpd, 30 + 30 samples    34                      wall, typ and slow summed
-tspc_div                 10.6    10.2    8.0     wall
-cml_div2                 3.9     3.3     3.0     wall
-cml_div2_c2c             1.9     2.1     2.3     wall
-bbpd_history             1.0     1.1     1.1     wall
-bbpd_edge                1.4     1.3     1.2     wall
+tspc_div                 9.2     8.5     9.0     wall
+cml_div2                 4.0     3.6     3.4     wall
+cml_div2_c2c             2.2     2.5     2.4     wall
+bbpd_history             1.4     1.3     1.4     wall
+bbpd_edge                1.1     1.1     0.9     wall
 logic                    0.5                     CPU
-fault (logic)            0.6                     wall
+fault (logic)            0.7                     wall
 ======================== ======= ======= ======= ==========================
 
 The loop bench is over its budget at every corner: its lock run of ten
 reference cycles on transistors alone takes 22 to 28 CPU minutes on the split
 ring, about three times the first ring's CPU per simulated nanosecond. The
 model bench spends most of its time in the ring's characterisation (8 to 11
-CPU minutes) and the noise estimate (4 to 5). Both stand in signoff/pending
+CPU minutes) and the noise estimate (4 to 5). The planted detector fault is
+judged by the whole model bench, so it stays out of the configuration until
+that bench is faster (fault_model_row in signoff/pending). Both stand in signoff/pending
 (ci_cpu_budget) until they fit.
 
 Loop bench time

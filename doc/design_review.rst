@@ -282,7 +282,7 @@ reading, and the plan was changed to follow them.
      - serious
      - The upper fine bits are 31 equal unary segments, each with its own switch and a minimum hv nMOS clamp (0.23 fF, against several fF for a bleed) that the vcc-domain hold line of ring_dac keeps on while vdd rises.
      - fine_carry bench; osc overlap; ring_powerup in both supply orders
-     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders; the decoder's own gates drive their stack node, and the largest lv voltage is 1.312 V at typ and 1.264 V at slow (clean-clone run) and 1.403 V at fast (run powerup/fix_fast), pending at fast
+     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders; the decoder's own gates drive their stack node, and the largest lv voltage is 1.312, 1.264 and 1.403 V at typ, slow and fast (clean-clone run), pending at fast
    * - 19
      - A preloaded relock with a frozen integrator stalls on any frequency
        offset above about 0.08 %, and a band move re-centred from a coarse

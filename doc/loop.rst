@@ -203,7 +203,7 @@ model_trajectory_error_pct     0.4      0.6      0.5
 power_mw                       24.9     27.0     24.5
 lock run start error (ps)      12.8     17.7     15.6
 lock run end error (ps)        1.6      9.6      0.0
-CPU (min)                      40.2     39.1     51.9
+CPU (min)                      36.5     35.4     44.4
 ============================== ======== ======== ========
 
 At typ the settling run's phase settles within 250 ns and the model's within
@@ -226,16 +226,16 @@ settling run's length.
 ============================================ ================
 Part (``loop --corner typ``)                 CPU time
 ============================================ ================
-characterisation                             519 s
-settling run, 1080 ns                        309 s
-lock run, 220 ns                             1584 s
+characterisation                             478 s
+settling run, 1080 ns                        358 s
+lock run, 220 ns                             1352 s
 model beside the runs                        under 1 s
-whole bench                                  40.2 min
-single transistor run, estimated             130 min
+whole bench                                  36.5 min
+single transistor run, estimated             111 min
 ============================================ ================
 
 These come from the clean-clone ``.ci/run`` above. The two runs go side by
 side, so the bench takes about 30 minutes of wall time on two cores. The split
 ring costs about three times the first ring's CPU a simulated nanosecond, and
-the lock run alone takes about 26 minutes, so the bench misses the 30 CPU
+the lock run alone takes about 23 minutes, so the bench misses the 30 CPU
 minutes that the architecture gives it.

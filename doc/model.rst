@@ -250,15 +250,15 @@ CPU time
 =================================== =========== =========== =========== =====================
 Part                                typ (s)     slow (s)    fast (s)    Note
 =================================== =========== =========== =========== =====================
-characterisation (ngspice)          520         524         725         band step run, six
+characterisation (ngspice)          485         476         686         band step run, six
                                                                         band runs, detector
-noise sources (ngspice)             258         293         296         ISF transient 280
+noise sources (ngspice)             277         321         316         ISF transient 280
                                                                         and 347
-model and script (Python)           86          86          109    
-whole bench                         865         904         1129        14.4, 15.1 and 18.8 min
+model and script (Python)           101         96          102    
+whole bench                         863         893         1104        14.4, 14.9 and 18.4 min
 =================================== =========== =========== =========== =====================
 
-The bench takes 14 to 19 CPU minutes against the 10 that the architecture
+The bench takes 14 to 18 CPU minutes against the 10 that the architecture
 gives it. The split ring costs about three times the first ring's CPU a
 simulated nanosecond, and the band step run alone takes 5 to 6 minutes.
 
@@ -274,7 +274,7 @@ fails. That figure comes from the model bench at typ on a patched clone of
 the split ring (run s12/fault_model_typ, schematic, 9.9 CPU minutes on a
 quiet machine), with the netlists remade after the patch. The fault is not
 yet an entry of signoff/whetgear.toml. Its row is judged only by the whole
-model bench, 14 to 19 CPU minutes a corner against the 5 minutes that a
+model bench, 14 to 18 CPU minutes a corner against the 5 minutes that a
 fault's bench may take, and a clean-clone run with the entry had passed 60
 minutes of wall time before the faults began, which leaves no room for three
 more model benches within CI's 75 minutes (fault_model_row in

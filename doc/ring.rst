@@ -361,8 +361,8 @@ where                               dac_nor2     dac_nand2    dac_nand2
                                     x12[6]       x10[2]       x10[2]
 =================================== ============ ============ ============
 
-Typ and slow come from a clean-clone ``.ci/run`` and fast from run
-powerup/fix_fast, all on the schematic with the decoder's own gates. The
+These come from a clean-clone ``.ci/run`` (schematic, with the decoder's
+own gates). The
 largest voltage is the same in both orders at every corner and comes from
 the fine-code toggle, not from a ramp. With the kit's nand2 and nor2 it was
 1.525, 1.372 and 1.520 V: the series node of a gate's stack floated when both

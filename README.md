@@ -33,7 +33,7 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 Every figure below comes from a transistor-level simulation of the
 schematics (no cell is laid out yet) or from the loop model where the run
 says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
-on this change, which took 53.6 minutes of wall time on 8 cores.
+on this change, which took 52.9 minutes of wall time on 8 cores.
 doc/ci.rst gives each bench's CPU time.
 
 | Figure | Limit | typ | slow | fast | Run |
