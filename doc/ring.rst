@@ -362,9 +362,8 @@ where                               dac_nor2     dac_nand2    dac_nand2
 =================================== ============ ============ ============
 
 These come from a clean-clone ``.ci/run`` (schematic, with the decoder's
-own gates). The
-largest voltage is the same in both orders at every corner and comes from
-the fine-code toggle, not from a ramp. With the kit's nand2 and nor2 it was
+own gates). The largest voltage is the same in both orders at every corner
+and comes from the fine-code toggle, not from a ramp. With the kit's nand2 and nor2 it was
 1.525, 1.372 and 1.520 V: the series node of a gate's stack floated when both
 series devices were off and was left beyond a rail as the rail-side input
 switched. The decoder's gates (dac_nand2, dac_nor2) now drive that node as
@@ -373,308 +372,6 @@ lightly loaded nodes are still kicked past the rails by their inputs' gate
 coupling, and 1.403 V misses the 1.32 V limit. The open fine switch nodes,
 which reached 1.55 V before the hold line followed vcc through its
 capacitor, no longer set the peak.
-
-Fine DAC
---------
-
-The fine DAC removes capacitance from the eight collector nodes as the code
-rises, so a higher fine code raises f. A unit (ring_unit) is the smallest
-cap_cmim (w=l=1.14u, about 2.1 fF) from a collector to a switch node, an
-sg13_lv_nmos switch (w=0.5u) to ground, a minimum sg13_hv_nmos hold clamp
-(w=0.3u l=0.45u) to ground and 0.2 fF of wire. A unit switches about 1.4 fF.
-
-The upper five bits (fine[11:7]) drive 31 equal unary segments. Each segment
-is a pair of units on the two collectors of one stage, and segment j sits on
-stage (j mod 4) + 1, so the segments spread evenly over the ring. Every
-segment has the same units, switch and clamp, and on and off capacitance
-scale together.
-
-The lower seven bits are binary. Bit 6 is one unit (half a segment). Bits 5
-to 0 each hang a cmim divider to ground on the switch node of a unit, and
-each switch is widened with its divider so that its on resistance times the
-node capacitance stays near that of a unit, and the weights hold from 1 to
-6 GHz. The weights are set below binary so that every carry lowers the
-capacitance with margin under mismatch (see *Fine DAC monotonicity*).
-
-=========== ======== =========================== ==============
-Bit         Node     Divider (cmim, square side)  Switch width
-=========== ======== =========================== ==============
-6           c4p      none (one unit)              0.5u
-5           c4n      1.34u                        1u
-4           c1p      2.35u                        2u
-3           c1n      3.73u                        4u
-2           c2p      6.03u                        8u
-1           c2n      9.97u                        16u
-0           c3p      16.64u                       16u
-=========== ======== =========================== ==============
-
-The decoder in ring_dac is built of kit inverters and two cells of its own,
-dac_nand2 and dac_nor2. A segment line seg[j] is high, and segment j
-connected, while fine[11:7] is at most j. Each lower bit passes a kit
-inverter, so a set bit opens its switch. fine[11] reaches 31 gate inputs, so
-it is buffered by a buf_4 and an inv_4 inside ring_dac.
-
-dac_nand2 and dac_nor2 are the kit nand2_1 and nor2_1, with the same
-devices, sizes and pin roles, plus one 0.5 um device that drives the series
-node of the stack (s) as the inverse of the input on the rail side. In the
-kit cells that node floats while both series devices are off, and when the
-rail-side input then turns its device off, the gate coupling leaves the
-node about 0.2 V beyond the rail for nanoseconds. More than 1.32 V then
-stands between the output and the node (see *Design failures*). The logic
-function and the static output levels are those of the kit cells, and the
-fine DAC sees the decoder only through those levels.
-
-Power-on hold
--------------
-
-While vcc rises, an open switch node would follow its collector through the
-unit capacitor to well above the 1.32 V that an lv device may see. Every
-switch node therefore carries a minimum hv nMOS clamp on the hold line. A
-cap_cmim of 25 um by 25 um (about 0.95 pF, several times the clamp gates) from
-vcc makes hold follow a vcc ramp of any speed, and a weak hv pMOS
-(w=0.3u l=10u) keeps it at vcc afterwards. 64 tail units at vbn (120 uA)
-pull hold down once the bias runs and clear the capacitor in about 20 ns.
-vbn needs both en (vdd) and vcc, so the clamps hold through either supply
-order. A clamp adds 0.23 fF to a switch node, where a resistor bleed would
-have added several femtofarads.
-
-Floorplan and wire loads
-------------------------
-
-The core is planned as four slices in two rows, stages 1 and 2 above and
-stages 4 and 3 below, so that every stage output, including the return from
-stage 4 to stage 1, runs to an adjacent slice. Stages 1 and 2 face the
-dividers and the output buffer. A slice is about 30 um wide and 60 um tall.
-The load, pair, follower and sink sit at the top, and the fine units of the
-slice's two collectors stand in two columns below them. The tail DAC and
-decoder (ring_dac) sit along the lower edge of the core, and the segment and
-bit lines enter each column from below.
-
-The wire loads assume 0.1 fF for every um of minimum-width Metal2 or Metal3.
-The kit's magic extraction rules give Metal2 18 aF/um² of area and 35 aF/um
-of fringe to substrate, about 0.075 fF/um for a 0.2 um line, and coupling to
-neighbouring lines makes up the rest.
-
-=========================== ================ ============ ====================
-Net                         Length (um)      Load (fF)    Placed in
-=========================== ================ ============ ====================
-collector (c1p to c4n)      50               5            ring_core
-stage output to next pair   30               3            ring_core
-tail line, pair to edge     30               3            ring_core
-vload, vbn, hold            150              15           ring_core
-switch node of a unit       2                0.2          ring_unit
-tail line, DAC to edge      60               6            ring_dac
-segment and bit lines       80               8            ring_dac
-band lines to the switches  40               4            ring_dac
-taps t1p, t1n, t2p, t2n     50               5            top
-vload, vbn between cells    200              20           top
-=========================== ================ ============ ====================
-
-The dummy loads on stages 3 and 4 are a cap_cmim equal to the measured input
-of the tap's cell at typ (11.6 fF for cml_div2, 4.4 fF for outbuf) and the
-15 fF of line that a real tap sees.
-
-Ports
------
-
-The ports of both cells are fixed by the top. Bus ports are drawn as one pin
-for each bit, because xschem writes a top-level bus pin as a comma-joined
-list and ngspice then leaves the ports after it open without an error.
-
-ring_core:
-
-=============== ====== ========================================================
-Port            Dir    Description
-=============== ====== ========================================================
-vcc             supply 2.5 V
-vload           in     gate of the pMOS loads, from the bias replica
-vbn             in     gate of the follower sinks
-tail1 to tail4  inout  stage tails, to ring_dac
-hold            in     gate of every hold clamp, high until the bias runs
-seg[30:0]       in     segment lines, high connects the segment
-bit[6:0]        in     lower bit lines, high connects the bit
-t1p, t1n        out    stage 1 followers, to cml_div2
-t2p, t2n        out    stage 2 followers, to outbuf
-=============== ====== ========================================================
-
-ring_dac:
-
-=============== ====== ========================================================
-Port            Dir    Description
-=============== ====== ========================================================
-vcc             supply 2.5 V, hold pull-up
-vdd             supply 1.2 V, decoder and gate of the fixed tail switch
-band[5:0]       in     band code, 1.2 V CMOS, a higher code adds tail current
-fine[11:0]      in     fine code, 1.2 V CMOS, a higher code raises f
-vbn             in     gate of the tail units
-tail1 to tail4  inout  stage tails
-hold            out    hold line
-seg[30:0]       out    segment lines
-bit[6:0]        out    lower bit lines
-=============== ====== ========================================================
-
-Self-heating
-------------
-
-The HBTs heat by tens of kelvin (the kit's VBIC model has self-heating on),
-so f at a fixed code settles for some 30 ns after the ring starts or the tail
-current changes, and vbn recovers from the ring's start for some 15 ns. The
-first cycles run 0.9 to 1.4 % faster than the ring after 12 ns (start drift
-in the results). The osc bench therefore holds each end band for at least
-12 ns before it reads f, and scales its short band sweep to those readings.
-
-Results
--------
-
-Every figure in this section comes from the schematic with the floorplan
-wire loads, one ngspice thread a deck.
-
-The osc bench (``signoff sim signoff/whetgear.toml osc --corner C --out
-build/runs/NAME``, runs osc_typ6, osc_slow10 and osc_fast5) holds bands 0
-and 63 for at least 12 ns with the top's real loads (cml_div2, cml_div2_c2c,
-tspc_div, bbpd, outbuf and the 100 ohm and 200 fF tree), reads f at both
-ends of the fine range, and counts the ring cycles in one fb period at ratio
-code 0, which must be 16. Bands 1, 16, 17, 32, 33, 48, 49 and 62 run in two
-sweep decks with the same loads less the CMOS divider and the detector, and
-are scaled to the settled ends. The sweep covers the first step of each
-tail DAC segment, where the step in units doubles. The operating point of
-every deck converged with the first option set, and no deck was run again.
-
-================================== =========== =========== ===========
-Figure                             typ         slow        fast
-================================== =========== =========== ===========
-f at band 0, fine 0 (GHz)          1.229       1.055       1.450
-f at band 63, fine 4095 (GHz)      4.614       3.739       5.829
-least overlap (%)                  85.0        85.5        83.6
-divider_ok                         1           1           1
-largest band step (%)              3.12        3.00        3.29
-least fine range (%)               13.4        13.0        13.4
-largest fine range (%)             25.2        25.2        24.8
-least mean fine step (ppm)         30.6        29.8        30.8
-largest mean fine step (ppm)       54.9        54.9        54.1
-band nearest 3.2 GHz               41.7        54.6        31.1
-ring power at 3.2 GHz (mW)         5.77        8.00        5.07
-bias power at 3.2 GHz (mW)         2.54        3.12        2.43
-collector swing at 3.2 GHz (V)     0.285       0.375       0.250
-tap high level at 3.2 GHz (V)      1.696       1.650       1.766
-tap low level at 3.2 GHz (V)       1.436       1.336       1.527
-vload at band 0 (V)                1.769       1.641       1.926
-vload at band 63 (V)               0.966       0.589       1.237
-replica vds / vdss, band 0 (V)     0.308/0.159 0.373/0.203 0.279/0.131
-replica vds / vdss, band 63 (V)    0.309/0.613 0.375/0.781 0.280/0.533
-replica in triode from band        48          48          48
-start drift, band 63 (%)           1.00        0.92        1.04
-CPU time (min)                     9.2         9.2         12.5
-================================== =========== =========== ===========
-
-The CPU time is that of the bench's four decks, which run side by side. At
-fast it exceeds the 12 minutes that the plan gives the osc bench, because
-the band 63 anchor at 5.8 GHz takes 290 s alone.
-
-The bands cover 1.05 to 3.74 GHz at slow and 1.45 to 5.83 GHz at fast. The
-top band at slow is 8 % above the plan's schematic budget of 3.45 GHz, which
-leaves room for the extraction loss that the plan expects of a compact core
-(under 8 %). That loss is not yet measured. The lowest band at fast
-(1.45 GHz) is above the plan's schematic budget of 1.3 GHz, though below the
-specification's 1.6 GHz. Neighbouring bands overlap by at least 83 % of the
-fine range, the largest band step is 3.3 % and f rises with both codes at
-every corner. The least fine range, 13.0 % at slow and band 63, gives a mean
-fine step of 29.8 ppm, just under the plan's 3e-5. The ring takes 5.8 mW at
-3.2 GHz at typ, against the plan's 15 mW.
-
-At the band nearest 3.2 GHz the taps swing 0.24 to 0.31 V single-ended
-about a common level of 1.49 to 1.65 V, inside the input window of the CML
-dividers (0.2 to 0.4 V, 1.25 to 1.7 V, see *CML dividers and output
-buffer*, section Input levels).
-
-f and vload
------------
-
-vload falls as the band rises, because the replica must pass more current
-through the same drop. The tables give f at both ends of the fine range,
-vload and the replica pMOS's drain voltage (vds) and PSP saturation voltage
-(vdss), held at fine 0 except at band 63. The replica's pMOS is in triode
-where vds is below vdss.
-
-Slow corner (osc_slow10):
-
-===== ========= ========= ======= ======= =======
-Band  f, fine 0 f, 4095   vload   vds     vdss
-===== ========= ========= ======= ======= =======
-0     1.055     1.321     1.641   0.373   0.203
-1     1.083     1.339     1.626   0.377   0.209
-16    1.460     1.769     1.507   0.377   0.263
-17    1.504     1.818     1.494   0.377   0.269
-32    2.020     2.393     1.336   0.378   0.350
-33    2.074     2.453     1.318   0.378   0.360
-48    2.672     3.097     1.074   0.381   0.496
-49    2.731     3.158     1.043   0.382   0.513
-62    3.272     3.697     0.620   0.384   0.762
-63    3.301     3.739     0.589   0.375   0.781
-===== ========= ========= ======= ======= =======
-
-Fast corner (osc_fast5):
-
-===== ========= ========= ======= ======= =======
-Band  f, fine 0 f, 4095   vload   vds     vdss
-===== ========= ========= ======= ======= =======
-0     1.450     1.810     1.926   0.279   0.131
-1     1.492     1.826     1.913   0.284   0.137
-16    2.065     2.486     1.820   0.284   0.185
-17    2.133     2.563     1.810   0.284   0.190
-32    2.956     3.493     1.694   0.284   0.255
-33    3.044     3.593     1.681   0.284   0.263
-48    4.043     4.690     1.515   0.287   0.362
-49    4.143     4.798     1.495   0.287   0.374
-62    5.079     5.761     1.249   0.290   0.526
-63    5.132     5.829     1.237   0.280   0.533
-===== ========= ========= ======= ======= =======
-
-vload stays between 0.59 V (slow, band 63) and 1.93 V (fast, band 0). The
-replica's pMOS is in triode from band 48 up at every corner. At band 33
-and below it is in saturation, with vds 0.02 to 0.17 V above vdss, while
-the parallel rppd carries most of the current, so the load stays resistive
-and the replica still holds the swing. Bands 34 to 47 were not read.
-
-The replica amplifier's output stage in the bias cell (an hv pMOS over a
-sink of 80 tail units) drives vload. At band 63 and slow, vload (0.59 V)
-sits 0.35 V above the sink's PSP saturation voltage (0.24 V), and the pMOS
-is in saturation, so vload is within the stage's reach with margin
-(operating point of bias, ring_dac and ring_core at band 63 and fine 4095,
-schematic, development run).
-
-Power-up
---------
-
-The ring_powerup bench (``signoff sim signoff/whetgear.toml ring_powerup
---corner C --out build/runs/NAME``, runs pu_typ3, pu_slow3 and pu_fast3)
-ramps one supply in 100 ns, waits 50 ns and ramps the other, with bias,
-ring_dac and ring_core as in the top, band 0 and fine 4095 (every fine
-switch open). 200 ns after the second ramp it reads the last 30 ns, where
-the ring must run (at least 20 cycles of 0.2 V differential) and hold must
-be below 0.1 V. The fine code then swings to 0 and back. The largest
-voltage across any two terminals of any lv device is taken over the whole
-run.
-
-=================================== ============ ============ ============
-Figure                              typ          slow         fast
-=================================== ============ ============ ============
-ring runs, vdd first / vcc first    yes / yes    yes / yes    yes / yes
-hold at most (V), both orders       0.001        0.001        0.001
-largest lv voltage (V), vdd first   1.525        1.372        1.520
-largest lv voltage (V), vcc first   1.525        1.372        1.520
-where                               nand2 x10[2] nor2 x8      nor2 x13[6]
-CPU time (min)                      11.4         10.6         15.5
-=================================== ============ ============ ============
-
-The largest voltage is the same in both orders at every corner, and lies
-across the series node of a kit nand2 or nor2 in ring_dac's fine decoder
-(between the output and the inner node of the stack), so it comes from the
-fine-code toggle and not from a ramp. This is the stack-node overshoot of
-the kit cells that the other CMOS blocks show as well, and it misses the
-1.32 V limit. The bench does not yet report the ramps apart from the toggle.
-The open fine switch nodes, which reached 1.55 V before the hold line
-followed vcc through its capacitor, no longer set the peak.
 
 Fine DAC
 --------
