@@ -1097,6 +1097,15 @@ Loop model
        signoff/whetgear.toml model`` at typ, slow and fast and ``loop`` at
        typ, slow and fast, schematic (runs model_typ, model_slow,
        model_fast, loop_typ, loop_slow, loop_fast)
+   * - A clean-clone run with the planted detector fault in the
+       configuration had passed 60 minutes before the faults began
+     - The fault's row, bandwidth_low, is judged only by the whole model
+       bench, so the faults check would rerun it at three corners (14 to 18
+       CPU minutes each) after the benches, past CI's 75 minutes.
+     - Not fixed. The fault stays out of the configuration
+       (fault_model_row in signoff/pending) until a shorter bench can judge
+       a model row. It is caught on a patched clone at typ (0.30 MHz).
+     - the stopped clean-clone run of this change, and run s12/fault_model_typ
 
 Noise
 -----
