@@ -18,7 +18,7 @@ netlists: $(NETLISTS)
 build/netlists/%.spice: design/%.sch $(SCHEMATICS)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
-	cd design && xschem -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) --netlist_filename $*.spice $*.sch >/dev/null 2>&1 || true
+	cd design && xschem -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) --netlist_filename $*.spice $*.sch >$(abspath $(@D))/$*.log 2>&1 || { cat $(@D)/$*.log; echo "xschem failed on $*"; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
 
@@ -53,10 +53,12 @@ VERILATOR_SOURCES := rtl/whetgear_cosim.sv $(filter-out rtl/whetgear_cosim.sv,$(
 verilator: build/verilator/whetgear_cosim.so build/verilator/whetgear_cosim.inc
 
 # vlnggen names its library after the first *.v argument, finds none among the
-# .sv sources and writes .so, which is renamed. It exits 0 on a failed build.
+# .sv sources and writes .so, which is renamed. It can exit 0 on a failed
+# Verilator build, so its log is read for errors as well.
 build/verilator/whetgear_cosim.so: $(VERILATOR_SOURCES)
 	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen -- --top-module whetgear_cosim $(abspath $(VERILATOR_SOURCES)) >vlnggen.log 2>&1 || true
+	cd $(@D) && ngspice vlnggen -- --top-module whetgear_cosim $(abspath $(VERILATOR_SOURCES)) >vlnggen.log 2>&1 || { cat vlnggen.log; echo "vlnggen failed"; exit 1; }
+	@! grep -n '%Error' $(@D)/vlnggen.log || { echo "Verilator reported errors"; exit 1; }
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(@D)/.so $@
 

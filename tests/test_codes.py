@@ -1,0 +1,38 @@
+import pytest
+
+from whetgear import codes
+
+
+def test_segments_leave_in_index_order():
+    assert codes.segment_lines(0) == [1] * 31
+    assert codes.segment_lines(127) == [1] * 31
+    assert codes.segment_lines(128) == [0] + [1] * 30
+    assert codes.segment_lines(5 * 128 + 3) == [0] * 5 + [1] * 26
+    assert codes.segment_lines(4095) == [0] * 31
+
+
+def test_lower_bits_are_active_low():
+    assert codes.bit_lines(0) == [1] * 7
+    assert codes.bit_lines(0b1000001) == [0, 1, 1, 1, 1, 1, 0]
+    assert codes.bit_lines(128) == [1] * 7
+
+
+def test_band_lines_follow_the_tail_dac_groups():
+    assert codes.band_lines(0) == {"ba": [0] * 4, "bb": [0] * 4, "bc": [0] * 4, "bd": [0] * 4, "bt": [0, 0, 0]}
+    assert codes.band_lines(0b010011) == {"ba": [1, 1, 0, 0], "bb": [1, 1, 0, 0], "bc": [0] * 4, "bd": [0] * 4,
+                                          "bt": [1, 0, 0]}
+    assert codes.band_lines(0b100101) == {"ba": [1, 0, 1, 0], "bb": [1, 0, 1, 0], "bc": [1, 0, 1, 0],
+                                          "bd": [0] * 4, "bt": [1, 1, 0]}
+    assert codes.band_lines(63) == {"ba": [1] * 4, "bb": [1] * 4, "bc": [1] * 4, "bd": [1] * 4, "bt": [1, 1, 1]}
+
+
+def test_lines_give_back_every_code():
+    for fine in range(4096):
+        assert codes.fine_from_lines(codes.segment_lines(fine), codes.bit_lines(fine)) == fine
+
+
+def test_a_broken_thermometer_is_refused():
+    segments = codes.segment_lines(10 * 128)
+    segments[20] = 0
+    with pytest.raises(ValueError):
+        codes.fine_from_lines(segments, [1] * 7)

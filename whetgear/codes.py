@@ -1,0 +1,43 @@
+"""The code lines that the logic's decoders drive into the analog cells, as the RTL decodes them.
+
+The fine code's upper five bits select 31 equal segments of the fine DAC, a segment line high switching its
+capacitor onto the collector. Segments leave in index order as the code rises, so segment k is on while the upper
+bits are at most k. The lower seven bits drive their binary capacitors through active-low lines.
+
+The tail DAC is segmented in the same way in ring_dac and in the bias cell's replica: four groups of four binary
+switches (a to d) and three thermometer switches t1 to t3. band[5:4] selects which groups count band[3:0].
+"""
+
+FINE_BITS = 12
+SEGMENTS = 31
+LOWER_BITS = 7
+BAND_BITS = 6
+
+
+def segment_lines(fine):
+    """seg[0] to seg[30]."""
+    upper = fine >> LOWER_BITS
+    return [int(upper <= k) for k in range(SEGMENTS)]
+
+
+def bit_lines(fine):
+    """bitn[0] to bitn[6], each the complement of its code bit."""
+    return [1 - ((fine >> k) & 1) for k in range(LOWER_BITS)]
+
+
+def band_lines(band):
+    """Tail DAC switch lines: {'ba': [4], 'bb': [4], 'bc': [4], 'bd': [4], 'bt': [3]}, each list from bit 0 up;
+    bt[0] is t1 (band[5] or band[4]), bt[1] is band[5] and bt[2] is t3 (band[5] and band[4])."""
+    low = [(band >> k) & 1 for k in range(4)]
+    b4, b5 = (band >> 4) & 1, (band >> 5) & 1
+    t1, t3 = b4 | b5, b4 & b5
+    return {"ba": low, "bb": [bit & t1 for bit in low], "bc": [bit & b5 for bit in low],
+            "bd": [bit & t3 for bit in low], "bt": [t1, b5, t3]}
+
+
+def fine_from_lines(segments, bits):
+    """The fine code that segment and bit lines encode; a segment pattern that is not a thermometer is an error."""
+    upper = SEGMENTS - sum(segments)
+    if list(segments) != [0] * upper + [1] * (SEGMENTS - upper):
+        raise ValueError(f"segment lines {segments} are not a thermometer code")
+    return (upper << LOWER_BITS) | sum((1 - bit) << k for k, bit in enumerate(bits))
