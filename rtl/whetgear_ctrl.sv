@@ -52,6 +52,13 @@ module whetgear_ctrl #(
   input  logic [15:0] reg_wdata,
   output logic [5:0]  band,
   output logic [11:0] fine,
+  output logic [30:0] seg,
+  output logic [6:0]  bitn,
+  output logic [3:0]  ba,
+  output logic [3:0]  bb,
+  output logic [3:0]  bc,
+  output logic [3:0]  bd,
+  output logic [2:0]  bt,
   output logic [2:0]  ratio,
   output logic        en,
   output logic        lock,
@@ -309,6 +316,18 @@ module whetgear_ctrl #(
     .tracking(gear == GEAR_TRACK),
     .flag    (flag),
     .lock    (lock)
+  );
+
+  whetgear_code_lines lines (
+    .band (band),
+    .fine (fine),
+    .seg  (seg),
+    .bitn (bitn),
+    .ba   (ba),
+    .bb   (bb),
+    .bc   (bc),
+    .bd   (bd),
+    .bt   (bt)
   );
 
 endmodule
