@@ -12,14 +12,14 @@ module whetgear_code_lines (
   output logic [2:0]  bt
 );
 
-  // fine DAC: segment k stays on while the upper bits are at most k
+  // segment k on while fine[11:7] <= k
   always_comb
     for (int k = 0; k < 31; k++)
       seg[k] = fine[11:7] <= 5'(k);
 
   assign bitn = ~fine[6:0];
 
-  // tail DAC groups: band[5:4] picks which groups count band[3:0]
+  // band[5:4] picks the tail DAC groups that count band[3:0]
   assign bt = {band[5] & band[4], band[5], band[5] | band[4]};
   assign ba = band[3:0];
   assign bb = band[3:0] & {4{bt[0]}};

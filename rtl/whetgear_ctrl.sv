@@ -318,7 +318,7 @@ module whetgear_ctrl #(
     .lock    (lock)
   );
 
-  whetgear_code_lines lines (
+  whetgear_code_lines decoder (
     .band (band),
     .fine (fine),
     .seg  (seg),

@@ -35,8 +35,8 @@ module whetgear_store (
   logic [19:0]        moved [8];
 
   // reset weights, 2048 / P^0.7 out and 64 P^0.7 in with P = ratio + 4
-  function automatic logic [11:0] out_reset(input logic [2:0] ratio);
-    case (ratio)
+  function automatic logic [11:0] out_reset(input logic [2:0] code);
+    case (code)
       3'd0:    return 12'd776;
       3'd1:    return 12'd664;
       3'd2:    return 12'd584;
@@ -48,8 +48,8 @@ module whetgear_store (
     endcase
   endfunction
 
-  function automatic logic [11:0] in_reset(input logic [2:0] ratio);
-    case (ratio)
+  function automatic logic [11:0] in_reset(input logic [2:0] code);
+    case (code)
       3'd0:    return 12'd169;
       3'd1:    return 12'd197;
       3'd2:    return 12'd224;
