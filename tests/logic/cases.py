@@ -7,8 +7,9 @@ import random
 import cocotb
 
 from figures import mean_error, rising_edges, worst_latency
-from harness import Bench
+from harness import Bench, expected_lines, pack_lines, unpack_lines
 import plants
+from whetgear import codes
 
 RATIOS = {16: 0, 20: 1, 24: 2, 28: 3, 32: 4}
 COLD_START = 0b1001          # en and auto
@@ -19,6 +20,8 @@ MONITOR_LIMIT = 512
 WARMING_CYCLES = 16000
 
 GEAR_FREQ = 3
+BAND_REGISTER = 2
+FINE_REGISTER = 3
 
 
 class Record:
@@ -104,8 +107,8 @@ async def reset_known(dut):
     """every output known during and after reset, also after a reset in the middle of a run"""
     record = Record("every output known during and after reset")
     bench = await start(dut, plants.make(16), record)
-    reset_values = dict(band=32, fine=2048, ratio=0, en=0, lock=0, gear=0, cal_fail=0, flag=0, integ=2048 << 8,
-                        state=0)
+    reset_values = dict(band=32, fine=2048, ratio=0, en=0, lock=0, gear=0, cal_fail=0, flag=0,
+                        lines=pack_lines(32, 2048), integ=2048 << 8, state=0)
     record.check(bench.seen == reset_values, f"outputs after reset {bench.seen}")
     await bench.run_writes([(1, RATIOS[16]), (0, COLD_START)])
     await bench.run(300)
@@ -114,6 +117,71 @@ async def reset_known(dut):
     record.check(bench.output("state") == "idle" and bench.output("gear") == 0, "state after the second reset")
     record.figures["unknown_outputs"] = bench.unknown_outputs
     record.check(bench.unknown_outputs == 0, f"{bench.unknown_outputs} unknown output bits")
+    record.save()
+
+
+async def set_code(bench, address, code):
+    """Writes a band or fine code in hold and runs until the output shows it. Returns the code lines then, or None
+    if the code never arrived."""
+    name = "band" if address == BAND_REGISTER else "fine"
+    await bench.run_writes([(address, code)])
+    await bench.run(3, until=lambda b: b.output(name) == code)
+    if bench.output(name) != code:
+        return None
+    return unpack_lines(bench.output("lines"))
+
+
+def line_misses(seen, band, fine):
+    expected = expected_lines(band, fine)
+    return [name for name in expected if seen[name] != expected[name]]
+
+
+@cocotb.test()
+async def code_lines_every_code(dut):
+    """every fine code and every band code, written through registers 3 and 2 in hold, reaches the code lines as
+    whetgear.codes decodes it"""
+    record = Record("code lines of every fine and band code")
+    bench = await start(dut, plants.Quiet(), record)
+    missed = {}
+    for fine in range(4096):
+        seen = await set_code(bench, FINE_REGISTER, fine)
+        wrong = ["fine never reached"] if seen is None else line_misses(seen, 32, fine)
+        if wrong:
+            missed[f"fine {fine}"] = wrong
+    await set_code(bench, FINE_REGISTER, 2048)
+    for band in range(64):
+        seen = await set_code(bench, BAND_REGISTER, band)
+        wrong = ["band never reached"] if seen is None else line_misses(seen, band, 2048)
+        if wrong:
+            missed[f"band {band}"] = wrong
+    record.figures.update(codes_checked=4096 + 64, codes_missed=len(missed))
+    record.check(not missed, f"{len(missed)} codes with wrong lines, first {dict(list(missed.items())[:4])}")
+    record.save()
+
+
+@cocotb.test()
+async def segment_boundaries(dut):
+    """at every segment boundary, 128 k - 1 to 128 k and back, exactly one segment line changes, the one that
+    whetgear.codes names, so that the segments leave in the order that the fine_carry bench walks"""
+    record = Record("one segment line changes at each segment boundary")
+    bench = await start(dut, plants.Quiet(), record)
+    changed_lines = []
+    for k in range(1, codes.SEGMENTS + 1):
+        below, above = 128 * k - 1, 128 * k
+        expected = [j for j, (low, high) in enumerate(zip(codes.segment_lines(below), codes.segment_lines(above)))
+                    if low != high]
+        steps = [await set_code(bench, FINE_REGISTER, code) for code in (below, above, below)]
+        if None in steps:
+            record.check(False, f"boundary {k}: a code never reached the fine output")
+            continue
+        rising = [j for j in range(codes.SEGMENTS) if steps[0]["seg"][j] != steps[1]["seg"][j]]
+        falling = [j for j in range(codes.SEGMENTS) if steps[1]["seg"][j] != steps[2]["seg"][j]]
+        changed_lines.append(rising[0] if len(rising) == 1 else rising)
+        record.check(rising == expected, f"{below} to {above}: segment lines {rising} changed, expected {expected}")
+        record.check(falling == expected, f"{above} to {below}: segment lines {falling} changed, expected {expected}")
+        record.check(steps[1]["bitn"] == codes.bit_lines(above) and steps[2]["bitn"] == codes.bit_lines(below),
+                     f"boundary {k}: lower bit lines {steps[1]['bitn']} and {steps[2]['bitn']}")
+    record.figures["changed_segment"] = changed_lines
     record.save()
 
 

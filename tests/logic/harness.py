@@ -2,15 +2,19 @@
 rising edge of ref_clk."""
 
 from collections import deque
+from functools import lru_cache
 
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from whetgear import codes
 from whetgear.control import STATE_NAMES, Controller
 
 PERIOD_PS = 10_000
 TAP_PULSE_PS = 2_000
 TAP_SLOTS = 4
-FIELDS = ("band", "fine", "ratio", "en", "lock", "gear", "cal_fail", "flag", "integ", "state")
+FIELDS = ("band", "fine", "ratio", "en", "lock", "gear", "cal_fail", "flag", "lines", "integ", "state")
+# the code lines as whetgear_cosim packs them, from bit 0 up
+LINE_GROUPS = (("bitn", 7), ("seg", 31), ("ba", 4), ("bb", 4), ("bc", 4), ("bd", 4), ("bt", 3))
 # ring phase kept for the mean frequency over the last 32 periods
 PHASE_SAMPLES = 33
 
@@ -26,6 +30,28 @@ def unpack(dout):
 
 def unknown_bits(value):
     return sum(1 for bit in str(value) if bit not in "01")
+
+
+def unpack_lines(lines):
+    """The line groups of the lines vector, each a list of bits from bit 0 up."""
+    groups, shift = {}, 0
+    for name, width in LINE_GROUPS:
+        groups[name] = [(lines >> (shift + k)) & 1 for k in range(width)]
+        shift += width
+    return groups
+
+
+def expected_lines(band, fine):
+    return dict(bitn=codes.bit_lines(fine), seg=codes.segment_lines(fine), **codes.band_lines(band))
+
+
+@lru_cache(maxsize=None)
+def pack_lines(band, fine):
+    groups, lines, shift = expected_lines(band, fine), 0, 0
+    for name, width in LINE_GROUPS:
+        lines |= sum(bit << k for k, bit in enumerate(groups[name])) << shift
+        shift += width
+    return lines
 
 
 class Bench:
@@ -79,17 +105,18 @@ class Bench:
     def twin_outputs(self):
         twin = self.twin
         return dict(band=twin.band, fine=twin.fine, ratio=twin.ratio, en=twin.en, lock=twin.lock, gear=twin.gear,
-                    cal_fail=twin.cal_fail, flag=twin.flag, integ=twin.integ, state=twin.sequencer.state)
+                    cal_fail=twin.cal_fail, flag=twin.flag, lines=pack_lines(twin.band, twin.fine),
+                    integ=twin.integ, state=twin.sequencer.state)
 
     def rtl_outputs(self):
-        dout = self.dut.dout.value
-        unknown = unknown_bits(dout)
+        dout, lines = self.dut.dout.value, self.dut.lines.value
+        unknown = unknown_bits(dout) + unknown_bits(lines)
         self.unknown_outputs += unknown
         if unknown:
             return None
         ctrl = self.dut.dut.ctrl
         outputs = unpack(int(dout))
-        outputs.update(integ=int(ctrl.filter.integ.value), state=int(ctrl.sequencer.state.value))
+        outputs.update(lines=int(lines), integ=int(ctrl.filter.integ.value), state=int(ctrl.sequencer.state.value))
         return outputs
 
     def output(self, name):
@@ -122,7 +149,7 @@ class Bench:
         for _ in range(cycles):
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
-            self.unknown_outputs += unknown_bits(dut.dout.value)
+            self.unknown_outputs += unknown_bits(dut.dout.value) + unknown_bits(dut.lines.value)
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         self.pending = None

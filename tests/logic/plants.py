@@ -135,3 +135,16 @@ class RandomSource:
         if rng.random() < 0.01:
             self.bias_ok = int(rng.random() < 0.8)
 
+
+
+class Quiet:
+    """No sign, no bias_ok and no tap32 edge, for cases that only write registers."""
+
+    def __init__(self):
+        self.early = 0
+        self.bias_ok = 0
+        self.tap32_edges = 0
+        self.tap32_times_s = []
+
+    def cycle(self, band, fine, ratio, en=1):
+        pass

@@ -8,10 +8,19 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from figures import mean_error, rising_edges, worst_latency  # noqa: E402
+from harness import expected_lines, pack_lines, unpack_lines  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", HERE.parents[1] / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
+
+
+def test_code_lines_are_packed_as_the_wrapper_packs_them():
+    # {bt, bd, bc, bb, ba, seg, bitn}: band 32 turns on t1 and band[5] only, fine 2048 segments 16 to 30
+    assert pack_lines(32, 2048) == 0x7f | (0x7fff << (7 + 16)) | (0b011 << 54)
+    assert pack_lines(63, 4095) == 0b111 << 54 | 0xffff << 38
+    for band, fine in [(0, 0), (21, 127), (48, 128), (63, 3967)]:
+        assert unpack_lines(pack_lines(band, fine)) == expected_lines(band, fine)
 
 
 def test_worst_latency_in_both_orders():

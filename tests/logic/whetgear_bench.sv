@@ -15,6 +15,7 @@ module whetgear_bench;
   logic [15:0] reg_wdata = 16'd0;
   logic        tap32 = 1'b0;
   wire  [26:0] dout;
+  wire  [56:0] lines;
 
   logic        early_next = 1'b0;
   logic        bias_ok_next = 1'b0;
@@ -28,8 +29,9 @@ module whetgear_bench;
   logic        tap_go = 1'b0;
 
   whetgear_cosim dut (
-    .din ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
-    .dout(dout)
+    .din  ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
+    .dout (dout),
+    .lines(lines)
   );
 
   always #5 ref_clk = ~ref_clk;
