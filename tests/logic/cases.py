@@ -120,71 +120,6 @@ async def reset_known(dut):
     record.save()
 
 
-async def set_code(bench, address, code):
-    """Writes a band or fine code in hold and runs until the output shows it. Returns the code lines then, or None
-    if the code never arrived."""
-    name = "band" if address == BAND_REGISTER else "fine"
-    await bench.run_writes([(address, code)])
-    await bench.run(3, until=lambda b: b.output(name) == code)
-    if bench.output(name) != code:
-        return None
-    return unpack_lines(bench.output("lines"))
-
-
-def line_misses(seen, band, fine):
-    expected = expected_lines(band, fine)
-    return [name for name in expected if seen[name] != expected[name]]
-
-
-@cocotb.test()
-async def code_lines_every_code(dut):
-    """every fine code and every band code, written through registers 3 and 2 in hold, reaches the code lines as
-    whetgear.codes decodes it"""
-    record = Record("code lines of every fine and band code")
-    bench = await start(dut, plants.Quiet(), record)
-    missed = {}
-    for fine in range(4096):
-        seen = await set_code(bench, FINE_REGISTER, fine)
-        wrong = ["fine never reached"] if seen is None else line_misses(seen, 32, fine)
-        if wrong:
-            missed[f"fine {fine}"] = wrong
-    await set_code(bench, FINE_REGISTER, 2048)
-    for band in range(64):
-        seen = await set_code(bench, BAND_REGISTER, band)
-        wrong = ["band never reached"] if seen is None else line_misses(seen, band, 2048)
-        if wrong:
-            missed[f"band {band}"] = wrong
-    record.figures.update(codes_checked=4096 + 64, codes_missed=len(missed))
-    record.check(not missed, f"{len(missed)} codes with wrong lines, first {dict(list(missed.items())[:4])}")
-    record.save()
-
-
-@cocotb.test()
-async def segment_boundaries(dut):
-    """at every segment boundary, 128 k - 1 to 128 k and back, exactly one segment line changes, the one that
-    whetgear.codes names, so that the segments leave in the order that the fine_carry bench walks"""
-    record = Record("one segment line changes at each segment boundary")
-    bench = await start(dut, plants.Quiet(), record)
-    changed_lines = []
-    for k in range(1, codes.SEGMENTS + 1):
-        below, above = 128 * k - 1, 128 * k
-        expected = [j for j, (low, high) in enumerate(zip(codes.segment_lines(below), codes.segment_lines(above)))
-                    if low != high]
-        steps = [await set_code(bench, FINE_REGISTER, code) for code in (below, above, below)]
-        if None in steps:
-            record.check(False, f"boundary {k}: a code never reached the fine output")
-            continue
-        rising = [j for j in range(codes.SEGMENTS) if steps[0]["seg"][j] != steps[1]["seg"][j]]
-        falling = [j for j in range(codes.SEGMENTS) if steps[1]["seg"][j] != steps[2]["seg"][j]]
-        changed_lines.append(rising[0] if len(rising) == 1 else rising)
-        record.check(rising == expected, f"{below} to {above}: segment lines {rising} changed, expected {expected}")
-        record.check(falling == expected, f"{above} to {below}: segment lines {falling} changed, expected {expected}")
-        record.check(steps[1]["bitn"] == codes.bit_lines(above) and steps[2]["bitn"] == codes.bit_lines(below),
-                     f"boundary {k}: lower bit lines {steps[1]['bitn']} and {steps[2]['bitn']}")
-    record.figures["changed_segment"] = changed_lines
-    record.save()
-
-
 @cocotb.test()
 async def manual_relock(dut):
     """registers 0 to 4 preset the codes and a rising run relocks from them, as the transistor loop bench does"""
@@ -491,4 +426,69 @@ async def random_traffic(dut):
         states.add(bench.output("state"))
     record.figures["states"] = sorted(states)
     record.check(len(states) >= 6, f"only the states {sorted(states)} were reached")
+    record.save()
+
+
+async def set_code(bench, address, code):
+    """Writes a band or fine code in hold and runs until the output shows it. Returns the code lines then, or None
+    if the code never arrived."""
+    name = "band" if address == BAND_REGISTER else "fine"
+    await bench.run_writes([(address, code)])
+    await bench.run(3, until=lambda b: b.output(name) == code)
+    if bench.output(name) != code:
+        return None
+    return unpack_lines(bench.output("lines"))
+
+
+def line_misses(seen, band, fine):
+    expected = expected_lines(band, fine)
+    return [name for name in expected if seen[name] != expected[name]]
+
+
+@cocotb.test()
+async def code_lines_every_code(dut):
+    """every fine code and every band code, written through registers 3 and 2 in hold, reaches the code lines as
+    whetgear.codes decodes it"""
+    record = Record("code lines of every fine and band code")
+    bench = await start(dut, plants.Quiet(), record)
+    missed = {}
+    for fine in range(4096):
+        seen = await set_code(bench, FINE_REGISTER, fine)
+        wrong = ["fine never reached"] if seen is None else line_misses(seen, 32, fine)
+        if wrong:
+            missed[f"fine {fine}"] = wrong
+    await set_code(bench, FINE_REGISTER, 2048)
+    for band in range(64):
+        seen = await set_code(bench, BAND_REGISTER, band)
+        wrong = ["band never reached"] if seen is None else line_misses(seen, band, 2048)
+        if wrong:
+            missed[f"band {band}"] = wrong
+    record.figures.update(codes_checked=4096 + 64, codes_missed=len(missed))
+    record.check(not missed, f"{len(missed)} codes with wrong lines, first {dict(list(missed.items())[:4])}")
+    record.save()
+
+
+@cocotb.test()
+async def segment_boundaries(dut):
+    """at every segment boundary, 128 k - 1 to 128 k and back, exactly one segment line changes, the one that
+    whetgear.codes names, so that the segments leave in the order that the fine_carry bench walks"""
+    record = Record("one segment line changes at each segment boundary")
+    bench = await start(dut, plants.Quiet(), record)
+    changed_lines = []
+    for k in range(1, codes.SEGMENTS + 1):
+        below, above = 128 * k - 1, 128 * k
+        expected = [j for j, (low, high) in enumerate(zip(codes.segment_lines(below), codes.segment_lines(above)))
+                    if low != high]
+        steps = [await set_code(bench, FINE_REGISTER, code) for code in (below, above, below)]
+        if None in steps:
+            record.check(False, f"boundary {k}: a code never reached the fine output")
+            continue
+        rising = [j for j in range(codes.SEGMENTS) if steps[0]["seg"][j] != steps[1]["seg"][j]]
+        falling = [j for j in range(codes.SEGMENTS) if steps[1]["seg"][j] != steps[2]["seg"][j]]
+        changed_lines.append(rising[0] if len(rising) == 1 else rising)
+        record.check(rising == expected, f"{below} to {above}: segment lines {rising} changed, expected {expected}")
+        record.check(falling == expected, f"{above} to {below}: segment lines {falling} changed, expected {expected}")
+        record.check(steps[1]["bitn"] == codes.bit_lines(above) and steps[2]["bitn"] == codes.bit_lines(below),
+                     f"boundary {k}: lower bit lines {steps[1]['bitn']} and {steps[2]['bitn']}")
+    record.figures["changed_segment"] = changed_lines
     record.save()
