@@ -17,24 +17,25 @@ RTL bit for bit at every rising edge of ``ref_clk``. The loop model runs on it.
 Modules
 -------
 
-====================== ========================== =================================================
-Module                 File                       Function
-====================== ========================== =================================================
-``whetgear_ctrl``      rtl/whetgear_ctrl.sv       top, parameters of every sequence, gear and limit
-``whetgear_regs``      rtl/whetgear_regs.sv       register decode, ctrl bits and gain shift
-``whetgear_sequencer`` rtl/whetgear_sequencer.sv  sequences, band and ratio registers, band step,
-                                                  time-out, band moves and ``cal_fail``
-``whetgear_search``    rtl/whetgear_search.sv     tap32 activity check and binary band search
-``whetgear_store``     rtl/whetgear_store.sv      band and integrator of every ratio, carry weights
-``whetgear_average``   rtl/whetgear_average.sv    running mean of the integrator, which the store takes
-``whetgear_filter``    rtl/whetgear_filter.sv     PI filter and its gears
-``whetgear_dsm``       rtl/whetgear_dsm.sv        first-order delta-sigma on the fine code
-``whetgear_lock``      rtl/whetgear_lock.sv       lock detector
-``whetgear_monitor``   rtl/whetgear_monitor.sv    tap32 frequency monitor
-``whetgear_tap_count`` rtl/whetgear_tap_count.sv  tap32 Gray counter and its synchroniser
-``whetgear_sync``      rtl/whetgear_sync.sv       two-flop synchroniser for ``bias_ok``
-``whetgear_cosim``     rtl/whetgear_cosim.sv      single-vector wrapper for d_cosim
-====================== ========================== =================================================
+======================= ========================== =====================================================
+Module                  File                       Function
+======================= ========================== =====================================================
+``whetgear_ctrl``       rtl/whetgear_ctrl.sv       top, parameters of every sequence, gear and limit
+``whetgear_regs``       rtl/whetgear_regs.sv       register decode, ctrl bits and gain shift
+``whetgear_sequencer``  rtl/whetgear_sequencer.sv  sequences, band and ratio registers, band step,
+                                                   time-out, band moves and ``cal_fail``
+``whetgear_search``     rtl/whetgear_search.sv     tap32 activity check and binary band search
+``whetgear_store``      rtl/whetgear_store.sv      band and integrator of every ratio, carry weights
+``whetgear_average``    rtl/whetgear_average.sv    running mean of the integrator, which the store takes
+``whetgear_filter``     rtl/whetgear_filter.sv     PI filter and its gears
+``whetgear_dsm``        rtl/whetgear_dsm.sv        first-order delta-sigma on the fine code
+``whetgear_lock``       rtl/whetgear_lock.sv       lock detector
+``whetgear_monitor``    rtl/whetgear_monitor.sv    tap32 frequency monitor
+``whetgear_tap_count``  rtl/whetgear_tap_count.sv  tap32 Gray counter and its synchroniser
+``whetgear_sync``       rtl/whetgear_sync.sv       two-flop synchroniser for ``bias_ok``
+``whetgear_code_lines`` rtl/whetgear_code_lines.sv band and fine codes to the DAC switch lines
+``whetgear_cosim``      rtl/whetgear_cosim.sv      vector wrapper for d_cosim
+======================= ========================== =====================================================
 
 Ports
 -----
@@ -53,6 +54,14 @@ Port           Direction Description
 ``reg_wdata``  in [15:0] register write data
 ``band``       out [5:0] ring band code
 ``fine``       out[11:0] ring fine code, a higher code raises f
+``seg``        out[30:0] fine DAC segment lines, segment k on while
+                         ``fine[11:7]`` ≤ k
+``bitn``       out [6:0] fine DAC lower-bit lines, ``~fine[6:0]``
+``ba``         out [3:0] tail DAC group a, ``band[3:0]``
+``bb``         out [3:0] tail DAC group b, ``band[3:0]`` while t1
+``bc``         out [3:0] tail DAC group c, ``band[3:0]`` while ``band[5]``
+``bd``         out [3:0] tail DAC group d, ``band[3:0]`` while t3
+``bt``         out [2:0] tail DAC thermometer switches {t3, ``band[5]``, t1}
 ``ratio``      out [2:0] divider ratio, P − 4 (N = 4P)
 ``en``         out       analog enable
 ``lock``       out       lock flag
@@ -62,16 +71,45 @@ Port           Direction Description
                          more
 ============== ========= ======================================================
 
-Every output is a register output or decodes one register, and every output is
-defined from reset on.
+Here t1 is ``band[5] | band[4]`` and t3 is ``band[5] & band[4]``. Every output
+is a register output or decodes one register, and every output is defined from
+reset on.
+
+Code lines
+----------
+
+``whetgear_code_lines`` decodes the band and fine registers into the switch
+lines of the ring's DACs, which reach the analog pins through non-inverting
+kit buffers. The fine code's upper five bits drive the 31 equal segments of
+the fine DAC in ring_core as a thermometer code, and segments leave in index
+order as the code rises. The lower seven bits drive the binary capacitors
+through active-low lines. The tail DAC in ring_dac and its scaled copy in the
+bias cell's replica each take ``band[3:0]`` in four groups of four binary
+switches (a to d) and add three thermometer switches, and ``band[5:4]``
+selects which groups count.
+
+These decoders were kit cells inside the analog cells, 274 PSP instances for
+the fine DAC and 84 each for the band in ring_dac and the bias cell. Their
+outputs hardly move in a transistor run (the band lines never do in the lock
+run), yet ngspice evaluates every one of their devices at every time step, so
+they are placed in the synthesised logic, where they take 76 generic cells.
+``whetgear/codes.py`` is their Python twin, which the analog benches use to
+set their codes and the logic bench compares the RTL with.
+
+The decode is combinational on the band and fine registers, so the lines
+change at the same clock edge as the codes, one decoder delay later. A line
+can pulse while several bits of its code change at one edge, as every bit of
+the fine code does from 2047 to 2048. The flow has not yet looked at these
+pulses or at the buffers' skew.
 
 Co-simulation vectors
 ---------------------
 
 Verilator's ``vlnggen`` reorders the ports of the top level, so ``whetgear_cosim``
-packs every input into ``din`` and every output into ``dout``. Bits 0 to 24 of
-``dout`` are where they were in the first loop, and ``cal_fail`` and ``flag``
-are placed above them.
+packs every input into ``din``, the control outputs into ``dout`` and the code
+lines into ``lines``. The lines need a vector of their own because ``vlnggen``
+takes no port wider than 64 bits. Bits 0 to 24 of ``dout`` are where they
+were in the first loop, and ``cal_fail`` and ``flag`` are placed above them.
 
 =============== =================== ================ =================
 ``din`` bits    Signal              ``dout`` bits    Signal
@@ -86,12 +124,26 @@ are placed above them.
 25:10           ``reg_wdata[15:0]`` 26               ``flag``
 =============== =================== ================ =================
 
+================ =================
+``lines`` bits   Signal
+================ =================
+6:0              ``bitn[6:0]``
+37:7             ``seg[30:0]``
+41:38            ``ba[3:0]``
+45:42            ``bb[3:0]``
+49:46            ``bc[3:0]``
+53:50            ``bd[3:0]``
+56:54            ``bt[2:0]``
+================ =================
+
 A d_cosim instance lists each vector from its top bit, so ``din[25]`` is the
-first node of the input list and ``ref_clk`` the last, and ``dout[26]``
-(``flag``) is the first node of the output list. An instance must list all 27
-outputs. With the 25 nodes of the first loop ngspice only warns ("mismatched
-XSPICE/co-simulator output counts: 25/27") and maps the nodes to the top 25
-bits, so every output moves by two bits. Nodes are named without brackets,
+first node of the input list and ``ref_clk`` the last. Verilator places the
+32-bit ``dout`` ahead of the 64-bit ``lines`` whatever their order in the
+source, so the output list runs from ``dout[26]`` (``flag``) to ``dout[0]`` and
+then from ``lines[56]`` to ``lines[0]``. An instance must list all 84 outputs.
+ngspice only warns when the counts differ ("mismatched XSPICE/co-simulator
+output counts"), and with the first loop's 25 nodes against 27 outputs every
+output moved by two bits. Nodes are named without brackets,
 because brackets delimit vectors on an XSPICE instance line.
 
 ``make verilator`` builds ``build/verilator/whetgear_cosim.so`` with ``ngspice
@@ -512,15 +564,23 @@ in powers of two.
 Verification
 ------------
 
-``tests/test_rtl.py`` lints the sources with ``verilator --lint-only -Wall``
-and runs ``tests/rtl/whetgear_tb.sv``, a self-checking Icarus testbench of 13
+``tests/test_rtl.py`` lints the sources with ``verilator --lint-only -Wall``,
+once with ``whetgear_cosim`` and once with ``whetgear_ctrl`` as the top, and
+runs ``tests/rtl/whetgear_tb.sv``, a self-checking Icarus testbench of 13
 cases around a sampled phase model. Its slip case gives the project row
-false_lock_slip through ``benches/rtl_cases.py``. ``tests/test_control.py``
-checks the twin on known answers.
+false_lock_slip through ``benches/rtl_cases.py``. The testbench counts unknown
+bits of ``dout`` and ``lines`` while reset is asserted and after each of its
+two releases, and checks the code lines against its own decode after reset
+and after a preset. ``benches/rtl_cases.py`` prints the count as
+``rtl_unknown_outputs`` and exits with an error when it is not 0, because no
+row judges it. ``tests/test_control.py`` checks the twin on known answers.
 
 ``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
-(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design to 29819
-generic cells with 849 flip-flops and no latch (run s12). It was 29431 and
+(every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design with the
+code-line decoder to 29815 generic cells with 849 flip-flops and no latch. The
+decoder alone maps to 76 cells and no flip-flop, but ABC maps the flattened
+design as a whole, so the total fell by 4 from the 29819 cells and 849
+flip-flops before it (run s12). It was 29431 and
 846 before the band-end preset, the relock gear's stall release and the
 present reset carry weights, and 29349 and 844 before the band move's restart through the relock
 gear. Before the carry weights it
@@ -538,7 +598,8 @@ analog side (``whetgear/plant.py``) at the typical parameters of
 ``tests/cases/plant_typ.json``, with its seeded detector and ring noise. Each
 case runs the twin in step with the RTL and fails on any edge where an output,
 the integrator or the sequencer state differs, and on any unknown output bit.
-The cases write the gain shift for each ratio and the carry weights of every
+The code lines are compared at every edge with ``whetgear/codes.py`` applied
+to the twin's band and fine code. The cases write the gain shift for each ratio and the carry weights of every
 ratio, as software would, from the plant's fine step near each target. The
 plant's parameters keep their own copy of the frequency map, so the harness
 changes the map only by rebuilding them (``plants.remap``).
@@ -560,6 +621,17 @@ confirmed, because the ring's flicker moves the centre code at N = 24 by up to
 16000 cycles, so that the ramp, 100 times faster than a real one, leaves the
 integrator behind by less than a code.
 
+Two cases check the decoder on its own codes with the plant quiet and the
+filter in hold. One writes every fine code from 0 to 4095 through register 3
+(at band 32) and every band from 0 to 63 through register 2 (at fine 2048),
+and compares each group of lines with ``whetgear/codes.py`` once the code
+reaches the output. The other steps the fine code across every segment
+boundary, from 128k − 1 to 128k and back, and checks that exactly one segment
+line changes each way and that it is the one ``codes.segment_lines`` names.
+The RTL's segments then leave in the order that the fine_carry bench walks. Both
+fail on a decoder with two segment lines swapped, and the first also on
+swapped tail-group or lower-bit lines.
+
 Results
 -------
 
@@ -568,49 +640,55 @@ build/runs/NAME -j 1`` (typical, on the loop model) with the typical parameters
 that the model bench measured on the schematic, first of the single ring
 (run main2, made in a copy of the project with the first ring's parameters)
 and then of the split ring (run split3), which ``tests/cases/plant_typ.json``
-now holds. A run takes 40 to 60 s of CPU.
+now holds. Run logic2 (``--samples 0 -j 1``) is the split ring with the
+code-line decoder in the logic and the bench's 16 cases.
 
-========================= =========== ==========
-Figure                    First ring  Split ring
-========================= =========== ==========
-``failures``              0           0
-``cases``                 13          13
-``unknown_outputs``       0           0
-``monitor_detect_cycles`` 257         257
-``monitor_false_flags``   0           0
-CPU (s)                   46          38
-========================= =========== ==========
+========================= =========== ========== ==========
+Figure                    First ring  Split ring logic2
+========================= =========== ========== ==========
+``failures``              0           0          0
+``cases``                 13          13         16
+``unknown_outputs``       0           0          0
+``monitor_detect_cycles`` 257         257        257
+``monitor_false_flags``   0           0          0
+CPU (s)                   46          38         24
+========================= =========== ========== ==========
 
-The cases gave these figures on the split ring.
+The cases gave these figures in run logic2.
 
 == =========================================================== ====== ====================================================
 #  Case                                                        Result Figures
 == =========================================================== ====== ====================================================
 1  every output known during and after reset, and after a      pass   0 unknown bits
    second reset in the middle of a cold start
-2  preset through registers 0 to 4 and manual relock from a    pass   lock 90 cycles after the run write
+2  preset through registers 0 to 4 and manual relock from a    pass   lock 91 cycles after the run write
    1 ns error at N = 32
 3  cold start at every N                                       pass   lock 675 to 698 cycles (6.8 to 7.0 µs) after the
                                                                       start write, mean frequency -106 to +122 ppm
-4  relock between visited ratios, and the drift carried from   pass   63 to 76 cycles from the ratio write to lock, no
-   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 3.5 codes off
+4  relock between visited ratios, and the drift carried from   pass   64 to 78 cycles from the ratio write to lock, no
+   N = 16 to N = 24 after 20 K of warming                             search; the N = 24 preload 3.6 codes off
 5  calibration that can't succeed: map at 0.6 of typical,      pass   failed 823 cycles after the start write, after the
    N = 32                                                             search and its retry, and no lock
 6  calibration that can't succeed: the ring never runs         pass   failed after two time-outs (4000 cycles), no lock
 7  start with the oscillator late (3 µs)                       pass   lock 936 cycles after the start write
-8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 257 cycles, least 97
+8  monitor flags a 2 % frequency step at every N, at 20        pass   worst 257 cycles, least 73
    onsets over the window phase and both signs
 9  locked runs with seeded noise raise no flag: 3000 cycles    pass   0 flags, lock held
    at every N and five ratio changes in lock
 10 band move at N = 16 after a step of the centre into the     pass   band 6 to 7, fine code 3053 after the move, lock
-   top eighth, relocked without the frequency gear within             77 cycles after the move (run bench1)
+   top eighth, relocked without the frequency gear within             77 cycles after the move
    100 cycles
-11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3850, lock after 631 cycles,
+11 lock at band 63 with the fine code in its top eighth        pass   band 63, fine code 3853, lock after 649 cycles,
                                                                       no ``cal_fail``
-12 ``cal_fail`` after three band moves (target in a gap        pass   bands 27, 26, 27, 26, then failed
+12 cold start at band 0 with the target at fine 256            pass   band 0, fine code 249, lock after 683 cycles,
+                                                                      mean frequency -51 ppm
+13 ``cal_fail`` after three band moves (target in a gap        pass   bands 27, 26, 27, 26, then failed
    between bands)
-13 random register traffic, signs and tap32 edges over         pass   all seven sequencer states reached
+14 random register traffic, signs and tap32 edges over         pass   all seven sequencer states reached
    12000 cycles
+15 code lines of every fine and every band code                pass   4160 codes, none with a wrong line
+16 one segment line changes at each segment boundary           pass   segment k − 1 changes between 128k − 1 and 128k,
+                                                                      for k = 1 to 31, both ways
 == =========================================================== ====== ====================================================
 
 The split ring's noise is that of the first ring (4.9 ps rms of random walk a
@@ -625,8 +703,8 @@ to the case's 100 cycles is 2 cycles there.
 Case 10 was tightened with the band move's restart through the relock gear.
 It now also fails when the frequency gear runs after the move or lock comes
 more than 100 cycles after it. Run bench1 (``signoff sim
-signoff/whetgear.toml logic --samples 0 -j 1``, split ring) passed all 13
-cases with the figures above, and case 10 locked 77 cycles after the move.
+signoff/whetgear.toml logic --samples 0 -j 1``, split ring) passed the 13
+cases of the time, and case 10 locked 77 cycles after the move.
 The same case on the former logic (commit c2f7b5d, in a copy of the project,
 ``python3 benches/logic.py``, run oldbench) failed: lock came 146 cycles after
 the move, through the frequency gear.
@@ -651,3 +729,5 @@ The fault ``tests/faults/logic_monitor_shift.patch`` makes the monitor expect
 (``python3 benches/logic.py``), the bench gave ``monitor_false_flags`` 45 and
 six failed cases on either ring (71 s of CPU on the first ring with an entry
 gain of 16 steps, 53 s on the split ring), so the row monitor_false fails.
+With the code-line decoder and 16 cases it gave the same 45 flags and six
+failed cases, and ``monitor_detect_cycles`` 712 (28 s of CPU).
