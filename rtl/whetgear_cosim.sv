@@ -1,13 +1,16 @@
 `timescale 1ns / 1ps
 
-// vlnggen reorders the ports of the top, so every input is packed into din and
-// the outputs into dout and lines, each from its top bit in a d_cosim instance.
-// vlnggen takes no port over 64 bits, and Verilator lists the 32-bit dout
-// ahead of the 64-bit lines whatever their order here.
+// vlnggen reorders the ports of the top, so the inputs are packed into din and
+// the outputs into dout, lines and seg_lines. ngspice's shim tests an output bit
+// with an int shift (1 << i), which reads bit 31 and above wrongly, so no port
+// may be wider than 31 bits. Verilator keeps the declaration order of ports that
+// share a container, so a d_cosim instance lists dout from bit 26, lines from
+// bit 25 and seg_lines from bit 30, 84 outputs in all.
 module whetgear_cosim (
   input  logic [25:0] din,
   output logic [26:0] dout,
-  output logic [56:0] lines
+  output logic [25:0] lines,
+  output logic [30:0] seg_lines
 );
 
   logic [5:0]  band;
@@ -46,7 +49,8 @@ module whetgear_cosim (
     .flag     (flag)
   );
 
-  assign dout  = {flag, cal_fail, gear, lock, en, ratio, fine, band};
-  assign lines = {bt, bd, bc, bb, ba, seg, bitn};
+  assign dout = {flag, cal_fail, gear, lock, en, ratio, fine, band};
+  assign lines = {bt, bd, bc, bb, ba, bitn};
+  assign seg_lines = seg;
 
 endmodule

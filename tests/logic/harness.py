@@ -13,8 +13,9 @@ PERIOD_PS = 10_000
 TAP_PULSE_PS = 2_000
 TAP_SLOTS = 4
 FIELDS = ("band", "fine", "ratio", "en", "lock", "gear", "cal_fail", "flag", "lines", "integ", "state")
-# the code lines as whetgear_cosim packs them, from bit 0 up
-LINE_GROUPS = (("bitn", 7), ("seg", 31), ("ba", 4), ("bb", 4), ("bc", 4), ("bd", 4), ("bt", 3))
+# the code-line ports of whetgear_cosim and their groups, from bit 0 up
+LINE_PORTS = (("lines", (("bitn", 7), ("ba", 4), ("bb", 4), ("bc", 4), ("bd", 4), ("bt", 3))),
+              ("seg_lines", (("seg", 31),)))
 # ring phase kept for the mean frequency over the last 32 periods
 PHASE_SAMPLES = 33
 
@@ -32,12 +33,14 @@ def unknown_bits(value):
     return sum(1 for bit in str(value) if bit not in "01")
 
 
-def unpack_lines(lines):
-    """The line groups of the lines vector, each a list of bits from bit 0 up."""
-    groups, shift = {}, 0
-    for name, width in LINE_GROUPS:
-        groups[name] = [(lines >> (shift + k)) & 1 for k in range(width)]
-        shift += width
+def unpack_lines(ports):
+    """The line groups of the values of lines and seg_lines, each a list of bits from bit 0 up."""
+    groups = {}
+    for value, (_, layout) in zip(ports, LINE_PORTS):
+        shift = 0
+        for name, width in layout:
+            groups[name] = [(value >> (shift + k)) & 1 for k in range(width)]
+            shift += width
     return groups
 
 
@@ -47,11 +50,19 @@ def expected_lines(band, fine):
 
 @lru_cache(maxsize=None)
 def pack_lines(band, fine):
-    groups, lines, shift = expected_lines(band, fine), 0, 0
-    for name, width in LINE_GROUPS:
-        lines |= sum(bit << k for k, bit in enumerate(groups[name])) << shift
-        shift += width
-    return lines
+    """The values of lines and seg_lines for a band and fine code."""
+    groups, ports = expected_lines(band, fine), []
+    for _, layout in LINE_PORTS:
+        value, shift = 0, 0
+        for name, width in layout:
+            value |= sum(bit << k for k, bit in enumerate(groups[name])) << shift
+            shift += width
+        ports.append(value)
+    return tuple(ports)
+
+
+def output_values(dut):
+    return [dut.dout.value, *(getattr(dut, port).value for port, _ in LINE_PORTS)]
 
 
 class Bench:
@@ -109,14 +120,15 @@ class Bench:
                     integ=twin.integ, state=twin.sequencer.state)
 
     def rtl_outputs(self):
-        dout, lines = self.dut.dout.value, self.dut.lines.value
-        unknown = unknown_bits(dout) + unknown_bits(lines)
+        dout, *lines = output_values(self.dut)
+        unknown = sum(unknown_bits(value) for value in (dout, *lines))
         self.unknown_outputs += unknown
         if unknown:
             return None
         ctrl = self.dut.dut.ctrl
         outputs = unpack(int(dout))
-        outputs.update(lines=int(lines), integ=int(ctrl.filter.integ.value), state=int(ctrl.sequencer.state.value))
+        outputs.update(lines=tuple(map(int, lines)), integ=int(ctrl.filter.integ.value),
+                       state=int(ctrl.sequencer.state.value))
         return outputs
 
     def output(self, name):
@@ -149,7 +161,7 @@ class Bench:
         for _ in range(cycles):
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
-            self.unknown_outputs += unknown_bits(dut.dout.value) + unknown_bits(dut.lines.value)
+            self.unknown_outputs += sum(unknown_bits(value) for value in output_values(dut))
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         self.pending = None

@@ -16,11 +16,14 @@ spec.loader.exec_module(logic)
 
 
 def test_code_lines_are_packed_as_the_wrapper_packs_them():
-    # {bt, bd, bc, bb, ba, seg, bitn}: band 32 turns on t1 and band[5] only, fine 2048 segments 16 to 30
-    assert pack_lines(32, 2048) == 0x7f | (0x7fff << (7 + 16)) | (0b011 << 54)
-    assert pack_lines(63, 4095) == 0b111 << 54 | 0xffff << 38
+    # lines is {bt, bd, bc, bb, ba, bitn} and seg_lines is seg
+    # band 32 turns on t1 and band[5] only, fine 2048 segments 16 to 30
+    assert pack_lines(32, 2048) == (0x7f | 0b011 << 23, 0x7fff << 16)
+    assert pack_lines(63, 4095) == (0b111 << 23 | 0xffff << 7, 0)
+    assert pack_lines(0, 0) == (0x7f, 0x7fff_ffff)
     for band, fine in [(0, 0), (21, 127), (48, 128), (63, 3967)]:
         assert unpack_lines(pack_lines(band, fine)) == expected_lines(band, fine)
+        assert all(value >> 31 == 0 for value in pack_lines(band, fine))
 
 
 def test_worst_latency_in_both_orders():

@@ -15,7 +15,8 @@ module whetgear_bench;
   logic [15:0] reg_wdata = 16'd0;
   logic        tap32 = 1'b0;
   wire  [26:0] dout;
-  wire  [56:0] lines;
+  wire  [25:0] lines;
+  wire  [30:0] seg_lines;
 
   logic        early_next = 1'b0;
   logic        bias_ok_next = 1'b0;
@@ -29,9 +30,10 @@ module whetgear_bench;
   logic        tap_go = 1'b0;
 
   whetgear_cosim dut (
-    .din  ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
-    .dout (dout),
-    .lines(lines)
+    .din      ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
+    .dout     (dout),
+    .lines    (lines),
+    .seg_lines(seg_lines)
   );
 
   always #5 ref_clk = ~ref_clk;

@@ -16,12 +16,14 @@ module whetgear_tb;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   wire  [26:0] dout;
-  wire  [56:0] lines;
+  wire  [25:0] lines;
+  wire  [30:0] seg_lines;
 
   whetgear_cosim dut (
-    .din  ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
-    .dout (dout),
-    .lines(lines)
+    .din      ({reg_wdata, reg_addr, reg_we, bias_ok, tap32, early, rst_n, ref_clk}),
+    .dout     (dout),
+    .lines    (lines),
+    .seg_lines(seg_lines)
   );
 
   wire [5:0]  band  = dout[5:0];
@@ -109,11 +111,11 @@ module whetgear_tb;
     rst_n = 1'b0;
     repeat (3) begin
       @(negedge ref_clk);
-      unknown_outputs += count_unknown({lines, dout});
+      unknown_outputs += count_unknown({seg_lines, lines, dout});
     end
     rst_n = 1'b1;
     @(negedge ref_clk);
-    unknown_outputs += count_unknown({lines, dout});
+    unknown_outputs += count_unknown({seg_lines, lines, dout});
   endtask
 
   task automatic preset(input int ratio_code, input int band_code, input int fine_code);
@@ -175,7 +177,8 @@ module whetgear_tb;
     return n;
   endfunction
 
-  // code lines as the analog cells expect them, written apart from the RTL's decoder
+  // code lines as the analog cells expect them, written apart from the RTL's decoder,
+  // in the order {seg_lines, lines}
   function automatic logic [56:0] expected_lines(input logic [5:0] band_code, input logic [11:0] fine_code);
     logic [30:0] seg;
     logic [3:0]  low;
@@ -185,7 +188,7 @@ module whetgear_tb;
     low = band_code[3:0];
     t1  = band_code[5] | band_code[4];
     t3  = band_code[5] & band_code[4];
-    return {t3, band_code[5], t1, low & {4{t3}}, low & {4{band_code[5]}}, low & {4{t1}}, low, seg,
+    return {seg, t3, band_code[5], t1, low & {4{t3}}, low & {4{band_code[5]}}, low & {4{t1}}, low,
             ~fine_code[6:0]};
   endfunction
 
@@ -205,10 +208,12 @@ module whetgear_tb;
 
     begin_case("every output known after reset");
     reset_dut();
-    check(unknown_outputs == 0, $sformatf("%0d output bits unknown: %b %b", unknown_outputs, lines, dout));
+    check(unknown_outputs == 0,
+          $sformatf("%0d output bits unknown: %b %b %b", unknown_outputs, seg_lines, lines, dout));
     check(gear == 2'd0 && lock == 1'b0 && en == 1'b0, "reset state is hold, unlocked, disabled");
     check(fine == 12'd2048 && band == 6'd32 && ratio == 3'd0, $sformatf("reset codes band %0d fine %0d ratio %0d", band, fine, ratio));
-    check(lines === expected_lines(6'd32, 12'd2048), $sformatf("code lines %b after reset", lines));
+    check({seg_lines, lines} === expected_lines(6'd32, 12'd2048),
+          $sformatf("code lines %b %b after reset", seg_lines, lines));
     end_case();
 
     begin_case("register preset reaches the outputs");
@@ -216,7 +221,8 @@ module whetgear_tb;
     check(ratio == 3'd4, $sformatf("ratio %0d", ratio));
     check(band == 6'd39, $sformatf("band %0d", band));
     check(fine == 12'd1931, $sformatf("fine %0d", fine));
-    check(lines === expected_lines(6'd39, 12'd1931), $sformatf("code lines %b for band 39, fine 1931", lines));
+    check({seg_lines, lines} === expected_lines(6'd39, 12'd1931),
+          $sformatf("code lines %b %b for band 39, fine 1931", seg_lines, lines));
     check(en == 1'b1 && gear == 2'd0, $sformatf("en %b gear %0d", en, gear));
     write_register(4'd3, 16'd77);
     repeat (2) @(negedge ref_clk);
@@ -406,7 +412,8 @@ module whetgear_tb;
 
     begin_case("every output known after a second reset");
     reset_dut();
-    check(unknown_outputs == 0, $sformatf("%0d output bits unknown: %b %b", unknown_outputs, lines, dout));
+    check(unknown_outputs == 0,
+          $sformatf("%0d output bits unknown: %b %b %b", unknown_outputs, seg_lines, lines, dout));
     check(gear == 2'd0 && lock == 1'b0, "reset state");
     end_case();
 
