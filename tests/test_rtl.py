@@ -56,6 +56,16 @@ def test_bench_reports_every_case(bench_log):
     assert "timeout" not in bench_log
 
 
+# ngspice's Verilator shim reads an output bit as name & (1 << i) with an int shift
+def test_cosim_ports_fit_the_shim():
+    text = (ROOT / "rtl" / "whetgear_cosim.sv").read_text()
+    ports = re.findall(r"^\s*(input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", text, re.M)
+    assert [(direction, name) for direction, _, name in ports] == [
+        ("input", "din"), ("output", "dout"), ("output", "lines"), ("output", "seg_lines")]
+    assert all(int(msb or 0) <= 30 for _, msb, _ in ports)
+    assert sum(int(msb or 0) + 1 for direction, msb, _ in ports if direction == "output") == 84
+
+
 # whetgear_ctrl is the top that synthesis sees
 @pytest.mark.parametrize("top", ["whetgear_cosim", "whetgear_ctrl"])
 def test_verilator_lint(top):
@@ -66,12 +76,17 @@ def test_verilator_lint(top):
     assert lint.returncode == 0, lint.stdout + lint.stderr
 
 
-def test_bench_sees_an_unknown_code_line(tmp_path):
+# one line of each port, lines and seg_lines
+@pytest.mark.parametrize("line, broken_line", [
+    ("assign bitn = ~fine[6:0];", "assign bitn = ~fine[6:0] ^ {6'd0, 1'bx};"),
+    ("seg[k] = fine[11:7] <= 5'(k);", "seg[k] = k == 30 ? 1'bx : fine[11:7] <= 5'(k);"),
+])
+def test_bench_sees_an_unknown_code_line(tmp_path, line, broken_line):
     decoder = ROOT / "rtl" / "whetgear_code_lines.sv"
     broken = tmp_path / decoder.name
     text = decoder.read_text()
-    assert text.count("assign bitn = ~fine[6:0];") == 1
-    broken.write_text(text.replace("assign bitn = ~fine[6:0];", "assign bitn = ~fine[6:0] ^ {6'd0, 1'bx};"))
+    assert text.count(line) == 1
+    broken.write_text(text.replace(line, broken_line))
     log = run_bench([broken if path == decoder else path for path in RTL], tmp_path)
     cases, failures, unknown = map(int, SUMMARY.search(log).groups())
     assert unknown > 0 and failures > 0, log
