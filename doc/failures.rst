@@ -777,6 +777,17 @@ Logic
        run on it.
      - model, ``cold_start_figures`` with ``freq_bits`` 5 and
        ``freq_changes`` 4, run cold
+   * - Bits 31 to 56 of the 57-bit ``lines`` port of ``whetgear_cosim``
+       (segments 24 to 30 and every tail DAC line) would reach a d_cosim
+       instance wrong
+     - ngspice's Verilator shim tests each output bit as
+       ``name & (1 << i)`` with an int shift. The shift overflows at bit 31,
+       and bits 32 and up come back as lower bits.
+     - The code lines are split into ``lines[25:0]`` and
+       ``seg_lines[30:0]``, so no port is wider than 31 bits.
+       ``tests/test_rtl.py`` checks the widths.
+     - the shim's source (``verilator_shim.cpp``, the ``VL_DATA`` macros),
+       not a run, because no deck listed the code lines yet
 
 Behavioural loop
 ----------------

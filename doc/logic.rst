@@ -107,9 +107,11 @@ Co-simulation vectors
 
 Verilator's ``vlnggen`` reorders the ports of the top level, so ``whetgear_cosim``
 packs every input into ``din``, the control outputs into ``dout`` and the code
-lines into ``lines``. The lines need a vector of their own because ``vlnggen``
-takes no port wider than 64 bits. Bits 0 to 24 of ``dout`` are where they
-were in the first loop, and ``cal_fail`` and ``flag`` are placed above them.
+lines into ``lines`` and ``seg_lines``. No port may be wider than 31 bits. The
+ngspice shim that ``vlnggen`` compiles tests a port bit as ``name & (1 << i)``
+with an int shift, which overflows from bit 31 on, and bits 32 and up come back
+as lower bits. Bits 0 to 24 of ``dout`` are where they were in the first loop,
+and ``cal_fail`` and ``flag`` are placed above them.
 
 =============== =================== ================ =================
 ``din`` bits    Signal              ``dout`` bits    Signal
@@ -124,23 +126,25 @@ were in the first loop, and ``cal_fail`` and ``flag`` are placed above them.
 25:10           ``reg_wdata[15:0]`` 26               ``flag``
 =============== =================== ================ =================
 
-================ =================
-``lines`` bits   Signal
-================ =================
-6:0              ``bitn[6:0]``
-37:7             ``seg[30:0]``
-41:38            ``ba[3:0]``
-45:42            ``bb[3:0]``
-49:46            ``bc[3:0]``
-53:50            ``bd[3:0]``
-56:54            ``bt[2:0]``
-================ =================
+================ ============= ==================== =============
+``lines`` bits   Signal        ``seg_lines`` bits   Signal
+================ ============= ==================== =============
+6:0              ``bitn[6:0]`` 30:0                 ``seg[30:0]``
+10:7             ``ba[3:0]``
+14:11            ``bb[3:0]``
+18:15            ``bc[3:0]``
+22:19            ``bd[3:0]``
+25:23            ``bt[2:0]``
+================ ============= ==================== =============
 
 A d_cosim instance lists each vector from its top bit, so ``din[25]`` is the
-first node of the input list and ``ref_clk`` the last. Verilator places the
-32-bit ``dout`` ahead of the 64-bit ``lines`` whatever their order in the
-source, so the output list runs from ``dout[26]`` (``flag``) to ``dout[0]`` and
-then from ``lines[56]`` to ``lines[0]``. An instance must list all 84 outputs.
+first node of the input list and ``ref_clk`` the last. Verilator groups the
+ports of the top by the width of their container (8, 16, 32 and 64 bits) and
+keeps the source order within a group. The three outputs are all in the 32-bit
+group, so the output list runs from ``dout[26]`` (``flag``) to ``dout[0]``, then
+from ``lines[25]`` to ``lines[0]`` and then from ``seg_lines[30]`` to
+``seg_lines[0]``. ``build/verilator/_obj_dir/outputs.h`` shows the order after
+``make verilator``. An instance must list all 84 outputs.
 ngspice only warns when the counts differ ("mismatched XSPICE/co-simulator
 output counts"), and with the first loop's 25 nodes against 27 outputs every
 output moved by two bits. Nodes are named without brackets,
@@ -569,11 +573,14 @@ once with ``whetgear_cosim`` and once with ``whetgear_ctrl`` as the top, and
 runs ``tests/rtl/whetgear_tb.sv``, a self-checking Icarus testbench of 13
 cases around a sampled phase model. Its slip case gives the project row
 false_lock_slip through ``benches/rtl_cases.py``. The testbench counts unknown
-bits of ``dout`` and ``lines`` while reset is asserted and after each of its
-two releases, and checks the code lines against its own decode after reset
-and after a preset. ``benches/rtl_cases.py`` prints the count as
+bits of ``dout``, ``lines`` and ``seg_lines`` while reset is asserted and after
+each of its two releases, and checks the code lines against its own decode
+after reset and after a preset. ``benches/rtl_cases.py`` prints the count as
 ``rtl_unknown_outputs`` and exits with an error when it is not 0, because no
-row judges it. ``tests/test_control.py`` checks the twin on known answers.
+row judges it. ``tests/test_rtl.py`` also checks that the ports of
+``whetgear_cosim`` are the four above and none is wider than 31 bits, and that
+the testbench counts an unknown line in either code-line port.
+``tests/test_control.py`` checks the twin on known answers.
 
 ``yosys -p "read_slang --top whetgear_ctrl rtl/…; synth -top whetgear_ctrl"``
 (every file of ``rtl/`` but ``whetgear_cosim.sv``) maps the design with the
