@@ -1,10 +1,16 @@
 `timescale 1ns / 1ps
 
-// vlnggen reorders the ports of the top, so every input is packed into din and
-// every output into dout, and a d_cosim instance lists each from its top bit
+// vlnggen reorders the ports of the top, so the inputs are packed into din and
+// the outputs into dout, lines and seg_lines. ngspice's shim tests an output bit
+// with an int shift (1 << i), which reads bit 31 and above wrongly, so no port
+// may be wider than 31 bits. Verilator keeps the declaration order of ports that
+// share a container, so a d_cosim instance lists dout from bit 26, lines from
+// bit 25 and seg_lines from bit 30, 84 outputs in all.
 module whetgear_cosim (
   input  logic [25:0] din,
-  output logic [26:0] dout
+  output logic [26:0] dout,
+  output logic [25:0] lines,
+  output logic [30:0] seg_lines
 );
 
   logic [5:0]  band;
@@ -12,6 +18,10 @@ module whetgear_cosim (
   logic [2:0]  ratio;
   logic        en, lock, cal_fail, flag;
   logic [1:0]  gear;
+  logic [30:0] seg;
+  logic [6:0]  bitn;
+  logic [3:0]  ba, bb, bc, bd;
+  logic [2:0]  bt;
 
   whetgear_ctrl ctrl (
     .ref_clk  (din[0]),
@@ -24,6 +34,13 @@ module whetgear_cosim (
     .reg_wdata(din[25:10]),
     .band     (band),
     .fine     (fine),
+    .seg      (seg),
+    .bitn     (bitn),
+    .ba       (ba),
+    .bb       (bb),
+    .bc       (bc),
+    .bd       (bd),
+    .bt       (bt),
     .ratio    (ratio),
     .en       (en),
     .lock     (lock),
@@ -33,5 +50,7 @@ module whetgear_cosim (
   );
 
   assign dout = {flag, cal_fail, gear, lock, en, ratio, fine, band};
+  assign lines = {bt, bd, bc, bb, ba, bitn};
+  assign seg_lines = seg;
 
 endmodule

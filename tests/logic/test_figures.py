@@ -8,10 +8,22 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from figures import mean_error, rising_edges, worst_latency  # noqa: E402
+from harness import expected_lines, pack_lines, unpack_lines  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", HERE.parents[1] / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
+
+
+def test_code_lines_are_packed_as_the_wrapper_packs_them():
+    # lines is {bt, bd, bc, bb, ba, bitn} and seg_lines is seg
+    # band 32 turns on t1 and band[5] only, fine 2048 segments 16 to 30
+    assert pack_lines(32, 2048) == (0x7f | 0b011 << 23, 0x7fff << 16)
+    assert pack_lines(63, 4095) == (0b111 << 23 | 0xffff << 7, 0)
+    assert pack_lines(0, 0) == (0x7f, 0x7fff_ffff)
+    for band, fine in [(0, 0), (21, 127), (48, 128), (63, 3967)]:
+        assert unpack_lines(pack_lines(band, fine)) == expected_lines(band, fine)
+        assert all(value >> 31 == 0 for value in pack_lines(band, fine))
 
 
 def test_worst_latency_in_both_orders():
