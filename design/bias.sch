@@ -7,17 +7,16 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vdd}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=en}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=band[5]}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=band[4]}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=band[3]}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=band[2]}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=band[1]}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=band[0]}
-C {opin.sym} -400 360 0 0 {name=p10 lab=vload}
-C {opin.sym} -400 400 0 0 {name=p11 lab=vbn}
-C {opin.sym} -400 440 0 0 {name=p12 lab=vbcml}
-C {iopin.sym} -400 480 0 0 {name=p13 lab=ibp_c2c}
-C {opin.sym} -400 520 0 0 {name=p14 lab=bias_ok}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=ba[3:0]}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=bb[3:0]}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=bc[3:0]}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=bd[3:0]}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=bt[2:0]}
+C {opin.sym} -400 360 0 0 {name=p9 lab=vload}
+C {opin.sym} -400 400 0 0 {name=p10 lab=vbn}
+C {opin.sym} -400 440 0 0 {name=p11 lab=vbcml}
+C {iopin.sym} -400 480 0 0 {name=p12 lab=ibp_c2c}
+C {opin.sym} -400 520 0 0 {name=p13 lab=bias_ok}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=10u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n1}
@@ -178,7 +177,7 @@ C {lab_pin.sym} 340 1960 0 1 {name=l102 sig_type=std_logic lab=GND}
 T {88 units; the replica is two stages' loads and tails in parallel} 280 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1960 0 0 {name=M22 w=0.25u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 1930 0 1 {name=l103 sig_type=std_logic lab=rs0}
-C {lab_pin.sym} 620 1960 0 0 {name=l104 sig_type=std_logic lab=band[0]}
+C {lab_pin.sym} 620 1960 0 0 {name=l104 sig_type=std_logic lab=ba[0]}
 C {lab_pin.sym} 660 1990 0 1 {name=l105 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 1960 0 1 {name=l106 sig_type=std_logic lab=GND}
 T {band bit 0} 600 2010 0 0 0.2 0.2 {}
@@ -190,7 +189,7 @@ C {lab_pin.sym} 980 1960 0 1 {name=l110 sig_type=std_logic lab=GND}
 T {2 units} 920 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1960 0 0 {name=M24 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 1930 0 1 {name=l111 sig_type=std_logic lab=rs1}
-C {lab_pin.sym} 1260 1960 0 0 {name=l112 sig_type=std_logic lab=band[1]}
+C {lab_pin.sym} 1260 1960 0 0 {name=l112 sig_type=std_logic lab=ba[1]}
 C {lab_pin.sym} 1300 1990 0 1 {name=l113 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 1960 0 1 {name=l114 sig_type=std_logic lab=GND}
 T {band bit 1} 1240 2010 0 0 0.2 0.2 {}
@@ -202,7 +201,7 @@ C {lab_pin.sym} 1620 1960 0 1 {name=l118 sig_type=std_logic lab=GND}
 T {4 units} 1560 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2220 0 0 {name=M26 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2190 0 1 {name=l119 sig_type=std_logic lab=rs2}
-C {lab_pin.sym} -20 2220 0 0 {name=l120 sig_type=std_logic lab=band[2]}
+C {lab_pin.sym} -20 2220 0 0 {name=l120 sig_type=std_logic lab=ba[2]}
 C {lab_pin.sym} 20 2250 0 1 {name=l121 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 2220 0 1 {name=l122 sig_type=std_logic lab=GND}
 T {band bit 2} -40 2270 0 0 0.2 0.2 {}
@@ -214,7 +213,7 @@ C {lab_pin.sym} 340 2220 0 1 {name=l126 sig_type=std_logic lab=GND}
 T {8 units} 280 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2220 0 0 {name=M28 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 2190 0 1 {name=l127 sig_type=std_logic lab=rs3}
-C {lab_pin.sym} 620 2220 0 0 {name=l128 sig_type=std_logic lab=band[3]}
+C {lab_pin.sym} 620 2220 0 0 {name=l128 sig_type=std_logic lab=ba[3]}
 C {lab_pin.sym} 660 2250 0 1 {name=l129 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 2220 0 1 {name=l130 sig_type=std_logic lab=GND}
 T {band bit 3} 600 2270 0 0 0.2 0.2 {}
@@ -226,7 +225,7 @@ C {lab_pin.sym} 980 2220 0 1 {name=l134 sig_type=std_logic lab=GND}
 T {16 units} 920 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2220 0 0 {name=M30 w=0.25u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 2190 0 1 {name=l135 sig_type=std_logic lab=rs4}
-C {lab_pin.sym} 1260 2220 0 0 {name=l136 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1260 2220 0 0 {name=l136 sig_type=std_logic lab=bt[0]}
 C {lab_pin.sym} 1300 2250 0 1 {name=l137 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 2220 0 1 {name=l138 sig_type=std_logic lab=GND}
 T {base from band 16} 1240 2270 0 0 0.2 0.2 {}
@@ -238,7 +237,7 @@ C {lab_pin.sym} 1620 2220 0 1 {name=l142 sig_type=std_logic lab=GND}
 T {32 units} 1560 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2480 0 0 {name=M32 w=0.25u l=0.13u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2450 0 1 {name=l143 sig_type=std_logic lab=rs5}
-C {lab_pin.sym} -20 2480 0 0 {name=l144 sig_type=std_logic lab=band[5]}
+C {lab_pin.sym} -20 2480 0 0 {name=l144 sig_type=std_logic lab=bt[1]}
 C {lab_pin.sym} 20 2510 0 1 {name=l145 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 2480 0 1 {name=l146 sig_type=std_logic lab=GND}
 T {band bit 5} -40 2530 0 0 0.2 0.2 {}
@@ -347,7 +346,7 @@ C {lab_pin.sym} 700 3840 0 1 {name=l211 sig_type=std_logic lab=bias_ok}
 T {high with en and the sink pulling okn low} 600 3890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4140 0 0 {name=M50 w=0.25u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4110 0 1 {name=l300 sig_type=std_logic lab=rg10}
-C {lab_pin.sym} -20 4140 0 0 {name=l301 sig_type=std_logic lab=g10}
+C {lab_pin.sym} -20 4140 0 0 {name=l301 sig_type=std_logic lab=bb[0]}
 C {lab_pin.sym} 20 4170 0 1 {name=l302 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 4140 0 1 {name=l303 sig_type=std_logic lab=GND}
 T {band bit 0 from band 16} -40 4190 0 0 0.2 0.2 {}
@@ -359,7 +358,7 @@ C {lab_pin.sym} 340 4140 0 1 {name=l307 sig_type=std_logic lab=GND}
 T {2 units} 280 4190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 4140 0 0 {name=M52 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 4110 0 1 {name=l308 sig_type=std_logic lab=rg11}
-C {lab_pin.sym} 620 4140 0 0 {name=l309 sig_type=std_logic lab=g11}
+C {lab_pin.sym} 620 4140 0 0 {name=l309 sig_type=std_logic lab=bb[1]}
 C {lab_pin.sym} 660 4170 0 1 {name=l310 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 4140 0 1 {name=l311 sig_type=std_logic lab=GND}
 T {band bit 1 from band 16} 600 4190 0 0 0.2 0.2 {}
@@ -371,7 +370,7 @@ C {lab_pin.sym} 980 4140 0 1 {name=l315 sig_type=std_logic lab=GND}
 T {4 units} 920 4190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4140 0 0 {name=M54 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4110 0 1 {name=l316 sig_type=std_logic lab=rg12}
-C {lab_pin.sym} 1260 4140 0 0 {name=l317 sig_type=std_logic lab=g12}
+C {lab_pin.sym} 1260 4140 0 0 {name=l317 sig_type=std_logic lab=bb[2]}
 C {lab_pin.sym} 1300 4170 0 1 {name=l318 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 4140 0 1 {name=l319 sig_type=std_logic lab=GND}
 T {band bit 2 from band 16} 1240 4190 0 0 0.2 0.2 {}
@@ -383,7 +382,7 @@ C {lab_pin.sym} 1620 4140 0 1 {name=l323 sig_type=std_logic lab=GND}
 T {8 units} 1560 4190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=M56 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4370 0 1 {name=l324 sig_type=std_logic lab=rg13}
-C {lab_pin.sym} -20 4400 0 0 {name=l325 sig_type=std_logic lab=g13}
+C {lab_pin.sym} -20 4400 0 0 {name=l325 sig_type=std_logic lab=bb[3]}
 C {lab_pin.sym} 20 4430 0 1 {name=l326 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 4400 0 1 {name=l327 sig_type=std_logic lab=GND}
 T {band bit 3 from band 16} -40 4450 0 0 0.2 0.2 {}
@@ -395,7 +394,7 @@ C {lab_pin.sym} 340 4400 0 1 {name=l331 sig_type=std_logic lab=GND}
 T {16 units} 280 4450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 4400 0 0 {name=M58 w=0.25u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 4370 0 1 {name=l332 sig_type=std_logic lab=rg20}
-C {lab_pin.sym} 620 4400 0 0 {name=l333 sig_type=std_logic lab=g20}
+C {lab_pin.sym} 620 4400 0 0 {name=l333 sig_type=std_logic lab=bc[0]}
 C {lab_pin.sym} 660 4430 0 1 {name=l334 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 4400 0 1 {name=l335 sig_type=std_logic lab=GND}
 T {band bit 0 from band 32} 600 4450 0 0 0.2 0.2 {}
@@ -407,7 +406,7 @@ C {lab_pin.sym} 980 4400 0 1 {name=l339 sig_type=std_logic lab=GND}
 T {4 units} 920 4450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4400 0 0 {name=M60 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4370 0 1 {name=l340 sig_type=std_logic lab=rg21}
-C {lab_pin.sym} 1260 4400 0 0 {name=l341 sig_type=std_logic lab=g21}
+C {lab_pin.sym} 1260 4400 0 0 {name=l341 sig_type=std_logic lab=bc[1]}
 C {lab_pin.sym} 1300 4430 0 1 {name=l342 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 4400 0 1 {name=l343 sig_type=std_logic lab=GND}
 T {band bit 1 from band 32} 1240 4450 0 0 0.2 0.2 {}
@@ -419,7 +418,7 @@ C {lab_pin.sym} 1620 4400 0 1 {name=l347 sig_type=std_logic lab=GND}
 T {8 units} 1560 4450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4660 0 0 {name=M62 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4630 0 1 {name=l348 sig_type=std_logic lab=rg22}
-C {lab_pin.sym} -20 4660 0 0 {name=l349 sig_type=std_logic lab=g22}
+C {lab_pin.sym} -20 4660 0 0 {name=l349 sig_type=std_logic lab=bc[2]}
 C {lab_pin.sym} 20 4690 0 1 {name=l350 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 4660 0 1 {name=l351 sig_type=std_logic lab=GND}
 T {band bit 2 from band 32} -40 4710 0 0 0.2 0.2 {}
@@ -431,7 +430,7 @@ C {lab_pin.sym} 340 4660 0 1 {name=l355 sig_type=std_logic lab=GND}
 T {16 units} 280 4710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 4660 0 0 {name=M64 w=0.25u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 4630 0 1 {name=l356 sig_type=std_logic lab=rg23}
-C {lab_pin.sym} 620 4660 0 0 {name=l357 sig_type=std_logic lab=g23}
+C {lab_pin.sym} 620 4660 0 0 {name=l357 sig_type=std_logic lab=bc[3]}
 C {lab_pin.sym} 660 4690 0 1 {name=l358 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 4660 0 1 {name=l359 sig_type=std_logic lab=GND}
 T {band bit 3 from band 32} 600 4710 0 0 0.2 0.2 {}
@@ -443,7 +442,7 @@ C {lab_pin.sym} 980 4660 0 1 {name=l363 sig_type=std_logic lab=GND}
 T {32 units} 920 4710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4660 0 0 {name=M66 w=0.25u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4630 0 1 {name=l364 sig_type=std_logic lab=rg30}
-C {lab_pin.sym} 1260 4660 0 0 {name=l365 sig_type=std_logic lab=g30}
+C {lab_pin.sym} 1260 4660 0 0 {name=l365 sig_type=std_logic lab=bd[0]}
 C {lab_pin.sym} 1300 4690 0 1 {name=l366 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 4660 0 1 {name=l367 sig_type=std_logic lab=GND}
 T {band bit 0 from band 48} 1240 4710 0 0 0.2 0.2 {}
@@ -455,7 +454,7 @@ C {lab_pin.sym} 1620 4660 0 1 {name=l371 sig_type=std_logic lab=GND}
 T {8 units} 1560 4710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4920 0 0 {name=M68 w=0.25u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 4890 0 1 {name=l372 sig_type=std_logic lab=rg31}
-C {lab_pin.sym} -20 4920 0 0 {name=l373 sig_type=std_logic lab=g31}
+C {lab_pin.sym} -20 4920 0 0 {name=l373 sig_type=std_logic lab=bd[1]}
 C {lab_pin.sym} 20 4950 0 1 {name=l374 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 4920 0 1 {name=l375 sig_type=std_logic lab=GND}
 T {band bit 1 from band 48} -40 4970 0 0 0.2 0.2 {}
@@ -467,7 +466,7 @@ C {lab_pin.sym} 340 4920 0 1 {name=l379 sig_type=std_logic lab=GND}
 T {16 units} 280 4970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 4920 0 0 {name=M70 w=0.25u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 4890 0 1 {name=l380 sig_type=std_logic lab=rg32}
-C {lab_pin.sym} 620 4920 0 0 {name=l381 sig_type=std_logic lab=g32}
+C {lab_pin.sym} 620 4920 0 0 {name=l381 sig_type=std_logic lab=bd[2]}
 C {lab_pin.sym} 660 4950 0 1 {name=l382 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 660 4920 0 1 {name=l383 sig_type=std_logic lab=GND}
 T {band bit 2 from band 48} 600 4970 0 0 0.2 0.2 {}
@@ -479,7 +478,7 @@ C {lab_pin.sym} 980 4920 0 1 {name=l387 sig_type=std_logic lab=GND}
 T {32 units} 920 4970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 4920 0 0 {name=M72 w=0.25u l=0.13u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 4890 0 1 {name=l388 sig_type=std_logic lab=rg33}
-C {lab_pin.sym} 1260 4920 0 0 {name=l389 sig_type=std_logic lab=g33}
+C {lab_pin.sym} 1260 4920 0 0 {name=l389 sig_type=std_logic lab=bd[3]}
 C {lab_pin.sym} 1300 4950 0 1 {name=l390 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 4920 0 1 {name=l391 sig_type=std_logic lab=GND}
 T {band bit 3 from band 48} 1240 4970 0 0 0.2 0.2 {}
@@ -491,7 +490,7 @@ C {lab_pin.sym} 1620 4920 0 1 {name=l395 sig_type=std_logic lab=GND}
 T {64 units} 1560 4970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5180 0 0 {name=M74 w=0.25u l=0.13u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X as=0.085p ad=0.085p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 5150 0 1 {name=l396 sig_type=std_logic lab=rt3}
-C {lab_pin.sym} -20 5180 0 0 {name=l397 sig_type=std_logic lab=t3}
+C {lab_pin.sym} -20 5180 0 0 {name=l397 sig_type=std_logic lab=bt[2]}
 C {lab_pin.sym} 20 5210 0 1 {name=l398 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 5180 0 1 {name=l399 sig_type=std_logic lab=GND}
 T {base from band 48} -40 5230 0 0 0.2 0.2 {}
@@ -501,24 +500,3 @@ C {lab_pin.sym} 300 5180 0 0 {name=l401 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 5210 0 1 {name=l402 sig_type=std_logic lab=rt3}
 C {lab_pin.sym} 340 5180 0 1 {name=l403 sig_type=std_logic lab=GND}
 T {128 units} 280 5230 0 0 0.2 0.2 {}
-T {segment decode as in the ring's dac} 0 5420 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 5480 0 0 {name=x3 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} -60 5460 0 0 {name=l404 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} -60 5500 0 0 {name=l405 sig_type=std_logic lab=band[5]}
-C {lab_pin.sym} 60 5480 0 1 {name=l406 sig_type=std_logic lab=t1}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 320 5480 0 0 {name=x4 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 260 5460 0 0 {name=l407 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 260 5500 0 0 {name=l408 sig_type=std_logic lab=band[5]}
-C {lab_pin.sym} 380 5480 0 1 {name=l409 sig_type=std_logic lab=t3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 640 5480 0 0 {name=x5[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 580 5460 0 0 {name=l410 sig_type=std_logic lab=band[3],band[2],band[1],band[0]}
-C {lab_pin.sym} 580 5500 0 0 {name=l411 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 700 5480 0 1 {name=l412 sig_type=std_logic lab=g13,g12,g11,g10}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 960 5480 0 0 {name=x6[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 900 5460 0 0 {name=l413 sig_type=std_logic lab=band[3],band[2],band[1],band[0]}
-C {lab_pin.sym} 900 5500 0 0 {name=l414 sig_type=std_logic lab=band[5]}
-C {lab_pin.sym} 1020 5480 0 1 {name=l415 sig_type=std_logic lab=g23,g22,g21,g20}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1280 5480 0 0 {name=x7[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 1220 5460 0 0 {name=l416 sig_type=std_logic lab=band[3],band[2],band[1],band[0]}
-C {lab_pin.sym} 1220 5500 0 0 {name=l417 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 1340 5480 0 1 {name=l418 sig_type=std_logic lab=g33,g32,g31,g30}

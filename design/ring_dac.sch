@@ -6,18 +6,20 @@ S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vdd}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=band[5:0]}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=fine[11:0]}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=tail1}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=tail2}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=tail3}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=tail4}
-C {opin.sym} -400 360 0 0 {name=p10 lab=hold}
-C {opin.sym} -400 400 0 0 {name=p11 lab=seg[30:0]}
-C {opin.sym} -400 440 0 0 {name=p12 lab=bit[6:0]}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=ba[3:0]}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=bb[3:0]}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=bc[3:0]}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=bd[3:0]}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=bt[2:0]}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=vbn}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=tail1}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=tail2}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=tail3}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=tail4}
+C {opin.sym} -400 480 0 0 {name=p13 lab=hold}
 T {tail dac. the band code's two top bits pick a segment of 16 bands, whose step is 1, 2, 4 or 8 units: a stage draws 44, 60, 92 and 156 units at bands 0, 16, 32 and 48 and 276 at band 63, so that a step stays near 5 % of the current or below. A unit carries a sixteenth of the bias current} 0 -100 0 0 0.3 0.3 {}
 T {each switch carries the four stages' units of its group, 1 um for every 4 units, so that every group sees the same 9 mV} 0 -60 0 0 0.3 0.3 {}
+T {the switch gates take band lines that the logic decodes: ba is band[3:0], bb, bc and bd are band[3:0] from bands 16, 32 and 48, and bt[0], bt[1] and bt[2] switch the bases from bands 16, 32 and 48} 0 -140 0 0 0.3 0.3 {}
 T {the always-on switch has its gate at vdd, so no tail current flows before vdd is up} 0 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1[3:0] w=1u l=1u ng=1 m=44 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=tail1,tail2,tail3,tail4}
@@ -38,7 +40,7 @@ C {lab_pin.sym} 340 200 0 1 {name=l12 lab=GND}
 T {1 units a stage, band bit 0, one step} 280 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 340 0 0 {name=M4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 310 0 1 {name=l13 lab=s0a}
-C {lab_pin.sym} 300 340 0 0 {name=l14 lab=band[0]}
+C {lab_pin.sym} 300 340 0 0 {name=l14 lab=ba[0]}
 C {lab_pin.sym} 340 370 0 1 {name=l15 lab=GND}
 C {lab_pin.sym} 340 340 0 1 {name=l16 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 200 0 0 {name=M5[3:0] w=1u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -49,7 +51,7 @@ C {lab_pin.sym} 660 200 0 1 {name=l20 lab=GND}
 T {2 units a stage, band bit 1, one step} 600 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 340 0 0 {name=M6 w=1u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 310 0 1 {name=l21 lab=s1a}
-C {lab_pin.sym} 620 340 0 0 {name=l22 lab=band[1]}
+C {lab_pin.sym} 620 340 0 0 {name=l22 lab=ba[1]}
 C {lab_pin.sym} 660 370 0 1 {name=l23 lab=GND}
 C {lab_pin.sym} 660 340 0 1 {name=l24 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 200 0 0 {name=M7[3:0] w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -60,7 +62,7 @@ C {lab_pin.sym} 980 200 0 1 {name=l28 lab=GND}
 T {4 units a stage, band bit 2, one step} 920 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 340 0 0 {name=M8 w=1u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 310 0 1 {name=l29 lab=s2a}
-C {lab_pin.sym} 940 340 0 0 {name=l30 lab=band[2]}
+C {lab_pin.sym} 940 340 0 0 {name=l30 lab=ba[2]}
 C {lab_pin.sym} 980 370 0 1 {name=l31 lab=GND}
 C {lab_pin.sym} 980 340 0 1 {name=l32 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=M9[3:0] w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -71,7 +73,7 @@ C {lab_pin.sym} 1300 200 0 1 {name=l36 lab=GND}
 T {8 units a stage, band bit 3, one step} 1240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 340 0 0 {name=M10 w=1u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 310 0 1 {name=l37 lab=s3a}
-C {lab_pin.sym} 1260 340 0 0 {name=l38 lab=band[3]}
+C {lab_pin.sym} 1260 340 0 0 {name=l38 lab=ba[3]}
 C {lab_pin.sym} 1300 370 0 1 {name=l39 lab=GND}
 C {lab_pin.sym} 1300 340 0 1 {name=l40 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M11[3:0] w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -82,7 +84,7 @@ C {lab_pin.sym} 1620 200 0 1 {name=l44 lab=GND}
 T {1 units a stage, band bit 0 from band 16, one more step} 1560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 340 0 0 {name=M12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 310 0 1 {name=l45 lab=s0b}
-C {lab_pin.sym} 1580 340 0 0 {name=l46 lab=g1[0]}
+C {lab_pin.sym} 1580 340 0 0 {name=l46 lab=bb[0]}
 C {lab_pin.sym} 1620 370 0 1 {name=l47 lab=GND}
 C {lab_pin.sym} 1620 340 0 1 {name=l48 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M13[3:0] w=1u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -93,7 +95,7 @@ C {lab_pin.sym} 20 500 0 1 {name=l52 lab=GND}
 T {2 units a stage, band bit 1 from band 16, one more step} -40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M14 w=1u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 610 0 1 {name=l53 lab=s1b}
-C {lab_pin.sym} -20 640 0 0 {name=l54 lab=g1[1]}
+C {lab_pin.sym} -20 640 0 0 {name=l54 lab=bb[1]}
 C {lab_pin.sym} 20 670 0 1 {name=l55 lab=GND}
 C {lab_pin.sym} 20 640 0 1 {name=l56 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 500 0 0 {name=M15[3:0] w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -104,7 +106,7 @@ C {lab_pin.sym} 340 500 0 1 {name=l60 lab=GND}
 T {4 units a stage, band bit 2 from band 16, one more step} 280 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 0 {name=M16 w=1u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 610 0 1 {name=l61 lab=s2b}
-C {lab_pin.sym} 300 640 0 0 {name=l62 lab=g1[2]}
+C {lab_pin.sym} 300 640 0 0 {name=l62 lab=bb[2]}
 C {lab_pin.sym} 340 670 0 1 {name=l63 lab=GND}
 C {lab_pin.sym} 340 640 0 1 {name=l64 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 500 0 0 {name=M17[3:0] w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -115,7 +117,7 @@ C {lab_pin.sym} 660 500 0 1 {name=l68 lab=GND}
 T {8 units a stage, band bit 3 from band 16, one more step} 600 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 640 0 0 {name=M18 w=1u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 610 0 1 {name=l69 lab=s3b}
-C {lab_pin.sym} 620 640 0 0 {name=l70 lab=g1[3]}
+C {lab_pin.sym} 620 640 0 0 {name=l70 lab=bb[3]}
 C {lab_pin.sym} 660 670 0 1 {name=l71 lab=GND}
 C {lab_pin.sym} 660 640 0 1 {name=l72 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 500 0 0 {name=M19[3:0] w=1u l=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -126,7 +128,7 @@ C {lab_pin.sym} 980 500 0 1 {name=l76 lab=GND}
 T {2 units a stage, band bit 0 from band 32, two more steps} 920 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 640 0 0 {name=M20 w=1u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 610 0 1 {name=l77 lab=s0c}
-C {lab_pin.sym} 940 640 0 0 {name=l78 lab=g2[0]}
+C {lab_pin.sym} 940 640 0 0 {name=l78 lab=bc[0]}
 C {lab_pin.sym} 980 670 0 1 {name=l79 lab=GND}
 C {lab_pin.sym} 980 640 0 1 {name=l80 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 500 0 0 {name=M21[3:0] w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -137,7 +139,7 @@ C {lab_pin.sym} 1300 500 0 1 {name=l84 lab=GND}
 T {4 units a stage, band bit 1 from band 32, two more steps} 1240 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 640 0 0 {name=M22 w=1u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 610 0 1 {name=l85 lab=s1c}
-C {lab_pin.sym} 1260 640 0 0 {name=l86 lab=g2[1]}
+C {lab_pin.sym} 1260 640 0 0 {name=l86 lab=bc[1]}
 C {lab_pin.sym} 1300 670 0 1 {name=l87 lab=GND}
 C {lab_pin.sym} 1300 640 0 1 {name=l88 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 500 0 0 {name=M23[3:0] w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -148,7 +150,7 @@ C {lab_pin.sym} 1620 500 0 1 {name=l92 lab=GND}
 T {8 units a stage, band bit 2 from band 32, two more steps} 1560 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 640 0 0 {name=M24 w=1u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 610 0 1 {name=l93 lab=s2c}
-C {lab_pin.sym} 1580 640 0 0 {name=l94 lab=g2[2]}
+C {lab_pin.sym} 1580 640 0 0 {name=l94 lab=bc[2]}
 C {lab_pin.sym} 1620 670 0 1 {name=l95 lab=GND}
 C {lab_pin.sym} 1620 640 0 1 {name=l96 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M25[3:0] w=1u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -159,7 +161,7 @@ C {lab_pin.sym} 20 800 0 1 {name=l100 lab=GND}
 T {16 units a stage, band bit 3 from band 32, two more steps} -40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 940 0 0 {name=M26 w=1u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 910 0 1 {name=l101 lab=s3c}
-C {lab_pin.sym} -20 940 0 0 {name=l102 lab=g2[3]}
+C {lab_pin.sym} -20 940 0 0 {name=l102 lab=bc[3]}
 C {lab_pin.sym} 20 970 0 1 {name=l103 lab=GND}
 C {lab_pin.sym} 20 940 0 1 {name=l104 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 800 0 0 {name=M27[3:0] w=1u l=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -170,7 +172,7 @@ C {lab_pin.sym} 340 800 0 1 {name=l108 lab=GND}
 T {4 units a stage, band bit 0 from band 48, four more steps} 280 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 940 0 0 {name=M28 w=1u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 910 0 1 {name=l109 lab=s0d}
-C {lab_pin.sym} 300 940 0 0 {name=l110 lab=g3[0]}
+C {lab_pin.sym} 300 940 0 0 {name=l110 lab=bd[0]}
 C {lab_pin.sym} 340 970 0 1 {name=l111 lab=GND}
 C {lab_pin.sym} 340 940 0 1 {name=l112 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 800 0 0 {name=M29[3:0] w=1u l=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -181,7 +183,7 @@ C {lab_pin.sym} 660 800 0 1 {name=l116 lab=GND}
 T {8 units a stage, band bit 1 from band 48, four more steps} 600 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 940 0 0 {name=M30 w=1u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 910 0 1 {name=l117 lab=s1d}
-C {lab_pin.sym} 620 940 0 0 {name=l118 lab=g3[1]}
+C {lab_pin.sym} 620 940 0 0 {name=l118 lab=bd[1]}
 C {lab_pin.sym} 660 970 0 1 {name=l119 lab=GND}
 C {lab_pin.sym} 660 940 0 1 {name=l120 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=M31[3:0] w=1u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -192,7 +194,7 @@ C {lab_pin.sym} 980 800 0 1 {name=l124 lab=GND}
 T {16 units a stage, band bit 2 from band 48, four more steps} 920 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 940 0 0 {name=M32 w=1u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 910 0 1 {name=l125 lab=s2d}
-C {lab_pin.sym} 940 940 0 0 {name=l126 lab=g3[2]}
+C {lab_pin.sym} 940 940 0 0 {name=l126 lab=bd[2]}
 C {lab_pin.sym} 980 970 0 1 {name=l127 lab=GND}
 C {lab_pin.sym} 980 940 0 1 {name=l128 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 800 0 0 {name=M33[3:0] w=1u l=1u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -203,7 +205,7 @@ C {lab_pin.sym} 1300 800 0 1 {name=l132 lab=GND}
 T {32 units a stage, band bit 3 from band 48, four more steps} 1240 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 940 0 0 {name=M34 w=1u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 910 0 1 {name=l133 lab=s3d}
-C {lab_pin.sym} 1260 940 0 0 {name=l134 lab=g3[3]}
+C {lab_pin.sym} 1260 940 0 0 {name=l134 lab=bd[3]}
 C {lab_pin.sym} 1300 970 0 1 {name=l135 lab=GND}
 C {lab_pin.sym} 1300 940 0 1 {name=l136 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=M35[3:0] w=1u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -214,7 +216,7 @@ C {lab_pin.sym} 1620 800 0 1 {name=l140 lab=GND}
 T {16 units a stage, base from band 16} 1560 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 940 0 0 {name=M36 w=1u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 910 0 1 {name=l141 lab=st1}
-C {lab_pin.sym} 1580 940 0 0 {name=l142 lab=t1}
+C {lab_pin.sym} 1580 940 0 0 {name=l142 lab=bt[0]}
 C {lab_pin.sym} 1620 970 0 1 {name=l143 lab=GND}
 C {lab_pin.sym} 1620 940 0 1 {name=l144 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M37[3:0] w=1u l=1u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -225,7 +227,7 @@ C {lab_pin.sym} 20 1100 0 1 {name=l148 lab=GND}
 T {32 units a stage, base from band 32} -40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=M38 w=1u l=0.13u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1210 0 1 {name=l149 lab=st2}
-C {lab_pin.sym} -20 1240 0 0 {name=l150 lab=band[5]}
+C {lab_pin.sym} -20 1240 0 0 {name=l150 lab=bt[1]}
 C {lab_pin.sym} 20 1270 0 1 {name=l151 lab=GND}
 C {lab_pin.sym} 20 1240 0 1 {name=l152 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 1100 0 0 {name=M39[3:0] w=1u l=1u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.19p ps=2.68u pd=1.38u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -236,100 +238,9 @@ C {lab_pin.sym} 340 1100 0 1 {name=l156 lab=GND}
 T {64 units a stage, base from band 48} 280 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1240 0 0 {name=M40 w=1u l=0.13u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 340 1210 0 1 {name=l157 lab=st3}
-C {lab_pin.sym} 300 1240 0 0 {name=l158 lab=t3}
+C {lab_pin.sym} 300 1240 0 0 {name=l158 lab=bt[2]}
 C {lab_pin.sym} 340 1270 0 1 {name=l159 lab=GND}
 C {lab_pin.sym} 340 1240 0 1 {name=l160 lab=GND}
-T {segment decode: t1 from band 16, band[5] from band 32, t3 from band 48} 0 1300 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 1400 0 0 {name=x1 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} -60 1380 0 0 {name=l161 lab=band[4]}
-C {lab_pin.sym} -60 1420 0 0 {name=l162 lab=band[5]}
-C {lab_pin.sym} 60 1400 0 1 {name=l163 lab=t1}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 320 1400 0 0 {name=x17 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 260 1380 0 0 {name=l164 lab=band[4]}
-C {lab_pin.sym} 260 1420 0 0 {name=l165 lab=band[5]}
-C {lab_pin.sym} 380 1400 0 1 {name=l166 lab=t3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 640 1400 0 0 {name=x18[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 580 1380 0 0 {name=l167 lab=band[3:0]}
-C {lab_pin.sym} 580 1420 0 0 {name=l168 lab=t1}
-C {lab_pin.sym} 700 1400 0 1 {name=l169 lab=g1[3:0]}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 960 1400 0 0 {name=x19[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 900 1380 0 0 {name=l170 lab=band[3:0]}
-C {lab_pin.sym} 900 1420 0 0 {name=l171 lab=band[5]}
-C {lab_pin.sym} 1020 1400 0 1 {name=l172 lab=g2[3:0]}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1280 1400 0 0 {name=x20[3:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 1220 1380 0 0 {name=l173 lab=band[3:0]}
-C {lab_pin.sym} 1220 1420 0 0 {name=l174 lab=t3}
-C {lab_pin.sym} 1340 1400 0 1 {name=l175 lab=g3[3:0]}
-T {fine segments: seg[j] is high, and segment j connected, while fine[11:7] <= j. Level n of the tree takes code bit n - 1: below its midpoint it combines the level under it with the inverted bit by and, above it by or, and at the midpoint it is the inverted bit alone. Levels 2 and 4 are built complemented, so that every gate is a nand2 or nor2} 0 1800 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1900 0 0 {name=x2 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} -40 1900 0 0 {name=l1201 lab=fine[7]}
-C {lab_pin.sym} 40 1900 0 1 {name=l1202 lab=l1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 320 1900 0 0 {name=x3 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 280 1900 0 0 {name=l1203 lab=fine[8]}
-C {lab_pin.sym} 360 1900 0 1 {name=l1204 lab=nu1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 1900 0 0 {name=x4 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 600 1900 0 0 {name=l1205 lab=fine[9]}
-C {lab_pin.sym} 680 1900 0 1 {name=l1206 lab=l3[3]}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 960 1900 0 0 {name=x5 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 920 1900 0 0 {name=l1207 lab=fine[10]}
-C {lab_pin.sym} 1000 1900 0 1 {name=l1208 lab=nu3}
-T {drives 14 gates} 920 1940 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1280 1900 0 0 {name=x6 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 1240 1900 0 0 {name=l1209 lab=u4}
-C {lab_pin.sym} 1320 1900 0 1 {name=l1210 lab=seg[15]}
-T {segment 15} 1240 1940 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 1600 1900 0 0 {name=x16 VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} 1560 1900 0 0 {name=l1300 lab=fine[11]}
-C {lab_pin.sym} 1640 1900 0 1 {name=l1301 lab=u4}
-T {fine[11] reaches 31 gate inputs; through a buf_1 of the top alone it took 0.4 ns at slow} 1560 1940 0 0 0.2 0.2 {}
-C {dac_nand2.sym} 0 2020 0 0 {name=x7}
-C {lab_pin.sym} 0 1960 0 0 {name=lv7 lab=vdd}
-C {lab_pin.sym} -60 2000 0 0 {name=l1211 lab=nu1}
-C {lab_pin.sym} -60 2040 0 0 {name=l1212 lab=l1}
-C {lab_pin.sym} 60 2020 0 1 {name=l1213 lab=c2[0]}
-C {dac_nor2.sym} 320 2020 0 0 {name=x8}
-C {lab_pin.sym} 320 1960 0 0 {name=lv8 lab=vdd}
-C {lab_pin.sym} 260 2000 0 0 {name=l1214 lab=nu1}
-C {lab_pin.sym} 260 2040 0 0 {name=l1215 lab=l1}
-C {lab_pin.sym} 380 2020 0 1 {name=l1216 lab=c2[2]}
-T {level 2, complemented; its midpoint is fine[8] itself} -40 2070 0 0 0.2 0.2 {}
-C {dac_nor2.sym} 0 2140 0 0 {name=x9[2:0]}
-C {lab_pin.sym} 0 2080 0 0 {name=lv9 lab=vdd}
-C {lab_pin.sym} -60 2120 0 0 {name=l1217 lab=fine[9]}
-C {lab_pin.sym} -60 2160 0 0 {name=l1218 lab=c2[2],fine[8],c2[0]}
-C {lab_pin.sym} 60 2140 0 1 {name=l1219 lab=l3[2:0]}
-C {dac_nand2.sym} 320 2140 0 0 {name=x10[2:0]}
-C {lab_pin.sym} 320 2080 0 0 {name=lv10 lab=vdd}
-C {lab_pin.sym} 260 2120 0 0 {name=l1220 lab=fine[9]}
-C {lab_pin.sym} 260 2160 0 0 {name=l1221 lab=c2[2],fine[8],c2[0]}
-C {lab_pin.sym} 380 2140 0 1 {name=l1222 lab=l3[6:4]}
-T {level 3} -40 2190 0 0 0.2 0.2 {}
-C {dac_nand2.sym} 0 2260 0 0 {name=x11[6:0]}
-C {lab_pin.sym} 0 2200 0 0 {name=lv11 lab=vdd}
-C {lab_pin.sym} -60 2240 0 0 {name=l1223 lab=nu3}
-C {lab_pin.sym} -60 2280 0 0 {name=l1224 lab=l3[6:0]}
-C {lab_pin.sym} 60 2260 0 1 {name=l1225 lab=c4[6:0]}
-C {dac_nor2.sym} 320 2260 0 0 {name=x12[6:0]}
-C {lab_pin.sym} 320 2200 0 0 {name=lv12 lab=vdd}
-C {lab_pin.sym} 260 2240 0 0 {name=l1226 lab=nu3}
-C {lab_pin.sym} 260 2280 0 0 {name=l1227 lab=l3[6:0]}
-C {lab_pin.sym} 380 2260 0 1 {name=l1228 lab=c4[14:8]}
-T {level 4, complemented; its midpoint is fine[10] itself} -40 2310 0 0 0.2 0.2 {}
-C {dac_nor2.sym} 0 2380 0 0 {name=x13[14:0]}
-C {lab_pin.sym} 0 2320 0 0 {name=lv13 lab=vdd}
-C {lab_pin.sym} -60 2360 0 0 {name=l1229 lab=u4}
-C {lab_pin.sym} -60 2400 0 0 {name=l1230 lab=c4[14],c4[13],c4[12],c4[11],c4[10],c4[9],c4[8],fine[10],c4[6],c4[5],c4[4],c4[3],c4[2],c4[1],c4[0]}
-C {lab_pin.sym} 60 2380 0 1 {name=l1231 lab=seg[14:0]}
-C {dac_nand2.sym} 320 2380 0 0 {name=x14[14:0]}
-C {lab_pin.sym} 320 2320 0 0 {name=lv14 lab=vdd}
-C {lab_pin.sym} 260 2360 0 0 {name=l1232 lab=u4}
-C {lab_pin.sym} 260 2400 0 0 {name=l1233 lab=c4[14],c4[13],c4[12],c4[11],c4[10],c4[9],c4[8],fine[10],c4[6],c4[5],c4[4],c4[3],c4[2],c4[1],c4[0]}
-C {lab_pin.sym} 380 2380 0 1 {name=l1234 lab=seg[30:16]}
-T {level 5, the segment lines} -40 2430 0 0 0.2 0.2 {}
-T {lower bits: a set bit opens its switch, so a higher code raises f} 0 2500 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2580 0 0 {name=x15[6:0] VDD=vdd VSS=GND prefix=sg13g2_}
-C {lab_pin.sym} -40 2580 0 0 {name=l1134 lab=fine[6:0]}
-C {lab_pin.sym} 40 2580 0 1 {name=l1135 lab=bit[6:0]}
 T {hold: high, and every fine switch node clamped to ground, until the bias runs. vbn needs both vdd (en) and vcc, so the clamps hold through either supply order} 0 2700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=M41 w=0.3u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2830 0 1 {name=l1136 lab=hold}
@@ -352,11 +263,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 3020 0 0 {name=C1[3:0] model=cparasitic C=6f spice
 C {lab_pin.sym} 0 2990 0 0 {name=l1144 lab=tail1,tail2,tail3,tail4}
 C {lab_pin.sym} 0 3050 0 0 {name=l1145 lab=GND}
 T {tail lines, 60 um} -40 3070 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 3020 0 0 {name=C2[37:0] model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 400 2990 0 0 {name=l1146 lab=seg[30:0],bit[6:0]}
-C {lab_pin.sym} 400 3050 0 0 {name=l1147 lab=GND}
-T {switch lines, 80 um} 360 3070 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 3020 0 0 {name=C3[19:0] model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 800 2990 0 0 {name=l1148 lab=t1,t3,g1[3:0],g2[3:0],g3[3:0],band[5:0]}
+C {sg13g2_pr/cap_cpara.sym} 800 3020 0 0 {name=C3[18:0] model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 800 2990 0 0 {name=l1148 lab=bt[2:0],bd[3:0],bc[3:0],bb[3:0],ba[3:0]}
 C {lab_pin.sym} 800 3050 0 0 {name=l1149 lab=GND}
 T {band lines to the switches} 760 3070 0 0 0.2 0.2 {}
