@@ -1,8 +1,5 @@
 bias cell noise at vload and vbn, and the ring's frequency sensitivity to both nets
 
-* band nearest 3.2 ghz at each corner, told apart by its vcc
-.param band={vcc < 2.45 ? 63 : (vcc > 2.55 ? 25 : 45)}
-.param fine=2048
 .param step=5m tload=8n tbn=12n
 .param kload=0 kbn=0
 
@@ -10,31 +7,74 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* static codes
-vb0 b0 0 {vdd*(floor(band/1)-2*floor(band/2))}
-vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
-vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-vb4 b4 0 {vdd*(floor(band/16)-2*floor(band/32))}
-vb5 b5 0 {vdd*(floor(band/32)-2*floor(band/64))}
-vf0 f0 0 {vdd*(floor(fine/1)-2*floor(fine/2))}
-vf1 f1 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
-vf2 f2 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
-vf3 f3 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
-vf4 f4 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
-vf5 f5 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
-vf6 f6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
-vf7 f7 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
-vf8 f8 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
-vf9 f9 0 {vdd*(floor(fine/512)-2*floor(fine/1024))}
-vf10 f10 0 {vdd*(floor(fine/1024)-2*floor(fine/2048))}
-vf11 f11 0 {vdd*(floor(fine/2048)-2*floor(fine/4096))}
+* static codes, the lines of band 63 at slow, 25 at fast and 45 at typ, told apart by vcc, and of fine 2048
+vba3 ba3 0 {vdd}
+vba2 ba2 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : vdd)}
+vba1 ba1 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vba0 ba0 0 {vdd}
+vbb3 bb3 0 {vdd}
+vbb2 bb2 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : vdd)}
+vbb1 bb1 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbb0 bb0 0 {vdd}
+vbc3 bc3 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : vdd)}
+vbc2 bc2 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : vdd)}
+vbc1 bc1 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbc0 bc0 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : vdd)}
+vbd3 bd3 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbd2 bd2 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbd1 bd1 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbd0 bd0 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbt2 bt2 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : 0)}
+vbt1 bt1 0 {vcc < 2.45 ? vdd : (vcc > 2.55 ? 0 : vdd)}
+vbt0 bt0 0 {vdd}
+vseg30 seg30 0 {vdd}
+vseg29 seg29 0 {vdd}
+vseg28 seg28 0 {vdd}
+vseg27 seg27 0 {vdd}
+vseg26 seg26 0 {vdd}
+vseg25 seg25 0 {vdd}
+vseg24 seg24 0 {vdd}
+vseg23 seg23 0 {vdd}
+vseg22 seg22 0 {vdd}
+vseg21 seg21 0 {vdd}
+vseg20 seg20 0 {vdd}
+vseg19 seg19 0 {vdd}
+vseg18 seg18 0 {vdd}
+vseg17 seg17 0 {vdd}
+vseg16 seg16 0 {vdd}
+vseg15 seg15 0 0
+vseg14 seg14 0 0
+vseg13 seg13 0 0
+vseg12 seg12 0 0
+vseg11 seg11 0 0
+vseg10 seg10 0 0
+vseg9 seg9 0 0
+vseg8 seg8 0 0
+vseg7 seg7 0 0
+vseg6 seg6 0 0
+vseg5 seg5 0 0
+vseg4 seg4 0 0
+vseg3 seg3 0 0
+vseg2 seg2 0 0
+vseg1 seg1 0 0
+vseg0 seg0 0 0
+vbitn6 bitn6 0 {vdd}
+vbitn5 bitn5 0 {vdd}
+vbitn4 bitn4 0 {vdd}
+vbitn3 bitn3 0 {vdd}
+vbitn2 bitn2 0 {vdd}
+vbitn1 bitn1 0 {vdd}
+vbitn0 bitn0 0 {vdd}
 
 * two tops: a twin, and one whose ring sees vload a step higher from tload and vbn a step higher from tbn. The
 * gate nets carry no dc current, so a series source moves the ring's net alone and leaves the bias loop as it is
-xbias0 vcc vdd en b5 b4 b3 b2 b1 b0 vload0 vbn0 vbcml0 ibp0 ok0 bias
-xdac0 vcc vdd b5 b4 b3 b2 b1 b0 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbnr0 tl1_0 tl2_0 tl3_0 tl4_0 hold0 seg30_0 seg29_0 seg28_0 seg27_0 seg26_0 seg25_0 seg24_0 seg23_0 seg22_0 seg21_0 seg20_0 seg19_0 seg18_0 seg17_0 seg16_0 seg15_0 seg14_0 seg13_0 seg12_0 seg11_0 seg10_0 seg9_0 seg8_0 seg7_0 seg6_0 seg5_0 seg4_0 seg3_0 seg2_0 seg1_0 seg0_0 bit6_0 bit5_0 bit4_0 bit3_0 bit2_0 bit1_0 bit0_0 ring_dac
-xcore0 vcc vloadr0 vbnr0 tl1_0 tl2_0 tl3_0 tl4_0 hold0 seg30_0 seg29_0 seg28_0 seg27_0 seg26_0 seg25_0 seg24_0 seg23_0 seg22_0 seg21_0 seg20_0 seg19_0 seg18_0 seg17_0 seg16_0 seg15_0 seg14_0 seg13_0 seg12_0 seg11_0 seg10_0 seg9_0 seg8_0 seg7_0 seg6_0 seg5_0 seg4_0 seg3_0 seg2_0 seg1_0 seg0_0 bit6_0 bit5_0 bit4_0 bit3_0 bit2_0 bit1_0 bit0_0 t1p0 t1n0 t2p0 t2n0 ring_core
+xbias0 vcc vdd en ba3 ba2 ba1 ba0 bb3 bb2 bb1 bb0 bc3 bc2 bc1 bc0 bd3 bd2 bd1 bd0 bt2 bt1 bt0 vload0 vbn0 vbcml0 ibp0
++ ok0 bias
+xdac0 vcc vdd ba3 ba2 ba1 ba0 bb3 bb2 bb1 bb0 bc3 bc2 bc1 bc0 bd3 bd2 bd1 bd0 bt2 bt1 bt0 vbnr0 tl1_0 tl2_0 tl3_0
++ tl4_0 hold0 ring_dac
+xcore0 vcc vloadr0 vbnr0 tl1_0 tl2_0 tl3_0 tl4_0 hold0 seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21
++ seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0 t1p0 t1n0 t2p0 t2n0 ring_core
 cwl0 vload0 0 20f
 cwb0 vbn0 0 20f
 ct1p0 t1p0 0 27f
@@ -45,9 +85,13 @@ xcml0 vbcml0 vbcml0 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.6
 cml0 vbcml0 0 100f
 ribp0 vcc ibp0 10k
 ikick0 0 t1p0 pulse(0 100u 10p 5p 5p 20p 1)
-xbias1 vcc vdd en b5 b4 b3 b2 b1 b0 vload1 vbn1 vbcml1 ibp1 ok1 bias
-xdac1 vcc vdd b5 b4 b3 b2 b1 b0 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbnr1 tl1_1 tl2_1 tl3_1 tl4_1 hold1 seg30_1 seg29_1 seg28_1 seg27_1 seg26_1 seg25_1 seg24_1 seg23_1 seg22_1 seg21_1 seg20_1 seg19_1 seg18_1 seg17_1 seg16_1 seg15_1 seg14_1 seg13_1 seg12_1 seg11_1 seg10_1 seg9_1 seg8_1 seg7_1 seg6_1 seg5_1 seg4_1 seg3_1 seg2_1 seg1_1 seg0_1 bit6_1 bit5_1 bit4_1 bit3_1 bit2_1 bit1_1 bit0_1 ring_dac
-xcore1 vcc vloadr1 vbnr1 tl1_1 tl2_1 tl3_1 tl4_1 hold1 seg30_1 seg29_1 seg28_1 seg27_1 seg26_1 seg25_1 seg24_1 seg23_1 seg22_1 seg21_1 seg20_1 seg19_1 seg18_1 seg17_1 seg16_1 seg15_1 seg14_1 seg13_1 seg12_1 seg11_1 seg10_1 seg9_1 seg8_1 seg7_1 seg6_1 seg5_1 seg4_1 seg3_1 seg2_1 seg1_1 seg0_1 bit6_1 bit5_1 bit4_1 bit3_1 bit2_1 bit1_1 bit0_1 t1p1 t1n1 t2p1 t2n1 ring_core
+xbias1 vcc vdd en ba3 ba2 ba1 ba0 bb3 bb2 bb1 bb0 bc3 bc2 bc1 bc0 bd3 bd2 bd1 bd0 bt2 bt1 bt0 vload1 vbn1 vbcml1 ibp1
++ ok1 bias
+xdac1 vcc vdd ba3 ba2 ba1 ba0 bb3 bb2 bb1 bb0 bc3 bc2 bc1 bc0 bd3 bd2 bd1 bd0 bt2 bt1 bt0 vbnr1 tl1_1 tl2_1 tl3_1
++ tl4_1 hold1 ring_dac
+xcore1 vcc vloadr1 vbnr1 tl1_1 tl2_1 tl3_1 tl4_1 hold1 seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21
++ seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0 t1p1 t1n1 t2p1 t2n1 ring_core
 cwl1 vload1 0 20f
 cwb1 vbn1 0 20f
 ct1p1 t1p1 0 27f

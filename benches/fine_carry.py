@@ -12,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from whetgear.codes import FINE_GROUPS, LINES, line_levels  # noqa: E402
+
 BANDS = (0, 63)
 NODES = [f"c{stage}{side}" for stage in range(1, 5) for side in "pn"]
 TOP_CODE = 4095
@@ -44,8 +48,14 @@ def codes():
     return upper + lower + [code + SEGMENT - 1 for code in upper]
 
 
+def fine_lines():
+    return [(group, bit) for group, bit in LINES if group in FINE_GROUPS]
+
+
 def levels(code, vdd):
-    return [vdd if (code >> bit) & 1 else 0 for bit in range(12)]
+    """The fine lines at a code, in the order of fine_lines()."""
+    lines = line_levels(0, code)
+    return [lines[line] * vdd for line in fine_lines()]
 
 
 def analysis_ghz(band, speed):
@@ -53,7 +63,7 @@ def analysis_ghz(band, speed):
     return speed * math.sqrt(osc.typical_ghz(band, False) * osc.typical_ghz(band, True))
 
 
-def deck(header, netlist, band, codes, vdd, frequency):
+def deck(header, netlist, band, run_codes, vdd, frequency):
     lines = [f"* fine dac capacitance at band {band}", f'.include "{header}"', f'.include "{netlist}"',
              '.include "bench_cells.spice"']
     lines += osc.ring_lines(vdd, band, 0)
@@ -63,10 +73,11 @@ def deck(header, netlist, band, codes, vdd, frequency):
         lines += [f"vport{node} port{node} 0 dc 0 portnum {number} z0 50",
                   f"cport{node} port{node} xring_core.{node} {SHORT_F}"]
     lines += [OPTIONS, ".control", "set num_threads=1", "set numdgt=15"]
-    for bit in range(12):
-        lines.append(f"compose level{bit} values " + " ".join(f"{levels(code, vdd)[bit]:g}" for code in codes))
-    lines += ["let index = 0", f"while index < {len(codes)}"]
-    lines += [f"  alter vfine{bit} dc = level{bit}[index]" for bit in range(12)]
+    table = [levels(code, vdd) for code in run_codes]
+    for position, (group, bit) in enumerate(fine_lines()):
+        lines.append(f"compose level_{group}{bit} values " + " ".join(f"{row[position]:g}" for row in table))
+    lines += ["let index = 0", f"while index < {len(run_codes)}"]
+    lines += [f"  alter v{group}_in{bit} dc = level_{group}{bit}[index]" for group, bit in fine_lines()]
     lines += [f"  sp lin 1 {frequency:.6e} {frequency:.6e}",
               '  echo "code $&index"',
               "  print frequency " + " ".join(f"y_{number}_{number}" for number in range(1, 9)),

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from whetgear import characterise, convergence, measure, model, noise  # noqa: E402
+from whetgear import characterise, codes, convergence, measure, model, noise  # noqa: E402
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
 from whetgear.plant import RatioNoise  # noqa: E402
 
@@ -183,11 +183,18 @@ def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""
     """The whole loop, or the settling top with its phase model, with the logic co-simulated."""
     vdd = plan.vdd
     pins = code_pins()
-    held = [pin if pin.startswith("fine") else pin.replace("_in", "_logic") for pin in pins]
-    outputs = ["flag", "cal_fail", "gear1", "gear0", "lock", held[0], *held[19:], *pins[7:19], *held[1:7]]
-    levels = [1] + bits(plan.band, 6) + [0] * 12 + bits(plan.ratio, 3)
-    sources = "\n".join(f"vc_{pin} {pin} 0 {level * vdd:g}" for pin, level, hold in zip(pins, levels, held)
-                        if hold != pin)
+    driven = [f"{group}_in{bit}" for group, bit in codes.LINES if group in codes.FINE_GROUPS]
+    held = {pin: pin.replace("_in", "_logic") for pin in pins if pin not in driven}
+    levels = {"en_in": 1, **{f"ratio_in{b}": (plan.ratio >> b) & 1 for b in range(3)},
+              **{f"{group}_in{bit}": level for (group, bit), level in codes.line_levels(plan.band, 0).items()}}
+    sources = "\n".join(f"vc_{pin} {pin} 0 {levels[pin] * vdd:g}" for pin in held)
+
+    # dout, then the lines vector {bt, bd, bc, bb, ba, seg, bitn}, each from its top bit
+    observed = [f"fine_logic{b}" for b in reversed(range(12))] + [f"band_logic{b}" for b in reversed(range(6))]
+    lines = [f"{group}_in{bit}" for order in ("bt", "bd", "bc", "bb", "ba", "seg", "bitn")
+             for group, bit in codes.LINES if group == order]
+    outputs = ["flag", "cal_fail", "gear1", "gear0", "lock", held["en_in"],
+               *[held[f"ratio_in{b}"] for b in reversed(range(3))], *observed, *[held.get(pin, pin) for pin in lines]]
     registers = [f"wdata{b}" for b in reversed(range(16))] + [f"addr{b}" for b in reversed(range(4))]
     inputs = [*registers, "we", "bias_ok_d", "tap32_d", "early_d", "rst_n", "ref_d"]
     preset = [f"pre_{name}" for name in registers] + ["pre_we", "rst_n", "w1_a", "w1_b", "w2_a", "w2_b"]
@@ -235,9 +242,9 @@ xrefbuf ref refsrc bench 0 sg13g2_buf_4
 {instance}
 {tree}
 
-* en, band and ratio are held at their presets from the operating point on, because the logic's outputs are only
-* known after its first event and the bias takes longer than the run to start; the logic's own copies of them are
-* checked against these
+* en, the band lines and ratio are held at their presets from the operating point on, because the logic's outputs
+* are only known after its first event and the bias takes longer than the run to start; the logic's own copies of
+* them are checked against these
 {sources}
 
 * register writes: presets from a file, then the two writes after the stop in the window set and with the fine
@@ -264,8 +271,8 @@ aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
 {convergence.options_block()}
 {"" if settle_parameters is None else SETTLE_ACCURACY}
 .save v(ref) v({MATCHED}) v(xtop.fb) v(lock) v(gear1) v(gear0) v(early) i(vvcc) i(vvdd) {saved}
-.save {' '.join(f'v({h})' for p, h in zip(pins, held) if p != h)}
-.save {' '.join(f'v({p})' for p in pins[7:19])}
+.save {' '.join(f'v({net})' for net in [*held.values(), *observed])}
+.save {' '.join(f'v({pin})' for pin in driven)}
 .control
 {LOCK_ACCURACY if settle_parameters is None else ""}
 stop when time = {plan.first_stop_at if plan.first_stop_edge else plan.stop_at:.6e}
@@ -478,11 +485,24 @@ def rising(waves, name, vdd):
 
 
 def fine_codes(waves, times, vdd):
-    code = np.zeros(len(times), dtype=int)
-    for bit in range(12):
-        level = np.interp(times + REF_PERIOD / 2, waves.time, waves[f"v(fine_in{bit})"]) > vdd / 2
-        code += level.astype(int) << bit
-    return code
+    """The fine code on the segment and bit lines half a cycle after each time, which must equal the logic's own
+    fine output there."""
+    def levels(name, width):
+        return np.array([np.interp(times + REF_PERIOD / 2, waves.time, waves[f"v({name}{bit})"]) > vdd / 2
+                         for bit in range(width)], dtype=int)
+
+    segments, lower, observed = levels("seg_in", 31), levels("bitn_in", 7), levels("fine_logic", 12)
+    code = []
+    for k, at in enumerate(times):
+        try:
+            fine = codes.fine_from_lines(list(segments[:, k]), list(lower[:, k]))
+        except ValueError as error:
+            raise LoopError(f"at {at * 1e9:.2f} ns: {error}") from None
+        logic = int(sum(int(level) << bit for bit, level in enumerate(observed[:, k])))
+        if fine != logic:
+            raise LoopError(f"at {at * 1e9:.2f} ns the lines carry fine {fine} and the logic holds {logic}")
+        code.append(fine)
+    return np.array(code, dtype=int)
 
 
 def settling_run(simulator, result):
@@ -585,15 +605,20 @@ def first_correction(codes):
 
 
 def check_presets(waves, plan):
-    """The logic's own band, ratio and en, left unconnected, must equal the held presets by the end."""
-    def code(prefix, width):
-        return sum(int(np.interp(plan.end_at, waves.time, waves[f"v({prefix}{b})"]) > plan.vdd / 2) << b
-                   for b in range(width))
+    """The logic's own band, ratio, en and band lines, left unconnected, must equal the held presets by the end."""
+    def level(net):
+        return int(np.interp(plan.end_at, waves.time, waves[f"v({net})"]) > plan.vdd / 2)
 
-    seen = (code("band_logic", 6), code("ratio_logic", 3),
-            int(np.interp(plan.end_at, waves.time, waves["v(en_logic)"]) > plan.vdd / 2))
+    def code(prefix, width):
+        return sum(level(f"{prefix}{b}") << b for b in range(width))
+
+    seen = (code("band_logic", 6), code("ratio_logic", 3), level("en_logic"))
     if seen != (plan.band, plan.ratio, 1):
         raise LoopError(f"the logic holds band, ratio, en = {seen}, not the preset {(plan.band, plan.ratio, 1)}")
+    wanted = codes.band_lines(plan.band)
+    lines = {group: [level(f"{group}_logic{bit}") for bit in range(len(values))] for group, values in wanted.items()}
+    if lines != wanted:
+        raise LoopError(f"the logic's band lines {lines} are not those of band {plan.band}, {wanted}")
 
 
 def power(waves, vcc, vdd, start, end):

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whetgear import convergence, measure  # noqa: E402
+from whetgear import codes, convergence, measure  # noqa: E402
 
 TOP = ROOT / "spice/whetgear.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -126,20 +126,26 @@ def kit_cells(folder, names, netlist=None):
     return path
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def code_drivers(name, width, value, vdd, ramp=None):
-    """DC code sources behind kit buffers, as the top drives its codes. With ramp = (t, new) the code changes at t."""
+def line_drivers(band, fine, vdd, ramp=None):
+    """DC sources on every code line behind kit buffers, as the top drives them. With ramp = (t, new) the fine code
+    changes at t."""
+    levels = codes.line_levels(band, fine)
+    after = codes.line_levels(band, ramp[1]) if ramp else levels
     lines = []
-    for bit, level in enumerate(bits(value, width)):
-        source = f"{level * vdd:g}"
-        if ramp is not None:
-            after = bits(ramp[1], width)[bit] * vdd
-            source = f"pwl(0 {level * vdd:g} {ramp[0]:.4e} {level * vdd:g} {ramp[0] + 20e-12:.4e} {after:g})"
-        lines += [f"v{name}{bit} {name}_in{bit} 0 {source}", f"x{name}buf{bit} {name}{bit} {name}_in{bit} vdd 0 sg13g2_buf_1"]
+    for group, bit in codes.LINES:
+        net, pin = f"{group}{bit}", f"{group}_in{bit}"
+        source = f"{levels[group, bit] * vdd:g}"
+        if after[group, bit] != levels[group, bit]:
+            source = (f"pwl(0 {source} {ramp[0]:.4e} {source} {ramp[0] + 20e-12:.4e} "
+                      f"{after[group, bit] * vdd:g})")
+        lines += [f"v{pin} {pin} 0 {source}", f"xbuf{net} {net} {pin} vdd 0 sg13g2_buf_1"]
     return lines
+
+
+def line_loads(top=TOP):
+    """The top's wire loads on the segment and bit lines, which run from the drivers to the core."""
+    fine = {f"{group}{bit}" for group, bit in codes.LINES if group in codes.FINE_GROUPS}
+    return [line for line in top_body(top=top) if line.split()[0].lower().startswith("xw") and line.split()[1] in fine]
 
 
 def ring_lines(vdd, band, fine, fine_ramp=None, supplies=True):
@@ -148,7 +154,7 @@ def ring_lines(vdd, band, fine, fine_ramp=None, supplies=True):
     if supplies:
         lines += ["vccr vccr 0 {vcc}", "vccb vccb 0 {vcc}", "vdd vdd 0 {vdd}"]
     lines += ["ven en_in 0 {vdd}", "xenbuf en en_in vdd 0 sg13g2_buf_1"]
-    lines += code_drivers("band", 6, band, vdd) + code_drivers("fine", 12, fine, vdd, fine_ramp)
+    lines += line_drivers(band, fine, vdd, fine_ramp) + line_loads()
     bias, dac, core = top_instances()
     lines += [re.sub(r"^(xbias) vcc ", r"\1 vccb ", bias), re.sub(r"^(xring_dac) vcc ", r"\1 vccr ", dac),
               re.sub(r"^(xring_core) vcc ", r"\1 vccr ", core)]
@@ -205,11 +211,14 @@ def top_deck(title, header, netlist, band, fine, ramp, vdd, drops=()):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', '.include "bench_cells.spice"',
              f'.include "{TOP}"',
              "vcc vcc 0 {vcc}", "vccr vccr 0 {vcc}", "vccb vccb 0 {vcc}", "vdd vdd 0 {vdd}", "ven en_in 0 {vdd}"]
-    for bit, level in enumerate(bits(band, 6)):
-        lines.append(f"vband{bit} band_in{bit} 0 {level * vdd:g}")
-    for bit, (level, after) in enumerate(zip(bits(fine, 12), bits(ramp[1], 12))):
-        lines.append(f"vfine{bit} fine_in{bit} 0 pwl(0 {level * vdd:g} {ramp[0]:.4e} {level * vdd:g} "
-                     f"{ramp[0] + 20e-12:.4e} {after * vdd:g})")
+    before, after = codes.line_levels(band, fine), codes.line_levels(band, ramp[1])
+    for group, bit in codes.LINES:
+        pin, level = f"{group}_in{bit}", before[group, bit] * vdd
+        if group in codes.FINE_GROUPS:
+            lines.append(f"v{pin} {pin} 0 pwl(0 {level:g} {ramp[0]:.4e} {level:g} {ramp[0] + 20e-12:.4e} "
+                         f"{after[group, bit] * vdd:g})")
+        else:
+            lines.append(f"v{pin} {pin} 0 {level:g}")
     lines += [f"vratio{k} ratio_in{k} 0 0" for k in range(3)]
     lines += ["vref refs 0 0", "rref refs ref 50"]
     lines += [line for line in top_body(SUPPLIES) if line.split()[0].lower() not in drops]
@@ -245,10 +254,14 @@ def sweep_deck(header, netlist, bands, vdd, speed):
     lines.append(f"save {saved}")
     for band in bands:
         switch, stop = sweep_times(band, speed)
-        for bit, level in enumerate(bits(band, 6)):
-            lines.append(f"alter vband{bit} dc = {level * vdd:g}")
-        for bit, level in enumerate(bits(TOP_CODE, 12)):
-            lines.append(f"alter @vfine{bit}[pwl] = [ 0 0 {switch:.4e} 0 {switch + 20e-12:.4e} {level * vdd:g} ]")
+        low, high = codes.line_levels(band, 0), codes.line_levels(band, TOP_CODE)
+        for group, bit in codes.LINES:
+            pin = f"{group}_in{bit}"
+            if group in codes.FINE_GROUPS:
+                lines.append(f"alter @v{pin}[pwl] = [ 0 {low[group, bit] * vdd:g} {switch:.4e} "
+                             f"{low[group, bit] * vdd:g} {switch + 20e-12:.4e} {high[group, bit] * vdd:g} ]")
+            else:
+                lines.append(f"alter v{pin} dc = {low[group, bit] * vdd:g}")
         step = step_for(band, speed)
         tail = 0.3 / (floor_ghz(band, speed) * 1e9)
         lines += [f"tran {step:.3e} {stop + tail:.4e} 0 {step:.3e}", f"wrdata sweep_b{band}.txt {saved}", "destroy all"]

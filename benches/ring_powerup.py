@@ -14,7 +14,7 @@ import osc  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from whetgear import measure  # noqa: E402
+from whetgear import codes, measure  # noqa: E402
 
 RAMP_US = 0.1
 GAP_US = 0.05
@@ -94,18 +94,16 @@ def deck(header, netlist, order, pairs, instances):
     lines += supplies(order)
     lines += ["xenbuf en vdd vdd 0 sg13g2_buf_1"]
 
-    # codes held at band 0 and fine 4095 through the ramps, then the fine code toggled once
+    # codes held at band 0 and fine 4095 through the ramps, then the fine code toggled to 0 and back
     settled = 2 * RAMP_US + GAP_US + HOLD_US
     on, off = (settled + toggle for toggle in TOGGLE_US)
     lines += [f"vtoggle toggle 0 pwl(0 0 {on}u 0 {on + 5e-5}u {{vdd}} {off}u {{vdd}} {off + 5e-5}u 0)",
               "xtoggleinv togglen toggle vdd 0 sg13g2_inv_1"]
-    for name, width, value in (("band", 6, BAND), ("fine", 12, FINE)):
-        for bit in range(width):
-            level = "vdd" if (value >> bit) & 1 else "0"
-            if name == "fine":
-                level = "togglen" if (value >> bit) & 1 else "toggle"
-            lines.append(f"x{name}buf{bit} {name}{bit} {level} vdd 0 sg13g2_buf_1")
-    lines += instances
+    held, toggled = codes.line_levels(BAND, FINE), codes.line_levels(BAND, 0)
+    for group, bit in codes.LINES:
+        level = {(0, 0): "0", (1, 1): "vdd", (1, 0): "togglen", (0, 1): "toggle"}[held[group, bit], toggled[group, bit]]
+        lines.append(f"xbuf{group}{bit} {group}{bit} {level} vdd 0 sg13g2_buf_1")
+    lines += instances + osc.line_loads()
     lines += [f"c{net} {net} 0 {load:g}" for net, load in osc.TAP_LOADS.items()]
     # the c2c sink of the bias cell sees its load's diode, as in the top
     lines += ["xc2c ibp_c2c ibp_c2c vdd vdd sg13_lv_pmos w=4u l=0.5u"]

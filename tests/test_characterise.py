@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from whetgear import characterise  # noqa: E402
+from whetgear import characterise, codes  # noqa: E402
 from whetgear.characterise import CharacteriseError  # noqa: E402
 
 NS = 1e-9
@@ -114,6 +114,50 @@ def test_ring_top_drops_the_static_cells_and_keeps_the_rest():
     for name in ("xbias", "xring_core", "xring_dac", "xdiv2", "xdiv4", "xout", "xcharload", "vcode_en"):
         assert name in live
     assert not any(line.startswith("+") and "whetgear_drivers" in line for line in inside.splitlines())
+
+
+def top_words(text, first):
+    """The words of the top's line that starts with first, continuations joined."""
+    joined = text.replace("\n+", " ")
+    return next(line.split() for line in joined.splitlines() if line.startswith(first))
+
+
+def test_top_takes_the_code_pins_and_passes_each_to_its_line():
+    text = (Path(__file__).resolve().parents[1] / "spice/whetgear.spice").read_text()
+    pins = characterise.code_pins()
+    assert len(pins) == 1 + 19 + 31 + 7 + 3
+    assert top_words(text, ".subckt whetgear ")[2:] == ["vcc", "vdd", "ref", *pins, "early", "tap32", "bias_ok",
+                                                        "clk_p", "clk_n"]
+    drivers = top_words(text, "xdrv ")[1:-1]
+    assert drivers[1:1 + len(pins)] == pins
+    assert drivers[1 + len(pins):] == [pin.replace("_in", "") for pin in pins]
+    core = top_words(text, "xring_core ")
+    assert core[9:47] == [f"seg{bit}" for bit in reversed(range(31))] + [f"bitn{bit}" for bit in reversed(range(7))]
+    band = [f"{group}{bit}" for group, bit in codes.LINES if group not in codes.FINE_GROUPS]
+    assert top_words(text, "xring_dac ")[3:22] == band and top_words(text, "xbias ")[4:23] == band
+    for net in core[9:47]:
+        assert f"xw{net} {net} 0 cparasitic c=8f" in text
+
+
+def test_ring_deck_holds_every_line_of_each_segment(tmp_path):
+    environment = characterise.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "typ",
+                                           1.2, 2.5, 27.0)
+    segments = [characterise.Segment(0.0, 40, 1000, 1 * NS), characterise.Segment(5 * NS, 40, 2024, 1 * NS)]
+    deck = characterise.ring_deck(environment, "ring_test", segments, 9 * NS)
+    top = (tmp_path / "ring_test_top.spice").read_text()
+    sources = {line.split()[1]: " ".join(line.split()[3:]) for line in top.splitlines()
+               if line.startswith("vcode_")}
+    assert len(sources) == 1 + 57 and sources["en"] == "1.2"
+    # band 40: band[3:0] = 8 from bands 16 and 32, base from bands 16 and 32
+    assert [sources[f"{group}3"] for group in ("ba", "bb", "bc", "bd")] == ["1.2", "1.2", "1.2", "0"]
+    assert [sources[f"bt{bit}"] for bit in range(3)] == ["1.2", "1.2", "0"]
+    # fine 1000 to 2024 takes segments 7 to 14 off and leaves the lower bits
+    moved = sorted(net for net, source in sources.items() if source.startswith("pwl"))
+    assert moved == sorted(f"seg{bit}" for bit in range(7, 15))
+    assert sources["seg7"] == "pwl(0.00000e+00 1.2 5.00000e-09 1.2 5.05000e-09 0)"
+    assert f"xtop vcc vdd 0 {' '.join(['0'] * len(characterise.code_pins()))} early" in deck
+    with pytest.raises(ValueError):
+        characterise.ring_deck(environment, "ring_bad", [characterise.Segment(0.0, 64, 0, 1 * NS)], 9 * NS)
 
 
 def test_far_temperature_is_the_farther_end():

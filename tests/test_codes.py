@@ -36,3 +36,20 @@ def test_a_broken_thermometer_is_refused():
     segments[20] = 0
     with pytest.raises(ValueError):
         codes.fine_from_lines(segments, [1] * 7)
+
+
+def test_line_levels_hold_every_line_of_the_top():
+    levels = codes.line_levels(0b100101, 5 * 128 + 3)
+    assert sorted(levels) == sorted(codes.LINES) and len(set(codes.LINES)) == 57
+    assert [levels["ba", bit] for bit in range(4)] == [1, 0, 1, 0]
+    assert [levels["bc", bit] for bit in range(4)] == [1, 0, 1, 0]
+    assert [levels["bd", bit] for bit in range(4)] == [0] * 4
+    assert [levels["bt", bit] for bit in range(3)] == [1, 1, 0]
+    assert [levels["seg", bit] for bit in range(31)] == [0] * 5 + [1] * 26
+    assert [levels["bitn", bit] for bit in range(7)] == [0, 0, 1, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("band, fine", [(64, 0), (0, 4096), (-1, 0), (0, -1)])
+def test_line_levels_refuse_codes_out_of_range(band, fine):
+    with pytest.raises(ValueError):
+        codes.line_levels(band, fine)

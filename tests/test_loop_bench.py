@@ -136,3 +136,77 @@ def test_lock_deck_keeps_the_default_truncation_error_and_settling_deck_does_not
     assert loop.LOCK_ACCURACY not in settle and loop.SETTLE_ACCURACY in settle
     for deck in (locked, settle):
         assert len(list(loop.convergence.variants(deck))) == len(loop.convergence.OPTIONS)
+
+
+def line_waves(times, fines, band=40, vdd=1.2, swap=None):
+    """Waveforms of the segment and bit lines, the logic's fine output and its held copies, stepping through fines
+    half a cycle after each time; swap = (a, b) exchanges two segment lines."""
+    names = {}
+    for k, fine in enumerate(fines):
+        levels = loop.codes.line_levels(band, fine)
+        if swap:
+            a, b = swap
+            levels["seg", a], levels["seg", b] = levels["seg", b], levels["seg", a]
+        row = {f"v({group}_in{bit})": level for (group, bit), level in levels.items() if group in ("seg", "bitn")}
+        row.update({f"v(fine_logic{bit})": (fine >> bit) & 1 for bit in range(12)})
+        for name, level in row.items():
+            names.setdefault(name, []).append(level * vdd)
+    edges = np.repeat(np.asarray(times) + loop.REF_PERIOD / 4, 2) + np.tile([0, loop.REF_PERIOD / 2], len(times))
+    vectors = {name: np.repeat(values, 2) for name, values in names.items()}
+    return loop.measure.Waveforms(edges, vectors)
+
+
+def test_fine_codes_are_read_from_the_lines():
+    times = np.arange(4) * loop.REF_PERIOD
+    fines = [1000, 1001, 1128, 4095]
+    assert list(loop.fine_codes(line_waves(times, fines), times, 1.2)) == fines
+
+
+def test_lines_out_of_order_or_apart_from_the_logic_fail():
+    times = np.arange(3) * loop.REF_PERIOD
+    with pytest.raises(loop.LoopError, match="thermometer"):
+        loop.fine_codes(line_waves(times, [1000, 1001, 1128], swap=(5, 20)), times, 1.2)
+    waves = line_waves(times, [1000, 1001, 1128])
+    waves.vectors["v(fine_logic0)"] = 1.2 - waves.vectors["v(fine_logic0)"]
+    with pytest.raises(loop.LoopError, match="logic holds"):
+        loop.fine_codes(waves, times, 1.2)
+
+
+def preset_waves(locked, band_lines):
+    vectors = {"v(en_logic)": 1.2}
+    vectors.update({f"v(band_logic{bit})": 1.2 * ((locked.band >> bit) & 1) for bit in range(6)})
+    vectors.update({f"v(ratio_logic{bit})": 1.2 * ((locked.ratio >> bit) & 1) for bit in range(3)})
+    vectors.update({f"v({group}_logic{bit})": 1.2 * level for group, levels in band_lines.items()
+                    for bit, level in enumerate(levels)})
+    time = np.array([0.0, 2 * locked.end_at])
+    return loop.measure.Waveforms(time, {name: np.full(2, value) for name, value in vectors.items()})
+
+
+def test_presets_and_band_lines_of_the_logic_are_checked():
+    locked = plan(band=37)
+    lines = loop.codes.band_lines(37)
+    loop.check_presets(preset_waves(locked, lines), locked)
+    reversed_lines = dict(lines, bt=lines["bt"][::-1])
+    with pytest.raises(loop.LoopError, match="band lines"):
+        loop.check_presets(preset_waves(locked, reversed_lines), locked)
+
+
+def test_lock_deck_holds_the_band_lines_and_takes_the_logic_outputs_in_order(tmp_path):
+    environment = loop.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "typ", 1.2, 2.5,
+                                   27.0)
+    deck = loop.loop_deck(environment, plan(band=40), tmp_path / "registers.txt")
+    sources = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("vc_")}
+    assert sorted(sources) == sorted(["en_in", "ratio_in2", "ratio_in1", "ratio_in0"]
+                                     + [f"{group}_in{bit}" for group in ("ba", "bb", "bc", "bd") for bit in range(4)]
+                                     + [f"bt_in{bit}" for bit in range(3)])
+    assert [sources[f"bt_in{bit}"] for bit in range(3)] == ["1.2", "1.2", "0"]
+    assert [sources[f"{group}_in3"] for group in ("ba", "bb", "bc", "bd")] == ["1.2", "1.2", "1.2", "0"]
+    logic = next(line for line in deck.splitlines() if line.startswith("alogic"))
+    bridged = next(line for line in deck.splitlines() if line.startswith("aout"))
+    outputs = bridged[bridged.index("] [") + 3:bridged.rindex("]")].split()
+    assert logic[logic.index("] [") + 3:logic.rindex("]")].split() == [f"{name}_d" for name in outputs]
+    assert len(outputs) == 27 + 57
+    assert outputs[5:10] == ["en_logic", "ratio_logic2", "ratio_logic1", "ratio_logic0", "fine_logic11"]
+    assert outputs[27:30] == ["bt_logic2", "bt_logic1", "bt_logic0"]
+    assert outputs[27 + 16:27 + 19] == ["ba_logic2", "ba_logic1", "ba_logic0"]
+    assert outputs[46] == "seg_in30" and outputs[76] == "seg_in0" and outputs[-1] == "bitn_in0"

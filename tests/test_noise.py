@@ -617,6 +617,29 @@ def test_setting_refuses_codes_out_of_range(tmp_path):
             noise.Setting(environment, tmp_path, band, fine)
 
 
+def held_setting(band, fine):
+    """A setting with only what the code sources read, as the top's nets give them."""
+    setting = object.__new__(noise.Setting)
+    setting.vdd, setting.band, setting.fine = 1.2, band, fine
+    setting.ports = ["vcc", "vdd", "ref", "en_in", "early", "tap32", "bias_ok", "clk_p", "clk_n"]
+    setting.codes = [net for net in noise.CODE_NETS if not net.startswith("ratio")]
+    return setting
+
+
+def test_code_sources_hold_the_lines_and_toggle_only_those_that_move():
+    setting = held_setting(40, 1000)
+    assert setting.code_level("en") == 1.2 and setting.code_level("bt2") == 0 and setting.code_level("bt1") == 1.2
+    assert setting.code_level("seg6") == 0 and setting.code_level("seg7") == 1.2
+    assert setting.code_level("bitn3") == 0 and setting.code_level("bitn2") == 1.2
+    lines = setting.instance("q", toggle=(1.1e-9, 1000 ^ (1 << noise.FINE_BIT)))
+    moved = sorted(line.split()[1] for line in lines if "pwl(" in line)
+    assert moved == sorted(f"xq.seg{bit}" for bit in range(7, 15))
+    assert "vq_seg7 xq.seg7 0 pwl(0.000000e+00 1.2 1.100000e-09 1.2 1.150000e-09 0)" in lines
+    assert not any("pwl(" in line for line in setting.instance("q"))
+    with pytest.raises(ValueError):
+        held_setting(40, 1000).code_level("seg7", fine=4096)
+
+
 def test_ngspice_error_fails(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 nomodel_here\n.control\nop\necho \"done\"\n.endc\n.end\n"
     with pytest.raises(NoiseError):

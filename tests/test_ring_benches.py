@@ -96,6 +96,61 @@ def test_quantity_at_3g2_is_interpolated_between_bands():
         osc.at_frequency(sweep, "power", 4.0)
 
 
+# code lines of the ring benches
+
+def sources(lines):
+    return {line.split()[1]: " ".join(line.split()[3:]) for line in lines if line.startswith("v")}
+
+
+def test_line_drivers_move_only_the_lines_that_the_fine_ramp_changes():
+    lines = osc.line_drivers(40, 1000, 1.2, ramp=(2 * NS, 2024))
+    levels = sources(lines)
+    assert len(levels) == 57 and sum(line.startswith("xbuf") for line in lines) == 57
+    assert "xbufseg7 seg7 seg_in7 vdd 0 sg13g2_buf_1" in lines
+    assert [levels[f"bt_in{bit}"] for bit in range(3)] == ["1.2", "1.2", "0"]
+    moved = sorted(pin for pin, source in levels.items() if source.startswith("pwl"))
+    assert moved == sorted(f"seg_in{bit}" for bit in range(7, 15))
+    assert levels["seg_in7"] == "pwl(0 1.2 2.0000e-09 1.2 2.0200e-09 0)"
+    with pytest.raises(ValueError):
+        osc.line_drivers(64, 0, 1.2)
+
+
+def test_ring_lines_carry_the_wire_loads_of_the_segment_and_bit_lines():
+    loads = osc.line_loads()
+    assert len(loads) == 38 and all(load.endswith("cparasitic c=8f") for load in loads)
+    assert set(loads) <= set(osc.ring_lines(1.2, 0, 0))
+
+
+def test_sweep_moves_the_fine_lines_and_sets_the_band_lines_of_each_band(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias vcc vload\nXM18 a vload vcc vcc sg13_hv_pmos w=22u l=0.4u\n.ends\n")
+    deck = osc.sweep_deck(tmp_path / "header.spice", cells, (1, 48), 1.2, 1.0)
+    alters = [line for line in deck.splitlines() if line.startswith("alter")]
+    assert len(alters) == 2 * 57
+    assert "alter vbt_in0 dc = 0" in alters[:57] and "alter vbt_in0 dc = 1.2" in alters[57:]
+    assert any(line.startswith("alter @vseg_in30[pwl] = [ 0 1.2 ") and line.endswith(" 0 ]") for line in alters)
+    assert any(line.startswith("alter @vbitn_in0[pwl] = [ 0 1.2 ") and line.endswith(" 0 ]") for line in alters)
+
+
+def test_fine_carry_steps_the_fine_lines_through_its_codes(tmp_path):
+    assert fine_carry.levels(0, 1.2) == [1.2] * 38
+    assert fine_carry.levels(127, 1.2) == [1.2] * 31 + [0] * 7
+    assert fine_carry.levels(4095, 1.2) == [0] * 38
+    deck = fine_carry.deck(tmp_path / "header.spice", tmp_path / "cells.spice", 0, [0, 129, 4095], 1.2, 1e9)
+    assert "compose level_seg0 values 1.2 0 0" in deck and "compose level_bitn0 values 1.2 0 0" in deck
+    assert "compose level_bitn1 values 1.2 1.2 0" in deck and "compose level_seg1 values 1.2 1.2 0" in deck
+    assert "  alter vseg_in30 dc = level_seg30[index]" in deck
+
+
+def test_powerup_toggles_every_fine_line_and_holds_the_band_lines():
+    deck = ring_powerup.deck("header.spice", "cells.spice", ("vdd", "vcc"), [], [])
+    buffers = {line.split()[1]: line.split()[2] for line in deck.splitlines() if line.startswith("xbuf")}
+    assert len(buffers) == 57
+    assert {buffers[f"seg{bit}"] for bit in range(31)} | {buffers[f"bitn{bit}"] for bit in range(7)} == {"toggle"}
+    assert {level for net, level in buffers.items() if not net.startswith(("seg", "bitn"))} == {"0"}
+    assert sum(line.startswith("xwseg") or line.startswith("xwbitn") for line in deck.splitlines()) == 38
+
+
 # fine_carry: weights and carries
 
 def summed_capacitance(segments, bits, base=1000e-15):

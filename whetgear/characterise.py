@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whetgear import convergence, measure
+from whetgear import codes, convergence, measure
 from whetgear.plant import BANDS, FINE_MAX, RATIOS, PlantParameters, RatioNoise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,7 +59,7 @@ def bits(value, width):
 
 
 def code_pins():
-    return (["en_in"] + [f"band_in{b}" for b in reversed(range(6))] + [f"fine_in{b}" for b in reversed(range(12))]
+    return (["en_in"] + [f"{group}_in{bit}" for group, bit in codes.LINES]
             + [f"ratio_in{b}" for b in reversed(range(3))])
 
 
@@ -199,15 +199,13 @@ def ring_deck(environment, stem, segments, stop, highest_hz=HIGHEST_HZ, temperat
               steps=STEPS_PER_CYCLE):
     """The ring with its bias, both CML dividers, the output buffer and the tree."""
     vdd = environment.vdd
-    pins = ["en"] + [f"band{b}" for b in reversed(range(6))] + [f"fine{b}" for b in reversed(range(12))]
     sources = []
-    for position, pin in enumerate(pins):
-        def level(segment):
-            return ([1] + bits(segment.band, 6) + bits(segment.fine, 12))[position] * vdd
-
-        points = [(0.0, level(segments[0]))]
-        for segment in segments[1:]:
-            before, after = points[-1][1], level(segment)
+    for pin, net in [("en", None)] + [(f"{group}{bit}", (group, bit)) for group, bit in codes.LINES]:
+        levels = [vdd if net is None else codes.line_levels(segment.band, segment.fine)[net] * vdd
+                  for segment in segments]
+        points = [(0.0, levels[0])]
+        for segment, after in zip(segments[1:], levels[1:]):
+            before = points[-1][1]
             if after != before:
                 points += [(segment.start, before), (segment.start + REF_EDGE, after)]
         if len(points) == 1:

@@ -41,3 +41,20 @@ def fine_from_lines(segments, bits):
     if list(segments) != [0] * upper + [1] * (SEGMENTS - upper):
         raise ValueError(f"segment lines {segments} are not a thermometer code")
     return (upper << LOWER_BITS) | sum((1 - bit) << k for k, bit in enumerate(bits))
+
+
+# every line as (group, bit), in the order of the top's code pins; the top names a line's net ba3 and its pin ba_in3
+LINES = ([(group, bit) for group in ("ba", "bb", "bc", "bd") for bit in reversed(range(4))]
+         + [("bt", bit) for bit in reversed(range(3))] + [("seg", bit) for bit in reversed(range(SEGMENTS))]
+         + [("bitn", bit) for bit in reversed(range(LOWER_BITS))])
+FINE_GROUPS = ("seg", "bitn")
+
+
+def line_levels(band, fine):
+    """Every line's level at a band and fine code, keyed (group, bit)."""
+    if not (0 <= band < 1 << BAND_BITS and 0 <= fine < 1 << FINE_BITS):
+        raise ValueError(f"band {band} or fine {fine} is out of range")
+    levels = {(group, bit): level for group, values in band_lines(band).items() for bit, level in enumerate(values)}
+    levels.update({("seg", bit): level for bit, level in enumerate(segment_lines(fine))})
+    levels.update({("bitn", bit): level for bit, level in enumerate(bit_lines(fine))})
+    return levels

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whetgear import convergence
+from whetgear import codes, convergence
 from whetgear.measure import MeasureError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +34,7 @@ BIAS_GROUP = "bias"
 DROPPED = ("xdivp", "xbbpd", "xdtap", "xdrv", "xdiv4")
 # the ring is its core (stages and fine DAC) and the tail and segment DAC that feeds it
 RING_CELLS = ("xring_core", "xring_dac")
-CODE_NETS = ["en"] + [f"band{b}" for b in range(6)] + [f"fine{b}" for b in range(12)] + [f"ratio{b}" for b in range(3)]
+CODE_NETS = ["en"] + [f"{group}{bit}" for group, bit in codes.LINES] + [f"ratio{b}" for b in range(3)]
 
 KICKS_PER_RING = 12
 SETTLE_PERIODS = 1.0
@@ -383,11 +383,13 @@ class Setting:
     def code_level(self, net, fine=None):
         fine = self.fine if fine is None else fine
         name, bit = re.match(r"([a-z]+)(\d*)$", net).groups()
-        value = {"en": 1, "band": self.band, "fine": fine, "ratio": 0}[name]
-        return self.vdd if (value >> int(bit or 0)) & 1 else 0.0
+        if name in ("en", "ratio"):
+            return self.vdd if name == "en" else 0.0
+        return self.vdd * codes.line_levels(self.band, fine)[name, int(bit)]
 
-    def instance(self, label, fine_source=None):
-        """One copy of the top with its tree load, its code nets held from sources, and its unused pins tied."""
+    def instance(self, label, toggle=None):
+        """One copy of the top with its tree load, its code nets held from sources, and its unused pins tied. With
+        toggle = (t, fine) the lines move to that fine code at t."""
         pins = []
         for port in self.ports[3:]:
             pins.append(f"{label}_{port}" if port in ("early", "tap32", "bias_ok", "clk_p", "clk_n") else "unused")
@@ -396,10 +398,11 @@ class Setting:
             lines += [f"r{label}tree{side} {label}_clk_{side} {label}_tree{side} 100",
                       f"c{label}tree{side} {label}_tree{side} 0 200f"]
         for net in self.codes:
-            if fine_source and net == f"fine{FINE_BIT}":
-                lines.append(f"v{label}_{net} x{label}.{net} 0 {fine_source}")
-            else:
-                lines.append(f"v{label}_{net} x{label}.{net} 0 {self.code_level(net):g}")
+            level = self.code_level(net)
+            after = level if toggle is None else self.code_level(net, toggle[1])
+            source = f"{level:g}" if after == level else _pwl([(0, level), (toggle[0], level),
+                                                                 (toggle[0] + 50e-12, after)])
+            lines.append(f"v{label}_{net} x{label}.{net} 0 {source}")
         return lines
 
     def deck(self, title, body):
@@ -492,9 +495,8 @@ def start_run(setting):
     fine step from the phase ramp after it against the crossings that a quadratic through those before it
     predicts (the HBTs are still heating)."""
     toggle, stop = 1.1e-9, 1.85e-9
-    level = setting.code_level(f"fine{FINE_BIT}")
-    source = _pwl([(0, level), (toggle, level), (toggle + 50e-12, setting.vdd - level)])
-    body = setting.instance("q", fine_source=source) + [
+    level = (setting.fine >> FINE_BIT) & 1
+    body = setting.instance("q", toggle=(toggle, setting.fine ^ (1 << FINE_BIT))) + [
         *_start(setting, ["q"]),
         ".save " + " ".join(f"v({n})" for pair in _differentials(setting, "q") for n in pair),
         ".options method=trap klu",
