@@ -179,8 +179,9 @@ def register_logic(plan):
     return "\n".join(lines)
 
 
-def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""):
-    """The whole loop, or the settling top with its phase model, with the logic co-simulated."""
+def loop_deck(environment, plan, register_path, settle_parameters=None, saved="", wrapper=None):
+    """The whole loop, or the settling top with its phase model, with the logic co-simulated. wrapper is the text
+    of the co-simulation wrapper, rtl/whetgear_cosim.sv unless given."""
     vdd = plan.vdd
     pins = code_pins()
     driven = [f"{group}_in{bit}" for group, bit in codes.LINES if group in codes.FINE_GROUPS]
@@ -189,12 +190,27 @@ def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""
               **{f"{group}_in{bit}": level for (group, bit), level in codes.line_levels(plan.band, 0).items()}}
     sources = "\n".join(f"vc_{pin} {pin} 0 {levels[pin] * vdd:g}" for pin in held)
 
-    # dout, then the lines vector {bt, bd, bc, bb, ba, seg, bitn}, each from its top bit
+    # the wrapper's outputs: the segment and bit lines drive their pins, the logic's copies of the held codes and
+    # its fine and band go to nets of their own
+    try:
+        bits = codes.cosim_outputs(wrapper or (ROOT / "rtl/whetgear_cosim.sv").read_text())
+    except ValueError as error:
+        raise LoopError(f"rtl/whetgear_cosim.sv: {error}") from None
+    outputs = []
+    for name in bits:
+        signal, _, bit = name.partition("[")
+        bit = bit.rstrip("]")
+        pin = f"{signal}_in{bit}"
+        if pin in held or pin in driven:
+            outputs.append(held.get(pin, pin))
+        elif signal in ("fine", "band"):
+            outputs.append(f"{signal}_logic{bit}")
+        else:
+            outputs.append(signal + bit)
     observed = [f"fine_logic{b}" for b in reversed(range(12))] + [f"band_logic{b}" for b in reversed(range(6))]
-    lines = [f"{group}_in{bit}" for order in ("bt", "bd", "bc", "bb", "ba", "seg", "bitn")
-             for group, bit in codes.LINES if group == order]
-    outputs = ["flag", "cal_fail", "gear1", "gear0", "lock", held["en_in"],
-               *[held[f"ratio_in{b}"] for b in reversed(range(3))], *observed, *[held.get(pin, pin) for pin in lines]]
+    missing = [net for net in [*held.values(), *driven, *observed] if net not in outputs]
+    if missing:
+        raise LoopError(f"rtl/whetgear_cosim.sv gives no output for {', '.join(missing)}")
     registers = [f"wdata{b}" for b in reversed(range(16))] + [f"addr{b}" for b in reversed(range(4))]
     inputs = [*registers, "we", "bias_ok_d", "tap32_d", "early_d", "rst_n", "ref_d"]
     preset = [f"pre_{name}" for name in registers] + ["pre_we", "rst_n", "w1_a", "w1_b", "w2_a", "w2_b"]

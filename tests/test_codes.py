@@ -53,3 +53,31 @@ def test_line_levels_hold_every_line_of_the_top():
 def test_line_levels_refuse_codes_out_of_range(band, fine):
     with pytest.raises(ValueError):
         codes.line_levels(band, fine)
+
+
+WRAPPER = """module whetgear_cosim (
+  input  logic [25:0] din,
+  output logic [4:0]  dout,
+  output logic [8:0]  lines
+);
+  logic [1:0] gear;
+  logic       lock, flag;
+  logic [6:0] bitn;
+  logic [1:0] bt;
+  logic       ready;
+  assign dout  = {flag, gear, lock, ready};
+  assign lines = {bt, bitn};
+endmodule
+"""
+
+
+def test_cosim_outputs_follow_the_ports_and_their_concatenations():
+    assert codes.cosim_outputs(WRAPPER) == ["flag", "gear[1]", "gear[0]", "lock", "ready", "bt[1]", "bt[0]"] + [
+        f"bitn[{bit}]" for bit in reversed(range(7))]
+
+
+@pytest.mark.parametrize("change", [("[8:0]  lines", "[40:0] lines"), ("ready}", "bt[0]}"), ("{bt, bitn}", "{bitn}"),
+                                    ("assign lines = {bt, bitn};", "assign lines = bitn;")])
+def test_cosim_outputs_refuse_a_port_they_cannot_name(change):
+    with pytest.raises(ValueError):
+        codes.cosim_outputs(WRAPPER.replace(*change))

@@ -12,6 +12,28 @@ import loop  # noqa: E402
 
 NS = 1e-9
 
+# a co-simulation wrapper whose ports d_cosim reads whole
+WRAPPER = """module whetgear_cosim (
+  input  logic [25:0] din,
+  output logic [26:0] dout,
+  output logic [25:0] lines,
+  output logic [30:0] seg_lines
+);
+  logic [5:0]  band;
+  logic [11:0] fine;
+  logic [2:0]  ratio;
+  logic        en, lock, cal_fail, flag;
+  logic [1:0]  gear;
+  logic [30:0] seg;
+  logic [6:0]  bitn;
+  logic [3:0]  ba, bb, bc, bd;
+  logic [2:0]  bt;
+  assign dout      = {flag, cal_fail, gear, lock, en, ratio, fine, band};
+  assign lines     = {bt, bd, bc, bb, ba, bitn};
+  assign seg_lines = {seg};
+endmodule
+"""
+
 
 def exponential_drift(start, tau):
     """Rate change and drift of a ring whose heating decays as exp(-t / tau), from a drift of start at t = 0."""
@@ -127,10 +149,10 @@ def test_first_correction_is_the_sign_of_the_first_move(codes, sign):
 def test_lock_deck_keeps_the_default_truncation_error_and_settling_deck_does_not(tmp_path):
     environment = loop.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "typ", 1.2, 2.5,
                                    27.0)
-    locked = loop.loop_deck(environment, plan(), tmp_path / "registers.txt")
+    locked = loop.loop_deck(environment, plan(), tmp_path / "registers.txt", wrapper=WRAPPER)
     settle = loop.loop_deck(environment, loop.Plan(**loop.SETTLE, band=40, fine=2000, ratio=4, gain_shift=2, n=32,
                                                    frequency_hz=3.2e9, gain_hz=1e5, vdd=1.2),
-                            tmp_path / "registers.txt", settle_parameters="code1=0 freq1=3.2e9")
+                            tmp_path / "registers.txt", settle_parameters="code1=0 freq1=3.2e9", wrapper=WRAPPER)
     control = locked[locked.index(".control"):]
     assert control.index(loop.LOCK_ACCURACY) < control.index("tran 1p")
     assert loop.LOCK_ACCURACY not in settle and loop.SETTLE_ACCURACY in settle
@@ -194,7 +216,7 @@ def test_presets_and_band_lines_of_the_logic_are_checked():
 def test_lock_deck_holds_the_band_lines_and_takes_the_logic_outputs_in_order(tmp_path):
     environment = loop.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "typ", 1.2, 2.5,
                                    27.0)
-    deck = loop.loop_deck(environment, plan(band=40), tmp_path / "registers.txt")
+    deck = loop.loop_deck(environment, plan(band=40), tmp_path / "registers.txt", wrapper=WRAPPER)
     sources = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("vc_")}
     assert sorted(sources) == sorted(["en_in", "ratio_in2", "ratio_in1", "ratio_in0"]
                                      + [f"{group}_in{bit}" for group in ("ba", "bb", "bc", "bd") for bit in range(4)]
@@ -209,4 +231,14 @@ def test_lock_deck_holds_the_band_lines_and_takes_the_logic_outputs_in_order(tmp
     assert outputs[5:10] == ["en_logic", "ratio_logic2", "ratio_logic1", "ratio_logic0", "fine_logic11"]
     assert outputs[27:30] == ["bt_logic2", "bt_logic1", "bt_logic0"]
     assert outputs[27 + 16:27 + 19] == ["ba_logic2", "ba_logic1", "ba_logic0"]
-    assert outputs[46] == "seg_in30" and outputs[76] == "seg_in0" and outputs[-1] == "bitn_in0"
+    assert outputs[46] == "bitn_in6" and outputs[53] == "seg_in30" and outputs[-1] == "seg_in0"
+
+
+def test_lock_deck_refuses_a_wrapper_that_leaves_out_lines(tmp_path):
+    environment = loop.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "typ", 1.2, 2.5,
+                                   27.0)
+    for wrapper in (WRAPPER.replace("{bt, bd, bc, bb, ba, bitn}", "{bt, bd, bc, bb, ba, bitn[6:0]}"),
+                    WRAPPER.replace("output logic [25:0] lines,", "output logic [18:0] lines,").replace(
+                        "{bt, bd, bc, bb, ba, bitn}", "{bt, bd, bc, bb, ba}")):
+        with pytest.raises(loop.LoopError):
+            loop.loop_deck(environment, plan(), tmp_path / "registers.txt", wrapper=wrapper)

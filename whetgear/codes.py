@@ -8,6 +8,8 @@ The tail DAC is segmented in the same way in ring_dac and in the bias cell's rep
 switches (a to d) and three thermometer switches t1 to t3. band[5:4] selects which groups count band[3:0].
 """
 
+import re
+
 FINE_BITS = 12
 SEGMENTS = 31
 LOWER_BITS = 7
@@ -58,3 +60,36 @@ def line_levels(band, fine):
     levels.update({("seg", bit): level for bit, level in enumerate(segment_lines(fine))})
     levels.update({("bitn", bit): level for bit, level in enumerate(bit_lines(fine))})
     return levels
+
+
+# d_cosim reads a Verilator port wider than this wrongly: its bits 32 and up come back as the bits below them
+COSIM_PORT_BITS = 32
+
+
+def cosim_outputs(text):
+    """The output bits of the co-simulation wrapper (SystemVerilog text) in the order that a d_cosim instance lists
+    them: the output ports as declared, each from its top bit, each bit named after the signal that the port's
+    assignment puts there (fine[11], flag)."""
+    widths, outputs = {}, []
+    for line in text.splitlines():
+        declared = re.match(r"\s*(output\s+|input\s+)?logic\s*(?:\[(\d+):0\])?\s*([\w\s,]+?)\s*[,;]?\s*$", line)
+        if declared:
+            names = [name.strip() for name in declared[3].split(",") if name.strip()]
+            widths.update({name: int(declared[2] or 0) + 1 for name in names})
+            if (declared[1] or "").strip() == "output":
+                outputs += names
+    assigned = dict(re.findall(r"assign\s+(\w+)\s*=\s*\{?([\w\s,]*?)\}?\s*;", text))
+    bits = []
+    for port in outputs:
+        if widths[port] > COSIM_PORT_BITS:
+            raise ValueError(f"output {port} is {widths[port]} bits wide, and d_cosim reads only "
+                             f"{COSIM_PORT_BITS} bits of a port")
+        if port not in assigned:
+            raise ValueError(f"output {port} is not assigned signals or a concatenation of them")
+        parts = [part.strip() for part in assigned[port].split(",")]
+        names = [name for part in parts for name in
+                 ([part] if widths.get(part) == 1 else [f"{part}[{bit}]" for bit in reversed(range(widths.get(part, 0)))])]
+        if len(names) != widths[port] or any(part not in widths for part in parts):
+            raise ValueError(f"output {port} is {widths[port]} bits wide, and its concatenation {parts} is not")
+        bits += names
+    return bits

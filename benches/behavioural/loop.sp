@@ -48,33 +48,34 @@ aregs [wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8
 ain [ref early tap32] [ref_logic early_logic tap32_logic] logic_in
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
 
-* d_cosim takes each vector from its top bit: din[25] first, din[0] (ref) last; its outputs are dout, then the
-* code lines
+* d_cosim takes each vector from its top bit: din[25] first, din[0] (ref) last, and the outputs dout, lines
+* ({bt, bd, bc, bb, ba, bitn}) and seg_lines in that order
 alogic [wdata15 wdata14 wdata13 wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2
 + wdata1 wdata0 addr3 addr2 addr1 addr0 we bias_ok tap32_logic early_logic rst_n ref_logic]
 + [flag_logic cal_fail_logic gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic ratio0_logic
 + fine11_logic fine10_logic fine9_logic fine8_logic fine7_logic fine6_logic fine5_logic fine4_logic fine3_logic
 + fine2_logic fine1_logic fine0_logic band5_logic band4_logic band3_logic band2_logic band1_logic band0_logic
 + bt2_logic bt1_logic bt0_logic bd3_logic bd2_logic bd1_logic bd0_logic bc3_logic bc2_logic bc1_logic bc0_logic
-+ bb3_logic bb2_logic bb1_logic bb0_logic ba3_logic ba2_logic ba1_logic ba0_logic seg30_logic seg29_logic
-+ seg28_logic seg27_logic seg26_logic seg25_logic seg24_logic seg23_logic seg22_logic seg21_logic seg20_logic
-+ seg19_logic seg18_logic seg17_logic seg16_logic seg15_logic seg14_logic seg13_logic seg12_logic seg11_logic
-+ seg10_logic seg9_logic seg8_logic seg7_logic seg6_logic seg5_logic seg4_logic seg3_logic seg2_logic seg1_logic
-+ seg0_logic bitn6_logic bitn5_logic bitn4_logic bitn3_logic bitn2_logic bitn1_logic bitn0_logic] whetgear_logic
++ bb3_logic bb2_logic bb1_logic bb0_logic ba3_logic ba2_logic ba1_logic ba0_logic bitn6_logic bitn5_logic
++ bitn4_logic bitn3_logic bitn2_logic bitn1_logic bitn0_logic seg30_logic seg29_logic seg28_logic seg27_logic
++ seg26_logic seg25_logic seg24_logic seg23_logic seg22_logic seg21_logic seg20_logic seg19_logic seg18_logic
++ seg17_logic seg16_logic seg15_logic seg14_logic seg13_logic seg12_logic seg11_logic seg10_logic seg9_logic
++ seg8_logic seg7_logic seg6_logic seg5_logic seg4_logic seg3_logic seg2_logic seg1_logic seg0_logic]
++ whetgear_logic
 .model whetgear_logic d_cosim simulation={whetgear_cosim_lib} delay=20p
 
-* the observed fine and band codes stay digital
+* the logic's fine and band codes stay digital
 aout [flag_logic cal_fail_logic gear1_logic gear0_logic lock_logic en_logic ratio2_logic ratio1_logic
 + ratio0_logic bt2_logic bt1_logic bt0_logic bd3_logic bd2_logic bd1_logic bd0_logic bc3_logic bc2_logic
 + bc1_logic bc0_logic bb3_logic bb2_logic bb1_logic bb0_logic ba3_logic ba2_logic ba1_logic ba0_logic
-+ seg30_logic seg29_logic seg28_logic seg27_logic seg26_logic seg25_logic seg24_logic seg23_logic seg22_logic
-+ seg21_logic seg20_logic seg19_logic seg18_logic seg17_logic seg16_logic seg15_logic seg14_logic seg13_logic
-+ seg12_logic seg11_logic seg10_logic seg9_logic seg8_logic seg7_logic seg6_logic seg5_logic seg4_logic
-+ seg3_logic seg2_logic seg1_logic seg0_logic bitn6_logic bitn5_logic bitn4_logic bitn3_logic bitn2_logic
-+ bitn1_logic bitn0_logic] [flag cal_fail gear1 gear0 lock en ratio2 ratio1 ratio0 bt2 bt1 bt0 bd3 bd2 bd1 bd0
-+ bc3 bc2 bc1 bc0 bb3 bb2 bb1 bb0 ba3 ba2 ba1 ba0 seg30 seg29 seg28 seg27 seg26 seg25 seg24 seg23 seg22 seg21
-+ seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1
-+ seg0 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0] logic_out
++ bitn6_logic bitn5_logic bitn4_logic bitn3_logic bitn2_logic bitn1_logic bitn0_logic seg30_logic seg29_logic
++ seg28_logic seg27_logic seg26_logic seg25_logic seg24_logic seg23_logic seg22_logic seg21_logic seg20_logic
++ seg19_logic seg18_logic seg17_logic seg16_logic seg15_logic seg14_logic seg13_logic seg12_logic seg11_logic
++ seg10_logic seg9_logic seg8_logic seg7_logic seg6_logic seg5_logic seg4_logic seg3_logic seg2_logic seg1_logic
++ seg0_logic] [flag cal_fail gear1 gear0 lock en ratio2 ratio1 ratio0 bt2 bt1 bt0 bd3 bd2 bd1 bd0 bc3 bc2 bc1
++ bc0 bb3 bb2 bb1 bb0 ba3 ba2 ba1 ba0 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0 seg30 seg29 seg28 seg27 seg26
++ seg25 seg24 seg23 seg22 seg21 seg20 seg19 seg18 seg17 seg16 seg15 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7
++ seg6 seg5 seg4 seg3 seg2 seg1 seg0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)
 
 .control
