@@ -21,7 +21,11 @@ Gate and bridge delays are set in picoseconds.
 The ring (``ring_model.sp``) integrates its frequency,
 f = (fzero + fstep · band) · (1 + kfine · (fine − 2048)), into a phase in
 cycles on a 1 nF capacitor and shapes its taps from that phase, tap 2 an eighth
-of a cycle after tap 1. A code bit reads 0 below 0.375 vdd and 1 above
+of a cycle after tap 1. The codes are read back from the logic's lines, as the
+transistor ring receives them. ring_dac takes band[3:0] from ba, band[5] from
+bt[1] and band[4] from bt[0] below band 32 and bt[2] above it. ring_core takes
+fine as 128 times the segment lines that are low plus the lower bits, whose
+lines are their complements. A line reads 0 below 0.375 vdd and 1 above
 0.625 vdd, linearly between. The ring runs while vbn is above ``vbn_on`` and
 holds its phase while vbn is low. vload and vbn are only loaded.
 
@@ -33,7 +37,8 @@ a d_fdiv by 8. The detector samples fb at the rising edge of ref and retimes
 the sign at the falling edge.
 
 ``osc_divider`` models the ring and the feedback divider as one phase. f is a
-piecewise-linear function of the fine code through five points that the loop
+piecewise-linear function of the fine code, read back from the segment and
+bit lines as in ring_core, through five points that the loop
 bench takes from the model's map at one band, and f1 and tap32 are read from
 the same phase, so their edges carry no time-step error. f1 stands for the
 divider's first flip-flop output and falls ``delay`` ring cycles after every
@@ -52,9 +57,9 @@ Ports and parameters
 ================ ============================================================ ==========================================
 Cell             Ports                                                        Parameters (default)
 ================ ============================================================ ==========================================
-ring_dac         vcc vdd band5 … band0 fine11 … fine0 vbn tail1 … tail4 hold  none: tail1 … tail4 carry band / 64 (V),
-                 seg30 … seg0 bit6 … bit0                                     seg30 … seg0 the thermometer of fine[11:7]
-ring_core        vcc vload vbn tail1 … tail4 hold seg30 … seg0 bit6 … bit0    fzero 1.3 GHz, fstep 49.2 MHz,
+ring_dac         vcc vdd ba3 … ba0 bb3 … bb0 bc3 … bc0 bd3 … bd0 bt2 … bt0    none: tail1 … tail4 carry band / 64 (V)
+                 vbn tail1 … tail4 hold
+ring_core        vcc vload vbn tail1 … tail4 hold seg30 … seg0 bitn6 … bitn0  fzero 1.3 GHz, fstep 49.2 MHz,
                  t1p t1n t2p t2n                                              kfine 5e-5, swing 0.3 V, vdrop 1.0 V,
                                                                               sharp 2.5, phase0 −0.25, vbn_on 0.5 V,
                                                                               isupply 6 mA
@@ -63,11 +68,12 @@ cml_div2         vcc vbcml cip cin qp qn                                      sw
 cml_div2_c2c     vcc vdd vbcml ibp_c2c cip cin d4                             tclk 25 ps, tedge 40 ps, isupply 1.6 mA
 tspc_div         vdd ck ratio2 ratio1 ratio0 fb tap32                         tclk 30 ps, tedge 40 ps
 bbpd             vdd ref fb early                                             tclk 20 ps, tedge 40 ps
-osc_divider      vdd fine11 … fine0 ratio2 ratio1 ratio0 f1 tap32 tapp tapn   code1 … code5, freq1 … freq5,
-                                                                              delay 0.5 cycle, edge 70,
+osc_divider      vdd seg30 … seg0 bitn6 … bitn0 ratio2 ratio1 ratio0 f1       code1 … code5, freq1 … freq5,
+                 tap32 tapp tapn                                              delay 0.5 cycle, edge 70,
                                                                               tapmid 1.6 V
-whetgear_settle  vcc vdd ref en_in band_in5 … band_in0 fine_in11 … fine_in0   code1 … code5, freq1 … freq5,
-                 ratio_in2 ratio_in1 ratio_in0 early tap32 bias_ok clk_p      delay, tapmid
+whetgear_settle  the pins of the transistor top whetgear: vcc vdd ref         code1 … code5, freq1 … freq5,
+                 en_in ba_in3 … bt_in0 seg_in30 … seg_in0 bitn_in6 …          delay, tapmid
+                 bitn_in0 ratio_in2 … ratio_in0 early tap32 bias_ok clk_p
                  clk_n
 ================ ============================================================ ==========================================
 
@@ -82,6 +88,12 @@ Verilator, around the behavioural ring, the three dividers and the detector.
 The deck presets N = 32, band 39 and fine 1931 (3.19997 GHz with
 fzero = 1.3 GHz, fstep = 49.2 MHz and kfine = 5e-5), sets run, and runs 100
 reference cycles from a phase error of +1 ns and then of −1 ns.
+
+The logic drives the behavioural ring through its band, segment and bit
+lines. The d_cosim instance lists the wrapper's outputs as dout, lines
+({bt, bd, bc, bb, ba, bitn}) and seg_lines, each from its top bit, because
+d_cosim reads only the low 32 bits of a port (see *Design failures*,
+Transistor loop).
 
 The register writes and the codes are synchronous to ref, so the ring is
 started by its tail bias vbn at ``ton``, a deck parameter, and not by the

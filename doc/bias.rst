@@ -50,8 +50,8 @@ Swing replica
 
 The replica is two ring collector loads in parallel (hv pMOS w=22u l=0.4u
 ng=2 and rppd w=1u l=16.3u, each m=2) above an npn13G2 with Nx=2 and a copy
-of two stages' tail DACs (88 fixed units and twice the band's units, decoded
-as in ring_dac). Two stages rather than one halve the relative noise power of
+of two stages' tail DACs (88 fixed units and twice the band's units, switched
+by the same band lines as ring_dac). Two stages rather than one halve the relative noise power of
 the replica's DAC and load. The base of the npn sits one Vbe below vcc, as
 the on side of a ring pair does, so the DAC sees the ring's tail voltage. The
 reference node is vcc less 120 uA, four times the unit current of the
@@ -86,7 +86,11 @@ Port        Dir    Description
 vcc         supply 2.5 V
 vdd         supply 1.2 V, enable logic, unit switches, bias_ok
 en          in     1.2 V CMOS, low turns every current off
-band[5:0]   in     1.2 V CMOS, the same code as the ring's tail DAC
+ba[3:0]     in     1.2 V CMOS band line, band[3:0]
+bb[3:0]     in     1.2 V CMOS band line, band[3:0] from band 16
+bc[3:0]     in     1.2 V CMOS band line, band[3:0] from band 32
+bd[3:0]     in     1.2 V CMOS band line, band[3:0] from band 48
+bt[2:0]     in     1.2 V CMOS band line, the bases from bands 16, 32 and 48
 vload       out    gate of the ring's hv pMOS loads
 vbn         out    gate of the hv nMOS units (w=1u l=1u, 1.9 uA each at typ)
 vbcml       out    gate and drain of an hv nMOS diode (w=2u l=1u) carrying 100 uA
@@ -94,7 +98,9 @@ ibp_c2c     inout  drain of an hv nMOS sink of 50 uA
 bias_ok     out    1.2 V CMOS, high once the bias current is up
 =========== ====== ============================================================
 
-As in the ring, band is drawn as one pin per bit (band[5] first).
+The band lines come decoded from the logic and also switch ring_dac (see
+*Ring oscillator*, section Tail DAC). Each bus is one symbol pin, netlisted
+from its top bit (ba[3] first).
 
 Noise
 -----
@@ -102,7 +108,9 @@ Noise
 The bias cell reaches the ring's frequency through vload and vbn. The bias
 noise bench (``benches/bias_noise.sp``) holds two copies of bias, ring_dac and
 ring_core with the top's wire loads, at fine 2048 and band 45 (typ), 63 (slow)
-or 25 (fast). It first measures the ring's sensitivity to each net. In one
+or 25 (fast). Its sources hold the band, segment and bit lines at the levels
+that whetgear/codes.py gives for those codes, which tests/test_bias_decks.py
+checks. It first measures the ring's sensitivity to each net. In one
 copy a series source raises the ring's vload by 5 mV at 8 ns and its vbn by
 5 mV at 12 ns, and the ring's period over nine cycles after each step, against
 the twin's, gives the fractional frequency change per volt. The gate nets carry
@@ -177,8 +185,8 @@ Band-step settling
 ------------------
 
 The band step bench (``benches/bias_step.sp``, read by
-``whetgear/bias_settling.py``) runs bias, ring_dac and ring_core with the top's
-kit buffers on the codes. The ring starts from a current pulse, the band is
+``whetgear/bias_settling.py``) runs bias, ring_dac and ring_core with kit
+buffers on the band lines, as the top drives them. The ring starts from a current pulse, the band is
 written at 25 ns and the run goes on to 85 ns. The settling time is the time
 after the write from which f, averaged over two cycles, stays within 0.1 % of
 its mean over the last 10 ns. The dip is how far f falls below that final
@@ -265,5 +273,6 @@ point with en low, which otherwise stops on a step too small in the replica
 npn. The vcc current includes the 100 uA of vbcml and the 50 uA c2c sink. The
 ring_powerup bench at typ (run bias/fin_powerup_typ) starts the ring and
 releases the hold line in both supply orders, with the same 1.525 V peak on a
-kit cell of the fine decoder as before (signoff/pending). The loop bench
-still holds en, band and ratio at their presets from the operating point on.
+kit cell of the fine decoder as before. That decoder has since moved into the
+logic (see *Ring oscillator*). The loop bench still holds en, the band lines
+and ratio at their presets from the operating point on.

@@ -86,20 +86,22 @@ Ring
        (about 130 ps kit buffer edges) and the switch-gate load are
        therefore not the cause, and x10[2] drives no switch gate. Gear
        integration gave 1.459 V at typ, so it is not trapezoidal ringing.
-     - The decoder uses dac_nand2 and dac_nor2, the kit cells with one more
+     - The decoder's nand2 and nor2 became the kit cells with one more
        0.5 um device that drives the stack node as the inverse of the
-       rail-side input. The largest lv voltage is then 1.312 V typ and
+       rail-side input. The largest lv voltage was then 1.312 V typ and
        1.264 V slow in both orders, between an input and the output of a
-       decoder gate. At fast it is still 1.403 V (1.402 V with gear
-       integration). There vdd is 1.26 V, and the driven decoder nodes are
+       decoder gate. At fast it was still 1.403 V (1.402 V with gear
+       integration). There vdd is 1.26 V, and the driven decoder nodes were
        kicked beyond the rails by their inputs' gate coupling as they
-       switch (c2[2] to -0.14 V in the gear copy, l3[6] to 0.10 V above vdd
-       in the probe). The kit cells gave bumps of the same size at typ. Not
-       fixed.
+       switched (c2[2] to -0.14 V in the gear copy, l3[6] to 0.10 V above vdd
+       in the probe). The kit cells gave bumps of the same size at typ. The
+       decoder then moved into the logic, and the bench reads 1.250 V at typ
+       and 1.307 V at fast, on the fine switches.
      - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3 and
-       pu_gear_typ before, fix_typ, fix_slow, fix_fast after), with probe
-       copies of its deck at typ and fast, a gear copy at fast and
-       single-cell decks at typ (not committed)
+       pu_gear_typ before, fix_typ, fix_slow, fix_fast with the decoder's
+       own gates, powerup_typ and powerup_fast with the decoder in the
+       logic), with probe copies of its deck at typ and fast, a gear copy at
+       fast and single-cell decks at typ (not committed)
    * - The ring drifted +987 ppm/K at slow (+322 typ, +293 fast) against the
        plan's 300, and at slow the loop could not lock at N = 32 at −40 °C
      - The follower sinks (w=40u l=0.5u, four fingers) mirror vbn with
@@ -1023,6 +1025,23 @@ went onto transistors together, in the lock run.
      - ``signoff sim signoff/whetgear.toml loop --corner slow``, schematic
        (run s12/loop_slow); the decisions replayed on the held waves of
        s12/loop_typ, loop_slow and loop_fast
+   * - The first lock run on the logic's code lines read the ring at
+       3.241 GHz at the preset, against the map's 3.200 GHz, and a gain of
+       196 kHz a code against the map's 113. The logic's band lines did not
+       match band 44.
+     - d_cosim reads a Verilator output port wider than 32 bits wrongly:
+       bits 32 and up come back as the bits 32 places below. Bits 32 to 56
+       of the 57-bit lines vector (the band lines and seg[30:25]) carried
+       bits 0 to 24, so segments 25 to 30 followed the bit lines. A one-hot
+       probe module shows it, and reads ports of 26 and 31 bits whole, in
+       the order declared.
+     - The bench lists the logic's outputs from the wrapper's ports and
+       refuses a port over 32 bits. Open: rtl/whetgear_cosim.sv still gives
+       the lines as one 57-bit port. With lines ({bt, bd, bc, bb, ba, bitn})
+       and seg_lines (seg) in its place the bench locks at typ.
+     - ``signoff sim signoff/whetgear.toml loop --corner typ``, schematic
+       (runs loop_typ, and loop_typ_split on a copy with the split wrapper);
+       probe decks (not committed)
 
 Loop model
 ----------

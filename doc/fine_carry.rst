@@ -14,9 +14,9 @@ It runs at bands 0 and 63, the ends of the frequency range.
 Measurement
 -----------
 
-The bench biases the ring with the bias cell and applies the band and fine
-codes from DC sources through sg13g2_buf_1, as the osc bench does, so the
-decoder of ring_dac sets every switch. Each collector node is an ngspice sp
+The bench biases the ring with the bias cell and drives every band, segment
+and bit line from a DC source through sg13g2_buf_1, as the top does, at the
+levels that whetgear/codes.py gives for each code. Each collector node is an ngspice sp
 port (50 ohm) behind 1 uF, which leaves the operating point untouched. The
 sp analysis returns the admittance matrix of the eight ports, the
 capacitance of a node is C = Im(Y_kk)/w, and the bench sums it over the
@@ -29,8 +29,8 @@ impedance of a node is not used, because at the balanced operating point it
 is dominated by the regenerative loop of the ring.
 
 Every band runs 71 codes in one ngspice process, in a .control loop that
-alters the fine sources and solves each code's operating point from the
-last one:
+alters the segment and bit line sources and solves each code's operating
+point from the last one:
 
 * the first code of every segment count (128k, k = 0 to 31),
 * each lower bit alone (2^b, b = 0 to 6),
@@ -146,6 +146,19 @@ No carry reverses in any sample. The smallest segment margin falls from
 carries of the lower bits spread with the size of the cells they swap, from
 0.4 aF at bit 0 to 83 aF at bit 6 (118 to 201 aF) over the samples at either
 band, and the least of them stays at bit 0 (8.7 to 9.1 aF).
+
+Decoders in the logic
+---------------------
+
+With the segment and bit lines driven from the logic, the bench reads the
+same carries at typ: no reversal, a least fall of 8.81 aF at bit 0, segment
+boundaries falling by 6.65 to 6.68 LSB, a span of 92.75 fF and an additivity
+error of 0.15 aF (run fc_typ, 1.7 CPU minutes). Two mismatch samples at typ
+(run fc_mc2, 4.6 CPU minutes with the nominal run) show no reversal, least
+falls of 8.84 and 8.99 aF and least segment margins of 5.77 and 3.73 LSB.
+The kit draws mismatch instance by instance, and the decoder's instances
+have left the netlist, so these draws differ from those of the same seeds in
+the table above.
 
 Limits of the method
 --------------------

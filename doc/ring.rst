@@ -4,8 +4,10 @@ Ring oscillator
 The oscillator is a four-stage differential ECL ring. It is drawn as two leaf
 cells. ring_core holds the four stages and the fine DAC's capacitors,
 switches and hold clamps, and is the block that is laid out. ring_dac holds
-the tail DAC, the fine DAC's decoder and the hold line. The SPICE top
-(``whetgear``) connects them to the bias cell, which sets vload and vbn.
+the tail DAC and the hold line. The control logic decodes the band and fine
+codes into the lines that switch both DACs (see *Decoders in the logic*).
+The SPICE top (``whetgear``) buffers those lines and connects the two cells
+to the bias cell, which sets vload and vbn.
 
 Stage 1 drives cml_div2 (t1p, t1n) and stage 2 drives outbuf (t2p, t2n).
 Stage 4 feeds stage 1 crossed, which closes the ring with an odd number of
@@ -70,6 +72,22 @@ Band        Units a stage Step (units)
 Each switch carries the units of all four stages in its group, 1 um of width
 for every four units, so every group drops the same 9 mV.
 
+The switches take 19 band lines, which the logic decodes from the band code
+with t1 = band[5] or band[4] and t3 = band[5] and band[4]. The bias cell's
+replica DAC takes the same lines.
+
+=========== ===================== ================================
+Line        Units a stage         Decoded as
+=========== ===================== ================================
+ba[3:0]     8, 4, 2, 1            band[3:0]
+bb[3:0]     8, 4, 2, 1            band[3:0] and t1 (from band 16)
+bc[3:0]     16, 8, 4, 2           band[3:0] and band[5]
+bd[3:0]     32, 16, 8, 4          band[3:0] and t3 (from band 48)
+bt[0]       16                    t1
+bt[1]       32                    band[5]
+bt[2]       64                    t3
+=========== ===================== ================================
+
 Fine DAC
 --------
 
@@ -104,21 +122,48 @@ Bit         Node     Divider (cmim, square side)  Switch width
 0           c3p      16.64u                       16u
 =========== ======== =========================== ==============
 
-The decoder in ring_dac is built of kit inverters and two cells of its own,
-dac_nand2 and dac_nor2. A segment line seg[j] is high, and segment j
-connected, while fine[11:7] is at most j. Each lower bit passes a kit
-inverter, so a set bit opens its switch. fine[11] reaches 31 gate inputs, so
-it is buffered by a buf_4 and an inv_4 inside ring_dac.
+The segment and bit lines come from the logic, each through a kit buf_1 in
+the top. A segment line seg[j] is high, and segment j connected, while
+fine[11:7] is at most j. The bit lines bitn[6:0] carry the complement of
+fine[6:0], so a set bit opens its switch.
 
-dac_nand2 and dac_nor2 are the kit nand2_1 and nor2_1, with the same
-devices, sizes and pin roles, plus one 0.5 um device that drives the series
-node of the stack (s) as the inverse of the input on the rail side. In the
-kit cells that node floats while both series devices are off, and when the
-rail-side input then turns its device off, the gate coupling leaves the
-node about 0.2 V beyond the rail for nanoseconds. More than 1.32 V then
-stands between the output and the node (see *Design failures*). The logic
-function and the static output levels are those of the kit cells, and the
-fine DAC sees the decoder only through those levels.
+Decoders in the logic
+---------------------
+
+The fine DAC's decoder and the band decoders of ring_dac and the bias cell
+are part of the synthesised logic (``whetgear_code_lines`` in whetgear_ctrl),
+which drives the 19 band lines, the 31 segment lines and the 7 bit lines from
+its band and fine registers. In the analog netlist they were 288 and 2 x 84
+PSP instances, most of which hold a static level through a run. Every transistor run
+of the loop and the ring is bound by device evaluation, and a static device
+costs as much per time step as a switching one, so the decoders were paid
+for at every step. The top buffers each line with a kit buf_1, as it did each
+code bit before. whetgear/codes.py holds the same decoding for the benches,
+and every bench that sets a static code takes its lines from there.
+
+The instance count of the whole top, from a flattening of spice/whetgear.spice
+with the cell netlists and the kit's std-cell netlists (each instance counted
+once whatever its m):
+
+======================== ============ ============
+Instances                Decoders in  Decoders in
+                         the cells    the logic
+======================== ============ ============
+PSP (lv and hv MOS)      1146         846
+of which code buffers    88           244
+of which bias            161          77
+of which ring_dac        474          102
+VBIC (npn13G2)           50           50
+r3_cmc (rppd)            35           35
+======================== ============ ============
+
+The ring reading at band 44 of the loop bench's characterisation (fine 0,
+then fine 4095 from 5.45 ns, 8.5 ns in all, typ) was run on both forms side by
+side from the same deck text, with the top and cells of each. It took
+8.8 CPU seconds with the decoders in the cells and 4.6 s with them in the
+logic, over the same 1216 time steps (5082 and 5100 Newton iterations). The
+matrix load, which is the device evaluation, fell from 6.5 to 3.3 s (runs
+ring_cpu/before and ring_cpu/after, schematic, ``.options acct``).
 
 Power-on hold
 -------------
@@ -142,9 +187,10 @@ stages 4 and 3 below, so that every stage output, including the return from
 stage 4 to stage 1, runs to an adjacent slice. Stages 1 and 2 face the
 dividers and the output buffer. A slice is about 30 um wide and 60 um tall.
 The load, pair, follower and sink sit at the top, and the fine units of the
-slice's two collectors stand in two columns below them. The tail DAC and
-decoder (ring_dac) sit along the lower edge of the core, and the segment and
-bit lines enter each column from below.
+slice's two collectors stand in two columns below them. The tail DAC
+(ring_dac) and the buffers of the segment and bit lines sit along the lower
+edge of the core, and the segment and bit lines enter each column from
+below.
 
 The wire loads assume 0.1 fF for every um of minimum-width Metal2 or Metal3.
 The kit's magic extraction rules give Metal2 18 aF/um² of area and 35 aF/um
@@ -160,7 +206,7 @@ tail line, pair to edge     30               3            ring_core
 vload, vbn, hold            150              15           ring_core
 switch node of a unit       2                0.2          ring_unit
 tail line, DAC to edge      60               6            ring_dac
-segment and bit lines       80               8            ring_dac
+segment and bit lines       80               8            top
 band lines to the switches  40               4            ring_dac
 taps t1p, t1n, t2p, t2n     50               5            top
 vload, vbn between cells    200              20           top
@@ -188,7 +234,7 @@ vbn             in     gate of the follower sinks
 tail1 to tail4  inout  stage tails, to ring_dac
 hold            in     gate of every hold clamp, high until the bias runs
 seg[30:0]       in     segment lines, high connects the segment
-bit[6:0]        in     lower bit lines, high connects the bit
+bit[6:0]        in     lower bit lines (bitn in the top), high connects the bit
 t1p, t1n        out    stage 1 followers, to cml_div2
 t2p, t2n        out    stage 2 followers, to outbuf
 =============== ====== ========================================================
@@ -199,14 +245,15 @@ ring_dac:
 Port            Dir    Description
 =============== ====== ========================================================
 vcc             supply 2.5 V, hold pull-up
-vdd             supply 1.2 V, decoder and gate of the fixed tail switch
-band[5:0]       in     band code, 1.2 V CMOS, a higher code adds tail current
-fine[11:0]      in     fine code, 1.2 V CMOS, a higher code raises f
+vdd             supply 1.2 V, gate of the fixed tail switch
+ba[3:0]         in     band lines, 1.2 V CMOS, high switches a group on
+bb[3:0]         in     (see Tail DAC)
+bc[3:0]         in
+bd[3:0]         in
+bt[2:0]         in
 vbn             in     gate of the tail units
 tail1 to tail4  inout  stage tails
 hold            out    hold line
-seg[30:0]       out    segment lines
-bit[6:0]        out    lower bit lines
 =============== ====== ========================================================
 
 Self-heating
@@ -266,6 +313,18 @@ CPU time (min)                     9.2         9.2         12.5
 The CPU time is that of the bench's four decks, which run side by side. At
 fast it exceeds the 12 minutes that the plan gives the osc bench, because
 the band 63 anchor at 5.8 GHz takes 290 s alone.
+
+With the decoders in the logic the bench reads, at typ and slow, f at band 0
+and fine 0 of 1.223 and 1.050 GHz, f at band 63 and fine 4095 of 4.651 and
+3.785 GHz, a least overlap of 84.9 and 85.5 % and a least fine range of 13.6
+and 13.3 %, the last clean-clone run's figures in the README to their last
+digit (runs osc_typ and osc_slow, schematic). The bench took 1.10 and 0.85
+CPU minutes on a shared machine. Its band 63 anchor at typ, run side by side
+on both forms from the same deck text, took 22.6 CPU seconds with the
+decoders in the cells and 18.8 s with them in the logic, over the same 3376
+time steps (12824 and 13077 Newton iterations, runs osc_cpu/before and
+osc_cpu/after). Unlike the ring readings, the anchor keeps the code buffers,
+now 244 PSP instances against 88.
 
 The bands cover 1.05 to 3.74 GHz at slow and 1.45 to 5.83 GHz at fast. The
 top band at slow is 8 % above the plan's schematic budget of 3.45 GHz, which
@@ -354,24 +413,26 @@ run.
 =================================== ============ ============ ============
 Figure                              typ          slow         fast
 =================================== ============ ============ ============
-ring runs, vdd first / vcc first    yes / yes    yes / yes    yes / yes
-largest lv voltage (V), vdd first   1.312        1.264        1.403
-largest lv voltage (V), vcc first   1.312        1.264        1.403
-where                               dac_nor2     dac_nand2    dac_nand2
-                                    x12[6]       x10[2]       x10[2]
+ring runs, vdd first / vcc first    yes / yes    not run      yes / yes
+largest lv voltage (V), vdd first   1.250                     1.307
+largest lv voltage (V), vcc first   1.249                     1.306
+where                               seg0, seg1                bitn6
+CPU time (s)                        52                        73
 =================================== ============ ============ ============
 
-These come from a clean-clone ``.ci/run`` (schematic, with the decoder's
-own gates). The largest voltage is the same in both orders at every corner
-and comes from the fine-code toggle, not from a ramp. With the kit's nand2 and nor2 it was
-1.525, 1.372 and 1.520 V: the series node of a gate's stack floated when both
-series devices were off and was left beyond a rail as the rail-side input
-switched. The decoder's gates (dac_nand2, dac_nor2) now drive that node as
-the inverse of the rail-side input. At fast, with vdd at 1.26 V, the decoder's
-lightly loaded nodes are still kicked past the rails by their inputs' gate
-coupling, and 1.403 V misses the 1.32 V limit. The open fine switch nodes,
-which reached 1.55 V before the hold line followed vcc through its
-capacitor, no longer set the peak.
+These come from the runs powerup_typ and powerup_fast (schematic, the
+decoders in the logic, the bench's two decks one after the other). The
+largest voltage now stands on a fine switch, between its line and its switch
+node at typ and between the bit 6 line and ground at fast, where the line
+overshoots the 1.26 V of vdd as the fine code toggles. The ramps set no peak.
+
+With the decoder in ring_dac the peak was 1.312, 1.264 and 1.403 V at typ,
+slow and fast, across the decoder's own nand2 and nor2, whose lightly loaded
+nodes the inputs' gate coupling kicked beyond the rails (see *Design
+failures*). The bench holds bias, ring_dac and ring_core only, so those gates
+now belong to the synthesised logic and are checked by no bench of the ring.
+The open fine switch nodes, which reached 1.55 V before the hold line
+followed vcc through its capacitor, do not set the peak either.
 
 Fine DAC
 --------
@@ -379,7 +440,9 @@ Fine DAC
 The fine_carry bench checks every segment boundary and lower-bit carry at
 bands 0 and 63 (see *Fine DAC monotonicity*). No carry reverses at typ,
 slow or fast, nor in 10 mismatch samples at typ, and the smallest fall is
-8 aF, at bit 0.
+8 aF, at bit 0. With the decoders in the logic the bench gives the same
+figures at typ, and no reversal in two mismatch samples (runs fc_typ and
+fc_mc2).
 
 Not run
 -------
