@@ -129,6 +129,17 @@ output jitter, peak to peak (ps)    8.04      7.92
 CPU time of the run (s)             171       171
 =================================== ========= =========
 
+The deck was run again with the logic's code lines, on a wrapper split into
+dout, lines and seg_lines that was built outside rtl/ (run behavioural_loop),
+beside the deck and logic of the code pins as they stand on the main branch
+(run behavioural_loop_main). The +1 ns case gives the same figures on both to
+the last digit: settled within 20 ps after 240 ns, lock after 600 ns, a static
+phase error of 0.79 ps and 21.05 ps of output jitter. The −1 ns case follows a
+``reset``. On the split wrapper seg29, seg30 and bitn6 then stayed low while
+the logic held fine 1931, the ring read fine 3947, and the case did not settle.
+Run first, the −1 ns case settles (250 ns, 2.54 ps). The main branch's deck,
+whose logic has one output port, gives 250 ns and 2.45 ps after the reset.
+
 Band move and search residual in the loop model
 -----------------------------------------------
 

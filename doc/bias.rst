@@ -181,6 +181,11 @@ tried first, and a filter on the reference alone raised the noise, because
 the core's noise reaches the ring through vbn and through the reference and
 the two paths partly cancel (doc/failures.rst).
 
+With the band and fine lines held from whetgear/codes.py in place of the
+decoders, the bench reads at typ a ring of 3.404 GHz, sensitivities of −1.79
+and −1.57 per volt to vload and vbn, the same vload and vbn noise and
+−81.0 dBc/Hz for the bias cell (run bias_noise_typ, 23.6 CPU seconds).
+
 Band-step settling
 ------------------
 
@@ -230,6 +235,11 @@ every tail unit and briefly lifts vload by 73 mV, and vload must then slew
 0.58 V down to the new band's load resistance. The replica's DAC is two
 stages, so its switches add to the kick on vbn, and the reverse move of the
 one-band step grew from 2.4 to 3.2 % at typ.
+
+With the band lines from the logic, at typ the large step settles in 24.8 ns
+with a dip of 0.094 % and a reverse move of 37.8 %, and the one-band step in
+7.9 ns with a dip of 0.031 % and a reverse move of 2.6 % (run bias_step_typ,
+56 CPU seconds).
 
 The dip of the one-band step at slow is not a dip back. There the two-cycle
 average of f passes through the final f 1 ns after the write, as the band
