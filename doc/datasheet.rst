@@ -23,8 +23,9 @@ vcc                       supply  2.5 V, HBT cells
 vdd                       supply  1.2 V, CMOS cells and code drivers
 ref                       in      100 MHz reference, 1.2 V CMOS
 en_in                     in      enable of the bias and ring, from the logic
-band_in5 … band_in0       in      band code, from the logic
-fine_in11 … fine_in0      in      fine code, from the logic
+ba_in3 … bt_in0           in      19 tail DAC lines, decoded from the band code by the logic
+seg_in30 … seg_in0        in      fine DAC segment lines, from the logic
+bitn_in6 … bitn_in0       in      fine DAC lower bit lines, complement of fine[6:0], from the logic
 ratio_in2 … ratio_in0     in      P − 4, where N = 4 P
 early                     out     detector decision, high when fb led ref
 tap32                     out     f/32, to the monitor

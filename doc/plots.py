@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whetgear import measure  # noqa: E402
+from whetgear import codes, measure  # noqa: E402
 
 REF_PERIOD = 10e-9
 STEP_AT = 50e-9
@@ -53,9 +53,10 @@ def lock(run, out):
     # from the phase step on; the hold cycles before it have ref at an arbitrary place
     ref = ref[ref > STEP_AT]
     error = measure.phase_error(ref, fb)
-    code = np.zeros(len(ref))
-    for bit in range(12):
-        code += (np.interp(ref + REF_PERIOD / 2, waves.time, waves[f"v(fine_in{bit})"]) > vdd / 2) * 2 ** bit
+    segments = [np.interp(ref + REF_PERIOD / 2, waves.time, waves[f"v(seg_in{bit})"]) > vdd / 2 for bit in range(31)]
+    lower = [np.interp(ref + REF_PERIOD / 2, waves.time, waves[f"v(bitn_in{bit})"]) > vdd / 2 for bit in range(7)]
+    code = np.array([codes.fine_from_lines([int(line[k]) for line in segments], [int(line[k]) for line in lower])
+                     for k in range(len(ref))])
     locked = np.interp(ref, waves.time, waves["v(lock)"]) > vdd / 2
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
