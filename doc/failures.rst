@@ -95,12 +95,12 @@ Ring
        kicked beyond the rails by their inputs' gate coupling as they
        switched (c2[2] to -0.14 V in the gear copy, l3[6] to 0.10 V above vdd
        in the probe). The kit cells gave bumps of the same size at typ. The
-       decoder then moved into the logic, and the bench reads 1.250 V at typ
-       and 1.307 V at fast, on the fine switches.
+       decoder then moved into the logic, and the bench reads 1.250 V at
+       typ, 1.193 V at slow and 1.307 V at fast, on the fine switches.
      - ring_powerup bench, schematic (pu_typ3, pu_slow3, pu_fast3 and
        pu_gear_typ before, fix_typ, fix_slow, fix_fast with the decoder's
-       own gates, powerup_typ and powerup_fast with the decoder in the
-       logic), with probe copies of its deck at typ and fast, a gear copy at
+       own gates, powerup_typ, powerup_slow and powerup_fast with the
+       decoder in the logic), with probe copies of its deck at typ and fast, a gear copy at
        fast and single-cell decks at typ (not committed)
    * - The ring drifted +987 ppm/K at slow (+322 typ, +293 fast) against the
        plan's 300, and at slow the loop could not lock at N = 32 at −40 °C

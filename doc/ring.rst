@@ -413,17 +413,17 @@ run.
 =================================== ============ ============ ============
 Figure                              typ          slow         fast
 =================================== ============ ============ ============
-ring runs, vdd first / vcc first    yes / yes    not run      yes / yes
-largest lv voltage (V), vdd first   1.250                     1.307
-largest lv voltage (V), vcc first   1.249                     1.306
-where                               seg0, seg1                bitn6
-CPU time (s)                        52                        73
+ring runs, vdd first / vcc first    yes / yes    yes / yes    yes / yes
+largest lv voltage (V), vdd first   1.250        1.191        1.307
+largest lv voltage (V), vcc first   1.249        1.193        1.306
+where                               seg0, seg1   seg10, bitn6 bitn6
+CPU time (s)                        52           46           73
 =================================== ============ ============ ============
 
-These come from the runs powerup_typ and powerup_fast (schematic, the
-decoders in the logic, the bench's two decks one after the other). The
-largest voltage now stands on a fine switch, between its line and its switch
-node at typ and between the bit 6 line and ground at fast, where the line
+These come from the runs powerup_typ, powerup_slow and powerup_fast
+(schematic, the decoders in the logic, the bench's two decks one after the
+other). The largest voltage now stands on a fine switch, between its line and
+its switch node, or at fast between the bit 6 line and ground, where the line
 overshoots the 1.26 V of vdd as the fine code toggles. The ramps set no peak.
 
 With the decoder in ring_dac the peak was 1.312, 1.264 and 1.403 V at typ,
