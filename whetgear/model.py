@@ -611,6 +611,27 @@ def tracking_bandwidth(parameters, band, fine, n, shift, seed):
     return bandwidth(frequencies, gains, smooth=3), own, loop, frequencies, gains
 
 
+def bounded_bandwidth(found, frequencies, gains):
+    """The bandwidth as a figure, and 1 where it is only a bound. Where |H| never crossed within the tones, the
+    tone at the end that it stayed on the far side of bounds the bandwidth and is given."""
+    if found is not None:
+        return found, 0
+    return (frequencies[-1] if abs(gains[0]) >= 1 / math.sqrt(2) else frequencies[0]), 1
+
+
+def track_figures(parameters, band, fine, n=32, seed=1):
+    """The tracking bandwidth at one ratio alone, as noise_figures takes it there. The run must hold its band,
+    because a plant that has not measured the band step cannot model one."""
+    shift = gain_shift(parameters, band, fine)
+    found, own, loop, frequencies, gains = tracking_bandwidth(parameters, band, fine, n, shift, seed + n)
+    left = sorted(set(loop.trace.band) - {band})
+    if left:
+        raise ModelError(f"the tracking run at N = {n} left band {band} for {left}")
+    found, bound = bounded_bandwidth(found, frequencies, gains)
+    return {"gain_shift": shift, f"bw_n{n}_mhz": found / 1e6, f"bw_n{n}_bound": bound,
+            f"locked_rms_error_n{n}_ps": own * 1e12}
+
+
 def noise_figures(parameters, targets, shift, seed=1):
     figures = {}
     bandwidths = {}
@@ -618,10 +639,8 @@ def noise_figures(parameters, targets, shift, seed=1):
     for n in RATIOS:
         band, fine = targets[n]
         found, own, loop, frequencies, gains = tracking_bandwidth(parameters, band, fine, n, shift, seed + n)
-        if found is None:
-            # |H| never crossed within the tones: the tone at the end that it stayed on the far side of
-            # bounds the bandwidth, and is given as the figure
-            found = frequencies[-1] if abs(gains[0]) >= 1 / math.sqrt(2) else frequencies[0]
+        found, bound = bounded_bandwidth(found, frequencies, gains)
+        if bound:
             figures[f"bw_n{n}_bound"] = 1
         bandwidths[n] = found
         figures[f"bw_n{n}_mhz"] = found / 1e6
