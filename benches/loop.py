@@ -4,8 +4,10 @@ import dataclasses
 import json
 import math
 import os
+import re
 import sys
 import time
+import types
 import unittest.mock
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +19,7 @@ import numpy as np  # noqa: E402
 
 from whetgear import characterise, convergence, measure, model, noise  # noqa: E402
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
-from whetgear.plant import RatioNoise  # noqa: E402
+from whetgear.plant import FINE_MAX, RatioNoise  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 50e-12
@@ -635,8 +637,185 @@ def ring_noise(sources, result):
             "noise_l1mhz_dbc": float(10 * np.log10(carrier ** 2 * (white / 1e12 + flicker / 2e18)))}
 
 
+# the tracking bandwidth bench
+
+TRACK_N = 32
+# The first map reads the two bands of the model bench's band step at both ends of the fine code. Each is held
+# long enough for five cycles at the lowest rate it can have at fine 0 at any corner.
+TRACK_FIRST_LOWEST_HZ = {characterise.STEP_FROM_BAND: 1.0e9, characterise.STEP_TO_BAND: 2.4e9}
+TRACK_READINGS = 3
+# The tracking run holds its band and the corner's temperature, so the band step's shape and the drift never enter
+# it. A step that settles at once and no drift stand in for them, and a run that leaves its band fails.
+TRACK_RESPONSE = [[0.0, 1.0], [1e-12, 0.0]]
+DIVIDER_SAVED = "v(xtop.d2p) v(xtop.d2n) v(xtop.d4)"
+DECK_COUNTS = {"steps": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def accounted(text):
+    """The deck with ngspice's run statistics switched on, ahead of its last .end."""
+    lines = text.rstrip("\n").split("\n")
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise LoopError("the deck has no .end line")
+    lines.insert(ends[-1], ".options acct")
+    return "\n".join(lines) + "\n"
+
+
+def deck_counts(log):
+    """Accepted and rejected time steps and Newton iterations of a transient run, from the statistics in its log."""
+    counts = {}
+    for key, label in DECK_COUNTS.items():
+        found = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log, re.M)
+        if len(found) != 1 or not found[0].isdigit():
+            raise LoopError(f"the log gives {found or 'no'} {label.lower()}")
+        counts[key] = int(found[0])
+    return counts
+
+
+class CountingSimulator(Simulator):
+    """A Simulator that keeps each deck's time steps and Newton iterations as well as its CPU time."""
+
+    def __init__(self, environment, cores=2):
+        super().__init__(environment, cores)
+        self.counts = {}
+
+    def run(self, name, text, read=True):
+        result = super().run(name, accounted(text), read)
+        counts = deck_counts((self.environment.folder / f"{name}.log").read_text(errors="replace"))
+        with self.lock:
+            self.counts[name] = counts
+        return result
+
+
+def counted_noise(environment, band, fine, counts):
+    """measure_noise with the statistics of its transient decks kept in counts. The .noise decks run from their own
+    control sections, which print none."""
+    original = noise.run_ngspice
+
+    def run(folder, name, text, environment, raw=True, finished=None):
+        transient = ".control" not in text and re.search(r"^\.tran\b", text, re.M)
+        output, cpu = original(folder, name, accounted(text) if transient else text, environment, raw, finished)
+        if transient:
+            counts[name] = deck_counts(output)
+        return output, cpu
+
+    with unittest.mock.patch.object(noise, "run_ngspice", run):
+        return measure_noise(environment, band, fine)
+
+
+def read_bands(points):
+    """Bands read at both ends of the fine code."""
+    ends = {}
+    for band, fine, _ in points:
+        ends.setdefault(band, set()).add(fine)
+    return {band for band, fines in ends.items() if {0, FINE_MAX} <= fines}
+
+
+def track_map(points):
+    """The tuning map, with its fixed tail units fitted once three bands are read and the DAC's before that."""
+    if len({point[0] for point in points}) >= 3:
+        return characterise.fit_map(points)
+    return characterise.fit_map(points, units=characterise.FIRST_UNITS)
+
+
+def track_plant(simulator):
+    """The detector's ladder and ring readings at both fine ends of the two first bands, then of the N = 32 band
+    that the map gives, until the plant's target lies on a band that was read. Returns the plant without noise,
+    the target, the band the first map gave and the figures."""
+    environment = simulator.environment
+    jobs, layouts = {"detector": lambda: characterise.detector_offset(simulator)}, {}
+    for band, lowest in TRACK_FIRST_LOWEST_HZ.items():
+        name = f"ring_b{band}"
+        layouts[name] = characterise.fine_ends(band, lowest)
+        jobs[name] = characterise.ring_deck(environment, name, *layouts[name], saved=DIVIDER_SAVED)
+    waves = simulator.run_all(jobs)
+    offset, below, above, polarity = waves.pop("detector")
+    points = [(segment.band, segment.fine, frequency) for name in waves
+              for frequency, segment in characterise.segment_frequencies(waves[name], *layouts[name])]
+    fit = track_map(points)
+    first_band = band = characterise.target_codes(fit, TRACK_N)[0]
+
+    for _ in range(TRACK_READINGS):
+        name = f"ring_b{band}"
+        if name not in waves:
+            layouts[name] = characterise.fine_ends(band, 0.9 * characterise.map_frequency(fit, band, 0))
+            highest = 1.15 * characterise.map_frequency(fit, band, FINE_MAX)
+            waves[name] = simulator.run(name, characterise.ring_deck(environment, name, *layouts[name], highest,
+                                                                     saved=DIVIDER_SAVED))
+            points += [(segment.band, segment.fine, frequency)
+                       for frequency, segment in characterise.segment_frequencies(waves[name], *layouts[name])]
+            fit = track_map(points)
+        read = read_bands(points)
+        parameters = characterise.plant_parameters(environment, fit, points, 0.0, TRACK_RESPONSE, 0.0, offset,
+                                                   polarity, None)
+        band, fine = characterise.plant_target(parameters, TRACK_N, read)
+        if band in read:
+            break
+    else:
+        raise LoopError(f"the N = {TRACK_N} target is still on band {band}, which was not read, after "
+                        f"{TRACK_READINGS} readings")
+
+    stages = characterise.divider_delay(waves[f"ring_b{band}"], environment.vdd)
+    parameters = dataclasses.replace(parameters, divider_delay_s=float(sum(stages)),
+                                     run=f"python3 benches/loop.py track, corner {environment.corner}, schematic")
+    low, high = parameters.frequency(band, 0), parameters.frequency(band, FINE_MAX)
+    around = (max(fine - 64, 0), min(fine + 64, FINE_MAX))
+    figures = {
+        "detector_offset_ps": offset * 1e12, "detector_bracket_ps": (above - below) * 1e12,
+        "detector_polarity": polarity, "first_band_n32": first_band, "band_n32": band, "fine_n32": fine,
+        "fine_step_ppm_n32": (high / low - 1) / FINE_MAX * 1e6,
+        "fine_gain_khz_n32": (parameters.frequency(band, around[1]) - parameters.frequency(band, around[0]))
+        / (around[1] - around[0]) / 1e3,
+        "cml_delay_ps": stages[1] * 1e12, "c2c_delay_ps": stages[0] * 1e12,
+        "map_worst_error_pct": fit["worst_error"] * 100, "map_units": fit["units"],
+        "ring_readings": len(read)}
+    return parameters, (band, fine), figures
+
+
+def track_bench(environment):
+    """The tracking bandwidth at N = 32 from the detector, the ring's gain at the N = 32 band and the ring's noise
+    there, all measured at this corner."""
+    simulator = CountingSimulator(environment, cores=2)
+    started = time.process_time()
+    parameters, (band, fine), figures = track_plant(simulator)
+
+    # the noise decks run alone, because their CPU time is read from the children's totals
+    noise_counts = {}
+    sources, detector_read = counted_noise(environment, band, int(round(fine)), noise_counts)
+    (environment.folder / "noise_sources.json").write_text(sources.to_json())
+    holder = types.SimpleNamespace(parameters=parameters)
+    figures.update(ring_noise(sources, holder))
+    figures["noise_detector_read"] = detector_read
+    parameters = holder.parameters
+    (environment.folder / "plant.json").write_text(parameters.to_json())
+
+    model_started = time.process_time()
+    figures.update(model.track_figures(parameters, band, int(round(fine)), TRACK_N))
+    figures["cpu_model_s"] = time.process_time() - model_started
+
+    counts = {**simulator.counts, **noise_counts}
+    for name, values in counts.items():
+        for key, value in values.items():
+            figures[f"{key}_{name}"] = value
+    for name, seconds in {**simulator.cpu, **sources.cpu_s}.items():
+        figures[f"cpu_{name}_s"] = seconds
+    for key in DECK_COUNTS:
+        figures[f"{key}_total"] = sum(values[key] for values in counts.values())
+    python = time.process_time() - started
+    noise_cpu = sum(sources.cpu_s.values())
+    figures["cpu_characterise_s"] = sum(simulator.cpu.values())
+    figures["cpu_noise_s"] = noise_cpu
+    figures["cpu_python_s"] = python
+    figures["cpu_total_min"] = (sum(simulator.cpu.values()) + noise_cpu + python) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(mode):
     environment = Environment.from_signoff()
+    if mode == "track":
+        track_bench(environment)
+        return
     if RATIO_N not in (16, 20, 24, 28, 32):
         raise LoopError(f"N = {RATIO_N} is not a ratio of the IP")
     if mode == "loop" and not COSIM.is_file():
@@ -693,8 +872,8 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in ("model", "loop", "decide"):
-        print("usage: loop.py model | loop | decide STEM", file=sys.stderr)
+    if len(sys.argv) < 2 or sys.argv[1] not in ("model", "loop", "track", "decide"):
+        print("usage: loop.py model | loop | track | decide STEM", file=sys.stderr)
         sys.exit(2)
     try:
         if sys.argv[1] == "decide":
