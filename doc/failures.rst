@@ -1165,6 +1165,24 @@ Noise
        kicked copy is paired with the twin.
      - ``signoff sim signoff/whetgear.toml model --corner typ``, schematic,
        first run on the split ring
+   * - The noise measurement stopped at fast with a fine step of −7.4e-6
+       at band 32, fine 1927 ("a higher fine code must raise f")
+     - The start run read the step of fine bit 10 against a line through
+       the three periods before the move, and the first of them still
+       carried the ring's start (3.31 GHz against 3.22 GHz a cycle later).
+       Extrapolated 0.4 ns on, that line took up the whole 4.5 % step. The
+       move also takes about 0.7 ns to settle at slow, longer than the run
+       read after it, so the step came out 20 to 35 % low where it did not
+       stop.
+     - The start run holds a twin of the ring beside the moved copy and
+       reads the step as the ratio of their rates from 0.8 to 1.7 ns after
+       the move. The period before the move, and with it the ISF run and
+       every noise source, is unchanged. The steps are 3.77e-5, 3.21e-5 and
+       4.02e-5 at typ, slow and fast, and the run takes about 10 s of CPU
+       against 5.
+     - ``signoff sim signoff/whetgear.toml track --corner fast``, schematic
+       (run track/track_fast), and the start run alone at each corner
+       (track/start_check)
 
 Tracking bandwidth
 ------------------

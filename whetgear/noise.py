@@ -488,32 +488,39 @@ def _differentials(setting, label):
 
 
 def start_run(setting):
-    """A short run of one copy whose fine code moves by one bit's weight: the period before the move, and the
-    fine step from the phase ramp after it against the crossings that a quadratic through those before it
-    predicts (the HBTs are still heating)."""
-    toggle, stop = 1.1e-9, 1.85e-9
+    """A short run of two copies started alike, one whose fine code moves by one bit's weight and its twin held:
+    the period before the move, from the crossings that a line through those before it predicts (the HBTs are
+    still heating), and the fine step from the two copies' rates once the move has settled."""
+    toggle, settled, stop = 1.1e-9, 1.9e-9, 2.8e-9
     level = setting.code_level(f"fine{FINE_BIT}")
     source = _pwl([(0, level), (toggle, level), (toggle + 50e-12, setting.vdd - level)])
-    body = setting.instance("q", fine_source=source) + [
-        *_start(setting, ["q"]),
-        ".save " + " ".join(f"v({n})" for pair in _differentials(setting, "q") for n in pair),
+    body = setting.instance("q", fine_source=source) + setting.instance("r") + [
+        *_start(setting, ["q", "r"]),
+        ".save " + " ".join(f"v({n})" for label in ("q", "r") for pair in _differentials(setting, label)
+                            for n in pair),
         ".options method=trap klu",
         f".tran 0.5p {stop:.4e} 0 3.2p",
     ]
     setting.simulate("noise_start", setting.deck("start and fine step", body))
     waves = read_raw(setting.folder / "noise_start.raw")
-    quiet = [waves[f"v({a})"] - waves[f"v({b})"] for a, b in _differentials(setting, "q")]
-    # whole periods from every crossing, because the two halves of a cycle differ slightly
-    times, _ = zero_crossings(waves.time, quiet[0])
-    periods, middles = times[2:] - times[:-2], times[1:-1]
-    before = (times[:-2] > 0.3e-9) & (times[2:] < toggle)
-    after = times[:-2] > toggle + 0.15e-9
-    if before.sum() < 3 or after.sum() < 1:
-        raise NoiseError("the ring ran too few cycles in the start run")
-    trend = np.polyfit(middles[before], periods[before], 1)
-    period = float(np.polyval(trend, toggle))
-    expected = float(np.polyval(trend, middles[after].mean()))
-    change = expected / float(periods[after].mean()) - 1
+    rates = []
+    for label in ("q", "r"):
+        a, b = _differentials(setting, label)[0]
+        # whole periods from every crossing, because the two halves of a cycle differ slightly
+        times, _ = zero_crossings(waves.time, waves[f"v({a})"] - waves[f"v({b})"])
+        periods, middles = times[2:] - times[:-2], times[1:-1]
+        late = (times[:-2] >= settled) & (times[2:] <= stop)
+        if late.sum() < 3:
+            raise NoiseError(f"copy {label} ran too few cycles after the fine move in the start run")
+        rates.append(1 / float(periods[late].mean()))
+        if label == "q":
+            before = (times[:-2] > 0.3e-9) & (times[2:] < toggle)
+            if before.sum() < 3:
+                raise NoiseError("the ring ran too few cycles in the start run")
+            period = float(np.polyval(np.polyfit(middles[before], periods[before], 1), toggle))
+    # The move can take more than half a nanosecond to settle at slow, and the first cycles still carry the ring's
+    # start, so the step is read against the held twin rather than against a trend from before the move.
+    change = rates[0] / rates[1] - 1
     sign = 1 if level else -1
     return period, -sign * change / 2 ** FINE_BIT
 
