@@ -1172,8 +1172,8 @@ Noise
        carried the ring's start (3.31 GHz against 3.22 GHz a cycle later).
        Extrapolated 0.4 ns on, that line took up the whole 4.5 % step. The
        move also takes about 0.7 ns to settle at slow, longer than the run
-       read after it, so the step came out 20 to 35 % low where it did not
-       stop.
+       read after it, so the step came out 19 % low at typ and 27 % low at
+       slow, where the run went through.
      - The start run holds a twin of the ring beside the moved copy and
        reads the step as the ratio of their rates from 0.8 to 1.7 ns after
        the move. The period before the move, and with it the ISF run and
