@@ -640,3 +640,66 @@ def test_recorded_slow_sources_read_back():
     recorded = noise.NoiseSources.from_json(text)
     assert recorded.corner == "slow" and "generated_by" in recorded.detail
     assert recorded.ring_total(1e6) > recorded.devices_white(1e6)
+
+
+# start run: the fine step against a held twin
+
+class StartSetting:
+    """A stand-in setting whose simulate leaves nothing; the waves come from the patched raw reader."""
+
+    vdd = 1.2
+    folder = Path("start")
+
+    def __init__(self, level):
+        self.level = level
+        self.decks = []
+
+    def code_level(self, net):
+        return self.level
+
+    def instance(self, label, fine_source=None):
+        return [f"x{label}"]
+
+    def deck(self, title, body):
+        return "\n".join(body)
+
+    def simulate(self, name, text):
+        self.decks.append(text)
+
+
+def start_waves(change, stop=2.8e-9, toggle=1.1e-9, f0=3.2e9):
+    """Both copies heat alike, and the moved one takes its change over 0.5 ns from the toggle."""
+    time = np.arange(0, stop, 0.5 * PS)
+    heating = 1 - 2e-3 * time / 1e-9
+    share = np.clip((time - toggle) / 0.5e-9, 0, 1)
+    phases = {label: np.cumsum(f0 * heating * (1 + change * share * moved)) * 0.5 * PS
+              for label, moved in (("q", 1), ("r", 0))}
+    columns = {f"v(x{label}.a)": np.sin(2 * np.pi * phase) for label, phase in phases.items()}
+    columns.update({f"v(x{label}.b)": np.zeros_like(time) for label in phases})
+
+    class Waves(dict):
+        pass
+
+    waves = Waves(columns)
+    waves.time = time
+    return waves
+
+
+@pytest.mark.parametrize("level, change", [(0.0, 1024 * 40e-6), (1.2, -1024 * 40e-6)])
+def test_start_run_reads_the_step_against_the_twin(monkeypatch, level, change):
+    monkeypatch.setattr(noise, "_start", lambda setting, labels: [])
+    monkeypatch.setattr(noise, "_differentials", lambda setting, label: [(f"x{label}.a", f"x{label}.b")])
+    monkeypatch.setattr(noise, "read_raw", lambda path: start_waves(change))
+    setting = StartSetting(level)
+    period, step = noise.start_run(setting)
+    assert step == pytest.approx(abs(change) / 1024, rel=0.01)
+    assert 1 / period == pytest.approx(3.2e9 * (1 - 2.2e-3), rel=2e-3)
+    assert "xq" in setting.decks[0] and "xr" in setting.decks[0]
+
+
+def test_start_run_too_short_after_the_move_is_refused(monkeypatch):
+    monkeypatch.setattr(noise, "_start", lambda setting, labels: [])
+    monkeypatch.setattr(noise, "_differentials", lambda setting, label: [(f"x{label}.a", f"x{label}.b")])
+    monkeypatch.setattr(noise, "read_raw", lambda path: start_waves(40e-3, stop=2.0e-9))
+    with pytest.raises(NoiseError, match="too few cycles after the fine move"):
+        noise.start_run(StartSetting(0.0))
