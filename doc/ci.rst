@@ -48,10 +48,13 @@ The loop bench is over its budget at every corner: its lock run of ten
 reference cycles on transistors alone takes 22 to 28 CPU minutes on the split
 ring, about three times the first ring's CPU per simulated nanosecond. The
 model bench spends most of its time in the ring's characterisation (8 to 11
-CPU minutes) and the noise estimate (4 to 5). The planted detector fault is
-judged by the whole model bench, so it stays out of the configuration until
-that bench is faster (fault_model_row in signoff/pending). Both stand in signoff/pending
+CPU minutes) and the noise estimate (4 to 5). Both stand in signoff/pending
 (ci_cpu_budget) until they fit.
+
+The planted detector fault is judged by the track bench (doc/model.rst,
+Track bench), which the faults check reruns at three corners on the patched
+copy. It took 2.1 to 2.2 CPU minutes a corner in ``signoff sim`` runs made
+beside other benches, and has not yet run in a whole CI run.
 
 Loop bench time
 ---------------

@@ -262,20 +262,148 @@ The bench takes 14 to 18 CPU minutes against the 10 that the architecture
 gives it. The split ring costs about three times the first ring's CPU a
 simulated nanosecond, and the band step run alone takes 5 to 6 minutes.
 
+Track bench
+-----------
+
+The track bench (``python3 benches/loop.py track``, bench track) measures at
+its corner only what the tracking bandwidth at N = 32 needs and runs the
+model's ``tracking_bandwidth`` there, as the model bench does at that ratio
+(same gain register rule, seed 33). It judges the row
+tracking_bandwidth_n32 (``track.bw_n32_mhz``, at least 2 MHz, the
+specification's lower limit, at every corner), which the planted detector
+fault fails. The model bench keeps bandwidth_low and bandwidth_high over
+every ratio.
+
+The bench runs in four steps:
+
+1. The detector's three ladders, and ring readings of bands 8 and 56 (the
+   bands of the model bench's band step) at fine 0 and 4095, on two cores.
+   Each is held long enough for five cycles at a rate below its fine 0 at
+   every corner (1 GHz for band 8, 2.4 GHz for band 56).
+2. A first map from these four readings, with the DAC's 44 fixed tail units,
+   places N f_ref in a band, and that band is read at both ends of the fine
+   code with the dividers saved, as the model bench reads it. The map is
+   refitted, with its units free once three bands are read, and a band is
+   read again until the plant's N = 32 target lies on a band read at both
+   ends. The bench fails after three such readings.
+3. The noise sources at the target codes, by ``whetgear/noise.py`` as in
+   the model bench, run alone so that their CPU time is their own.
+4. The model's tracking run at N = 32 on that plant.
+
+The plant takes these parameters:
+
+=================== ==========================================================
+Parameter           In the track bench
+=================== ==========================================================
+map_hz              the N = 32 band's own line from its two readings, and
+                    the fit elsewhere, which the run never uses
+detector_offset_s,  the detector's ladders
+detector_polarity
+divider_delay_s     the N = 32 band's reading
+noise,              the noise sources at the N = 32 target
+detector_noise_s
+drift_per_k         0, because the run holds the corner's temperature, where
+                    the drift term vanishes
+band_response       a step that settles at once, because the run must hold
+                    its band and the bench fails if it leaves it
+duty                0.5, as tspc_div is designed
+bias_ok_delay_s,    300 and 250 ns as in the model bench, which a warm start
+ring_start_delay_s  never uses
+=================== ==========================================================
+
+It prints the model bench's names for what it shares with it
+(``detector_*``, ``band_n32``, ``fine_n32``, ``fine_step_ppm_n32``,
+``cml_delay_ps``, ``c2c_delay_ps``, ``noise_*``, ``gain_shift``,
+``bw_n32_mhz``, ``locked_rms_error_n32_ps``) and these of its own:
+
+=========================== ==================================================
+Figure                      Meaning
+=========================== ==================================================
+bw_n32_bound                1 where \|H\| never crossed 1/√2 and the figure is
+                            the tone at the end
+first_band_n32              the band that the first map gave
+ring_readings               bands read at both ends of the fine code
+fine_gain_khz_n32           f per fine code over ±64 codes about the target
+steps_DECK, rejected_DECK,  accepted and rejected time steps and Newton
+iterations_DECK             iterations of each transient deck, and their
+                            sums (``_total``). The .noise decks print none.
+cpu_DECK_s                  CPU time of each deck
+cpu_characterise_s,         ngspice of the detector and ring decks, of the
+cpu_noise_s, cpu_model_s,   noise sources, the model's run, and all Python
+cpu_python_s, cpu_total_min including the model; the whole in minutes
+=========================== ==================================================
+
+Ring noise
+~~~~~~~~~~
+
+The tracking gain adapts until 35 of 64 cycles change sign, so the
+bandwidth follows what sets the rate of sign changes. With the ring's noise
+that is the ring's random walk, and without it the loop's own limit cycle,
+so the plant's noise decides the figure even though the row's limit is far
+below it. The N = 32 run on the plant of the model bench at typ (run
+track/model_typ), with the noise taken out in turn:
+
+======================== =============== ============== ============= ==========
+Plant noise              bw_n32 (MHz),   bw_n32 (MHz),  locked rms    tracking
+                         seed 33         seeds 1 to 5   error (ps)    gain
+======================== =============== ============== ============= ==========
+none                     16.57           16.46 to 17.00 1.25          171 to 241
+detector only (0.17 ps)  13.40           12.79 to 14.17 0.40 to 0.69  102 to 134
+measured (−77.6 dBc/Hz)  21.54           21.25 to 21.88 7.4 to 8.2    2973 to
+                                                                      4096
+======================== =============== ============== ============= ==========
+
+Without the ring's noise the gain settles 12 to 40 times lower and the
+bandwidth 20 to 40 % lower than with it. With the detector inverted every
+case gives the lowest tone, 0.30 MHz. The bench measures the noise, because
+only the measured noise gives the bandwidth that the model bench judges, and
+the noise sources take 1.1 to 1.3 of the bench's 2.1 to 2.2 CPU minutes.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/whetgear.toml track --corner C --samples 0``, schematic,
+run folders track/track_typ, track/track_slow and track/track_fast, on a
+machine that ran other benches beside it (load 2 to 4 on 8 cores):
+
+=============================== ========== ========== ==========
+Figure                          typ        slow       fast
+=============================== ========== ========== ==========
+bw_n32_mhz                      20.87      22.05      21.69
+locked rms error (ps)           8.43       7.58       8.76
+N = 32 target (band, fine)      44, 912    54, 1822   32, 1927
+first map's band                44         54         34
+fine step (ppm), gain (kHz)     41.1, 113  35.9, 104  45.9, 129
+gain register                   0          1          0
+detector offset (ps)            −0.33      0.71       −0.66
+ring at 1 MHz (dBc/Hz)          −77.6      −78.3      −76.9
+time steps (rejected)           22008      21588      23471
+                                (2554)     (2480)     (2574)
+Newton iterations               77697      76241      92489
+ngspice, detector and ring (s)  39         45         51
+ngspice, noise sources (s)      75         77         66
+Python with the model (s)       10         10         9
+cpu_total_min                   2.08       2.20       2.09
+=============================== ========== ========== ==========
+
+The model bench at typ gave 21.47 MHz at N = 32 (run track/model_typ,
+``signoff sim signoff/whetgear.toml model --corner typ --samples 0``, 3.6 CPU
+minutes). Its plant reads band 44 in a deck whose step follows its own first
+map, and the noisy run moves by some tenths of a megahertz for such small
+changes of the plant (the seeds above span 0.6 MHz). At fast the track bench
+reads band 32 where the model bench, which reads a band for every ratio,
+settles on band 31, so its noise sources differ too.
+
 Planted fault
 -------------
 
 ``tests/faults/bbpd_input_pair_crossed.patch`` wires the detector's
 sense-amplifier input pair crossed, a slip in the detector's schematic. The
-characterisation reads the detector as it is, with its sign inverted
+detector's ladders read it as it is, with its sign inverted
 (``detector_polarity`` −1, offset −0.34 ps at typ), and the model's loop then
-follows no tone on ref: the least bandwidth is given as the lowest tone, 0.30 MHz, and the row bandwidth_low
-fails. That figure comes from the model bench at typ on a patched clone of
-the split ring (run s12/fault_model_typ, schematic, 9.9 CPU minutes on a
-quiet machine), with the netlists remade after the patch. The fault is not
-yet an entry of signoff/whetgear.toml. Its row is judged only by the whole
-model bench, 14 to 18 CPU minutes a corner against the 5 minutes that a
-fault's bench may take, and a clean-clone run with the entry had passed 60
-minutes of wall time before the faults began, which leaves no room for three
-more model benches within CI's 75 minutes (fault_model_row in
-signoff/pending).
+follows no tone on ref, so the bandwidth is given as the lowest tone. The
+entry in signoff/whetgear.toml remakes the netlists after the patch and
+must fail tracking_bandwidth_n32. On a patched copy the track bench at typ
+gave 0.30 MHz (``bw_n32_bound`` 1) in 1.8 CPU minutes (run
+track/fault_typ, schematic). The model bench fails bandwidth_low on the same
+patch (0.30 MHz at typ, run s12/fault_model_typ).
