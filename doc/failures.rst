@@ -1102,10 +1102,13 @@ Loop model
      - The fault's row, bandwidth_low, is judged only by the whole model
        bench, so the faults check would rerun it at three corners (14 to 18
        CPU minutes each) after the benches, past CI's 75 minutes.
-     - Not fixed. The fault stays out of the configuration
-       (fault_model_row in signoff/pending) until a shorter bench can judge
-       a model row. It is caught on a patched clone at typ (0.30 MHz).
-     - the stopped clean-clone run of this change, and run s12/fault_model_typ
+     - The fault's entry fails the row tracking_bandwidth_n32 of the track
+       bench, which measures only the detector, the N = 32 band and its
+       noise and runs the model's tracking bandwidth there, in 2.1 to 2.2
+       CPU minutes a corner. It gives 0.30 MHz at typ on a patched copy.
+     - the stopped clean-clone run of this change, run s12/fault_model_typ,
+       and ``signoff sim signoff/whetgear.toml track --corner typ`` on a
+       patched copy (run track/fault_typ, schematic)
 
 Noise
 -----
