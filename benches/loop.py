@@ -2,7 +2,6 @@
 import concurrent.futures
 import dataclasses
 import json
-import math
 import os
 import sys
 import time
@@ -17,6 +16,7 @@ import numpy as np  # noqa: E402
 
 from whetgear import characterise, convergence, measure, model, noise  # noqa: E402
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
+from whetgear.control import Parameters as LogicParameters  # noqa: E402
 from whetgear.plant import RatioNoise  # noqa: E402
 
 REF_PERIOD = 10e-9
@@ -37,8 +37,15 @@ STOP_AFTER_EDGE = 0.2e-9
 # a moved cycle lasts T + shift with the shift taken in [SHIFT_LOW, SHIFT_LOW + T)
 SHIFT_LOW = -4e-9
 OSCILLATOR_HZ_PER_VOLT = 1e9
-HOLD_READ = 15e-9
+# The ring's rate is read over RATE_READ before a reference edge, less EDGE_GUARD, because the edge's switching
+# shortens the ring's periods around it.
+RATE_READ = 5e-9
 EDGE_GUARD = 0.5e-9
+# The logic's fine output holds its reset code until the preset reaches the ring, and that step scales the map's
+# gain for the fine correction. Below SCALE_CODES the step is too small to read against the ring's scatter.
+FINE_RESET = LogicParameters().fine_reset
+SCALE_CODES = 64
+SCALE_RANGE = (0.8, 1.25)
 # Nothing in the settling top runs at the ring's rate, so its steps may be long between edges; on the edges the
 # truncation error keeps them short, as in the detector's characterisation.
 SETTLE_ACCURACY = ".options trtol=1"
@@ -68,7 +75,8 @@ class Plan:
     frequency_hz: float
     gain_hz: float
     vdd: float
-    first_stop_edge: int = 0
+    map_codes: list = ()
+    map_hz: list = ()
 
     def edge(self, k):
         return (k + 0.5) * REF_PERIOD
@@ -84,14 +92,6 @@ class Plan:
     @property
     def fine_edge(self):
         return self.run_edge - 1
-
-    @property
-    def first_stop_at(self):
-        return self.edge(self.first_stop_edge) + STOP_AFTER_EDGE
-
-    @property
-    def first_fine_edge(self):
-        return self.first_stop_edge + 1
 
     def writes(self):
         """(edge, address, data) before the stop, on the ideal grid."""
@@ -114,17 +114,13 @@ def bits(value, width):
 
 def register_file(path, plan):
     """d_source rows: wdata[15:0], addr[3:0], we, rst_n for the preset writes, then the windows of the fine
-    correction and the run write, centred on the grid's edges (set A) and half a period later (set B), and the
-    window of a first fine correction on the grid. A write holds from half a period before its edge to half a
-    period after."""
-    first = bool(plan.first_stop_edge)
-    columns = 16 + 4 + 2 + 4 + first
+    correction and the run write, centred on the grid's edges (set A) and half a period later (set B). A write
+    holds from half a period before its edge to half a period after."""
+    columns = 16 + 4 + 2 + 4
     timeline = sorted({0.0, plan.edge(0) + REF_PERIOD / 2}
                       | {plan.edge(k) + sign * REF_PERIOD / 2 for k, _, _ in plan.writes() for sign in (-1, 1)}
                       | {plan.edge(k) + offset + sign * REF_PERIOD / 2 for k in (plan.fine_edge, plan.run_edge)
-                         for offset in (0.0, REF_PERIOD / 2) for sign in (-1, 1)}
-                      | ({plan.edge(plan.first_fine_edge) + sign * REF_PERIOD / 2 for sign in (-1, 1)} if first
-                         else set()))
+                         for offset in (0.0, REF_PERIOD / 2) for sign in (-1, 1)})
     timeline = sorted({round(at, 13) for at in timeline})
     lines = []
     for at in timeline:
@@ -139,9 +135,6 @@ def register_file(path, plan):
                                                  (plan.run_edge, 0.0), (plan.run_edge, REF_PERIOD / 2)]):
             centre = plan.edge(edge) + offset
             levels[22 + column] = int(centre - REF_PERIOD / 2 - 1e-15 <= at < centre + REF_PERIOD / 2 - 1e-15)
-        if first:
-            centre = plan.edge(plan.first_fine_edge)
-            levels[26] = int(centre - REF_PERIOD / 2 - 1e-15 <= at < centre + REF_PERIOD / 2 - 1e-15)
         lines.append(f"{at * 1e9:.4f}n " + " ".join(f"{level}s" for level in levels))
     path.write_text("\n".join(lines) + "\n")
 
@@ -154,28 +147,24 @@ def gate(kind, name, inputs, output):
 
 
 def register_logic(plan):
-    """The logic's register inputs: the preset rows, or'd with the fine corrections and the run write in the
+    """The logic's register inputs: the preset rows, or'd with the fine correction and the run write in the
     window set that the stop selects."""
     lines = [gate("not", "selb", ["sel_a"], "sel_b")]
     for write in ("w1", "w2"):
         lines += [gate("and", f"{write}a", [f"{write}_a", "sel_a"], f"{write}_as"),
                   gate("and", f"{write}b", [f"{write}_b", "sel_b"], f"{write}_bs"),
                   gate("or", write, [f"{write}_as", f"{write}_bs"], write)]
-    fix = "w1"
-    if plan.first_stop_edge:
-        lines.append(gate("or", "wfix", ["w1", "w0"], "wfix"))
-        fix = "wfix"
     run_bits = {b for b in range(16) if (plan.run_word >> b) & 1}
     for b in range(16):
         terms = [f"pre_wdata{b}", "w2"] if b in run_bits else [f"pre_wdata{b}"]
         if plan.correct_fine and b < 12:
-            lines.append(gate("and", f"fix{b}", [f"fix{b}_d", fix], f"fix{b}_w"))
+            lines.append(gate("and", f"fix{b}", [f"fix{b}_d", "w1"], f"fix{b}_w"))
             terms.append(f"fix{b}_w")
         lines.append(gate("or", f"wdata{b}", terms + ["low_d"], f"wdata{b}"))
     for b in range(4):
-        terms = [f"pre_addr{b}"] + ([fix] if plan.correct_fine and (3 >> b) & 1 else [])
+        terms = [f"pre_addr{b}"] + (["w1"] if plan.correct_fine and (3 >> b) & 1 else [])
         lines.append(gate("or", f"addr{b}", terms + ["low_d"], f"addr{b}"))
-    lines.append(gate("or", "we", ["pre_we", "w2"] + ([fix] if plan.correct_fine else []), "we"))
+    lines.append(gate("or", "we", ["pre_we", "w2"] + (["w1"] if plan.correct_fine else []), "we"))
     return "\n".join(lines)
 
 
@@ -191,7 +180,6 @@ def loop_deck(environment, plan, register_path, settle_parameters=None, saved=""
     registers = [f"wdata{b}" for b in reversed(range(16))] + [f"addr{b}" for b in reversed(range(4))]
     inputs = [*registers, "we", "bias_ok_d", "tap32_d", "early_d", "rst_n", "ref_d"]
     preset = [f"pre_{name}" for name in registers] + ["pre_we", "rst_n", "w1_a", "w1_b", "w2_a", "w2_b"]
-    preset += ["w0"] if plan.first_stop_edge else []
     controls = ["sel_a_v", "low_v"] + [f"fix{b}_v" for b in range(12)]
     tree = """rtreep clk_p treep 100
 ctreep treep 0 200f
@@ -207,16 +195,6 @@ ctreen treen 0 200f"""
     hold_saved = f"v({MATCHED}) v(xtop.fb)" + (" v(xtop.t1p) v(xtop.t1n)" if settle_parameters is None else "")
     fix_alters = "\n".join(f"alter vfix{b} dc = $&fix{b}" for b in range(12))
     hold_hz = 1 / REF_PERIOD
-    first_stop = ""
-    if plan.first_stop_edge:
-        first_stop = f"""wrdata {plan.stem}_first.txt {hold_saved}
-shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
-load {plan.stem}_first.raw
-{fix_alters}
-setplot tran1
-stop when time = {plan.stop_at:.6e}
-resume
-"""
     return f"""* whetgear loop {plan.stem}, corner {environment.corner}
 {environment.includes()}{top}
 vvcc vcc 0 {{vcc}}
@@ -268,9 +246,9 @@ aout [{' '.join(n + '_d' for n in outputs)}] [{' '.join(outputs)}] logic_out
 .save {' '.join(f'v({p})' for p in pins[7:19])}
 .control
 {LOCK_ACCURACY if settle_parameters is None else ""}
-stop when time = {plan.first_stop_at if plan.first_stop_edge else plan.stop_at:.6e}
+stop when time = {plan.stop_at:.6e}
 tran 1p {plan.end_at:.6e} 0 {8e-12 if settle_parameters is None else 50e-12:.4e}
-{first_stop}wrdata {plan.stem}_hold.txt {hold_saved}
+wrdata {plan.stem}_hold.txt {hold_saved}
 shell python3 {ROOT / 'benches/loop.py'} decide {plan.stem}
 load {plan.stem}_decide.raw
 alter vrefctl dc = $&moved_control
@@ -291,44 +269,51 @@ write {plan.stem}.raw
 
 # the stop: fb's phase and the ring's frequency in the hold decide ref's move and the fine correction
 
-def ring_rate(folder, name, plan, stop):
-    """The ring's rate near a stop and its drift there, from the hold written at that stop."""
-    hold = measure.read_wrdata(folder / name, [f"v({MATCHED})", "v(xtop.fb)", "v(xtop.t1p)", "v(xtop.t1n)"])
-    ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-    return hold_frequency(ring, plan, stop)
+def ring_bins(ring, edge, plan):
+    """The ring's rate in 1 ns bins over RATE_READ before a reference edge."""
+    end = edge - EDGE_GUARD
+    times, values = characterise.binned_frequency(ring[(ring > end - RATE_READ) & (ring <= end)], 1e-9)
+    if times.size < 4:
+        raise LoopError(f"{plan.stem}: {times.size} ns of ring readings before {edge * 1e9:.1f} ns")
+    return times, values
 
 
-def heating(first, last, apart, span):
-    """The ring's change between two reads of its drift (Hz/s) apart seconds apart, and its further change over
-    span after the second. The drift decays exponentially as the HBTs' heating settles, and where the two reads
-    do not show such a decay it is taken as a straight line through them."""
-    if first and 0 < last / first < 1:
-        tau = apart / math.log(first / last)
-        return (first - last) * tau, last * tau * (1 - math.exp(-span / tau))
-    return 0.5 * (first + last) * apart, last * span
+def hold_frequency(ring, plan):
+    """The ring's rate at the end of the hold. It is taken as steady from there on, because the HBTs'
+    self-heating has settled before the preset reaches the ring."""
+    return float(np.mean(ring_bins(ring, plan.edge(plan.hold_edges), plan)[1]))
 
 
-def aimed_fine(plan, base, predicted_hz, gain_hz):
-    """The fine code that moves the ring from predicted_hz at code base to f_ref N, within the code's range."""
-    return int(min(max(round(base + (plan.n / REF_PERIOD - predicted_hz) / gain_hz), 0), 4095))
+def reset_frequency(ring, plan):
+    """The ring's rate at the logic's reset code, on a line through its last bins, at the edge where the preset
+    reaches the ring."""
+    edge = plan.edge(PRESET_EDGES["fine"] + 1)
+    times, values = ring_bins(ring, edge, plan)
+    return float(np.polyval(np.polyfit(times, values, 1), edge))
 
 
-def decide_first(folder, plan):
-    """The first fine correction, from the rate and drift at the first stop and the map's gain per code."""
-    now, drift = ring_rate(folder, f"{plan.stem}_first.txt", plan, plan.first_stop_at)
-    predicted = now + drift * (plan.edge(plan.run_edge) - plan.first_stop_at)
-    fine = aimed_fine(plan, plan.fine, predicted, plan.gain_hz)
-    write_values(folder / f"{plan.stem}_first.raw", {f"fix{b}": plan.vdd * ((fine >> b) & 1) for b in range(12)})
-    (folder / f"{plan.stem}_first.json").write_text(json.dumps(
-        {"fine": fine, "frequency_hz": now, "drift_hz_per_s": drift, "read_at_s": plan.first_stop_at - 2.5e-9}))
+def map_frequency(plan, fine):
+    return float(np.interp(fine, plan.map_codes, plan.map_hz))
+
+
+def map_scale(plan, hold_hz, reset_hz):
+    """The ring's step from the reset code to the preset against the map's. A step too small to read, or a ratio
+    outside SCALE_RANGE, leaves the map as it is."""
+    if abs(FINE_RESET - plan.fine) < SCALE_CODES:
+        return 1.0
+    scale = (reset_hz - hold_hz) / (map_frequency(plan, FINE_RESET) - plan.frequency_hz)
+    return scale if SCALE_RANGE[0] < scale < SCALE_RANGE[1] else 1.0
+
+
+def aimed_fine(plan, hold_hz, scale):
+    """The fine code at which the ring, at hold_hz on the preset, reaches f_ref N along the scaled map."""
+    wanted = plan.frequency_hz + (plan.n / REF_PERIOD - hold_hz) / scale
+    return int(round(np.interp(wanted, plan.map_hz, plan.map_codes)))
 
 
 def decide(stem):
     folder = Path.cwd()
     plan = Plan(**json.loads((folder / f"{stem}_plan.json").read_text()))
-    if plan.first_stop_edge and not (folder / f"{stem}_first.json").is_file():
-        decide_first(folder, plan)
-        return
     names = [f"v({MATCHED})", "v(xtop.fb)"] + (["v(xtop.t1p)", "v(xtop.t1n)"] if plan.correct_fine else [])
     hold = measure.read_wrdata(folder / f"{stem}_hold.txt", names)
     fb = measure.crossings(hold.time, hold["v(xtop.fb)"], plan.vdd / 2, "rise", hysteresis=0.1 * plan.vdd)
@@ -338,35 +323,18 @@ def decide(stem):
         raise LoopError(f"{stem}: fb rose {fb.size} and ref {ref.size} times in the hold")
 
     # the phase model runs at exactly the preset's rate once the preset has reached the fine pins
-    frequency, fine, predicted, drift = plan.frequency_hz, plan.fine, plan.frequency_hz, 0.0
-    base, gain, measured = plan.fine, plan.gain_hz, 0
+    frequency, fine, scale, rate_after = plan.frequency_hz, plan.fine, 1.0, plan.frequency_hz
     if plan.correct_fine:
-        # the ring still slows as it warms; its rate is carried on along the hold's last slope up to the run
-        # edge, where the corrected code aims at f_ref N, and taken as steady after that
         ring = measure.crossings(hold.time, hold["v(xtop.t1p)"] - hold["v(xtop.t1n)"], 0.0, "rise", hysteresis=0.05)
-        since = correction_settled(plan) if plan.first_stop_edge else 0.0
-        now, drift = hold_frequency(ring, plan, since=since)
-        ahead = plan.edge(plan.run_edge) - plan.stop_at
-        change = drift * ahead
-        if plan.first_stop_edge:
-            # the first correction's own gain: the ring's move between the stops less the heating that the
-            # drifts read at the two stops account for
-            first = json.loads((folder / f"{stem}_first.json").read_text())
-            heated, change = heating(first["drift_hz_per_s"], drift, plan.stop_at - 2.5e-9 - first["read_at_s"],
-                                     ahead)
-            base = first["fine"]
-            if base != plan.fine:
-                step = (now - first["frequency_hz"] - heated) / (base - plan.fine)
-                if 0.5 * plan.gain_hz < step < 2 * plan.gain_hz:
-                    gain, measured = step, 1
-        frequency = now + change / 2
-        predicted = now + change
-        fine = aimed_fine(plan, base, predicted, gain)
+        frequency = hold_frequency(ring, plan)
+        scale = map_scale(plan, frequency, reset_frequency(ring, plan))
+        fine = aimed_fine(plan, frequency, scale)
+        rate_after = frequency + scale * (map_frequency(plan, fine) - plan.frequency_hz)
 
     # the matched ref edge against its grid, which the buffer and the copy delay; the moved cycle carries it along
     delay = float(np.median(ref - np.round((ref - plan.edge(0)) / REF_PERIOD) * REF_PERIOD - plan.edge(0)))
 
-    # fb's edges ahead: the hold's mean rate up to the run edge, and the corrected one from there on, where the
+    # fb's edges ahead: the hold's rate up to the run edge, and the corrected one from there on, where the
     # logic's fine output takes the code loaded a cycle before; 0.3 ns covers the logic, its bridge and the drivers
     last = fb[-1]
     change = plan.edge(plan.run_edge) + 0.3e-9
@@ -374,7 +342,6 @@ def decide(stem):
     shift = 0.0
     for _ in range(3):
         moved = change + shift
-        rate_after = predicted + (fine - base) * gain
         cycles_to_change = (moved - last) * frequency
 
         def fb_edge(j):
@@ -393,35 +360,10 @@ def decide(stem):
               "restore_at": plan.edge(plan.hold_edges + 1) + shift + STOP_AFTER_EDGE}
     values.update({f"fix{b}": plan.vdd * ((fine >> b) & 1) for b in range(12)})
     write_values(folder / f"{stem}_decide.raw", values)
+    gain = (rate_after - frequency) / (fine - plan.fine) if fine != plan.fine else scale * plan.gain_hz
     (folder / f"{stem}_decided.json").write_text(json.dumps(
-        {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": predicted,
-         "window_set": "A" if select_a else "B", "hold_drift_hz_per_s": drift, "base_fine": base, "gain_hz": gain,
-         "gain_measured": measured}))
-
-
-# the logic's fine output takes the first correction an edge after its write, and the ring settles on the new
-# code about 0.9 ns after that edge at slow; a half-settled bin read a drift of 2e14 Hz/s there
-FINE_SETTLE = 1.0e-9
-
-
-def correction_settled(plan):
-    return plan.edge(plan.first_fine_edge + 1) + FINE_SETTLE
-
-
-def hold_frequency(ring, plan, stop=None, since=0.0):
-    """The ring's rate over the last 5 ns before the reference edge of a stop, and the drift that it still had
-    there (the HBTs' self-heating), from a straight line through the last 15 ns binned by the nanosecond, none
-    before since."""
-    stop = plan.stop_at if stop is None else stop
-    # the reference edge's switching shortens the ring's periods around it, and one such bin at the end of the
-    # short window after a fine correction read a drift 5 times the real one at fast
-    end = stop - STOP_AFTER_EDGE - EDGE_GUARD
-    late = ring[(ring > max(end - HOLD_READ, since)) & (ring <= end)]
-    times, values = characterise.binned_frequency(late, 1e-9)
-    if times.size < 8:
-        raise LoopError(f"{plan.stem}: {times.size} ns of ring readings at the end of the hold")
-    slope = float(np.polyfit(times, values, 1)[0])
-    return float(np.mean(values[-5:])), slope
+        {"shift_s": shift, "fine": fine, "hold_frequency_hz": frequency, "predicted_hz": frequency,
+         "window_set": "A" if select_a else "B", "base_fine": plan.fine, "gain_hz": gain, "map_scale": scale}))
 
 
 def write_values(path, values):
@@ -435,10 +377,7 @@ def write_values(path, values):
 # runs
 
 SETTLE = dict(stem="settle", hold_edges=4, run_edge=7, cycles=100, error_s=1e-9, run_word=0b011, correct_fine=False)
-# the lock run corrects the fine code twice: at edge 6 from the map's gain, and at edge 10 from the gain that
-# the first correction showed
-LOCKED = dict(stem="locked", hold_edges=8, run_edge=11, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True,
-              first_stop_edge=5)
+LOCKED = dict(stem="locked", hold_edges=4, run_edge=6, cycles=10, error_s=15e-12, run_word=0b111, correct_fine=True)
 AVERAGE_CYCLES = 32
 FREQUENCY_PPM = 200
 SETTLED_ERROR = 20e-12
@@ -463,8 +402,7 @@ def run_plan(simulator, plan, deck):
     register_path = folder / f"{plan.stem}_registers.txt"
     register_file(register_path, plan)
     text = deck(register_path)
-    for stale in (f"{plan.stem}_decided.json", f"{plan.stem}_decide.raw", f"{plan.stem}_first.json",
-                  f"{plan.stem}_first.raw"):
+    for stale in (f"{plan.stem}_decided.json", f"{plan.stem}_decide.raw"):
         (folder / stale).unlink(missing_ok=True)
     waves = simulator.run(plan.stem, text)
     decided = folder / f"{plan.stem}_decided.json"
@@ -538,7 +476,8 @@ def lock_run(simulator, result):
     environment = simulator.environment
     band, fine, frequency, gain, gain_shift = preset(result)
     plan = Plan(**LOCKED, band=band, fine=fine, ratio=RATIO_N // 4 - 4, gain_shift=gain_shift, n=RATIO_N,
-                frequency_hz=frequency, gain_hz=gain, vdd=environment.vdd)
+                frequency_hz=frequency, gain_hz=gain, vdd=environment.vdd, map_codes=result.parameters.map_codes,
+                map_hz=result.parameters.rows[band])
     saved = "v(clk_p) v(clk_n) v(xtop.t1p) v(xtop.t1n)"
     waves, decided = run_plan(simulator, plan, lambda path: loop_deck(environment, plan, path, saved=saved))
     vdd = plan.vdd
@@ -560,15 +499,19 @@ def lock_run(simulator, result):
     signs_right = int(np.sum((error[clear] < 0) == early[clear]))
     code_rise = float(np.mean(codes[1:]) - codes[0])
     first_move = first_correction(codes)
+
+    # The within-cycle error is read from the second cycle on, because the first holds the bench's own fine
+    # correction, a step of a hundred codes or more that spaces the output's edges unevenly.
     output = measure.crossings(waves.time, waves["v(clk_p)"] - waves["v(clk_n)"], 0.0, "rise", hysteresis=0.05)
+    within = measure.within_cycle_jitter(output, fb_in, RATIO_N, ref[1], ref[-1])
     figures = {
         "locked_count_min": min(counts), "locked_count_max": max(counts),
         "locked_start_error_ps": error[0] * 1e12, "locked_end_error_ps": error[-1] * 1e12,
         "locked_signs_right": signs_right, "locked_signs_clear": int(clear.sum()), "locked_code_rise": code_rise,
         "locked_first_move": first_move,
         "locked_fine_preset": plan.fine, "locked_fine_corrected": decided["fine"],
-        "locked_hold_ghz": decided["hold_frequency_hz"] / 1e9,
-        "locked_within_cycle_pp_ps": measure.within_cycle_jitter(output, fb_in, RATIO_N, ref[0], ref[-1]) * 1e12,
+        "locked_hold_ghz": decided["hold_frequency_hz"] / 1e9, "locked_map_scale": decided["map_scale"],
+        "locked_within_cycle_pp_ps": within * 1e12,
         "power_mw": power(waves, environment.vcc, vdd, ref[0], ref[-1])}
     for k, value in enumerate(error):
         figures[f"locked_error{k}_ps"] = value * 1e12

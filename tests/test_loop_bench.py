@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -13,38 +12,21 @@ import loop  # noqa: E402
 NS = 1e-9
 
 
-def exponential_drift(start, tau):
-    """Rate change and drift of a ring whose heating decays as exp(-t / tau), from a drift of start at t = 0."""
-    def change(t):
-        return start * tau * (1 - math.exp(-t / tau))
-
-    def drift(t):
-        return start * math.exp(-t / tau)
-
-    return change, drift
-
-
-@pytest.mark.parametrize("tau", [20 * NS, 60 * NS])
-def test_heating_follows_a_decaying_drift(tau):
-    change, drift = exponential_drift(-4e14, tau)
-    between, after = loop.heating(drift(10 * NS), drift(40 * NS), 30 * NS, 30 * NS)
-    assert between == pytest.approx(change(40 * NS) - change(10 * NS), rel=1e-9)
-    assert after == pytest.approx(change(70 * NS) - change(40 * NS), rel=1e-9)
-
-
-def test_heating_without_decay_is_a_straight_line():
-    between, after = loop.heating(-1e14, -2e14, 30 * NS, 10 * NS)
-    assert between == pytest.approx(-1.5e14 * 30 * NS)
-    assert after == pytest.approx(-2e14 * 10 * NS)
-    between, after = loop.heating(0.0, 1e14, 30 * NS, 10 * NS)
-    assert after == pytest.approx(1e14 * 10 * NS)
+MAP_CODES = [0, 1024, 2048, 3072, 4095]
+MAP_HZ = [3.017e9, 3.117e9, 3.2236e9, 3.3378e9, 3.4604e9]
 
 
 def plan(**changes):
-    fields = dict(loop.LOCKED, band=40, fine=2000, ratio=4, gain_shift=2, n=32, frequency_hz=3.2e9, gain_hz=1e5,
-                  vdd=1.2)
+    fields = dict(loop.LOCKED, band=40, fine=1822, ratio=4, gain_shift=2, n=32, gain_hz=1.042e5, vdd=1.2,
+                  map_codes=MAP_CODES, map_hz=MAP_HZ)
     fields.update(changes)
+    fields.setdefault("frequency_hz", float(np.interp(fields["fine"], MAP_CODES, MAP_HZ)))
     return loop.Plan(**fields)
+
+
+def settle_plan():
+    return loop.Plan(**loop.SETTLE, band=40, fine=2000, ratio=4, gain_shift=2, n=32, frequency_hz=3.2e9,
+                     gain_hz=1e5, vdd=1.2)
 
 
 def window(rows, column):
@@ -55,67 +37,84 @@ def window(rows, column):
     return high[0], after[0]
 
 
-def test_first_correction_has_its_own_window_on_the_grid(tmp_path):
+def test_lock_run_corrects_once_after_the_presets_and_ends_at_170_ns(tmp_path):
     locked = plan()
+    assert locked.end_at == pytest.approx(170 * NS)
     path = tmp_path / "registers.txt"
     loop.register_file(path, locked)
     rows = path.read_text().splitlines()
-    assert all(len(row.split()) == 1 + 27 for row in rows)
-    start, end = window(rows, 26)
-    assert (start, end) == (pytest.approx(locked.edge(6) - 5 * NS), pytest.approx(locked.edge(6) + 5 * NS))
-    assert locked.first_stop_at < start < locked.stop_at
-    logic = loop.register_logic(locked)
-    assert "[w1 w0] wfix" in logic and "[fix0_d wfix] fix0_w" in logic
+    assert all(len(row.split()) == 1 + 26 for row in rows)
+
+    # the gain preset is the last write before the stop, and both window sets of the correction open after it
+    _, preset_end = window(rows, 20)
+    assert preset_end == pytest.approx(locked.edge(loop.PRESET_EDGES["gain"]) + 5 * NS)
+    assert locked.stop_at < preset_end
+    for column, edge, offset in [(22, 5, 0), (23, 5, 5 * NS), (24, 6, 0), (25, 6, 5 * NS)]:
+        start, end = window(rows, column)
+        assert (start, end) == (pytest.approx(locked.edge(edge) + offset - 5 * NS),
+                                pytest.approx(locked.edge(edge) + offset + 5 * NS))
+        assert start >= preset_end - 1e-15
+    assert "w0" not in loop.register_logic(locked) and "[fix0_d w1] fix0_w" in loop.register_logic(locked)
 
 
-def test_settling_plan_has_no_first_correction(tmp_path):
-    settle = loop.Plan(**loop.SETTLE, band=40, fine=2000, ratio=4, gain_shift=2, n=32, frequency_hz=3.2e9,
-                       gain_hz=1e5, vdd=1.2)
+def test_settling_plan_writes_no_fine_correction(tmp_path):
     path = tmp_path / "registers.txt"
-    loop.register_file(path, settle)
+    loop.register_file(path, settle_plan())
     assert all(len(row.split()) == 1 + 26 for row in path.read_text().splitlines())
-    assert "wfix" not in loop.register_logic(settle)
+    assert "fix0" not in loop.register_logic(settle_plan())
 
 
-def test_hold_rate_skips_a_code_change_before_since():
+def ring_edges(rates, start=0.0):
+    """Rising ring edges from start, the rate given as a function of time."""
+    times = [start]
+    while times[-1] < 60 * NS:
+        times.append(times[-1] + 1 / rates(times[-1]))
+    return np.array(times[1:])
+
+
+def test_hold_rate_is_the_last_nanoseconds_before_the_stop_edge():
     locked = plan()
-    # the ring steps from 3.18 to 3.20 GHz at 75 ns, with no drift on either side
-    before = np.arange(0, 75 * NS, 1 / 3.18e9)
-    edges = np.concatenate([before, before[-1] + np.arange(1, 64) / 3.20e9])
-    now, drift = loop.hold_frequency(edges, locked, since=75.5 * NS)
-    assert now == pytest.approx(3.20e9, rel=2e-4)
-    assert abs(drift) * 10 * NS < 0.5e6
-    now, drift = loop.hold_frequency(edges, locked)
-    assert drift > 1e15
+    # 3.18 GHz up to 38 ns, then 3.20 GHz with periods 0.1 % short from 0.3 ns before the stop's reference edge
+    edge = locked.edge(locked.hold_edges)
+    edges = ring_edges(lambda t: 3.18e9 if t < 38 * NS else 3.2032e9 if edge - 0.3 * NS < t < edge + NS else 3.2e9)
+    assert loop.hold_frequency(edges, locked) == pytest.approx(3.20e9, rel=2e-5)
     with pytest.raises(loop.LoopError):
-        loop.hold_frequency(edges, locked, since=80 * NS)
+        loop.hold_frequency(edges[edges < 42 * NS], locked)
 
 
-def test_hold_rate_waits_for_the_ring_to_settle_on_the_first_correction():
+def test_reset_rate_follows_the_last_drift_to_the_preset_edge():
     locked = plan()
-    # the new code reaches the ring 0.2 ns after the edge, and its rate moves from 3.18 to 3.20 GHz over 0.7 ns
-    edge = locked.edge(locked.first_fine_edge + 1)
-    times = [0.0]
-    while times[-1] < locked.stop_at:
-        t = times[-1]
-        share = min(max((t - edge - 0.2 * NS) / (0.7 * NS), 0.0), 1.0)
-        times.append(t + 1 / (3.18e9 + share * 0.02e9))
-    edges = np.array(times[1:])
-    now, drift = loop.hold_frequency(edges, locked, since=loop.correction_settled(locked))
-    assert now == pytest.approx(3.20e9, rel=2e-5)
-    assert abs(drift) < 2e13
-    _, early = loop.hold_frequency(edges, locked, since=edge + 0.5 * NS)
-    assert early > 5e13
+    # the ring still slows by 30 ppm/ns at the reset code, and steps to the preset at edge 2
+    step = locked.edge(loop.PRESET_EDGES["fine"] + 1)
+    edges = ring_edges(lambda t: 3.2051e9 * (1 - 30e-6 * (t - step) / NS) if t < step else 3.18e9, 5 * NS)
+    assert loop.reset_frequency(edges, locked) == pytest.approx(3.2051e9, rel=5e-6)
 
 
-def test_hold_rate_leaves_out_the_periods_at_the_stop_edge():
+def test_map_scale_is_the_ring_step_from_the_reset_code_against_the_map():
     locked = plan()
-    # 3.20 GHz, flat, with periods 0.1 % short from 0.3 ns before the stop's reference edge
-    edges = np.arange(0, locked.edge(locked.hold_edges) - 0.3 * NS, 1 / 3.20e9)
-    edges = np.concatenate([edges, edges[-1] + np.arange(1, 8) / 3.2032e9])
-    now, drift = loop.hold_frequency(edges, locked, since=75.5 * NS)
-    assert now == pytest.approx(3.20e9, rel=2e-5)
-    assert abs(drift) < 1e12
+    reset_map = float(np.interp(loop.FINE_RESET, MAP_CODES, MAP_HZ))
+    # the warm ring runs 0.64 % below the map at the preset and its fine DAC spans 7 % more than the map's
+    hold = 0.9936 * locked.frequency_hz
+    reset = hold + 1.07 * (reset_map - locked.frequency_hz)
+    scale = loop.map_scale(locked, hold, reset)
+    assert scale == pytest.approx(1.07)
+
+    # on the scaled map the aimed code lands on f_ref N to within half a code
+    fine = loop.aimed_fine(locked, hold, scale)
+    reached = hold + scale * (loop.map_frequency(locked, fine) - locked.frequency_hz)
+    gain = scale * (MAP_HZ[2] - MAP_HZ[1]) / 1024
+    assert abs(reached - 3.2e9) <= gain / 2
+    assert fine == 2005
+
+
+def test_map_scale_leaves_the_map_where_the_step_tells_nothing():
+    near = plan(fine=loop.FINE_RESET - 40)
+    assert loop.map_scale(near, 3.18e9, 3.1805e9) == 1.0
+    locked = plan()
+    assert loop.map_scale(locked, locked.frequency_hz, locked.frequency_hz + 0.5 * (MAP_HZ[2] - locked.frequency_hz)) \
+        == 1.0
+    assert loop.aimed_fine(locked, 2.9e9, 1.0) == 4095
+    assert loop.aimed_fine(locked, 3.5e9, 1.0) == 0
 
 
 @pytest.mark.parametrize("codes, sign", [([1080, 1088, 1088, 1072, 1071], 1), ([1080, 1080, 1072, 1090], -1),
@@ -133,6 +132,7 @@ def test_lock_deck_keeps_the_default_truncation_error_and_settling_deck_does_not
                             tmp_path / "registers.txt", settle_parameters="code1=0 freq1=3.2e9")
     control = locked[locked.index(".control"):]
     assert control.index(loop.LOCK_ACCURACY) < control.index("tran 1p")
+    assert control.count("wrdata") == 1 and "tran 1p 1.700000e-07 " in control
     assert loop.LOCK_ACCURACY not in settle and loop.SETTLE_ACCURACY in settle
     for deck in (locked, settle):
         assert len(list(loop.convergence.variants(deck))) == len(loop.convergence.OPTIONS)
