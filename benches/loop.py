@@ -16,7 +16,6 @@ import numpy as np  # noqa: E402
 
 from whetgear import characterise, convergence, measure, model, noise  # noqa: E402
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
-from whetgear.control import Parameters as LogicParameters  # noqa: E402
 from whetgear.plant import RatioNoise  # noqa: E402
 
 REF_PERIOD = 10e-9
@@ -41,9 +40,8 @@ OSCILLATOR_HZ_PER_VOLT = 1e9
 # shortens the ring's periods around it.
 RATE_READ = 5e-9
 EDGE_GUARD = 0.5e-9
-# The logic's fine output holds its reset code until the preset reaches the ring, and that step scales the map's
-# gain for the fine correction. Below SCALE_CODES the step is too small to read against the ring's scatter.
-FINE_RESET = LogicParameters().fine_reset
+# The logic's fine output holds its reset code until the preset reaches the ring, and the ring's step there scales
+# the map for the fine correction. Below SCALE_CODES the step is too small to read against the ring's scatter.
 SCALE_CODES = 64
 SCALE_RANGE = (0.8, 1.25)
 # Nothing in the settling top runs at the ring's rate, so its steps may be long between edges; on the edges the
@@ -299,9 +297,12 @@ def map_frequency(plan, fine):
 def map_scale(plan, hold_hz, reset_hz):
     """The ring's step from the reset code to the preset against the map's. A step too small to read, or a ratio
     outside SCALE_RANGE, leaves the map as it is."""
-    if abs(FINE_RESET - plan.fine) < SCALE_CODES:
+    from whetgear.control import Parameters
+
+    reset = Parameters().fine_reset
+    if abs(reset - plan.fine) < SCALE_CODES:
         return 1.0
-    scale = (reset_hz - hold_hz) / (map_frequency(plan, FINE_RESET) - plan.frequency_hz)
+    scale = (reset_hz - hold_hz) / (map_frequency(plan, reset) - plan.frequency_hz)
     return scale if SCALE_RANGE[0] < scale < SCALE_RANGE[1] else 1.0
 
 

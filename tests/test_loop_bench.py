@@ -8,8 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from whetgear.control import Parameters  # noqa: E402
 
 NS = 1e-9
+FINE_RESET = Parameters().fine_reset
 
 
 MAP_CODES = [0, 1024, 2048, 3072, 4095]
@@ -92,7 +94,7 @@ def test_reset_rate_follows_the_last_drift_to_the_preset_edge():
 
 def test_map_scale_is_the_ring_step_from_the_reset_code_against_the_map():
     locked = plan()
-    reset_map = float(np.interp(loop.FINE_RESET, MAP_CODES, MAP_HZ))
+    reset_map = float(np.interp(FINE_RESET, MAP_CODES, MAP_HZ))
     # the warm ring runs 0.64 % below the map at the preset and its fine DAC spans 7 % more than the map's
     hold = 0.9936 * locked.frequency_hz
     reset = hold + 1.07 * (reset_map - locked.frequency_hz)
@@ -108,7 +110,7 @@ def test_map_scale_is_the_ring_step_from_the_reset_code_against_the_map():
 
 
 def test_map_scale_leaves_the_map_where_the_step_tells_nothing():
-    near = plan(fine=loop.FINE_RESET - 40)
+    near = plan(fine=FINE_RESET - 40)
     assert loop.map_scale(near, 3.18e9, 3.1805e9) == 1.0
     locked = plan()
     assert loop.map_scale(locked, locked.frequency_hz, locked.frequency_hz + 0.5 * (MAP_HZ[2] - locked.frequency_hz)) \
