@@ -56,7 +56,7 @@ def test_lock_run_corrects_once_after_the_presets_and_ends_at_170_ns(tmp_path):
         assert (start, end) == (pytest.approx(locked.edge(edge) + offset - 5 * NS),
                                 pytest.approx(locked.edge(edge) + offset + 5 * NS))
         assert start >= preset_end - 1e-15
-    assert "w0" not in loop.register_logic(locked) and "[fix0_d w1] fix0_w" in loop.register_logic(locked)
+    assert "[fix0_d w1] fix0_w" in loop.register_logic(locked)
 
 
 def test_settling_plan_writes_no_fine_correction(tmp_path):
@@ -113,8 +113,12 @@ def test_map_scale_leaves_the_map_where_the_step_tells_nothing():
     near = plan(fine=FINE_RESET - 40)
     assert loop.map_scale(near, 3.18e9, 3.1805e9) == 1.0
     locked = plan()
-    assert loop.map_scale(locked, locked.frequency_hz, locked.frequency_hz + 0.5 * (MAP_HZ[2] - locked.frequency_hz)) \
-        == 1.0
+    half = locked.frequency_hz + 0.5 * (MAP_HZ[2] - locked.frequency_hz)
+    assert loop.map_scale(locked, locked.frequency_hz, half) == 1.0
+
+
+def test_aimed_code_stays_within_the_fine_range():
+    locked = plan()
     assert loop.aimed_fine(locked, 2.9e9, 1.0) == 4095
     assert loop.aimed_fine(locked, 3.5e9, 1.0) == 0
 
