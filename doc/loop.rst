@@ -56,24 +56,96 @@ runs 100 reference cycles of the preloaded relock.
 Lock run
 --------
 
-All seven cells are on transistors. The preset is held for five reference
-cycles while the ring settles from its operating point and warms. The fine
-code is then corrected twice, because the HBTs' self-heating keeps slowing
-the ring through the hold and the gain per code of the map is an average over
-the band's line. At a first stop (edge 5) the bench reads the ring's rate and
-drift over the last 15 ns and writes a code for f_ref N at edge 6, with the
-map's gain per code. The logic's fine output takes it at edge 7. At a second
-stop (edge 8) the bench reads the rate and drift again, from 0.5 ns after
-edge 7 on. The ring's move between the two stops, less the heating that the two
-drifts account for, gives the gain per code that the first correction showed.
-The second code is written at edge 10 with that gain, and the heating still
-to come before the run is taken from the two drifts as an exponential decay
-(a straight line where they show none). ref is moved so that fb is 15 ps late
-at edge 11, which writes run with resume, and the logic runs ten reference
-cycles in the tracking gear. The run must show exactly N ring cycles in every
-fb cycle, a detector decision of the right sign wherever the phase error is
-larger than 2 ps, a first move of the fine code in the direction that the
-start error calls for, and a smaller error at the end than at the start.
+All seven cells are on transistors. The presets take edges 1 to 4, as in the
+settling run, and the logic's fine output holds its reset code (2048) until
+the preset fine code reaches the ring at edge 2. The HBTs' self-heating slows
+the ring by 0.1 to 0.3 % over these first 25 ns. On the preset the ring then
+holds its rate to within 60 ppm from the end of the hold to 75 ns at every
+corner (table below), so the bench stops only once, just after edge 4. There
+it reads the ring's rate over the last 5 ns before that edge (39.5 to
+44.5 ns) and takes it as the ring's rate from then on.
+
+The fine correction is aimed along the characterisation's map of the band,
+scaled by the step that the ring itself made at edge 2. The scale is the
+ring's step from the reset code to the preset over the map's step between the
+same codes. The ring's rate at the reset code is taken at edge 2 on a straight
+line through its last five 1 ns bins, because at slow it still falls by about
+30 ppm a nanosecond there. The map is left unscaled where the preset lies
+within 64 codes of the reset code, or where the scale falls outside 0.8 to
+1.25. The code at which the scaled map reaches f_ref N is written at edge 5,
+and the logic's fine output takes it at edge 6. ref is moved so that fb is
+15 ps late at edge 6, which writes run with resume, and the logic runs ten
+reference cycles in the tracking gear. The deck ends at 170 ns.
+
+The run must show exactly N ring cycles in every fb cycle, a detector
+decision of the right sign wherever the phase error is larger than 2 ps, a
+first move of the fine code in the direction that the start error calls for,
+and a smaller error at the end than at the start.
+
+The ring in the hold, from the lock decks of the earlier 220 ns schedule,
+which are the same deck up to the stop (``signoff sim signoff/whetgear.toml
+loop --corner C --samples 0``, schematic, run folders
+``build/lockrun/old_typ``, ``old_slow`` and ``old_fast``):
+
+=============================== ========== ========== ==========
+Ring rate (GHz)                 typ        slow       fast
+=============================== ========== ========== ==========
+reset code, at 7 ns             3.32586    3.21487    3.15661
+reset code, at 24 ns            3.31829    3.20505    3.15279
+preset, 27 to 29 ns             3.18055    3.17978    3.18269
+preset, 39.5 to 44.5 ns         3.18106    3.17982    3.18249
+preset, 60 to 74.5 ns           3.18111    3.17994    3.18266
+=============================== ========== ========== ==========
+
+The map's own gain at the preset is 2 to 6 % low against the ring, which the
+scale takes up:
+
+=============================== ========== ========== ==========
+Gain per code (kHz)             typ        slow       fast
+=============================== ========== ========== ==========
+map, at the preset              113.0      104.2      133.7
+scaled map, over the correction 115.6      111.1      136.0
+ring, over the first correction 115.1      110.4      136.5
+of the 220 ns schedule
+=============================== ========== ========== ==========
+
+The lock run at each corner, with the lock deck ending at 220 ns (the
+earlier schedule of two stops and two corrections) and at 170 ns (``signoff
+sim signoff/whetgear.toml loop --corner C --samples 0``, schematic, run
+folders ``build/lockrun/old_C`` and ``build/lockrun/new2_C``, on a machine
+that carried other runs as well). The within-cycle error of the 220 ns runs
+is read from their first cycle on.
+
+============================= ======= ======= ======= ======= ======= =======
+Figure                        typ     typ     slow    slow    fast    fast
+                              220 ns  170 ns  220 ns  170 ns  220 ns  170 ns
+============================= ======= ======= ======= ======= ======= =======
+locked                        1       1       1       1       1       1
+ring cycles per fb cycle      32      32      32      32      32      32
+start error (ps)              12.8    14.4    17.7    14.8    15.6    13.6
+end error (ps)                1.6     −6.5    9.6     3.1     0.0     7.6
+signs right / clear           8 / 8   10 / 10 11 / 11 9 / 9   8 / 8   9 / 9
+first code move               +1      +1      +1      +1      +1      +1
+fine code, preset             912     912     1822    1822    2270    2270
+fine code, at the run edge    1080    1076    2005    2004    2397    2399
+map scale                             0.999           1.066           1.017
+within-cycle error (ps)       1.52    1.91    1.95    1.98    1.87    1.45
+static_phase_error_ps         0.43    0.43    0.29    0.29    0.57    0.57
+dj_pp_ps                      17.3    17.7    25.0    25.0    19.9    19.5
+power_mw                      24.9    24.9    27.0    27.0    24.5    24.5
+model_error_pct               4.0     4.0     0.0     0.0     0.0     0.0
+accepted time points          27685   21405   27691   21405   27685   21399
+cpu_locked_s                  190     154     195     141     243     189
+cpu_total_min                 5.5     4.9     5.6     4.6     6.8     5.8
+============================= ======= ======= ======= ======= ======= =======
+
+On the corrected code the ring ran within 50 ppm of f_ref N (+6, +6 and
+−50 ppm at typ, slow and fast), and every start error lay within 1.4 ps of
+the 15 ps aimed at. The shorter deck has 23 % fewer time points, and the lock
+run's CPU fell by 19 to 28 %. At fast the first option set fails its
+operating point in both schedules, and its time is counted in
+``cpu_locked_s``. The settling run and the characterisation are unchanged, so
+their figures are the same in both.
 
 The two runs go side by side after the model has run.
 
@@ -95,7 +167,8 @@ static_phase_error_ps    settling       mean phase error over the cycles after
 dj_pp_ps                 both           the limit cycle, peak to peak of the phase
                                         error over the same cycles less a straight
                                         line, plus the lock run's within-cycle error
-                                        of the output, peak to peak
+                                        of the output from its second cycle on, peak
+                                        to peak
 power_mw                 lock           mean power from vcc and vdd over the ten
                                         cycles, logic excluded
 model_error_pct          settling and   the model's time for the phase error to stay
@@ -107,8 +180,11 @@ Deterministic jitter is taken only from windows after the injected step. The
 within-cycle error places the output's edges between the fb edges around
 them, so that the loop's own phase trajectory at the reference rate (its step
 response and limit cycle) is removed, and leaves what moves edges within a
-reference cycle (code switching, supply and kickback). The limit cycle is
-added from the settled part of the settling run.
+reference cycle (code switching, supply and kickback). The lock run's first
+cycle is left out of it, because the bench's own fine correction of 130 to
+180 codes reaches the ring just after that cycle's first edge and spaces its
+output edges unevenly. The limit cycle is added from the settled part of the
+settling run.
 
 Results
 -------
@@ -239,3 +315,8 @@ side, so the bench takes about 30 minutes of wall time on two cores. The split
 ring costs about three times the first ring's CPU a simulated nanosecond, and
 the lock run alone takes about 23 minutes, so the bench misses the 30 CPU
 minutes that the architecture gives it.
+
+These figures are from the lock run's earlier 220 ns schedule. With the
+170 ns schedule, the bench run one corner at a time, on a machine that
+carried other benches but not a whole CI run, took 4.6 to 5.8 CPU minutes, of
+which the lock run took 141 to 189 s (see *Lock run*).
