@@ -4,141 +4,108 @@ CI time
 CI runs ``.ci/run`` on a clean clone: it installs what the build uses, builds
 the netlists and the logic's d_cosim library, runs the pytest cases and then
 ``signoff run signoff/whetgear.toml``, whose scheduler runs every bench at
-every corner of its rows with one ngspice thread a run. The budget is 12 CPU
-minutes a corner for osc, 30 for loop and 10 for model, under 5 for each
-fault's bench, and 360 CPU minutes and 75 minutes of wall time for the whole
-run on 8 cores.
+every corner of its rows with one ngspice thread a run, and then each planted
+fault on a patched copy.
+
+CPU time of the same deck follows the host by up to five times, because a
+busy host slows sustained load. The budget is therefore set on each bench's
+CPU time alone on an otherwise idle machine, with its time steps and Newton
+iterations as the count that does not move with the host: no bench over 12
+CPU minutes a corner, each fault's bench under 3, and the whole run at most
+90 CPU minutes, so that the ring core's layout, the logic's flow and two more
+faults fit in 130. The whole run must stay under 75 minutes of wall time on 8
+cores.
 
 Last whole run
 --------------
 
-``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the branch that became
-this change, on 8 cores with nothing else running: 52.9 minutes of wall time
-and 357 CPU minutes (user and system), within both budgets of the whole run.
-The loop and model benches still miss their own budgets (below).
+``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the change that made
+these figures, on 8 cores with nothing else running: 11.3 minutes of wall
+time and 76.7 CPU minutes (user and system of the whole run), ending SIGNOFF
+OPEN with both planted faults caught. The same tree's benches inside that run
+took 1.0 to 1.8 times their CPU alone at the same corner (below). The run
+before the changes below took 52.9 minutes and 357 CPU minutes on the same
+kind of machine.
 
 Bench time
 ----------
 
-CPU minutes where the bench prints its own (``cpu_min``, ``cpu_total_min`` or
-the logic bench's ``# cpu``); elsewhere the wall minutes of the run, which
-overstate its CPU a little because the machine had more runs than cores.
-Mismatch samples are summed over their runs.
+Each bench was run alone with ``signoff sim signoff/whetgear.toml BENCH
+--corner C --samples 0 -j 1`` (mismatch benches with ``--samples 2``, the
+fewest that signoff takes; fine_carry's also runs its nominal case), one after
+another with nothing else running, on the tree of the last whole run. CPU is
+the user and system time of that command. Time steps and Newton iterations
+come from running every deck of that run folder again with ngspice's
+``rusage`` after each analysis (or the ``acct`` option on a batch deck); they
+are the accepted and rejected transient steps and the transient Newton
+iterations, summed over the decks. The model and track benches' .noise decks
+and the fine_carry bench's small-signal sweeps have no transient steps, and
+the fine_carry row gives its total Newton iterations. The CI column is the
+bench's CPU inside the last whole run (``cpu_total_min`` where the bench
+prints it, its decks' CPU for osc, else the run's wall minutes, which for one
+ngspice thread is its CPU).
 
-======================== ======= ======= ======= ==========================
-Bench                    typ     slow    fast    Kind
-======================== ======= ======= ======= ==========================
-osc                      8.2     8.2     11.0    CPU, 3 threads
-loop                     36.5    35.4    44.4    CPU
-model                    14.4    14.9    18.4    CPU
-fine_carry               5.2     10.5    6.1     wall
-fine_carry, 10 samples   45                      wall, summed
-ring_powerup             9.2     8.3     12.0    wall
-bbpd, 30 + 30 samples    34                      wall, typ and slow summed
-tspc_div                 9.2     8.5     9.0     wall
-cml_div2                 4.0     3.6     3.4     wall
-cml_div2_c2c             2.2     2.5     2.4     wall
-bbpd_history             1.4     1.3     1.4     wall
-bbpd_edge                1.1     1.1     0.9     wall
-logic                    0.5                     CPU
-fault (logic)            0.7                     wall
-======================== ======= ======= ======= ==========================
+===================== ====== ========= ================ ========== =================
+Bench                 Corner CPU alone Steps (rejected) Iterations CI, typ/slow/fast
+===================== ====== ========= ================ ========== =================
+loop                  fast   4.28      78114 (7939)     338498     4.13/4.12/5.02
+model                 fast   2.76      30091 (2575)     133848     2.65/2.77/2.84
+osc, 3 decks at once  fast   1.25      11918 (0)        61350      1.15/1.07/1.48
+track                 fast   1.25      23471 (2574)     93415      1.04/1.16/1.28
+fine_carry            slow   2.09      none             82935      1.75/2.20/2.36
+fine_carry, 2 samples typ    4.91      none             103163     1.1 to 1.8 each
+ring_powerup          fast   1.08      19670 (7)        93220      0.91/0.83/1.18
+bbpd, 2 samples       typ    0.22      10326 (0)        19130      0.11 to 0.26 each
+tspc_div              typ    0.94      37547 (32)       83900      1.68/1.47/1.32
+cml_div2              typ    0.88      130779 (0)       329406     1.00/1.11/1.05
+cml_div2_c2c          typ    0.64      63485 (0)        174766     0.66/0.73/0.78
+outbuf                typ    0.08      36048 (0)        65209      not run, no row
+bbpd_history          typ    0.29      22770 (0)        31399      0.31/0.31/0.27
+bbpd_edge             typ    0.33      4322 (0)         7305       0.33/0.39/0.29
+logic                 none   0.41      Icarus                      0.64
+rtl_cases             none   0.05      Icarus                      0.05
+===================== ====== ========= ================ ========== =================
 
-The loop bench is over its budget at every corner: its lock run of ten
-reference cycles on transistors alone takes 22 to 28 CPU minutes on the split
-ring, about three times the first ring's CPU per simulated nanosecond. The
-model bench spends most of its time in the ring's characterisation (8 to 11
-CPU minutes) and the noise estimate (4 to 5). Both stand in signoff/pending
-(ci_cpu_budget) until they fit.
+The run folders are build/alone/BENCH_CORNER_sSAMPLES of the tree that was
+measured; they are not committed. The longest bench is the loop at fast, 4.3
+CPU minutes alone, against 12. The planted detector fault reruns the track
+bench at every corner (1.0 to 1.3 CPU minutes a corner, against 3) after
+``make netlists``, and the planted logic fault the logic bench (0.4). The
+whole run's 76.7 CPU minutes are within the 90.
 
-The planted detector fault is judged by the track bench (doc/model.rst,
-Track bench), which the faults check reruns at three corners on the patched
-copy. It took 2.1 to 2.2 CPU minutes a corner in ``signoff sim`` runs made
-beside other benches, and has not yet run in a whole CI run.
+Where the time went
+-------------------
 
-Loop bench time
----------------
+Every transistor run of the top is bound by device evaluation: a lock deck
+at fast with ``rusage all`` spent 85 % of its CPU loading the PSP103, VBIC
+and r3_cmc instances and 12 % in the matrix factor and solve. Three changes
+cut it.
 
-Every transistor run of the top is bound by device evaluation. A 40 ns run of
-the lock deck at fast with ``rusage all`` (schematic, run folder
-``loopcpu/t_lock``) took five Newton
-iterations a time step and spent 85 % of its CPU loading the PSP103, VBIC and
-r3_cmc instances, against 12 % in the matrix factor and solve. The ring
-readings of the characterisation behave alike (5.3 iterations a step, 85 %
-load). KLU halves the factor and solve time of these decks, but in the same
-comparison the load took about as much longer, and it moves the ring's start from its operating point by
-0.3 ns, so the decks keep Sparse 1.3.
+- The fine DAC's binary-to-unary decoder and the band decoders of ring_dac
+  and the bias cell moved into the synthesised logic, whose code lines reach
+  the cells through kit buffers (see the ring and logic documents). The top
+  went from 1146 PSP instances to 846 (VBIC 50 and r3_cmc 35 unchanged,
+  counted once each whatever their multiplier). A ring reading deck at band
+  44 took 8.76 s of CPU before and 4.59 s after, run side by side, with the
+  same 1216 time steps.
+- The lock run has one stop and one fine correction and ends at 170 ns in
+  place of 220 (see the loop bench document). Its accepted time steps fell
+  from 27685 to 21403; at fast it took 138.5 s of CPU alone on the final
+  tree (114683 Newton iterations).
+- The planted detector fault is judged by the track bench, which measures
+  only what the tracking bandwidth at N = 32 needs, in place of the whole
+  model bench at every corner.
 
-The lock run's steps sit at its 8 ps maximum nearly everywhere. Because the
-deck holds XSPICE devices, ngspice lowers trtol from 7 to 1, which adds short
-steps around the edges and rejects about a tenth of all steps. The lock deck
-sets ``xtrtol=7``, the truncation error that the ring readings and the osc
-bench run with. The first 40 ns of the lock deck of the run before (below),
-cut off before its first stop, at both values:
+The lock deck keeps trtol 7 (``set xtrtol=7``): with XSPICE devices in a deck
+ngspice lowers it to 1, which adds short steps around the edges and rejects
+about a tenth of all steps while the ring's rate moves by 45 ppm, about one
+fine code. KLU halves the factor and solve time of these decks, but the load
+took about as much longer and it moved the ring's start from its operating
+point by 0.3 ns, so the decks keep Sparse 1.3.
 
-=============================== ============ ============
-Figure                          trtol 1      trtol 7
-=============================== ============ ============
-time steps (rejected)           5910 (599)   5044 (0)
-Newton iterations               29830        26688
-ring rate, last 15 ns (GHz)     3.185956     3.185813
-fb edge at 36 ns                             +1.8 ps
-matched ref edge                             +0.4 ps
-within-cycle jitter, 2 cycles   5.21 ps      5.23 ps
-=============================== ============ ============
-
-The rate moves by 45 ppm, about one fine code, which the bench's own reading
-of the rate in the hold takes up.
-
-At fast the lock deck's first option set fails its operating point. Gmin
-stepping and source stepping fail within about 80 s, and ngspice then falls
-back to a transient operating point, which failed after another 164 s. No
-deck of the loop or model bench has yet converged that way on this machine. The
-simulator therefore stops a run as soon as its log announces the transient
-operating point and goes on to the next option set, and leaves the last set
-to run it.
-
-Both changes leave the characterisation and the settling run as they were:
-the same decks give the same plant file and the same figures. The loop bench
-at fast before and after them (``signoff sim signoff/whetgear.toml loop
---corner fast --samples 0 -j 1``, schematic, run folders
-``loopcpu/base_fast`` and ``loopcpu/final_fast``):
-
-=============================== ============ ============
-Figure                          before       after
-=============================== ============ ============
-locked                          0            1
-static_phase_error_ps           0.735        0.735
-dj_pp_ps                        18.99        20.13
-model_error_pct                 1.2e-6       1.2e-6
-power_mw                        22.02        22.03
-lock run start error (ps)       35.7         19.5
-lock run end error (ps)         85.7         1.1
-first option set, wall time     195 s        89 s
-lock run, accepted steps        29206        27685
-cpu_characterise_s              541          651
-cpu_settle_s                    239          332
-cpu_locked_s                    1892         1791
-cpu_total_min                   44.5         46.3
-=============================== ============ ============
-
-The machine was shared with other runs, and the after run had the busier
-share: its characterisation and settling run, whose decks were unchanged,
-took 20 % and 39 % more CPU than before. CPU time is therefore compared on
-counts and on runs made side by side. Run together, the 40 ns pieces of the
-lock deck took 365 s at trtol 1 and 323 s at trtol 7, 11.5 % less, as the
-iteration count says. Scaled to the before run's load, the lock run takes
-about 1580 s and the bench about 39 CPU minutes at fast, still over the
-budget of 30.
-
-The lock run's figures move between the two runs by more than the change of
-trtol does over 40 ns. The stop at edge 8 reads the ring's drift as a straight
-line through ten one-nanosecond bins of the ring's rate, which scatter by 50
-to 140 ppm about it. In the run before, one bin of +456 ppm at the stop gave a
-drift four and a half times the run after's and a predicted rise of 900 ppm
-up to the run edge. The fine code was lowered for it, fb fell behind by about
-5 ps a cycle, and the run did not lock. That bin holds the periods next to
-the stop's reference edge, whose switching shortens them, so the stops now
-read the ring only up to 0.5 ns before that edge (see doc/failures.rst). The
-deterministic jitter moves with the lock run's within-cycle jitter, which
-follows the fine code's moves in the ten cycles.
+A transistor top's first option set can fail its operating point, after which
+gmin and source stepping fail within about 80 s and ngspice falls back to a
+transient operating point. No deck of the loop or model bench has converged
+that way on this machine, so the simulator stops a run as soon as its log
+announces the transient operating point and goes on to the next option set,
+and leaves the last set to run it.

@@ -62,14 +62,14 @@ passives and HBTs), from one clean-clone CI run of this release.
 Parameter                           Limit      typ       slow      fast      Run
 =================================== ========== ========= ========= ========= =============================
 lock at N = 32                      locked     yes       yes       yes       loop bench, lock run
-static phase error (ps)             20         0.43      0.29      0.57      loop, settling run
-deterministic jitter, pk-pk (ps)    40         17.3      25.0      19.9      loop bench
+static phase error (ps)             20         0.71      0.05      1.29      loop, settling run
+deterministic jitter, pk-pk (ps)    40         17.5      31.2      19.2      loop bench
 power at 3.2 GHz (mW)               60 (typ)   24.9      27.0      24.5      loop, lock run
-relock (ns)                         1000       1450      2290      1420      model bench (model)
-relock after a band move (ns)       1000       700       750       710       model bench (model)
-cold start (ns)                     8000       7460      7310      7380      model bench (model)
-tracking bandwidth (MHz)            2 to 5     21 to 23  22 to 23  21 to 23  model bench (model)
-random jitter, rms (ps)             8 (slow)   7.58      7.13      9.42      model bench (estimate)
+relock (ns)                         1000       1120      2330      1380      model bench (model)
+relock after a band move (ns)       1000       750       700       680       model bench (model)
+cold start (ns)                     8000       7480      7370      7500      model bench (model)
+tracking bandwidth (MHz)            2 to 5     22 to 23  22 to 22  20 to 23  model bench (model)
+random jitter, rms (ps)             8 (slow)   7.63      7.18      9.36      model bench (estimate)
 lowest band, fine 0 (GHz)           1.6        1.22      1.05      1.44      osc bench
 highest band, fine 4095 (GHz)       3.2        4.65      3.79      5.90      osc bench
 least band overlap (%)              25         84.9      85.5      83.5      osc bench
@@ -83,14 +83,14 @@ least fb duty, P = 4 to 8 (%)       40 to 60   49.0                          tsp
 fine DAC reversals at carries       0          0         0         0         fine_carry bench
 =================================== ========== ========= ========= ========= =============================
 
-The loop locks on transistors at every corner, and cold start and random
-jitter (at slow) meet their rows. The ring drifts −106, −147 and −83 ppm/K at
-typ, slow and fast. The ring's phase noise, −77.6 dBc/Hz at 1 MHz from
-3.2 GHz at typ with the bias cell still its largest part, needs the logic's
-tracking gain that puts the bandwidth above 5 MHz. Relock takes 1420 to
-2290 ns, mostly in tracking and the lock detector's window under that noise,
-the detector's threshold still follows its input edges, and a decoder gate of
-the fine DAC exceeds 1.32 V at fast when the fine code toggles after
-power-up. These are open items of this release, listed in signoff/pending
-with the parts not built yet (layout, the logic's flow, the recorded
-sweeps).
+The loop locks on transistors at every corner, and cold start, random jitter
+(at slow) and the largest lv voltage through power-up in either supply order
+(1.250, 1.193 and 1.307 V at typ, slow and fast, against 1.32 V) meet their
+rows. The ring drifts −105, −148 and −83 ppm/K at typ, slow and fast. The
+ring's phase noise, −77.6 dBc/Hz at 1 MHz from 3.2 GHz at typ with the bias
+cell still its largest part, needs the logic's tracking gain that puts the
+bandwidth above 5 MHz. Relock takes 1120 to 2330 ns, mostly in tracking and
+the lock detector's window under that noise, and the detector's threshold
+still follows its input edges. These are open items of this release, listed
+in signoff/pending with the parts not built yet (layout, the logic's flow,
+the recorded sweeps).

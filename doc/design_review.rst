@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading it against the specification,
 working concrete cases through it by hand. No circuit was simulated in that
 review. A second reading of the plan found six more cases, listed after the
-first twelve, and a review of the first loop found ten more. Each row gives
+first twelve, a review of the first loop found ten more, and a review after
+the logic, model and corners work eight more. Each row gives
 the failing case, its severity, the fix (or the reason there is none), the
 test or run that covers it, and whether that coverage has been run. "Not yet
 built" means the part or the run that would cover the case does not exist
@@ -265,10 +266,10 @@ reading, and the plan was changed to follow them.
        anchor runs to failed operating points, and the loop at fast took
        89 minutes.
      - serious
-     - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run, and its heating correction is made in two steps. The lock deck keeps trtol 7, and a run whose operating point falls back to a transient is stopped and retried with the next option set.
+     - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run and makes one fine correction, with the map scaled by the ring's own step from the reset code. The lock deck keeps trtol 7, and a run whose operating point falls back to a transient is stopped and retried with the next option set.
      - each bench's CPU time in doc/ci.rst; CI wall time in the closing
        note of every change
-     - run: the whole clean-clone run took 53.6 minutes of wall time and 356 CPU minutes; osc 7.7, 7.7 and 10.2 CPU minutes at typ, slow and fast; the loop bench (36.8, 36.6 and 44.8) and the model bench (14.0, 14.6 and 17.2) are over their budgets, pending
+     - run: the last clean-clone run took 11.3 minutes of wall time and 76.7 CPU minutes; the loop bench 4.1, 4.1 and 5.0 CPU minutes at typ, slow and fast, the model bench 2.6 to 2.8 and osc 1.1 to 1.5, within the budgets of finding 27 (doc/ci.rst)
    * - 17
      - cml_div2.sp and outbuf.sp are driven from ideal sines through
        50 ohm, unlike the ring's followers.
@@ -282,7 +283,7 @@ reading, and the plan was changed to follow them.
      - serious
      - The upper fine bits are 31 equal unary segments, each with its own switch and a minimum hv nMOS clamp (0.23 fF, against several fF for a bleed) that the vcc-domain hold line of ring_dac keeps on while vdd rises.
      - fine_carry bench; osc overlap; ring_powerup in both supply orders
-     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders; the decoder's own gates drive their stack node, and the largest lv voltage is 1.312, 1.264 and 1.403 V at typ, slow and fast (clean-clone run), pending at fast
+     - run: no reversed carry at any corner or in 10 mismatch samples (fine_carry); the ring starts and hold releases in both supply orders; with the fine DAC's decoder in the synthesised logic, the largest lv voltage is 1.250, 1.193 and 1.307 V at typ, slow and fast in either supply order (clean-clone run), met
    * - 19
      - A preloaded relock with a frozen integrator stalls on any frequency
        offset above about 0.08 %, and a band move re-centred from a coarse
@@ -317,3 +318,56 @@ reading, and the plan was changed to follow them.
      - A project row of the detector's offset sigma at slow.
      - bbpd bench, 30 samples at slow, row detector_offset_sigma_slow
      - run: 2.54 ps at slow against 6.6 ps (schematic), met
+
+Review after the logic, model and corners work
+----------------------------------------------
+
+The landed tree was run from a clean clone and read against its netlists,
+benches, model and logic, with per-device .noise of the bias cell and model
+runs on the plants of that run. Findings 23 to 26, 28 and 29 belong to later
+work (the tracking bandwidth, the bias filter and the drawn core), and the
+rows that they bear on (relock, bandwidth_high, the bias noise budget and the
+drawn core) stand in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - 27
+     - CI's time follows the host by up to five times: the same tree took
+       52.6 minutes at landing and 82.5 minutes (549 CPU minutes) from a
+       clean clone elsewhere, and 833 of the top's 1146 PSP instances never
+       change state in the lock run.
+     - serious
+     - Each bench is budgeted by its CPU alone on an idle machine and by its
+       time steps and Newton iterations. The fine DAC's decoder and the band
+       decoders moved into the synthesised logic (1146 to 846 PSP instances),
+       the lock run has one fine correction and ends at 170 ns in place of
+       220, and the planted detector fault is judged by the short track bench.
+     - each bench's CPU alone with its counts in doc/ci.rst; CI wall time in
+       the closing note
+     - run: longest bench alone the loop at fast, 4.3 CPU minutes against 12;
+       fault benches 1.0 to 1.3 (track) and 0.4 (logic) against 3; the whole
+       clean-clone run 76.7 CPU minutes against 90 and 11.3 minutes of wall
+       time, met
+   * - 30
+     - The crossings were not run on the split ring, and the Makefile ended
+       the xschem and vlnggen commands with ``|| true``, so a failed netlist
+       or library build went unnoticed until a later step.
+     - minor
+     - make netlists stops when xschem exits non-zero (it does on any pin
+       mismatch between a cell's symbol and schematic, so the symbols of
+       bias, ring_core and ring_dac were mended), and make verilator stops
+       when vlnggen fails, reports a Verilator error or writes no library.
+       The crossings stay open until the crossing run of the logic flow work.
+     - make netlists and make verilator; make crossings
+     - run: make netlists stopped on the pin mismatches of bias, ring_core
+       and ring_dac before their symbols were mended, and make verilator on
+       the Verilator error of a wrapper with a port over 64 bits; the
+       crossings not run, pending (crossings_split_ring)

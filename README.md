@@ -6,9 +6,10 @@ giving 1.6 to 3.2 GHz. A four-stage ECL ring of npn13G2 pairs is held to a
 constant swing by a replica of its loads, and its tail current is a multiple
 of the same bias current, so the frequency at a fixed code goes as 1/(R C)
 rather than with the bias. The ring is two cells: ring_dac holds the 6-bit
-tail DAC that selects the band and the decoder of the fine code, and ring_core
-holds the stages and the 12-bit switched-capacitor DAC that tunes within a
-band, whose upper five bits drive 31 equal segments. Two CML divide-by-two
+tail DAC that selects the band, and ring_core holds the stages and the 12-bit
+switched-capacitor DAC that tunes within a band, whose upper five bits drive 31
+equal segments. The decoders of both DACs sit in the synthesised logic, whose
+code lines reach the cells through kit buffers. Two CML divide-by-two
 stages and a TSPC divide-by-4-to-8 bring the ring down to the reference, a
 sense-amplifier detector gives one early or late decision per reference cycle,
 and a CML buffer drives the tile clock tree. The control logic is
@@ -33,21 +34,22 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 Every figure below comes from a transistor-level simulation of the
 schematics (no cell is laid out yet) or from the loop model where the run
 says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
-on this change, which took 52.9 minutes of wall time on 8 cores.
-doc/ci.rst gives each bench's CPU time.
+on this change, which took 11.3 minutes of wall time and 76.7 CPU minutes on
+8 cores. doc/ci.rst gives each bench's CPU time alone and in that run.
 
 | Figure | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | loop locked at N = 32 | 1 | 1 | 1 | 1 | loop bench, lock run on every cell |
-| static phase error (ps) | 20 | 0.43 | 0.29 | 0.57 | loop, settling run |
-| deterministic jitter, pk-pk (ps) | 40 | 17.3 | 25.0 | 19.9 | loop, settled windows and the lock run |
-| model against transistors, settling (%) | 20 | 4.0 | 0.0 | 0.0 | loop bench |
+| static phase error (ps) | 20 | 0.71 | 0.05 | 1.29 | loop, settling run |
+| deterministic jitter, pk-pk (ps) | 40 | 17.5 | 31.2 | 19.2 | loop, settled windows and the lock run |
+| model against transistors, settling (%) | 20 | 0.0 | 0.0 | 5.0 | loop bench |
 | power at 3.2 GHz (mW) | 60 (typ) | 24.9 | 27.0 | 24.5 | loop, lock run |
-| relock (ns) | 1000 | 1450 | 2290 | 1420 | model bench, model |
-| relock after a band move (ns) | 1000 | 700 | 750 | 710 | model bench, model |
-| cold start (ns) | 8000 | 7460 | 7310 | 7380 | model bench, model |
-| tracking bandwidth (MHz) | 2 to 5 | 21.5 to 22.5 | 21.7 to 22.6 | 20.9 to 22.5 | model bench, model |
-| random jitter, rms (ps) | 8 at slow | 7.58 | 7.13 | 9.42 | model bench, estimate from .noise and the ISF |
+| relock (ns) | 1000 | 1120 | 2330 | 1380 | model bench, model |
+| relock after a band move (ns) | 1000 | 750 | 700 | 680 | model bench, model |
+| cold start (ns) | 8000 | 7480 | 7370 | 7500 | model bench, model |
+| tracking bandwidth (MHz) | 2 to 5 | 21.8 to 22.7 | 21.8 to 22.2 | 20.5 to 22.6 | model bench, model |
+| tracking bandwidth at N = 32 (MHz) | at least 2 | 21.7 | 22.2 | 22.0 | track bench, model |
+| random jitter, rms (ps) | 8 at slow | 7.63 | 7.18 | 9.36 | model bench, estimate from .noise and the ISF |
 | lowest band, fine 0 (GHz) | 1.6 | 1.22 | 1.05 | 1.44 | osc bench |
 | highest band, fine 4095 (GHz) | 3.2 | 4.65 | 3.79 | 5.90 | osc bench, with floorplan wire loads |
 | least band overlap (%) | 25 | 84.9 | 85.5 | 83.5 | osc bench |
@@ -56,22 +58,22 @@ doc/ci.rst gives each bench's CPU time.
 | ring / bias power near 3.2 GHz (mW) | | 6.2 / 4.7 | 8.4 / 5.8 | 5.6 / 4.4 | osc bench |
 | fine DAC reversals | 0 | 0 | 0 | 0 | fine_carry bench, every segment boundary |
 | fine DAC reversals, 10 mismatch samples | 0 | 0 | | | fine_carry bench |
+| largest lv voltage at power-up, either supply first (V) | 1.32 | 1.250 | 1.193 | 1.307 | ring_powerup bench |
 | detector offset from mismatch, sigma (ps) | 6.6 | 2.24 | 2.54 | | bbpd bench, 30 samples |
 | detector threshold, fb edges 25 to 45 ps (ps) | 1 | 9.45 | 17.57 | 3.94 | bbpd_edge bench |
-| logic bench failures / cases | 0 / 12 | 0 / 14 | | | logic bench, model |
+| logic bench failures / cases | 0 / 12 | 0 / 16 | | | logic bench, model |
 | monitor: 2 % error flagged within (cycles) | 512 | 257 | | | logic bench, model |
 
-The loop locks on transistors at every corner, and cold start and random
-jitter (at slow, the corner where the specification sets it) meet their
-rows. The ring's follower sinks are built from the tail unit's finger, so
-the ring drifts -106, -147 and -83 ppm/K at typ, slow and fast, within the
-plan's 300 ppm/K, and codes stored at the other end of the temperature range
-now relock. Relock still misses its row, at 1450 to 2290 ns, in tracking and
-the lock detector's window under the ring's noise. The ring's phase noise
-(-77.6 dBc/Hz at 1 MHz from 3.2 GHz at typ, the bias cell still its largest
-part) needs a tracking gain that puts the bandwidth above 5 MHz. These, the
-detector's edge threshold, the power-up overshoot on the fine decoder at
-fast and every part not built yet are listed in signoff/pending.
+The loop locks on transistors at every corner, and cold start, random jitter
+(at slow, the corner where the specification sets it) and the power-up rows
+meet their limits. Both planted faults of the configuration are caught: the
+crossed detector pair by the track bench's bandwidth at N = 32 (0.30 MHz on
+the patched copy) and the monitor slip by the logic bench. Relock still misses
+its row, at 1120 to 2330 ns, in tracking and the lock detector's window under
+the ring's noise. The ring's phase noise (-77.6 dBc/Hz at 1 MHz from 3.2 GHz
+at typ, the bias cell still its largest part) needs a tracking gain that puts
+the bandwidth above 5 MHz. These, the detector's edge threshold and every part
+not built yet are listed in signoff/pending.
 
 The blocks are described in doc/, the design failures met
 so far in doc/failures.rst and the review findings in doc/design_review.rst.
@@ -126,7 +128,8 @@ specification that is not built yet under keys without a colon.
 
 The tools that the build uses are ngspice 45 (with d_cosim and vlnggen),
 xschem, Verilator, Icarus Verilog, Python 3 with numpy, pytest and cocotb,
-and the IHP SG13G2 PDK under PDK_ROOT.
+and the IHP SG13G2 PDK under PDK_ROOT. The plot scripts in doc/ also need
+matplotlib, which CI does not run.
 
 ## Layout of the project
 
