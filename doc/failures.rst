@@ -779,17 +779,6 @@ Logic
        run on it.
      - model, ``cold_start_figures`` with ``freq_bits`` 5 and
        ``freq_changes`` 4, run cold
-   * - Bits 31 to 56 of the 57-bit ``lines`` port of ``whetgear_cosim``
-       (segments 24 to 30 and every tail DAC line) would reach a d_cosim
-       instance wrong
-     - ngspice's Verilator shim tests each output bit as
-       ``name & (1 << i)`` with an int shift. The shift overflows at bit 31,
-       and bits 32 and up come back as lower bits.
-     - The code lines are split into ``lines[25:0]`` and
-       ``seg_lines[30:0]``, so no port is wider than 31 bits.
-       ``tests/test_rtl.py`` checks the widths.
-     - the shim's source (``verilator_shim.cpp``, the ``VL_DATA`` macros),
-       not a run, because no deck listed the code lines yet
 
 Behavioural loop
 ----------------
@@ -1057,10 +1046,11 @@ went onto transistors together, in the lock run.
        bits 0 to 24, so segments 25 to 30 followed the bit lines. A one-hot
        probe module shows it, and reads ports of 26 and 31 bits whole, in
        the order declared.
-     - The bench lists the logic's outputs from the wrapper's ports and
-       refuses a port over 32 bits. Open: rtl/whetgear_cosim.sv still gives
-       the lines as one 57-bit port. With lines ({bt, bd, bc, bb, ba, bitn})
-       and seg_lines (seg) in its place the bench locks at typ.
+     - The wrapper gives the lines as lines[25:0] ({bt, bd, bc, bb, ba,
+       bitn}) and seg_lines[30:0] (seg), and tests/test_rtl.py checks that no
+       port is over 31 bits. The bench lists the logic's outputs from the
+       wrapper's ports and refuses a port over 32 bits. The loop then locks
+       at every corner.
      - ``signoff sim signoff/whetgear.toml loop --corner typ``, schematic
        (runs loop_typ, and loop_typ_split on a copy with the split wrapper);
        probe decks (not committed)
@@ -1260,3 +1250,26 @@ Tracking bandwidth
        ring's noise about 6 dB lower, with random jitter under 8 ps at slow.
      - model, ``noise_figures`` with the adaptation overridden, on the
        clean-clone run's plants at typ, slow and fast (run s12, bw.py)
+
+Build
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - make netlists stopped on bias, ring_core and ring_dac once it took
+       xschem's exit status (10), though their netlists had been written
+     - The symbols of those three cells did not match their schematics:
+       bias.sym gave its pins the directions iopin, ipin and opin, where a
+       symbol takes inout, in and out, and ring_core.sym and ring_dac.sym
+       listed each bit of a bus as a pin of its own where the schematic has
+       one bus pin. The earlier ``|| true`` hid the status.
+     - The three symbols were written again from their schematics' pins,
+       with one pin for each bus. xschem then exits 0 on every cell, and the
+       netlists are unchanged.
+     - ``make netlists``, and xschem with ``-l`` on each cell (not committed)
