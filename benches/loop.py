@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 
 from whetgear import characterise, codes, convergence, measure, model, noise  # noqa: E402
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
+from whetgear.control import Parameters  # noqa: E402
 from whetgear.plant import FINE_MAX, RatioNoise  # noqa: E402
 
 REF_PERIOD = 10e-9
@@ -322,8 +323,6 @@ def map_frequency(plan, fine):
 def map_scale(plan, hold_hz, reset_hz):
     """The ring's step from the reset code to the preset against the map's. A step too small to read, or a ratio
     outside SCALE_RANGE, leaves the map as it is."""
-    from whetgear.control import Parameters
-
     reset = Parameters().fine_reset
     if abs(reset - plan.fine) < SCALE_CODES:
         return 1.0

@@ -54,10 +54,6 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
 def code_pins():
     return (["en_in"] + [f"{group}_in{bit}" for group, bit in codes.LINES]
             + [f"ratio_in{b}" for b in reversed(range(3))])
