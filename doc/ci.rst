@@ -20,10 +20,10 @@ Last whole run
 --------------
 
 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the change that made
-these figures, on 8 cores with nothing else running: 11.3 minutes of wall
-time and 76.7 CPU minutes (user and system of the whole run), ending SIGNOFF
+these figures, on 8 cores with nothing else running: 11.6 minutes of wall
+time and 78.4 CPU minutes (user and system of the whole run), ending SIGNOFF
 OPEN with both planted faults caught. The same tree's benches inside that run
-took 1.0 to 1.8 times their CPU alone at the same corner (below). The run
+took 1.0 to 1.7 times their CPU alone at the same corner (below). The run
 before the changes below took 52.9 minutes and 357 CPU minutes on the same
 kind of machine.
 
@@ -48,30 +48,30 @@ ngspice thread is its CPU).
 ===================== ====== ========= ================ ========== =================
 Bench                 Corner CPU alone Steps (rejected) Iterations CI, typ/slow/fast
 ===================== ====== ========= ================ ========== =================
-loop                  fast   4.28      78114 (7939)     338498     4.13/4.12/5.02
-model                 fast   2.76      30091 (2575)     133848     2.65/2.77/2.84
-osc, 3 decks at once  fast   1.25      11918 (0)        61350      1.15/1.07/1.48
-track                 fast   1.25      23471 (2574)     93415      1.04/1.16/1.28
-fine_carry            slow   2.09      none             82935      1.75/2.20/2.36
-fine_carry, 2 samples typ    4.91      none             103163     1.1 to 1.8 each
-ring_powerup          fast   1.08      19670 (7)        93220      0.91/0.83/1.18
-bbpd, 2 samples       typ    0.22      10326 (0)        19130      0.11 to 0.26 each
-tspc_div              typ    0.94      37547 (32)       83900      1.68/1.47/1.32
-cml_div2              typ    0.88      130779 (0)       329406     1.00/1.11/1.05
-cml_div2_c2c          typ    0.64      63485 (0)        174766     0.66/0.73/0.78
+loop                  fast   4.28      78114 (7939)     338498     4.46/4.34/5.27
+model                 fast   2.76      30091 (2575)     133848     2.80/2.99/3.29
+osc, 3 decks at once  fast   1.25      11918 (0)        61350      1.15/1.12/1.60
+track                 fast   1.25      23471 (2574)     93415      1.06/1.21/1.33
+fine_carry            slow   2.09      none             82935      1.78/2.16/2.15
+fine_carry, 2 samples typ    4.91      none             103163     1.1 to 1.7 each
+ring_powerup          fast   1.08      19670 (7)        93220      0.98/0.86/1.23
+bbpd, 2 samples       typ    0.22      10326 (0)        19130      0.10 to 0.24 each
+tspc_div              typ    0.94      37547 (32)       83900      1.58/1.71/1.33
+cml_div2              typ    0.88      130779 (0)       329406     1.05/1.08/1.08
+cml_div2_c2c          typ    0.64      63485 (0)        174766     0.65/0.71/0.75
 outbuf                typ    0.08      36048 (0)        65209      not run, no row
-bbpd_history          typ    0.29      22770 (0)        31399      0.31/0.31/0.27
-bbpd_edge             typ    0.33      4322 (0)         7305       0.33/0.39/0.29
-logic                 none   0.41      Icarus                      0.64
-rtl_cases             none   0.05      Icarus                      0.05
+bbpd_history          typ    0.29      22770 (0)        31399      0.29/0.29/0.27
+bbpd_edge             typ    0.33      4322 (0)         7305       0.32/0.33/0.29
+logic                 none   0.41      Icarus                      0.73
+rtl_cases             none   0.05      Icarus                      0.06
 ===================== ====== ========= ================ ========== =================
 
 The run folders are build/alone/BENCH_CORNER_sSAMPLES of the tree that was
 measured; they are not committed. The longest bench is the loop at fast, 4.3
 CPU minutes alone, against 12. The planted detector fault reruns the track
-bench at every corner (1.0 to 1.3 CPU minutes a corner, against 3) after
+bench at every corner (1.1 to 1.3 CPU minutes a corner, against 3) after
 ``make netlists``, and the planted logic fault the logic bench (0.4). The
-whole run's 76.7 CPU minutes are within the 90.
+whole run's 78.4 CPU minutes are within the 90.
 
 Where the time went
 -------------------

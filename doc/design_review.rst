@@ -269,7 +269,7 @@ reading, and the plan was changed to follow them.
      - The osc bench runs its two anchor decks and two sweep decks side by side, one thread each, with an operating point that converges at the first option. The lock run continues its hold into the run and makes one fine correction, with the map scaled by the ring's own step from the reset code. The lock deck keeps trtol 7, and a run whose operating point falls back to a transient is stopped and retried with the next option set.
      - each bench's CPU time in doc/ci.rst; CI wall time in the closing
        note of every change
-     - run: the last clean-clone run took 11.3 minutes of wall time and 76.7 CPU minutes; the loop bench 4.1, 4.1 and 5.0 CPU minutes at typ, slow and fast, the model bench 2.6 to 2.8 and osc 1.1 to 1.5, within the budgets of finding 27 (doc/ci.rst)
+     - run: the last clean-clone run took 11.6 minutes of wall time and 78.4 CPU minutes; the loop bench 4.5, 4.3 and 5.3 CPU minutes at typ, slow and fast, the model bench 2.8 to 3.3 and osc 1.1 to 1.6, within the budgets of finding 27 (doc/ci.rst)
    * - 17
      - cml_div2.sp and outbuf.sp are driven from ideal sines through
        50 ohm, unlike the ring's followers.
@@ -353,8 +353,8 @@ drawn core) stand in signoff/pending until it is built.
      - each bench's CPU alone with its counts in doc/ci.rst; CI wall time in
        the closing note
      - run: longest bench alone the loop at fast, 4.3 CPU minutes against 12;
-       fault benches 1.0 to 1.3 (track) and 0.4 (logic) against 3; the whole
-       clean-clone run 76.7 CPU minutes against 90 and 11.3 minutes of wall
+       fault benches 1.1 to 1.3 (track) and 0.4 (logic) against 3; the whole
+       clean-clone run 78.4 CPU minutes against 90 and 11.6 minutes of wall
        time, met
    * - 30
      - The crossings were not run on the split ring, and the Makefile ended

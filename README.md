@@ -34,7 +34,7 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 Every figure below comes from a transistor-level simulation of the
 schematics (no cell is laid out yet) or from the loop model where the run
 says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
-on this change, which took 11.3 minutes of wall time and 76.7 CPU minutes on
+on this change, which took 11.6 minutes of wall time and 78.4 CPU minutes on
 8 cores. doc/ci.rst gives each bench's CPU time alone and in that run.
 
 | Figure | Limit | typ | slow | fast | Run |
