@@ -13,27 +13,8 @@ from whetgear.control import Parameters  # noqa: E402
 NS = 1e-9
 FINE_RESET = Parameters().fine_reset
 
-# a co-simulation wrapper whose ports d_cosim reads whole
-WRAPPER = """module whetgear_cosim (
-  input  logic [25:0] din,
-  output logic [26:0] dout,
-  output logic [25:0] lines,
-  output logic [30:0] seg_lines
-);
-  logic [5:0]  band;
-  logic [11:0] fine;
-  logic [2:0]  ratio;
-  logic        en, lock, cal_fail, flag;
-  logic [1:0]  gear;
-  logic [30:0] seg;
-  logic [6:0]  bitn;
-  logic [3:0]  ba, bb, bc, bd;
-  logic [2:0]  bt;
-  assign dout      = {flag, cal_fail, gear, lock, en, ratio, fine, band};
-  assign lines     = {bt, bd, bc, bb, ba, bitn};
-  assign seg_lines = {seg};
-endmodule
-"""
+# the co-simulation wrapper as built, whose ports d_cosim reads whole
+WRAPPER = (ROOT / "rtl/whetgear_cosim.sv").read_text()
 
 
 MAP_CODES = [0, 1024, 2048, 3072, 4095]
