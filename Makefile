@@ -1,15 +1,17 @@
 CELLS := bias ring_core ring_dac cml_div2 cml_div2_c2c tspc_div bbpd outbuf
 CONFIG := signoff/whetgear.toml
+CORE_CONFIG := signoff/ring_core.toml
 CORNER ?= typ
 N ?= 32
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SCHEMATICS := $(wildcard design/*.sch design/*.sym)
 
-.PHONY: all netlists verilator benches crossings loop test model logic layout sweep clean
+.PHONY: all netlists verilator benches crossings loop test model logic gds layout sweep clean
 
 all: netlists verilator
 
@@ -41,12 +43,15 @@ loop: netlists verilator
 model: netlists
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-test: netlists verilator
+test: netlists verilator gds
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@set -o pipefail; status=0; signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=$$?; \
+	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff_ring_core.log || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; exit $$status
+	for log in build/signoff.log build/signoff_ring_core.log; do \
+		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 VERILATOR_SOURCES := rtl/whetgear_cosim.sv $(filter-out rtl/whetgear_cosim.sv,$(wildcard rtl/*.sv))
 
@@ -70,7 +75,21 @@ build/verilator/whetgear_cosim.inc: build/verilator/whetgear_cosim.so
 logic:
 	$(PYTHON) benches/logic.py
 
-layout sweep:
+# the drawn ring core
+gds: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.py $(wildcard layout/*.py)
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(PYTHON_EXE) layout/ring_core.py || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "layout/ring_core.py wrote no $@"; exit 1; }
+
+layout: netlists verilator gds
+	signoff run $(CORE_CONFIG)
+	signoff sim $(CONFIG) osc --corner typ
+	$(MAKE) loop CORNER=typ
+
+sweep:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

@@ -15,6 +15,7 @@ import osc  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from whetgear.codes import FINE_GROUPS, LINES, line_levels  # noqa: E402
+from whetgear.netlist import fold_environment  # noqa: E402
 
 BANDS = (0, 63)
 NODES = [f"c{stage}{side}" for stage in range(1, 5) for side in "pn"]
@@ -25,7 +26,6 @@ SHORT_F = 1e-6
 # noopiter keeps the first Newton pass off the bias npn's self-heating node, which it can drive to NaN. Each
 # later code starts from the last solution, which halves the time of a band
 OPTIONS = ".options rshunt=1e9 noopiter"
-ADDITIVITY_LSB = 0.25
 
 # vbic's self-heating limiter prints this while a Newton search is still under way.
 # it is let through because every number read afterwards must be finite.
@@ -42,10 +42,12 @@ def die(message):
 
 
 def codes():
-    """The first code of every segment count, each lower bit alone, and the last code of every segment count."""
+    """The first code of every segment count, each lower bit alone, the last code of every segment count, and the
+    code below each lower bit's carry."""
     upper = [SEGMENT * segment for segment in range(TOP_CODE // SEGMENT + 1)]
     lower = [1 << bit for bit in range(LOWER_BITS)]
-    return upper + lower + [code + SEGMENT - 1 for code in upper]
+    below = [(1 << bit) - 1 for bit in range(1, LOWER_BITS)]
+    return upper + lower + [code + SEGMENT - 1 for code in upper] + below
 
 
 def fine_lines():
@@ -142,34 +144,35 @@ def parse(stdout, count, log):
 
 
 def weights(capacitance):
-    """Segment and lower-bit weights, the fall at every segment boundary, and the largest departure from additivity,
-    from the summed capacitance at each code of codes().
+    """Segment and lower-bit weights, the fall at every segment boundary and at every lower-bit carry, and the
+    largest departure from additivity, from the summed capacitance at each code of codes().
 
-    A cell is a shunt branch from one collector to ground, so its admittance adds to one diagonal entry whatever
-    the others do, and the sum at the last code of a segment count is that at its first code less every lower
-    bit. Each boundary is read directly, from the last code of one count to the first of the next."""
+    Every carry is read directly, from the code below it to the code that makes it. A drawn cell's switch node
+    couples to its neighbours', so the weights of cells alone do not add up exactly to a code's capacitance,
+    and the departure is reported only."""
     count = TOP_CODE // SEGMENT + 1
     if len(capacitance) != len(codes()):
         raise CarryError(f"{len(capacitance)} codes read, {len(codes())} expected")
     first = capacitance[:count]
     lower = capacitance[count:count + LOWER_BITS]
-    last = capacitance[count + LOWER_BITS:]
+    last = capacitance[count + LOWER_BITS:2 * count + LOWER_BITS]
+    below = capacitance[2 * count + LOWER_BITS:]
     segments = [first[index] - first[index + 1] for index in range(count - 1)]
     bits = [capacitance[0] - value for value in lower]
     boundaries = [last[index] - first[index + 1] for index in range(count - 1)]
+    bit_falls = [bits[0]] + [before - after for before, after in zip(below, lower[1:])]
     error = max(abs(value - (start - sum(bits))) for start, value in zip(first, last))
-    return segments, bits, boundaries, error
+    return segments, bits, boundaries, error, bit_falls
 
 
-def carry_falls(boundaries, bits):
+def carry_falls(boundaries, bit_falls):
     """The fall of summed capacitance at each carry: (name, fall), the segment boundaries first."""
-    falls = [(f"segment {index}", fall) for index, fall in enumerate(boundaries)]
-    falls += [("bit 0", bits[0])]
-    falls += [(f"bit {bit}", bits[bit] - sum(bits[:bit])) for bit in range(1, len(bits))]
-    return falls
+    return [(f"segment {index}", fall) for index, fall in enumerate(boundaries)] + \
+        [(f"bit {bit}", fall) for bit, fall in enumerate(bit_falls)]
 
 
 def main():
+    fold_environment()
     folder, header, netlist = (os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not (folder and header and netlist):
         die("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
@@ -183,11 +186,11 @@ def main():
             frequency = analysis_ghz(band, speed) * 1e9
             stdout, log = run_deck(folder, f"carries_b{band}", deck(header, netlist, band, run_codes, vdd, frequency))
             capacitance = [sum(nodes) for _, nodes in parse(stdout, len(run_codes), log)]
-            segments, bits, boundaries, error = weights(capacitance)
+            segments, bits, boundaries, error, bit_falls = weights(capacitance)
             errors.append(error)
-            spans.append(capacitance[0] - capacitance[-1])
+            spans.append(capacitance[run_codes.index(0)] - capacitance[run_codes.index(TOP_CODE)])
             lsb = spans[-1] / TOP_CODE
-            for name, fall in carry_falls(boundaries, bits):
+            for name, fall in carry_falls(boundaries, bit_falls):
                 falls.append(fall)
                 if name.startswith("segment"):
                     margins.append(fall / lsb)
@@ -195,9 +198,6 @@ def main():
             for name, weight in [(f"segment {index}", value) for index, value in enumerate(segments)] + \
                     [(f"bit {index}", value) for index, value in enumerate(bits)]:
                 table.append([band, f"weight of {name}", f"{frequency:.6e}", f"{weight * 1e18:.3f}", f"{weight / lsb:.3f}"])
-        if max(errors) > ADDITIVITY_LSB * min(spans) / TOP_CODE:
-            raise CarryError(f"the last code of a segment count differs from the sum of the weights by "
-                             f"{max(errors) * 1e18:.2f} aF, more than {ADDITIVITY_LSB} lsb")
     except (CarryError, osc.BenchError) as error:
         die(str(error))
 

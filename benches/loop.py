@@ -20,6 +20,7 @@ from whetgear import characterise, codes, convergence, measure, model, noise  # 
 from whetgear.characterise import CharacteriseError, Environment, Simulator, code_pins  # noqa: E402
 from whetgear.control import Parameters  # noqa: E402
 from whetgear.plant import FINE_MAX, RatioNoise  # noqa: E402
+from whetgear.netlist import fold_environment  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 50e-12
@@ -796,6 +797,7 @@ def track_bench(environment):
 
 
 def main(mode):
+    fold_environment()
     environment = Environment.from_signoff()
     if mode == "track":
         track_bench(environment)

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from whetgear import codes, convergence, measure  # noqa: E402
+from whetgear.netlist import fold_environment  # noqa: E402
 
 TOP = ROOT / "spice/whetgear.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -291,7 +292,7 @@ def replica_load(netlist):
     return f"n.xbias.{found[0]}.nsg13_hv_pmos"
 
 
-def anchor_deck(header, netlist, band, fine, vdd, speed):
+def anchor_deck(header, netlist, band, fine, vdd, speed, probes=SAVED):
     """The codes held until vbn has recovered from the ring's start, then the other end of the fine range."""
     other = 0 if fine == TOP_CODE else TOP_CODE
     hold = anchor_hold(band, speed)
@@ -302,7 +303,7 @@ def anchor_deck(header, netlist, band, fine, vdd, speed):
     step = min(1e-9 / (STEPS_PER_CYCLE * 1.07 * speed * typical_ghz(band, True)), convergence.LONGEST_STEP)
     # the replica's drain voltage and the PSP saturation voltage tell whether its load is in triode
     replica = replica_load(netlist)
-    saved = f"{SAVED} v(fb) @{replica}[vds] @{replica}[vdss]"
+    saved = f"{probes} v(fb) @{replica}[vds] @{replica}[vdss]"
     lines += [f"save {saved}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"wrdata anchor_b{band}.txt {saved}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", hold
@@ -323,7 +324,7 @@ def option_variants(text):
         yield options, pattern.sub(lambda _: convergence.options_block(options), text, count=1)
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, bench="osc"):
     """Runs a deck, and again with the next operating-point options if the first ones fail."""
     deck = Path(folder) / f"{name}.sp"
     log = deck.with_suffix(".log")
@@ -340,12 +341,12 @@ def simulate(folder, name, text):
         output = log.read_text(errors="replace")
         if not convergence.failed_to_converge(output):
             break
-        print(f"osc: {name}: no operating point or a stuck transient with {options}", file=sys.stderr)
+        print(f"{bench}: {name}: no operating point or a stuck transient with {options}", file=sys.stderr)
     bad = [line for line in output.split("\n")
            if re.search(r"(?i)^\s*error\b|solution failed|op failed|timestep too small|aborted", line)]
     if process.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed: {(bad or ['exit code %d' % process.returncode])[0].strip()}; see {log}")
-    print(f"osc: {name}: {seconds:.0f} s of cpu" + (f", converged on attempt {attempts}" if attempts > 1 else ""),
+    print(f"{bench}: {name}: {seconds:.0f} s of cpu" + (f", converged on attempt {attempts}" if attempts > 1 else ""),
           file=sys.stderr)
     return attempts
 
@@ -474,6 +475,7 @@ def at_frequency(sweep, key, target_ghz):
 
 
 def main():
+    fold_environment()
     folder, header, netlist, corner = environment()
     try:
         vdd, vcc = param(header, "vdd"), param(header, "vcc")

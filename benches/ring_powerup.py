@@ -15,6 +15,7 @@ import osc  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from whetgear import codes, measure  # noqa: E402
+from whetgear.netlist import fold_environment  # noqa: E402
 
 RAMP_US = 0.1
 GAP_US = 0.05
@@ -168,6 +169,7 @@ def after_powerup(time, ring, hold, start, stop):
 
 
 def main():
+    fold_environment()
     folder, header, netlist = (os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not (folder and header and netlist):
         die("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")

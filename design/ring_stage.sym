@@ -38,5 +38,8 @@ T {vload} 95.0 34 0 1 0.15 0.15 {}
 B 5 117.5 57.5 122.5 62.5 {name=vbn dir=in}
 L 4 100.0 60 120.0 60 {}
 T {vbn} 95.0 54 0 1 0.15 0.15 {}
+B 5 117.5 77.5 122.5 82.5 {name=vss dir=inout}
+L 4 100.0 80 120.0 80 {}
+T {vss} 95.0 74 0 1 0.15 0.15 {}
 T {@symname} -95.0 115 0 0 0.2 0.2 {}
 T {@name} -95.0 -40 0 0 0.2 0.2 {}

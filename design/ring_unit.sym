@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 100 -60 100 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=col dir=inout}
 L 4 -80 0 -60 0 {}
 T {col} -55 -6 0 0 0.15 0.15 {}
@@ -20,5 +20,8 @@ T {hold} -55 34 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=x dir=inout}
 L 4 -80 60 -60 60 {}
 T {x} -55 54 0 0 0.15 0.15 {}
-T {@symname} -55 85 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+L 4 -80 80 -60 80 {}
+T {vss} -55 74 0 0 0.15 0.15 {}
+T {@symname} -55 105 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

@@ -89,8 +89,8 @@ First review
        highest frequency.
      - osc bench f_high_ghz (end bands with their real loads) and
        divider_ok; extracted ring
-     - run: 4.61, 3.74 and 5.83 GHz at typ, slow and fast on the split
-       ring (schematic); extraction not yet built
+     - run: TYPHIGH, 3.94 and 5.90 GHz at typ, slow and fast on the
+       extracted core (osc bench), dividers counting right at each
    * - 8
      - 11 fine bits at 5e-5 reach only 10 % and leave no margin for the
        spread of the fine gain.
@@ -251,7 +251,7 @@ reading, and the plan was changed to follow them.
      - serious
      - The ring is split into ring_core and ring_dac. The loads are short rppd with pMOS whose gates are fed through resistors (active-inductor loads), the fine DAC is made of equal unary segments with minimum hv clamps, and the wire loads come from a floorplan of the core.
      - osc bench at every corner; the extracted core's row core_band_high
-     - run: 3.74 GHz at slow on the schematic (osc bench), row band_top_schematic (3.45 GHz) met; the extracted row waits for the core layout
+     - run: 3.93 GHz at slow on the extracted core (core and osc benches), rows core_band_high and band_top_margin (3.25 GHz) met
    * - 15
      - The lock run's deterministic jitter at fast was its own start step,
        not jitter.
@@ -324,10 +324,10 @@ Review after the logic, model and corners work
 
 The landed tree was run from a clean clone and read against its netlists,
 benches, model and logic, with per-device .noise of the bias cell and model
-runs on the plants of that run. Findings 23 to 26, 28 and 29 belong to later
-work (the tracking bandwidth, the bias filter and the drawn core), and the
-rows that they bear on (relock, bandwidth_high, the bias noise budget and the
-drawn core) stand in signoff/pending until it is built.
+runs on the plants of that run. Findings 23 to 25, 28 and 29 belong to later
+work (the tracking bandwidth and the bias filter), and the rows that they
+bear on (relock, bandwidth_high and the bias noise budget) stand in
+signoff/pending until it is built. Finding 26 was taken with the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +339,21 @@ drawn core) stand in signoff/pending until it is built.
      - Fix or reason
      - Covered by
      - Status
+   * - 26
+     - Extraction may take N = 32 away at slow: band 63 spans 3.30 to 3.74
+       GHz over the fine code there, and about 14 fF a collector beyond the
+       schematic's 5 fF of wire would bring its top to 3.2 GHz.
+     - serious
+     - One stage slice was drawn and extracted first. Its parasitics on the
+       schematic's four stages gave 2.94 GHz, then 3.09 GHz with the rows'
+       straps apart and the sinks' drains on Metal3, and the whole core
+       3.108 and then 3.194 GHz. The follower sinks' own 27 fF on each output
+       was the rest, and a cascode under each follower took it off the
+       output (doc/failures.rst, Ring layout).
+     - core bench at every corner, row core_band_high (signoff/ring_core.toml);
+       the osc bench's band rows and band_top_margin on the extracted core
+     - run: band 63 at fine 4095 reaches 3.93 GHz at slow on the extracted
+       core (core bench), met
    * - 27
      - CI's time follows the host by up to five times: the same tree took
        52.6 minutes at landing and 82.5 minutes (549 CPU minutes) from a

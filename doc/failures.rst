@@ -161,6 +161,84 @@ Ring
      - The bus ports are drawn as one pin per bit.
      - bench not recorded
 
+Ring layout
+-----------
+
+Figures here come from the extracted core (capacitance only) unless the
+entry says otherwise. The top band at slow is the binding figure, and the
+attempts on it are the last two entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Shown by
+   * - MIM.f on every fine unit and bit series capacitor
+     - The kit's least MIM area is 1.30 um2, and the 1.14 um square units
+       came to 1.2996 um2.
+     - Units and series capacitors of 1.15 um square (2.2 fF, 1.8 % more).
+     - signoff drc on a first unit
+   * - TM1.a on every unit's top plate
+     - The kit's MIM cell draws its TopMetal1 plate 0.11 um wider than the
+       capacitor, under the 1.64 um least width of TopMetal1.
+     - Each row's collector runs on one TopMetal1 strap, 1.64 um wide, over
+       all its top plates.
+     - signoff drc on a first unit
+   * - LVS left the ground of ring_stage and ring_unit unmatched
+     - xschem writes the kit's GND inside a subcircuit as a local net. ngspice
+       takes gnd as ground anywhere, netgen does not.
+     - ring_stage and ring_unit take their ground as a port, vss, which
+       ring_core ties to GND.
+     - signoff lvs on the first slice
+   * - Each follower output carried 19.9 fF of wiring on the first stage,
+       6.4 fF of it to the other output
+     - The sink rows' drains were gathered on a Metal2 bus over the gates and
+       sources of every row, and the rows of the two sinks alternated.
+     - Rows in pairs around a shared drain line, each sink's pairs together,
+       the drain line on Metal3. The stage's outputs then carried 11.4 and
+       10.8 fF, 7 fF of it the sink's own fingers.
+     - extraction of the first stage (signoff pex, not committed)
+   * - Stage slice at slow: band 63 at fine 4095 fell from 3.78 to 2.94 GHz
+       once the slice's parasitics were put on the schematic's four stages
+       (review finding 26)
+     - Each collector took 9.8 fF of wiring against the schematic's 5 fF
+       with 1.9 fF to its partner, mostly the two rows' TopMetal1 straps
+       2 um apart, and each output 13.5 fF against 3 fF.
+     - The p row moved 2 um further from the n row (1.1 fF between the
+       collectors), and the sink's drains onto Metal3. The slice's figures
+       on the schematic then gave 3.09 GHz.
+     - osc bench's band 63 deck at slow with the slice's capacitances added
+       (scratch decks, not committed)
+   * - Attempt 1. The extracted core reached 3.108 GHz at band 63, fine
+       4095, at slow against the specification's 3.2 GHz
+     - Outputs of 13 to 19 fF and collectors of 10.5 to 12.5 fF of wiring.
+       The taps' dummies on stages 3 and 4 were sized for the load of a tap
+       with no feed, and their two feeds ran side by side on Metal4 (3.5 fF
+       between o3p and o3n).
+     - Dummies refitted to the tap they stand for less their drawn feed, the
+       feeds parted, and the tracks of the links between stages spaced
+       1.2 um apart.
+     - core bench at slow, extracted (run core_slow, not committed)
+   * - Attempt 2. 3.194 GHz at slow after the dummies and links, 3.848 GHz at
+       typ and 4.772 GHz at fast
+     - The follower sinks. Each 68-finger sink puts about 27 fF of its own
+       drain junction and gate overlap on its output, and 7 fF of fingers
+       and drain line, so the layout can't take the rest off.
+     - A cascode (hv nMOS w=8u l=0.45u, two fingers on one drain) between
+       each output and its sink, its gate one pMOS gate-source drop below
+       vcc from a generator in each stage (an hv pMOS diode w=10u l=1u fed
+       by four tail units at vbn). A larger sink (102 or 136 fingers) was
+       studied and gained less for more current (about 3.35 and 3.50 GHz at
+       slow with the slice's parasitics, against 3.66 GHz with the cascode).
+       Band 63 at fine 4095 then reached 3.929 GHz at slow and 5.885 GHz at
+       fast.
+     - core bench, extracted (runs core_slow2, core_typ2, core_fast2, then
+       core_slow3 and core_fast3); the study on the schematic with the
+       slice's parasitics (scratch decks, not committed)
+
 Bias
 ----
 

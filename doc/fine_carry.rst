@@ -23,26 +23,28 @@ capacitance of a node is C = Im(Y_kk)/w, and the bench sums it over the
 nodes.
 
 Y_kk is the admittance of one node with the other seven shorted. A DAC cell
-is a shunt from one collector to ground, so its admittance adds to exactly
-one diagonal entry, whatever the rest of the ring does. The open-circuit
+is a shunt from one collector to ground, so its admittance adds to one
+diagonal entry. In the drawn core a cell's switch node also couples to its
+neighbours' and to the other collector of its stage, so cells do not add up
+exactly. The open-circuit
 impedance of a node is not used, because at the balanced operating point it
 is dominated by the regenerative loop of the ring.
 
-Every band runs 71 codes in one ngspice process, in a .control loop that
+Every band runs 77 codes in one ngspice process, in a .control loop that
 alters the segment and bit line sources and solves each code's operating
 point from the last one:
 
 * the first code of every segment count (128k, k = 0 to 31),
 * each lower bit alone (2^b, b = 0 to 6),
-* the last code of every segment count (128k + 127).
+* the last code of every segment count (128k + 127),
+* the code below each lower bit's carry (2^b - 1, b = 1 to 6).
 
-The fall at a segment boundary is read directly from its two codes. The fall
-at the carry into bit b is w_b less the sum of the lower weights, where w_b
-is the capacitance at code 0 less that at 2^b. The binary cells are shunts
-on their own switch nodes, so these falls do not depend on the segment
-count. The bench checks that assumption at every segment count, where the
-last code must equal the first less the sum of the lower weights within a
-quarter of an LSB, and stops otherwise.
+Every fall is read directly from the two codes of its carry: a segment
+boundary from 128k + 127 and 128(k + 1), the carry into bit b from 2^b - 1
+and 2^b. The weight w_b of a lower bit (code 0 less code 2^b) is reported,
+and so is the largest departure of a last code from the first code less the
+sum of the lower weights, which measures how far the cells are from adding
+up.
 
 The analysis frequency is the mid-range f of the band from the osc bench's
 estimate for the corner. The weight of a lower bit is its divider's share of
@@ -64,8 +66,8 @@ fine_c_span_ff                  fF     capacitance at code 0 less that at 4095, 
 fine_segment_margin_min_lsb     LSB    smallest fall at a segment boundary, in mean
                                        steps (span / 4095)
 fine_segment_margin_max_lsb     LSB    largest fall at a segment boundary
-fine_additivity_error_af        aF     largest departure of a last code from the sum
-                                       of the weights
+fine_additivity_error_af        aF     largest departure of a last code from the first
+                                       less the sum of the lower weights
 =============================== ====== =============================================
 
 fine_monotonic judges fine_reversals (at most 0) at every corner, and

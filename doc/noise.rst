@@ -65,6 +65,14 @@ temperature rise of the run, because at a frozen bias point its self-heating
 would settle to the instantaneous power rather than to the run's temperature.
 The terminal currents pass zero-volt sources, and CCVS chains sum them
 weighted by the ISF of each terminal's node.
+
+Each follower's sink sits under a cascode, whose drain is the tap. The
+sink's channel noise reaches the tap through the cascode, so the sink is
+copied with the tap's ISF on its drain, and the cascode's own noise, small
+behind the sink's output resistance, is left out. The extracted core lists a
+transistor finger by finger and either way round. One finger on each set of
+nets then stands for the others, and the count of devices of the same kind
+and size is taken over fingers (544 sink fingers in the ring).
 One .noise analysis then gives each copy's ISF-weighted noise, which is the
 fractional frequency noise it adds.
 
@@ -76,7 +84,8 @@ is that of the node's ISF. An HBT's acts on up to three, and the signs of its
 terminal currents come from one .noise run for each terminal with unit weight
 and the condition that the currents sum to zero. Both averages are multiplied
 by the number of devices of the same kind and size in the ring (8 of each
-load, pair device, follower and sink, 4 of each tail unit). The single-sideband
+pair device and follower, 4 of each tail unit, and the load and sink
+fingers). The single-sideband
 phase noise is L(f) = f0² Sy(f) / (2 f²), where Sy is the one-sided density
 of the fractional frequency noise.
 

@@ -18,7 +18,7 @@ Stage
 -----
 
 Each stage (ring_stage) is an npn13G2 pair on its tail line, two collector
-loads and two npn13G2 emitter followers on hv nMOS sinks at vbn.
+loads and two npn13G2 emitter followers on cascoded hv nMOS sinks at vbn.
 
 =================== ======================================= ==========================================
 Device              Size                                    Reason
@@ -28,7 +28,10 @@ load                sg13_hv_pmos w=22u l=0.4u, ng=2         triode load, two 11 
 load gate resistor  rppd w=0.5u l=19u (about 10 kohm)       active-inductor load, see below
 parallel load       rppd w=1u l=16.3u (4.3 kohm)            carries most of the band 0 current
 follower            npn13G2, Nx=1
-follower sink       sg13_hv_nmos w=68u l=1u, ng=68          about 0.16 mA, 68 fingers of the tail unit
+follower sink       sg13_hv_nmos w=68u l=1u, ng=68          about 0.17 mA, 68 fingers of the tail unit
+sink cascode        sg13_hv_nmos w=8u l=0.45u, ng=2         keeps the sink's capacitance off the output
+cascode gate        sg13_hv_pmos w=10u l=1u, ng=2, diode    one gate-source drop below vcc
+gate feed           sg13_hv_nmos w=4u l=1u, ng=4            four tail units at vbn, about 11 uA
 =================== ======================================= ==========================================
 
 The pMOS load has its gate at vload, which the swing replica of the bias
@@ -45,9 +48,20 @@ The follower sink is drawn from fingers of the tail unit's size (1 um by
 temperature. A sink of four 10 um fingers at l=0.5u carried 36.6 tail units
 at -40 C and 57.6 at 125 C at slow, and the ring at the N = 32 code then
 ran 16 % slower cold than hot (+987 ppm/K). The followers' pull-down
-weakened against the swing as the die cooled. With 68 unit fingers the
-model bench reads -105, -147 and -83 ppm/K at typ, slow and fast. The
-fingers share drains, and the kit works out their diffusions.
+weakened against the swing as the die cooled. The fingers share drains, and
+the kit works out their diffusions.
+
+Those 68 fingers put about 27 fF of drain junction and gate overlap on a
+follower output, and their drawn drains about 7 fF more. A cascode between
+the output and the sink leaves about 4 fF of its own there, which took the
+extracted core's top band at slow from 3.19 to 3.93 GHz (see the failures
+document, section Ring layout). Each stage makes its own cascode gate line,
+vcas, from a pMOS diode at vcc fed by four tail units, so vcas sits one
+gate-source drop below vcc and follows the outputs' levels as vcc moves:
+1.49, 1.62 and 1.76 V at slow, typ and fast (schematic with the slice's
+parasitics, scratch decks). The sink then keeps 80 mV over its saturation
+voltage at slow, and its current falls about 10 % with its lower drain
+voltage.
 
 Tail DAC
 --------
@@ -93,9 +107,9 @@ Fine DAC
 
 The fine DAC removes capacitance from the eight collector nodes as the code
 rises, so a higher fine code raises f. A unit (ring_unit) is the smallest
-cap_cmim (w=l=1.14u, about 2.1 fF) from a collector to a switch node, an
-sg13_lv_nmos switch (w=0.5u) to ground, a minimum sg13_hv_nmos hold clamp
-(w=0.3u l=0.45u) to ground and 0.2 fF of wire. A unit switches about 1.4 fF.
+cap_cmim that the kit draws (w=l=1.15u, 1.32 um2, about 2.2 fF) from a
+collector to a switch node, an sg13_lv_nmos switch (w=0.5u) to ground and a
+minimum sg13_hv_nmos hold clamp (w=0.3u l=0.45u) to ground.
 
 The upper five bits (fine[11:7]) drive 31 equal unary segments. Each segment
 is a pair of units on the two collectors of one stage, and segment j sits on
@@ -179,42 +193,57 @@ vbn needs both en (vdd) and vcc, so the clamps hold through either supply
 order. A clamp adds 0.23 fF to a switch node, where a resistor bleed would
 have added several femtofarads.
 
-Floorplan and wire loads
-------------------------
+Layout
+------
 
-The core is planned as four slices in two rows, stages 1 and 2 above and
-stages 4 and 3 below, so that every stage output, including the return from
-stage 4 to stage 1, runs to an adjacent slice. Stages 1 and 2 face the
-dividers and the output buffer. A slice is about 30 um wide and 60 um tall.
-The load, pair, follower and sink sit at the top, and the fine units of the
-slice's two collectors stand in two columns below them. The tail DAC
-(ring_dac) and the buffers of the segment and bit lines sit along the lower
-edge of the core, and the segment and bit lines enter each column from
-below.
+ring_core is the one drawn block (layout/ring_core.py, ``make gds``; picture
+in doc/ring_core.png). The script places the kit's PCells (hv nMOS and pMOS,
+lv nMOS, rppd, cmim, taps) and the kit's npn13G2 cell from sg13g2_pr.gds,
+and draws the wires between them. The core is 88 um by 129 um, four slices
+in two rows: stages 1 and 2 above, stages 4 and 3 below. Each slice is one
+cell drawn once and flipped, so that the four npn blocks meet in the middle
+and every link between stages runs between neighbouring blocks.
 
-The wire loads assume 0.1 fF for every um of minimum-width Metal2 or Metal3.
-The kit's magic extraction rules give Metal2 18 aF/um² of area and 35 aF/um
-of fringe to substrate, about 0.075 fF/um for a 0.2 um line, and coupling to
-neighbouring lines makes up the rest.
+A slice holds, from the middle outwards:
+
+- the npn block, 13.4 um square: the pair above the row boundary and its
+  followers above the pair, Q1 under Q4 and Q2 under Q3, so that a stage's
+  two outputs reach the next pair over equal lengths;
+- the triode loads on one n-well above the followers, the parallel load
+  resistors beside them and the gate resistors outside those;
+- beside the npn block, the sinks (two 17-finger rows a pair, the drains of
+  a pair joined between its rows and gathered on Metal3), the cascodes in
+  the channel between sinks and npn block, and the cascode gate generator
+  above them;
+- the fine rows above the loads, one row of up to nine units for each
+  collector, the collector on a TopMetal1 strap over the row's top plates,
+  and the two rows' straps 4 um apart;
+- the lower bits' switches, clamps and dividers in a bay beyond the rows.
+
+The links run on Metal3 between stages 1 and 2 and between stages 3 and 4,
+and on Metal4 from stage 2 to 3 and from stage 4 to 1 (the ring's
+inversion, straight across the row boundary). The collectors rise to their
+rows on Metal4. vcc joins the slices on Metal5, vload on Metal3 and Metal4,
+hold and ground on Metal3, and vbn on Metal2 along the row boundary.
+
+The dummy loads on stages 3 and 4 are cap_cmim capacitors fed from the
+outputs at the cascodes. They stand for the taps' next stages as measured at
+typ (cml_div2 21.6 fF with its line, outbuf 14.4 fF), with the top's 5 fF of
+line, less the capacitance of the feed drawn to them: 3.87 um (23.1 fF) on
+stage 3 and 3.325 um (17.1 fF) on stage 4.
+
+The cells that are not drawn keep their estimated wire loads, at 0.1 fF for
+every um of minimum-width Metal2 or Metal3.
 
 =========================== ================ ============ ====================
 Net                         Length (um)      Load (fF)    Placed in
 =========================== ================ ============ ====================
-collector (c1p to c4n)      50               5            ring_core
-stage output to next pair   30               3            ring_core
-tail line, pair to edge     30               3            ring_core
-vload, vbn, hold            150              15           ring_core
-switch node of a unit       2                0.2          ring_unit
 tail line, DAC to edge      60               6            ring_dac
-segment and bit lines       80               8            top
 band lines to the switches  40               4            ring_dac
+segment and bit lines       80               8            top
 taps t1p, t1n, t2p, t2n     50               5            top
 vload, vbn between cells    200              20           top
 =========================== ================ ============ ====================
-
-The dummy loads on stages 3 and 4 are a cap_cmim equal to the measured input
-of the tap's cell at typ (11.6 fF for cml_div2, 4.4 fF for outbuf) and the
-15 fF of line that a real tap sees.
 
 Ports
 -----

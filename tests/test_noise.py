@@ -488,6 +488,23 @@ def test_find_ring_roles_and_counts():
     assert all(ring.counts[d.path] == 4 for d in ring.roles["load"] + ring.roles["pair"] + ring.roles["sink"])
 
 
+def test_a_cascoded_sink_drawn_finger_by_finger_stands_for_the_tap():
+    # the sink of each follower under a cascode, each extracted finger by finger, and the fingers' ends listed
+    # either way round, as an extractor may
+    fingers = "".join(f"xm3{side}{k} {ends} vbn {other} 0 sg13_hv_nmos w=1u l=1u ad=0.19p\n"
+                      for side in "pn" for k, (ends, other) in enumerate([(f"m{side}", "0"), ("0", f"m{side}")] * 2))
+    cascodes = ("xm5a outp vcas mp 0 sg13_hv_nmos w=4u l=0.45u\nxm5b mp vcas outp 0 sg13_hv_nmos w=4u l=0.45u\n"
+                "xm6a outn vcas mn 0 sg13_hv_nmos w=4u l=0.45u\nxm6b mn vcas outn 0 sg13_hv_nmos w=4u l=0.45u\n")
+    text = RING.replace("xm3 outp vbn 0 0 sg13_hv_nmos w=1u l=1u m=80\nxm4 outn vbn 0 0 sg13_hv_nmos w=1u l=1u m=80\n",
+                        cascodes + fingers)
+    ring = split_ring(text)
+    tap = ring.taps[ring.collector]
+    sinks = ring.roles["sink"]
+    assert {d.params for d in sinks} == {"w=1u l=1u ad=0.19p"}
+    assert all(ring.aliases[(set(d.nodes[::2]) - {"0"}).pop()] == tap for d in sinks)
+    assert sum(ring.counts[d.path] for d in sinks) == 16
+
+
 def test_flatten_takes_only_the_ring_cells():
     devices = noise.flatten(noise.parse_subckts(RING), "top", PINS, "xq", only=noise.RING_CELLS)
     assert {d.path.split(".")[1] for d in devices} == {"xring_core", "xring_dac"}

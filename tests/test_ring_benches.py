@@ -168,7 +168,7 @@ SEGMENTS = [LSB * fine_carry.SEGMENT] * (fine_carry.TOP_CODE // fine_carry.SEGME
 
 
 def test_weights_of_a_known_dac():
-    segments, bits, boundaries, error = fine_carry.weights(summed_capacitance(SEGMENTS, BITS))
+    segments, bits, boundaries, error, _ = fine_carry.weights(summed_capacitance(SEGMENTS, BITS))
     assert segments == pytest.approx(SEGMENTS, abs=1e-24)
     assert bits == pytest.approx(BITS, abs=1e-24)
     assert boundaries == pytest.approx([SEGMENTS[0] - sum(BITS)] * 31, abs=1e-24)
@@ -176,8 +176,8 @@ def test_weights_of_a_known_dac():
 
 
 def test_every_segment_boundary_and_binary_carry_is_judged():
-    _, bits, boundaries, _ = fine_carry.weights(summed_capacitance(SEGMENTS, BITS))
-    falls = fine_carry.carry_falls(boundaries, bits)
+    _, _, boundaries, _, bit_falls = fine_carry.weights(summed_capacitance(SEGMENTS, BITS))
+    falls = fine_carry.carry_falls(boundaries, bit_falls)
     names = [name for name, _ in falls]
     assert names == [f"segment {index}" for index in range(31)] + [f"bit {bit}" for bit in range(7)]
     assert all(fall > 0 for _, fall in falls)
@@ -189,8 +189,8 @@ def test_every_segment_boundary_and_binary_carry_is_judged():
 def test_a_light_segment_reverses_its_carry(index):
     segments = list(SEGMENTS)
     segments[index] = sum(BITS) - 5e-18
-    _, bits, boundaries, _ = fine_carry.weights(summed_capacitance(segments, BITS))
-    falls = dict(fine_carry.carry_falls(boundaries, bits))
+    _, _, boundaries, _, bit_falls = fine_carry.weights(summed_capacitance(segments, BITS))
+    falls = dict(fine_carry.carry_falls(boundaries, bit_falls))
     assert falls[f"segment {index}"] == pytest.approx(-5e-18)
     assert sum(fall <= 0 for fall in falls.values()) == 1
 
@@ -200,8 +200,8 @@ def test_a_boundary_is_read_from_its_own_codes():
     # the last code of segment count 7 reads 10 aF low, as a decoder that dropped a cell there would
     last = len(values) - 32 + 7
     values[last] -= SEGMENTS[0] - sum(BITS) + 10e-18
-    _, bits, boundaries, error = fine_carry.weights(values)
-    falls = dict(fine_carry.carry_falls(boundaries, bits))
+    _, _, boundaries, error, bit_falls = fine_carry.weights(values)
+    falls = dict(fine_carry.carry_falls(boundaries, bit_falls))
     assert falls["segment 7"] == pytest.approx(-10e-18)
     assert falls["segment 6"] > 0
     assert error == pytest.approx(SEGMENTS[0] - sum(BITS) + 10e-18)
@@ -210,8 +210,18 @@ def test_a_boundary_is_read_from_its_own_codes():
 def test_a_heavy_low_bit_reverses_the_next_carry():
     bits = list(BITS)
     bits[2] = BITS[3] - BITS[0] - BITS[1] + 2e-18
-    _, bits, boundaries, _ = fine_carry.weights(summed_capacitance(SEGMENTS, bits))
-    assert dict(fine_carry.carry_falls(boundaries, bits))["bit 3"] == pytest.approx(-2e-18)
+    _, _, boundaries, _, bit_falls = fine_carry.weights(summed_capacitance(SEGMENTS, bits))
+    assert dict(fine_carry.carry_falls(boundaries, bit_falls))["bit 3"] == pytest.approx(-2e-18)
+
+
+def test_a_carry_is_read_from_its_own_codes_where_the_cells_do_not_add_up():
+    values = summed_capacitance(SEGMENTS, BITS)
+    # code 31 reads 3 aF low, as a switch node coupled to its neighbours' would, so the carry to 32 falls less
+    values[fine_carry.codes().index(31)] -= 3e-18
+    _, bits, boundaries, error, bit_falls = fine_carry.weights(values)
+    falls = dict(fine_carry.carry_falls(boundaries, bit_falls))
+    assert falls["bit 5"] == pytest.approx(BITS[5] - sum(BITS[:5]) - 3e-18)
+    assert bits == pytest.approx(BITS, abs=1e-24)
 
 
 def test_a_dac_that_does_not_add_up_is_seen():

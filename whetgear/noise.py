@@ -146,6 +146,7 @@ class Ring:
     tail: str
     roles: dict            # role -> representative devices
     counts: dict           # representative path -> devices of its role and size in the ring
+    aliases: dict = dataclasses.field(default_factory=dict)   # cascoded sink drain -> the tap it feeds
 
 
 def find_ring(devices, supply):
@@ -171,8 +172,12 @@ def find_ring(devices, supply):
 
     mos_or_res = [d for d in devices if not d.model.startswith(("npn", "cap_"))]
     # a load whose gate is a node inside the ring, fed from a bias net through a resistor (an active inductor)
-    gates = {d.nodes[0]: d.nodes[1] for d in mos_or_res
-             if "pmos" in d.model and d.nodes[0] in collectors and d.nodes[1].count(".") > 1}
+    def ends(d):
+        """A MOS channel's two ends, which an extracted netlist may list either way round."""
+        return {d.nodes[0], d.nodes[2]}
+
+    gates = {c: d.nodes[1] for d in mos_or_res if "pmos" in d.model and d.nodes[1].count(".") > 1
+             for c in ends(d) & collectors}
     feeds = {}
     for gate in gates.values():
         nets = {n for d in mos_or_res if "mos" not in d.model and gate in d.nodes[:2]
@@ -180,19 +185,43 @@ def find_ring(devices, supply):
         if len(nets) != 1:
             raise NoiseError(f"the load gate {gate} is not fed from one bias net through resistors")
         feeds[gate] = nets.pop()
+    # a sink under a cascode: its noise current reaches the tap through the cascode, whose own share is small
+    nmos = [d for d in mos_or_res if "nmos" in d.model]
+    grounded = {n for d in nmos if "0" in ends(d) for n in ends(d) - {"0"}}
+    aliases = {}
+    for d in nmos:
+        for tap_end in ends(d) & set(taps.values()):
+            middle = (ends(d) - {tap_end}).pop() if len(ends(d)) == 2 else None
+            if middle in grounded and middle != "0":
+                aliases[middle] = tap_end
+    sink_drain = {t: next((m for m, a in aliases.items() if a == t), t) for t in taps.values()}
     roles = {
         "load": [d for d in mos_or_res if collector in d.nodes[:3] and supply in d.nodes[:3]],
         "pair": [pair],
         "follower": [followers[collector]],
-        "sink": [d for d in mos_or_res if d.nodes[0] == tap and "nmos" in d.model],
+        "sink": [d for d in nmos if ends(d) == {sink_drain[tap], "0"}],
         "tail": [d for d in mos_or_res if d.nodes[0] == tail and "nmos" in d.model],
         "gate": [d for d in mos_or_res if "mos" not in d.model and gates.get(collector) in d.nodes[:2]],
     }
     if not roles["load"] or not roles["sink"] or not roles["tail"]:
         raise NoiseError(f"ring roles incomplete: {', '.join(r for r, ds in roles.items() if not ds)}")
 
+    def size(d):
+        values = dict(re.findall(r"(\w+)=(\S+)", d.params))
+        return d.model, values.get("w"), values.get("l"), values.get("ng", "1"), values.get("m", "1")
+
     def same(d, e):
-        return d.model == e.model and d.params == e.params
+        return size(d) == size(e)
+
+    # an extracted device comes finger by finger: one finger on each set of nets stands for the rest (the
+    # tail DAC's units stay apart)
+    for role, reps in roles.items():
+        if role == "tail":
+            continue
+        kept = {}
+        for d in reps:
+            kept.setdefault((size(d), tuple(d.nodes)), d)
+        roles[role] = list(kept.values())
 
     counts = {}
     for role, reps in roles.items():
@@ -204,7 +233,7 @@ def find_ring(devices, supply):
             elif role == "follower":
                 pool = list(followers.values())
             elif role == "sink":
-                pool = [d for d in mos_or_res if d.nodes[0] in taps.values()]
+                pool = [d for d in nmos if any(ends(d) == {m, "0"} for m in sink_drain.values())]
             elif role == "gate":
                 pool = [d for d in mos_or_res if "mos" not in d.model and set(d.nodes[:2]) & set(gates.values())]
             else:
@@ -212,7 +241,7 @@ def find_ring(devices, supply):
             # units of one size that appear twice on the stage's tail are each a representative
             counts[rep.path] = sum(same(d, rep) for d in pool) / sum(same(d, rep) for d in reps)
     return Ring({t: tuple(sorted(d.nodes[0] for d in ds)) for t, ds in tails.items()}, taps, gates, feeds,
-                collector, partner, tail, roles, counts)
+                collector, partner, tail, roles, counts, aliases)
 
 
 # waveform analysis
@@ -783,7 +812,8 @@ def frozen_deck(setting, isf, cycle):
                 label = f"xz{role}{index}k{k}"
                 nodes, weights, terminals = [], {}, {}
                 for j, node in enumerate(device.nodes):
-                    sensed = node in isf.offsets or (hbt and node in ("0", "vcc"))
+                    seen = ring.aliases.get(node, node)
+                    sensed = seen in isf.offsets or (hbt and node in ("0", "vcc"))
                     level = setting.vcc if node == "vcc" else 0.0 if node in ("0",) else \
                         float(cycle.sample(_rename(node, "q"), [phase])[0])
                     if node in ("0", "vcc") and not sensed:
@@ -794,7 +824,7 @@ def frozen_deck(setting, isf, cycle):
                         sense = f"vs{label[2:]}t{j}"
                         lines += [f"{sense} {label}_{j} {label}_{j}b 0",
                                   f"vb{label[2:]}t{j} {label}_{j}b 0 {level:.6f}"]
-                        weights[sense] = float(isf.value(node, [phase])[0]) if node in isf.offsets else 0.0
+                        weights[sense] = float(isf.value(seen, [phase])[0]) if seen in isf.offsets else 0.0
                         terminals[sense] = j
                     elif node in ring.feeds:
                         gates.setdefault(FED_GATE, 0.0)

@@ -31,9 +31,9 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the
-schematics (no cell is laid out yet) or from the loop model where the run
-says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
+Every figure below comes from a transistor-level simulation, on the
+extracted layout of the ring core (ring_core, the one drawn cell) and the
+schematics of the other cells, or from the loop model where the run says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
 on this change, which took 11.6 minutes of wall time and 78.4 CPU minutes on
 8 cores. doc/ci.rst gives each bench's CPU time alone and in that run.
 
@@ -100,8 +100,9 @@ make test            # pytest, then the whole sign-off run
 `make loop CORNER=slow N=16` picks another corner or ratio. It prints the
 loop bench's figures and the verdict on each of its rows, and exits non-zero
 while any of them is missed or not measured. `make test` builds the xschem
-netlists and the Verilator library of the logic, runs the pytest cases, runs
-`signoff run signoff/whetgear.toml` and prints signoff/pending. CI
+netlists, the Verilator library of the logic and the ring core's GDS, runs
+the pytest cases, runs `signoff run signoff/whetgear.toml` and
+`signoff run signoff/ring_core.toml`, and prints signoff/pending. CI
 (`.ci/run`) installs what these need and calls `make test`.
 
 Other targets:
@@ -114,21 +115,26 @@ Other targets:
 | `make model CORNER=typ` | the model bench: block characterisation and the sampled z-domain loop |
 | `make logic` | the cocotb bench of the logic around the loop model, on Icarus |
 | `make crossings` | the crossing corners, run once outside CI |
-| `make layout`, `make sweep` | not built yet; each stops with a message |
+| `make gds` | the ring core's layout, build/layout/ring_core.gds, from layout/ring_core.py (KLayout's Python module, `PYTHON_EXE`) |
+| `make layout` | the GDS, then `signoff run signoff/ring_core.toml` (DRC, LVS, extraction and the core bench), the osc bench and the loop at typ on the extracted core |
+| `make sweep` | not built yet; it stops with a message |
 
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It judges every figure of
 the benches against the limits of the Whetgear specification, which are
 copied into signoff/whetgear.limits.toml and included by
-signoff/whetgear.toml. The last line of its run is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+signoff/whetgear.toml, and the drawn ring core's row, copied into
+signoff/ring_core.limits.toml and included by signoff/ring_core.toml. The
+last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, signoff/pending, which also lists every part of the
 specification that is not built yet under keys without a colon.
 
 The tools that the build uses are ngspice 45 (with d_cosim and vlnggen),
 xschem, Verilator, Icarus Verilog, Python 3 with numpy, pytest and cocotb,
-and the IHP SG13G2 PDK under PDK_ROOT. The plot scripts in doc/ also need
+KLayout's Python module (in the Python of `PYTHON_EXE`, /opt/eda/bin/python3
+by default), and the IHP SG13G2 PDK under PDK_ROOT, whose KLayout PCells draw
+the core's devices. The plot scripts in doc/ also need
 matplotlib, which CI does not run.
 
 ## Layout of the project
@@ -137,6 +143,7 @@ matplotlib, which CI does not run.
 |---|---|
 | design/ | xschem schematics and symbols of the eight cells and their subcells |
 | spice/ | the hand-written SPICE top, whetgear |
+| layout/ | the ring core's layout script, ring_core.py, and picture.py, which draws doc/ring_core.png from its GDS |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | benches/ | block benches, the loop bench, behavioural cells and crossings |
 | whetgear/ | measurement code in Python |
