@@ -117,7 +117,7 @@ C {lab_pin.sym} 1120 460 0 0 {name=l69 lab=c4n}
 C {lab_pin.sym} 1120 480 0 0 {name=l70 lab=seg[27],seg[23],seg[19],seg[15],seg[11],seg[7],seg[3]}
 C {lab_pin.sym} 1120 500 0 0 {name=l71 lab=hold}
 C {lab_pin.sym} 1120 520 0 0 {name=l72 lab=x4n[6:0]}
-T {lower bits. bit 6 is one unit. bits 5 to 0 hang a cmim divider on a unit's switch node, and each switch is widened with its divider so that the switch's on resistance times the node stays near a unit's, which keeps the weights within 3 % from 1 to 6 GHz (bits 1 and 0, 4 lsb together, within 25 %). Weights at typ and band 0: 30.5, 14.9, 7.3, 3.1, 1.2 and 0.45 lsb, so that each carry clears the mismatch of the cells it swaps} 0 640 0 0 0.3 0.3 {}
+T {lower bits. bit 6 is one unit. bits 5 to 0 hang a cmim divider on a unit's switch node, and each switch is widened with its divider so that the switch's on resistance times the node stays near a unit's, which keeps the weights within 3 % from 1 to 6 GHz (bits 1 and 0, 4 lsb together, within 25 %). the dividers of bits 4 to 2 are sized for the drawn core, whose units switch about a third less than these schematic cells} 0 640 0 0 0.3 0.3 {}
 C {ring_unit.sym} 0 720 0 0 {name=xbit6}
 C {lab_pin.sym} -80 800 0 0 {name=lv13 lab=GND}
 C {lab_pin.sym} -80 720 0 0 {name=l73 lab=c4p}

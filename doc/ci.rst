@@ -2,10 +2,12 @@ CI time
 =======
 
 CI runs ``.ci/run`` on a clean clone: it installs what the build uses, builds
-the netlists and the logic's d_cosim library, runs the pytest cases and then
-``signoff run signoff/whetgear.toml``, whose scheduler runs every bench at
-every corner of its rows with one ngspice thread a run, and then each planted
-fault on a patched copy.
+the netlists, the logic's d_cosim library and the ring core's GDS, runs the
+pytest cases and then ``signoff run signoff/whetgear.toml``, whose scheduler
+runs every bench at every corner of its rows with one ngspice thread a run,
+and then each planted fault on a patched copy, and last
+``signoff run signoff/ring_core.toml`` (DRC, LVS, extraction, the core bench
+and the layout fault).
 
 CPU time of the same deck follows the host by up to five times, because a
 busy host slows sustained load. The budget is therefore set on each bench's
@@ -19,13 +21,25 @@ cores.
 Last whole run
 --------------
 
-``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the change that made
-these figures, on 8 cores with nothing else running: 11.6 minutes of wall
-time and 78.4 CPU minutes (user and system of the whole run), ending SIGNOFF
-OPEN with both planted faults caught. The same tree's benches inside that run
-took 1.0 to 1.7 times their CPU alone at the same corner (below). The run
-before the changes below took 52.9 minutes and 357 CPU minutes on the same
-kind of machine.
+``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of the drawn core's
+change, on 8 cores with nothing else running: 37.3 minutes of wall time and
+220 CPU minutes (user and system of the whole run). signoff/whetgear.toml
+took 30.5 minutes of it for its rows (the loop bench 17.3, 17.1 and 20.7 CPU
+minutes at typ, slow and fast, the model bench 6.8 to 7.8, osc 3.8 to 5.2,
+track 3.6 to 4.3, fine_carry's 11 runs at typ and one a corner elsewhere)
+and 4.1 for its two faults, and signoff/ring_core.toml 2.2 minutes (the core
+bench 1.0 to 2.0 CPU minutes a corner). The run before the layout took 11.6
+minutes and 78.4 CPU minutes.
+
+The extracted core lists 742 MOS instances against the schematic's 152, 544
+of them sink fingers. The benches fold instances of one model on the same
+nets with the same parameters into one instance with m (whetgear/netlist.py,
+218 instances), which nearly halved the core bench's CPU at slow (0.95
+against 1.69 minutes). The run inside CI is still three to four times the
+schematic's, which the plan's budget of 130 CPU minutes alone does not
+cover. The benches were not run alone on this tree, so the table below is
+that of the tree before the layout, and the budget stands open in
+signoff/pending (budget_ci_cpu).
 
 Bench time
 ----------

@@ -9,9 +9,10 @@ current, so its frequency at a fixed code goes as 1/(R C). The control logic
 presets the ratio, band, fine code and integrator from registers, so that a
 change of operating point relocks from stored codes.
 
-This release is a first cut on schematics. No cell is laid out, and every
-figure below comes from a transistor-level schematic simulation or from the
-behavioural phase model where the table says so.
+In this release the ring core (the four stages and the fine DAC's
+capacitors and switches) is laid out, and every figure below comes from a
+transistor-level simulation of its extracted netlist with the other cells'
+schematics, or from the behavioural phase model where the table says so.
 
 Pins
 ----
@@ -53,8 +54,9 @@ Characteristics
 
 Loop figures come from the loop bench in its two-run form at N = 32 (see
 the loop bench document), model figures from the model bench, and block
-figures from each block's own bench. All transistor figures are schematic
-runs, on the corners of the Whetgear specification (typ: tt, 1.2 V, 27 C;
+figures from each block's own bench. All transistor figures are runs on the
+extracted ring core and the other cells' schematics, on the corners of the
+Whetgear specification (typ: tt, 1.2 V, 27 C;
 slow: ss, 1.14 V, 125 C, wcs passives and HBTs; fast: ff, 1.26 V, −40 C, bcs
 passives and HBTs), from one clean-clone CI run of this release.
 
@@ -62,35 +64,35 @@ passives and HBTs), from one clean-clone CI run of this release.
 Parameter                           Limit      typ       slow      fast      Run
 =================================== ========== ========= ========= ========= =============================
 lock at N = 32                      locked     yes       yes       yes       loop bench, lock run
-static phase error (ps)             20         0.71      0.05      1.29      loop, settling run
-deterministic jitter, pk-pk (ps)    40         17.5      31.2      19.2      loop bench
-power at 3.2 GHz (mW)               60 (typ)   24.9      27.0      24.5      loop, lock run
-relock (ns)                         1000       1120      2330      1380      model bench (model)
-relock after a band move (ns)       1000       750       700       680       model bench (model)
-cold start (ns)                     8000       7480      7370      7500      model bench (model)
-tracking bandwidth (MHz)            2 to 5     22 to 23  22 to 22  20 to 23  model bench (model)
-random jitter, rms (ps)             8 (slow)   7.63      7.18      9.36      model bench (estimate)
-lowest band, fine 0 (GHz)           1.6        1.22      1.05      1.44      osc bench
-highest band, fine 4095 (GHz)       3.2        4.65      3.79      5.90      osc bench
-least band overlap (%)              25         84.9      85.5      83.5      osc bench
-largest band step (%)                          3.13      3.01      3.29      osc bench
-least fine range (%)                           13.6      13.3      13.7      osc bench
-ring power near 3.2 GHz (mW)                   6.2       8.4       5.6       osc bench
-bias power near 3.2 GHz (mW)                   4.7       5.8       4.4       osc bench
+static phase error (ps)             20         0.67      1.61      0.83      loop, settling run
+deterministic jitter, pk-pk (ps)    40         26.9      28.7      30.5      loop bench
+power at 3.2 GHz (mW)               60 (typ)   24.7      26.4      24.4      loop, lock run
+relock (ns)                         1000       870       870       1430      model bench (model)
+relock after a band move (ns)       1000       870       790       760       model bench (model)
+cold start (ns)                     8000       7460      7320      9720      model bench (model)
+tracking bandwidth (MHz)            2 to 5     22 to 23  22 to 23  21 to 21  model bench (model)
+random jitter, rms (ps)             8 (slow)   7.95      6.98      14.8      model bench (estimate)
+lowest band, fine 0 (GHz)           1.6        1.12      0.98      1.29      osc bench
+highest band, fine 4095 (GHz)       3.2        4.78      3.94      5.90      osc bench
+least band overlap (%)              25         79.2      80.9      76.0      osc bench
+largest band step (%)                          3.40      3.18      3.56      osc bench
+least fine range (%)                           11.8      11.8      11.2      osc bench
+ring power near 3.2 GHz (mW)                   6.0       7.8       5.5       osc bench
+bias power near 3.2 GHz (mW)                   4.7       5.6       4.5       osc bench
 detector offset sigma (ps)          6.6        2.24      2.54                bbpd bench, 30 samples
 detector threshold, edges (ps)      1          9.45      17.57     3.94      bbpd_edge bench
 least fb duty, P = 4 to 8 (%)       40 to 60   49.0                          tspc_div bench
-fine DAC reversals at carries       0          0         0         0         fine_carry bench
+fine DAC reversals at carries       0          2         0         3         fine_carry bench
 =================================== ========== ========= ========= ========= =============================
 
-The loop locks on transistors at every corner, and cold start, random jitter
-(at slow) and the largest lv voltage through power-up in either supply order
-(1.250, 1.193 and 1.307 V at typ, slow and fast, against 1.32 V) meet their
-rows. The ring drifts −105, −148 and −83 ppm/K at typ, slow and fast. The
-ring's phase noise, −77.6 dBc/Hz at 1 MHz from 3.2 GHz at typ with the bias
-cell still its largest part, needs the logic's tracking gain that puts the
-bandwidth above 5 MHz. Relock takes 1120 to 2330 ns, mostly in tracking and
-the lock detector's window under that noise, and the detector's threshold
-still follows its input edges. These are open items of this release, listed
-in signoff/pending with the parts not built yet (layout, the logic's flow,
-the recorded sweeps).
+The loop locks at every corner, and random jitter (at slow), relock at typ
+and slow and the largest lv voltage through power-up in either supply order
+(1.248, 1.188 and 1.304 V at typ, slow and fast, against 1.32 V) meet their
+rows. With the cascodes under its followers the ring drifts -14.9, +4.6 and
++16.6 ppm/K at typ, slow and fast. At fast the model reads the ring's phase
+noise at -72.5 dBc/Hz at 1 MHz from 3.2 GHz, 4.9 dB worse than at typ, and
+relock (1430 ns) and cold start (9720 ns) miss their rows there. The fine
+DAC's carry into bit 5 reverses at typ and fast on the drawn core. These,
+the tracking bandwidth, the detector's edge threshold and the parts not
+built yet (the logic's flow, the recorded sweeps) are open items of this
+release, listed in signoff/pending.

@@ -89,7 +89,7 @@ First review
        highest frequency.
      - osc bench f_high_ghz (end bands with their real loads) and
        divider_ok; extracted ring
-     - run: TYPHIGH, 3.94 and 5.90 GHz at typ, slow and fast on the
+     - run: 4.78, 3.94 and 5.90 GHz at typ, slow and fast on the
        extracted core (osc bench), dividers counting right at each
    * - 8
      - 11 fine bits at 5e-5 reach only 10 % and leave no margin for the
@@ -311,7 +311,7 @@ reading, and the plan was changed to follow them.
      - At band 0 and 63 no move is made, and cal_fail waits for the fine
        code's rail.
      - logic bench case at band 63; the loop at slow on the extracted core
-     - run: the logic bench passes the band 63 case; the extracted loop at slow waits for the layout
+     - run: the logic bench passes the band 63 case, and the loop at slow on the extracted core locks at N = 32 at band 53 (clean-clone run)
    * - 22
      - The detector's offset sigma was sampled at typ only.
      - minor
@@ -367,10 +367,12 @@ signoff/pending until it is built. Finding 26 was taken with the drawn core.
        220, and the planted detector fault is judged by the short track bench.
      - each bench's CPU alone with its counts in doc/ci.rst; CI wall time in
        the closing note
-     - run: longest bench alone the loop at fast, 4.3 CPU minutes against 12;
-       fault benches 1.1 to 1.3 (track) and 0.4 (logic) against 3; the whole
-       clean-clone run 78.4 CPU minutes against 90 and 11.6 minutes of wall
-       time, met
+     - run: on the schematic, longest bench alone the loop at fast, 4.3 CPU
+       minutes against 12, and the whole clean-clone run 78.4 CPU minutes
+       and 11.6 minutes of wall time, met; on the drawn core the clean-clone
+       run took 220 CPU minutes and 37.3 minutes of wall time, with the
+       extracted core's fingers folded, and the benches were not run alone,
+       pending (budget_ci_cpu)
    * - 30
      - The crossings were not run on the split ring, and the Makefile ended
        the xschem and vlnggen commands with ``|| true``, so a failed netlist

@@ -238,6 +238,49 @@ attempts on it are the last two entries.
      - core bench, extracted (runs core_slow2, core_typ2, core_fast2, then
        core_slow3 and core_fast3); the study on the schematic with the
        slice's parasitics (scratch decks, not committed)
+   * - The fine DAC reversed at 10 carries on the extracted core at slow,
+       the carry into bit 5 by 6.3 LSB and segment boundaries by up to 2 LSB
+     - Each unit's switch node took about 1.5 fF of drawn plate and wiring,
+       which took about a third off a unit's switched step, while the
+       binary bits, whose switch nodes carry their dividers, lost little.
+       The lower bits then weighed more than binary against the segments.
+     - The dividers of bits 4, 3 and 2 grew from 2.35, 3.73 and 6.03 um to
+       2.96, 4.31 and 7.335 um. At slow no carry reverses, the least fall is
+       3.6 aF and the least segment margin 5.0 LSB.
+     - fine_carry bench at slow, extracted (runs chk_fine_carry2, then
+       chk_fc3_slow)
+   * - The fine_carry bench stopped on the extracted core: "the last code of
+       a segment count differs from the sum of the weights by 340 aF"
+     - The bench read the lower bits' carries from each bit's weight alone,
+       and checked that cells add up. A drawn unit's switch node couples to
+       its neighbours', so they do not.
+     - Every carry is read from its own two codes (six more codes a band),
+       and the departure from additivity is reported, not checked.
+     - fine_carry bench at slow, extracted (run chk_fine_carry)
+   * - The model bench stopped on the extracted core, first on the ring's
+       roles and then with "a device with flicker on two ring nodes"
+     - The noise run took the device on each tap as the sink, which is now
+       the cascode, and an extracted netlist lists a transistor finger by
+       finger and with source and drain either way round, so a cascode
+       finger listed the other way came in as a sink with both ends on
+       ring nodes.
+     - whetgear/noise.py follows a cascode to the sink below it, copies the
+       sink with the tap's ISF on its drain, takes a channel's two ends in
+       either order, and lets one finger on each set of nets stand for the
+       others with the count taken over fingers.
+     - model bench at typ, extracted (runs model_typ and model_typ2)
+   * - The whole run on the extracted core took 31 to 37 CPU minutes a corner
+       for the loop bench and 7 to 9 for osc, on a shared machine
+     - The extracted core lists 742 MOS instances (544 of them sink fingers)
+       against 152 in the schematic, and each is evaluated at every step.
+     - The benches fold instances of one model on the same nets with the
+       same parameters into one instance with m set to their number
+       (whetgear/netlist.py), 218 instances in all. The core bench at slow
+       read 3.940 GHz folded in 0.95 CPU minutes, where the unfolded run of
+       the tree before, whose tap dummies were 1 % larger, read 3.929 GHz in
+       1.69.
+     - make test on the first extracted tree (stopped), core bench at slow
+       (runs core_slow3 and core_slow_fold)
 
 Bias
 ----

@@ -116,6 +116,34 @@ that the bench linearises, so neither touches the collector admittances,
 but slow and fast were not run again. The typical corner was run again on
 the final cells with the mismatch samples below.
 
+Extracted core
+--------------
+
+On the drawn core (clean-clone run of that change, nominal at every corner
+and 10 mismatch samples at typ) each unit switches about a third less than
+on the schematic, because its switch node carries about 1.5 fF of drawn
+plate and wiring, and the cells no longer add up: a last code departs from
+the first less the lower weights by 290 to 320 aF. With the dividers of bits
+4, 3 and 2 grown to 2.96, 4.31 and 7.335 um:
+
+=================================== ========= ========= =========
+Figure                              typ       slow      fast
+=================================== ========= ========= =========
+fine_reversals                      2         0         3
+smallest fall (aF)                  -18.7     3.6       -40.7
+smallest segment margin (LSB)       3.93      5.03      2.55
+span, lesser band (fF)              93.3      101.8     83.6
+additivity departure (aF)           306       315       293
+=================================== ========= ========= =========
+
+The reversals are the carries into bit 5 (-0.80 and -0.63 LSB at typ at
+bands 0 and 63, -1.96 and -1.80 LSB at fast) and into bit 3 at fast and
+band 0 (-0.07 LSB). Every mismatch sample reverses at the carry into bit 5,
+once or twice. Bit 5's divider is 1.34 um, and a run with it at the least
+cmim of 1.15 um (slow only, run fc5_slow, not landed) raised the least fall
+at slow to 9.5 aF and cut the least segment margin to 2.7 LSB. The rows stand
+in signoff/pending.
+
 Mismatch
 --------
 

@@ -37,7 +37,7 @@ def tuning(run, out):
     axes.axhspan(1.6, 3.2, color="grey", alpha=0.12)
     axes.set_xlabel("band code")
     axes.set_ylabel("f (GHz), fine 0 to 4095")
-    axes.set_title("ring tuning, osc bench, schematic")
+    axes.set_title("ring tuning, osc bench, extracted core")
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -121,7 +121,9 @@ The lower seven bits are binary. Bit 6 is one unit (half a segment). Bits 5
 to 0 each hang a cmim divider to ground on the switch node of a unit, and
 each switch is widened with its divider so that its on resistance times the
 node capacitance stays near that of a unit, and the weights hold from 1 to
-6 GHz. The weights are set below binary so that every carry lowers the
+6 GHz. The dividers of bits 4, 3 and 2 were grown for the drawn core, whose
+units switch about a third less than the schematic's (see the failures
+document, section Ring layout). The weights are set below binary so that every carry lowers the
 capacitance with margin under mismatch (see *Fine DAC monotonicity*).
 
 =========== ======== =========================== ==============
@@ -129,9 +131,9 @@ Bit         Node     Divider (cmim, square side)  Switch width
 =========== ======== =========================== ==============
 6           c4p      none (one unit)              0.5u
 5           c4n      1.34u                        1u
-4           c1p      2.35u                        2u
-3           c1n      3.73u                        4u
-2           c2p      6.03u                        8u
+4           c1p      2.96u                        2u
+3           c1n      4.31u                        4u
+2           c2p      7.335u                       8u
 1           c2n      9.97u                        16u
 0           c3p      16.64u                       16u
 =========== ======== =========================== ==============
@@ -298,8 +300,65 @@ in the results). The osc bench therefore holds each end band for at least
 Results
 -------
 
-Every figure in this section comes from the schematic with the floorplan
-wire loads, one ngspice thread a deck.
+Extracted core
+~~~~~~~~~~~~~~
+
+The osc bench simulates the core's extracted netlist (capacitance only,
+signoff's extraction of build/layout/ring_core.gds) with the other cells'
+schematics, and the core bench (``benches/core.py``, signoff/ring_core.toml)
+band 63 at fine 4095 alone on the core's own bias, tail DAC and real loads.
+The extracted figures come from the osc bench of the clean-clone run of this
+change (build/signoff/whetgear/spec/osc), and the schematic's from
+``signoff sim signoff/whetgear.toml osc --corner C --schematic`` on the same
+tree (runs osc_sch_typ, osc_sch_slow and osc_sch_fast), where the core's
+schematic carries no wire load. Both have the follower cascodes.
+
+=============================== ======= ======= ======= ======= ======= =======
+f (GHz)                         typ             slow            fast
+------------------------------- --------------- --------------- ---------------
+band, fine code                 extr.   schem.  extr.   schem.  extr.   schem.
+=============================== ======= ======= ======= ======= ======= =======
+band 0, fine 0                  1.116   1.416   0.978   1.222   1.286   1.657
+band 0, fine 4095               1.341   1.917   1.184   1.654   1.527   2.224
+band 32, fine 0                 2.323   2.877   1.975   2.417   2.777   3.481
+band 32, fine 4095              2.675   3.615   2.285   3.033   3.161   4.340
+band 63, fine 0                 4.272   5.240   3.520   4.252   5.295   6.599
+band 63, fine 4095              4.781   6.231   3.939   5.030   5.899   7.841
+=============================== ======= ======= ======= ======= ======= =======
+
+The extracted core runs at 0.78 to 0.83 of the schematic at fine 0 and 0.69
+to 0.78 at fine 4095 (band 0, 32 and 63: 0.79, 0.81 and 0.82 at typ and
+fine 0; 0.70, 0.74 and 0.77 at fine 4095), so the fine range shrinks from
+about 25 % to 12 to 21 %. The units' switch nodes carry about 1.5 fF of
+drawn plate and wiring, which takes about a third off each unit's switched
+step. The core bench reads band 63 at fine 4095 at 3.94 GHz at slow, the
+binding corner, against the specification's 3.2 GHz and the plan's 3.25.
+
+=================================== =========== =========== ===========
+Figure (extracted core)             typ         slow        fast
+=================================== =========== =========== ===========
+least overlap (%)                   79.2        80.9        76.0
+largest band step (%)               3.40        3.18        3.56
+least fine range (%)                11.8        11.8        11.2
+largest fine range (%)              20.2        21.1        18.8
+least mean fine step (ppm)          27.2        27.2        26.0
+largest mean fine step (ppm)        44.9        46.8        42.1
+band nearest 3.2 GHz                43.3        53.0        34.5
+ring power at 3.2 GHz (mW)          6.03        7.79        5.51
+bias power at 3.2 GHz (mW)          4.72        5.64        4.55
+collector swing at 3.2 GHz (V)      0.292       0.377       0.254
+tap high level at 3.2 GHz (V)       1.697       1.652       1.767
+tap low level at 3.2 GHz (V)        1.421       1.312       1.523
+divider_ok                          1           1           1
+osc bench CPU in that run (min)     3.99        3.85        5.23
+=================================== =========== =========== ===========
+
+Schematic with floorplan wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rest of this section comes from the schematic before the layout, with
+the floorplan's estimated wire loads and without the follower cascodes, one
+ngspice thread a deck.
 
 The osc bench (``signoff sim signoff/whetgear.toml osc --corner C --out
 build/runs/NAME``, runs osc_typ6, osc_slow10 and osc_fast5) holds bands 0

@@ -33,60 +33,75 @@ gear-shifted PI filter with a delta-sigma on the fine code.
 
 Every figure below comes from a transistor-level simulation, on the
 extracted layout of the ring core (ring_core, the one drawn cell) and the
-schematics of the other cells, or from the loop model where the run says so. The runs are the benches of one clean-clone `.ci/run` (`make test`)
-on this change, which took 11.6 minutes of wall time and 78.4 CPU minutes on
-8 cores. doc/ci.rst gives each bench's CPU time alone and in that run.
+schematics of the other cells, or from the loop model where the run says so. The runs are the benches of one clean-clone `.ci/run` (`make test`) of this
+change, which took 37.3 minutes of wall time and 220 CPU minutes on 8 cores.
+doc/ci.rst gives each bench's CPU time in that run.
 
 | Figure | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
 | loop locked at N = 32 | 1 | 1 | 1 | 1 | loop bench, lock run on every cell |
-| static phase error (ps) | 20 | 0.71 | 0.05 | 1.29 | loop, settling run |
-| deterministic jitter, pk-pk (ps) | 40 | 17.5 | 31.2 | 19.2 | loop, settled windows and the lock run |
-| model against transistors, settling (%) | 20 | 0.0 | 0.0 | 5.0 | loop bench |
-| power at 3.2 GHz (mW) | 60 (typ) | 24.9 | 27.0 | 24.5 | loop, lock run |
-| relock (ns) | 1000 | 1120 | 2330 | 1380 | model bench, model |
-| relock after a band move (ns) | 1000 | 750 | 700 | 680 | model bench, model |
-| cold start (ns) | 8000 | 7480 | 7370 | 7500 | model bench, model |
-| tracking bandwidth (MHz) | 2 to 5 | 21.8 to 22.7 | 21.8 to 22.2 | 20.5 to 22.6 | model bench, model |
-| tracking bandwidth at N = 32 (MHz) | at least 2 | 21.7 | 22.2 | 22.0 | track bench, model |
-| random jitter, rms (ps) | 8 at slow | 7.63 | 7.18 | 9.36 | model bench, estimate from .noise and the ISF |
-| lowest band, fine 0 (GHz) | 1.6 | 1.22 | 1.05 | 1.44 | osc bench |
-| highest band, fine 4095 (GHz) | 3.2 | 4.65 | 3.79 | 5.90 | osc bench, with floorplan wire loads |
-| least band overlap (%) | 25 | 84.9 | 85.5 | 83.5 | osc bench |
-| largest band step (%) | | 3.13 | 3.01 | 3.29 | osc bench |
-| least fine range (%) | | 13.6 | 13.3 | 13.7 | osc bench |
-| ring / bias power near 3.2 GHz (mW) | | 6.2 / 4.7 | 8.4 / 5.8 | 5.6 / 4.4 | osc bench |
-| fine DAC reversals | 0 | 0 | 0 | 0 | fine_carry bench, every segment boundary |
-| fine DAC reversals, 10 mismatch samples | 0 | 0 | | | fine_carry bench |
-| largest lv voltage at power-up, either supply first (V) | 1.32 | 1.250 | 1.193 | 1.307 | ring_powerup bench |
+| static phase error (ps) | 20 | 0.67 | 1.61 | 0.83 | loop, settling run |
+| deterministic jitter, pk-pk (ps) | 40 | 26.9 | 28.7 | 30.5 | loop, settled windows and the lock run |
+| model against transistors, settling (%) | 20 | 10.7 | 0.0 | 0.0 | loop bench |
+| power at 3.2 GHz (mW) | 60 (typ) | 24.7 | 26.4 | 24.4 | loop, lock run |
+| relock (ns) | 1000 | 870 | 870 | 1430 | model bench, model |
+| relock after a band move (ns) | 1000 | 870 | 790 | 760 | model bench, model |
+| cold start (ns) | 8000 | 7460 | 7320 | 9720 | model bench, model |
+| tracking bandwidth (MHz) | 2 to 5 | 21.9 to 22.5 | 21.9 to 22.5 | 20.8 to 21.4 | model bench, model |
+| tracking bandwidth at N = 32 (MHz) | at least 2 | 21.7 | 22.1 | 19.2 | track bench, model |
+| random jitter, rms (ps) | 8 at slow | 7.95 | 6.98 | 14.8 | model bench, estimate from .noise and the ISF |
+| ring drift at the N = 32 code (ppm/K) | | -14.9 | +4.6 | +16.6 | model bench |
+| lowest band, fine 0 (GHz) | 1.6 | 1.12 | 0.98 | 1.29 | osc bench |
+| highest band, fine 4095 (GHz) | 3.2 | 4.78 | 3.94 | 5.90 | osc bench |
+| band 63, fine 4095, the core alone (GHz) | 3.2 | 4.78 | 3.94 | 5.90 | core bench (signoff/ring_core.toml) |
+| least band overlap (%) | 25 | 79.2 | 80.9 | 76.0 | osc bench |
+| largest band step (%) | | 3.40 | 3.18 | 3.56 | osc bench |
+| least fine range (%) | | 11.8 | 11.8 | 11.2 | osc bench |
+| ring / bias power near 3.2 GHz (mW) | | 6.0 / 4.7 | 7.8 / 5.6 | 5.5 / 4.5 | osc bench |
+| fine DAC reversals | 0 | 2 | 0 | 3 | fine_carry bench, every carry |
+| fine DAC reversals, 10 mismatch samples | 0 | 1 to 2 | | | fine_carry bench |
+| largest lv voltage at power-up, either supply first (V) | 1.32 | 1.248 | 1.188 | 1.304 | ring_powerup bench |
 | detector offset from mismatch, sigma (ps) | 6.6 | 2.24 | 2.54 | | bbpd bench, 30 samples |
 | detector threshold, fb edges 25 to 45 ps (ps) | 1 | 9.45 | 17.57 | 3.94 | bbpd_edge bench |
 | logic bench failures / cases | 0 / 12 | 0 / 16 | | | logic bench, model |
 | monitor: 2 % error flagged within (cycles) | 512 | 257 | | | logic bench, model |
 
-The loop locks on transistors at every corner, and cold start, random jitter
-(at slow, the corner where the specification sets it) and the power-up rows
-meet their limits. Both planted faults of the configuration are caught: the
-crossed detector pair by the track bench's bandwidth at N = 32 (0.30 MHz on
-the patched copy) and the monitor slip by the logic bench. Relock still misses
-its row, at 1120 to 2330 ns, in tracking and the lock detector's window under
-the ring's noise. The ring's phase noise (-77.6 dBc/Hz at 1 MHz from 3.2 GHz
-at typ, the bias cell still its largest part) needs a tracking gain that puts
-the bandwidth above 5 MHz. These, the detector's edge threshold and every part
-not built yet are listed in signoff/pending.
+The ring core is drawn (layout/ring_core.py, picture below) and signed off in
+signoff/ring_core.toml: DRC clean in the kit's KLayout deck, LVS matched,
+and band 63 at fine 4095 above 3.2 GHz at every corner on its extracted
+netlist. Every bench of signoff/whetgear.toml simulates that extracted
+netlist in place of the core's schematic. The extracted ring runs at 0.69 to
+0.83 of the schematic's frequency (doc/ring.rst), and a cascode under each
+follower took the sinks' capacitance off the stage outputs so that the top
+band holds at slow (doc/failures.rst, Ring layout).
+
+The loop locks on the extracted core at every corner, and random jitter (at
+slow, the corner where the specification sets it), the power-up rows and
+relock at typ and slow meet their limits. All three planted faults are
+caught: the crossed detector pair by the track bench's bandwidth at N = 32,
+the monitor slip by the logic bench and a via left off in the core's layout
+by LVS. Still open, and listed in signoff/pending: relock (1430 ns) and cold
+start (9720 ns) at fast, where the model reads the ring's phase noise at
+-72.5 dBc/Hz at 1 MHz, 4.9 dB worse than at typ; the fine DAC's carry into
+bit 5 at typ and fast, which the drawn units' switch-node capacitance moved
+(2 and 3 reversals); the tracking bandwidth; the detector's edge threshold;
+the CPU budget of the whole run; and every part not built yet.
 
 The blocks are described in doc/, the design failures met
 so far in doc/failures.rst and the review findings in doc/design_review.rst.
 
 The plots are generated by doc/plots.py from the osc and loop benches of the
-`.ci/run` above, and doc/phase_noise.py draws the phase noise by source from
-the model bench at slow.
+`.ci/run` above, doc/phase_noise.py draws the phase noise by source from the
+model bench at slow of that run (its noise_sources.json), and layout/picture.py draws the core's layout from its
+GDS.
 
 ![tuning](doc/tuning.png)
 
 ![lock](doc/lock.png)
 
 ![phase noise](doc/phase_noise.png)
+
+![ring core layout](doc/ring_core.png)
 
 ## Use
 
